@@ -1,0 +1,46 @@
+# hacklet build and benches
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+
+.PHONY: all venv test lane lane-behavioural blocks channel plots signoff ci clean
+
+all: venv test
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+test: venv
+	$(PY) -m pytest -q
+
+lane: venv
+	$(PY) -m hacklet.lane --corner $(CORNER)
+
+lane-behavioural: venv
+	$(PY) -m hacklet.lane --corner $(CORNER) --behavioural all --folder build/lane/behavioural
+
+blocks: venv
+	@for deck in $(BLOCK_BENCHES); do $(PY) -m hacklet.block $$deck --corner $(CORNER) || exit 1; done
+
+channel: venv
+	$(PY) -m hacklet.channel --plot
+
+plots: venv
+	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots
+
+signoff: venv
+	signoff run signoff/hacklet.toml
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

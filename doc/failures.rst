@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix. Entries are in the order they were met.
+
+Behavioural lane
+----------------
+
+**The first behavioural lane ran for 12 minutes and 2 GB without finishing the 8 ns levels run.** The stand-ins used ``if`` expressions in B sources and an ideal switch for the slicer's track and hold, so every slot pulse and every sample edge was a discontinuity that cut the time step, and the deck saved every node of the two channel ladders. The stand-ins now use ``tanh`` edges and a current-mode track and hold, and the lane deck saves only the probed nodes.
+
+**The behavioural lane first took 12 minutes for 50 ps.** The lossless lines that stand in for the mux retiming and the delay match set a breakpoint at every input change and cut the time step to femtoseconds. The lines now carry ``rel=10``, which tools notes give for lines behind a vector fit, and the run takes 42 s.
+
+**The behavioural lane then made 12 to 41 bit errors with the eye at the sampling instants 77 mV open.** The stand-in slicer tracked its input for 4 ps with a 0.25 ps time constant while the lane's time step may reach 2 ps, so the trapezoidal step rang and a few holds kept the wrong sign. The track window is now about 8 ps with a 1 ps time constant, and the behavioural lane made no error in 508 bits at tt.
+
+Transistor blocks
+-----------------
+
+**The slicer decided -5 mV wrongly after a +100 mV decision.** The NAND SR latch loaded the two regeneration nodes unequally, depending on its held state, which acted as several millivolts of hysteresis. Inverters now buffer the regeneration nodes, and the SR latch is a NOR latch.
+
+**The receiver clock buffer reached only 0.21 to 0.26 V of swing at ss_hot with two stages.** Its gain fell from 12 at tt to 4.7 at ss_hot, because gm/Id is low at 105 °C and the load resistors are 15 % low. A third CML stage with a small cross-coupled boost pair brings the gain back to 12. The swing at ss_hot is still 0.23 to 0.27 V, below the 0.3 V aimed at, but ``rx_cml_to_cmos`` still gives rail-to-rail clocks with 50.2 to 50.4 % duty there.
+
+**The first receiver data path compressed the PAM4 levels to a ratio of 0.90 at tt.** Its 240-fin input pair nearly left saturation at a 0.62 V input common mode, and its tails reached their knee near 0.4 V. A 60-fin pair with more degeneration and a single delay stage give 0.963. The buffer's gain still drifts over temperature, because gm/Id changes while the degeneration resistor does not, so the outer levels at the delay-match output are only 82 to 89 mV at ss_hot.
+
+**The driver tails lose current at the slow corners.** At mid-scale trim a segment carries 1.89 mA at ss_hot and 2.14 mA at ss_cold against 2.3 mA, because the two-device tails need about 0.3 V while the tail node sits at vdd less the switch's gate voltage, about 0.21 V at ss_hot. The level step at ss_hot is about 80 mV rather than 98 mV, and the ghost clock is 56 mVpp there. A lower-density tail reference or a replica bias that sees the switch's source voltage is the planned fix, and the slow-corner rows stay pending until it is in.
+
+**The odd-mode impedance of the first channel came out at 52.7 ohm.** The skin-effect stages add internal inductance (about 30 nH/m in the package and 15 nH/m on the board at 4 GHz), so the external inductance was lowered to 320 nH/m, and the skin loss was then scaled to give 4.0 dB at 4 GHz.
+
+**The channel test's pulse peak time differed by 14 ps.** The top of the pulse response is flat, and a 1 % ripple above 25 GHz, beyond the ladder's band, moved the maximum. The test takes the peak time as the centroid of the part above half the peak (2 ps apart), and the peak value as the true maximum.
+
+**The ngspice runner failed recovered operating points.** It took ``singular matrix`` and ``gmin stepping failed`` as aborts, although ngspice went on to converge by source stepping. The runner now fails on ``solution failed``, a time step too small, an aborted simulation, an error line or a missing vector, and its tests hold a printed figure named ``errors`` as no abort.
+
+Lane
+----
+
+**The lane's operating point diverged to NaN once the real mux was in.** The bench clocks started with all four quadrature phases low, a state that never occurs, in which the mux's master and slave latches are both half enabled against their keepers. Each bench clock now starts in its steady phase at t = 0.
+
+**With the clocks fixed, the PRBS run's operating point still failed where the levels run's converged.** The only difference was the first word, which set some latches against their held state. The PRBS run now begins with two words of level 3, the state of the levels run, before the periodic pattern.
+
+**Step 8 of the block-by-block swap (real ``tx_odt`` and ``tx_bias`` or ``tx_cm_switch`` among behavioural transmitter blocks) never reached an operating point**, in either order of the two blocks. The behavioural driver's controlled current sources and a real bias mirror did not converge together. The step was left out, and the next step, with the bias, the switches and the driver all real, ran.

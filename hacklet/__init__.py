@@ -1,0 +1,1 @@
+"""hacklet: PAM4 ghost-signalling write-data transmitter."""

@@ -1,0 +1,389 @@
+"""Lane bench"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hacklet import measure, prbs, spice
+
+CELLS = [
+    "tx_clock_buffer", "tx_mux4", "tx_driver", "tx_odt", "tx_cm_switch", "tx_bias",
+    "rx_termination", "rx_data_buffer", "rx_delay_match", "rx_clock_buffer", "rx_cml_to_cmos", "rx_slicer",
+]
+LEVELS = ["tx_pair", "tx_group", "rx_group", "lane"]
+PAIRS = ("a", "b")
+
+UI = 125e-12
+FRAME = 4 * UI
+EDGE = 20e-12
+SOURCE_OHMS = 100
+FIRST_EDGE = 100e-12
+DATA_LAUNCH = 50e-12
+BIT_RATE = 32e9
+REFERENCE_CURRENT = 100e-6
+MIDSCALE = 32
+
+# PRBS run
+SETTLE = 5e-9
+SECOND_PAIR_OFFSET = 64
+PREAMBLE = 8
+REF_RAMP = (0.5e-9, 1.5e-9)
+READ_AFTER_EDGE = 200e-12
+
+# levels run: level 3, then 0, 1, 2, 3, each held for HOLD
+HOLD = 1.25e-9
+FIRST_HOLD = 1e-9
+LEVEL_WINDOW = 0.4e-9
+MAX_LATENCY = 2.2e-9
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def pulse(name, node, rising, period):
+    """A 50 % CMOS clock with rising edges centred at rising + n * period, in its steady phase from t = 0."""
+    width = period / 2 - EDGE
+    high_at_start = (0 - rising) % period < period / 2
+    first = (rising + period / 2) % period if high_at_start else rising % period
+    low, high = ("{vdd}", "0") if high_at_start else ("0", "{vdd}")
+    start = first - EDGE / 2
+    return (f"V{name} {name}_source 0 PULSE({low} {high} {start:.4g} {EDGE:.3g} {EDGE:.3g} {width:.4g} {period:.4g})\n"
+            f"R{name} {name}_source {node} {SOURCE_OHMS}\n")
+
+
+def pwl(name, node, times, values, vdd):
+    """A CMOS bit stream whose edges are centred on the given times."""
+    points = [(0.0, values[0])]
+    for time, old, new in zip(times, values[:-1], values[1:]):
+        if new != old:
+            points += [(time - EDGE / 2, old), (time + EDGE / 2, new)]
+    text = " ".join(f"{t:.5g} {v * vdd:.4g}" for t, v in points)
+    return f"V{name} {name}_source 0 PWL({text})\nR{name} {name}_source {node} {SOURCE_OHMS}\n"
+
+
+def data_sources(levels_by_pair, vdd):
+    """Bench sources for the mux inputs, each word launched DATA_LAUNCH after its ck0 edge."""
+    text = ""
+    for pair, levels in levels_by_pair.items():
+        words = len(levels) // 4
+        msb, lsb = prbs.bits_from_levels(np.asarray(levels[: 4 * words]))
+        times = [FIRST_EDGE + n * FRAME + DATA_LAUNCH for n in range(1, words)]
+        for slot in range(4):
+            for kind, bits in (("msb", msb), ("lsb", lsb)):
+                name = f"{pair}_{kind}{slot}"
+                text += pwl(name, name, times, [int(b) for b in bits[slot::4]], vdd)
+    return text
+
+
+def trim_lines(codes):
+    text = ""
+    for pair in PAIRS:
+        for segment in (1, 2, 3):
+            code = codes[pair][segment - 1]
+            for bit in range(6):
+                level = "vdd_tx" if (code >> bit) & 1 else "vss_tx"
+                text += f"Rtrim_{pair}{segment}_{bit} {pair}_trim{segment}_{bit} {level} {SOURCE_OHMS}\n"
+    return text
+
+
+def reference_lines(thresholds, common_mode, vdd, ramp=False):
+    """Reference thresholds, DC at the slicers' common mode.
+
+    With ramp, each starts at vdd / 2, as in the levels run, and moves to its threshold over REF_RAMP,
+    so the PRBS run solves the same operating point as the levels run.
+    """
+    text = ""
+    for pair in PAIRS:
+        for k, threshold in enumerate(thresholds[pair], start=1):
+            for side, sign in (("p", 1), ("n", -1)):
+                value = common_mode[pair] + sign * threshold / 2
+                source = f"{value:.5f}"
+                if ramp:
+                    source = f"PWL(0 {vdd / 2:.5f} {REF_RAMP[0]:.4g} {vdd / 2:.5f} {REF_RAMP[1]:.4g} {value:.5f})"
+                text += f"V{pair}_ref{k}{side} {pair}_ref{k}{side} 0 {source}\n"
+    return text
+
+
+def lane_instance(delay_trim):
+    bits = lambda p: " ".join(f"{p}_msb{i}" for i in range(4)) + " " + " ".join(f"{p}_lsb{i}" for i in range(4))
+    trims = lambda p: " ".join(f"{p}_trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
+    refs = lambda p: " ".join(f"{p}_ref{k}{s}" for k in (1, 2, 3) for s in "pn")
+    qs = lambda p: " ".join(f"{p}_q{k}{e}" for e in "rf" for k in (1, 2, 3))
+    return (f"Xlane vdd_tx vss_tx vdd_rx 0 ck0 ck90 ck180 ck270 ck4 ck4b iref\n"
+            f"+ {bits('a')} {bits('b')}\n+ {trims('a')}\n+ {trims('b')}\n"
+            f"+ a_nbias_buffer a_nbias_delay b_nbias_buffer b_nbias_delay nbias_clock\n"
+            f"+ {refs('a')} {refs('b')}\n+ {qs('a')} {qs('b')}\n"
+            f"+ a_slicep a_slicen b_slicep b_slicen ck ckb cm1 cm2\n"
+            f"+ a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn lane delay_trim={delay_trim}\n")
+
+
+def deck(title, setup, stimulus, stop, outputs):
+    probes = " ".join(outputs)
+    return f"""* {title}
+.include {setup['header']}
+.param wire={setup['wire']}
+.include {setup['netlist']}
+{''.join(f'.include {path}' + chr(10) for path in setup['levels'])}
+* supplies; the transmitter's ground return carries every current it draws
+Vtx vdd_tx 0 {{vdd}}
+Vtxgnd vss_tx 0 0
+Vrx vdd_rx 0 {{vdd}}
+
+* bias references
+Iref vdd_tx iref {REFERENCE_CURRENT}
+Ia_buffer vdd_rx a_nbias_buffer {REFERENCE_CURRENT}
+Ia_delay vdd_rx a_nbias_delay {REFERENCE_CURRENT}
+Ib_buffer vdd_rx b_nbias_buffer {REFERENCE_CURRENT}
+Ib_delay vdd_rx b_nbias_delay {REFERENCE_CURRENT}
+Iclock vdd_rx nbias_clock {REFERENCE_CURRENT}
+
+{lane_instance(setup['delay_trim'])}
+{stimulus}
+* go straight to gmin and source stepping, because the self-biased clock converter sits at its trip point
+.option noopiter
+.save {probes}
+.tran 1p {stop:.4g} 0 2p
+.control
+run
+wrdata {title.split()[0]}.txt {probes}
+.endc
+.end
+"""
+
+
+def clock_sources():
+    text = ""
+    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        text += pulse(name, name, FIRST_EDGE + k * UI, FRAME)
+    text += pulse("ck4", "ck4", FIRST_EDGE + UI / 2, 2 * UI)
+    text += pulse("ck4b", "ck4b", FIRST_EDGE + UI / 2 + UI, 2 * UI)
+    return text
+
+
+SLICE_PROBES = ["v(a_slicep)", "v(a_slicen)", "v(b_slicep)", "v(b_slicen)"]
+CLOCK_PROBES = ["v(ck)", "v(ckb)"]
+Q_PROBES = [f"v({p}_q{k}{e})" for p in PAIRS for e in "rf" for k in (1, 2, 3)]
+PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)", "v(a_rxp)", "v(a_rxn)", "v(cm1)", "v(cm2)"]
+
+
+def run_levels(setup, vdd, codes, folder):
+    """Hold each level on both pairs and read the settled levels at the slicer input."""
+    order = [3, 0, 1, 2, 3]
+    holds = [FIRST_HOLD] + [HOLD] * 4
+    symbols_per = [int(round(h / UI)) for h in holds]
+    levels = np.concatenate([np.full(n, level) for level, n in zip(order, symbols_per)])
+    launch = FIRST_EDGE + FIRST_HOLD + DATA_LAUNCH
+    stop = launch + 4 * HOLD + MAX_LATENCY
+    levels = np.concatenate([levels, np.full(int(stop / UI) + 8, 3)])
+    stimulus = clock_sources() + data_sources({p: levels for p in PAIRS}, vdd) + trim_lines(codes)
+    stimulus += reference_lines({p: [0, 0, 0] for p in PAIRS}, {p: vdd / 2 for p in PAIRS}, vdd)
+    text = deck("levels run", setup, stimulus, stop, SLICE_PROBES)
+    path = folder / "levels.sp"
+    path.write_text(text)
+    print(f"levels run: {stop * 1e9:.1f} ns", flush=True)
+    spice.run(path, folder)
+    columns = measure.load_columns(folder / "levels.txt", SLICE_PROBES)
+    time = columns[0]
+
+    results = {}
+    for index, pair in enumerate(PAIRS):
+        positive, negative = columns[1 + 2 * index], columns[2 + 2 * index]
+        try:
+            results[pair] = settled_levels(time, positive - negative, (positive + negative) / 2, launch)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"pair {pair}: {error}") from error
+        print(f"pair {pair}: levels {np.round(results[pair]['levels'] * 1e3, 1)} mV, "
+              f"latency {results[pair]['latency'] * 1e12:.0f} ps, common mode {results[pair]['common_mode']:.3f} V",
+              flush=True)
+    return results
+
+
+def settled_levels(time, diff, common, launch):
+    """Levels 0 to 3 after a held level 3, each held for HOLD from launch, read at the slicer input."""
+    top = measure.mean_over(time, diff, launch - 0.3e-9, launch)
+    if top <= 0:
+        raise measure.MeasurementError(f"level 3 reads {top * 1e3:.1f} mV before the first transition")
+
+    # latency from the level 3 to level 0 transition
+    falls = measure.crossings(time, diff, top / 2, "fall")
+    falls = falls[falls > launch]
+    if falls.size == 0:
+        raise measure.MeasurementError("no level 3 to 0 transition at the slicer input")
+    latency = falls[0] - launch
+    if latency > MAX_LATENCY - 0.2e-9:
+        raise measure.MeasurementError(f"latency {latency * 1e12:.0f} ps is beyond the run")
+
+    # settled level at the end of each hold
+    settled = []
+    for step in range(4):
+        end = launch + (step + 1) * HOLD + latency
+        settled.append(measure.mean_over(time, diff, end - LEVEL_WINDOW, end))
+    settled = np.array(settled)
+    if not np.all(np.diff(settled) > 0):
+        raise measure.MeasurementError(f"levels at the slicer input are not monotonic: {np.round(settled * 1e3, 1)} mV")
+    return {
+        "levels": settled,
+        "thresholds": (settled[:-1] + settled[1:]) / 2,
+        "common_mode": measure.mean_over(time, common, launch, launch + 4 * HOLD),
+        "latency": latency,
+    }
+
+
+def run_prbs(setup, vdd, codes, levels, folder):
+    """Send Gray-coded PRBS7 on both pairs and decode both clock edges."""
+    stop = SETTLE + (prbs.PERIOD + 2) * UI + READ_AFTER_EDGE + 0.1e-9
+    count = int(np.ceil(stop / UI)) + 8
+    sent = {"a": prbs.pattern(), "b": prbs.pattern(offset=SECOND_PAIR_OFFSET)}
+
+    # start on the levels run's held level 3, whose operating point is known to converge
+    preamble = np.full(PREAMBLE, 3)
+    streams = {p: np.concatenate([preamble, np.resize(sent[p], count - PREAMBLE)]) for p in PAIRS}
+    stimulus = clock_sources() + data_sources(streams, vdd) + trim_lines(codes)
+    stimulus += reference_lines({p: levels[p]["thresholds"] for p in PAIRS},
+                                {p: levels[p]["common_mode"] for p in PAIRS}, vdd, ramp=True)
+    probes = SLICE_PROBES + CLOCK_PROBES + Q_PROBES + PAD_PROBES + ["i(Vtxgnd)"]
+    text = deck("prbs run", setup, stimulus, stop, probes)
+    path = folder / "prbs.sp"
+    path.write_text(text)
+    print(f"prbs run: {stop * 1e9:.1f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)
+    spice.run(path, folder)
+    columns = dict(zip(["time"] + probes, measure.load_columns(folder / "prbs.txt", probes)))
+    return evaluate(columns, sent, vdd)
+
+
+def decisions(columns, pair, vdd):
+    """Levels decided at each sampling edge after the settling time, in time order."""
+    time = columns["time"]
+    edges = []
+    for clock, edge in (("v(ck)", "r"), ("v(ckb)", "f")):
+        for instant in measure.crossings(time, columns[clock], vdd / 2, "rise"):
+            if SETTLE <= instant and instant + READ_AFTER_EDGE <= time[-1]:
+                edges.append((instant, edge))
+    edges.sort()
+    if len(edges) < prbs.PERIOD:
+        raise measure.MeasurementError(f"pair {pair}: only {len(edges)} sampling edges after settling")
+    edges = edges[: prbs.PERIOD]
+    instants = np.array([instant for instant, _ in edges])
+    thermometer = np.zeros((3, len(edges)), dtype=int)
+    for k in (1, 2, 3):
+        for edge in "rf":
+            picked = [i for i, (_, e) in enumerate(edges) if e == edge]
+            read = measure.sample(time, columns[f"v({pair}_q{k}{edge})"], instants[picked] + READ_AFTER_EDGE)
+            thermometer[k - 1, picked] = read > vdd / 2
+    return instants, prbs.levels_from_thermometer(*thermometer)
+
+
+def evaluate(columns, sent, vdd):
+    time = columns["time"]
+    results = {"bit_errors": 0, "bits_checked": 0}
+    eyes, sweeps = [], []
+    offsets = np.arange(-UI, UI + 1e-13, 2e-12)
+    for pair in PAIRS:
+        instants, received = decisions(columns, pair, vdd)
+        alignment = measure.align(sent[pair], received)
+        results["bit_errors"] += alignment.bit_errors
+        results["bits_checked"] += alignment.bits_checked
+        expected = np.roll(sent[pair], -alignment.lag)[: len(received)]
+        diff = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
+        heights = measure.eye_heights(measure.sample(time, diff, instants), expected)
+        eyes.append(heights)
+        sweep = [min(measure.eye_heights(measure.sample(time, diff, instants + offset), expected))
+                 for offset in offsets]
+        sweeps.append(sweep)
+        print(f"pair {pair}: lag {alignment.lag}, {alignment.bit_errors} errors in {alignment.bits_checked} bits, "
+              f"eyes {np.round(np.array(heights) * 1e3, 1)} mV", flush=True)
+    worst_sweep = np.min(np.array(sweeps), axis=0)
+    results["eye_min_mv"] = float(np.min(eyes)) * 1e3
+    results["eye_centre_offset_ps"] = float(offsets[np.argmax(worst_sweep)]) * 1e12
+    results["eye_centre_mv"] = float(np.max(worst_sweep)) * 1e3
+
+    # duty over the checked window
+    window = time >= SETTLE
+    duties = np.concatenate([measure.duty_cycles(time[window], columns[c][window], vdd / 2) for c in CLOCK_PROBES])
+    results["duty_min_pct"] = float(np.min(duties))
+    results["duty_max_pct"] = float(np.max(duties))
+
+    # energy over whole clock periods
+    start = SETTLE
+    stop = start + np.floor((time[-1] - start - 0.2e-9) / (2 * UI)) * 2 * UI
+    results["energy_pj_bit"] = measure.energy_pj_per_bit(time, columns["i(Vtxgnd)"], vdd, BIT_RATE, start, stop)
+    return results
+
+
+def setup_for(corner, folder, behavioural, wire, delay_trim):
+    """Header, cells and levels above them, from signoff or from the tree."""
+    circuits = spice.ROOT / "circuits"
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(spice.header_text(corner))
+    if netlist is None or behavioural:
+        netlist = folder / "cells.spice"
+        parts = []
+        for cell in CELLS:
+            source = circuits / "behavioural" / f"{cell}.sp" if cell in behavioural else circuits / f"{cell}.sp"
+            if not source.is_file():
+                raise spice.SimulationError(f"no netlist for {cell} at {source}")
+            parts.append(source.read_text())
+        netlist.write_text("\n".join(parts))
+    levels = [circuits / "channel_pair.sp"] + [circuits / f"{name}.sp" for name in LEVELS]
+    for path in levels:
+        if not path.is_file():
+            raise spice.SimulationError(f"missing {path}")
+    return {"header": header, "netlist": netlist, "levels": levels, "wire": wire, "delay_trim": delay_trim}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the lane: one group of transistors through the channel.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--behavioural", default="", help="comma-separated cells taken from circuits/behavioural")
+    parser.add_argument("--wire", type=float, default=1.0)
+    parser.add_argument("--delay-trim", type=float, default=1.0, help="rx_delay_match trim, for the centring sweep")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "lane" / args.corner).resolve()
+    behavioural = [cell for cell in args.behavioural.split(",") if cell]
+    if "all" in behavioural:
+        behavioural = list(CELLS)
+    unknown = set(behavioural) - set(CELLS)
+    if unknown:
+        parser.error(f"unknown cells {sorted(unknown)}")
+    if behavioural and "SIGNOFF_DIR" in os.environ:
+        parser.error("behavioural stand-ins never run under signoff")
+
+    start = cpu_children()
+    try:
+        spice.prepare(folder)
+        vdd = float(spice.corner(args.corner)["vdd"])
+        setup = setup_for(args.corner, folder, behavioural, args.wire, args.delay_trim)
+        print(f"lane at {args.corner} in {folder}" + (f", behavioural: {','.join(behavioural)}" if behavioural else ""),
+              flush=True)
+        codes = {p: [MIDSCALE] * 3 for p in PAIRS}
+        levels = run_levels(setup, vdd, codes, folder)
+        results = run_prbs(setup, vdd, codes, levels, folder)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lane FAILED: {error}", file=sys.stderr)
+        return 1
+
+    for pair in PAIRS:
+        for k, threshold in enumerate(levels[pair]["thresholds"], start=1):
+            print(f"threshold_{pair}{k}_mv = {threshold * 1e3:.2f}")
+    for name in ("bit_errors", "bits_checked"):
+        print(f"{name} = {results[name]}")
+    for name in ("eye_min_mv", "eye_centre_offset_ps", "eye_centre_mv", "duty_min_pct", "duty_max_pct",
+                 "energy_pj_bit"):
+        print(f"{name} = {results[name]:.4g}")
+    print(f"cpu_seconds = {cpu_children() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

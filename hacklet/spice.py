@@ -1,0 +1,136 @@
+"""ngspice runs on the ASAP7 kit"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hacklet.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines that mean a run did not finish, even where ngspice exits with 0
+FATAL = [
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"^\s*error\s*(:|on\b|in\b)", re.I | re.M),
+    re.compile(r"could not find", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"unable to find definition", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"fatal", re.I),
+    re.compile(r"solution failed", re.I),
+    re.compile(r"iteration limit reached", re.I),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(root) / "asap7"
+    if not kit.is_dir():
+        raise SimulationError(f"no asap7 kit under {root}")
+    return kit
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; the limits give {sorted(table)}")
+    return table[name]
+
+
+def header_text(name):
+    entry = corner(name)
+    models = pdk_root() / "models" / "ngspice" / MODEL_FILES[entry["process"]]
+    lines = [f"* {name}", f".include {models}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, corner_name=None):
+    """Make a run folder with .spiceinit and, outside signoff, the corner's header."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = pdk_root() / "models" / "osdi" / "bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hs\nset wr_singlescale\nset wr_vecnames\nosdi {osdi}\n")
+    if corner_name is not None:
+        (folder / "header.spice").write_text(header_text(corner_name))
+    return folder
+
+
+def check_log(text, where="ngspice"):
+    for pattern in FATAL:
+        match = pattern.search(text)
+        if match:
+            line = text[max(0, text.rfind("\n", 0, match.start()) + 1):text.find("\n", match.end())]
+            raise SimulationError(f"{where}: {line.strip()}")
+
+
+def run(deck, folder, timeout=3600, echo=False):
+    """Run one deck in batch mode in folder and return its log; raise on any failure."""
+    folder = Path(folder)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    log = folder / (Path(deck).stem + ".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: no result after {timeout} s") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if echo:
+        sys.stdout.write(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {done.returncode}; see {log}")
+    check_log(text, str(deck))
+    return text
+
+
+def cpu_seconds(log_text):
+    """CPU time that ngspice reports at the end of a batch run."""
+    found = re.findall(r"Total elapsed time.*?=\s*([0-9.]+)|Total CPU time.*?:\s*([0-9.]+)", log_text)
+    values = [float(a or b) for a, b in found]
+    return sum(values)
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: header and columns disagree or no data")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def measures(log_text):
+    """Values of .meas and print lines in a log, as name = number."""
+    values = {}
+    for name, number in re.findall(r"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*([-+0-9.eE]+)", log_text, re.M):
+        try:
+            values[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return values

@@ -1,0 +1,134 @@
+"""Lane bench measurements on synthetic waveforms"""
+
+import numpy as np
+import pytest
+
+from hacklet import lane, measure, prbs
+
+VDD = 0.7
+STEP = 1e-12
+LEVEL_VOLTS = np.array([-0.15, -0.05, 0.05, 0.15])
+
+
+def square(time, period, delay, duty=0.5):
+    phase = np.mod(time - delay, period) / period
+    return np.where(phase < duty, VDD, 0.0)
+
+
+def held(time, instants, values, before):
+    """A waveform that takes values[i] from instants[i] on."""
+    index = np.searchsorted(instants, time, side="right") - 1
+    out = np.where(index >= 0, np.asarray(values)[np.clip(index, 0, None)], before)
+    return out.astype(float)
+
+
+def synthetic_run(sent, lag=0, eye_scale=(1.0, 1.0), duty=0.5, current=10e-3, flip=None):
+    """Ideal lane waveforms: both pairs carry sent, decided exactly at each sampling edge."""
+    stop = lane.SETTLE + (prbs.PERIOD + 6) * lane.UI
+    time = np.arange(0, stop, STEP)
+    first = 0.5 * lane.UI
+    columns = {"time": time}
+    columns["v(ck)"] = square(time, 2 * lane.UI, first, duty)
+    columns["v(ckb)"] = square(time, 2 * lane.UI, first + lane.UI, duty)
+    edges = first + lane.UI * np.arange(int(stop / lane.UI) + 1)
+
+    for pair, scale in zip(lane.PAIRS, eye_scale):
+        stream = np.resize(np.roll(sent[pair], -lag), edges.size)
+
+        # slicer input flat over each UI centred on its edge, with the inner eye shrunk by scale
+        volts = LEVEL_VOLTS[stream] * np.where(np.abs(LEVEL_VOLTS[stream]) < 0.1, scale, 1.0)
+        diff = held(time, edges - lane.UI / 2, volts, volts[0])
+        columns[f"v({pair}_slicep)"] = 0.5 + diff / 2
+        columns[f"v({pair}_slicen)"] = 0.5 - diff / 2
+
+        # slicer outputs hold from 20 ps after their own edge
+        for edge_name, offset in (("r", 0), ("f", 1)):
+            own = edges[offset::2]
+            for k in (1, 2, 3):
+                decided = (stream[offset::2] >= k).astype(float) * VDD
+                if flip is not None and flip[0] == pair and flip[1] == k:
+                    target = np.argmin(np.abs(own - flip[2]))
+                    decided[target] = VDD - decided[target]
+                columns[f"v({pair}_q{k}{edge_name})"] = held(time, own + 20e-12, decided, 0.0)
+    columns["i(Vtxgnd)"] = np.full(time.size, current)
+    return columns
+
+
+SENT = {"a": prbs.pattern(), "b": prbs.pattern(offset=lane.SECOND_PAIR_OFFSET)}
+
+
+def test_clean_run_has_no_errors_and_known_figures():
+    print("ideal waveforms: no errors, 508 bits, eye 100 mV, duty 50 %, energy from 10 mA")
+    results = lane.evaluate(synthetic_run(SENT, lag=17), SENT, VDD)
+    assert results["bit_errors"] == 0
+    assert results["bits_checked"] == 508
+    assert results["eye_min_mv"] == pytest.approx(100, abs=0.5)
+    assert results["duty_min_pct"] == pytest.approx(50, abs=0.5)
+    assert results["duty_max_pct"] == pytest.approx(50, abs=0.5)
+    assert results["energy_pj_bit"] == pytest.approx(VDD * 10e-3 / 32e9 * 1e12, rel=1e-3)
+
+
+def test_planted_decision_error_is_counted():
+    print("one slicer flipped once: one Gray bit wrong")
+    time_of_error = lane.SETTLE + 40.5 * lane.UI
+    results = lane.evaluate(synthetic_run(SENT, flip=("b", 2, time_of_error)), SENT, VDD)
+    assert 1 <= results["bit_errors"] <= 2
+
+
+def test_worst_eye_is_picked_in_either_order():
+    print("inner eye shrunk on one pair, then on the other")
+    first = lane.evaluate(synthetic_run(SENT, eye_scale=(0.4, 1.0)), SENT, VDD)
+    second = lane.evaluate(synthetic_run(SENT, eye_scale=(1.0, 0.4)), SENT, VDD)
+    assert first["eye_min_mv"] == pytest.approx(40, abs=0.5)
+    assert second["eye_min_mv"] == pytest.approx(40, abs=0.5)
+
+
+def test_duty_error_reads_both_ways():
+    print("ck at 40 % duty: ck reads 40, ckb 40 too, so both bounds move the right way")
+    results = lane.evaluate(synthetic_run(SENT, duty=0.4), SENT, VDD)
+    assert results["duty_min_pct"] == pytest.approx(40, abs=0.5)
+    assert results["duty_max_pct"] == pytest.approx(40, abs=0.5)
+
+
+def test_short_run_fails():
+    print("a run cut short of 127 edges must fail")
+    columns = synthetic_run(SENT)
+    keep = columns["time"] < lane.SETTLE + 100 * lane.UI
+    with pytest.raises(measure.MeasurementError):
+        lane.evaluate({name: values[keep] for name, values in columns.items()}, SENT, VDD)
+
+
+def test_negative_supply_current_fails():
+    print("a supply current of the wrong sign must fail")
+    with pytest.raises(ValueError):
+        lane.evaluate(synthetic_run(SENT, current=-10e-3), SENT, VDD)
+
+
+def level_steps(latency, levels=LEVEL_VOLTS, top=0.15):
+    launch = 1.0e-9
+    time = np.arange(0, launch + 4 * lane.HOLD + 2.5e-9, STEP)
+    starts = launch + latency + lane.HOLD * np.arange(4)
+    diff = held(time, starts, levels, top)
+    return time, diff, 0.5 + 0 * diff, launch
+
+
+def test_settled_levels_known_answer():
+    print("levels -150, -50, 50, 150 mV after 800 ps of latency")
+    time, diff, common, launch = level_steps(0.8e-9)
+    found = lane.settled_levels(time, diff, common, launch)
+    assert found["levels"] == pytest.approx(LEVEL_VOLTS, abs=1e-4)
+    assert found["thresholds"] == pytest.approx([-0.1, 0.0, 0.1], abs=1e-4)
+    assert found["latency"] == pytest.approx(0.8e-9, abs=2e-12)
+    assert found["common_mode"] == pytest.approx(0.5)
+
+
+def test_settled_levels_refuse_garbled_steps():
+    print("swapped levels, inverted polarity and a missing transition must fail")
+    time, diff, common, launch = level_steps(0.8e-9, levels=LEVEL_VOLTS[[0, 2, 1, 3]])
+    with pytest.raises(measure.MeasurementError):
+        lane.settled_levels(time, diff, common, launch)
+    time, diff, common, launch = level_steps(0.8e-9)
+    with pytest.raises(measure.MeasurementError):
+        lane.settled_levels(time, -diff, common, launch)
+    with pytest.raises(measure.MeasurementError):
+        lane.settled_levels(time, np.full(time.size, 0.15), common, launch)
