@@ -33,6 +33,15 @@ N4pn ck b3p vss vss nmos_lvt nfin=12 l=20n
 N4np ckb b3n vdd vdd pmos_lvt nfin=12 l=20n
 N4nn ckb b3n vss vss nmos_lvt nfin=12 l=20n
 
+* delay the sampling clock toward the data eye centre
+* The data path (CTLE and one delay stage) is faster than this clock path less the channel's
+* even-mode lag, so the clock is slowed here and rx_delay_match trims the rest. Loads on the first
+* and third inverters add delay without adding stages, whose trip-point bias hurts the operating point.
+Cdelay1p b1p vss {1f*cfactor}
+Cdelay1n b1n vss {1f*cfactor}
+Cdelay3p b3p vss {2f*cfactor}
+Cdelay3n b3n vss {2f*cfactor}
+
 * wire loads
 Cw_ap ap vss {0.15f*wire*cfactor}
 Cw_an an vss {0.15f*wire*cfactor}

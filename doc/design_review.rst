@@ -23,8 +23,8 @@ First review
    * - 2
      - The slicers sampled 8.7 to 15.5 ps before the eye centre, because dispersion delays the data eye behind the forwarded clock.
      - Serious
-     - ``rx_delay_match`` has a load trim. Its setting at tt comes from a sweep of the sampling instant against the data in the tt lane run (``eye_centre_offset_ps``), and is the default of ``rx_group``.
-     - Lane bench at tt (``eye_centre_offset_ps``). Centring from the model is *pending*.
+     - ``rx_delay_match`` has a load trim, and its setting at tt (the default ``delay_trim`` of ``rx_group`` and ``lane``) comes from a sweep of the trim in the tt lane and from the lane's sweep of the sampling instant against the data (``eye_centre_offset_ps``). In this design the receiver's clock path is about 40 ps and the channel's common mode 26 ps slower than the data, which is the opposite sign, so ``rx_cml_to_cmos`` also carries a fixed clock delay (see ``doc/lane.rst``).
+     - Lane bench at tt (``eye_centre_offset_ps``) and the trim sweep in ``doc/lane.rst``. Centring from the model is *pending*.
    * - 3
      - A few millivolts of offset in the clock path set the duty cycle, at 1.1 to 1.3 % per millivolt.
      - Serious

@@ -37,3 +37,5 @@ Lane
 **With the clocks fixed, the PRBS run's operating point still failed where the levels run's converged.** The only difference was the first word, which set some latches against their held state. The PRBS run now begins with two words of level 3, the state of the levels run, before the periodic pattern.
 
 **Step 8 of the block-by-block swap (real ``tx_odt`` and ``tx_bias`` or ``tx_cm_switch`` among behavioural transmitter blocks) never reached an operating point**, in either order of the two blocks. The behavioural driver's controlled current sources and a real bias mirror did not converge together. The step was left out, and the next step, with the bias, the switches and the driver all real, ran.
+
+**With every block on transistors the lane made no error, but sampled 13 ps before the eye centre, with a worst eye of 41 mV where 64 mV was open at the centre.** The receiver's clock path (AC coupling, three CML stages and the CMOS converter) takes about 40 ps and the channel's common mode lags the data by 26 ps, while the data path (CTLE and one delay stage) takes about 6 ps, so the delay match could not be trimmed far enough. Loads on two inverters of ``rx_cml_to_cmos`` first added 32 ps, which overshot to 19 ps after the centre (worst eye 55 mV), and were halved. ``rx_delay_match`` is then trimmed to the centre at tt.

@@ -35,10 +35,10 @@ REF_RAMP = (0.5e-9, 1.5e-9)
 READ_AFTER_EDGE = 200e-12
 
 # levels run: level 3, then 0, 1, 2, 3, each held for HOLD
-HOLD = 1.25e-9
+HOLD = 1.0e-9
 FIRST_HOLD = 1e-9
 LEVEL_WINDOW = 0.4e-9
-MAX_LATENCY = 2.2e-9
+MAX_LATENCY = 1.6e-9
 
 
 def cpu_children():
@@ -120,7 +120,8 @@ def lane_instance(delay_trim):
             f"+ a_nbias_buffer a_nbias_delay b_nbias_buffer b_nbias_delay nbias_clock\n"
             f"+ {refs('a')} {refs('b')}\n+ {qs('a')} {qs('b')}\n"
             f"+ a_slicep a_slicen b_slicep b_slicen ck ckb cm1 cm2\n"
-            f"+ a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn lane delay_trim={delay_trim}\n")
+            f"+ a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn lane"
+            + ("\n" if delay_trim is None else f" delay_trim={delay_trim}\n"))
 
 
 def deck(title, setup, stimulus, stop, outputs):
@@ -346,7 +347,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--behavioural", default="", help="comma-separated cells taken from circuits/behavioural")
     parser.add_argument("--wire", type=float, default=1.0)
-    parser.add_argument("--delay-trim", type=float, default=1.0, help="rx_delay_match trim, for the centring sweep")
+    parser.add_argument("--delay-trim", type=float, default=None,
+                        help="rx_delay_match trim in place of the design value, for the centring sweep")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "lane" / args.corner).resolve()

@@ -22,12 +22,12 @@ def eye(folder, output, corner):
     edges = np.sort(np.concatenate([measure.crossings(time, columns[c], vdd / 2, "rise") for c in lane.CLOCK_PROBES]))
     edges = edges[(edges > lane.SETTLE) & (edges + lane.UI < time[-1])]
 
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=90, sharey=True)
     offsets = np.linspace(-lane.UI, lane.UI, 201)
     for axis, pair in zip(axes, lane.PAIRS):
         diff = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
         for edge in edges:
-            axis.plot(offsets * 1e12, np.interp(edge + offsets, time, diff) * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+            axis.plot(offsets * 1e12, np.interp(edge + offsets, time, diff) * 1e3, color="tab:blue", lw=0.4, antialiased=False)
         axis.axvline(0, color="k", lw=0.8, ls="--")
         axis.set_title(f"pair {pair}, {len(edges)} edges")
         axis.set_xlabel("time from sampling edge (ps)")

@@ -1,0 +1,148 @@
+Lane bench
+==========
+
+The lane bench (``python -m hacklet.lane``, ``make lane``) runs one group, two pairs and their ghost clock, from the bench clocks and data through the transmitter, two channel ladders and the bench DRAM receiver to the slicer outputs. Signoff runs it as the bench ``lane`` at every corner, with the cells it lists taken from ``$SIGNOFF_NETLIST``.
+
+How it measures
+---------------
+
+The bench makes two transients, each from an operating point.
+
+1. The levels run holds level 3 on both pairs, then levels 0, 1, 2 and 3 for 1 ns each. The settled differential voltage at the slicer input (the delay-match output) is averaged over the last 0.4 ns of each hold, after the latency that the 3-to-0 transition shows. The three reference thresholds are the midpoints of adjacent levels, at the common mode measured there.
+2. The PRBS run starts with two words of level 3, the levels run's state, so both runs solve the same operating point. The reference sources start at vdd/2, as in the levels run, and reach their thresholds by 1.5 ns. Then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first.
+
+From 5 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is a sampling instant. The three slicers of that edge are read 200 ps later, their thermometer code gives the level, and the first 127 levels of each pair are aligned cyclically with the sent pattern. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``bit_errors``, ``bits_checked``
+     - Gray bits wrong over 127 symbols on each pair, and the bits compared (508).
+   * - ``eye_min_mv``
+     - Smallest of the six eyes (three a pair) at the slicer input at the sampling instants: the lowest sample of the upper level less the highest sample of the lower one.
+   * - ``eye_centre_offset_ps``, ``eye_centre_mv``
+     - Where the worst eye is largest when every sampling instant is moved by the same offset, in 2 ps steps over one UI each way, and that eye. A positive offset means that the eye centre comes after the clock edge.
+   * - ``duty_min_pct``, ``duty_max_pct``
+     - Duty cycle of every whole cycle of ``ck`` and ``ckb`` at the slicer pins from 5 ns on.
+   * - ``energy_pj_bit``
+     - vdd times the mean current of the transmitter's ground return, over whole clock periods from 5 ns on, divided by 32 Gb/s. It holds every transmitter current, the driver current through the far-end termination and the bench's 100 uA reference.
+   * - ``threshold_*_mv``, ``cpu_seconds``
+     - The thresholds used, and the CPU time of the ngspice runs.
+
+A clean run proves only that those 508 bits were received. ngspice's devices are noiseless in transient, so it says nothing about an error rate.
+
+Bring-up at tt
+--------------
+
+The lane was first closed with every block behavioural (``circuits/behavioural/``), and then each block was replaced by its transistor netlist, one at a time, with the lane run again at tt after each swap. The bench itself changed during the sequence (the clock start-up and the PRBS preamble below), so the rows are each run as it was made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Blocks on transistors
+     - Bit errors of 508
+     - Worst eye, mV
+     - Note
+   * - 0
+     - none
+     - 0
+     - 77.4
+     - behavioural lane
+   * - 1
+     - ``rx_termination``
+     - 0
+     - 77.4
+     -
+   * - 2
+     - + ``rx_slicer``
+     - 0
+     - 77.4
+     -
+   * - 3
+     - + ``rx_data_buffer``
+     - 0
+     - 38.1
+     - the CTLE's gain is below 0 dB at DC
+   * - 4
+     - + ``rx_delay_match``
+     - 0
+     - 46.4
+     -
+   * - 5
+     - + ``rx_clock_buffer``
+     - 100
+     - -49.7
+     - sampling on the eye's edge, clock path 40 ps slower than the stand-in
+   * - 6
+     - + ``rx_cml_to_cmos``
+     - 33
+     - 1.3
+     - sampling 27 ps before the eye centre
+   * - 7
+     - + ``tx_odt``
+     - 33
+     - 1.3
+     -
+   * - 8
+     - + ``tx_bias`` or ``tx_cm_switch``
+     - no run
+     -
+     - no operating point with the behavioural driver
+   * - 9
+     - + ``tx_bias``, ``tx_cm_switch``
+     - 30
+     - 2.1
+     -
+   * - 10
+     - + ``tx_driver``
+     - 96
+     - -44.1
+     -
+   * - 11
+     - + ``tx_mux4``
+     - 98
+     - -49.0
+     - the real mux moves the data 28 ps later at the pads
+   * - 12
+     - all twelve
+     - 0
+     - 41.2
+     - sampling 13 ps before the eye centre
+
+Steps 5 to 11 show the receiver's clock path, 40 ps from the CM1 - CM2 crossing to the slicer clock, against a data path of about 6 ps. With the channel's even mode 26 ps behind the odd mode, the slicers sampled near the eye's edge whenever the transmitter side left the clock a little late. The fix and the centring are in the next section.
+
+Centring at tt
+--------------
+
+With all twelve blocks on transistors, loads on two inverters of ``rx_cml_to_cmos`` slow the sampling clock by about 16 ps (``doc/failures.rst`` has how that was found). The lane was then run with the ``rx_delay_match`` trim at three values, all else equal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``delay_trim``
+     - Bit errors of 508
+     - Worst eye, mV
+     - Eye centre against the sampling instant, ps
+     - Worst eye at the centre, mV
+   * - 1.0
+     - 0
+     - 61.1
+     - -3
+     - 63.6
+   * - 1.3
+     - 0
+     - 52.0
+     - +11
+     - 63.8
+   * - 1.6
+     - 0
+     - 31.5
+     - +29
+     - 63.6
+
+The design value is ``delay_trim = 1``, the default of ``rx_group`` and ``lane``, which puts the sampling instant 3 ps after the eye centre, one sweep step from it. Each run took about 1810 CPU seconds, of which the PRBS run is about three quarters.
+
+.. image:: plots/eye_tt.png

@@ -26,7 +26,21 @@ All figures come from the schematic netlists (no layout exists) with estimated w
 
 | Figure | Value | Run |
 |---|---|---|
-| Bit errors, both pairs, tt | see below | `make lane` (lane bench, 508 bits) |
+| Bit errors, both pairs, Gray-coded PRBS7 | 0 of 508 | lane bench at tt (`make lane`), schematic |
+| Worst of six eyes at the slicer input, at the sampling instants | 61.1 mV | same run |
+| Eye centre against the sampling instant | 3 ps before it, where the worst eye is 63.6 mV | same run |
+| Sampling-clock duty at the slicer pins, per cycle | 50.24 to 51.21 % | same run |
+| Transmitter energy of the group, clock buffers included | 0.50 pJ/bit | same run |
+| Lane CPU time, both transients | 1810 s | same run |
+| Level ratio at the pad, mid-scale trim, no mismatch | 0.998 | `benches/blocks/tx_driver_levels.sp` at tt, schematic |
+| Trim range of one segment, no mismatch | -14.5 / +13.3 % of the step | `benches/blocks/tx_driver_trim.sp` at tt, schematic |
+| Ghost clock CM1 - CM2 at the pads | 76.4 mVpp | `benches/blocks/tx_cm_switch_group.sp` at tt, schematic |
+| Clock feedthrough onto held data, no mismatch | 5.7 mVpp | same run |
+| Channel loss SDD21 at 4 GHz, without pads | 4.00 dB | `tests/test_channel.py`, ngspice AC of the ladder |
+
+Signoff runs the lane at ss_hot, ss_cold and ff_cold too and prints those figures. The lane is closed at tt only.
+
+![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
 The signoff rows that are not met yet, and the parts not built yet, stand in `signoff/pending` with their reasons. The design review and its coverage are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
