@@ -6,6 +6,14 @@ Ccouplep ckp ap {30f*cfactor}
 Ccouplen ckn an {30f*cfactor}
 Rselfp ap b1p {40k*rfactor}
 Rselfn an b1n {40k*rfactor}
+
+* idle state: with the forwarded clock stopped, the self-biased inverters would sit at their trip
+* points and leave every slicer clock at mid-rail, where the lane found no operating point at ss_cold.
+* These weak pulls, about 0.3 uA through the 40 kohm self-bias, hold ck high and ckb low at idle.
+* 2 and 3 Mohm failed at some corner in a bench of the converter and twelve slicers. The price is
+* duty: at ss_cold ck gains 0.7 % and ckb loses 0.7 % (benches/blocks/rx_clock_chain.sp).
+Ridlep ap vdd {1meg*rfactor}
+Ridlen an vss {1meg*rfactor}
 N1pp b1p ap vdd vdd pmos_lvt nfin=2 l=20n
 N1pn b1p ap vss vss nmos_lvt nfin=2 l=20n
 N1np b1n an vdd vdd pmos_lvt nfin=2 l=20n

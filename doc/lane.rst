@@ -6,9 +6,9 @@ The lane bench (``python -m hacklet.lane``, ``make lane``) runs one group, two p
 How it measures
 ---------------
 
-The bench makes two transients, each from an operating point.
+The bench makes two transients, each from an operating point, which ngspice finds by gmin stepping or else by source stepping. The clock converter's idle pulls give the slicers a known state there (``doc/failures.rst`` has the case at ss_cold).
 
-1. The levels run holds level 3 on both pairs, then levels 0, 1, 2 and 3 for 1 ns each. The settled differential voltage at the slicer input (the delay-match output) is averaged over the last 0.4 ns of each hold, after the latency that the 3-to-0 transition shows. The three reference thresholds are the midpoints of adjacent levels, at the common mode measured there.
+1. The levels run holds level 3 on both pairs, then levels 0, 1, 2 and 3 for 1 ns each. The mux flops start from the state the operating point gave them, so a few stale symbols reach the slicer input first. The 3-to-0 transition is the last fall through half the final level 3, since the steps after it only rise, and gives the latency. The settled differential voltage at the slicer input (the delay-match output) is averaged over the last 0.4 ns of each hold, after that latency. The three reference thresholds are the midpoints of adjacent levels, at the common mode measured there.
 2. The PRBS run starts with two words of level 3, the levels run's state, so both runs solve the same operating point. The reference sources start at vdd/2, as in the levels run, and reach their thresholds by 1.5 ns. Then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first.
 
 From 5 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is a sampling instant. The three slicers of that edge are read 200 ps later, their thermometer code gives the level, and the first 127 levels of each pair are aligned cyclically with the sent pattern. The bench prints:

@@ -146,7 +146,7 @@ Iclock vdd_rx nbias_clock {REFERENCE_CURRENT}
 
 {lane_instance(setup['delay_trim'])}
 {stimulus}
-* go straight to gmin and source stepping, because the self-biased clock converter sits at its trip point
+* skip plain Newton from zero and go straight to gmin stepping, then source stepping, which every lane run has needed
 .option noopiter
 .save {probes}
 .tran 1p {stop:.4g} 0 2p
@@ -206,19 +206,26 @@ def run_levels(setup, vdd, codes, folder):
 
 
 def settled_levels(time, diff, common, launch):
-    """Levels 0 to 3 after a held level 3, each held for HOLD from launch, read at the slicer input."""
-    top = measure.mean_over(time, diff, launch - 0.3e-9, launch)
-    if top <= 0:
-        raise measure.MeasurementError(f"level 3 reads {top * 1e3:.1f} mV before the first transition")
+    """Levels 0 to 3 after a held level 3, each held for HOLD from launch, read at the slicer input.
 
-    # latency from the level 3 to level 0 transition
-    falls = measure.crossings(time, diff, top / 2, "fall")
+    The mux flops start from whatever state the operating point gave them, so the slicer input
+    shows a few stale symbols before the held level 3 arrives. The level 3 to 0 step is therefore
+    found as the last fall through half the final level 3, which the steps 0, 1, 2, 3 after it
+    never cross downwards, and level 3 is read just before that fall.
+    """
+    final = measure.mean_over(time, diff, time[-1] - LEVEL_WINDOW, time[-1])
+    if final <= 0:
+        raise measure.MeasurementError(f"the final level 3 reads {final * 1e3:.1f} mV")
+    falls = measure.crossings(time, diff, final / 2, "fall")
     falls = falls[falls > launch]
     if falls.size == 0:
         raise measure.MeasurementError("no level 3 to 0 transition at the slicer input")
-    latency = falls[0] - launch
+    latency = falls[-1] - launch
     if latency > MAX_LATENCY - 0.2e-9:
         raise measure.MeasurementError(f"latency {latency * 1e12:.0f} ps is beyond the run")
+    top = measure.mean_over(time, diff, falls[-1] - 0.35e-9, falls[-1] - 0.05e-9)
+    if top <= final / 2:
+        raise measure.MeasurementError(f"level 3 reads {top * 1e3:.1f} mV before the first transition")
 
     # settled level at the end of each hold
     settled = []

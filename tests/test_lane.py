@@ -122,6 +122,15 @@ def test_settled_levels_known_answer():
     assert found["common_mode"] == pytest.approx(0.5)
 
 
+def test_settled_levels_after_stale_symbols():
+    print("stale level 0 and level 3 symbols from the flops' first state end 100 ps before launch")
+    time, diff, common, launch = level_steps(0.8e-9)
+    stale = np.where(time < launch - 0.1e-9, np.where(time < launch - 0.5e-9, 0.15, -0.15), diff)
+    found = lane.settled_levels(time, stale, common, launch)
+    assert found["levels"] == pytest.approx(LEVEL_VOLTS, abs=1e-4)
+    assert found["latency"] == pytest.approx(0.8e-9, abs=2e-12)
+
+
 def test_settled_levels_refuse_garbled_steps():
     print("swapped levels, inverted polarity and a missing transition must fail")
     time, diff, common, launch = level_steps(0.8e-9, levels=LEVEL_VOLTS[[0, 2, 1, 3]])

@@ -38,7 +38,7 @@ All figures come from the schematic netlists (no layout exists) with estimated w
 | Clock feedthrough onto held data, no mismatch | 5.7 mVpp | same run |
 | Channel loss SDD21 at 4 GHz, without pads | 4.00 dB | `tests/test_channel.py`, ngspice AC of the ladder |
 
-Signoff runs the lane at ss_hot, ss_cold and ff_cold too and prints those figures. The lane is closed at tt only.
+Signoff runs the lane at ss_hot, ss_cold and ff_cold too and prints those figures. The lane is closed at tt only. At ss_cold the lane bench (`CORNER=ss_cold make lane`, schematic) made 0 errors in 508 bits with a worst eye of 85.1 mV and 0.43 pJ/bit, but ck's duty reached 53.07 % in one cycle, over the 53 % limit, in 2000 CPU seconds. The slow-corner eye and that duty stand in `signoff/pending`.
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
