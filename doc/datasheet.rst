@@ -40,32 +40,61 @@ Operating conditions
      - -15 %
      - -15 %
 
-Lane at the typical corner
---------------------------
+Lane at every corner
+--------------------
 
-The lane bench at tt (``make lane``) runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver. ``doc/lane.rst`` describes how it measures.
+The lane bench runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver, with every segment at mid-scale trim. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 85d9b1a on 2026-12-20, schematic, one run of 508 bits a corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - Bit errors
-     - 0 of 508 bits (127 symbols a pair)
-   * - Levels at the slicer input, pair a
-     - -107.0, -36.8, 39.9 and 115.9 mV
-   * - Reference thresholds, pair a
-     - -71.9, 1.5 and 77.9 mV
+     - 0 of 508
+     - 0 of 508
+     - 0 of 508
+     - 0 of 508
+   * - Levels at the slicer input, pair a (mV)
+     - -110.9, -39.5, 38.1, 114.7
+     - -51.2, -18.6, 17.5, 53.7
+     - -157.2, -56.7, 55.1, 162.1
+     - -101.3, -36.8, 34.6, 105.9
+   * - Reference thresholds, pair a (mV)
+     - -75.2, -0.7, 76.4
+     - -34.9, -0.6, 35.6
+     - -107.0, -0.8, 108.6
+     - -69.1, -1.1, 70.3
    * - Worst of six eyes at the sampling instants
-     - 61.1 mV
-   * - Sampling instant against the eye centre
-     - 3 ps after it
+     - 61.8 mV
+     - 27.0 mV
+     - 85.1 mV
+     - 51.6 mV
+   * - Eye centre against the sampling instant
+     - 3 ps before
+     - 11 ps before
+     - 5 ps after
+     - 3 ps before
    * - Sampling-clock duty at the slicer pins
-     - 50.24 to 51.21 %
+     - 49.64 to 51.80 %
+     - 49.18 to 53.13 %
+     - 49.19 to 53.07 %
+     - 49.95 to 51.06 %
    * - Transmitter energy of the group, at 32 Gb/s
      - 0.50 pJ/bit
+     - 0.42 pJ/bit
+     - 0.43 pJ/bit
+     - 0.56 pJ/bit
    * - CPU time of the bench
-     - 1810 s
+     - 2384 s
+     - 2236 s
+     - 2556 s
+     - 2580 s
+
+The eye at ss_hot (limit 40 mV) and the duty at ss_hot and ss_cold (limit 53 %) are not met, and stand in ``signoff/pending``. At ss_hot the levels at the slicer input are half those at tt, because the driver tails lose current and the receiver's gain falls at 105 C. The worst cycles are those of ck, whose mean duty is 51.33 % at tt, 52.54 % at ss_hot and 51.72 % at ss_cold; it varies from cycle to cycle with the data on the forwarded clock, by up to 1.4 % at ss_cold. The converter's idle pulls add 0.7 % to ck at ss_cold (``doc/failures.rst``).
 
 The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. The figure is 26 % of the 1.9 pJ/bit limit.
 
@@ -154,4 +183,4 @@ The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm 
 Not yet given
 -------------
 
-Energy per bit block by block from the lane, trim ranges with mismatch, area, and every figure at ss_hot, ss_cold and ff_cold from the lane are not given yet. They stand in ``signoff/pending``.
+Energy per bit block by block from the lane, trim ranges with mismatch and area are not given yet. They stand in ``signoff/pending``.

@@ -24,23 +24,31 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 All figures come from the schematic netlists (no layout exists) with estimated wire loads of 0.15 fF a net, and were made by the run named beside them. ngspice's devices are noiseless in transient, so a clean PRBS run proves only that its bits were received; it proves no error rate.
 
-| Figure | Value | Run |
+The lane figures come from the lane bench as `signoff run` ran it in CI, on a clean clone of commit 85d9b1a on 2026-12-20, with every segment at mid-scale trim and the delay match at its tt setting. Each corner's row is one run of 127 symbols a pair, 508 bits.
+
+| Lane, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Bit errors, both pairs, Gray-coded PRBS7 | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
+| Levels at the slicer input, pair a (mV) | -110.9, -39.5, 38.1, 114.7 | -51.2, -18.6, 17.5, 53.7 | -157.2, -56.7, 55.1, 162.1 | -101.3, -36.8, 34.6, 105.9 | |
+| Worst of six eyes at the sampling instants | 61.8 mV | 27.0 mV | 85.1 mV | 51.6 mV | 40 mV at ss_hot and ss_cold |
+| Eye centre against the sampling instant | 3 ps before | 11 ps before | 5 ps after | 3 ps before | |
+| Sampling-clock duty at the slicer pins, per cycle | 49.64 to 51.80 % | 49.18 to 53.13 % | 49.19 to 53.07 % | 49.95 to 51.06 % | 47 to 53 % |
+| Transmitter energy of the group | 0.50 pJ/bit | 0.42 pJ/bit | 0.43 pJ/bit | 0.56 pJ/bit | 1.9 pJ/bit at tt |
+| Lane CPU time, both transients | 2384 s | 2236 s | 2556 s | 2580 s | |
+
+The eye at ss_hot and the duty at ss_hot and ss_cold miss their limits and stand in `signoff/pending`. CI runs the four corners side by side and took 45 minutes, over the 30 minutes the specification aims at.
+
+| Block figure, schematic | Value | Run |
 |---|---|---|
-| Bit errors, both pairs, Gray-coded PRBS7 | 0 of 508 | lane bench at tt (`make lane`), schematic |
-| Worst of six eyes at the slicer input, at the sampling instants | 61.1 mV | same run |
-| Eye centre against the sampling instant | 3 ps before it, where the worst eye is 63.6 mV | same run |
-| Sampling-clock duty at the slicer pins, per cycle | 50.24 to 51.21 % | same run |
-| Transmitter energy of the group, clock buffers included | 0.50 pJ/bit | same run |
-| Lane CPU time, both transients | 1810 s | same run |
-| Level ratio at the pad, mid-scale trim, no mismatch | 0.998 | `benches/blocks/tx_driver_levels.sp` at tt, schematic |
-| Trim range of one segment, no mismatch | -14.5 / +13.3 % of the step | `benches/blocks/tx_driver_trim.sp` at tt, schematic |
-| Ghost clock CM1 - CM2 at the pads | 76.4 mVpp | `benches/blocks/tx_cm_switch_group.sp` at tt, schematic |
+| Level ratio at the pad, mid-scale trim, no mismatch | 0.998 | `benches/blocks/tx_driver_levels.sp` at tt |
+| Trim range of one segment, no mismatch | -14.5 / +13.3 % of the step | `benches/blocks/tx_driver_trim.sp` at tt |
+| Ghost clock CM1 - CM2 at the pads | 76.4 mVpp | `benches/blocks/tx_cm_switch_group.sp` at tt |
 | Clock feedthrough onto held data, no mismatch | 5.7 mVpp | same run |
 | Channel loss SDD21 at 4 GHz, without pads | 4.00 dB | `tests/test_channel.py`, ngspice AC of the ladder |
 
-Signoff runs the lane at ss_hot, ss_cold and ff_cold too and prints those figures. The lane is closed at tt only. At ss_cold the lane bench (`CORNER=ss_cold make lane`, schematic) made 0 errors in 508 bits with a worst eye of 85.1 mV and 0.43 pJ/bit, but ck's duty reached 53.07 % in one cycle, over the 53 % limit, in 2000 CPU seconds. The slow-corner eye and that duty stand in `signoff/pending`.
-
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
+
+The eye above is the slicer input at tt from that CI run, folded on the 130 sampling edges after 5 ns.
 
 The signoff rows that are not met yet, and the parts not built yet, stand in `signoff/pending` with their reasons. The design review and its coverage are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
