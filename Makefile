@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all venv test lane lane-behavioural blocks channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver bathtub training-trace lane-behavioural blocks channel plots signoff ci clean
 
 all: venv test
 
@@ -23,6 +23,18 @@ test: venv
 
 lane: venv
 	$(PY) -m hacklet.lane --corner $(CORNER)
+
+lane-old: venv
+	$(PY) -m hacklet.lane --corner $(CORNER) --levels-run --folder build/lane/old-$(CORNER)
+
+logic: venv
+	$(PY) -m hacklet.logic
+
+model: venv
+	$(PY) -m hacklet.model --corner $(CORNER)
+
+driver: venv
+	$(PY) -m hacklet.driver --corner $(CORNER)
 
 lane-behavioural: venv
 	$(PY) -m hacklet.lane --corner $(CORNER) --behavioural all --folder build/lane/behavioural

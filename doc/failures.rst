@@ -46,3 +46,14 @@ Other corners
 **The first signoff run stopped the lane at ss_hot: "level 3 reads -11.0 mV before the first transition".** The mux flops start from whatever state the operating point gives them, so the slicer input shows a few stale symbols before the held level 3 arrives. At tt they had passed before the window read as level 3 began; at ss_hot the last stale symbol, a level 0, ended 130 ps before the launch, inside that window. The bench now finds the level 3 to 0 step as the last fall through half the final level 3, which the steps 0, 1, 2 and 3 after it never cross downwards, and reads level 3 just before it. Read again from that run's waveforms, the levels at ss_hot are -51.2, -18.6, 17.5 and 53.7 mV. A test with stale symbols that end 100 ps before the launch holds the case.
 
 **The lane at ss_cold reached no operating point.** gmin stepping, source stepping and ngspice's default transient operating point all failed. Without a running forwarded clock, the AC-coupled ``rx_cml_to_cmos`` sat at its trip point, so the twelve slicers' clocks were at mid-rail and their latches passed through folds while gmin or the sources were stepped. Each part alone converged: the converter, and twelve slicers with their clocks from ideal sources at mid-rail or at the rails; the converter with a single slicer did not. A power-up transient of 12 ns with 2 ps steps reached a decided state, but left the transmitter's tail bias at 68 % of its value, since the 2 kohm filter drives the gates of every tail (a time constant of about 10 ns), and a 40 ns power-up cost 20 minutes. The fix is in the converter: a 1 Mohm pull on each coupling node, up on one side and down on the other, gives it a decided idle state, ck high and ckb low, so the slicers idle in a known state too. The lane's operating point at ss_cold then converges by gmin stepping in 109 s. Pulls of 2 and 3 Mohm still failed at ss_cold or ff_cold in a bench of the converter and twelve slicers. The cost is duty: in ``benches/blocks/rx_clock_chain.sp`` at ss_cold, ck moves from 50.70-51.09 % to 51.43-51.83 % and ckb from 51.02-51.37 % to 50.32-50.67 %. In the lane at ss_cold (0 errors in 508 bits, worst eye 85.1 mV) ck's duty is 51.72 % on average and 53.07 % in its worst cycle, over the 53 % limit; in CI the lane at ss_hot gave 52.54 % and 53.13 %, so ``duty_high`` is pending. A single pull, on one side only, failed at ss_cold or at ff_cold in the same bench, so the pulls stay until the converter's duty is centred at ss_cold.
+
+Logic
+-----
+
+**Segments at 0.86 and 1.20 of nominal trained to ready.** Each slicer's 50 % point was rounded to its 1 mV code, so the mean step of six slicers carried about 0.3 mV of error, and the stop rule needed 0.5 mV of tolerance to settle. Those segments then ended 0.50 and 0.60 mV from the target and passed. Each search now takes one more probe at the neighbouring code and interpolates the 50 % point to 1/16 mV, and the tolerance is 6/16 mV, about one trim LSB of a 75 mV step. Both cases now end pinned with their flag.
+
+**The first cocotb bench took 1.7 ms of CPU a word.** Vectors driven bit by bit through many continuous assignments (the PRBS compare and an unrolled LFSR) were evaluated again hundreds of times a word. Each vector now has one driver, the LFSR uses fixed tap masks, and the bench reads the wide code vectors only when they change. A word now costs about 50 µs in Icarus, and the logic bench about 240 CPU seconds.
+
+**Icarus 13 rejected some SystemVerilog forms.** A variable index into a multi-dimensional packed array followed by another select, packed-array parameters and a constant function for the LFSR taps all failed. The RTL uses flat vectors with part-selects, generate indices and a literal tap table.
+
+**Register writes made just after reset were lost.** The reset synchroniser holds the logic for two word clocks after ``rst_n`` rises, so a check limit written at once was ignored. The bench waits three words before it writes, and ``doc/logic.rst`` says when the port accepts writes.

@@ -2,10 +2,15 @@
 
 import argparse
 import sys
-import time
+import resource
 from pathlib import Path
 
 from hacklet import spice
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
@@ -21,7 +26,7 @@ def main(argv=None):
     print(f"running {args.deck} at {args.corner} in {folder}", flush=True)
 
     # run and report
-    start = time.process_time()
+    start = child_seconds()
     try:
         log = spice.run(args.deck, folder, echo=args.echo)
     except spice.SimulationError as error:
@@ -30,7 +35,7 @@ def main(argv=None):
     for line in log.splitlines():
         if "=" in line and not line.lstrip().startswith(("*", "Note", "Warning")):
             print(line.strip())
-    print(f"cpu_seconds = {time.process_time() - start:.1f}  (ngspice child time not included)")
+    print(f"cpu_seconds = {child_seconds() - start:.1f}")
     return 0
 
 

@@ -1,0 +1,324 @@
+Logic
+=====
+
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, for the whole interface of four groups and eight pairs. It sends the write data through a 2:1 serialiser to each pair's ``tx_mux4``, and after reset it brings the link up by itself: it checks the DRAM-side slicers, trims every driver segment to its group's target step, sets each slicer's threshold in the middle of its PRBS7 eye, checks the returned stream and asserts ``ready``. The DRAM side of training (threshold codes out, slicer decisions back) is a port that the benches drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``serialiser``
+     - Word register on ``clk_word`` and the 2:1 split on ``clk_ser``.
+   * - ``prbs``
+     - PRBS7 generator, its delayed copy for the checker, the compare of every decision bit and the error counters.
+   * - ``level_trim``
+     - Level search, step sums, median target and the trim codes. One datapath serves the four groups in turn.
+   * - ``sequencer``
+     - Bring-up steps, flags, threshold sweep and the threshold codes.
+   * - ``registers``
+     - Register port, limits and the read multiplexer.
+   * - ``hacklet_top``
+     - Reset synchronisers, decision register, word source and the instances.
+
+Clocks, reset and ports
+-----------------------
+
+``clk_word`` (1 GHz) and ``clk_ser`` (2 GHz) must come from the same source with their rising edges aligned. ``rst_n`` is asserted asynchronously and released through two flip-flops in each clock domain. The only path between the domains is the serialiser's word register and its toggle, which ``clk_ser`` samples half a word clock after they change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Meaning
+   * - ``clk_word``, ``clk_ser``
+     - 1 each
+     - in
+     - 1 GHz word clock, 2 GHz serialiser clock
+   * - ``rst_n``
+     - 1
+     - in
+     - Reset, active low
+   * - ``tx_word``
+     - 8 × 16
+     - in
+     - Write data. Symbol i of pair p is ``tx_word[p][2i+1:2i]`` = {msb, lsb}, and symbol 0 is sent first.
+   * - ``tx_msb``, ``tx_lsb``
+     - 8 × 4 each
+     - out
+     - To each pair's ``tx_mux4``. The first ``clk_ser`` cycle of a word carries symbols 0 to 3 (bit j is symbol j), the second symbols 4 to 7.
+   * - ``trim``
+     - 8 × 3 × 6
+     - out
+     - Driver trim code of each segment (``trim[p][k]`` sets step k + 1)
+   * - ``ref_code``
+     - 8 × 6 × 9
+     - out
+     - Threshold code of each slicer, two's complement, 1 mV a code. Slicers 0 to 2 take thresholds 1 to 3 on ``ck``, slicers 3 to 5 on ``ckb``.
+   * - ``decision``
+     - 8 × 24
+     - in
+     - Slicer decisions of the 8 symbols of a word, sampled on ``clk_word``. Bit 3i + t of pair p is threshold t + 1 for symbol i. Even symbols come from slicers 0 to 2 and odd ones from slicers 3 to 5.
+   * - ``reg_addr``, ``reg_wdata``, ``reg_write``, ``reg_rdata``
+     - 8, 16, 1, 16
+     - in, in, in, out
+     - Register port. A write takes effect on the next ``clk_word`` edge, and ``reg_rdata`` shows the register at ``reg_addr`` one clock later. Writes are ignored until the third ``clk_word`` edge after ``rst_n`` rises.
+   * - ``ready``, ``flags``
+     - 1, 8
+     - out
+     - Bring-up done, and the status flags below
+
+The decisions of a word must reach the ``decision`` port ``LATENCY`` word clocks after the serialiser registers that word. The cocotb bench gives 4, the reset value, and one word more for every further 8 pre-cursors of its pair models, in which case it writes ``LATENCY`` and restarts the bring-up. The PRBS checker compares against the generator's state that many clocks earlier.
+
+Bring-up
+--------
+
+The sequencer starts by itself when reset is released, and starts again when you write 1 to bit 0 of ``CONTROL``. Every code change or level change is followed by ``SETTLE_WORDS`` + 1 words before any decision is counted.
+
+1. **Slicer check.** Every pair holds level 1. All thresholds are set to -256 mV for 16 words, then to +255 mV for 16 words, and so on, until every slicer has given a one at the low code and a zero at the high code. If that has not happened after ``CHECK_LIMIT`` words, the check ends with ``clock`` when no slicer gave both decisions and with ``slicer`` otherwise.
+2. **Level trim**, for groups 0 to 3 in turn. In each pass, both pairs of the group hold each of the four levels in turn, and each of their twelve slicers finds the level with a binary search of its 9-bit code. A probe counts 256 decisions (64 words) and keeps the trial bit when at least 128 are ones. One more probe at the neighbouring code gives the two counts that bracket the 50 % point, and the level is interpolated between them to 1/16 mV. A search that ends at code -256 or +255 sets ``search``. A step is the difference of adjacent levels summed over the six slicers of the pair, so slicer offsets cancel. In the first pass the group's target is the median of its six steps (the mean of the middle two), and it is then held. Each segment whose step is more than ``TOLERANCE``/16 mV from the target moves one code toward it. The group is done when every step has been within the tolerance for two passes in a row. A segment that must move beyond code 0 or 63 for ``PIN_LIMIT`` passes in a row sets ``pinned``, and ``PASS_LIMIT`` passes without success set ``stall``.
+3. **Threshold set-up.** All pairs carry PRBS7, and all 48 threshold codes are swept together from -256 to +255. At each code, ``SWEEP_WORDS`` words of decisions are compared with the expected thermometer bits, and each slicer records its longest run of codes without an error. Each slicer is then set to the middle of its own run. A slicer with no error-free code sets ``threshold``. Thresholds midway between the held levels would miss the centres of the outer eyes once the channel adds ISI, which is why the sweep runs on PRBS7.
+4. **PRBS check.** With the final codes, every decision bit of every pair is compared for ``PRBS_WORDS`` words. Any wrong symbol sets ``prbs``, and the counts stay readable in ``ERRORS``.
+5. **Ready.** ``ready`` is asserted and the serialiser takes ``tx_word``.
+
+A step that sets a flag ends the bring-up with ``ready`` low, and the flags stay until the next restart. ``BRINGUP_LIMIT`` bounds the whole bring-up and sets ``watchdog``.
+
+The PRBS7 stream is the one in ``hacklet.prbs``: symbol k takes stream bits 2k (msb) and 2k + 1 (lsb), starting from the register at ``7F``. Outside the sweep and the check the generator is held at its seed.
+
+Flags
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Set when
+   * - 0
+     - ``clock``
+     - The slicer check timed out and no slicer gave both decisions (no sampling clock).
+   * - 1
+     - ``slicer``
+     - The slicer check timed out and at least one slicer never gave both decisions.
+   * - 2
+     - ``search``
+     - A level search ended at an end code (a level beyond ±255 mV).
+   * - 3
+     - ``pinned``
+     - A segment stayed at code 0 or 63 while its step was still out of tolerance.
+   * - 4
+     - ``stall``
+     - A group used ``PASS_LIMIT`` passes without reaching its target.
+   * - 5
+     - ``threshold``
+     - A slicer found no error-free threshold code.
+   * - 6
+     - ``prbs``
+     - The PRBS check saw a wrong symbol.
+   * - 7
+     - ``watchdog``
+     - The bring-up took longer than ``BRINGUP_LIMIT``.
+
+Registers
+---------
+
+Codes in ``TRIM`` can be written only while the sequencer is idle, ready or failed, and codes in ``REF_CODE`` only when it is ready or failed. A restart sets every trim code back to 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - ``CONTROL``
+     - W
+     -
+     - Bit 0: write 1 to restart the bring-up.
+   * - 0x01
+     - ``STATUS``
+     - R
+     -
+     - Bit 0 ``ready``, bit 1 busy, bits 7:4 sequencer state, bits 9:8 group being trimmed.
+   * - 0x02
+     - ``FLAGS``
+     - R
+     - 0
+     - The eight flags.
+   * - 0x03
+     - ``PASS``
+     - R
+     - 0
+     - Trim passes of the current group.
+   * - 0x10
+     - ``CHECK_LIMIT``
+     - RW
+     - 1024
+     - Words the slicer check may take.
+   * - 0x11
+     - ``SETTLE_WORDS``
+     - RW
+     - 8
+     - Settling after each code or level change, in words, less one (4 bits).
+   * - 0x12
+     - ``PASS_LIMIT``
+     - RW
+     - 80
+     - Trim passes a group may take.
+   * - 0x13
+     - ``PIN_LIMIT``
+     - RW
+     - 3
+     - Passes in a row that a segment may stay pinned.
+   * - 0x14
+     - ``TOLERANCE``
+     - RW
+     - 6
+     - Allowed step error, in 1/16 mV (6 is one trim LSB of a 75 mV step).
+   * - 0x15
+     - ``SWEEP_WORDS``
+     - RW
+     - 32
+     - Words compared at each code of the threshold sweep (32 words cover the PRBS7 period on both clock edges).
+   * - 0x16
+     - ``PRBS_WORDS``
+     - RW
+     - 1024
+     - Words compared in the PRBS check.
+   * - 0x17
+     - ``LATENCY``
+     - RW
+     - 4
+     - Word clocks from the serialiser's word register to the decisions of that word (up to 15).
+   * - 0x18
+     - ``BRINGUP_LIMIT``
+     - RW
+     - 2048
+     - Whole bring-up, in units of 1024 words. 0 turns the limit off.
+   * - 0x20 + 4p + k
+     - ``TRIM``
+     - RW
+     - 32
+     - Trim code of pair p, segment k (k = 0 to 2).
+   * - 0x40 + 8p + j
+     - ``REF_CODE``
+     - RW
+     - 0
+     - Threshold code of pair p, slicer j (j = 0 to 5), sign-extended to 16 bits on read.
+   * - 0x80 + p
+     - ``ERRORS``
+     - R
+     - 0
+     - Wrong symbols of pair p in the last PRBS check, saturating at 65535.
+
+Other addresses read as 0.
+
+Logic bench
+-----------
+
+``python -m hacklet.logic`` (``make logic``) runs the RTL in Icarus Verilog under cocotb around eight pair models (``hacklet.link.PairModel``) at full width, and then a reset test in plain Icarus. Signoff runs it as the command bench ``logic`` at one corner, because RTL simulation has no process corner. Its run folders are under ``build/logic/bench`` (or ``$SIGNOFF_DIR``).
+
+The bench is the DRAM side. Each word it reads what the serialiser sent, turns the symbols into slicer-input levels with each pair's model at the current trim codes (with ISI), adds a seeded offset for each slicer (3 mV rms) and seeded noise of 1 mV rms on every decision, compares with each slicer's threshold code and returns the decisions. ``hacklet.training.train(pairs, folder, seed=1)`` runs one bring-up this way and returns ``ready``, ``flags``, ``trim``, ``ref_code`` and a trace of the steps and codes at each trim pass, and ``plot_trace`` draws that trace. The lane and driver benches use it to get their codes.
+
+Each case checks that ``ready`` and the flags are exactly what it expects, so a case passes only on its own flag. The segments beyond the trim range lie outside 0.87 to 1.18 of nominal against the median target, which code 0 (0.84) and code 63 (1.155) cannot reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - Nominal pairs with ISI
+     - ``ready``, no flag
+   * - One segment at 0.87 or at 1.18 of nominal
+     - ``ready``, no flag
+   * - One segment at 0.86 or at 1.20 of nominal
+     - ``pinned``
+   * - One slicer frozen at 1
+     - ``slicer``
+   * - Sampling clock starting 5000 words after reset
+     - ``clock``
+   * - One pair at 2.5 times nominal, so its outer levels are beyond ±255 mV
+     - ``search``
+   * - Reset test
+     - No output bit unknown with reset asserted (clocks stopped, then running) or after its release
+
+The bench prints ``failures``, ``cases_run``, ``reset_unknown_bits`` and ``cpu_seconds``. A case that fails is counted and the bench carries on, and a case that cannot run (no Icarus, a crash, no result) makes it exit non-zero.
+
+Results
+-------
+
+The figures below come from the RTL in Icarus around the nominal pair model (``PairModel.nominal()``: 75 mV a step at code 32, cursors -0.04, 0.86, 0.16 and 0.02), with seed 1, in one run of the logic bench under ``signoff sim``. They are model figures. No transistor was simulated. The last column gives the model's worst step of a group at the final codes against the median of the group's steps at code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Words
+     - Trim passes
+     - Code of the scaled segment
+     - Worst trimmed step
+   * - Nominal
+     - ``ready``
+     - 48 828
+     - 8
+     -
+     - 0.00 %
+   * - Segment at 0.87
+     - ``ready``
+     - 143 716
+     - 37
+     - 61
+     - 0.39 %
+   * - Segment at 1.18
+     - ``ready``
+     - 146 988
+     - 38
+     - 2
+     - 0.30 %
+   * - Segment at 0.86
+     - ``pinned``
+     - 111 318
+     - 34
+     - 63
+     -
+   * - Segment at 1.20
+     - ``pinned``
+     - 114 590
+     - 35
+     - 0
+     -
+   * - Frozen slicer, ``CHECK_LIMIT`` = 512
+     - ``slicer``
+     - 521
+     - 0
+     -
+     -
+   * - Late clock
+     - ``clock``
+     - 1 044
+     - 0
+     -
+     -
+   * - Clipped level
+     - ``search``
+     - 870
+     - 0
+     -
+     -
+   * - Reset test
+     - 0 unknown bits of 665, at each of three checks
+     -
+     -
+     -
+     -
+
+The run printed ``failures = 0``, ``cases_run = 9`` and ``reset_unknown_bits = 0``, and took 243 CPU seconds. A bring-up of nominal pairs spends about 26 000 words in the trim (3 270 words a pass, two passes a group), 21 500 in the threshold sweep and 1 000 in the PRBS check. The thresholds it set averaged -65, 0 and +64 mV, offsets included. The peak-distortion eyes of this pulse response are centred at ±64.5 mV, while the midpoints between the held levels are at ±75 mV.
+
+With ``tests/faults/level_trim_away.patch`` applied to a copy of the tree, the trim compares each step with its target the wrong way round. The segments at 0.87 and 1.18 then walk to codes 0 and 63 and end ``pinned``, and the bench prints ``failures = 2``.
+
+Yosys (``read_slang rtl/*.sv --top hacklet_top; synth -top hacklet_top``) maps the logic to 30 549 generic cells, 4 060 of them flip-flops. The sequencer holds about half of them, mostly the 48 trackers of the threshold sweep.

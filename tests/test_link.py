@@ -1,0 +1,86 @@
+"""Pair model tests"""
+
+import numpy as np
+import pytest
+
+from hacklet.link import PairModel
+
+
+def flat(steps, cursors=(1.0,), main=0):
+    return PairModel(np.tile(np.array(steps, dtype=float)[:, None], (1, 64)), np.array(cursors), main)
+
+
+def test_levels_centred_on_zero():
+    print("checking held levels of steps 10, 20, 40 mV")
+    pair = flat([10.0, 20.0, 40.0])
+    levels = pair.levels_mv([0, 0, 0])
+    print(f"  got {levels}")
+    assert levels == pytest.approx([-35.0, -25.0, -5.0, 35.0])
+
+
+def test_levels_follow_each_segment_code():
+    print("checking that each segment reads its own code")
+    steps = np.zeros((3, 64))
+    steps[0, 5], steps[1, 7], steps[2, 9] = 30.0, 10.0, 20.0
+    pair = PairModel(steps, np.array([1.0]), 0)
+    levels = pair.levels_mv(np.array([5, 7, 9]))
+    print(f"  got {levels}")
+    assert levels == pytest.approx([-30.0, 0.0, 10.0, 30.0])
+
+
+def test_single_cursor_gives_held_levels():
+    print("checking cursors [1] against the held levels")
+    pair = flat([10.0, 20.0, 40.0])
+    symbols = np.array([0, 3, 1, 2, 2, 0])
+    sampled = pair.sampled_mv(symbols, [0, 0, 0])
+    assert sampled == pytest.approx(pair.levels_mv([0, 0, 0])[symbols])
+
+
+def test_two_tap_isi_by_hand():
+    print("checking one pre-cursor and one post-cursor by hand")
+    pair = flat([20.0, 20.0, 20.0], cursors=(0.1, 0.7, 0.2), main=1)
+
+    # levels -30, -10, 10, 30, and the ends are padded with the end symbols
+    sampled = pair.sampled_mv(np.array([0, 3, 1]), [0, 0, 0])
+    expected = [
+        0.1 * 30 + 0.7 * -30 + 0.2 * -30,
+        0.1 * -10 + 0.7 * 30 + 0.2 * -30,
+        0.1 * -10 + 0.7 * -10 + 0.2 * 30,
+    ]
+    print(f"  got {sampled}, expected {expected}")
+    assert sampled == pytest.approx(expected)
+
+
+def test_nominal_pair():
+    print("checking the nominal pair's step at codes 0, 32 and 63")
+    pair = PairModel.nominal()
+    assert pair.steps_mv[:, 32] == pytest.approx([75.0] * 3)
+    assert pair.steps_mv[0, 0] == pytest.approx(75.0 * 0.84)
+    assert pair.steps_mv[0, 63] == pytest.approx(75.0 * 1.155)
+    assert pair.cursors.sum() == pytest.approx(1.0)
+    assert pair.cursors[pair.main] == pair.cursors.max()
+
+
+@pytest.mark.parametrize("codes", [[0, 0], [0, 0, 64], [0, -1, 0], [0.5, 0, 0]])
+def test_bad_codes_fail(codes):
+    with pytest.raises(ValueError):
+        PairModel.nominal().levels_mv(np.array(codes))
+
+
+@pytest.mark.parametrize("symbols", [[], [0, 4], [-1], [[0, 1]]])
+def test_bad_symbols_fail(symbols):
+    with pytest.raises(ValueError):
+        PairModel.nominal().sampled_mv(np.array(symbols, dtype=int), [32, 32, 32])
+
+
+def test_bad_model_fails():
+    with pytest.raises(ValueError):
+        PairModel(np.zeros((3, 63)), np.array([1.0]), 0)
+    with pytest.raises(ValueError):
+        PairModel(np.zeros((3, 64)), np.array([0.5, 0.4]), 0)
+    with pytest.raises(ValueError):
+        PairModel(np.zeros((3, 64)), np.array([1.0]), 1)
+    steps = np.zeros((3, 64))
+    steps[1, 3] = np.nan
+    with pytest.raises(ValueError):
+        PairModel(steps, np.array([1.0]), 0)

@@ -1,0 +1,242 @@
+"""Training bench receiver tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from hacklet import logic, prbs, training
+from hacklet.link import PairModel
+
+
+def flat_pairs(steps=(10.0, 20.0, 40.0), cursors=(1.0,), main=0):
+    table = np.tile(np.array(steps, dtype=float)[:, None], (1, 64))
+    return [PairModel(table.copy(), np.array(cursors), main) for _ in range(training.PAIRS)]
+
+
+def quiet(pairs, **options):
+    """Receiver without noise or offsets."""
+    return training.Receiver(pairs, noise_mv=0.0, offset_mv=0.0, **options)
+
+
+TRIM = np.full((8, 3), 32)
+
+
+def held(symbol):
+    return np.full((8, 8), symbol)
+
+
+# Decisions
+
+def test_held_levels_against_thresholds():
+    print("checking levels -35, -25, -5, 35 mV against thresholds -30, -10, 0 mV")
+    receiver = quiet(flat_pairs())
+    ref = np.tile([-30, -10, 0, -30, -10, 0], (8, 1))
+    expected = {0: [0, 0, 0], 1: [1, 0, 0], 2: [1, 1, 0], 3: [1, 1, 1]}
+    for symbol, bits in expected.items():
+        receiver.step(held(symbol), TRIM, ref)
+        decided = receiver.step(held(symbol), TRIM, ref)
+        print(f"  symbol {symbol}: {decided[0, 0].astype(int).tolist()}")
+        assert np.array_equal(decided, np.broadcast_to(bits, (8, 8, 3)))
+
+
+def test_odd_symbols_use_falling_edge_slicers():
+    print("checking that even symbols use slicers 0 to 2 and odd ones 3 to 5")
+    receiver = quiet(flat_pairs())
+    ref = np.tile([-100, -100, -100, 100, 100, 100], (8, 1))
+    receiver.step(held(2), TRIM, ref)
+    decided = receiver.step(held(2), TRIM, ref)
+    assert decided[:, 0::2].all()
+    assert not decided[:, 1::2].any()
+
+
+def test_decisions_lag_one_word():
+    print("checking that a word's decisions come with the next word")
+    receiver = quiet(flat_pairs())
+    ref = np.zeros((8, 6), dtype=int)
+    first = receiver.step(held(3), TRIM, ref)
+    second = receiver.step(held(0), TRIM, ref)
+    third = receiver.step(held(0), TRIM, ref)
+    assert not first.any()
+    assert second.all()
+    assert not third.any()
+
+
+def test_trim_codes_move_the_levels():
+    print("checking that the trim codes pick each segment's step")
+    steps = np.zeros((3, 64))
+    steps[:, 10] = [10.0, 10.0, 10.0]
+    steps[:, 50] = [30.0, 30.0, 30.0]
+    pairs = [PairModel(steps.copy(), np.array([1.0]), 0) for _ in range(8)]
+    receiver = quiet(pairs)
+    ref = np.full((8, 6), 20)
+    for code, expected in ((10, False), (50, True)):
+        trim = np.full((8, 3), code)
+        receiver.step(held(3), trim, ref)
+        decided = receiver.step(held(3), trim, ref)
+        print(f"  code {code}: level 3 above 20 mV is {bool(decided[0, 0, 0])}")
+        assert decided[:, :, 0].all() == expected
+
+
+def test_isi_matches_pair_model():
+    print("checking the receiver's ISI against PairModel.sampled_mv")
+    pair = PairModel.nominal()
+    pair.cursors = np.array([-0.05, 0.8, 0.2, 0.05])
+    pair.main = 1
+    receiver = quiet([pair] * 8)
+    stream = np.random.default_rng(3).integers(0, 4, 96)
+    sampled = []
+    for word in range(12):
+        receiver.step(np.tile(stream[8 * word:8 * word + 8], (8, 1)), TRIM, np.zeros((8, 6), dtype=int))
+        sampled.append(receiver.sampled(TRIM)[0])
+    got = np.concatenate(sampled[2:])
+    expected = pair.sampled_mv(stream, [32, 32, 32])[8:88]
+    assert got == pytest.approx(expected, abs=1e-9)
+
+
+def test_long_precursor_tail_waits_more_words():
+    print("checking 10 pre-cursors: two words of look-ahead and the same samples")
+    pair = PairModel.nominal()
+    pair.cursors = np.array([0.01] * 9 + [0.02, 0.8, 0.1])
+    pair.main = 10
+    receiver = quiet([pair] * 8)
+    assert receiver.lookahead == 2
+    stream = np.random.default_rng(4).integers(0, 4, 96)
+    sampled = []
+    for word in range(12):
+        receiver.step(np.tile(stream[8 * word:8 * word + 8], (8, 1)), TRIM, np.zeros((8, 6), dtype=int))
+        sampled.append(receiver.sampled(TRIM)[0])
+    got = np.concatenate(sampled[3:])
+    expected = pair.sampled_mv(stream, [32, 32, 32])[8:80]
+    assert got == pytest.approx(expected, abs=1e-9)
+
+
+def test_offsets_are_per_slicer_and_seeded():
+    print("checking seeded offsets of a few mV, one for each slicer")
+    first = training.Receiver(flat_pairs(), seed=7, offset_mv=3.0)
+    second = training.Receiver(flat_pairs(), seed=7, offset_mv=3.0)
+    other = training.Receiver(flat_pairs(), seed=8, offset_mv=3.0)
+    assert np.array_equal(first.offset, second.offset)
+    assert not np.array_equal(first.offset, other.offset)
+    assert first.offset.shape == (8, 6)
+    assert 1.5 < np.std(first.offset) < 6.0
+
+
+def test_offset_moves_the_threshold():
+    print("checking that a slicer's offset raises its threshold")
+    receiver = quiet(flat_pairs())
+    receiver.offset[2, 0] = 4.0
+    ref = np.full((8, 6), -37)
+    receiver.step(held(0), TRIM, ref)
+    decided = receiver.step(held(0), TRIM, ref)
+    assert not decided[2, 0::2, 0].any()
+    assert decided[2, 1::2, 0].all()
+    assert decided[3, 0::2, 0].all()
+
+
+def test_noise_is_one_millivolt_rms():
+    print("checking the fraction of ones 1 mV above a threshold")
+    receiver = training.Receiver(flat_pairs(), seed=2, noise_mv=1.0, offset_mv=0.0)
+    ref = np.full((8, 6), -36)
+    ones = [receiver.step(held(0), TRIM, ref)[:, :, 0].mean() for _ in range(400)]
+    fraction = float(np.mean(ones[1:]))
+    print(f"  {fraction:.3f} of decisions are ones, {norm.cdf(1.0):.3f} expected")
+    assert fraction == pytest.approx(norm.cdf(1.0), abs=0.015)
+
+
+def test_frozen_slicer_and_late_clock():
+    print("checking a frozen slicer and a clock that starts late")
+    receiver = quiet(flat_pairs(), frozen=(4, 5, 1), late_words=2)
+    ref = np.zeros((8, 6), dtype=int)
+    for _ in range(2):
+        decided = receiver.step(held(3), TRIM, ref)
+        assert decided.sum() == 4 and decided[4, 1::2, 2].all()
+    assert receiver.step(held(0), TRIM, ref).all()
+    decided = receiver.step(held(0), TRIM, ref)
+    assert decided.sum() == 4 and decided[4, 1::2, 2].all()
+
+
+# Port packing
+
+def test_pack_decisions_layout():
+    print("checking the decision port layout: bit 24 p + 3 i + t")
+    bits = np.zeros((8, 8, 3), dtype=bool)
+    bits[0, 0, 0] = True
+    bits[2, 5, 1] = True
+    bits[7, 7, 2] = True
+    value = training.pack_decisions(bits)
+    assert value == (1 << 0) | (1 << (48 + 15 + 1)) | (1 << 191)
+
+
+def test_unpack_fields_signed():
+    print("checking signed 9-bit fields, element 0 lowest")
+    value = (0x1FF << 0) | (0x0FF << 9) | (0x100 << 18) | (5 << 27)
+    fields = training.unpack_fields(value, (4,), 9, signed=True)
+    assert fields.tolist() == [-1, 255, -256, 5]
+
+
+def test_symbols_of_gray_words():
+    print("checking Gray symbols {msb, lsb} at bits 2i+1 and 2i")
+    levels = prbs.pattern(64).reshape(8, 8)
+    value = 0
+    for pair in range(8):
+        msb, lsb = prbs.bits_from_levels(levels[pair])
+        for index in range(8):
+            value |= (int(msb[index]) << (16 * pair + 2 * index + 1)) | (int(lsb[index]) << (16 * pair + 2 * index))
+    assert np.array_equal(training.symbols_of(value), levels)
+
+
+# Bad inputs
+
+def test_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        training.Receiver(flat_pairs()[:7])
+    with pytest.raises(ValueError):
+        training.Receiver(flat_pairs(cursors=[0.0] * 97 + [1.0], main=97))
+    with pytest.raises(ValueError):
+        training.pack_decisions(np.zeros((8, 8, 2), dtype=bool))
+    with pytest.raises(ValueError):
+        quiet(flat_pairs()).step(np.zeros((8, 7), dtype=int), TRIM, np.zeros((8, 6), dtype=int))
+    with pytest.raises(ValueError):
+        training.train(flat_pairs()[:3], "unused")
+
+
+def test_plot_trace(tmp_path):
+    print("checking the trace plot and an empty trace")
+    row = {"group": 0, "pass": 1, "steps_mv": np.full((2, 3), 75.0), "target_mv": 75.0,
+           "codes": np.full((2, 3), 32)}
+    result = training.TrainingResult(True, 0, TRIM, np.zeros((8, 6), dtype=int), trace=[row, row])
+    path = training.plot_trace(result, tmp_path / "trace.png")
+    assert path.stat().st_size > 1000
+    with pytest.raises(ValueError):
+        training.plot_trace(training.TrainingResult(True, 0, TRIM, np.zeros((8, 6), dtype=int)),
+                            tmp_path / "empty.png")
+
+
+# Logic bench helpers
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_reset_test_counts_unknown_bits(tmp_path):
+    print("checking the reset test on a top whose 8 flag bits are never driven")
+    unknown = logic.reset_test(tmp_path, sources=[CASES / "reset_stub_top.sv"])
+    print(f"  got {unknown}, expected 8 bits at each of 3 checks")
+    assert unknown == 24
+
+
+def test_reset_test_fails_without_a_build(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.reset_test(tmp_path, sources=[CASES / "reset_stub_broken.sv"])
+
+
+def test_trimmed_spread():
+    print("checking the worst trimmed step against the group's median")
+    pairs = logic.Case("test", ready=True, scale=(5, 1, 0.87)).pairs()
+    trim = np.full((8, 3), 32)
+    assert logic.trimmed_spread_pct(pairs, trim) == pytest.approx(13.0)
+    trim[5][1] = 62
+    assert logic.trimmed_spread_pct(pairs, trim) == pytest.approx(0.05)
+    trim[0][0] = 31
+    assert logic.trimmed_spread_pct(pairs, trim) == pytest.approx(0.5)
