@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all venv test lane lane-old logic model driver bathtub training-trace lane-behavioural blocks channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver bathtub lane-behavioural blocks channel plots signoff ci clean
 
 all: venv test
 
@@ -32,6 +32,9 @@ logic: venv
 
 model: venv
 	$(PY) -m hacklet.model --corner $(CORNER)
+
+bathtub: venv
+	$(PY) -m hacklet.model --corner $(CORNER) --bathtub doc/plots/bathtub_$(CORNER).png
 
 driver: venv
 	$(PY) -m hacklet.driver --corner $(CORNER)

@@ -2,18 +2,23 @@
 .subckt rx_cml_to_cmos vdd vss ckp ckn ck ckb
 
 * ac coupling into self-biased inverters, which sit at their own trip point whatever the cml common mode
-Ccouplep ckp ap {30f*cfactor}
-Ccouplen ckn an {30f*cfactor}
+* The 0.6 ns coupling time lets the inputs settle well inside the duty loop's 3 ns.
+Ccouplep ckp ap {15f*cfactor}
+Ccouplen ckn an {15f*cfactor}
 Rselfp ap b1p {40k*rfactor}
 Rselfn an b1n {40k*rfactor}
 
-* idle state: with the forwarded clock stopped, the self-biased inverters would sit at their trip
-* points and leave every slicer clock at mid-rail, where the lane found no operating point at ss_cold.
-* These weak pulls, about 0.3 uA through the 40 kohm self-bias, hold ck high and ckb low at idle.
-* 2 and 3 Mohm failed at some corner in a bench of the converter and twelve slicers. The price is
-* duty: at ss_cold ck gains 0.7 % and ckb loses 0.7 % (benches/blocks/rx_clock_chain.sp).
-Ridlep ap vdd {1meg*rfactor}
-Ridlen an vss {1meg*rfactor}
+* idle state
+* With the forwarded clock stopped, the self-biased inverters sit at their trip points, and the weak
+* cross coupling alone would leave both phases at mid-rail, where the lane found no operating point
+* at ss_cold. These pulls tip the second stage so that ck is held high and ckb low. On the second
+* stage, which drives them easily, they cost less duty than on the first stage's inputs. At ss_cold
+* the converter with lumped loads still held its rails with 450 kohm pulls and fell to mid-rail with
+* 500 kohm. The duty loop cannot hold the idle state, because its integrators run to their ends.
+Ridlep b2p vdd {300k*rfactor}
+Ridlen b2n vss {300k*rfactor}
+
+* first inverters
 N1pp b1p ap vdd vdd pmos_lvt nfin=2 l=20n
 N1pn b1p ap vss vss nmos_lvt nfin=2 l=20n
 N1np b1n an vdd vdd pmos_lvt nfin=2 l=20n
@@ -31,11 +36,23 @@ Nxpn b2n b2p vss vss nmos_lvt nfin=1 l=20n
 Nxnp b2p b2n vdd vdd pmos_lvt nfin=1 l=20n
 Nxnn b2p b2n vss vss nmos_lvt nfin=1 l=20n
 
-* drivers for six slicer clk pins each
-N3pp b3p b2p vdd vdd pmos_lvt nfin=4 l=20n
-N3pn b3p b2p vss vss nmos_lvt nfin=4 l=20n
-N3np b3n b2n vdd vdd pmos_lvt nfin=4 l=20n
-N3nn b3n b2n vss vss nmos_lvt nfin=4 l=20n
+* third inverters with a controlled pull-up and pull-down
+* A rising vcp strengthens the pull-down and weakens the pull-up of b3p, which moves ck's rising
+* edge earlier and its falling edge later, by about 10 % of duty over 0.2 V of vcp at tt.
+N3pp b3p b2p vdd vdd pmos_lvt nfin=2 l=20n $ half the former driver, so the trim branches dominate
+N3pn b3p b2p vss vss nmos_lvt nfin=2 l=20n
+N3pua b3p b2p u3p vdd pmos_lvt nfin=8 l=20n $ four times the fixed pair, for the range
+N3puc u3p vcp vdd vdd pmos_lvt nfin=8 l=20n
+N3pda b3p b2p d3p vss nmos_lvt nfin=8 l=20n
+N3pdc d3p vcp vss vss nmos_lvt nfin=8 l=20n
+N3np b3n b2n vdd vdd pmos_lvt nfin=2 l=20n
+N3nn b3n b2n vss vss nmos_lvt nfin=2 l=20n
+N3nua b3n b2n u3n vdd pmos_lvt nfin=8 l=20n
+N3nuc u3n vcn vdd vdd pmos_lvt nfin=8 l=20n
+N3nda b3n b2n d3n vss nmos_lvt nfin=8 l=20n
+N3ndc d3n vcn vss vss nmos_lvt nfin=8 l=20n
+
+* output drivers for six slicer clk pins each
 N4pp ck b3p vdd vdd pmos_lvt nfin=12 l=20n
 N4pn ck b3p vss vss nmos_lvt nfin=12 l=20n
 N4np ckb b3n vdd vdd pmos_lvt nfin=12 l=20n
@@ -50,6 +67,54 @@ Cdelay1n b1n vss {1f*cfactor}
 Cdelay3p b3p vss {2f*cfactor}
 Cdelay3n b3n vss {2f*cfactor}
 
+* duty detectors and integrators, one differential charge pump for each clock
+* Each clock and its own complement steer a tail current between two loaded sides, so the side that
+* ck pulls down (vcp) falls while ck's duty is above 50 % and rises while it is below. The loads'
+* output resistance makes the integrator lossy, about 28 mV of vcp for 1 % of duty, so the loop
+* leaves a residue of the duty error at its input. The skew of the complement inverter enters the
+* duty directly. Its ratio and the wider ck-side switch centre that residue over the corners.
+Ncompp_p ckc ck vdd vdd pmos_lvt nfin=1 l=20n $ light load on ck
+Ncompp_n ckc ck vss vss nmos_lvt nfin=2 l=20n
+Ncompn_p ckbc ckb vdd vdd pmos_lvt nfin=1 l=20n
+Ncompn_n ckbc ckb vss vss nmos_lvt nfin=2 l=20n
+
+* pump bias, about 50 uA a tail at tt
+Rpumpbias vdd pumpbias {15k*rfactor}
+Npumpbias_a pumpbias pumpbias pumpbiasmid vss nmos_lvt nfin=2 l=20n
+Npumpbias_b pumpbiasmid pumpbias vss vss nmos_lvt nfin=2 l=20n
+
+* pump for ck
+Nsteerp vcp ck pumpp vss nmos_lvt nfin=6 l=20n $ wider than the complement side, see above
+Nsteerpc vcpc ckc pumpp vss nmos_lvt nfin=4 l=20n
+Ntailp_a pumpp pumpbias tailpmid vss nmos_lvt nfin=4 l=20n $ twice the bias stack
+Ntailp_b tailpmid pumpbias vss vss nmos_lvt nfin=4 l=20n
+Nloadp_a loadpa cmp vdd vdd pmos_lvt nfin=11 l=20n $ three high for output resistance, 11 fins set the sides near 0.34 V
+Nloadp_b loadpb cmp loadpa vdd pmos_lvt nfin=11 l=20n
+Nloadp_c vcp cmp loadpb vdd pmos_lvt nfin=11 l=20n
+Nloadpc_a loadpca cmp vdd vdd pmos_lvt nfin=11 l=20n
+Nloadpc_b loadpcb cmp loadpca vdd pmos_lvt nfin=11 l=20n
+Nloadpc_c vcpc cmp loadpcb vdd pmos_lvt nfin=11 l=20n
+Rcmp vcp cmp {500k*rfactor} $ common-mode sense for the load gates
+Rcmpc vcpc cmp {500k*rfactor}
+Cpumpp vcp vss {10f*cfactor} $ ripple against settling time
+Cpumppc vcpc vss {10f*cfactor}
+
+* pump for ckb
+Nsteern vcn ckb pumpn vss nmos_lvt nfin=6 l=20n
+Nsteernc vcnc ckbc pumpn vss nmos_lvt nfin=4 l=20n
+Ntailn_a pumpn pumpbias tailnmid vss nmos_lvt nfin=4 l=20n
+Ntailn_b tailnmid pumpbias vss vss nmos_lvt nfin=4 l=20n
+Nloadn_a loadna cmn vdd vdd pmos_lvt nfin=11 l=20n
+Nloadn_b loadnb cmn loadna vdd pmos_lvt nfin=11 l=20n
+Nloadn_c vcn cmn loadnb vdd pmos_lvt nfin=11 l=20n
+Nloadnc_a loadnca cmn vdd vdd pmos_lvt nfin=11 l=20n
+Nloadnc_b loadncb cmn loadnca vdd pmos_lvt nfin=11 l=20n
+Nloadnc_c vcnc cmn loadncb vdd pmos_lvt nfin=11 l=20n
+Rcmn vcn cmn {500k*rfactor}
+Rcmnc vcnc cmn {500k*rfactor}
+Cpumpn vcn vss {10f*cfactor}
+Cpumpnc vcnc vss {10f*cfactor}
+
 * wire loads
 Cw_ap ap vss {0.15f*wire*cfactor}
 Cw_an an vss {0.15f*wire*cfactor}
@@ -57,8 +122,34 @@ Cw_b1p b1p vss {0.15f*wire*cfactor}
 Cw_b1n b1n vss {0.15f*wire*cfactor}
 Cw_b2p b2p vss {0.15f*wire*cfactor}
 Cw_b2n b2n vss {0.15f*wire*cfactor}
+Cw_u3p u3p vss {0.15f*wire*cfactor}
+Cw_d3p d3p vss {0.15f*wire*cfactor}
+Cw_u3n u3n vss {0.15f*wire*cfactor}
+Cw_d3n d3n vss {0.15f*wire*cfactor}
 Cw_b3p b3p vss {0.15f*wire*cfactor}
 Cw_b3n b3n vss {0.15f*wire*cfactor}
 Cw_ck ck vss {0.15f*wire*cfactor}
 Cw_ckb ckb vss {0.15f*wire*cfactor}
+Cw_ckc ckc vss {0.15f*wire*cfactor}
+Cw_ckbc ckbc vss {0.15f*wire*cfactor}
+Cw_pumpbias pumpbias vss {0.15f*wire*cfactor}
+Cw_pumpbiasmid pumpbiasmid vss {0.15f*wire*cfactor}
+Cw_pumpp pumpp vss {0.15f*wire*cfactor}
+Cw_tailpmid tailpmid vss {0.15f*wire*cfactor}
+Cw_loadpa loadpa vss {0.15f*wire*cfactor}
+Cw_loadpb loadpb vss {0.15f*wire*cfactor}
+Cw_loadpca loadpca vss {0.15f*wire*cfactor}
+Cw_loadpcb loadpcb vss {0.15f*wire*cfactor}
+Cw_cmp cmp vss {0.15f*wire*cfactor}
+Cw_vcpc vcpc vss {0.15f*wire*cfactor}
+Cw_pumpn pumpn vss {0.15f*wire*cfactor}
+Cw_tailnmid tailnmid vss {0.15f*wire*cfactor}
+Cw_loadna loadna vss {0.15f*wire*cfactor}
+Cw_loadnb loadnb vss {0.15f*wire*cfactor}
+Cw_loadnca loadnca vss {0.15f*wire*cfactor}
+Cw_loadncb loadncb vss {0.15f*wire*cfactor}
+Cw_cmn cmn vss {0.15f*wire*cfactor}
+Cw_vcnc vcnc vss {0.15f*wire*cfactor}
+Cw_vcp vcp vss {0.15f*wire*cfactor}
+Cw_vcn vcn vss {0.15f*wire*cfactor}
 .ends rx_cml_to_cmos

@@ -1,344 +1,11 @@
 * TX quarter-rate 4:1 mux
 .subckt tx_mux4 vdd vss msb0 msb1 msb2 msb3 lsb0 lsb1 lsb2 lsb3 q0 q1 q2 q3 nbias t1p t1n t2p t2n t3p t3n
 
-* local flop clocks, one inverter on every q line
-* The flops hang on these copies so that every q line sees the same load from the mux.
-Nclock0_n qb0 q0 vss vss nmos_lvt nfin=2 l=20n
-Nclock0_p qb0 q0 vdd vdd pmos_lvt nfin=2 l=20n
-Nclock1_n qb1 q1 vss vss nmos_lvt nfin=2 l=20n
-Nclock1_p qb1 q1 vdd vdd pmos_lvt nfin=2 l=20n
-Nclock2_n qb2 q2 vss vss nmos_lvt nfin=2 l=20n
-Nclock2_p qb2 q2 vdd vdd pmos_lvt nfin=2 l=20n
-Nclock3_n qb3 q3 vss vss nmos_lvt nfin=2 l=20n
-Nclock3_p qb3 q3 vdd vdd pmos_lvt nfin=2 l=20n
-
-* retime the word at the q2 rising edge, minimum-size flops
-* The bits change shortly after q0 rises, so q2 samples them mid-window.
-* The flops keep their state through a gated inverter and a transmission gate, not a clocked
-* inverter, because the stack node of a clocked inverter floats at DC. The 1 Gohm on each master node
-* picks one state of the holding latch, without which the operating point fails at -40 C.
-Nword_msb0_tmn msb0 qb2 word_msb0_m vss nmos_lvt nfin=1 l=20n
-Nword_msb0_tmp msb0 qb0 word_msb0_m vdd pmos_lvt nfin=1 l=20n
-Nword_msb0_im_n word_msb0_mb word_msb0_m vss vss nmos_lvt nfin=1 l=20n
-Nword_msb0_im_p word_msb0_mb word_msb0_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb0_fm_n word_msb0_mf word_msb0_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_msb0_fm_p word_msb0_mf word_msb0_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb0_kmn word_msb0_mf qb0 word_msb0_m vss nmos_lvt nfin=1 l=20n
-Nword_msb0_kmp word_msb0_mf qb2 word_msb0_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_msb0 word_msb0_m vss {1g*rfactor}
-Nword_msb0_tsn word_msb0_mb qb0 word_msb0_s vss nmos_lvt nfin=1 l=20n
-Nword_msb0_tsp word_msb0_mb qb2 word_msb0_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb0_is_n word_msb0 word_msb0_s vss vss nmos_lvt nfin=2 l=20n
-Nword_msb0_is_p word_msb0 word_msb0_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_msb0_fs_n word_msb0_sf word_msb0 vss vss nmos_lvt nfin=1 l=20n
-Nword_msb0_fs_p word_msb0_sf word_msb0 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb0_ksn word_msb0_sf qb2 word_msb0_s vss nmos_lvt nfin=1 l=20n
-Nword_msb0_ksp word_msb0_sf qb0 word_msb0_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb1_tmn msb1 qb2 word_msb1_m vss nmos_lvt nfin=1 l=20n
-Nword_msb1_tmp msb1 qb0 word_msb1_m vdd pmos_lvt nfin=1 l=20n
-Nword_msb1_im_n word_msb1_mb word_msb1_m vss vss nmos_lvt nfin=1 l=20n
-Nword_msb1_im_p word_msb1_mb word_msb1_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb1_fm_n word_msb1_mf word_msb1_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_msb1_fm_p word_msb1_mf word_msb1_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb1_kmn word_msb1_mf qb0 word_msb1_m vss nmos_lvt nfin=1 l=20n
-Nword_msb1_kmp word_msb1_mf qb2 word_msb1_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_msb1 word_msb1_m vss {1g*rfactor}
-Nword_msb1_tsn word_msb1_mb qb0 word_msb1_s vss nmos_lvt nfin=1 l=20n
-Nword_msb1_tsp word_msb1_mb qb2 word_msb1_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb1_is_n word_msb1 word_msb1_s vss vss nmos_lvt nfin=2 l=20n
-Nword_msb1_is_p word_msb1 word_msb1_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_msb1_fs_n word_msb1_sf word_msb1 vss vss nmos_lvt nfin=1 l=20n
-Nword_msb1_fs_p word_msb1_sf word_msb1 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb1_ksn word_msb1_sf qb2 word_msb1_s vss nmos_lvt nfin=1 l=20n
-Nword_msb1_ksp word_msb1_sf qb0 word_msb1_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb2_tmn msb2 qb2 word_msb2_m vss nmos_lvt nfin=1 l=20n
-Nword_msb2_tmp msb2 qb0 word_msb2_m vdd pmos_lvt nfin=1 l=20n
-Nword_msb2_im_n word_msb2_mb word_msb2_m vss vss nmos_lvt nfin=1 l=20n
-Nword_msb2_im_p word_msb2_mb word_msb2_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb2_fm_n word_msb2_mf word_msb2_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_msb2_fm_p word_msb2_mf word_msb2_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb2_kmn word_msb2_mf qb0 word_msb2_m vss nmos_lvt nfin=1 l=20n
-Nword_msb2_kmp word_msb2_mf qb2 word_msb2_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_msb2 word_msb2_m vss {1g*rfactor}
-Nword_msb2_tsn word_msb2_mb qb0 word_msb2_s vss nmos_lvt nfin=1 l=20n
-Nword_msb2_tsp word_msb2_mb qb2 word_msb2_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb2_is_n word_msb2 word_msb2_s vss vss nmos_lvt nfin=2 l=20n
-Nword_msb2_is_p word_msb2 word_msb2_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_msb2_fs_n word_msb2_sf word_msb2 vss vss nmos_lvt nfin=1 l=20n
-Nword_msb2_fs_p word_msb2_sf word_msb2 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb2_ksn word_msb2_sf qb2 word_msb2_s vss nmos_lvt nfin=1 l=20n
-Nword_msb2_ksp word_msb2_sf qb0 word_msb2_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb3_tmn msb3 qb2 word_msb3_m vss nmos_lvt nfin=1 l=20n
-Nword_msb3_tmp msb3 qb0 word_msb3_m vdd pmos_lvt nfin=1 l=20n
-Nword_msb3_im_n word_msb3_mb word_msb3_m vss vss nmos_lvt nfin=1 l=20n
-Nword_msb3_im_p word_msb3_mb word_msb3_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb3_fm_n word_msb3_mf word_msb3_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_msb3_fm_p word_msb3_mf word_msb3_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb3_kmn word_msb3_mf qb0 word_msb3_m vss nmos_lvt nfin=1 l=20n
-Nword_msb3_kmp word_msb3_mf qb2 word_msb3_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_msb3 word_msb3_m vss {1g*rfactor}
-Nword_msb3_tsn word_msb3_mb qb0 word_msb3_s vss nmos_lvt nfin=1 l=20n
-Nword_msb3_tsp word_msb3_mb qb2 word_msb3_s vdd pmos_lvt nfin=1 l=20n
-Nword_msb3_is_n word_msb3 word_msb3_s vss vss nmos_lvt nfin=2 l=20n
-Nword_msb3_is_p word_msb3 word_msb3_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_msb3_fs_n word_msb3_sf word_msb3 vss vss nmos_lvt nfin=1 l=20n
-Nword_msb3_fs_p word_msb3_sf word_msb3 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_msb3_ksn word_msb3_sf qb2 word_msb3_s vss nmos_lvt nfin=1 l=20n
-Nword_msb3_ksp word_msb3_sf qb0 word_msb3_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb0_tmn lsb0 qb2 word_lsb0_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_tmp lsb0 qb0 word_lsb0_m vdd pmos_lvt nfin=1 l=20n
-Nword_lsb0_im_n word_lsb0_mb word_lsb0_m vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_im_p word_lsb0_mb word_lsb0_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb0_fm_n word_lsb0_mf word_lsb0_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_fm_p word_lsb0_mf word_lsb0_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb0_kmn word_lsb0_mf qb0 word_lsb0_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_kmp word_lsb0_mf qb2 word_lsb0_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_lsb0 word_lsb0_m vss {1g*rfactor}
-Nword_lsb0_tsn word_lsb0_mb qb0 word_lsb0_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_tsp word_lsb0_mb qb2 word_lsb0_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb0_is_n word_lsb0 word_lsb0_s vss vss nmos_lvt nfin=2 l=20n
-Nword_lsb0_is_p word_lsb0 word_lsb0_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_lsb0_fs_n word_lsb0_sf word_lsb0 vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_fs_p word_lsb0_sf word_lsb0 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb0_ksn word_lsb0_sf qb2 word_lsb0_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb0_ksp word_lsb0_sf qb0 word_lsb0_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb1_tmn lsb1 qb2 word_lsb1_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_tmp lsb1 qb0 word_lsb1_m vdd pmos_lvt nfin=1 l=20n
-Nword_lsb1_im_n word_lsb1_mb word_lsb1_m vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_im_p word_lsb1_mb word_lsb1_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb1_fm_n word_lsb1_mf word_lsb1_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_fm_p word_lsb1_mf word_lsb1_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb1_kmn word_lsb1_mf qb0 word_lsb1_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_kmp word_lsb1_mf qb2 word_lsb1_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_lsb1 word_lsb1_m vss {1g*rfactor}
-Nword_lsb1_tsn word_lsb1_mb qb0 word_lsb1_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_tsp word_lsb1_mb qb2 word_lsb1_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb1_is_n word_lsb1 word_lsb1_s vss vss nmos_lvt nfin=2 l=20n
-Nword_lsb1_is_p word_lsb1 word_lsb1_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_lsb1_fs_n word_lsb1_sf word_lsb1 vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_fs_p word_lsb1_sf word_lsb1 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb1_ksn word_lsb1_sf qb2 word_lsb1_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb1_ksp word_lsb1_sf qb0 word_lsb1_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb2_tmn lsb2 qb2 word_lsb2_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_tmp lsb2 qb0 word_lsb2_m vdd pmos_lvt nfin=1 l=20n
-Nword_lsb2_im_n word_lsb2_mb word_lsb2_m vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_im_p word_lsb2_mb word_lsb2_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb2_fm_n word_lsb2_mf word_lsb2_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_fm_p word_lsb2_mf word_lsb2_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb2_kmn word_lsb2_mf qb0 word_lsb2_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_kmp word_lsb2_mf qb2 word_lsb2_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_lsb2 word_lsb2_m vss {1g*rfactor}
-Nword_lsb2_tsn word_lsb2_mb qb0 word_lsb2_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_tsp word_lsb2_mb qb2 word_lsb2_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb2_is_n word_lsb2 word_lsb2_s vss vss nmos_lvt nfin=2 l=20n
-Nword_lsb2_is_p word_lsb2 word_lsb2_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_lsb2_fs_n word_lsb2_sf word_lsb2 vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_fs_p word_lsb2_sf word_lsb2 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb2_ksn word_lsb2_sf qb2 word_lsb2_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb2_ksp word_lsb2_sf qb0 word_lsb2_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb3_tmn lsb3 qb2 word_lsb3_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_tmp lsb3 qb0 word_lsb3_m vdd pmos_lvt nfin=1 l=20n
-Nword_lsb3_im_n word_lsb3_mb word_lsb3_m vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_im_p word_lsb3_mb word_lsb3_m vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb3_fm_n word_lsb3_mf word_lsb3_mb vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_fm_p word_lsb3_mf word_lsb3_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb3_kmn word_lsb3_mf qb0 word_lsb3_m vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_kmp word_lsb3_mf qb2 word_lsb3_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_word_lsb3 word_lsb3_m vss {1g*rfactor}
-Nword_lsb3_tsn word_lsb3_mb qb0 word_lsb3_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_tsp word_lsb3_mb qb2 word_lsb3_s vdd pmos_lvt nfin=1 l=20n
-Nword_lsb3_is_n word_lsb3 word_lsb3_s vss vss nmos_lvt nfin=2 l=20n
-Nword_lsb3_is_p word_lsb3 word_lsb3_s vdd vdd pmos_lvt nfin=2 l=20n
-Nword_lsb3_fs_n word_lsb3_sf word_lsb3 vss vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_fs_p word_lsb3_sf word_lsb3 vdd vdd pmos_lvt nfin=1 l=20n
-Nword_lsb3_ksn word_lsb3_sf qb2 word_lsb3_s vss nmos_lvt nfin=1 l=20n
-Nword_lsb3_ksp word_lsb3_sf qb0 word_lsb3_s vdd pmos_lvt nfin=1 l=20n
-
-* hold slots 1 to 3 for their own windows
-* Slot 0 is used straight from the word register. Slots 1, 2 and 3 are taken over at q3, q0 and q1,
-* so every slot is stable for a quarter period either side of its window and all four keep one latency.
-Nslot_msb1_tmn word_msb1 qb3 slot_msb1_m vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_tmp word_msb1 qb1 slot_msb1_m vdd pmos_lvt nfin=1 l=20n
-Nslot_msb1_im_n slot_msb1_mb slot_msb1_m vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_im_p slot_msb1_mb slot_msb1_m vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb1_fm_n slot_msb1_mf slot_msb1_mb vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_fm_p slot_msb1_mf slot_msb1_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb1_kmn slot_msb1_mf qb1 slot_msb1_m vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_kmp slot_msb1_mf qb3 slot_msb1_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_slot_msb1 slot_msb1_m vss {1g*rfactor}
-Nslot_msb1_tsn slot_msb1_mb qb1 slot_msb1_s vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_tsp slot_msb1_mb qb3 slot_msb1_s vdd pmos_lvt nfin=1 l=20n
-Nslot_msb1_is_n slot_msb1 slot_msb1_s vss vss nmos_lvt nfin=2 l=20n
-Nslot_msb1_is_p slot_msb1 slot_msb1_s vdd vdd pmos_lvt nfin=2 l=20n
-Nslot_msb1_fs_n slot_msb1_sf slot_msb1 vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_fs_p slot_msb1_sf slot_msb1 vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb1_ksn slot_msb1_sf qb3 slot_msb1_s vss nmos_lvt nfin=1 l=20n
-Nslot_msb1_ksp slot_msb1_sf qb1 slot_msb1_s vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb1_tmn word_lsb1 qb3 slot_lsb1_m vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_tmp word_lsb1 qb1 slot_lsb1_m vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb1_im_n slot_lsb1_mb slot_lsb1_m vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_im_p slot_lsb1_mb slot_lsb1_m vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb1_fm_n slot_lsb1_mf slot_lsb1_mb vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_fm_p slot_lsb1_mf slot_lsb1_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb1_kmn slot_lsb1_mf qb1 slot_lsb1_m vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_kmp slot_lsb1_mf qb3 slot_lsb1_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_slot_lsb1 slot_lsb1_m vss {1g*rfactor}
-Nslot_lsb1_tsn slot_lsb1_mb qb1 slot_lsb1_s vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_tsp slot_lsb1_mb qb3 slot_lsb1_s vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb1_is_n slot_lsb1 slot_lsb1_s vss vss nmos_lvt nfin=2 l=20n
-Nslot_lsb1_is_p slot_lsb1 slot_lsb1_s vdd vdd pmos_lvt nfin=2 l=20n
-Nslot_lsb1_fs_n slot_lsb1_sf slot_lsb1 vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_fs_p slot_lsb1_sf slot_lsb1 vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb1_ksn slot_lsb1_sf qb3 slot_lsb1_s vss nmos_lvt nfin=1 l=20n
-Nslot_lsb1_ksp slot_lsb1_sf qb1 slot_lsb1_s vdd pmos_lvt nfin=1 l=20n
-Nslot_msb2_tmn word_msb2 qb0 slot_msb2_m vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_tmp word_msb2 qb2 slot_msb2_m vdd pmos_lvt nfin=1 l=20n
-Nslot_msb2_im_n slot_msb2_mb slot_msb2_m vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_im_p slot_msb2_mb slot_msb2_m vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb2_fm_n slot_msb2_mf slot_msb2_mb vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_fm_p slot_msb2_mf slot_msb2_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb2_kmn slot_msb2_mf qb2 slot_msb2_m vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_kmp slot_msb2_mf qb0 slot_msb2_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_slot_msb2 slot_msb2_m vss {1g*rfactor}
-Nslot_msb2_tsn slot_msb2_mb qb2 slot_msb2_s vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_tsp slot_msb2_mb qb0 slot_msb2_s vdd pmos_lvt nfin=1 l=20n
-Nslot_msb2_is_n slot_msb2 slot_msb2_s vss vss nmos_lvt nfin=2 l=20n
-Nslot_msb2_is_p slot_msb2 slot_msb2_s vdd vdd pmos_lvt nfin=2 l=20n
-Nslot_msb2_fs_n slot_msb2_sf slot_msb2 vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_fs_p slot_msb2_sf slot_msb2 vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb2_ksn slot_msb2_sf qb0 slot_msb2_s vss nmos_lvt nfin=1 l=20n
-Nslot_msb2_ksp slot_msb2_sf qb2 slot_msb2_s vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb2_tmn word_lsb2 qb0 slot_lsb2_m vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_tmp word_lsb2 qb2 slot_lsb2_m vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb2_im_n slot_lsb2_mb slot_lsb2_m vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_im_p slot_lsb2_mb slot_lsb2_m vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb2_fm_n slot_lsb2_mf slot_lsb2_mb vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_fm_p slot_lsb2_mf slot_lsb2_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb2_kmn slot_lsb2_mf qb2 slot_lsb2_m vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_kmp slot_lsb2_mf qb0 slot_lsb2_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_slot_lsb2 slot_lsb2_m vss {1g*rfactor}
-Nslot_lsb2_tsn slot_lsb2_mb qb2 slot_lsb2_s vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_tsp slot_lsb2_mb qb0 slot_lsb2_s vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb2_is_n slot_lsb2 slot_lsb2_s vss vss nmos_lvt nfin=2 l=20n
-Nslot_lsb2_is_p slot_lsb2 slot_lsb2_s vdd vdd pmos_lvt nfin=2 l=20n
-Nslot_lsb2_fs_n slot_lsb2_sf slot_lsb2 vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_fs_p slot_lsb2_sf slot_lsb2 vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb2_ksn slot_lsb2_sf qb0 slot_lsb2_s vss nmos_lvt nfin=1 l=20n
-Nslot_lsb2_ksp slot_lsb2_sf qb2 slot_lsb2_s vdd pmos_lvt nfin=1 l=20n
-Nslot_msb3_tmn word_msb3 qb1 slot_msb3_m vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_tmp word_msb3 qb3 slot_msb3_m vdd pmos_lvt nfin=1 l=20n
-Nslot_msb3_im_n slot_msb3_mb slot_msb3_m vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_im_p slot_msb3_mb slot_msb3_m vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb3_fm_n slot_msb3_mf slot_msb3_mb vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_fm_p slot_msb3_mf slot_msb3_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb3_kmn slot_msb3_mf qb3 slot_msb3_m vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_kmp slot_msb3_mf qb1 slot_msb3_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_slot_msb3 slot_msb3_m vss {1g*rfactor}
-Nslot_msb3_tsn slot_msb3_mb qb3 slot_msb3_s vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_tsp slot_msb3_mb qb1 slot_msb3_s vdd pmos_lvt nfin=1 l=20n
-Nslot_msb3_is_n slot_msb3 slot_msb3_s vss vss nmos_lvt nfin=2 l=20n
-Nslot_msb3_is_p slot_msb3 slot_msb3_s vdd vdd pmos_lvt nfin=2 l=20n
-Nslot_msb3_fs_n slot_msb3_sf slot_msb3 vss vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_fs_p slot_msb3_sf slot_msb3 vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_msb3_ksn slot_msb3_sf qb1 slot_msb3_s vss nmos_lvt nfin=1 l=20n
-Nslot_msb3_ksp slot_msb3_sf qb3 slot_msb3_s vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb3_tmn word_lsb3 qb1 slot_lsb3_m vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_tmp word_lsb3 qb3 slot_lsb3_m vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb3_im_n slot_lsb3_mb slot_lsb3_m vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_im_p slot_lsb3_mb slot_lsb3_m vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb3_fm_n slot_lsb3_mf slot_lsb3_mb vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_fm_p slot_lsb3_mf slot_lsb3_mb vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb3_kmn slot_lsb3_mf qb3 slot_lsb3_m vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_kmp slot_lsb3_mf qb1 slot_lsb3_m vdd pmos_lvt nfin=1 l=20n
-Rkeep_slot_lsb3 slot_lsb3_m vss {1g*rfactor}
-Nslot_lsb3_tsn slot_lsb3_mb qb3 slot_lsb3_s vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_tsp slot_lsb3_mb qb1 slot_lsb3_s vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb3_is_n slot_lsb3 slot_lsb3_s vss vss nmos_lvt nfin=2 l=20n
-Nslot_lsb3_is_p slot_lsb3 slot_lsb3_s vdd vdd pmos_lvt nfin=2 l=20n
-Nslot_lsb3_fs_n slot_lsb3_sf slot_lsb3 vss vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_fs_p slot_lsb3_sf slot_lsb3 vdd vdd pmos_lvt nfin=1 l=20n
-Nslot_lsb3_ksn slot_lsb3_sf qb1 slot_lsb3_s vss nmos_lvt nfin=1 l=20n
-Nslot_lsb3_ksp slot_lsb3_sf qb3 slot_lsb3_s vdd pmos_lvt nfin=1 l=20n
-
-* decode Gray to thermometer, off the timing path
-Ndec1_0_pa dec1_0_x word_msb0 vdd vdd pmos_lvt nfin=4 l=20n
-Ndec1_0_pb t1b_0 word_lsb0 dec1_0_x vdd pmos_lvt nfin=4 l=20n
-Ndec1_0_na t1b_0 word_msb0 vss vss nmos_lvt nfin=2 l=20n
-Ndec1_0_nb t1b_0 word_lsb0 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_0_n t1_0 t1b_0 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_0_p t1_0 t1b_0 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2b_0_n t2b_0 word_msb0 vss vss nmos_lvt nfin=2 l=20n
-Ndec2b_0_p t2b_0 word_msb0 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2_0_n t2_0 t2b_0 vss vss nmos_lvt nfin=2 l=20n
-Ndec2_0_p t2_0 t2b_0 vdd vdd pmos_lvt nfin=2 l=20n
-Ndecl_0_n lsbb_0 word_lsb0 vss vss nmos_lvt nfin=1 l=20n
-Ndecl_0_p lsbb_0 word_lsb0 vdd vdd pmos_lvt nfin=1 l=20n
-Ndec3b_0_na t3b_0 word_msb0 dec3b_0_x vss nmos_lvt nfin=4 l=20n
-Ndec3b_0_nb dec3b_0_x lsbb_0 vss vss nmos_lvt nfin=4 l=20n
-Ndec3b_0_pa t3b_0 word_msb0 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3b_0_pb t3b_0 lsbb_0 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3_0_n t3_0 t3b_0 vss vss nmos_lvt nfin=2 l=20n
-Ndec3_0_p t3_0 t3b_0 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec1_1_pa dec1_1_x slot_msb1 vdd vdd pmos_lvt nfin=4 l=20n
-Ndec1_1_pb t1b_1 slot_lsb1 dec1_1_x vdd pmos_lvt nfin=4 l=20n
-Ndec1_1_na t1b_1 slot_msb1 vss vss nmos_lvt nfin=2 l=20n
-Ndec1_1_nb t1b_1 slot_lsb1 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_1_n t1_1 t1b_1 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_1_p t1_1 t1b_1 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2b_1_n t2b_1 slot_msb1 vss vss nmos_lvt nfin=2 l=20n
-Ndec2b_1_p t2b_1 slot_msb1 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2_1_n t2_1 t2b_1 vss vss nmos_lvt nfin=2 l=20n
-Ndec2_1_p t2_1 t2b_1 vdd vdd pmos_lvt nfin=2 l=20n
-Ndecl_1_n lsbb_1 slot_lsb1 vss vss nmos_lvt nfin=1 l=20n
-Ndecl_1_p lsbb_1 slot_lsb1 vdd vdd pmos_lvt nfin=1 l=20n
-Ndec3b_1_na t3b_1 slot_msb1 dec3b_1_x vss nmos_lvt nfin=4 l=20n
-Ndec3b_1_nb dec3b_1_x lsbb_1 vss vss nmos_lvt nfin=4 l=20n
-Ndec3b_1_pa t3b_1 slot_msb1 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3b_1_pb t3b_1 lsbb_1 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3_1_n t3_1 t3b_1 vss vss nmos_lvt nfin=2 l=20n
-Ndec3_1_p t3_1 t3b_1 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec1_2_pa dec1_2_x slot_msb2 vdd vdd pmos_lvt nfin=4 l=20n
-Ndec1_2_pb t1b_2 slot_lsb2 dec1_2_x vdd pmos_lvt nfin=4 l=20n
-Ndec1_2_na t1b_2 slot_msb2 vss vss nmos_lvt nfin=2 l=20n
-Ndec1_2_nb t1b_2 slot_lsb2 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_2_n t1_2 t1b_2 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_2_p t1_2 t1b_2 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2b_2_n t2b_2 slot_msb2 vss vss nmos_lvt nfin=2 l=20n
-Ndec2b_2_p t2b_2 slot_msb2 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2_2_n t2_2 t2b_2 vss vss nmos_lvt nfin=2 l=20n
-Ndec2_2_p t2_2 t2b_2 vdd vdd pmos_lvt nfin=2 l=20n
-Ndecl_2_n lsbb_2 slot_lsb2 vss vss nmos_lvt nfin=1 l=20n
-Ndecl_2_p lsbb_2 slot_lsb2 vdd vdd pmos_lvt nfin=1 l=20n
-Ndec3b_2_na t3b_2 slot_msb2 dec3b_2_x vss nmos_lvt nfin=4 l=20n
-Ndec3b_2_nb dec3b_2_x lsbb_2 vss vss nmos_lvt nfin=4 l=20n
-Ndec3b_2_pa t3b_2 slot_msb2 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3b_2_pb t3b_2 lsbb_2 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3_2_n t3_2 t3b_2 vss vss nmos_lvt nfin=2 l=20n
-Ndec3_2_p t3_2 t3b_2 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec1_3_pa dec1_3_x slot_msb3 vdd vdd pmos_lvt nfin=4 l=20n
-Ndec1_3_pb t1b_3 slot_lsb3 dec1_3_x vdd pmos_lvt nfin=4 l=20n
-Ndec1_3_na t1b_3 slot_msb3 vss vss nmos_lvt nfin=2 l=20n
-Ndec1_3_nb t1b_3 slot_lsb3 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_3_n t1_3 t1b_3 vss vss nmos_lvt nfin=2 l=20n
-Ndec1b_3_p t1_3 t1b_3 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2b_3_n t2b_3 slot_msb3 vss vss nmos_lvt nfin=2 l=20n
-Ndec2b_3_p t2b_3 slot_msb3 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec2_3_n t2_3 t2b_3 vss vss nmos_lvt nfin=2 l=20n
-Ndec2_3_p t2_3 t2b_3 vdd vdd pmos_lvt nfin=2 l=20n
-Ndecl_3_n lsbb_3 slot_lsb3 vss vss nmos_lvt nfin=1 l=20n
-Ndecl_3_p lsbb_3 slot_lsb3 vdd vdd pmos_lvt nfin=1 l=20n
-Ndec3b_3_na t3b_3 slot_msb3 dec3b_3_x vss nmos_lvt nfin=4 l=20n
-Ndec3b_3_nb dec3b_3_x lsbb_3 vss vss nmos_lvt nfin=4 l=20n
-Ndec3b_3_pa t3b_3 slot_msb3 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3b_3_pb t3b_3 lsbb_3 vdd vdd pmos_lvt nfin=2 l=20n
-Ndec3_3_n t3_3 t3b_3 vss vss nmos_lvt nfin=2 l=20n
-Ndec3_3_p t3_3 t3b_3 vdd vdd pmos_lvt nfin=2 l=20n
-
-* slot pulses, active low, slot k while qk and q(k-1) are high
+* make the slot pulses, active low, slot k while qk and q(k-1) are high
 * The pull-down is made stronger than the pull-up so that the next slot opens before the last one closes.
 Npulse0_na pulseb0 q0 pulse0_x vss nmos_lvt nfin=16 l=20n $ fast turn-on
 Npulse0_nb pulse0_x q3 vss vss nmos_lvt nfin=16 l=20n
-Npulse0_pa pulseb0 q0 vdd vdd pmos_lvt nfin=6 l=20n
+Npulse0_pa pulseb0 q0 vdd vdd pmos_lvt nfin=6 l=20n $ weak, for the overlap
 Npulse0_pb pulseb0 q3 vdd vdd pmos_lvt nfin=6 l=20n
 Npulse1_na pulseb1 q1 pulse1_x vss nmos_lvt nfin=16 l=20n
 Npulse1_nb pulse1_x q0 vss vss nmos_lvt nfin=16 l=20n
@@ -352,6 +19,228 @@ Npulse3_na pulseb3 q3 pulse3_x vss nmos_lvt nfin=16 l=20n
 Npulse3_nb pulse3_x q2 vss vss nmos_lvt nfin=16 l=20n
 Npulse3_pa pulseb3 q3 vdd vdd pmos_lvt nfin=6 l=20n
 Npulse3_pb pulseb3 q2 vdd vdd pmos_lvt nfin=6 l=20n
+
+* take the latch clocks from the slot pulses
+* Every pulse line carries the same 4 fins of inverter here, to keep the four slots matched.
+Nopen0_n open0 pulseb0 vss vss nmos_lvt nfin=2 l=20n $ adds 3 % to the pulse line
+Nopen0_p open0 pulseb0 vdd vdd pmos_lvt nfin=2 l=20n
+Nclose0_n close0 open0 vss vss nmos_lvt nfin=2 l=20n $ sized for slot 2, which clocks 8 latches
+Nclose0_p close0 open0 vdd vdd pmos_lvt nfin=2 l=20n
+Nopen1_n open1 pulseb1 vss vss nmos_lvt nfin=2 l=20n
+Nopen1_p open1 pulseb1 vdd vdd pmos_lvt nfin=2 l=20n
+Nclose1_n close1 open1 vss vss nmos_lvt nfin=2 l=20n
+Nclose1_p close1 open1 vdd vdd pmos_lvt nfin=2 l=20n
+Nopen2_n open2 pulseb2 vss vss nmos_lvt nfin=2 l=20n
+Nopen2_p open2 pulseb2 vdd vdd pmos_lvt nfin=2 l=20n
+Nclose2_n close2 open2 vss vss nmos_lvt nfin=2 l=20n
+Nclose2_p close2 open2 vdd vdd pmos_lvt nfin=2 l=20n
+Nopen3_n open3 pulseb3 vss vss nmos_lvt nfin=2 l=20n
+Nopen3_p open3 pulseb3 vdd vdd pmos_lvt nfin=2 l=20n
+Nclose3_n close3 open3 vss vss nmos_lvt nfin=2 l=20n
+Nclose3_p close3 open3 vdd vdd pmos_lvt nfin=2 l=20n
+
+* retime the bits in pulse latches
+* Every bit is caught by a latch open in slot 2, which closes 125 ps before q0 rises and the logic
+* launches the next word. Slots 1, 2 and 3 go on through latches open in slots 3, 0 and 1, so the bits of
+* each slot change 250 ps before its window opens and hold 125 ps after it closes.
+* The latches keep their state through a gated inverter and a transmission gate, not a clocked
+* inverter, because the stack node of a clocked inverter floats at DC. The 1 Gohm on each storage
+* node picks one state of the holding loop, without which the operating point fails at -40 C.
+Nmsb0a_tn msb0 open2 msb0a_x vss nmos_lvt nfin=1 l=20n $ minimum, every latch has 125 ps of hold
+Nmsb0a_tp msb0 close2 msb0a_x vdd pmos_lvt nfin=1 l=20n
+Nmsb0a_i_n msb0a_out msb0a_x vss vss nmos_lvt nfin=2 l=20n $ drives t2 into the 16-fin gates
+Nmsb0a_i_p msb0a_out msb0a_x vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb0a_f_n msb0a_back msb0a_out vss vss nmos_lvt nfin=2 l=20n
+Nmsb0a_f_p msb0a_back msb0a_out vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb0a_kn msb0a_back close2 msb0a_x vss nmos_lvt nfin=1 l=20n
+Nmsb0a_kp msb0a_back open2 msb0a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb0a msb0a_x vss {1g*rfactor}
+Nlsb0a_tn lsb0 open2 lsb0a_x vss nmos_lvt nfin=1 l=20n
+Nlsb0a_tp lsb0 close2 lsb0a_x vdd pmos_lvt nfin=1 l=20n
+Nlsb0a_i_n lsb0a_out lsb0a_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb0a_i_p lsb0a_out lsb0a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb0a_f_n lsb0a_back lsb0a_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb0a_f_p lsb0a_back lsb0a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb0a_kn lsb0a_back close2 lsb0a_x vss nmos_lvt nfin=1 l=20n
+Nlsb0a_kp lsb0a_back open2 lsb0a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb0a lsb0a_x vss {1g*rfactor}
+Nmsb1a_tn msb1 open2 msb1a_x vss nmos_lvt nfin=1 l=20n
+Nmsb1a_tp msb1 close2 msb1a_x vdd pmos_lvt nfin=1 l=20n
+Nmsb1a_i_n msb1a_out msb1a_x vss vss nmos_lvt nfin=1 l=20n
+Nmsb1a_i_p msb1a_out msb1a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb1a_f_n msb1a_back msb1a_out vss vss nmos_lvt nfin=1 l=20n
+Nmsb1a_f_p msb1a_back msb1a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb1a_kn msb1a_back close2 msb1a_x vss nmos_lvt nfin=1 l=20n
+Nmsb1a_kp msb1a_back open2 msb1a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb1a msb1a_x vss {1g*rfactor}
+Nmsb1b_tn msb1a_out open3 msb1b_x vss nmos_lvt nfin=1 l=20n
+Nmsb1b_tp msb1a_out close3 msb1b_x vdd pmos_lvt nfin=1 l=20n
+Nmsb1b_i_n msb1b_out msb1b_x vss vss nmos_lvt nfin=2 l=20n
+Nmsb1b_i_p msb1b_out msb1b_x vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb1b_f_n msb1b_back msb1b_out vss vss nmos_lvt nfin=2 l=20n
+Nmsb1b_f_p msb1b_back msb1b_out vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb1b_kn msb1b_back close3 msb1b_x vss nmos_lvt nfin=1 l=20n
+Nmsb1b_kp msb1b_back open3 msb1b_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb1b msb1b_x vss {1g*rfactor}
+Nlsb1a_tn lsb1 open2 lsb1a_x vss nmos_lvt nfin=1 l=20n
+Nlsb1a_tp lsb1 close2 lsb1a_x vdd pmos_lvt nfin=1 l=20n
+Nlsb1a_i_n lsb1a_out lsb1a_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb1a_i_p lsb1a_out lsb1a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb1a_f_n lsb1a_back lsb1a_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb1a_f_p lsb1a_back lsb1a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb1a_kn lsb1a_back close2 lsb1a_x vss nmos_lvt nfin=1 l=20n
+Nlsb1a_kp lsb1a_back open2 lsb1a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb1a lsb1a_x vss {1g*rfactor}
+Nlsb1b_tn lsb1a_out open3 lsb1b_x vss nmos_lvt nfin=1 l=20n
+Nlsb1b_tp lsb1a_out close3 lsb1b_x vdd pmos_lvt nfin=1 l=20n
+Nlsb1b_i_n lsb1b_out lsb1b_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb1b_i_p lsb1b_out lsb1b_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb1b_f_n lsb1b_back lsb1b_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb1b_f_p lsb1b_back lsb1b_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb1b_kn lsb1b_back close3 lsb1b_x vss nmos_lvt nfin=1 l=20n
+Nlsb1b_kp lsb1b_back open3 lsb1b_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb1b lsb1b_x vss {1g*rfactor}
+Nmsb2a_tn msb2 open2 msb2a_x vss nmos_lvt nfin=1 l=20n
+Nmsb2a_tp msb2 close2 msb2a_x vdd pmos_lvt nfin=1 l=20n
+Nmsb2a_i_n msb2a_out msb2a_x vss vss nmos_lvt nfin=1 l=20n
+Nmsb2a_i_p msb2a_out msb2a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb2a_f_n msb2a_back msb2a_out vss vss nmos_lvt nfin=1 l=20n
+Nmsb2a_f_p msb2a_back msb2a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb2a_kn msb2a_back close2 msb2a_x vss nmos_lvt nfin=1 l=20n
+Nmsb2a_kp msb2a_back open2 msb2a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb2a msb2a_x vss {1g*rfactor}
+Nmsb2b_tn msb2a_out open0 msb2b_x vss nmos_lvt nfin=1 l=20n
+Nmsb2b_tp msb2a_out close0 msb2b_x vdd pmos_lvt nfin=1 l=20n
+Nmsb2b_i_n msb2b_out msb2b_x vss vss nmos_lvt nfin=2 l=20n
+Nmsb2b_i_p msb2b_out msb2b_x vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb2b_f_n msb2b_back msb2b_out vss vss nmos_lvt nfin=2 l=20n
+Nmsb2b_f_p msb2b_back msb2b_out vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb2b_kn msb2b_back close0 msb2b_x vss nmos_lvt nfin=1 l=20n
+Nmsb2b_kp msb2b_back open0 msb2b_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb2b msb2b_x vss {1g*rfactor}
+Nlsb2a_tn lsb2 open2 lsb2a_x vss nmos_lvt nfin=1 l=20n
+Nlsb2a_tp lsb2 close2 lsb2a_x vdd pmos_lvt nfin=1 l=20n
+Nlsb2a_i_n lsb2a_out lsb2a_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb2a_i_p lsb2a_out lsb2a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb2a_f_n lsb2a_back lsb2a_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb2a_f_p lsb2a_back lsb2a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb2a_kn lsb2a_back close2 lsb2a_x vss nmos_lvt nfin=1 l=20n
+Nlsb2a_kp lsb2a_back open2 lsb2a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb2a lsb2a_x vss {1g*rfactor}
+Nlsb2b_tn lsb2a_out open0 lsb2b_x vss nmos_lvt nfin=1 l=20n
+Nlsb2b_tp lsb2a_out close0 lsb2b_x vdd pmos_lvt nfin=1 l=20n
+Nlsb2b_i_n lsb2b_out lsb2b_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb2b_i_p lsb2b_out lsb2b_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb2b_f_n lsb2b_back lsb2b_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb2b_f_p lsb2b_back lsb2b_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb2b_kn lsb2b_back close0 lsb2b_x vss nmos_lvt nfin=1 l=20n
+Nlsb2b_kp lsb2b_back open0 lsb2b_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb2b lsb2b_x vss {1g*rfactor}
+Nmsb3a_tn msb3 open2 msb3a_x vss nmos_lvt nfin=1 l=20n
+Nmsb3a_tp msb3 close2 msb3a_x vdd pmos_lvt nfin=1 l=20n
+Nmsb3a_i_n msb3a_out msb3a_x vss vss nmos_lvt nfin=1 l=20n
+Nmsb3a_i_p msb3a_out msb3a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb3a_f_n msb3a_back msb3a_out vss vss nmos_lvt nfin=1 l=20n
+Nmsb3a_f_p msb3a_back msb3a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb3a_kn msb3a_back close2 msb3a_x vss nmos_lvt nfin=1 l=20n
+Nmsb3a_kp msb3a_back open2 msb3a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb3a msb3a_x vss {1g*rfactor}
+Nmsb3b_tn msb3a_out open3 msb3b_x vss nmos_lvt nfin=1 l=20n
+Nmsb3b_tp msb3a_out close3 msb3b_x vdd pmos_lvt nfin=1 l=20n
+Nmsb3b_i_n msb3b_out msb3b_x vss vss nmos_lvt nfin=1 l=20n
+Nmsb3b_i_p msb3b_out msb3b_x vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb3b_f_n msb3b_back msb3b_out vss vss nmos_lvt nfin=1 l=20n
+Nmsb3b_f_p msb3b_back msb3b_out vdd vdd pmos_lvt nfin=1 l=20n
+Nmsb3b_kn msb3b_back close3 msb3b_x vss nmos_lvt nfin=1 l=20n
+Nmsb3b_kp msb3b_back open3 msb3b_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb3b msb3b_x vss {1g*rfactor}
+Nmsb3c_tn msb3b_out open1 msb3c_x vss nmos_lvt nfin=1 l=20n
+Nmsb3c_tp msb3b_out close1 msb3c_x vdd pmos_lvt nfin=1 l=20n
+Nmsb3c_i_n msb3c_out msb3c_x vss vss nmos_lvt nfin=2 l=20n
+Nmsb3c_i_p msb3c_out msb3c_x vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb3c_f_n msb3c_back msb3c_out vss vss nmos_lvt nfin=2 l=20n
+Nmsb3c_f_p msb3c_back msb3c_out vdd vdd pmos_lvt nfin=2 l=20n
+Nmsb3c_kn msb3c_back close1 msb3c_x vss nmos_lvt nfin=1 l=20n
+Nmsb3c_kp msb3c_back open1 msb3c_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_msb3c msb3c_x vss {1g*rfactor}
+Nlsb3a_tn lsb3 open2 lsb3a_x vss nmos_lvt nfin=1 l=20n
+Nlsb3a_tp lsb3 close2 lsb3a_x vdd pmos_lvt nfin=1 l=20n
+Nlsb3a_i_n lsb3a_out lsb3a_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb3a_i_p lsb3a_out lsb3a_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb3a_f_n lsb3a_back lsb3a_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb3a_f_p lsb3a_back lsb3a_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb3a_kn lsb3a_back close2 lsb3a_x vss nmos_lvt nfin=1 l=20n
+Nlsb3a_kp lsb3a_back open2 lsb3a_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb3a lsb3a_x vss {1g*rfactor}
+Nlsb3b_tn lsb3a_out open3 lsb3b_x vss nmos_lvt nfin=1 l=20n
+Nlsb3b_tp lsb3a_out close3 lsb3b_x vdd pmos_lvt nfin=1 l=20n
+Nlsb3b_i_n lsb3b_out lsb3b_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb3b_i_p lsb3b_out lsb3b_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb3b_f_n lsb3b_back lsb3b_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb3b_f_p lsb3b_back lsb3b_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb3b_kn lsb3b_back close3 lsb3b_x vss nmos_lvt nfin=1 l=20n
+Nlsb3b_kp lsb3b_back open3 lsb3b_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb3b lsb3b_x vss {1g*rfactor}
+Nlsb3c_tn lsb3b_out open1 lsb3c_x vss nmos_lvt nfin=1 l=20n
+Nlsb3c_tp lsb3b_out close1 lsb3c_x vdd pmos_lvt nfin=1 l=20n
+Nlsb3c_i_n lsb3c_out lsb3c_x vss vss nmos_lvt nfin=1 l=20n
+Nlsb3c_i_p lsb3c_out lsb3c_x vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb3c_f_n lsb3c_back lsb3c_out vss vss nmos_lvt nfin=1 l=20n
+Nlsb3c_f_p lsb3c_back lsb3c_out vdd vdd pmos_lvt nfin=1 l=20n
+Nlsb3c_kn lsb3c_back close1 lsb3c_x vss nmos_lvt nfin=1 l=20n
+Nlsb3c_kp lsb3c_back open1 lsb3c_x vdd pmos_lvt nfin=1 l=20n
+Rkeep_lsb3c lsb3c_x vss {1g*rfactor}
+
+* decode Gray to thermometer, off the timing path
+* The msb is t2 itself, so t2 and its complement are taken from the last latch of the msb.
+Ndec1_0_pa dec1_0_x msb0a_back vdd vdd pmos_lvt nfin=4 l=20n $ t1b = nor(msb, lsb)
+Ndec1_0_pb t1b_0 lsb0a_back dec1_0_x vdd pmos_lvt nfin=4 l=20n
+Ndec1_0_na t1b_0 msb0a_back vss vss nmos_lvt nfin=2 l=20n
+Ndec1_0_nb t1b_0 lsb0a_back vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_0_n t1_0 t1b_0 vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_0_p t1_0 t1b_0 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_0_na t3b_0 msb0a_back dec3b_0_x vss nmos_lvt nfin=4 l=20n $ t3b = nand(msb, not lsb)
+Ndec3b_0_nb dec3b_0_x lsb0a_out vss vss nmos_lvt nfin=4 l=20n
+Ndec3b_0_pa t3b_0 msb0a_back vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_0_pb t3b_0 lsb0a_out vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3_0_n t3_0 t3b_0 vss vss nmos_lvt nfin=2 l=20n
+Ndec3_0_p t3_0 t3b_0 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec1_1_pa dec1_1_x msb1b_out vdd vdd pmos_lvt nfin=4 l=20n
+Ndec1_1_pb t1b_1 lsb1b_out dec1_1_x vdd pmos_lvt nfin=4 l=20n
+Ndec1_1_na t1b_1 msb1b_out vss vss nmos_lvt nfin=2 l=20n
+Ndec1_1_nb t1b_1 lsb1b_out vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_1_n t1_1 t1b_1 vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_1_p t1_1 t1b_1 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_1_na t3b_1 msb1b_out dec3b_1_x vss nmos_lvt nfin=4 l=20n
+Ndec3b_1_nb dec3b_1_x lsb1b_back vss vss nmos_lvt nfin=4 l=20n
+Ndec3b_1_pa t3b_1 msb1b_out vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_1_pb t3b_1 lsb1b_back vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3_1_n t3_1 t3b_1 vss vss nmos_lvt nfin=2 l=20n
+Ndec3_1_p t3_1 t3b_1 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec1_2_pa dec1_2_x msb2b_out vdd vdd pmos_lvt nfin=4 l=20n
+Ndec1_2_pb t1b_2 lsb2b_out dec1_2_x vdd pmos_lvt nfin=4 l=20n
+Ndec1_2_na t1b_2 msb2b_out vss vss nmos_lvt nfin=2 l=20n
+Ndec1_2_nb t1b_2 lsb2b_out vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_2_n t1_2 t1b_2 vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_2_p t1_2 t1b_2 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_2_na t3b_2 msb2b_out dec3b_2_x vss nmos_lvt nfin=4 l=20n
+Ndec3b_2_nb dec3b_2_x lsb2b_back vss vss nmos_lvt nfin=4 l=20n
+Ndec3b_2_pa t3b_2 msb2b_out vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_2_pb t3b_2 lsb2b_back vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3_2_n t3_2 t3b_2 vss vss nmos_lvt nfin=2 l=20n
+Ndec3_2_p t3_2 t3b_2 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec1_3_pa dec1_3_x msb3c_back vdd vdd pmos_lvt nfin=4 l=20n
+Ndec1_3_pb t1b_3 lsb3c_back dec1_3_x vdd pmos_lvt nfin=4 l=20n
+Ndec1_3_na t1b_3 msb3c_back vss vss nmos_lvt nfin=2 l=20n
+Ndec1_3_nb t1b_3 lsb3c_back vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_3_n t1_3 t1b_3 vss vss nmos_lvt nfin=2 l=20n
+Ndec1b_3_p t1_3 t1b_3 vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_3_na t3b_3 msb3c_back dec3b_3_x vss nmos_lvt nfin=4 l=20n
+Ndec3b_3_nb dec3b_3_x lsb3c_out vss vss nmos_lvt nfin=4 l=20n
+Ndec3b_3_pa t3b_3 msb3c_back vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3b_3_pb t3b_3 lsb3c_out vdd vdd pmos_lvt nfin=2 l=20n
+Ndec3_3_n t3_3 t3b_3 vss vss nmos_lvt nfin=2 l=20n
+Ndec3_3_p t3_3 t3b_3 vdd vdd pmos_lvt nfin=2 l=20n
 
 * gate each thermometer bit with its slot
 * Weak pull-down on purpose, as above, so that adjacent branches overlap by a few ps.
@@ -387,37 +276,37 @@ Ngate1p_3_pa gate1p_3_x t1_3 vdd vdd pmos_lvt nfin=16 l=20n
 Ngate1p_3_pb g1p_3 pulseb3 gate1p_3_x vdd pmos_lvt nfin=16 l=20n
 Ngate1p_3_na g1p_3 t1_3 vss vss nmos_lvt nfin=4 l=20n
 Ngate1p_3_nb g1p_3 pulseb3 vss vss nmos_lvt nfin=4 l=20n
-Ngate2n_0_pa gate2n_0_x t2b_0 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2n_0_pa gate2n_0_x msb0a_out vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2n_0_pb g2n_0 pulseb0 gate2n_0_x vdd pmos_lvt nfin=16 l=20n
-Ngate2n_0_na g2n_0 t2b_0 vss vss nmos_lvt nfin=4 l=20n
+Ngate2n_0_na g2n_0 msb0a_out vss vss nmos_lvt nfin=4 l=20n
 Ngate2n_0_nb g2n_0 pulseb0 vss vss nmos_lvt nfin=4 l=20n
-Ngate2p_0_pa gate2p_0_x t2_0 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2p_0_pa gate2p_0_x msb0a_back vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2p_0_pb g2p_0 pulseb0 gate2p_0_x vdd pmos_lvt nfin=16 l=20n
-Ngate2p_0_na g2p_0 t2_0 vss vss nmos_lvt nfin=4 l=20n
+Ngate2p_0_na g2p_0 msb0a_back vss vss nmos_lvt nfin=4 l=20n
 Ngate2p_0_nb g2p_0 pulseb0 vss vss nmos_lvt nfin=4 l=20n
-Ngate2n_1_pa gate2n_1_x t2b_1 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2n_1_pa gate2n_1_x msb1b_back vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2n_1_pb g2n_1 pulseb1 gate2n_1_x vdd pmos_lvt nfin=16 l=20n
-Ngate2n_1_na g2n_1 t2b_1 vss vss nmos_lvt nfin=4 l=20n
+Ngate2n_1_na g2n_1 msb1b_back vss vss nmos_lvt nfin=4 l=20n
 Ngate2n_1_nb g2n_1 pulseb1 vss vss nmos_lvt nfin=4 l=20n
-Ngate2p_1_pa gate2p_1_x t2_1 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2p_1_pa gate2p_1_x msb1b_out vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2p_1_pb g2p_1 pulseb1 gate2p_1_x vdd pmos_lvt nfin=16 l=20n
-Ngate2p_1_na g2p_1 t2_1 vss vss nmos_lvt nfin=4 l=20n
+Ngate2p_1_na g2p_1 msb1b_out vss vss nmos_lvt nfin=4 l=20n
 Ngate2p_1_nb g2p_1 pulseb1 vss vss nmos_lvt nfin=4 l=20n
-Ngate2n_2_pa gate2n_2_x t2b_2 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2n_2_pa gate2n_2_x msb2b_back vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2n_2_pb g2n_2 pulseb2 gate2n_2_x vdd pmos_lvt nfin=16 l=20n
-Ngate2n_2_na g2n_2 t2b_2 vss vss nmos_lvt nfin=4 l=20n
+Ngate2n_2_na g2n_2 msb2b_back vss vss nmos_lvt nfin=4 l=20n
 Ngate2n_2_nb g2n_2 pulseb2 vss vss nmos_lvt nfin=4 l=20n
-Ngate2p_2_pa gate2p_2_x t2_2 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2p_2_pa gate2p_2_x msb2b_out vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2p_2_pb g2p_2 pulseb2 gate2p_2_x vdd pmos_lvt nfin=16 l=20n
-Ngate2p_2_na g2p_2 t2_2 vss vss nmos_lvt nfin=4 l=20n
+Ngate2p_2_na g2p_2 msb2b_out vss vss nmos_lvt nfin=4 l=20n
 Ngate2p_2_nb g2p_2 pulseb2 vss vss nmos_lvt nfin=4 l=20n
-Ngate2n_3_pa gate2n_3_x t2b_3 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2n_3_pa gate2n_3_x msb3c_out vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2n_3_pb g2n_3 pulseb3 gate2n_3_x vdd pmos_lvt nfin=16 l=20n
-Ngate2n_3_na g2n_3 t2b_3 vss vss nmos_lvt nfin=4 l=20n
+Ngate2n_3_na g2n_3 msb3c_out vss vss nmos_lvt nfin=4 l=20n
 Ngate2n_3_nb g2n_3 pulseb3 vss vss nmos_lvt nfin=4 l=20n
-Ngate2p_3_pa gate2p_3_x t2_3 vdd vdd pmos_lvt nfin=16 l=20n
+Ngate2p_3_pa gate2p_3_x msb3c_back vdd vdd pmos_lvt nfin=16 l=20n
 Ngate2p_3_pb g2p_3 pulseb3 gate2p_3_x vdd pmos_lvt nfin=16 l=20n
-Ngate2p_3_na g2p_3 t2_3 vss vss nmos_lvt nfin=4 l=20n
+Ngate2p_3_na g2p_3 msb3c_back vss vss nmos_lvt nfin=4 l=20n
 Ngate2p_3_nb g2p_3 pulseb3 vss vss nmos_lvt nfin=4 l=20n
 Ngate3n_0_pa gate3n_0_x t3b_0 vdd vdd pmos_lvt nfin=16 l=20n
 Ngate3n_0_pb g3n_0 pulseb0 gate3n_0_x vdd pmos_lvt nfin=16 l=20n
@@ -495,130 +384,6 @@ Ntail3_top tail3 nbias tail3_mid vss nmos_lvt nfin=40 l=20n $ 0.5 mA, 10 bias un
 Ntail3_bot tail3_mid nbias vss vss nmos_lvt nfin=40 l=20n
 
 * wire loads
-Cw_qb0 qb0 vss {0.15f*wire*cfactor}
-Cw_qb1 qb1 vss {0.15f*wire*cfactor}
-Cw_qb2 qb2 vss {0.15f*wire*cfactor}
-Cw_qb3 qb3 vss {0.15f*wire*cfactor}
-Cw_word_msb0_m word_msb0_m vss {0.15f*wire*cfactor}
-Cw_word_msb0_mb word_msb0_mb vss {0.15f*wire*cfactor}
-Cw_word_msb0_mf word_msb0_mf vss {0.15f*wire*cfactor}
-Cw_word_msb0_s word_msb0_s vss {0.15f*wire*cfactor}
-Cw_word_msb0 word_msb0 vss {0.15f*wire*cfactor}
-Cw_word_msb0_sf word_msb0_sf vss {0.15f*wire*cfactor}
-Cw_word_msb1_m word_msb1_m vss {0.15f*wire*cfactor}
-Cw_word_msb1_mb word_msb1_mb vss {0.15f*wire*cfactor}
-Cw_word_msb1_mf word_msb1_mf vss {0.15f*wire*cfactor}
-Cw_word_msb1_s word_msb1_s vss {0.15f*wire*cfactor}
-Cw_word_msb1 word_msb1 vss {0.15f*wire*cfactor}
-Cw_word_msb1_sf word_msb1_sf vss {0.15f*wire*cfactor}
-Cw_word_msb2_m word_msb2_m vss {0.15f*wire*cfactor}
-Cw_word_msb2_mb word_msb2_mb vss {0.15f*wire*cfactor}
-Cw_word_msb2_mf word_msb2_mf vss {0.15f*wire*cfactor}
-Cw_word_msb2_s word_msb2_s vss {0.15f*wire*cfactor}
-Cw_word_msb2 word_msb2 vss {0.15f*wire*cfactor}
-Cw_word_msb2_sf word_msb2_sf vss {0.15f*wire*cfactor}
-Cw_word_msb3_m word_msb3_m vss {0.15f*wire*cfactor}
-Cw_word_msb3_mb word_msb3_mb vss {0.15f*wire*cfactor}
-Cw_word_msb3_mf word_msb3_mf vss {0.15f*wire*cfactor}
-Cw_word_msb3_s word_msb3_s vss {0.15f*wire*cfactor}
-Cw_word_msb3 word_msb3 vss {0.15f*wire*cfactor}
-Cw_word_msb3_sf word_msb3_sf vss {0.15f*wire*cfactor}
-Cw_word_lsb0_m word_lsb0_m vss {0.15f*wire*cfactor}
-Cw_word_lsb0_mb word_lsb0_mb vss {0.15f*wire*cfactor}
-Cw_word_lsb0_mf word_lsb0_mf vss {0.15f*wire*cfactor}
-Cw_word_lsb0_s word_lsb0_s vss {0.15f*wire*cfactor}
-Cw_word_lsb0 word_lsb0 vss {0.15f*wire*cfactor}
-Cw_word_lsb0_sf word_lsb0_sf vss {0.15f*wire*cfactor}
-Cw_word_lsb1_m word_lsb1_m vss {0.15f*wire*cfactor}
-Cw_word_lsb1_mb word_lsb1_mb vss {0.15f*wire*cfactor}
-Cw_word_lsb1_mf word_lsb1_mf vss {0.15f*wire*cfactor}
-Cw_word_lsb1_s word_lsb1_s vss {0.15f*wire*cfactor}
-Cw_word_lsb1 word_lsb1 vss {0.15f*wire*cfactor}
-Cw_word_lsb1_sf word_lsb1_sf vss {0.15f*wire*cfactor}
-Cw_word_lsb2_m word_lsb2_m vss {0.15f*wire*cfactor}
-Cw_word_lsb2_mb word_lsb2_mb vss {0.15f*wire*cfactor}
-Cw_word_lsb2_mf word_lsb2_mf vss {0.15f*wire*cfactor}
-Cw_word_lsb2_s word_lsb2_s vss {0.15f*wire*cfactor}
-Cw_word_lsb2 word_lsb2 vss {0.15f*wire*cfactor}
-Cw_word_lsb2_sf word_lsb2_sf vss {0.15f*wire*cfactor}
-Cw_word_lsb3_m word_lsb3_m vss {0.15f*wire*cfactor}
-Cw_word_lsb3_mb word_lsb3_mb vss {0.15f*wire*cfactor}
-Cw_word_lsb3_mf word_lsb3_mf vss {0.15f*wire*cfactor}
-Cw_word_lsb3_s word_lsb3_s vss {0.15f*wire*cfactor}
-Cw_word_lsb3 word_lsb3 vss {0.15f*wire*cfactor}
-Cw_word_lsb3_sf word_lsb3_sf vss {0.15f*wire*cfactor}
-Cw_slot_msb1_m slot_msb1_m vss {0.15f*wire*cfactor}
-Cw_slot_msb1_mb slot_msb1_mb vss {0.15f*wire*cfactor}
-Cw_slot_msb1_mf slot_msb1_mf vss {0.15f*wire*cfactor}
-Cw_slot_msb1_s slot_msb1_s vss {0.15f*wire*cfactor}
-Cw_slot_msb1 slot_msb1 vss {0.15f*wire*cfactor}
-Cw_slot_msb1_sf slot_msb1_sf vss {0.15f*wire*cfactor}
-Cw_slot_lsb1_m slot_lsb1_m vss {0.15f*wire*cfactor}
-Cw_slot_lsb1_mb slot_lsb1_mb vss {0.15f*wire*cfactor}
-Cw_slot_lsb1_mf slot_lsb1_mf vss {0.15f*wire*cfactor}
-Cw_slot_lsb1_s slot_lsb1_s vss {0.15f*wire*cfactor}
-Cw_slot_lsb1 slot_lsb1 vss {0.15f*wire*cfactor}
-Cw_slot_lsb1_sf slot_lsb1_sf vss {0.15f*wire*cfactor}
-Cw_slot_msb2_m slot_msb2_m vss {0.15f*wire*cfactor}
-Cw_slot_msb2_mb slot_msb2_mb vss {0.15f*wire*cfactor}
-Cw_slot_msb2_mf slot_msb2_mf vss {0.15f*wire*cfactor}
-Cw_slot_msb2_s slot_msb2_s vss {0.15f*wire*cfactor}
-Cw_slot_msb2 slot_msb2 vss {0.15f*wire*cfactor}
-Cw_slot_msb2_sf slot_msb2_sf vss {0.15f*wire*cfactor}
-Cw_slot_lsb2_m slot_lsb2_m vss {0.15f*wire*cfactor}
-Cw_slot_lsb2_mb slot_lsb2_mb vss {0.15f*wire*cfactor}
-Cw_slot_lsb2_mf slot_lsb2_mf vss {0.15f*wire*cfactor}
-Cw_slot_lsb2_s slot_lsb2_s vss {0.15f*wire*cfactor}
-Cw_slot_lsb2 slot_lsb2 vss {0.15f*wire*cfactor}
-Cw_slot_lsb2_sf slot_lsb2_sf vss {0.15f*wire*cfactor}
-Cw_slot_msb3_m slot_msb3_m vss {0.15f*wire*cfactor}
-Cw_slot_msb3_mb slot_msb3_mb vss {0.15f*wire*cfactor}
-Cw_slot_msb3_mf slot_msb3_mf vss {0.15f*wire*cfactor}
-Cw_slot_msb3_s slot_msb3_s vss {0.15f*wire*cfactor}
-Cw_slot_msb3 slot_msb3 vss {0.15f*wire*cfactor}
-Cw_slot_msb3_sf slot_msb3_sf vss {0.15f*wire*cfactor}
-Cw_slot_lsb3_m slot_lsb3_m vss {0.15f*wire*cfactor}
-Cw_slot_lsb3_mb slot_lsb3_mb vss {0.15f*wire*cfactor}
-Cw_slot_lsb3_mf slot_lsb3_mf vss {0.15f*wire*cfactor}
-Cw_slot_lsb3_s slot_lsb3_s vss {0.15f*wire*cfactor}
-Cw_slot_lsb3 slot_lsb3 vss {0.15f*wire*cfactor}
-Cw_slot_lsb3_sf slot_lsb3_sf vss {0.15f*wire*cfactor}
-Cw_dec1_0_x dec1_0_x vss {0.15f*wire*cfactor}
-Cw_t1b_0 t1b_0 vss {0.15f*wire*cfactor}
-Cw_t1_0 t1_0 vss {0.15f*wire*cfactor}
-Cw_t2b_0 t2b_0 vss {0.15f*wire*cfactor}
-Cw_t2_0 t2_0 vss {0.15f*wire*cfactor}
-Cw_lsbb_0 lsbb_0 vss {0.15f*wire*cfactor}
-Cw_t3b_0 t3b_0 vss {0.15f*wire*cfactor}
-Cw_dec3b_0_x dec3b_0_x vss {0.15f*wire*cfactor}
-Cw_t3_0 t3_0 vss {0.15f*wire*cfactor}
-Cw_dec1_1_x dec1_1_x vss {0.15f*wire*cfactor}
-Cw_t1b_1 t1b_1 vss {0.15f*wire*cfactor}
-Cw_t1_1 t1_1 vss {0.15f*wire*cfactor}
-Cw_t2b_1 t2b_1 vss {0.15f*wire*cfactor}
-Cw_t2_1 t2_1 vss {0.15f*wire*cfactor}
-Cw_lsbb_1 lsbb_1 vss {0.15f*wire*cfactor}
-Cw_t3b_1 t3b_1 vss {0.15f*wire*cfactor}
-Cw_dec3b_1_x dec3b_1_x vss {0.15f*wire*cfactor}
-Cw_t3_1 t3_1 vss {0.15f*wire*cfactor}
-Cw_dec1_2_x dec1_2_x vss {0.15f*wire*cfactor}
-Cw_t1b_2 t1b_2 vss {0.15f*wire*cfactor}
-Cw_t1_2 t1_2 vss {0.15f*wire*cfactor}
-Cw_t2b_2 t2b_2 vss {0.15f*wire*cfactor}
-Cw_t2_2 t2_2 vss {0.15f*wire*cfactor}
-Cw_lsbb_2 lsbb_2 vss {0.15f*wire*cfactor}
-Cw_t3b_2 t3b_2 vss {0.15f*wire*cfactor}
-Cw_dec3b_2_x dec3b_2_x vss {0.15f*wire*cfactor}
-Cw_t3_2 t3_2 vss {0.15f*wire*cfactor}
-Cw_dec1_3_x dec1_3_x vss {0.15f*wire*cfactor}
-Cw_t1b_3 t1b_3 vss {0.15f*wire*cfactor}
-Cw_t1_3 t1_3 vss {0.15f*wire*cfactor}
-Cw_t2b_3 t2b_3 vss {0.15f*wire*cfactor}
-Cw_t2_3 t2_3 vss {0.15f*wire*cfactor}
-Cw_lsbb_3 lsbb_3 vss {0.15f*wire*cfactor}
-Cw_t3b_3 t3b_3 vss {0.15f*wire*cfactor}
-Cw_dec3b_3_x dec3b_3_x vss {0.15f*wire*cfactor}
-Cw_t3_3 t3_3 vss {0.15f*wire*cfactor}
 Cw_pulseb0 pulseb0 vss {0.15f*wire*cfactor}
 Cw_pulse0_x pulse0_x vss {0.15f*wire*cfactor}
 Cw_pulseb1 pulseb1 vss {0.15f*wire*cfactor}
@@ -627,6 +392,86 @@ Cw_pulseb2 pulseb2 vss {0.15f*wire*cfactor}
 Cw_pulse2_x pulse2_x vss {0.15f*wire*cfactor}
 Cw_pulseb3 pulseb3 vss {0.15f*wire*cfactor}
 Cw_pulse3_x pulse3_x vss {0.15f*wire*cfactor}
+Cw_open0 open0 vss {0.15f*wire*cfactor}
+Cw_close0 close0 vss {0.15f*wire*cfactor}
+Cw_open1 open1 vss {0.15f*wire*cfactor}
+Cw_close1 close1 vss {0.15f*wire*cfactor}
+Cw_open2 open2 vss {0.15f*wire*cfactor}
+Cw_close2 close2 vss {0.15f*wire*cfactor}
+Cw_open3 open3 vss {0.15f*wire*cfactor}
+Cw_close3 close3 vss {0.15f*wire*cfactor}
+Cw_msb0a_x msb0a_x vss {0.15f*wire*cfactor}
+Cw_msb0a_out msb0a_out vss {0.15f*wire*cfactor}
+Cw_msb0a_back msb0a_back vss {0.15f*wire*cfactor}
+Cw_lsb0a_x lsb0a_x vss {0.15f*wire*cfactor}
+Cw_lsb0a_out lsb0a_out vss {0.15f*wire*cfactor}
+Cw_lsb0a_back lsb0a_back vss {0.15f*wire*cfactor}
+Cw_msb1a_x msb1a_x vss {0.15f*wire*cfactor}
+Cw_msb1a_out msb1a_out vss {0.15f*wire*cfactor}
+Cw_msb1a_back msb1a_back vss {0.15f*wire*cfactor}
+Cw_msb1b_x msb1b_x vss {0.15f*wire*cfactor}
+Cw_msb1b_out msb1b_out vss {0.15f*wire*cfactor}
+Cw_msb1b_back msb1b_back vss {0.15f*wire*cfactor}
+Cw_lsb1a_x lsb1a_x vss {0.15f*wire*cfactor}
+Cw_lsb1a_out lsb1a_out vss {0.15f*wire*cfactor}
+Cw_lsb1a_back lsb1a_back vss {0.15f*wire*cfactor}
+Cw_lsb1b_x lsb1b_x vss {0.15f*wire*cfactor}
+Cw_lsb1b_out lsb1b_out vss {0.15f*wire*cfactor}
+Cw_lsb1b_back lsb1b_back vss {0.15f*wire*cfactor}
+Cw_msb2a_x msb2a_x vss {0.15f*wire*cfactor}
+Cw_msb2a_out msb2a_out vss {0.15f*wire*cfactor}
+Cw_msb2a_back msb2a_back vss {0.15f*wire*cfactor}
+Cw_msb2b_x msb2b_x vss {0.15f*wire*cfactor}
+Cw_msb2b_out msb2b_out vss {0.15f*wire*cfactor}
+Cw_msb2b_back msb2b_back vss {0.15f*wire*cfactor}
+Cw_lsb2a_x lsb2a_x vss {0.15f*wire*cfactor}
+Cw_lsb2a_out lsb2a_out vss {0.15f*wire*cfactor}
+Cw_lsb2a_back lsb2a_back vss {0.15f*wire*cfactor}
+Cw_lsb2b_x lsb2b_x vss {0.15f*wire*cfactor}
+Cw_lsb2b_out lsb2b_out vss {0.15f*wire*cfactor}
+Cw_lsb2b_back lsb2b_back vss {0.15f*wire*cfactor}
+Cw_msb3a_x msb3a_x vss {0.15f*wire*cfactor}
+Cw_msb3a_out msb3a_out vss {0.15f*wire*cfactor}
+Cw_msb3a_back msb3a_back vss {0.15f*wire*cfactor}
+Cw_msb3b_x msb3b_x vss {0.15f*wire*cfactor}
+Cw_msb3b_out msb3b_out vss {0.15f*wire*cfactor}
+Cw_msb3b_back msb3b_back vss {0.15f*wire*cfactor}
+Cw_msb3c_x msb3c_x vss {0.15f*wire*cfactor}
+Cw_msb3c_out msb3c_out vss {0.15f*wire*cfactor}
+Cw_msb3c_back msb3c_back vss {0.15f*wire*cfactor}
+Cw_lsb3a_x lsb3a_x vss {0.15f*wire*cfactor}
+Cw_lsb3a_out lsb3a_out vss {0.15f*wire*cfactor}
+Cw_lsb3a_back lsb3a_back vss {0.15f*wire*cfactor}
+Cw_lsb3b_x lsb3b_x vss {0.15f*wire*cfactor}
+Cw_lsb3b_out lsb3b_out vss {0.15f*wire*cfactor}
+Cw_lsb3b_back lsb3b_back vss {0.15f*wire*cfactor}
+Cw_lsb3c_x lsb3c_x vss {0.15f*wire*cfactor}
+Cw_lsb3c_out lsb3c_out vss {0.15f*wire*cfactor}
+Cw_lsb3c_back lsb3c_back vss {0.15f*wire*cfactor}
+Cw_dec1_0_x dec1_0_x vss {0.15f*wire*cfactor}
+Cw_t1b_0 t1b_0 vss {0.15f*wire*cfactor}
+Cw_t1_0 t1_0 vss {0.15f*wire*cfactor}
+Cw_dec3b_0_x dec3b_0_x vss {0.15f*wire*cfactor}
+Cw_t3b_0 t3b_0 vss {0.15f*wire*cfactor}
+Cw_t3_0 t3_0 vss {0.15f*wire*cfactor}
+Cw_dec1_1_x dec1_1_x vss {0.15f*wire*cfactor}
+Cw_t1b_1 t1b_1 vss {0.15f*wire*cfactor}
+Cw_t1_1 t1_1 vss {0.15f*wire*cfactor}
+Cw_dec3b_1_x dec3b_1_x vss {0.15f*wire*cfactor}
+Cw_t3b_1 t3b_1 vss {0.15f*wire*cfactor}
+Cw_t3_1 t3_1 vss {0.15f*wire*cfactor}
+Cw_dec1_2_x dec1_2_x vss {0.15f*wire*cfactor}
+Cw_t1b_2 t1b_2 vss {0.15f*wire*cfactor}
+Cw_t1_2 t1_2 vss {0.15f*wire*cfactor}
+Cw_dec3b_2_x dec3b_2_x vss {0.15f*wire*cfactor}
+Cw_t3b_2 t3b_2 vss {0.15f*wire*cfactor}
+Cw_t3_2 t3_2 vss {0.15f*wire*cfactor}
+Cw_dec1_3_x dec1_3_x vss {0.15f*wire*cfactor}
+Cw_t1b_3 t1b_3 vss {0.15f*wire*cfactor}
+Cw_t1_3 t1_3 vss {0.15f*wire*cfactor}
+Cw_dec3b_3_x dec3b_3_x vss {0.15f*wire*cfactor}
+Cw_t3b_3 t3b_3 vss {0.15f*wire*cfactor}
+Cw_t3_3 t3_3 vss {0.15f*wire*cfactor}
 Cw_gate1n_0_x gate1n_0_x vss {0.15f*wire*cfactor}
 Cw_g1n_0 g1n_0 vss {0.15f*wire*cfactor}
 Cw_gate1p_0_x gate1p_0_x vss {0.15f*wire*cfactor}

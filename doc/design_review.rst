@@ -19,7 +19,7 @@ First review
      - Without equalisation the PRBS7 eye at the slow corner was 36 to 43 mV after the delay match, and 0.26 to 0.41 UI wide at 1e-12 against 0.47 UI needed.
      - Serious
      - ``rx_data_buffer`` is a source-degenerated CML stage whose RC zero gives the receiver's CTLE peaking.
-     - Lane bench (``eye_min_mv`` at every corner, held at ss_hot and ss_cold). The model's timing margin is *pending* until the model exists.
+     - Lane bench (``eye_min_mv`` at every corner, held at ss_hot and ss_cold) and the model bench (``timing_margin_ui``).
    * - 2
      - The slicers sampled 8.7 to 15.5 ps before the eye centre, because dispersion delays the data eye behind the forwarded clock.
      - Serious
@@ -34,17 +34,17 @@ First review
      - With one decision a probe, slicer noise made the one-LSB stop rule fail on a healthy part.
      - Serious
      - 256 decisions a probe, averaged over slicers, and two passes within one LSB.
-     - Logic bench with seeded noisy decisions, *pending*.
+     - Logic bench, normal bring-up case: nominal pairs with ISI, 1 mV rms seeded noise and 3 mV rms slicer offsets reach ready with no flag.
    * - 5
      - A stuck cell was absorbed by relative trim, so the pairs drew different currents and the duty cycle moved to 53 to 55 %.
      - Serious
      - The group trims to one target step, so a segment that can't reach it pins and times out.
-     - Logic cases with a cell at 0.8 and 1.2 of nominal, *pending*.
+     - Logic bench cases with a segment at 0.87 and 1.18 of nominal (ready) and at 0.86 and 1.20 (``pinned`` flag).
    * - 6
      - A dead slicer clock passed training with every step read as zero.
      - Serious
      - The logic checks both decisions at every slicer before training and flags a search that ends at an end code.
-     - Logic cases for a frozen slicer, a late clock and a clipped level, *pending*.
+     - Logic bench cases for a frozen slicer (``slicer`` flag), a late clock (``clock`` flag) and a clipped level (``search`` flag).
    * - 7
      - The slow corner had resistors 15 % high, which raises every swing, and slow devices at -40 °C were not covered.
      - Serious
@@ -69,7 +69,7 @@ First review
      - The timing budget carried 1.5 % of duty error where the row allows 3 %.
      - Minor
      - The budget carries 7.5 ps.
-     - Model timing margin, *pending*.
+     - Model bench, ``duty_shift_ps`` and ``timing_margin_ui``.
    * - 12
      - The lowest leg at full trim carries 9.5 mA, which puts it at 0.39 V at ss_cold.
      - Minor
@@ -92,4 +92,102 @@ Second review
      - The model took the duty cycle from its own run without mismatch. A part at 53 % duty in the clock bench would move the falling-edge sample by 7.5 ps where the model counted 1.25 ps, so the real margin could be half the requirement with every row met.
      - Serious
      - The model must shift the falling-edge sampling instant by the full 3 % duty limit (7.5 ps), or by the measured error where that is larger, and report the worse sign.
-     - Model timing margin, *pending* until the model is built.
+     - Model bench: ``duty_shift_ps`` is 7.5 ps or the measured error where larger, ``duty_shift_sign`` gives the worse sign, and ``tests/test_model.py`` fails when the sign is swapped.
+
+Review of the first lane
+------------------------
+
+The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale trim) was reviewed by reading its netlists, benches, eye and CI figures, and by timing a slice of its levels run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_hot a segment carried 1.89 mA against 2.3 mA, because its two-device tail needs about 0.3 V and the tail node sat near 0.21 V. The level step at the pad fell to about 80 mV and the worst eye to 27.0 mV.
+     - Serious
+     - ``tx_bias`` is a swing-referenced replica, and the output switches are sized for the 18 % more current that it asks for at ss_hot.
+     - ``benches/blocks/tx_driver_levels.sp`` and ``tx_driver_trim.sp`` at four corners, the driver bench's pad levels, and the lane's ``eye_min_mv`` at ss_hot and ss_cold.
+   * - L2
+     - The receiver's gain fell by a third at 105 °C, because its CML stages ran on fixed bench currents.
+     - Serious
+     - ``rx_bias`` is a swing-referenced replica for every receiver CML stage (R1 replaced the constant-gm reference first planned), and ``rx_data_buffer``'s low-frequency gain is set by its degeneration.
+     - ``benches/blocks/rx_data_gain.sp`` at four corners (gain and every stage's swing against tt's), and the lane's ``eye_min_mv``.
+   * - L3
+     - Nothing corrected the sampling clock's duty cycle. ck's worst cycle was 53.13 % at ss_hot, and the idle pulls added 0.7 %.
+     - Serious
+     - ``rx_cml_to_cmos`` carries a duty-correcting loop that settles within 3 ns and holds a defined state with the clock stopped.
+     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of input offset of either sign, and the lane's ``duty_min_pct`` and ``duty_max_pct``. The clock bench with 12 mismatch seeds is *pending*.
+   * - L4
+     - With one delay setting the eye centre moved from 11 ps before the sampling instant at ss_hot to 5 ps after it at ss_cold.
+     - Serious
+     - Stages of the same kind on both sides of each comparison: the 4 GHz path of ``tx_clock_buffer`` against the mux and driver, and ``rx_delay_match`` against ``rx_clock_buffer``.
+     - ``benches/blocks/tx_clock_buffer_phase.sp`` and ``rx_path_delay.sp`` at four corners, the model bench's ``centring_error_ps``, and the lane's ``eye_centre_offset_ps``.
+   * - L5
+     - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
+     - Serious
+     - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
+     - ``cpu_seconds`` of every bench, and the comparison of the two lane procedures at tt in ``doc/lane.rst``.
+   * - L6
+     - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
+     - Minor
+     - Keep the current switch's split equal at unequal drain voltages.
+     - The feedthrough bench with 12 seeds, *pending*.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A constant-gm receiver bias carries 2.25 times tt's current at ss_hot, which leaves 0.14 V of swing at ss_cold against the 0.3 V that the clock path needs.
+     - Serious
+     - ``rx_bias`` references the swing, and ``rx_data_buffer``'s gain is a resistor ratio.
+     - ``benches/blocks/rx_data_gain.sp`` at four corners.
+   * - R2
+     - Thresholds midway between held levels sit 2S off the centre of a sampled outer eye, on its edge at the slow corner.
+     - Serious
+     - After trim the logic sweeps each slicer's code with PRBS7 running and sets it at the middle of its error-free span.
+     - Logic bench, normal bring-up on a pair model with ISI (thresholds near ±64 mV against ±75 mV midpoints), and the lane's errors and eyes at the trained thresholds.
+   * - R3
+     - A decision port of 8 × 6 carried 2 of a word's 8 symbols, and 8 × 3 threshold codes made the rising- and falling-edge slicers share a code.
+     - Serious
+     - ``decision`` is 8 × 24 on ``clk_word`` with a fixed latency, and ``ref_code`` is 8 × 6 × 9.
+     - Logic bench: the PRBS check compares every decision bit, and each slicer's own code is swept.
+   * - R4
+     - The PRBS run alone needed at least 1268 CPU seconds at the first lane's device count, and a 60-minute CI budget eased the 30-minute aim.
+     - Serious
+     - A 19 ns PRBS run, parallel fingers as one device, and CI held to the 30-minute aim with the lane corners side by side.
+     - ``cpu_seconds`` of every bench and CI's run time in ``doc/lane.rst``.
+   * - R5
+     - With a mean target, a segment stuck at 1.2 of nominal trained with no flag.
+     - Serious
+     - The target is the median of the group's six steps.
+     - Logic bench cases at 0.87 and 1.18 (ready) and 0.86 and 1.20 (``pinned``).
+   * - R6
+     - The plan's wire load lacked ``cfactor``.
+     - Minor
+     - The plan writes ``{0.15f*wire*cfactor}``, as every netlist does.
+     - Every cell in ``circuits/``.
+   * - R7
+     - A divider of 2.45 kΩ a side would take the whole -2 % of the pair's load tolerance.
+     - Minor
+     - The divider is 5 kΩ a side, 99 Ω across the pair.
+     - ``circuits/rx_termination.sp``.
+   * - R8
+     - With the swing reference, ss_hot and not ss_cold is the tails' least-headroom corner, at 2.97 mA a segment at full trim.
+     - Minor
+     - The driver's switches and tails are sized for it.
+     - ``benches/blocks/tx_driver_trim.sp`` at ss_hot with every segment at code 63, and the driver bench's ``trim_range_pct`` at ss_hot.

@@ -57,3 +57,49 @@ Logic
 **Icarus 13 rejected some SystemVerilog forms.** A variable index into a multi-dimensional packed array followed by another select, packed-array parameters and a constant function for the LFSR taps all failed. The RTL uses flat vectors with part-selects, generate indices and a literal tap table.
 
 **Register writes made just after reset were lost.** The reset synchroniser holds the logic for two word clocks after ``rst_n`` rises, so a check limit written at once was ignored. The bench waits three words before it writes, and ``doc/logic.rst`` says when the port accepts writes.
+
+Model
+-----
+
+**The first pulse responses gave worst-case eyes of 7 to 17 mV.** Each slicer kicks about 20 mV back onto its input for about 25 ps after its clock edge, and that kick landed on every cursor of the pulses. The model's transistor runs now replace the slicer input from 2 ps before to 30 ps after each clock edge with a straight line before the pulses are cut.
+
+**A ripple at the clock period never died out in the pulses.** It is 6 to 9 % of the level peak to peak and changes sign with the level, because the ghost clock's common-mode current modulates the receiver's gain. It is removed per volt of level before the pulses are cut, and the model applies it back as a gain on each clock edge's levels (-3.0 to +2.6 % at tt).
+
+**The first staircase read the top step low, and the trim codes spread from 20 to 60.** Level 3 was still creeping when the first step came at 1.1 ns, because the mux shows stale symbols from its operating point and the bias settles after the clocks start. The first step is now launched at 2.1 ns.
+
+**The trim sweep hung for more than 6 minutes at ff_cold.** The inner nodes of a trim stack whose enable is off are floating, which made the DC sweep singular. The sweep now takes five codes (0, 16, 32, 48 and 63) with ``.option rshunt=1e12`` and a time-out, and interpolates between them. It takes 20 s.
+
+Receiver
+--------
+
+**The data buffer's input pair left saturation at the outer levels.** The pad common mode (0.59 V) sits only 110 mV below vdd, so with a 210 mV load drop the input device at the positive peak runs at about 45 mV from drain to source. That compresses the outer levels (smallest over largest step 0.89 to 0.90 at the slicer) and makes the gain rise at cold, where the larger gate voltage restores saturation. A weak-inversion pair of 600 fins made it worse (0.85). A smaller drop gives 0.93 to 0.95 but costs gain, so it was not taken, and the training's trim absorbs the rest.
+
+**The receiver's gain still spreads -6.8 to +18.4 % over corners.** A swing-referenced bias holds current times resistance constant, so a degenerated stage's gain follows gm/Id, which falls when hot and rises when cold. Eight sizings were swept and none stayed within 10 % (best -11.9 / +12.5 % at a gain of 0.76). The sizing with the most gain at ss_hot was kept. A temperature-proportional term in the replica's target, or a gain set by feedback around two stages, is the fix still open.
+
+**The first rx_bias amplifier was 6.4 % off at ss_hot.** A plain five-transistor amplifier driving the tails directly left a 10.7 mV error there, and stacking devices for gain ran out of headroom. A PMOS source into a diode at the mirror's density brought the error to 1.5 % or less.
+
+**A step timing read the data path's delay as about 0 ps.** The equaliser's early zero crossing moved the 50 % point of a 30 ps step. Both paths are now timed on 4 GHz sines.
+
+**The clock buffer gave 0.19 V of swing at ss_hot.** Three 300 µA stages with 48-fin pairs had a gain of about 2 a stage there. Stages of 400 µA with wider pairs fixed it. Stage 1 stays at 64 fins, because 200 fins loaded the common-mode divider and added 22 ps from the pad to CM.
+
+**The group's operating point failed under gmin stepping.** With ``noopiter`` the group failed at tt, ss_cold and ff_cold in turn, because the new bias loops start from a state where their amplifier is off. Plain Newton with node sets on the rx_bias amplifier's nodes solves all four corners.
+
+Clock path
+----------
+
+**A five-transistor integrator stalled the duty loop.** At l = 20n its DC gain was about 2, and the loop stopped at the end of its range with 1 to 3 % of duty error left. A charge pump replaced it.
+
+**The charge pump's common mode collapsed to 0.11 V.** The first pump had one-fin loads three high under a 40 µA tail. The loads are now 11 fins wide.
+
+**The converter lost its idle state with 500 kohm pulls.** The operating point at ss_cold left both clocks at mid-rail. 450 kohm still held them, and 300 kohm is used.
+
+**A trim ahead of the deciding stage broke the operating point at ff_cold.** The integrator always runs to the end that fights the idle state, so no trim may sit ahead of the stage that decides it. The trim acts on the third inverter.
+
+**The old 4 GHz inverter chain drifted 25 ps against the data over corners** and sat 18 ps late at tt. The new path copies the data path stage by stage (q inverters, pulse gate, slot gate, a select stage like one mux channel, a predriver) and drifts ±0.5 ps.
+
+**The duty loop still misses its settling time at the cold corners.** The pump's gain is about 28 mV of control a percent of duty, because the short devices' output resistance is low, while the clock buffer's own duty keeps drifting for 2 to 5 ns after the clocks start. At ff_cold ckb reaches 51.35 % and settles in 3.96 ns, and at ss_cold it settles in 3.12 ns. A higher-gain integrator or a faster-settling buffer is still needed.
+
+Transmitter mux
+---------------
+
+**A shared pull-up per slot was not taken.** One 48-fin PMOS shared by a slot's six gates would remove 20 more devices, but it made the latency 1.5 ps earlier and the edges 2.5 ps faster, because the pulse line lost 48 of its 120 fins of load. Restoring the timing needs a smaller pulse NAND, which changes the load on the q lines.

@@ -12,7 +12,7 @@ from hacklet import measure, prbs, spice
 
 CELLS = [
     "tx_clock_buffer", "tx_mux4", "tx_driver", "tx_odt", "tx_cm_switch", "tx_bias",
-    "rx_termination", "rx_data_buffer", "rx_delay_match", "rx_clock_buffer", "rx_cml_to_cmos", "rx_slicer",
+    "rx_termination", "rx_bias", "rx_data_buffer", "rx_delay_match", "rx_clock_buffer", "rx_cml_to_cmos", "rx_slicer",
 ]
 LEVELS = ["tx_pair", "tx_group", "rx_group", "lane"]
 PAIRS = ("a", "b")
@@ -28,11 +28,15 @@ REFERENCE_CURRENT = 100e-6
 MIDSCALE = 32
 
 # PRBS run
-SETTLE = 5e-9
+SETTLE = 3e-9
+SETTLE_LEVELS_RUN = 5e-9
 SECOND_PAIR_OFFSET = 64
 PREAMBLE = 8
 REF_RAMP = (0.5e-9, 1.5e-9)
-READ_AFTER_EDGE = 200e-12
+# The slicer's clock-to-q is at most 41 ps with 5 mV of overdrive (rx_slicer_overdrive at ss_hot), so the
+# decisions are read 100 ps after each edge and 127 symbols fit in a 19 ns run.
+READ_AFTER_EDGE = 100e-12
+EDGES = "rf"
 
 # levels run: level 3, then 0, 1, 2, 3, each held for HOLD
 HOLD = 1.0e-9
@@ -42,8 +46,12 @@ MAX_LATENCY = 1.6e-9
 
 
 def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU seconds of this process and of every simulator it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def pulse(name, node, rising, period):
@@ -93,35 +101,90 @@ def trim_lines(codes):
 
 
 def reference_lines(thresholds, common_mode, vdd, ramp=False):
-    """Reference thresholds, DC at the slicers' common mode.
+    """Reference thresholds of the six slicers of each pair, DC at the slicers' common mode.
 
+    thresholds[pair] holds six values in volts: thresholds 1 to 3 of the ck slicers, then of the ckb ones.
     With ramp, each starts at vdd / 2, as in the levels run, and moves to its threshold over REF_RAMP,
     so the PRBS run solves the same operating point as the levels run.
     """
     text = ""
     for pair in PAIRS:
-        for k, threshold in enumerate(thresholds[pair], start=1):
+        values = np.asarray(thresholds[pair], dtype=float)
+        if values.shape != (6,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"pair {pair}: six finite thresholds needed, got {values}")
+        for index, threshold in enumerate(values):
+            name = f"{pair}_ref{index % 3 + 1}{EDGES[index // 3]}"
             for side, sign in (("p", 1), ("n", -1)):
                 value = common_mode[pair] + sign * threshold / 2
                 source = f"{value:.5f}"
                 if ramp:
                     source = f"PWL(0 {vdd / 2:.5f} {REF_RAMP[0]:.4g} {vdd / 2:.5f} {REF_RAMP[1]:.4g} {value:.5f})"
-                text += f"V{pair}_ref{k}{side} {pair}_ref{k}{side} 0 {source}\n"
+                text += f"V{name}{side} {name}{side} 0 {source}\n"
     return text
 
 
 def lane_instance(delay_trim):
     bits = lambda p: " ".join(f"{p}_msb{i}" for i in range(4)) + " " + " ".join(f"{p}_lsb{i}" for i in range(4))
     trims = lambda p: " ".join(f"{p}_trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
-    refs = lambda p: " ".join(f"{p}_ref{k}{s}" for k in (1, 2, 3) for s in "pn")
+    refs = lambda p: " ".join(f"{p}_ref{k}{e}{s}" for e in "rf" for k in (1, 2, 3) for s in "pn")
     qs = lambda p: " ".join(f"{p}_q{k}{e}" for e in "rf" for k in (1, 2, 3))
     return (f"Xlane vdd_tx vss_tx vdd_rx 0 ck0 ck90 ck180 ck270 ck4 ck4b iref\n"
             f"+ {bits('a')} {bits('b')}\n+ {trims('a')}\n+ {trims('b')}\n"
-            f"+ a_nbias_buffer a_nbias_delay b_nbias_buffer b_nbias_delay nbias_clock\n"
-            f"+ {refs('a')} {refs('b')}\n+ {qs('a')} {qs('b')}\n"
+            f"+ iref_rx\n"
+            f"+ {refs('a')}\n+ {refs('b')}\n+ {qs('a')} {qs('b')}\n"
             f"+ a_slicep a_slicen b_slicep b_slicen ck ckb cm1 cm2\n"
             f"+ a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn lane"
             + ("\n" if delay_trim is None else f" delay_trim={delay_trim}\n"))
+
+
+BIAS_DECK = """* bias operating point
+.include {header}
+.param wire={wire}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Iref vdd iref {current}
+Iref_rx vdd iref_rx {current}
+Xtxbias vdd 0 iref nbias tx_bias
+Xrxbias vdd 0 iref_rx nbias_buffer_a nbias_buffer_b nbias_delay_a nbias_delay_b nbias_clock rx_bias
+.control
+op
+wrdata bias.txt all
+.endc
+.end
+"""
+
+
+def bias_nodesets(setup, folder):
+    """Node sets for the two bias loops, from their own operating point at the corner.
+
+    The group's operating point failed at ff_cold from a guess with the tx_bias amplifier off, while the
+    bias blocks alone solve at once. Their loads on nbias are gates, so the same voltages hold in the group.
+    """
+    path = Path(folder) / "bias.sp"
+    path.write_text(BIAS_DECK.format(header=setup["header"], wire=setup["wire"], netlist=setup["netlist"],
+                                     current=REFERENCE_CURRENT))
+    spice.run(path, folder, timeout=600)
+    table = spice.read_table(Path(folder) / "bias.txt")
+    names = {"iref": "iref", "iref_rx": "iref_rx", "nbias": "xlane.xtx.nbias"}
+    names.update({f"nbias_{line}": f"xlane.xrx.nbias_{line}"
+                  for line in ("buffer_a", "buffer_b", "delay_a", "delay_b", "clock")})
+    sets = []
+    for name, values in table.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node.startswith("xtxbias."):
+            target = "xlane.xtx.xbias." + node[len("xtxbias."):]
+        elif node.startswith("xrxbias."):
+            target = "xlane.xrx.xbias." + node[len("xrxbias."):]
+        elif node in names:
+            target = names[node]
+        else:
+            continue
+        if not np.isfinite(values[0]):
+            raise spice.SimulationError(f"bias operating point: {node} is {values[0]}")
+        sets.append(f"v({target})={values[0]:.5f}")
+    if len(sets) < 8:
+        raise spice.SimulationError(f"bias operating point gave only {len(sets)} nodes")
+    return "".join(f".nodeset {item}\n" for item in sets)
 
 
 def deck(title, setup, stimulus, stop, outputs):
@@ -138,17 +201,15 @@ Vrx vdd_rx 0 {{vdd}}
 
 * bias references
 Iref vdd_tx iref {REFERENCE_CURRENT}
-Ia_buffer vdd_rx a_nbias_buffer {REFERENCE_CURRENT}
-Ia_delay vdd_rx a_nbias_delay {REFERENCE_CURRENT}
-Ib_buffer vdd_rx b_nbias_buffer {REFERENCE_CURRENT}
-Ib_delay vdd_rx b_nbias_delay {REFERENCE_CURRENT}
-Iclock vdd_rx nbias_clock {REFERENCE_CURRENT}
+Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 
 {lane_instance(setup['delay_trim'])}
 {stimulus}
-* skip plain Newton from zero and go straight to gmin stepping, then source stepping, which every lane run has needed
-.option noopiter
-.save {probes}
+* skip plain Newton from zero and go straight to gmin stepping, then source stepping
+* The inner nodes of a trim stack whose enable is off float, which made the operating point hang at ff_cold,
+* so every node gets 10 Gohm to ground, 70 pA at most, far below any current the blocks carry.
+.option noopiter rshunt=1e10
+{setup.get('nodesets', '')}.save {probes}
 .tran 1p {stop:.4g} 0 2p
 .control
 run
@@ -183,7 +244,7 @@ def run_levels(setup, vdd, codes, folder):
     stop = launch + 4 * HOLD + MAX_LATENCY
     levels = np.concatenate([levels, np.full(int(stop / UI) + 8, 3)])
     stimulus = clock_sources() + data_sources({p: levels for p in PAIRS}, vdd) + trim_lines(codes)
-    stimulus += reference_lines({p: [0, 0, 0] for p in PAIRS}, {p: vdd / 2 for p in PAIRS}, vdd)
+    stimulus += reference_lines({p: [0.0] * 6 for p in PAIRS}, {p: vdd / 2 for p in PAIRS}, vdd)
     text = deck("levels run", setup, stimulus, stop, SLICE_PROBES)
     path = folder / "levels.sp"
     path.write_text(text)
@@ -243,35 +304,34 @@ def settled_levels(time, diff, common, launch):
     }
 
 
-def run_prbs(setup, vdd, codes, levels, folder):
+def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, ramp=False):
     """Send Gray-coded PRBS7 on both pairs and decode both clock edges."""
-    stop = SETTLE + (prbs.PERIOD + 2) * UI + READ_AFTER_EDGE + 0.1e-9
+    stop = settle + prbs.PERIOD * UI + READ_AFTER_EDGE + 20e-12
     count = int(np.ceil(stop / UI)) + 8
     sent = {"a": prbs.pattern(), "b": prbs.pattern(offset=SECOND_PAIR_OFFSET)}
 
-    # start on the levels run's held level 3, whose operating point is known to converge
+    # start on a held level 3, whose operating point is known to converge
     preamble = np.full(PREAMBLE, 3)
     streams = {p: np.concatenate([preamble, np.resize(sent[p], count - PREAMBLE)]) for p in PAIRS}
     stimulus = clock_sources() + data_sources(streams, vdd) + trim_lines(codes)
-    stimulus += reference_lines({p: levels[p]["thresholds"] for p in PAIRS},
-                                {p: levels[p]["common_mode"] for p in PAIRS}, vdd, ramp=True)
+    stimulus += reference_lines(thresholds, common_mode, vdd, ramp=ramp)
     probes = SLICE_PROBES + CLOCK_PROBES + Q_PROBES + PAD_PROBES + ["i(Vtxgnd)"]
     text = deck("prbs run", setup, stimulus, stop, probes)
     path = folder / "prbs.sp"
     path.write_text(text)
-    print(f"prbs run: {stop * 1e9:.1f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)
+    print(f"prbs run: {stop * 1e9:.3f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)
     spice.run(path, folder)
     columns = dict(zip(["time"] + probes, measure.load_columns(folder / "prbs.txt", probes)))
-    return evaluate(columns, sent, vdd)
+    return evaluate(columns, sent, vdd, settle)
 
 
-def decisions(columns, pair, vdd):
-    """Levels decided at each sampling edge after the settling time, in time order."""
+def decisions(columns, pair, vdd, settle=SETTLE):
+    """Levels decided at each sampling edge after the settling time, in time order, with each edge's clock."""
     time = columns["time"]
     edges = []
     for clock, edge in (("v(ck)", "r"), ("v(ckb)", "f")):
         for instant in measure.crossings(time, columns[clock], vdd / 2, "rise"):
-            if SETTLE <= instant and instant + READ_AFTER_EDGE <= time[-1]:
+            if settle <= instant and instant + READ_AFTER_EDGE <= time[-1]:
                 edges.append((instant, edge))
     edges.sort()
     if len(edges) < prbs.PERIOD:
@@ -280,27 +340,31 @@ def decisions(columns, pair, vdd):
     instants = np.array([instant for instant, _ in edges])
     thermometer = np.zeros((3, len(edges)), dtype=int)
     for k in (1, 2, 3):
-        for edge in "rf":
+        for edge in EDGES:
             picked = [i for i, (_, e) in enumerate(edges) if e == edge]
             read = measure.sample(time, columns[f"v({pair}_q{k}{edge})"], instants[picked] + READ_AFTER_EDGE)
             thermometer[k - 1, picked] = read > vdd / 2
-    return instants, prbs.levels_from_thermometer(*thermometer)
+    clocks = "".join(edge for _, edge in edges)
+    return instants, prbs.levels_from_thermometer(*thermometer), clocks
 
 
-def evaluate(columns, sent, vdd):
+def evaluate(columns, sent, vdd, settle=SETTLE):
     time = columns["time"]
-    results = {"bit_errors": 0, "bits_checked": 0}
+    results = {"bit_errors": 0, "bits_checked": 0, "expected": {}, "clocks": {}, "eyes": {}}
     eyes, sweeps = [], []
     offsets = np.arange(-UI, UI + 1e-13, 2e-12)
     for pair in PAIRS:
-        instants, received = decisions(columns, pair, vdd)
+        instants, received, clocks = decisions(columns, pair, vdd, settle)
         alignment = measure.align(sent[pair], received)
         results["bit_errors"] += alignment.bit_errors
         results["bits_checked"] += alignment.bits_checked
         expected = np.roll(sent[pair], -alignment.lag)[: len(received)]
+        results["expected"][pair] = expected
+        results["clocks"][pair] = clocks
         diff = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
         heights = measure.eye_heights(measure.sample(time, diff, instants), expected)
         eyes.append(heights)
+        results["eyes"][pair] = heights
         sweep = [min(measure.eye_heights(measure.sample(time, diff, instants + offset), expected))
                  for offset in offsets]
         sweeps.append(sweep)
@@ -312,14 +376,14 @@ def evaluate(columns, sent, vdd):
     results["eye_centre_mv"] = float(np.max(worst_sweep)) * 1e3
 
     # duty over the checked window
-    window = time >= SETTLE
+    window = time >= settle
     duties = np.concatenate([measure.duty_cycles(time[window], columns[c][window], vdd / 2) for c in CLOCK_PROBES])
     results["duty_min_pct"] = float(np.min(duties))
     results["duty_max_pct"] = float(np.max(duties))
 
     # energy over whole clock periods
-    start = SETTLE
-    stop = start + np.floor((time[-1] - start - 0.2e-9) / (2 * UI)) * 2 * UI
+    start = settle
+    stop = start + np.floor((time[-1] - start - 0.1e-9) / (2 * UI)) * 2 * UI
     results["energy_pj_bit"] = measure.energy_pj_per_bit(time, columns["i(Vtxgnd)"], vdd, BIT_RATE, start, stop)
     return results
 
@@ -345,7 +409,48 @@ def setup_for(corner, folder, behavioural, wire, delay_trim):
     for path in levels:
         if not path.is_file():
             raise spice.SimulationError(f"missing {path}")
-    return {"header": header, "netlist": netlist, "levels": levels, "wire": wire, "delay_trim": delay_trim}
+    setup = {"header": header, "netlist": netlist, "levels": levels, "wire": wire, "delay_trim": delay_trim}
+    setup["nodesets"] = bias_nodesets(setup, folder)
+    return setup
+
+
+def old_way(setup, vdd, folder):
+    """The first lane's procedure: a levels run at mid-scale trim sets the thresholds, then 5 ns of settling."""
+    codes = {p: [MIDSCALE] * 3 for p in PAIRS}
+    levels = run_levels(setup, vdd, codes, folder)
+    thresholds = {p: np.tile(levels[p]["thresholds"], 2) for p in PAIRS}
+    common_mode = {p: levels[p]["common_mode"] for p in PAIRS}
+    results = run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE_LEVELS_RUN, ramp=True)
+    return codes, thresholds, results
+
+
+def trained_way(setup, corner, vdd, folder):
+    """Model runs, the logic's training on the model, then the PRBS run at the trained codes."""
+    from hacklet import model, training
+
+    print("stage 1: model runs", flush=True)
+    runs = model.transistor_runs(setup, corner, folder / "model")
+    pair_models = model.pair_models(runs)
+
+    print("stage 2: training, the logic in Icarus around the model", flush=True)
+    trained = training.train([pair_models[p] for p in PAIRS] * 4, folder / "training", seed=1)
+    print(f"training: ready {int(trained.ready)}, flags {trained.flags:#04x}", flush=True)
+    if not trained.ready:
+        raise spice.SimulationError(f"training ended without ready, flags {trained.flags:#04x}")
+    codes = {p: [int(c) for c in trained.trim[index]] for index, p in enumerate(PAIRS)}
+    thresholds = {p: np.array(trained.ref_code[index], dtype=float) * 1e-3 for index, p in enumerate(PAIRS)}
+
+    print("stage 3: transistor lane at the trained codes", flush=True)
+    results = run_prbs(setup, vdd, codes, thresholds, runs.slicer_common_mode, folder)
+
+    print("stage 4: model against transistors", flush=True)
+    predicted = model.lane_eye_mv(runs, pair_models, codes, results["expected"], results["clocks"])
+    results["model_eye_min_mv"] = predicted
+    results["model_eye_error_pct"] = 100 * abs(predicted - results["eye_min_mv"]) / results["eye_min_mv"]
+    analysis = model.run_model(runs, folder / "model", codes, thresholds)[0]
+    results["model_timing_margin_ui"] = analysis.timing_margin / UI
+    results["training"] = trained
+    return codes, thresholds, results
 
 
 def main(argv=None):
@@ -356,6 +461,8 @@ def main(argv=None):
     parser.add_argument("--wire", type=float, default=1.0)
     parser.add_argument("--delay-trim", type=float, default=None,
                         help="rx_delay_match trim in place of the design value, for the centring sweep")
+    parser.add_argument("--levels-run", action="store_true",
+                        help="the first lane's procedure (levels run, mid-scale trim, 5 ns settling), for comparison")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "lane" / args.corner).resolve()
@@ -375,21 +482,25 @@ def main(argv=None):
         setup = setup_for(args.corner, folder, behavioural, args.wire, args.delay_trim)
         print(f"lane at {args.corner} in {folder}" + (f", behavioural: {','.join(behavioural)}" if behavioural else ""),
               flush=True)
-        codes = {p: [MIDSCALE] * 3 for p in PAIRS}
-        levels = run_levels(setup, vdd, codes, folder)
-        results = run_prbs(setup, vdd, codes, levels, folder)
+        if args.levels_run:
+            codes, thresholds, results = old_way(setup, vdd, folder)
+        else:
+            codes, thresholds, results = trained_way(setup, args.corner, vdd, folder)
     except (spice.SimulationError, ValueError) as error:
         print(f"lane FAILED: {error}", file=sys.stderr)
         return 1
 
     for pair in PAIRS:
-        for k, threshold in enumerate(levels[pair]["thresholds"], start=1):
-            print(f"threshold_{pair}{k}_mv = {threshold * 1e3:.2f}")
+        for segment, code in enumerate(codes[pair], start=1):
+            print(f"trim_{pair}{segment} = {code}")
+        for index, threshold in enumerate(thresholds[pair]):
+            print(f"threshold_{pair}{index % 3 + 1}{EDGES[index // 3]}_mv = {threshold * 1e3:.2f}")
     for name in ("bit_errors", "bits_checked"):
         print(f"{name} = {results[name]}")
     for name in ("eye_min_mv", "eye_centre_offset_ps", "eye_centre_mv", "duty_min_pct", "duty_max_pct",
-                 "energy_pj_bit"):
-        print(f"{name} = {results[name]:.4g}")
+                 "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui"):
+        if name in results:
+            print(f"{name} = {results[name]:.4g}")
     print(f"cpu_seconds = {cpu_children() - start:.1f}")
     return 0
 

@@ -40,6 +40,36 @@ def eye(folder, output, corner):
     print(f"wrote {output}")
 
 
+def bathtub(folder, output, corner):
+    """Worst slicer's error rate against the offset from its sampling instant, from a model run."""
+    path = Path(folder) / "bathtub.txt"
+    if not path.is_file():
+        raise spice.SimulationError(f"no bathtub file {path}; run the model bench first")
+    with open(path) as handle:
+        names = handle.readline().split()
+        if names != ["offset", "error_rate"]:
+            raise ValueError(f"{path}: header {names} is not offset error_rate")
+        table = np.loadtxt(handle, ndmin=2)
+    if table.shape[1] != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected two finite columns of at least 10 rows")
+    offsets, rates = table[:, 0], np.clip(table[:, 1], 1e-18, 1)
+
+    figure, axis = plt.subplots(figsize=(4.8, 3.2), dpi=90)
+    axis.semilogy(offsets * 1e12, rates, color="tab:blue", lw=1.2)
+    axis.axhline(1e-12, color="tab:red", lw=0.8, ls="--", label="1e-12")
+    axis.axvline(0, color="k", lw=0.8, ls=":", label="sampling instant")
+    axis.set_ylim(1e-18, 1)
+    axis.set_xlabel("offset from the sampling instant (ps)")
+    axis.set_ylabel("estimated error rate")
+    axis.set_title(f"Bathtub, worst slicer, model at {corner}", fontsize=10)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+    print(f"wrote {output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the eye at the slicer input from a lane run.")
     parser.add_argument("folder", type=Path)

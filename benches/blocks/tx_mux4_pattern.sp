@@ -57,38 +57,26 @@ Nmux2_pulse0a_n mux2_a0 q0 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse0a_p mux2_a0 q0 vdd_load vdd_load pmos_lvt nfin=6 l=20n
 Nmux2_pulse0b_n mux2_b0 q0 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse0b_p mux2_b0 q0 vdd_load vdd_load pmos_lvt nfin=6 l=20n
-Nmux2_clock0_n mux2_c0 q0 0 0 nmos_lvt nfin=2 l=20n
-Nmux2_clock0_p mux2_c0 q0 vdd_load vdd_load pmos_lvt nfin=2 l=20n
 Cmux2_a0 mux2_a0 0 {1f*cfactor}
 Cmux2_b0 mux2_b0 0 {1f*cfactor}
-Cmux2_c0 mux2_c0 0 {1f*cfactor}
 Nmux2_pulse1a_n mux2_a1 q1 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse1a_p mux2_a1 q1 vdd_load vdd_load pmos_lvt nfin=6 l=20n
 Nmux2_pulse1b_n mux2_b1 q1 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse1b_p mux2_b1 q1 vdd_load vdd_load pmos_lvt nfin=6 l=20n
-Nmux2_clock1_n mux2_c1 q1 0 0 nmos_lvt nfin=2 l=20n
-Nmux2_clock1_p mux2_c1 q1 vdd_load vdd_load pmos_lvt nfin=2 l=20n
 Cmux2_a1 mux2_a1 0 {1f*cfactor}
 Cmux2_b1 mux2_b1 0 {1f*cfactor}
-Cmux2_c1 mux2_c1 0 {1f*cfactor}
 Nmux2_pulse2a_n mux2_a2 q2 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse2a_p mux2_a2 q2 vdd_load vdd_load pmos_lvt nfin=6 l=20n
 Nmux2_pulse2b_n mux2_b2 q2 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse2b_p mux2_b2 q2 vdd_load vdd_load pmos_lvt nfin=6 l=20n
-Nmux2_clock2_n mux2_c2 q2 0 0 nmos_lvt nfin=2 l=20n
-Nmux2_clock2_p mux2_c2 q2 vdd_load vdd_load pmos_lvt nfin=2 l=20n
 Cmux2_a2 mux2_a2 0 {1f*cfactor}
 Cmux2_b2 mux2_b2 0 {1f*cfactor}
-Cmux2_c2 mux2_c2 0 {1f*cfactor}
 Nmux2_pulse3a_n mux2_a3 q3 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse3a_p mux2_a3 q3 vdd_load vdd_load pmos_lvt nfin=6 l=20n
 Nmux2_pulse3b_n mux2_b3 q3 0 0 nmos_lvt nfin=16 l=20n
 Nmux2_pulse3b_p mux2_b3 q3 vdd_load vdd_load pmos_lvt nfin=6 l=20n
-Nmux2_clock3_n mux2_c3 q3 0 0 nmos_lvt nfin=2 l=20n
-Nmux2_clock3_p mux2_c3 q3 vdd_load vdd_load pmos_lvt nfin=2 l=20n
 Cmux2_a3 mux2_a3 0 {1f*cfactor}
 Cmux2_b3 mux2_b3 0 {1f*cfactor}
-Cmux2_c3 mux2_c3 0 {1f*cfactor}
 
 * two current switches on c4p and c4n, two pairs of 8 fins each
 Ncm_a1_c4p vdd_load c4p cm_tail_a1 0 nmos_lvt nfin=8 l=20n
@@ -207,6 +195,8 @@ let q_to_t_min = 1
 let q_to_t_max = 0
 let edge_min = 1
 let edge_max = 0
+let slot_sum = vector(4)*0
+let slot_count = vector(4)*0
 let j = 1
 while j lt length(levels)
   let word = 1+floor(j/4)
@@ -239,11 +229,19 @@ while j lt length(levels)
       let q_to_t_max = q_to_t_max*(q_to_t_max ge delay)+delay*(delay gt q_to_t_max)
       let edge_min = edge_min*(edge_min le edge)+edge*(edge lt edge_min)
       let edge_max = edge_max*(edge_max ge edge)+edge*(edge gt edge_max)
+      let slot_sum[slot] = slot_sum[slot]+delay
+      let slot_count[slot] = slot_count[slot]+1
     end
     let c = c+1
   end
   let j = j+1
 end
+
+* average the delay of each slot
+let q_to_t_slot0 = slot_sum[0]/slot_count[0]
+let q_to_t_slot1 = slot_sum[1]/slot_count[1]
+let q_to_t_slot2 = slot_sum[2]/slot_count[2]
+let q_to_t_slot3 = slot_sum[3]/slot_count[3]
 
 let swing_t1 = swing[0]
 let swing_t2 = swing[1]
@@ -251,7 +249,7 @@ let swing_t3 = swing[2]
 let high_min = vecmin(high)
 let held_margin = vecmin(held)
 let glitch = vecmin(swing)-held_margin
-print errors latency q_to_t_min q_to_t_max swing_t1 swing_t2 swing_t3 high_min held_margin glitch edge_min edge_max mux_current_ma
+print errors latency q_to_t_min q_to_t_max q_to_t_slot0 q_to_t_slot1 q_to_t_slot2 q_to_t_slot3 swing_t1 swing_t2 swing_t3 high_min held_margin glitch edge_min edge_max mux_current_ma
 if errors gt 0
   echo error: $&errors slot samples carry the wrong thermometer code
 end

@@ -1,0 +1,370 @@
+"""Transistor runs for the model"""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hacklet import lane, measure, spice
+
+UI = lane.UI
+PERIOD = 2 * UI
+PAIRS = lane.PAIRS
+MIDSCALE = lane.MIDSCALE
+CODES = 64
+
+# staircase run: level 3 from the operating point, then 2, 1 and 0, each held STEP_SYMBOLS
+# The mux shows stale symbols from its operating point for the first ns, and the level still creeps
+# for another ns after the large step that follows, so the first step is launched at 2.1 ns.
+FIRST_STEP_SYMBOL = 16
+STEP_SYMBOLS = 6
+LATENCY_ALLOWANCE = 0.9e-9
+PRE_WINDOW = 2 * UI
+BASELINE = 100e-12
+CLOCK_SETTLE = 3.0e-9
+GRID = 0.5e-12
+
+# slicer kickback lasts about 25 ps after each clock edge at tt
+KICKBACK = (2e-12, 30e-12)
+
+# trim run: one driver per held level, every segment at the swept code
+# The trim law is taken at the unary cells' boundaries and interpolated between them, because each
+# DC point needs gmin stepping at ff_cold. The driver bench checks every code.
+TRIM_CODES = (0, 16, 32, 48, 63)
+TRIM_TIMEOUT = 600
+CML_SWING = 0.4
+FAR_END_OHMS = 50
+SLICE_PROBES = lane.SLICE_PROBES
+CLOCK_PROBES = lane.CLOCK_PROBES
+
+
+@dataclass
+class PairRuns:
+    time: np.ndarray
+    pulses: np.ndarray
+    levels: np.ndarray
+    latency: float
+    tail: np.ndarray
+    ripple: np.ndarray = None
+    common_mode: float = 0.0
+
+    def gain(self, phase):
+        """Level gain that the clock ripple gives at a phase of the bench clock."""
+        if self.ripple is None:
+            return 1.0
+        phases = np.arange(self.ripple.size) * GRID
+        return 1.0 + float(np.interp(phase % PERIOD, phases, self.ripple, period=PERIOD))
+
+
+@dataclass
+class ClockRuns:
+    rising: np.ndarray
+    falling: np.ndarray
+    duty_pct: np.ndarray
+    delay: float
+    rising_clock: float = 0.0
+    falling_clock: float = 0.0
+
+
+@dataclass
+class TransistorRuns:
+    corner: str
+    pairs: dict
+    clock: ClockRuns
+    trim_ratio: np.ndarray
+    cpu_seconds: float = 0.0
+
+    @property
+    def slicer_common_mode(self):
+        return {pair: found.common_mode for pair, found in self.pairs.items()}
+
+
+def step_time(step):
+    """Bench time at which the slot of the staircase's step (0, 1, 2) is launched."""
+    return lane.FIRST_EDGE + (FIRST_STEP_SYMBOL + step * STEP_SYMBOLS) * UI
+
+
+def staircase():
+    symbols = [3] * FIRST_STEP_SYMBOL
+    for level in (2, 1, 0):
+        symbols += [level] * STEP_SYMBOLS
+    stop = step_time(2) + STEP_SYMBOLS * UI + LATENCY_ALLOWANCE
+    symbols += [0] * (int(np.ceil(stop / UI)) + 8 - len(symbols))
+    return np.array(symbols), stop
+
+
+def reference_sources(vdd):
+    """Hold every slicer reference of the lane at vdd / 2, whatever the lane's reference ports are.
+
+    The staircase reads the slicer input and not the decisions, so the references only have to keep
+    the slicers in a defined state.
+    """
+    text = ""
+    for node in sorted(set(re.findall(r"\b\w*_ref\w*\b", lane.lane_instance(None)))):
+        text += f"V{node} {node} 0 {vdd / 2:.5f}\n"
+    return text
+
+
+def run_staircase(setup, vdd, folder):
+    symbols, stop = staircase()
+    stimulus = lane.clock_sources() + lane.data_sources({p: symbols for p in PAIRS}, vdd)
+    stimulus += lane.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+    probes = SLICE_PROBES + CLOCK_PROBES
+    path = Path(folder) / "staircase.sp"
+    path.write_text(lane.deck("staircase run", setup, stimulus, stop, probes))
+    print(f"staircase run: {stop * 1e9:.2f} ns, levels 3, 2, 1, 0 on both pairs", flush=True)
+    spice.run(path, folder)
+    return read_staircase(folder, vdd)
+
+
+def read_staircase(folder, vdd):
+    probes = SLICE_PROBES + CLOCK_PROBES
+    columns = dict(zip(["time"] + probes, measure.load_columns(Path(folder) / "staircase.txt", probes)))
+    time = columns["time"]
+    edges = np.sort(np.concatenate([measure.crossings(time, columns[p], vdd / 2, "rise") for p in CLOCK_PROBES]))
+
+    pairs = {}
+    for pair in PAIRS:
+        diff = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
+        common = (columns[f"v({pair}_slicep)"] + columns[f"v({pair}_slicen)"]) / 2
+        try:
+            pairs[pair] = pair_pulses(time, bridge(time, diff, edges))
+            pairs[pair].common_mode = measure.mean_over(time, common, step_time(0), time[-1])
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"pair {pair}: {error}") from error
+        found = pairs[pair]
+        print(f"pair {pair}: levels {np.round(found.levels * 1e3, 1)} mV, latency {found.latency * 1e12:.0f} ps, "
+              f"tails {np.round(found.tail * 1e3, 2)} mV, clock ripple {np.ptp(found.ripple) * 100:.1f} % pk-pk "
+              "of the level", flush=True)
+    clock = clock_timing(columns, vdd)
+    print(f"clock: ck at {np.mean(clock.rising) * 1e12:.1f} ps, ckb at {np.mean(clock.falling) * 1e12:.1f} ps "
+          f"in the UI, duty {np.min(clock.duty_pct):.2f} to {np.max(clock.duty_pct):.2f} %", flush=True)
+    return pairs, clock
+
+
+def fold(time, values, end):
+    """Mean of values over the two clock periods before end, against the phase of the bench clock."""
+    phases = np.arange(0.0, PERIOD, GRID)
+    start = end - 2 * PERIOD - (end - 2 * PERIOD - lane.FIRST_EDGE) % PERIOD
+    if start < time[0]:
+        raise measure.MeasurementError(f"no two clock periods before {end * 1e9:.3f} ns")
+    return phases, np.interp(start + phases[None, :] + np.array([[0.0], [PERIOD]]), time, values).mean(axis=0)
+
+
+def modulation(time, diff, top_end, bottom_end):
+    """Clock ripple on the held level for each volt of level, against the phase of the bench clock.
+
+    The forwarded clock leaks onto the held levels as a ripple at the clock period that grows with
+    the level and changes sign with it. Left in, it would show in every pulse as a ripple that never
+    dies out. The ripple per volt is the difference of the ripple on level 3 and on level 0 over the
+    difference of the levels.
+    """
+    phases, top = fold(time, diff, top_end)
+    _, bottom = fold(time, diff, bottom_end)
+    swing = top.mean() - bottom.mean()
+    return phases, ((top - top.mean()) - (bottom - bottom.mean())) / swing, (top.mean() + bottom.mean()) / 2
+
+
+def demodulate(time, diff, phases, ripple, centre):
+    phase = (time - lane.FIRST_EDGE) % PERIOD
+    return diff - (diff - centre) * np.interp(phase, phases, ripple, period=PERIOD)
+
+
+def bridge(time, values, edges):
+    """Values with each slicer's kickback after a sampling edge replaced by a straight line across it.
+
+    The kickback comes after the decision and has died out long before the next edge, so it is no
+    part of the data path's pulse response. Left in, it would land on every cursor of the model.
+    """
+    inside = np.zeros(time.size, dtype=bool)
+    for edge in edges:
+        inside |= (time > edge - KICKBACK[0]) & (time < edge + KICKBACK[1])
+    if np.count_nonzero(~inside) < 2:
+        raise measure.MeasurementError("kickback windows cover the whole run")
+    bridged = values.copy()
+    bridged[inside] = np.interp(time[inside], time[~inside], values[~inside])
+    return bridged
+
+
+def pair_pulses(time, diff):
+    """Each segment's pulse response from the falling staircase, on a uniform grid from its slot's launch.
+
+    Segment k turns off at step 3 - k, so its pulse response is the difference of that step's
+    response and the same response one UI later, with the sign reversed.
+    """
+    _, stop = staircase()
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasurementError(f"run ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+
+    # find the latency from the first step
+    start = step_time(0)
+    top = measure.mean_over(time, diff, start - BASELINE, start)
+    bottom = measure.mean_over(time, diff, time[-1] - BASELINE, time[-1])
+    if top <= bottom:
+        raise measure.MeasurementError(f"level 3 reads {top * 1e3:.1f} mV, not above level 0 at {bottom * 1e3:.1f} mV")
+    falls = measure.crossings(time, diff, top - (top - bottom) / 6, "fall")
+    falls = falls[falls > start]
+    if falls.size == 0:
+        raise measure.MeasurementError("no step from level 3 at the slicer input")
+    latency = falls[0] - start
+    first = latency - PRE_WINDOW
+    span = STEP_SYMBOLS * UI
+    if step_time(2) + first + span > time[-1]:
+        raise measure.MeasurementError(f"latency {latency * 1e12:.0f} ps leaves the last step outside the run")
+
+    # take the clock ripple off the held levels
+    phases, ripple, centre = modulation(time, diff, step_time(0) + first, time[-1])
+    diff = demodulate(time, diff, phases, ripple, centre)
+    bottom = measure.mean_over(time, diff, time[-1] - BASELINE, time[-1])
+
+    # cut each step response and difference it
+    grid = np.arange(0.0, span, GRID)
+    shift = int(round(UI / GRID))
+    pulses, levels, tails = np.zeros((3, grid.size)), [], []
+    for step in range(3):
+        origin = step_time(step) + first
+        before = measure.mean_over(time, diff, origin - BASELINE, origin)
+        response = np.interp(origin + grid, time, diff) - before
+        delayed = np.concatenate((np.zeros(shift), response[:-shift]))
+        segment = 3 - step
+        pulses[segment - 1] = -(response - delayed)
+        levels.append(before)
+        tails.append(abs(response[-1] - response[-1 - shift]))
+    levels.append(bottom)
+    levels = np.array(levels[::-1])
+    if not np.all(np.diff(levels) > 0):
+        raise measure.MeasurementError(f"levels are not monotonic: {np.round(levels * 1e3, 1)} mV")
+    return PairRuns(grid + first, pulses, levels, latency, np.array(tails[::-1]), ripple)
+
+
+def clock_timing(columns, vdd):
+    """Phase of the sampling edges within the UI, from the slot launch of the staircase, and the duty."""
+    time = columns["time"]
+    window = time >= CLOCK_SETTLE
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasurementError(f"run ends before the clock settles at {CLOCK_SETTLE * 1e9:.1f} ns")
+    phases = {}
+    for probe in CLOCK_PROBES:
+        edges = measure.crossings(time[window], columns[probe][window], vdd / 2, "rise")
+        if edges.size < 3:
+            raise measure.MeasurementError(f"{probe}: {edges.size} rising edges after {CLOCK_SETTLE * 1e9:.1f} ns")
+        phases[probe] = edges
+    duty = np.concatenate([measure.duty_cycles(time[window], columns[p][window], vdd / 2) for p in CLOCK_PROBES])
+
+    # ck4 rises mid-symbol, UI / 2 after each even slot's launch
+    within = {probe: clock_phase(edges) for probe, edges in phases.items()}
+    delay = (within["v(ck)"] - UI / 2) % PERIOD
+    return ClockRuns((phases["v(ck)"] - step_time(0)) % UI, (phases["v(ckb)"] - step_time(0)) % UI, duty, delay,
+                     within["v(ck)"], within["v(ckb)"])
+
+
+def clock_phase(edges):
+    """Mean phase of edges within the bench clock's period, taken about the first so that it never wraps."""
+    phases = (edges - lane.FIRST_EDGE) % PERIOD
+    unwrapped = phases[0] + (phases - phases[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    return float(np.mean(unwrapped) % PERIOD)
+
+
+def trim_deck(setup, vdd):
+    """Four drivers, one held at each level, all 18 trim inputs following one swept code."""
+    low, high = vdd - CML_SWING, vdd
+    bits = ""
+    for segment in (1, 2, 3):
+        for bit in range(6):
+            code = f"min(v(code),{CODES - 1})"
+            value = f"floor({code}/{2 ** bit}+1e-3)-2*floor({code}/{2 ** (bit + 1)}+1e-3)"
+            bits += f"Btrim{segment}_{bit} trim{segment}_{bit}_source 0 V={{vdd}}*({value})\n"
+            bits += f"Rtrim{segment}_{bit} trim{segment}_{bit}_source trim{segment}_{bit} {lane.SOURCE_OHMS}\n"
+    trims = " ".join(f"trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
+    drivers = ""
+    for level in range(4):
+        for segment in (1, 2, 3):
+            on = segment <= level
+            for side, value in (("p", high if on else low), ("n", low if on else high)):
+                drivers += f"Vt{level}_{segment}{side} t{level}_{segment}{side} 0 {value:.4f}\n"
+        inputs = " ".join(f"t{level}_{k}{s}" for k in (1, 2, 3) for s in "pn")
+        drivers += (f"Iref{level} vdd iref{level} {lane.REFERENCE_CURRENT}\n"
+                    f"Xbias{level} vdd 0 iref{level} nbias{level} tx_bias\n"
+                    f"Xdriver{level} vdd 0 {inputs}\n+ {trims}\n+ nbias{level} p{level} n{level} tx_driver\n"
+                    f"Xodt{level} vdd p{level} n{level} tx_odt\n"
+                    f"Rfar{level}p vdd p{level} {{{FAR_END_OHMS}*rfactor}}\n"
+                    f"Rfar{level}n vdd n{level} {{{FAR_END_OHMS}*rfactor}}\n")
+    probes = " ".join(f"v(p{level}) v(n{level})" for level in range(4))
+    return f"""* trim run
+.include {setup['header']}
+.param wire={setup['wire']}
+.include {setup['netlist']}
+Vdd vdd 0 {{vdd}}
+Vcode code 0 0
+{bits}
+{drivers}
+* The trim stacks' inner nodes float while their enable is off and leave the matrix singular at ff_cold.
+.option rshunt=1e12
+.dc Vcode 0 {CODES} {TRIM_CODES[1]}
+.control
+run
+wrdata trim.txt {probes}
+.endc
+.end
+"""
+
+
+def sweep_columns(path, names):
+    """The sweep and the named columns of a DC wrdata file."""
+    try:
+        table = spice.read_table(path)
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path}: unreadable sweep file: {error}") from error
+    missing = [name for name in ["v-sweep", *names] if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"{path}: no column {missing}; found {list(table)}")
+    columns = [table[name] for name in ["v-sweep", *names]]
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise measure.MeasurementError(f"{path}: a column holds NaN or infinite values")
+    return columns
+
+
+def run_trim(setup, vdd, folder):
+    """Each segment's level step at the pad against its code, as a ratio to the step at mid-scale."""
+    path = Path(folder) / "trim.sp"
+    path.write_text(trim_deck(setup, vdd))
+    print(f"trim run: DC sweep of codes {', '.join(map(str, TRIM_CODES))}, four drivers held at levels 0 to 3",
+          flush=True)
+    spice.run(path, folder, timeout=TRIM_TIMEOUT)
+    return read_trim(folder)
+
+
+def read_trim(folder):
+    names = [f"v({side}{level})" for level in range(4) for side in "pn"]
+    columns = sweep_columns(Path(folder) / "trim.txt", names)
+    swept = np.minimum(np.round(columns[0]).astype(int), CODES - 1)
+    if not np.array_equal(swept, TRIM_CODES):
+        raise measure.MeasurementError(f"trim run swept codes {swept.tolist()}, not {list(TRIM_CODES)}")
+    levels = np.array([columns[1 + 2 * level] - columns[2 + 2 * level] for level in range(4)])
+    steps = np.diff(levels, axis=0)
+    if not np.all(steps > 0):
+        raise measure.MeasurementError("a segment's step at the pad is not positive at every code")
+
+    # interpolate between the swept codes
+    every = np.array([np.interp(np.arange(CODES), TRIM_CODES, segment) for segment in steps])
+    ratio = every / every[:, [MIDSCALE]]
+    print(f"trim: pad steps at code 32 {np.round(every[:, MIDSCALE] * 1e3, 1)} mV, "
+          f"code 0 at {np.round(ratio[:, 0], 3)} and code 63 at {np.round(ratio[:, -1], 3)} of it", flush=True)
+    return ratio
+
+
+def run_all(corner, folder):
+    """The model's transistor runs at one corner, one after another in folder."""
+    folder = spice.prepare(Path(folder).resolve())
+    return run_with(lane.setup_for(corner, folder, [], 1.0, None), corner, folder)
+
+
+def run_with(setup, corner, folder):
+    """The model's transistor runs on a lane setup, in a folder of their own."""
+    start = lane.cpu_children()
+    folder = spice.prepare(Path(folder).resolve())
+    vdd = float(spice.corner(corner)["vdd"])
+    trim_ratio = run_trim(setup, vdd, folder)
+    pairs, clock = run_staircase(setup, vdd, folder)
+    return TransistorRuns(corner, pairs, clock, trim_ratio, lane.cpu_children() - start)

@@ -1,0 +1,432 @@
+"""Peak-distortion model"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hacklet import measure, model
+from hacklet.link import PairModel
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+MV = 1e-3
+
+# The triangle case: every segment's pulse is 100 mV at 300 ps, falling to 0 at 175 and 425 ps.
+# With u = |x| / 125 ps at an offset x from the peak, the main cursor is 100 (1 - u) mV and the one
+# neighbour is 100 u mV, so every settled step is 100 mV and the levels sit at -150, -50, 50, 150 mV.
+PEAK = 300 * PS
+
+
+def triangle(gains=(1.0, 1.0, 1.0)):
+    return model.load_pulses(CASES / "pulses_triangle.txt").scaled(gains)
+
+
+def test_triangle_file_reads_back():
+    print("the triangle case loads with its peak at 300 ps and 100 mV settled steps")
+    pulses = triangle()
+    assert pulses.peak() == pytest.approx(PEAK)
+    assert pulses.settled_steps() == pytest.approx([0.1, 0.1, 0.1])
+
+
+def test_heights_at_peak_and_offset():
+    # The neighbour's ISI spans 0 to 3 x 100 u mV, so every eye is 100 (1 - u) - 300 u = 100 (1 - 4 u) mV.
+    # At 10 ps, u = 0.08 and each eye is 68 mV. At the peak each is 100 mV.
+    print("worst-case heights: 100 mV at the peak, 68 mV at 10 ps either side")
+    pulses = triangle()
+    assert model.eye_heights(pulses, PEAK) == pytest.approx([0.1] * 3, abs=1e-9)
+    assert model.eye_heights(pulses, PEAK + 10 * PS) == pytest.approx([0.068] * 3, abs=1e-6)
+    assert model.eye_heights(pulses, PEAK - 10 * PS) == pytest.approx([0.068] * 3, abs=1e-6)
+
+
+@pytest.mark.parametrize("gains, worst", [((0.8, 1.0, 1.0), 0), ((1.0, 1.0, 0.8), 2)])
+def test_smaller_segment_gives_the_worst_eye(gains, worst):
+    # At the peak there is no ISI, so eye e is segment e + 1's main cursor: 80 mV for the small one.
+    print(f"segment gains {gains}: eye {worst + 1} is the worst at 80 mV")
+    heights = model.eye_heights(triangle(gains), PEAK)
+    assert int(np.argmin(heights)) == worst
+    assert heights[worst] == pytest.approx(0.08, abs=1e-9)
+
+
+def test_windows_at_one_e_minus_12():
+    # Middle eye at threshold 0: edges 50 - 200 u mV apart from it, so 50 - 1.6 |x| = 7.034 gives |x| = 26.85 ps.
+    # Top eye at threshold 100 mV: low edge 50 + 100 u, high edge 150 - 300 u; the high edge binds,
+    # 50 - 2.4 |x| = 7.034 gives |x| = 17.90 ps. The 1e-12 width takes 2 x 7.034 ps of jitter off: 21.73 ps.
+    print("1e-12 windows of the triangle: +/- 26.85 ps for the middle eye, +/- 17.90 ps for the top eye")
+    pulses = triangle()
+    assert model.Q == pytest.approx(7.034, abs=1e-3)
+    middle = model.open_window(pulses, 1, 0.0, PEAK)
+    top = model.open_window(pulses, 2, 0.1, PEAK)
+    assert np.array(middle) - PEAK == pytest.approx([-26.85 * PS, 26.85 * PS], abs=0.02 * PS)
+    assert np.array(top) - PEAK == pytest.approx([-17.90 * PS, 17.90 * PS], abs=0.02 * PS)
+    slicer = model.Slicer("a", 2, 0, PEAK, 0.1, *top)
+    assert slicer.width == pytest.approx(21.73 * PS, abs=0.05 * PS)
+
+
+def test_closed_eye_has_no_window():
+    print("a threshold outside the eye finds no window and a negative margin")
+    pulses = triangle()
+    assert model.open_window(pulses, 2, 0.149, PEAK) is None
+    analysis = model.analyse({"a": pulses}, model.Sampling(PEAK, PEAK), {"a": [-0.1, 0.0, 0.149, -0.1, 0.0, 0.1]})
+    assert analysis.timing_margin < -100 * PS
+
+
+def test_bathtub_of_the_worst_slicers():
+    # Sampled 4 ps late, the top eye's window is -21.90 to +13.90 ps about a ck slicer's instant, and
+    # -29.40 to +6.40 ps about a ckb slicer's instant moved 7.5 ps later. Each edge's Gaussian tail
+    # reaches 1e-12 at 7.034 ps inside it, so the worst of them is below 1e-12 from -14.87 to -0.63 ps.
+    print("the bathtub 4 ps late is below 1e-12 from -14.87 to -0.63 ps")
+    thresholds = {"a": [-0.1, 0.0, 0.1, -0.1, 0.0, 0.1]}
+    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK + 4 * PS, PEAK + 4 * PS), thresholds)
+    offsets = np.arange(-40, 40.01, 0.01) * PS
+    rates = model.bathtub(analysis, offsets)
+    inside = offsets[rates <= 1e-12]
+    assert inside[0] == pytest.approx(-14.87 * PS, abs=0.05 * PS)
+    assert inside[-1] == pytest.approx(-0.63 * PS, abs=0.05 * PS)
+    assert np.all(np.diff(inside) < 0.011 * PS)
+
+
+def test_trained_thresholds_of_the_triangle():
+    # With no ISI at the peak the samples are the held levels, so the thresholds are -100, 0 and 100 mV.
+    print("thresholds at the middle of each error-free span: -100, 0, 100 mV")
+    symbols = model.streams()["a"]
+    found = model.trained_thresholds(triangle(), symbols, model.Sampling(PEAK, PEAK))
+    assert found == pytest.approx([-0.1, 0.0, 0.1] * 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, sign", [(4 * PS, 1), (-4 * PS, -1)])
+def test_duty_shift_picks_the_worse_sign(early, sign):
+    # Sampled 4 ps off the peak, the falling-edge instant moved 7.5 ps away from the peak lands 11.5 ps off it.
+    # The top eye then reaches 17.90 - 11.5 = 6.40 ps, minus 7.034 ps of jitter and the 2 ps wire allowance,
+    # a margin of -2.634 ps. Moved towards the peak it would land 3.5 ps off, 14.40 ps from the edge.
+    print(f"sampling {early / PS:+.0f} ps from the peak: the duty shift is worse with sign {sign:+d}")
+    thresholds = {"a": [-0.1, 0.0, 0.1, -0.1, 0.0, 0.1]}
+    sampling = model.Sampling(PEAK + early, PEAK + early)
+    analysis = model.analyse({"a": triangle()}, sampling, thresholds)
+    assert analysis.duty_shift == pytest.approx(7.5 * PS)
+    assert analysis.worse_sign == sign
+    assert analysis.worst.index in (3, 5)
+    assert analysis.worst.instant == pytest.approx(PEAK + early + sign * 7.5 * PS)
+    assert analysis.timing_margin == pytest.approx(-2.634 * PS, abs=0.03 * PS)
+
+
+def test_measured_duty_error_replaces_the_limit_when_larger():
+    print("a measured duty error of 10 ps sets the shift instead of 7.5 ps")
+    thresholds = {"a": [-0.1, 0.0, 0.1, -0.1, 0.0, 0.1]}
+    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK, PEAK - 10 * PS), thresholds)
+    assert analysis.duty_shift == pytest.approx(10 * PS)
+
+    # the top eye reaches 17.90 - 10 ps, less 7.034 ps of jitter and 2 ps of wire
+    assert analysis.timing_margin == pytest.approx(-1.134 * PS, abs=0.03 * PS)
+
+    # a worst cycle of 54 % duty is 10 ps of the 250 ps period
+    excursion = model.Sampling(PEAK, PEAK, 0.0, None, 0.04 * model.PERIOD)
+    assert model.analyse({"a": triangle()}, excursion, thresholds).duty_shift == pytest.approx(10 * PS)
+
+
+@pytest.mark.parametrize("small", ["a", "b"])
+def test_worst_pair_in_both_orders(small):
+    print(f"pair {small} has the smaller segment 3 and holds the worst slicer")
+    pairs = {p: triangle((1.0, 1.0, 0.9) if p == small else (1.0, 1.0, 1.0)) for p in "ab"}
+    thresholds = {"a": [-0.1, 0.0, 0.1] * 2, "b": [-0.1, 0.0, 0.1] * 2}
+    analysis = model.analyse(pairs, model.Sampling(PEAK, PEAK), thresholds)
+    assert analysis.worst.pair == small
+    assert analysis.heights[2] == pytest.approx(0.09, abs=1e-9)
+
+
+def test_stream_samples_by_hand():
+    # 10 ps late, u = 0.08: sample n is 100 (0.92 s(n) + 0.08 s(n + 1)) - 150 mV for the stream 0, 3, 1, 2 repeating.
+    print("samples of a repeating stream 10 ps after the peak, each with its next symbol's ISI")
+    symbols = np.array([0, 3, 1, 2])
+    samples = model.stream_samples(triangle(), symbols, PEAK + 10 * PS)
+    expected = [100 * (0.92 * s + 0.08 * n) - 150 for s, n in zip(symbols, np.roll(symbols, -1))]
+    assert samples / MV == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("gains, worst", [((0.9, 1.0, 1.0), 0), ((1.0, 1.0, 0.9), 2)])
+def test_stream_eye_worst_in_both_orders(gains, worst):
+    print(f"segment gains {gains}: the stream eye {worst + 1} is the smallest, 90 mV at the peak")
+    symbols = model.streams()["a"]
+    heights = model.stream_eye(triangle(gains), symbols, model.Sampling(PEAK, PEAK))
+    assert int(np.argmin(heights)) == worst
+    assert heights[worst] == pytest.approx(0.09, abs=1e-9)
+
+
+def test_trained_codes_meet_the_median():
+    # Steps of 100 mV at code 32 rising 0.5 mV a code; one segment 4 mV high needs 8 codes less.
+    print("a segment 4 mV above the group's median is trimmed 8 codes down")
+    code = np.arange(64)
+    steps = np.tile(0.1 + 0.5e-3 * (code - 32), (2, 3, 1))
+    steps[1, 2] += 4e-3
+    codes = model.trained_codes(steps)
+    assert codes.tolist() == [[32, 32, 32], [32, 32, 24]]
+
+
+def test_pair_model_from_runs():
+    print("the pair model built from runs carries the staircase steps and unit-sum cursors")
+    pulses = triangle()
+    runs = fake_runs(pulses)
+    models = model.pair_models(runs)
+    assert set(models) == {"a", "b"}
+    found = models["a"]
+    assert isinstance(found, PairModel)
+    assert found.steps_mv[:, 32] == pytest.approx([100, 100, 100])
+    assert found.steps_mv[:, 0] == pytest.approx([84, 84, 84])
+    assert found.cursors[found.main] == pytest.approx(1.0, abs=1e-9)
+
+
+def fake_runs(pulses):
+    from hacklet import pulses as transistor
+    pair = transistor.PairRuns(pulses.time, pulses.segments, np.array([-0.15, -0.05, 0.05, 0.15]), 0.5e-9,
+                               np.zeros(3))
+    ratio = np.tile((0.84 + 0.005 * np.arange(64)) / 1.0, (3, 1))
+    clock = transistor.ClockRuns(np.full(4, PEAK % model.UI), np.full(4, PEAK % model.UI), np.full(4, 50.0), 0.0)
+    return transistor.TransistorRuns("tt", {"a": pair, "b": pair}, clock, ratio)
+
+
+def test_sampling_reduced_to_the_peak():
+    # The clock phases come modulo one UI from the slot launch, 300 ps = 50 ps + 2 UI.
+    print("clock phases of 50 ps are placed at the pulses' peak of 300 ps")
+    runs = fake_runs(triangle())
+    pairs, sampling = model.measured(runs)
+    assert sampling.rising == pytest.approx(PEAK)
+    assert sampling.duty_error == pytest.approx(0.0)
+
+    # a cycle at 48.8 % duty puts the falling edge 3 ps off
+    runs.clock.duty_pct[1] = 48.8
+    assert model.measured(runs)[1].duty_error == pytest.approx(3 * PS)
+
+
+def test_missing_pulse_file_fails():
+    print("a missing pulse file fails with its name")
+    with pytest.raises(measure.MeasurementError, match="no pulse file"):
+        model.load_pulses(CASES / "pulses_absent.txt")
+
+
+@pytest.mark.parametrize("name", ["pulses_garbled.txt", "pulses_headerless.txt", "pulses_short_row.txt"])
+def test_garbled_pulse_file_fails(name):
+    print(f"{name} must fail")
+    with pytest.raises(measure.MeasurementError):
+        model.load_pulses(CASES / name)
+
+
+def test_uneven_pulse_time_fails():
+    print("pulses on an uneven time grid fail")
+    with pytest.raises(measure.MeasurementError, match="equal steps"):
+        model.Pulses(np.array([0, 1, 2, 4, 5, 6, 7, 8]) * PS, np.zeros((3, 8)))
+
+
+def test_run_model_writes_its_files(tmp_path):
+    # Equal steps need no trim, so every code stays at 32 and the thresholds at -100, 0, 100 mV.
+    print("the model on the triangle runs writes its pulses and bathtub, and the bathtub plots")
+    from hacklet import plots
+    analysis, sampling, pairs, codes, stream_min = model.run_model(fake_runs(triangle()), tmp_path)
+    assert [list(codes[p]) for p in "ab"] == [[32, 32, 32]] * 2
+    assert stream_min == pytest.approx(0.1, abs=1e-9)
+    assert analysis.worst.threshold in (pytest.approx(-0.1), pytest.approx(0.1))
+    assert model.load_pulses(tmp_path / "pulses_a.txt").peak() == pytest.approx(PEAK)
+    plots.bathtub(tmp_path, tmp_path / "bathtub.png", "tt")
+    assert (tmp_path / "bathtub.png").stat().st_size > 1000
+
+
+def test_lane_eye_follows_the_codes():
+    # Code 0 is 0.84 of mid-scale, so segment 1 at code 0 leaves the bottom eye at 84 mV.
+    print("segment 1 at code 0 gives the lane's predicted worst eye of 84 mV")
+    symbols = model.streams()
+    codes = {"a": [0, 32, 32], "b": [32, 32, 32]}
+    assert model.lane_eye(fake_runs(triangle()), codes, symbols) == pytest.approx(0.084, abs=1e-9)
+
+
+def test_missing_bathtub_fails(tmp_path):
+    print("a bathtub plot without a model run fails")
+    from hacklet import plots, spice
+    with pytest.raises(spice.SimulationError, match="no bathtub file"):
+        plots.bathtub(tmp_path, tmp_path / "bathtub.png", "tt")
+
+
+# Staircase measurements. The synthetic slicer input is the triangle pulse of each segment, scaled by
+# 0.8, 1.0 and 1.2 so that a swapped segment shows, launched at each symbol's slot of the staircase.
+GAINS = np.array([0.8, 1.0, 1.2])
+OFFSET = 0.01
+
+
+def staircase_wave(ripple=0.0, spikes=None):
+    from hacklet import pulses as transistor
+    symbols, stop = transistor.staircase()
+    pulse = triangle()
+    time = np.arange(0.0, stop + 0.1 * PS, 0.5 * PS)
+    diff = np.full(time.size, OFFSET)
+    launches = transistor.lane.FIRST_EDGE + np.arange(symbols.size) * model.UI
+    for launch, symbol in zip(launches, symbols):
+        for k in range(symbol):
+            diff += GAINS[k] * np.interp(time - launch, pulse.time, pulse.segments[k], left=0.0, right=0.0)
+    centre = OFFSET + GAINS.sum() * 0.1 / 2
+    diff += (diff - centre) * ripple * np.sin(2 * np.pi * (time - transistor.lane.FIRST_EDGE) / model.PERIOD)
+    if spikes is not None:
+        for edge in spikes:
+            diff -= 0.02 * np.clip(1 - np.abs(time - edge - 10 * PS) / (8 * PS), 0, None)
+    return time, diff
+
+
+@pytest.mark.parametrize("ripple", [0.0, 0.04])
+def test_staircase_gives_each_segment_pulse(ripple):
+    # Levels 3, 2, 1, 0 sit at 10 mV plus the sum of the segments' steps below them.
+    print(f"the staircase with {ripple * 100:.0f} % clock ripple gives back each segment's pulse, scaled")
+    from hacklet import pulses as transistor
+    time, diff = staircase_wave(ripple)
+    found = transistor.pair_pulses(time, diff)
+    assert found.levels == pytest.approx(OFFSET + np.array([0, 0.08, 0.18, 0.3]), abs=0.3 * MV)
+    expected = GAINS[:, None] * np.interp(found.time, triangle().time, triangle().segments[0], left=0, right=0)
+    assert np.max(np.abs(found.pulses - expected)) < 0.5 * MV
+    assert np.ptp(found.ripple) == pytest.approx(2 * ripple, abs=0.002)
+    assert found.gain(model.PERIOD / 4) == pytest.approx(1 + ripple, abs=0.002)
+
+
+def test_kickback_is_bridged():
+    print("a 20 mV dip 10 ps after every clock edge is taken out before the pulses are cut")
+    from hacklet import pulses as transistor
+    _, stop = transistor.staircase()
+    edges = np.arange(40 * PS, stop, model.UI)
+    time, diff = staircase_wave(spikes=edges)
+    bridged = transistor.bridge(time, diff, edges)
+    clean = staircase_wave()[1]
+    assert np.max(np.abs(diff - clean)) > 15 * MV
+    assert np.max(np.abs(bridged - clean)) < 0.5 * MV
+
+
+def test_staircase_without_steps_fails():
+    print("a slicer input that never leaves level 3 fails")
+    from hacklet import pulses as transistor
+    time, diff = staircase_wave()
+    with pytest.raises(measure.MeasurementError):
+        transistor.pair_pulses(time, np.full(time.size, 0.15))
+    with pytest.raises(measure.MeasurementError, match="run ends"):
+        transistor.pair_pulses(time[: time.size // 2], diff[: time.size // 2])
+
+
+def clock_columns(rising_phase, skew, high):
+    from hacklet import pulses as transistor
+    time = np.arange(0.0, 5.3e-9, 0.5 * PS)
+    edge = 10 * PS
+    columns = {"time": time}
+    for name, start in (("v(ck)", rising_phase), ("v(ckb)", rising_phase + model.UI + skew)):
+        phase = (time - transistor.step_time(0) - start) % model.PERIOD
+        rise = np.clip(phase / edge + 0.5, 0, 1)
+        fall = np.clip((phase - high) / edge + 0.5, 0, 1)
+        columns[name] = 0.7 * np.where(phase < model.PERIOD - edge, rise - fall, (phase - model.PERIOD) / edge + 0.5)
+    return columns
+
+
+@pytest.mark.parametrize("skew", [4 * PS, -4 * PS])
+def test_clock_phase_and_duty(skew):
+    # ck rises 30 ps into the UI and stays high 130 ps of 250 ps (52 %); ckb rises one UI later plus the skew.
+    print(f"ck 30 ps into the UI at 52 % duty, ckb {skew / PS:+.0f} ps off its half period")
+    from hacklet import pulses as transistor
+    found = transistor.clock_timing(clock_columns(30 * PS, skew, 130 * PS), 0.7)
+    assert found.rising == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert found.falling == pytest.approx(30 * PS + skew, abs=0.1 * PS)
+    duty_ck = found.duty_pct[: found.duty_pct.size // 2]
+    assert duty_ck == pytest.approx(52.0, abs=0.1)
+
+    # ck4 rises 62.5 ps into the period, so ck at 30 ps is 217.5 ps after it, modulo the period
+    assert found.delay == pytest.approx(217.5 * PS, abs=0.1 * PS)
+
+
+def test_missing_staircase_file_fails(tmp_path):
+    print("a staircase run without its waveform file fails")
+    from hacklet import pulses as transistor, spice
+    with pytest.raises((spice.SimulationError, measure.MeasurementError)):
+        transistor.read_staircase(tmp_path, 0.7)
+
+
+@pytest.mark.parametrize("gains, scaled", [((0.9, 1.0), slice(0, 3)), ((1.0, 0.9), slice(3, 6))])
+def test_ripple_gain_scales_its_own_edge(gains, scaled):
+    # A gain of 0.9 on one edge puts that edge's levels at -135, -45, 45, 135 mV, so its thresholds at -90, 0, 90 mV.
+    print(f"ripple gains {gains}: the thresholds of that edge's slicers shrink to -90, 0, 90 mV")
+    sampling = model.Sampling(PEAK, PEAK, 0.0, {"a": gains})
+    symbols = model.streams()["a"]
+    found = model.trained_thresholds(triangle(), symbols, sampling, "a")
+    expected = np.array([-0.1, 0.0, 0.1] * 2)
+    expected[scaled] *= 0.9
+    assert found == pytest.approx(expected, abs=1e-9)
+    analysis = model.analyse({"a": triangle()}, sampling, {"a": found})
+    assert analysis.heights == pytest.approx([0.09] * 3, abs=1e-9)
+
+    # The stream eye pools both edges, as the lane's does, so the outer eyes span 135 - 50 = 85 mV.
+    assert model.stream_eye(triangle(), symbols, sampling, "r", "a") == pytest.approx([0.085, 0.09, 0.085], abs=1e-9)
+
+
+@pytest.mark.parametrize("late", [4 * PS, -4 * PS])
+def test_centring_error_sign(late):
+    # The triangle's eyes are centred on its peak, so sampling 4 ps late leaves the eye centre 4 ps before the instant.
+    print(f"sampling {late / PS:+.0f} ps off the peak gives a centring error of {-late / PS:+.0f} ps")
+    thresholds = {"a": [-0.1, 0.0, 0.1] * 2}
+    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK + late, PEAK + late), thresholds)
+    assert analysis.centring_error == pytest.approx(-late, abs=0.02 * PS)
+
+
+def write_trim(folder, codes, scale=1.0):
+    # Level s at the pad is s steps of 100 mV (0.84 + 0.005 code), with segment 3 scaled, centred on 0.
+    rows = []
+    for code in codes:
+        step = 0.1 * (0.84 + 0.005 * min(code, 63))
+        steps = np.array([step, step, step * scale])
+        levels = np.concatenate(([0.0], np.cumsum(steps))) - steps.sum() / 2
+        rows.append([code] + [value for level in levels for value in (0.5 + level / 2, 0.5 - level / 2)])
+    names = ["v-sweep"] + [f"v({side}{level})" for level in range(4) for side in "pn"]
+    np.savetxt(folder / "trim.txt", np.array(rows), header=" ".join(names), comments="", fmt="%.8e")
+
+
+def test_trim_ratio_interpolates_the_swept_codes(tmp_path):
+    # The ratio to code 32 is (0.84 + 0.005 code) / 1.0: 0.84 at code 0, 1.155 at code 63, 0.92 at code 16.
+    print("the trim run's steps give 0.84 at code 0 and 1.155 at code 63 of mid-scale")
+    from hacklet import pulses as transistor
+    write_trim(tmp_path, [0, 16, 32, 48, 64], scale=1.1)
+    ratio = transistor.read_trim(tmp_path)
+    assert ratio.shape == (3, 64)
+    assert ratio[:, [0, 16, 32, 63]] == pytest.approx(np.tile([0.84, 0.92, 1.0, 1.155], (3, 1)), abs=1e-6)
+
+
+def test_trim_run_with_other_codes_fails(tmp_path):
+    print("a trim file swept over other codes fails")
+    from hacklet import pulses as transistor
+    write_trim(tmp_path, [0, 8, 16, 24, 32])
+    with pytest.raises(measure.MeasurementError, match="swept codes"):
+        transistor.read_trim(tmp_path)
+
+
+def test_trim_file_without_its_columns_fails(tmp_path):
+    print("a trim file with only the sweep column fails")
+    from hacklet import pulses as transistor
+    (tmp_path / "trim.txt").write_text("v-sweep\n0\n16\n32\n48\n64\n")
+    with pytest.raises(measure.MeasurementError, match="no column"):
+        transistor.read_trim(tmp_path)
+
+
+def test_every_slicer_reference_is_driven():
+    print("the staircase deck drives every reference node of the lane instance")
+    import re
+    from hacklet import lane, pulses as transistor
+    nodes = set(re.findall(r"\b\w*_ref\w*\b", lane.lane_instance(None)))
+    driven = {line.split()[1] for line in transistor.reference_sources(0.7).splitlines()}
+    assert nodes and driven == nodes
+
+
+@pytest.mark.parametrize("small", ["a", "b"])
+def test_lane_eye_mv_in_both_orders(small):
+    # Segment 1 of one pair at code 0 is 0.84 of mid-scale, so its bottom eye is 84 mV and the worst.
+    print(f"pair {small} at code 0 on segment 1 gives the lane's predicted eye of 84 mV")
+    runs = fake_runs(triangle())
+    models = model.pair_models(runs)
+    codes = {p: [0, 32, 32] if p == small else [32, 32, 32] for p in "ab"}
+    symbols = model.streams()
+    clocks = {p: "rf" * 63 + "r" for p in "ab"}
+    assert model.lane_eye_mv(runs, models, codes, symbols, clocks) == pytest.approx(84.0, abs=1e-6)
+
+
+def test_lane_eye_mv_needs_an_edge_for_every_symbol():
+    print("a clock string shorter than the symbols fails")
+    runs = fake_runs(triangle())
+    with pytest.raises(measure.MeasurementError, match="clock edges"):
+        model.lane_eye_mv(runs, model.pair_models(runs), {p: [32] * 3 for p in "ab"}, model.streams(),
+                          {p: "rf" * 10 for p in "ab"})

@@ -22,6 +22,9 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 ## Results
 
+The lane now trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors. One lane run at tt outside CI (schematic, 127 symbols a pair, 508 bits, after the changes of this revision) gave 0 errors, a worst eye of 60.8 mV (the model predicted 56.6 mV over the same symbols, 6.9 % apart), duty 49.94 to 50.96 %, 0.593 pJ/bit and 1495 CPU seconds. Trained codes were 31, 26, 52 and 33, 23, 54. The figures at every corner come from CI and are in `doc/lane.rst` once recorded. The table below is the first lane's, kept for comparison.
+
+
 All figures come from the schematic netlists (no layout exists) with estimated wire loads of 0.15 fF a net, and were made by the run named beside them. ngspice's devices are noiseless in transient, so a clean PRBS run proves only that its bits were received; it proves no error rate.
 
 The lane figures come from the lane bench as `signoff run` ran it in CI, on a clean clone of commit 85d9b1a on 2026-12-20, with every segment at mid-scale trim and the delay match at its tt setting. Each corner's row is one run of 127 symbols a pair, 508 bits.
@@ -60,7 +63,11 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 |---|---|
 | `make venv` | Makes `.venv` and installs the `hacklet` package with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb. |
 | `make test` | Runs the pytest suite: measurements, PRBS and Gray mapping, the channel against its analytic model, the ngspice log checks. |
-| `make lane` | Runs the lane at the typical corner and prints its results. `CORNER=ss_hot make lane` picks another corner. |
+| `make lane` | Runs the lane at the typical corner: the model's transistor runs, the logic's training on the model, the PRBS run at the trained codes and the model against the transistors. `CORNER=ss_hot make lane` picks another corner. |
+| `make lane-old` | Runs the lane by the first lane's procedure (levels run, mid-scale trim, 5 ns of settling), for comparison. |
+| `make logic` | Runs the logic bench: the RTL's bring-up at full width in Icarus under cocotb around the pair model, and the reset test. |
+| `make model` | Runs the model's transistor runs and the peak-distortion model at `CORNER`. `make bathtub` draws its bathtub. |
+| `make driver` | Runs the driver bench (trim sweeps with 16 mismatch seeds, training, pad levels) at `CORNER`. |
 | `make lane-behavioural` | Runs the same bench with every block replaced by its behavioural stand-in from `circuits/behavioural/`. |
 | `make blocks` | Runs every block testbench in `benches/blocks/` at `CORNER`. |
 | `make channel` | Writes `circuits/channel_pair.sp` and `doc/plots/channel_loss.png` again. |
@@ -75,7 +82,8 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 | `circuits/` | One leaf block a file, the levels above them (`tx_pair`, `tx_group`, `rx_group`, `lane`) and the generated channel. |
 | `circuits/behavioural/` | Behavioural stand-ins with the same ports. They are never part of a signoff bench. |
 | `benches/blocks/` | Plain ngspice testbenches for single blocks, run with `python -m hacklet.block`. |
-| `hacklet/` | Lane bench, measurements, PRBS, channel generator, plots and the ngspice runner. |
+| `rtl/` | The logic in SystemVerilog, one module a file, with `hacklet_top` at the top (see `doc/logic.rst`). |
+| `hacklet/` | Lane, model, driver and logic benches, the pair model, the cocotb training bench, measurements, PRBS, channel generator, plots and the ngspice runner. |
 | `signoff/` | The configuration, a copy of the locked limits, and the pending list. |
 | `tests/` | pytest suite, with its hand-written inputs in `tests/cases/`. |
 | `doc/` | Design review, design failures, datasheet and plots. |
