@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all venv test lane lane-old logic model driver bathtub lane-behavioural blocks channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver bathtub training-trace lane-behavioural blocks channel plots signoff ci clean
 
 all: venv test
 
@@ -50,6 +50,9 @@ channel: venv
 
 plots: venv
 	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots
+
+training-trace: venv
+	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots/training_$(CORNER).png --training
 
 signoff: venv
 	signoff run signoff/hacklet.toml

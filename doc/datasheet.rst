@@ -103,75 +103,107 @@ The energy counts the current of the transmitter's ground return: both drivers w
 Transmitter blocks
 ------------------
 
-The currents below are each block's supply current at tt from its own testbench in ``benches/blocks/``, with the loads named there.
+The figures below are each block's own testbench in ``benches/blocks/``, schematic, at tt unless a corner is named, with the loads named there.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - In a group
-     - Current at tt
      - Testbench
-     - Notes
+     - Figures
    * - ``tx_driver``
      - 2
-     - 6.87 mA through the pads, 0.92 mA at vdd
-     - ``tx_driver_levels.sp``
-     - Steps 114.3, 114.6 and 114.3 mV at mid-scale trim, level ratio 0.998, 9.9 ps rise (20 to 80 %).
-   * - ``tx_mux4``
-     - 2
-     - 1.51 mA
-     - ``tx_mux4_pattern.sp``
-     - 400 mV CML swing, 28.4 ps from a q edge to the tK crossing, word latency 542.7 ps.
-   * - ``tx_clock_buffer``
-     - 1
-     - 1.21 mA
-     - ``tx_clock_buffer_phase.sp``
-     - q duty 50.37 %, c4p/c4n swing 457 mV, 65.8 ps from ck4 to c4p.
-   * - ``tx_cm_switch``
-     - 2
-     - 1.5 mA
-     - ``tx_cm_switch_group.sp``
-     - CM1 - CM2 is 76.4 mVpp at the pads, with 8.7 ps edges.
+     - ``tx_driver_levels.sp``, ``tx_driver_trim.sp``
+     - Step at mid-scale 115.10 mV at tt, 108.88 at ss_hot, 109.23 at ss_cold and 120.81 at ff_cold, within 0.42 % of tt's once the supply is taken out. Level ratio at mid-scale 0.9991. Predriver current 2.53 mA a driver. 7.85 ps rise at the pad.
    * - ``tx_bias``
      - 1
-     - 0.1 mA
-     - all transmitter testbenches
-     - Two diode-connected bias units and an RC filter.
+     - ``tx_driver_bias_step.sp``
+     - A quarter-scale replica segment into 200 ohm sets nbias so that its drop is one level step. A 100 µA kick of 200 ps moves nbias by 9.5 mV at tt and 11.5 mV at ss_hot.
+   * - ``tx_mux4``
+     - 2
+     - ``tx_mux4_pattern.sp``
+     - 334 devices (446 before). 1.51 mA, 400 mV CML swing, 28.7 ps from a q edge to the tK crossing, word latency 542.6 ps.
+   * - ``tx_clock_buffer``
+     - 1
+     - ``tx_clock_buffer_phase.sp``
+     - The 4 GHz path copies the data path stage by stage. Its delay against the data's launch at the pads is -0.43, -0.32, +0.27 and -0.77 ps at tt, ss_hot, ss_cold and ff_cold (the old inverter chain: -18.2 to -34.3 ps).
+   * - ``tx_cm_switch``
+     - 2
+     - ``tx_clock_buffer_phase.sp``
+     - CM1 - CM2 is 80.5 mVpp at the pads at tt, 61.3 at ss_hot, 69.4 at ss_cold and 95.5 at ff_cold.
    * - ``tx_odt``
      - 2
-     - none of its own
      - ``tx_driver_levels.sp``
      - 50 ohm from each pad to vdd.
 
 Trim
 ----
 
-Each segment's 6-bit trim moves its level step as below, from the DC sweep of segment 1 in ``benches/blocks/tx_driver_trim.sp`` without mismatch. The figures are shares of that corner's step at code 32.
+Each segment has a fixed part of 0.84 I and a 6-bit trim with an LSB of 0.5 % of I, its top two bits three unary cells. Without mismatch (``tx_driver_trim.sp``) the range is -16.2 / +15.6 % of the mid-scale step at tt, -14.9 / +13.6 % at ss_hot, -16.4 / +15.7 % at ss_cold and -16.0 / +15.5 % at ff_cold.
+
+With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, outside CI) the worst seed's largest step and smallest range are below. The bench does not finish at ff_cold, where the DC sweep stops converging for some seeds in the tx_bias loop.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Step at code 32
-     - Range down / up
-     - LSB
+     - Largest step
+     - Smallest range
+     - Level ratio after training
    * - tt
-     - 111.8 mV
-     - -14.5 / +13.3 %
-     - 0.415 to 0.464 %
+     - 0.760 %
+     - 14.32 %
+     - 0.9959
    * - ss_hot
-     - 78.5 mV
-     - -10.6 / +8.6 %
-     - 0.255 to 0.361 %
+     - 0.569 %
+     - 12.93 %
+     - 0.9955
    * - ss_cold
-     - 118.9 mV
-     - -13.1 / +11.4 %
-     - 0.346 to 0.432 %
-   * - ff_cold
-     - 99.6 mV
-     - -14.9 / +14.4 %
-     - 0.462 to 0.467 %
+     - 0.777 %
+     - 14.39 %
+     - 0.9951
+
+The ss_hot row comes from an earlier version of the bench's sweep on the same circuits.
+
+Receiver (bench DRAM model)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, pad to slicer (``rx_data_gain.sp``)
+     - 0.821
+     - 0.765
+     - 0.972
+     - 0.902
+   * - Peaking at 4 GHz
+     - 3.09 dB
+     - 2.62 dB
+     - 3.77 dB
+     - 2.29 dB
+   * - Clock swing at the buffer's output, single-ended (``rx_path_delay.sp``)
+     - 0.452 V
+     - 0.386 V
+     - 0.452 V
+     - 0.485 V
+   * - Clock minus data path delay (``rx_path_delay.sp``)
+     - 12.3 ps
+     - 6.4 ps
+     - 12.2 ps
+     - 13.9 ps
+   * - Duty of ck and ckb after 3 ns, 5 mV input offset (``rx_clock_chain.sp``)
+     - 50.44 to 50.62 %
+     - 49.93 to 50.77 %
+     - 49.20 to 50.11 %
+     - 49.52 to 51.35 %
+
+The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and the duty loop settles in 3.12 ns at ss_cold and 3.96 ns at ff_cold against 3 ns. Both stand in ``signoff/pending``.
 
 Channel
 -------
@@ -183,4 +215,4 @@ The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm 
 Not yet given
 -------------
 
-Energy per bit block by block from the lane, trim ranges with mismatch and area are not given yet. They stand in ``signoff/pending``.
+Energy per bit block by block from the lane and area are not given yet. They stand in ``signoff/pending``.

@@ -117,22 +117,22 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The receiver's gain fell by a third at 105 °C, because its CML stages ran on fixed bench currents.
      - Serious
      - ``rx_bias`` is a swing-referenced replica for every receiver CML stage (R1 replaced the constant-gm reference first planned), and ``rx_data_buffer``'s low-frequency gain is set by its degeneration.
-     - ``benches/blocks/rx_data_gain.sp`` at four corners (gain and every stage's swing against tt's), and the lane's ``eye_min_mv``.
+     - ``benches/blocks/rx_data_gain.sp`` at four corners: the stages' swings hold within about 6 % of tt's, but the gain spreads -6.8 / +18.4 % against 10 %, which stands pending as ``rx_gain_budget``. The lane's ``eye_min_mv``.
    * - L3
      - Nothing corrected the sampling clock's duty cycle. ck's worst cycle was 53.13 % at ss_hot, and the idle pulls added 0.7 %.
      - Serious
      - ``rx_cml_to_cmos`` carries a duty-correcting loop that settles within 3 ns and holds a defined state with the clock stopped.
-     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of input offset of either sign, and the lane's ``duty_min_pct`` and ``duty_max_pct``. The clock bench with 12 mismatch seeds is *pending*.
+     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of input offset of either sign (49.2 to 51.35 % after 3 ns, settling 3.96 ns at ff_cold, pending as ``rx_duty_loop_settling``), and the lane's ``duty_min_pct`` and ``duty_max_pct``. The clock bench with 12 mismatch seeds is *pending*.
    * - L4
      - With one delay setting the eye centre moved from 11 ps before the sampling instant at ss_hot to 5 ps after it at ss_cold.
      - Serious
      - Stages of the same kind on both sides of each comparison: the 4 GHz path of ``tx_clock_buffer`` against the mux and driver, and ``rx_delay_match`` against ``rx_clock_buffer``.
-     - ``benches/blocks/tx_clock_buffer_phase.sp`` and ``rx_path_delay.sp`` at four corners, the model bench's ``centring_error_ps``, and the lane's ``eye_centre_offset_ps``.
+     - ``benches/blocks/tx_clock_buffer_phase.sp`` (±0.52 ps over corners, 25 ps before) and ``rx_path_delay.sp`` (7.5 ps spread, 15.3 ps before) at four corners, and the model bench's ``centring_error_ps``. The clock converter's own delay still runs from 49 to 88 ps over corners with no stage of its kind in the data path, so ``timing_margin`` stands pending.
    * - L5
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious
      - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
-     - ``cpu_seconds`` of every bench, and the comparison of the two lane procedures at tt in ``doc/lane.rst``.
+     - ``cpu_seconds`` of every bench. The lane at tt took 1495 CPU seconds with its model runs and training, outside CI. The comparison with the first lane's procedure at tt was not run and stands pending as ``lane_old_way_comparison``.
    * - L6
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor

@@ -103,3 +103,8 @@ Transmitter mux
 ---------------
 
 **A shared pull-up per slot was not taken.** One 48-fin PMOS shared by a slot's six gates would remove 20 more devices, but it made the latency 1.5 ps earlier and the edges 2.5 ps faster, because the pulse line lost 48 of its 120 fins of load. Restoring the timing needs a smaller pulse NAND, which changes the load on the q lines.
+
+Lane
+----
+
+**The group's operating point failed at ff_cold in the first CI run of the trained lane.** The new bias loops (``tx_bias`` and ``rx_bias``) give the group several ways to fail from a guess with their amplifiers off, and at ff_cold gmin and source stepping succeeded or failed with the order of the deck's source lines. Node sets from the bias loops' own operating point, and 1 Tohm to ground on every node, each rescued one deck and not the next. The bench now tries three ways in turn (gmin stepping from the bias node sets, plain Newton without them, and gmin stepping with 1 Gohm to ground), each with 10 or 1 Gohm from every node to ground, and says in its log which one found the operating point. The model bench at ff_cold then ran through on the second way. A sturdier start-up for the two bias amplifiers is still the real fix.

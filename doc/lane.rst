@@ -6,12 +6,16 @@ The lane bench (``python -m hacklet.lane``, ``make lane``) runs one group, two p
 How it measures
 ---------------
 
-The bench makes two transients, each from an operating point, which ngspice finds by gmin stepping or else by source stepping. The clock converter's idle pulls give the slicers a known state there (``doc/failures.rst`` has the case at ss_cold).
+The bench runs four stages at its corner, and prints each as it starts.
 
-1. The levels run holds level 3 on both pairs, then levels 0, 1, 2 and 3 for 1 ns each. The mux flops start from the state the operating point gave them, so a few stale symbols reach the slicer input first. The 3-to-0 transition is the last fall through half the final level 3, since the steps after it only rise, and gives the latency. The settled differential voltage at the slicer input (the delay-match output) is averaged over the last 0.4 ns of each hold, after that latency. The three reference thresholds are the midpoints of adjacent levels, at the common mode measured there.
-2. The PRBS run starts with two words of level 3, the levels run's state, so both runs solve the same operating point. The reference sources start at vdd/2, as in the levels run, and reach their thresholds by 1.5 ns. Then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first.
+1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the settled levels, the slicer-input common mode and the clock's phase and duty. ``hacklet/model.py`` holds the model's equations.
+2. Training: the real RTL (``rtl/``) in Icarus under cocotb, at full width, around the two pairs' models (``hacklet/training.py``). It prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
+3. The PRBS run on transistors, with the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
+4. The model against the transistors: the model's worst eye over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
 
-From 5 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is a sampling instant. The three slicers of that edge are read 200 ps later, their thermometer code gives the level, and the first 127 levels of each pair are aligned cyclically with the sent pattern. The bench prints:
+Before any transient the bench solves the two bias loops (``tx_bias`` and ``rx_bias``) on their own at the corner and gives their node voltages to the group as node sets, because the group's operating point was found from a guess with the amplifiers off only by chance at ff_cold. Every node also carries 10 Gohm to ground (``rshunt``), because the inner nodes of a trim stack whose enable is off float.
+
+From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is a sampling instant. The duty loop settles within 3 ns. The three slicers of that edge are read 100 ps later (their clock-to-q is at most 41 ps with 5 mV of overdrive at ss_hot), their thermometer code gives the level, and the first 127 levels of each pair are aligned cyclically with the sent pattern. The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +29,19 @@ From 5 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is
    * - ``eye_centre_offset_ps``, ``eye_centre_mv``
      - Where the worst eye is largest when every sampling instant is moved by the same offset, in 2 ps steps over one UI each way, and that eye. A positive offset means that the eye centre comes after the clock edge.
    * - ``duty_min_pct``, ``duty_max_pct``
-     - Duty cycle of every whole cycle of ``ck`` and ``ckb`` at the slicer pins from 5 ns on.
+     - Duty cycle of every whole cycle of ``ck`` and ``ckb`` at the slicer pins from 3 ns on.
    * - ``energy_pj_bit``
-     - vdd times the mean current of the transmitter's ground return, over whole clock periods from 5 ns on, divided by 32 Gb/s. It holds every transmitter current, the driver current through the far-end termination and the bench's 100 uA reference.
-   * - ``threshold_*_mv``, ``cpu_seconds``
-     - The thresholds used, and the CPU time of the ngspice runs.
+     - vdd times the mean current of the transmitter's ground return, over whole clock periods from 3 ns on, divided by 32 Gb/s. It holds every transmitter current, the driver current through the far-end termination and the bench's 100 uA reference.
+   * - ``trim_*``, ``threshold_*_mv``
+     - The trim codes and the thresholds that training found, and the lane used (``threshold_a2f_mv`` is the second threshold of pair a's ``ckb`` slicers).
+   * - ``model_eye_min_mv``, ``model_eye_error_pct``
+     - The model's worst eye over the same symbols, and its distance from ``eye_min_mv`` in % of ``eye_min_mv``.
+   * - ``model_timing_margin_ui``
+     - The model's timing margin at an estimated 1e-12 at the trained codes and thresholds (1 ps rms jitter and 1 mV rms noise assumed). It is printed only; the ``timing_margin`` row is the model bench's.
+   * - ``cpu_seconds``
+     - CPU time of the bench and of every simulator it ran.
+
+``make lane-old`` runs the first lane's procedure instead: a levels run at mid-scale trim sets the three thresholds of both edges, and the PRBS run settles for 5 ns.
 
 A clean run proves only that those 508 bits were received. ngspice's devices are noiseless in transient, so it says nothing about an error rate.
 

@@ -137,6 +137,39 @@ def lane_instance(delay_trim):
             + ("\n" if delay_trim is None else f" delay_trim={delay_trim}\n"))
 
 
+# Ways to find the group's operating point, in the order they are tried. At ff_cold the group solves by
+# only some of them, and which one depends on the deck, so a run whose operating point fails is made again
+# with the next. The last lowers the shunt on every node to 1 Gohm, 0.7 nA at most.
+OP_START = (
+    ".option noopiter rshunt=1e10",
+    ".option rshunt=1e10 itl1=1000",
+    ".option noopiter rshunt=1e9",
+)
+OP_FAILED = ("operating point could not be simulated", "Transient op failed", "source stepping failed")
+
+
+def run_deck(path, folder, timeout=3600):
+    """Run a group deck, trying each way of finding its operating point in turn."""
+    path = Path(path)
+    text = path.read_text()
+    if OP_START[0] not in text:
+        raise spice.SimulationError(f"{path}: no operating-point option line to vary")
+    for attempt, start in enumerate(OP_START):
+        variant = text.replace(OP_START[0], start)
+        if attempt > 0:
+            # node sets from the bias loops steer plain Newton wrong at ff_cold, so later tries go without
+            variant = "\n".join(line for line in variant.splitlines() if not line.startswith(".nodeset")) + "\n"
+        path.write_text(variant)
+        try:
+            return spice.run(path, folder, timeout=timeout)
+        except spice.SimulationError:
+            log = Path(folder) / (path.stem + ".log")
+            failed_op = log.is_file() and any(marker in log.read_text() for marker in OP_FAILED)
+            if not failed_op or attempt == len(OP_START) - 1:
+                raise
+            print(f"{path.name}: no operating point with '{start}', trying '{OP_START[attempt + 1]}'", flush=True)
+
+
 BIAS_DECK = """* bias operating point
 .include {header}
 .param wire={wire}
@@ -205,10 +238,10 @@ Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 
 {lane_instance(setup['delay_trim'])}
 {stimulus}
-* skip plain Newton from zero and go straight to gmin stepping, then source stepping
+* operating point: gmin stepping from the bias loops' node sets, then source stepping
 * The inner nodes of a trim stack whose enable is off float, which made the operating point hang at ff_cold,
 * so every node gets 10 Gohm to ground, 70 pA at most, far below any current the blocks carry.
-.option noopiter rshunt=1e10
+{OP_START[0]}
 {setup.get('nodesets', '')}.save {probes}
 .tran 1p {stop:.4g} 0 2p
 .control
@@ -249,7 +282,7 @@ def run_levels(setup, vdd, codes, folder):
     path = folder / "levels.sp"
     path.write_text(text)
     print(f"levels run: {stop * 1e9:.1f} ns", flush=True)
-    spice.run(path, folder)
+    run_deck(path, folder)
     columns = measure.load_columns(folder / "levels.txt", SLICE_PROBES)
     time = columns[0]
 
@@ -320,7 +353,7 @@ def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, 
     path = folder / "prbs.sp"
     path.write_text(text)
     print(f"prbs run: {stop * 1e9:.3f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)
-    spice.run(path, folder)
+    run_deck(path, folder)
     columns = dict(zip(["time"] + probes, measure.load_columns(folder / "prbs.txt", probes)))
     return evaluate(columns, sent, vdd, settle)
 

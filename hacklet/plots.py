@@ -70,12 +70,37 @@ def bathtub(folder, output, corner):
     print(f"wrote {output}")
 
 
+def training_trace(folder, output):
+    """The training trace of a lane run, from the result its cocotb bench wrote."""
+    import json
+    from types import SimpleNamespace
+
+    from hacklet import training
+
+    path = Path(folder) / "training" / "result.json"
+    if not path.is_file():
+        raise ValueError(f"no training result at {path}")
+    data = json.loads(path.read_text())
+    trace = [{key: np.array(value) if isinstance(value, list) else value for key, value in row.items()}
+             for row in data["trace"]]
+    training.plot_trace(SimpleNamespace(trace=trace, ready=data["ready"], flags=data["flags"]), output)
+    print(f"wrote {output}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the eye at the slicer input from a lane run.")
+    parser = argparse.ArgumentParser(description="Draw the eye at the slicer input, or the training trace, from a lane run.")
     parser.add_argument("folder", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--training", action="store_true", help="draw the training trace instead of the eye")
     args = parser.parse_args(argv)
+    if args.training:
+        try:
+            training_trace(args.folder, args.output)
+        except (KeyError, ValueError) as error:
+            print(f"plot FAILED: {error}", file=sys.stderr)
+            return 1
+        return 0
     output = args.output / f"eye_{args.corner}.png" if args.output.is_dir() else args.output
     try:
         eye(args.folder, output, args.corner)

@@ -114,7 +114,7 @@ def run_staircase(setup, vdd, folder):
     path = Path(folder) / "staircase.sp"
     path.write_text(lane.deck("staircase run", setup, stimulus, stop, probes))
     print(f"staircase run: {stop * 1e9:.2f} ns, levels 3, 2, 1, 0 on both pairs", flush=True)
-    spice.run(path, folder)
+    lane.run_deck(path, folder)
     return read_staircase(folder, vdd)
 
 
