@@ -24,22 +24,22 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 34e4e59 on 2026-12-20, schematic, one run of 127 symbols a pair (508 bits) a corner. That run stopped at ff_cold, where the group's operating point was not found; the bench now tries three ways to find it, and the model bench at ff_cold ran through with them outside CI (its figures are marked).
+The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 2528ead on 2026-12-20, schematic, one run of 127 symbols a pair (508 bits) a corner. That run failed on model_agreement at ff_cold (43.8 % against 20 %), which the next commit lists in `signoff/pending`; CI was not run again after that.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Bit errors, both pairs, Gray-coded PRBS7 at the trained codes (lane) | 0 of 508 | 0 of 508 | 0 of 508 | not run | 0 |
-| Worst of six eyes at the sampling instants (lane) | 60.8 mV | 50.95 mV | 58.62 mV | not run | 40 mV at ss_hot and ss_cold |
-| Model's worst eye over the same symbols, and its error (lane) | 56.6 mV, 6.9 % | 52.55 mV, 3.1 % | 65.24 mV, 11.3 % | not run | 20 % |
-| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.94 to 50.96 % | 49.03 to 51.53 % | 48.96 to 50.16 % | not run | 47 to 53 % |
-| Transmitter energy of the group (lane) | 0.593 pJ/bit | 0.584 pJ/bit | 0.463 pJ/bit | not run | 1.9 pJ/bit at tt |
+| Bit errors, both pairs, Gray-coded PRBS7 at the trained codes (lane) | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
+| Worst of six eyes at the sampling instants (lane) | 60.8 mV | 50.95 mV | 58.62 mV | 42.37 mV | 40 mV at ss_hot and ss_cold |
+| Model's worst eye over the same symbols, and its error (lane) | 56.6 mV, 6.9 % | 52.55 mV, 3.1 % | 65.24 mV, 11.3 % | 23.83 mV, 43.8 % | 20 % |
+| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.94 to 50.96 % | 49.03 to 51.53 % | 48.96 to 50.16 % | 49.84 to 51.09 % | 47 to 53 % |
+| Transmitter energy of the group (lane) | 0.593 pJ/bit | 0.584 pJ/bit | 0.463 pJ/bit | 0.788 pJ/bit | 1.9 pJ/bit at tt |
 | Trained trim codes, pair a / pair b (lane) | 31 26 52 / 33 23 54 | see the run | see the run | | |
-| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.023 UI | 0.085 UI | 0.117 UI | -0.159 UI (outside CI) | 0.1 UI |
-| Eye centre after the sampling instant (model bench) | 29.3 ps | 13.4 ps | 9.3 ps | 46.0 ps (outside CI) | |
+| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.023 UI | 0.085 UI | 0.117 UI | -0.159 UI | 0.1 UI |
+| Eye centre after the sampling instant (model bench) | 29.3 ps | 13.4 ps | 9.3 ps | 46.0 ps | |
 | Largest trim step, 16 mismatch seeds (driver bench) | 0.760 % | 0.569 % | 0.777 % | bench fails | 1 % |
 | Smallest trim range, 16 mismatch seeds (driver bench) | 14.32 % | 12.93 % | 14.39 % | bench fails | 8 % |
 | Level ratio after the logic's trim, worst seed (driver bench) | 0.9959 | 0.9955 | 0.9951 | bench fails | 0.95 |
-| Lane CPU time, model runs, training and PRBS run | 1988 s | 1886 s | 1941 s | | |
+| Lane CPU time, model runs, training and PRBS run | 1759 s | 1886 s | 1746 s | 2397 s | |
 
 The logic bench (`make logic`) ran its 9 cases with no failure and left 0 of 665 output bits unknown after reset. `doc/plots/training_tt.png` is the training trace of a lane run at tt outside CI, and `doc/plots/bathtub_tt.png` the model's bathtub at tt from an earlier model run outside CI. The rows not met yet stand in `signoff/pending`.
 
