@@ -108,3 +108,5 @@ Lane
 ----
 
 **The group's operating point failed at ff_cold in the first CI run of the trained lane.** The new bias loops (``tx_bias`` and ``rx_bias``) give the group several ways to fail from a guess with their amplifiers off, and at ff_cold gmin and source stepping succeeded or failed with the order of the deck's source lines. Node sets from the bias loops' own operating point, and 1 Tohm to ground on every node, each rescued one deck and not the next. The bench now tries three ways in turn (gmin stepping from the bias node sets, plain Newton without them, and gmin stepping with 1 Gohm to ground), each with 10 or 1 Gohm from every node to ground, and says in its log which one found the operating point. The model bench at ff_cold then ran through on the second way. A sturdier start-up for the two bias amplifiers is still the real fix.
+
+**A 4 ps largest time step stopped the PRBS run at 0.7 ns.** ngspice reported the time step too small at ``iref_rx``, and with 100 fF on both reference nodes at a channel ladder node at the same instant. Gear integration at 4 ps got to 2.06 ns. The lane uses 3 ps, which ran the whole tt lane, and a run whose step collapses is made again at 2 ps.

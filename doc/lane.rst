@@ -158,3 +158,58 @@ With all twelve blocks on transistors, loads on two inverters of ``rx_cml_to_cmo
 The design value is ``delay_trim = 1``, the default of ``rx_group`` and ``lane``, which puts the sampling instant 3 ps after the eye centre, one sweep step from it. Each run took about 1810 CPU seconds, of which the PRBS run is about three quarters.
 
 .. image:: plots/eye_tt.png
+
+Against the first lane's procedure
+----------------------------------
+
+The trained procedure was run against the first lane's at tt on the circuits of commit 23d0a97, outside CI, on the schematic, 508 bits a run. ``make lane-old`` holds mid-scale codes, and ``--levels-run --codes`` holds the codes that training found in CI, so the second old-way run differs from the trained run only in the procedure: thresholds from a 6.8 ns levels run, 5 ns of settling and a 21 ns PRBS run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Trained (CI, 2 ps step)
+     - Old way at the trained codes
+     - Old way at mid-scale
+     - Trained (3 ps step)
+   * - Trim codes, pair a / b
+     - 31 26 52 / 33 23 54
+     - 31 26 52 / 33 23 54
+     - 32 32 32 / 32 32 32
+     - 32 26 52 / 33 24 54
+   * - Bit errors of 508
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye_min_mv``
+     - 60.8
+     - 60.79
+     - 57.98
+     - 59.23
+   * - ``eye_centre_offset_ps``, ``eye_centre_mv``
+     - 55, 65.23
+     - 55, 65.23
+     - -5, 59.97
+     - 53, 65.41
+   * - ``duty_min_pct`` to ``duty_max_pct``
+     - 49.94 to 50.96
+     - 50.09 to 50.85
+     - 50.12 to 50.83
+     - 49.92 to 50.93
+   * - ``energy_pj_bit``
+     - 0.5929
+     - 0.593
+     - 0.5862
+     - 0.5934
+   * - CPU seconds
+     - 1759
+     - 1410
+     - 1380
+     - 1142
+
+At equal codes the eye, its centre and the energy agree within 0.01 mV, 0 ps and 0.0001 pJ/bit, so dropping the levels run and cutting the settling to 3 ns moved none of them. The duty range is 0.15 points wider with 3 ns of settling, because the first cycles after 3 ns still carry the last of the duty loop's settling. The CPU times were taken on a shared machine and vary by about a fifth with its load. The CI figure ran beside three other corners.
+
+Note that the levels run, which reads each level 1.5 ns after its step, put pair a's steps at 80.6, 90.7 and 96.2 mV at the trained codes, while the model's staircase, which reads each level six symbols after a one-level step, had trimmed them to within a code of each other. Why the two differ by up to 8 mV in the top step was not found. The eyes at the trained codes are 2.8 mV larger than at mid-scale.
+
+The PRBS and staircase runs use a largest time step of 3 ps. Against 2 ps, a 5 ns slice of the tt PRBS run took about a quarter fewer time points, gave the same decisions and clock edges within 0.6 ps, and moved the slicer input at the sampling instants by 1 to 2 mV rms. The whole trained lane at tt moved its worst eye from 60.8 to 59.23 mV, with two segments one code apart. A run whose time step collapses at 3 ps is run again at 2 ps.

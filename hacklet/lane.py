@@ -145,6 +145,11 @@ OP_START = (
     ".option rshunt=1e10 itl1=1000",
     ".option noopiter rshunt=1e9",
 )
+# largest transient time step, and the finer one a run falls back to
+# A 3 ps step cut the tt lane's CPU time by about a quarter against 2 ps and moved its worst eye by 1.6 mV.
+MAX_STEP = 3e-12
+FINE_STEP = 2e-12
+
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "source stepping failed")
 
 
@@ -161,13 +166,29 @@ def run_deck(path, folder, timeout=3600):
             variant = "\n".join(line for line in variant.splitlines() if not line.startswith(".nodeset")) + "\n"
         path.write_text(variant)
         try:
-            return spice.run(path, folder, timeout=timeout)
+            return run_transient(path, folder, timeout)
         except spice.SimulationError:
             log = Path(folder) / (path.stem + ".log")
             failed_op = log.is_file() and any(marker in log.read_text() for marker in OP_FAILED)
             if not failed_op or attempt == len(OP_START) - 1:
                 raise
             print(f"{path.name}: no operating point with '{start}', trying '{OP_START[attempt + 1]}'", flush=True)
+
+
+def run_transient(path, folder, timeout):
+    """Run a deck at the lane's largest time step, and again at the finer one if the step collapses."""
+    try:
+        return spice.run(path, folder, timeout=timeout)
+    except spice.SimulationError:
+        log = Path(folder) / (path.stem + ".log")
+        text = path.read_text()
+        coarse = f" 0 {MAX_STEP * 1e12:g}p\n"
+        if not (log.is_file() and "Timestep too small" in log.read_text() and coarse in text):
+            raise
+        print(f"{path.name}: time step collapsed at {MAX_STEP * 1e12:g} ps, running again at "
+              f"{FINE_STEP * 1e12:g} ps", flush=True)
+        path.write_text(text.replace(coarse, f" 0 {FINE_STEP * 1e12:g}p\n"))
+        return spice.run(path, folder, timeout=timeout)
 
 
 BIAS_DECK = """* bias operating point
@@ -243,7 +264,7 @@ Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 * so every node gets 10 Gohm to ground, 70 pA at most, far below any current the blocks carry.
 {OP_START[0]}
 {setup.get('nodesets', '')}.save {probes}
-.tran 1p {stop:.4g} 0 2p
+.tran 1p {stop:.4g} 0 {MAX_STEP * 1e12:g}p
 .control
 run
 wrdata {title.split()[0]}.txt {probes}
@@ -447,9 +468,9 @@ def setup_for(corner, folder, behavioural, wire, delay_trim):
     return setup
 
 
-def old_way(setup, vdd, folder):
-    """The first lane's procedure: a levels run at mid-scale trim sets the thresholds, then 5 ns of settling."""
-    codes = {p: [MIDSCALE] * 3 for p in PAIRS}
+def old_way(setup, vdd, folder, codes=None):
+    """The first lane's procedure: a levels run sets the thresholds, then 5 ns of settling, at mid-scale trim or the codes given."""
+    codes = codes or {p: [MIDSCALE] * 3 for p in PAIRS}
     levels = run_levels(setup, vdd, codes, folder)
     thresholds = {p: np.tile(levels[p]["thresholds"], 2) for p in PAIRS}
     common_mode = {p: levels[p]["common_mode"] for p in PAIRS}
@@ -496,6 +517,8 @@ def main(argv=None):
                         help="rx_delay_match trim in place of the design value, for the centring sweep")
     parser.add_argument("--levels-run", action="store_true",
                         help="the first lane's procedure (levels run, mid-scale trim, 5 ns settling), for comparison")
+    parser.add_argument("--codes", default=None,
+                        help="trim codes a1,a2,a3,b1,b2,b3 for --levels-run, to compare at a trained run's codes")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "lane" / args.corner).resolve()
@@ -508,6 +531,18 @@ def main(argv=None):
     if behavioural and "SIGNOFF_DIR" in os.environ:
         parser.error("behavioural stand-ins never run under signoff")
 
+    codes = None
+    if args.codes is not None:
+        if not args.levels_run:
+            parser.error("--codes goes with --levels-run")
+        try:
+            values = [int(text) for text in args.codes.split(",")]
+        except ValueError:
+            parser.error(f"--codes must be six integers, got {args.codes!r}")
+        if len(values) != 6 or not all(0 <= value < 64 for value in values):
+            parser.error(f"--codes must be six codes from 0 to 63, got {args.codes!r}")
+        codes = {pair: values[3 * index:3 * index + 3] for index, pair in enumerate(PAIRS)}
+
     start = cpu_children()
     try:
         spice.prepare(folder)
@@ -516,7 +551,7 @@ def main(argv=None):
         print(f"lane at {args.corner} in {folder}" + (f", behavioural: {','.join(behavioural)}" if behavioural else ""),
               flush=True)
         if args.levels_run:
-            codes, thresholds, results = old_way(setup, vdd, folder)
+            codes, thresholds, results = old_way(setup, vdd, folder, codes)
         else:
             codes, thresholds, results = trained_way(setup, args.corner, vdd, folder)
     except (spice.SimulationError, ValueError) as error:

@@ -141,3 +141,53 @@ def test_settled_levels_refuse_garbled_steps():
         lane.settled_levels(time, -diff, common, launch)
     with pytest.raises(measure.MeasurementError):
         lane.settled_levels(time, np.full(time.size, 0.15), common, launch)
+
+
+@pytest.mark.parametrize("argv", [["--codes", "1,2,3,4,5,6"],
+                                  ["--levels-run", "--codes", "1,2,3,4,5"],
+                                  ["--levels-run", "--codes", "1,2,3,4,5,64"],
+                                  ["--levels-run", "--codes", "1,2,x,4,5,6"]])
+def test_bad_codes_are_refused(argv):
+    with pytest.raises(SystemExit) as stop:
+        lane.main(argv)
+    assert stop.value.code == 2
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """spice.run stand-in that writes each given log in turn and fails while the log holds an error."""
+    calls = []
+
+    def run(path, folder, timeout=None):
+        calls.append(path.read_text())
+        log = logs[len(calls) - 1]
+        (tmp_path / (path.stem + ".log")).write_text(log)
+        if "too small" in log or "could not" in log:
+            raise lane.spice.SimulationError(log)
+        return "ok"
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    return calls
+
+
+def test_collapsed_step_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    calls = fake_runs(monkeypatch, tmp_path, ["Timestep too small; time = 7e-10", "done"])
+    assert lane.run_deck(deck, tmp_path) == "ok"
+    assert ".tran 1p 19n 0 3p" in calls[0] and ".tran 1p 19n 0 2p" in calls[1]
+
+
+def test_collapsed_step_at_the_finer_step_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    fake_runs(monkeypatch, tmp_path, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(lane.spice.SimulationError):
+        lane.run_deck(deck, tmp_path)
+
+
+def test_failed_operating_point_tries_the_next_way(monkeypatch, tmp_path):
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(f"{lane.OP_START[0]}\n.nodeset v(a)=0.1\n.tran 1p 19n 0 3p\n")
+    calls = fake_runs(monkeypatch, tmp_path, ["operating point could not be simulated", "done"])
+    assert lane.run_deck(deck, tmp_path) == "ok"
+    assert lane.OP_START[1] in calls[1] and ".nodeset" not in calls[1]
