@@ -110,3 +110,10 @@ Lane
 **The group's operating point failed at ff_cold in the first CI run of the trained lane.** The new bias loops (``tx_bias`` and ``rx_bias``) give the group several ways to fail from a guess with their amplifiers off, and at ff_cold gmin and source stepping succeeded or failed with the order of the deck's source lines. Node sets from the bias loops' own operating point, and 1 Tohm to ground on every node, each rescued one deck and not the next. The bench now tries three ways in turn (gmin stepping from the bias node sets, plain Newton without them, and gmin stepping with 1 Gohm to ground), each with 10 or 1 Gohm from every node to ground, and says in its log which one found the operating point. The model bench at ff_cold then ran through on the second way. A sturdier start-up for the two bias amplifiers is still the real fix.
 
 **A 4 ps largest time step stopped the PRBS run at 0.7 ns.** ngspice reported the time step too small at ``iref_rx``, and with 100 fF on both reference nodes at a channel ladder node at the same instant. Gear integration at 4 ps got to 2.06 ns. The lane uses 3 ps, which ran the whole tt lane, and a run whose step collapses is made again at 2 ps.
+
+Driver bench
+------------
+
+**The driver bench's DC sweep was lost at ff_cold.** The sweep of mismatch seed 5 stopped at trim index 52.75 of level 3, after 32 fallbacks to gmin stepping. ngspice named node ``iref`` only because its last fallback, a transient operating point from zero, failed there. The ``tx_bias`` nodes stayed within 0.1 mV along the sweep, and the solution matched a fresh operating point within 1 µV, so the loop had neither a second state nor any drift. At -40 °C a quarter-supply step of a trim gate turns a cell's enable from on to off in one step, its 9-high stack collapses, and Newton from the previous point fails. The sweep now visits the four levels at each code before it moves the code, moves the trim bits in eighth steps, solves with KLU, and runs a lost sweep again with halved steps and node sets for ``tx_bias``.
+
+**With KLU and no node sets, the first operating point of the trim fault's netlist failed at ff_cold.** It was 1 of 102 first points checked at three corners. Node sets from ``tx_bias`` alone solved it, but they slowed every sweep point by up to a half, so only the retry carries them.

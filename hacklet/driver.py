@@ -25,7 +25,10 @@ INPUT_SWING = 0.4
 SOURCE_OHMS = 100
 PAD_OHMS = 50
 PAD_FARADS = 150e-15
-RAMP_STEP = 0.25
+
+# dc steps a level move and a code move take, tried in turn
+RAMPS = ((4, 8), (8, 16))
+DC_FAILED = ("simulation(s) aborted", "Timestep too small", "could not be simulated")
 
 
 def cpu_children():
@@ -96,19 +99,30 @@ def trim_sources(vdd):
     return lines
 
 
-def path_sources():
+def path_sources(ramp=RAMPS[0]):
     """Level and code index along one path, so a single dc sweep of vpath meets no jump.
 
-    The path runs the index up at level 0, ramps to level 1, runs the index down, and so on.
-    vlevel adds to the level for the decks that hold fixed codes (vcodes = 0).
+    At each code the path runs through the four levels (up at even codes, down at odd ones)
+    and then moves the index to the next code. A level move takes one unit of vpath and a
+    code move as many units as it takes more steps, so one dc step of vpath gives each move
+    its own number of steps. vlevel adds to the level for the decks that hold fixed codes
+    (vcodes = 0).
     """
-    last = CODES - 1
-    level = f"min(floor((v(path)+1e-6)/{CODES}),3)"
-    along = f"(v(path)-{CODES}*{level})"
-    odd = f"({level}-2*floor({level}/2))"
+    level_steps, code_steps = ramp
+    span = code_steps / level_steps
+    block = 3 + span
+    code = f"min(floor((v(path)+1e-6)/{block:g}),{CODES - 1})"
+    along = f"(v(path)-{block:g}*{code})"
+    odd = f"({code}-2*floor({code}/2))"
+    rise = f"min({along},3)"
     return ["Vpath path 0 0", "Vlevel level_extra 0 0", "Vcodes codes 0 1",
-            f"Blevel level 0 V = {level} + max({along}-{last},0) + v(level_extra)",
-            f"Bindex index 0 V = v(codes)*(min({along},{last}) + {odd}*({last} - 2*min({along},{last})))"]
+            f"Blevel level 0 V = {rise} + {odd}*(3-2*{rise}) + v(level_extra)",
+            f"Bindex index 0 V = v(codes)*({code} + max({along}-3,0)/{span:g})"]
+
+
+def path_end(ramp=RAMPS[0]):
+    level_steps, code_steps = ramp
+    return (CODES - 1) * (3 + code_steps / level_steps) + 3
 
 
 def gray(index):
@@ -136,7 +150,45 @@ def input_sources(vdd):
     return lines
 
 
-def deck_text(setup, vdd, control):
+BIAS_DECK = """* tx_bias operating point
+.include {header}
+.param wire=1
+.include {netlist}
+Vsupply vdd 0 {{vdd}}
+Iref vdd iref {current:g}
+Xbias vdd 0 iref nbias tx_bias
+.control
+op
+wrdata bias.txt all
+.endc
+.end
+"""
+
+
+def bias_nodesets(setup, folder):
+    """Node sets for tx_bias and nbias from the bias block's own operating point at the corner.
+
+    From the default guess, with the bias amplifier off, the first point of a sweep failed at
+    ff_cold with the fault netlist and KLU, while tx_bias alone solves at once. Its only load in
+    the sweep is the driver's gates, so the same voltages hold there.
+    """
+    path = folder / "bias.sp"
+    path.write_text(BIAS_DECK.format(header=setup["header"], netlist=setup["netlist"], current=REFERENCE_CURRENT))
+    spice.run(path, folder)
+    try:
+        table = spice.read_table(folder / "bias.txt")
+    except ValueError as error:
+        raise spice.SimulationError(f"{folder / 'bias.txt'}: unreadable ({error})") from error
+    names = [name for name in table if name in ("iref", "nbias") or (name.startswith("xbias.") and "#" not in name)]
+    if "nbias" not in names or len(names) < 2:
+        raise spice.SimulationError(f"{folder / 'bias.txt'}: no tx_bias nodes")
+    for name in names:
+        if table[name].size != 1 or not np.isfinite(table[name][0]):
+            raise spice.SimulationError(f"{folder / 'bias.txt'}: {name} is not one finite value")
+    return [f".nodeset v({name})={table[name][0]:.6f}" for name in names]
+
+
+def deck_text(setup, vdd, control, ramp=RAMPS[0], nodesets=()):
     trims = " ".join(f"trim{s}_{b}" for s in range(1, SEGMENTS + 1) for b in range(6))
     lines = [
         "* driver trim sweep",
@@ -149,7 +201,7 @@ def deck_text(setup, vdd, control):
         f"Iref vdd iref {REFERENCE_CURRENT:g}",
         "",
         "* held thermometer inputs and trim codes",
-        *path_sources(),
+        *path_sources(ramp),
         *input_sources(vdd),
         *trim_sources(vdd),
         "",
@@ -164,6 +216,10 @@ def deck_text(setup, vdd, control):
         f"Cload_p padp 0 {{{PAD_FARADS:g}*cfactor}}",
         f"Cload_n padn 0 {{{PAD_FARADS:g}*cfactor}}",
         "",
+        "* solver and starting guess",
+        ".options klu",
+        *nodesets,
+        "",
         ".control",
         *control,
         ".endc",
@@ -172,20 +228,22 @@ def deck_text(setup, vdd, control):
     return "\n".join(lines) + "\n"
 
 
-def sweep_lines(tag, codes=None):
+def sweep_lines(tag, codes=None, ramp=RAMPS[0]):
     """A dc sweep of the four levels at every code, or at the given codes of the three segments.
 
     The sweep starts each point from the one before, which is what keeps the points cheap. At
     -40 C a whole trim bit or input step in one go defeats Newton from the last point and costs
-    gmin stepping (about 1 s a point, and it can fail), so every input moves in quarter steps
-    and only the whole codes and levels are read.
+    gmin stepping (about 1 s a point, and it can fail), so the inputs move in quarter steps and
+    only the whole codes and levels are read. The trim bits move in eighth steps, because at
+    ff_cold a quarter step of a trim gate still fell back to gmin stepping every few codes.
     """
+    level_steps = ramp[0]
     if codes is None:
         lines = [f"alter vshift{segment} dc = 0" for segment in range(1, SEGMENTS + 1)]
-        lines += ["alter vcodes dc = 1", f"dc vpath 0 {4 * CODES - 1} {RAMP_STEP}"]
+        lines += ["alter vcodes dc = 1", f"dc vpath 0 {path_end(ramp):g} {1 / level_steps:g}"]
     else:
         lines = [f"alter vshift{segment} dc = {code}" for segment, code in enumerate(codes, start=1)]
-        lines += ["alter vcodes dc = 0", f"dc vlevel 0 3 {RAMP_STEP}"]
+        lines += ["alter vcodes dc = 0", f"dc vlevel 0 3 {1 / level_steps:g}"]
     return lines + ["let diff = v(padp) - v(padn)",
                     "let lvl = v(level)",
                     "let code = v(index)",
@@ -283,10 +341,24 @@ def setup_for(corner, folder):
     return {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "devices": devices}
 
 
-def run_deck(name, text, folder):
+def run_sweep(name, setup, vdd, control_for, folder):
+    """Run one sweep deck, again with finer steps and the bias node sets if the sweep loses convergence."""
     path = folder / f"{name}.sp"
-    path.write_text(text)
-    return spice.run(path, folder)
+    log = folder / f"{name}.log"
+    for attempt, ramp in enumerate(RAMPS):
+        # node sets cost CPU time at every point of a sweep, not only the first, so only a second try has them
+        nodesets = setup["nodesets"] if attempt else ()
+        path.write_text(deck_text(setup, vdd, control_for(ramp), ramp, nodesets))
+        try:
+            return spice.run(path, folder)
+        except spice.SimulationError:
+            lost = log.is_file() and any(marker in log.read_text() for marker in DC_FAILED)
+            if not lost or attempt == len(RAMPS) - 1:
+                raise
+            log.rename(folder / f"{name}_ramp{attempt + 1}.log")
+            finer = RAMPS[attempt + 1]
+            print(f"{name}: sweep lost convergence, again with {finer[0]} steps a level, "
+                  f"{finer[1]} a code and the bias node sets", flush=True)
 
 
 def pair_models(steps_by_seed):
@@ -332,12 +404,14 @@ def main(argv=None):
             stale.unlink()
         vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(args.corner)["vdd"])
         setup = setup_for(args.corner, folder)
+        setup["nodesets"] = bias_nodesets(setup, folder)
         count = sum(len(devices) for devices in setup["devices"].values())
         print(f"driver bench at {args.corner} in {folder}, {count} devices with mismatch", flush=True)
 
         # find the nominal level spacing
-        control = mismatch_lines(setup["devices"], None) + sweep_lines("nominal", [MIDSCALE] * SEGMENTS)
-        run_deck("nominal", deck_text(setup, vdd, control), folder)
+        clear = mismatch_lines(setup["devices"], None)
+        run_sweep("nominal", setup, vdd,
+                  lambda ramp: clear + sweep_lines("nominal", [MIDSCALE] * SEGMENTS, ramp), folder)
         nominal_steps = steps_of(parse_points(folder / "points_nominal.txt", 1)[0])
         nominal = float(np.mean(nominal_steps))
         print(f"nominal steps at code {MIDSCALE}: " + ", ".join(f"{1e3 * s:.2f}" for s in nominal_steps) + " mV",
@@ -346,8 +420,9 @@ def main(argv=None):
         # sweep every code with each seed
         steps = []
         for seed in seeds:
-            control = mismatch_lines(setup["devices"], seed) + sweep_lines(f"seed{seed}")
-            run_deck(f"sweep_{seed}", deck_text(setup, vdd, control), folder)
+            offsets = mismatch_lines(setup["devices"], seed)
+            run_sweep(f"sweep_{seed}", setup, vdd,
+                      lambda ramp: offsets + sweep_lines(f"seed{seed}", ramp=ramp), folder)
             steps.append(steps_of(by_code(parse_points(folder / f"points_seed{seed}.txt", CODES))).T)
             print(f"seed {seed}: steps at code {MIDSCALE} "
                   + ", ".join(f"{1e3 * s:.2f}" for s in steps[-1][:, MIDSCALE]) + " mV, "
@@ -368,10 +443,15 @@ def main(argv=None):
             if len(seeds) % PAIRS_PER_CALL:
                 raise spice.SimulationError(f"training needs a multiple of {PAIRS_PER_CALL} seeds")
             codes = train_seeds(pair_models(steps), folder)
-            control = []
-            for seed, seed_codes in zip(seeds, codes):
-                control += mismatch_lines(setup["devices"], seed) + sweep_lines(f"trained{seed}", seed_codes)
-            run_deck("trained", deck_text(setup, vdd, control), folder)
+            offsets = [mismatch_lines(setup["devices"], seed) for seed in seeds]
+
+            def trained_control(ramp):
+                control = []
+                for seed, seed_offsets, seed_codes in zip(seeds, offsets, codes):
+                    control += seed_offsets + sweep_lines(f"trained{seed}", seed_codes, ramp)
+                return control
+
+            run_sweep("trained", setup, vdd, trained_control, folder)
             levels = np.array([parse_points(folder / f"points_trained{seed}.txt", 1)[0] for seed in seeds])
             for seed, seed_codes, row in zip(seeds, codes, levels):
                 print(f"seed {seed}: codes {seed_codes}, steps "

@@ -1,5 +1,6 @@
 """Driver bench measurements"""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -146,3 +147,131 @@ def test_mismatch_lines_name_each_device():
     assert lines[1].startswith("alter @n.xbias.nref_top[delvtrand] = ")
     cleared = driver.mismatch_lines({"xdriver": [("nsw1_n", 448)]}, seed=None)
     assert float(cleared[0].split("=")[1]) == 0.0
+
+
+def path_points(ramp, codes=1.0, extra=0.0):
+    """Level and index along the sweep path, from the deck's own B-source expressions."""
+    sources = {line.split()[0]: line.split("V = ", 1)[1] for line in driver.path_sources(ramp) if "V = " in line}
+    level_steps = ramp[0]
+    count = round(driver.path_end(ramp) * level_steps) + 1
+    points = []
+    for number in range(count):
+        names = {"P": number / level_steps, "codes": codes, "extra": extra, "floor": math.floor}
+        level = eval(sources["Blevel"].replace("v(path)", "P").replace("v(level_extra)", "extra"), names)
+        index = eval(sources["Bindex"].replace("v(path)", "P").replace("v(codes)", "codes"), names)
+        points.append((level, index))
+    return np.array(points)
+
+
+@pytest.mark.parametrize("ramp", driver.RAMPS)
+def test_path_holds_every_level_at_every_code_once(ramp):
+    points = path_points(ramp)
+    whole = np.all(np.abs(points - np.round(points)) < 1e-6, axis=1)
+    pairs = {(round(level), round(index)) for level, index in points[whole]}
+    print(f"{ramp}: {len(points)} points, {whole.sum()} whole")
+    assert whole.sum() == 4 * driver.CODES
+    assert pairs == {(level, code) for level in range(4) for code in range(driver.CODES)}
+
+
+@pytest.mark.parametrize("ramp", driver.RAMPS)
+def test_path_moves_one_input_a_step(ramp):
+    moves = np.abs(np.diff(path_points(ramp), axis=0))
+    level_steps, code_steps = ramp
+    print(f"{ramp}: largest level move {moves[:, 0].max()}, largest code move {moves[:, 1].max()}")
+    assert np.all((moves[:, 0] < 1e-9) | (moves[:, 1] < 1e-9))
+    assert moves[:, 0].max() == pytest.approx(1 / level_steps)
+    assert moves[:, 1].max() == pytest.approx(1 / code_steps)
+
+
+def test_held_codes_leave_the_index_at_zero():
+    points = path_points(driver.RAMPS[0], codes=0.0, extra=2.0)
+    print("fixed codes, vlevel = 2: first point", points[0])
+    assert tuple(points[0]) == (2.0, 0.0)
+    assert np.all(points[:, 1] == 0.0)
+
+
+def test_sweep_lines_use_the_ramp():
+    lines = driver.sweep_lines("seed1", ramp=(4, 8))
+    assert "dc vpath 0 318 0.25" in lines
+    held = driver.sweep_lines("trained1", [30, 31, 32], ramp=(8, 16))
+    assert "dc vlevel 0 3 0.125" in held
+    assert "alter vshift2 dc = 31" in held
+
+
+def fake_setup(tmp_path):
+    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "devices": {},
+            "nodesets": [".nodeset v(nbias)=0.513338"]}
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """spice.run that fails with each given log in turn, then passes."""
+    decks = []
+
+    def run(path, folder, timeout=3600, echo=False):
+        decks.append(Path(path).read_text())
+        if len(decks) <= len(logs):
+            (Path(folder) / (Path(path).stem + ".log")).write_text(logs[len(decks) - 1])
+            raise spice.SimulationError(f"{path}: failed")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+LOST = "doAnalyses: DC:  Timestep too small;  vpath = 202.25: trouble with node \"iref\"\ndc simulation(s) aborted\n"
+
+
+def test_a_lost_sweep_runs_again_with_finer_ramps(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [LOST])
+    driver.run_sweep("sweep_5", fake_setup(tmp_path), 0.7, lambda ramp: driver.sweep_lines("seed5", ramp=ramp),
+                     tmp_path)
+    print("decks run:", len(decks))
+    assert len(decks) == 2
+    assert "dc vpath 0 318 0.25" in decks[0] and ".nodeset" not in decks[0]
+    assert "dc vpath 0 318 0.125" in decks[1] and ".nodeset v(nbias)=0.513338" in decks[1]
+    assert (tmp_path / "sweep_5_ramp1.log").read_text() == LOST
+
+
+def test_a_sweep_lost_at_every_ramp_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, [LOST] * len(driver.RAMPS))
+    with pytest.raises(spice.SimulationError):
+        driver.run_sweep("sweep_5", fake_setup(tmp_path), 0.7, lambda ramp: driver.sweep_lines("seed5", ramp=ramp),
+                         tmp_path)
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["Error: unknown subckt: tx_driver\n"])
+    with pytest.raises(spice.SimulationError):
+        driver.run_sweep("sweep_5", fake_setup(tmp_path), 0.7, lambda ramp: driver.sweep_lines("seed5", ramp=ramp),
+                         tmp_path)
+    assert len(decks) == 1
+
+
+def bias_from(monkeypatch, tmp_path, case):
+    """bias_nodesets with spice.run replaced by a copy of a hand-written table."""
+    def run(path, folder, timeout=3600, echo=False):
+        (Path(folder) / "bias.txt").write_text((CASES / case).read_text())
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    return driver.bias_nodesets(fake_setup(tmp_path), tmp_path)
+
+
+def test_bias_nodesets_take_the_bias_nodes_only(monkeypatch, tmp_path):
+    lines = bias_from(monkeypatch, tmp_path, "driver_bias_good.txt")
+    print("\n".join(lines))
+    assert lines == [".nodeset v(iref)=0.482400", ".nodeset v(nbias)=0.513338",
+                     ".nodeset v(xbias.amp_out)=0.491460", ".nodeset v(xbias.rep_drain)=0.614087"]
+
+
+@pytest.mark.parametrize("case", ["driver_bias_no_nbias.txt", "driver_bias_nan.txt", "driver_points_garbled.txt"])
+def test_bias_nodesets_refuse_a_bad_table(monkeypatch, tmp_path, case):
+    with pytest.raises(spice.SimulationError):
+        bias_from(monkeypatch, tmp_path, case)
+
+
+def test_nodesets_go_into_the_deck(tmp_path):
+    text = driver.deck_text(fake_setup(tmp_path), 0.7, driver.sweep_lines("seed1"), nodesets=[".nodeset v(nbias)=0.5"])
+    assert ".nodeset v(nbias)=0.5\n" in text
+    assert text.index(".nodeset") < text.index(".control")
+    assert ".nodeset" not in driver.deck_text(fake_setup(tmp_path), 0.7, driver.sweep_lines("seed1"))
