@@ -99,6 +99,12 @@ Clock path
 
 **The duty loop still misses its settling time at the cold corners.** The pump's gain is about 28 mV of control a percent of duty, because the short devices' output resistance is low, while the clock buffer's own duty keeps drifting for 2 to 5 ns after the clocks start. At ff_cold ckb reaches 51.35 % and settles in 3.96 ns, and at ss_cold it settles in 3.12 ns. A higher-gain integrator or a faster-settling buffer is still needed.
 
+**The converter's corner spread sets the centring error.** The stage-by-stage timing bench (``benches/blocks/rx_timing.sp``) put the clock path from the pads to ``ck`` at 70.8, 87.4, 91.0 and 52.4 ps at tt, ss_hot, ss_cold and ff_cold, of which the converter is 44 to 67 ps and the clock buffer 20 to 31 ps, while the eye centre sits 100 ps after the pad clock crossing within 1.2 ps at every corner. With the delay capacitors removed, the converter takes 19 to 38 ps and the eye centre would be 36 to 58 ps late. Centring that with the data path would need 70 to 80 ps more CML delay, which costs eye bandwidth, and no mix of CML and CMOS stages gives a corner-independent 100 ps. A delay locked to the clock period is needed.
+
+**Lowering the delay-match trim cost 10 mV of eye.** At a trim of 0.7 instead of 2.5, the worst eye at ss_hot fell from 48.2 to 38.0 mV, and the eye moved later rather than earlier, because the trim capacitors shape the pulse as well as delaying it.
+
+**A quarter-period delay loop in the converter broke the duty at tt.** A mixer of ``ck`` and ``ckb`` against ``ckp`` and ``ckn`` set controlled pull-downs in the first two inverters, and cut the clock spread over corners to 0.8 to 3.4 ps and the worst timing margin from -0.159 to 0.036 UI (model bench, schematic, at tt, ss_hot and ff_cold). The duty per cycle then ran from 46.67 to 52.17 % at tt, because the two loops interact after the clock starts, and faster duty pumps made it worse (45.91 to 52.84 %). The lock also sat about 16 ps early. A lock target later than a quarter period deadlocked at start-up, because the mixer reads 50 % agreement while ``ck`` is idle and the loop ran its control to the slow end, and a cross-coupled load on the loop's integrator made the lock hysteretic. The loop was not taken into the design.
+
 Transmitter mux
 ---------------
 
