@@ -142,7 +142,7 @@ Trim
 
 Each segment has a fixed part of 0.84 I and a 6-bit trim with an LSB of 0.5 % of I, its top two bits three unary cells. Without mismatch (``tx_driver_trim.sp``) the range is -16.2 / +15.6 % of the mid-scale step at tt, -14.9 / +13.6 % at ss_hot, -16.4 / +15.7 % at ss_cold and -16.0 / +15.5 % at ff_cold.
 
-With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, outside CI) the worst seed's largest step and smallest range are below. The bench does not finish at ff_cold, where the DC sweep stops converging for some seeds in the tx_bias loop.
+With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, outside CI, on the circuits of commit 8b5e8cf) the worst seed's largest step and smallest range are below. Each run took 494 to 597 CPU seconds, about 170 of them in the two training calls.
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +163,10 @@ With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, o
      - 0.777 %
      - 14.39 %
      - 0.9951
-
-The ss_hot row comes from an earlier version of the bench's sweep on the same circuits.
+   * - ff_cold
+     - 0.795 %
+     - 14.22 %
+     - 0.9953
 
 Receiver (bench DRAM model)
 ---------------------------
