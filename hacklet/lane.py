@@ -183,12 +183,22 @@ def run_transient(path, folder, timeout):
         log = Path(folder) / (path.stem + ".log")
         text = path.read_text()
         coarse = f" 0 {MAX_STEP * 1e12:g}p\n"
-        if not (log.is_file() and "Timestep too small" in log.read_text() and coarse in text):
+        if not (log.is_file() and transient_collapsed(log.read_text()) and coarse in text):
             raise
         print(f"{path.name}: time step collapsed at {MAX_STEP * 1e12:g} ps, running again at "
               f"{FINE_STEP * 1e12:g} ps", flush=True)
         path.write_text(text.replace(coarse, f" 0 {FINE_STEP * 1e12:g}p\n"))
         return spice.run(path, folder, timeout=timeout)
+
+
+def transient_collapsed(log):
+    """Whether a run found its operating point and then lost its time step.
+
+    A failed operating point can end in the same message from ngspice's transient start-up, and that
+    one is for the next way of finding the operating point, not for a finer step.
+    """
+    solved = "Initial Transient Solution" in log and not any(marker in log for marker in OP_FAILED)
+    return solved and "Timestep too small" in log
 
 
 BIAS_DECK = """* bias operating point

@@ -172,7 +172,7 @@ def fake_runs(monkeypatch, tmp_path, logs):
 def test_collapsed_step_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     deck = tmp_path / "prbs.sp"
     deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
-    calls = fake_runs(monkeypatch, tmp_path, ["Timestep too small; time = 7e-10", "done"])
+    calls = fake_runs(monkeypatch, tmp_path, ["Initial Transient Solution\nTimestep too small; time = 7e-10", "done"])
     assert lane.run_deck(deck, tmp_path) == "ok"
     assert ".tran 1p 19n 0 3p" in calls[0] and ".tran 1p 19n 0 2p" in calls[1]
 
@@ -180,7 +180,7 @@ def test_collapsed_step_runs_again_at_the_finer_step(monkeypatch, tmp_path):
 def test_collapsed_step_at_the_finer_step_fails(monkeypatch, tmp_path):
     deck = tmp_path / "prbs.sp"
     deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
-    fake_runs(monkeypatch, tmp_path, ["Timestep too small", "Timestep too small"])
+    fake_runs(monkeypatch, tmp_path, ["Initial Transient Solution\nTimestep too small"] * 2)
     with pytest.raises(lane.spice.SimulationError):
         lane.run_deck(deck, tmp_path)
 
@@ -191,3 +191,12 @@ def test_failed_operating_point_tries_the_next_way(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, tmp_path, ["operating point could not be simulated", "done"])
     assert lane.run_deck(deck, tmp_path) == "ok"
     assert lane.OP_START[1] in calls[1] and ".nodeset" not in calls[1]
+
+
+def test_step_lost_in_the_operating_point_tries_the_next_way(monkeypatch, tmp_path):
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    failed = "source stepping failed\nTimestep too small; trouble with node iref\nTransient op failed"
+    calls = fake_runs(monkeypatch, tmp_path, [failed, "done"])
+    assert lane.run_deck(deck, tmp_path) == "ok"
+    assert lane.OP_START[1] in calls[1] and ".tran 1p 19n 0 3p" in calls[1]
