@@ -127,7 +127,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - With one delay setting the eye centre moved from 11 ps before the sampling instant at ss_hot to 5 ps after it at ss_cold.
      - Serious
      - Stages of the same kind on both sides of each comparison: the 4 GHz path of ``tx_clock_buffer`` against the mux and driver, and ``rx_delay_match`` against ``rx_clock_buffer``.
-     - ``benches/blocks/tx_clock_buffer_phase.sp`` (±0.52 ps over corners, 25 ps before) and ``rx_path_delay.sp`` (7.5 ps spread, 15.3 ps before) at four corners, and the model bench's ``centring_error_ps``. ``benches/blocks/rx_timing.sp`` times each stage at four corners: the eye centre sits 100 ps after the pad clock crossing within 1.2 ps, while the clock path to ``ck`` takes 52 to 91 ps, 44 to 67 ps of it in the converter, which has no stage of its kind in the data path. A quarter-period delay loop in the converter held the clock path within 3.4 ps over three corners but broke the duty at tt, so it was not taken (``doc/failures.rst``), and ``timing_margin`` stands pending.
+     - ``benches/blocks/tx_clock_buffer_phase.sp`` (±0.52 ps over corners, 25 ps before) and ``rx_path_delay.sp`` (7.5 ps spread, 15.3 ps before) at four corners, and the model bench's ``centring_error_ps``. ``benches/blocks/rx_timing.sp`` times each stage at four corners: the eye centre sits 100 ps after the pad clock crossing within 1.2 ps, while the clock path to ``ck`` takes 52 to 91 ps, 44 to 67 ps of it in the converter, which has no stage of its kind in the data path. A quarter-period delay loop in the converter, locked ahead of its third inverter, centred the eye within 5.5 ps and gave 0.14 to 0.16 UI of margin at tt, ss_hot and ff_cold, but the duty per cycle fell to 45.88 % at tt and 43.59 % at ss_cold, so no loop was taken (``doc/failures.rst``), and ``timing_margin`` stands pending after three attempts.
    * - L5
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious

@@ -105,6 +105,8 @@ Clock path
 
 **A quarter-period delay loop in the converter broke the duty at tt.** A mixer of ``ck`` and ``ckb`` against ``ckp`` and ``ckn`` set controlled pull-downs in the first two inverters, and cut the clock spread over corners to 0.8 to 3.4 ps and the worst timing margin from -0.159 to 0.036 UI (model bench, schematic, at tt, ss_hot and ff_cold). The duty per cycle then ran from 46.67 to 52.17 % at tt, because the two loops interact after the clock starts, and faster duty pumps made it worse (45.91 to 52.84 %). The lock also sat about 16 ps early. A lock target later than a quarter period deadlocked at start-up, because the mixer reads 50 % agreement while ``ck`` is idle and the loop ran its control to the slow end, and a cross-coupled load on the loop's integrator made the lock hysteretic. The loop was not taken into the design.
 
+**Locking ahead of the third inverter centred the eye, and the duty then drifted at tt and ss_cold.** Driving the delay loop's mixer from the second inverters' outputs instead of ``ck`` and ``ckb`` puts the third inverter and the output driver after the locked point, and their delay grows at the slow corners as the centring error did. The centring error fell to -1.7, 4.8 and 5.5 ps and the margin rose to 0.148, 0.144 and 0.157 UI at tt, ss_hot and ff_cold (model bench, schematic). The duty per cycle then ran from 45.88 to 53.21 % at tt and from 43.59 to 53.96 % at ss_cold, where the margin was -0.029 UI. The delay loop settles within 0.7 ns of the clock's start, so it does not chase the duty loop. The ghost clock's idle offset steps when the clock starts, and that step passes the clock buffer's two AC couplings and leaves a tail of about 1.5 ns (+59 mV of ``ckp`` - ``ckn`` at 0.5 ns, -24 mV at 2 ns at tt). The loop's weak, starved pull-downs make the first inverter's delay depend on its input level, which turns that tail into opposite duty errors on ``ck`` and ``ckb``, and the duty loop's control sits near its floor and cannot follow. A strong first inverter with the control on the second one removed that sensitivity, but the two loops then rang with a period of about 1 ns, or fell into a 2 ns limit cycle with a slower delay loop. None of these loops is in the design.
+
 Transmitter mux
 ---------------
 
