@@ -125,3 +125,5 @@ Driver bench
 **The driver bench's DC sweep was lost at ff_cold.** The sweep of mismatch seed 5 stopped at trim index 52.75 of level 3, after 32 fallbacks to gmin stepping. ngspice named node ``iref`` only because its last fallback, a transient operating point from zero, failed there. The ``tx_bias`` nodes stayed within 0.1 mV along the sweep, and the solution matched a fresh operating point within 1 µV, so the loop had neither a second state nor any drift. At -40 °C a quarter-supply step of a trim gate turns a cell's enable from on to off in one step, its 9-high stack collapses, and Newton from the previous point fails. The sweep now visits the four levels at each code before it moves the code, moves the trim bits in eighth steps, solves with KLU, and runs a lost sweep again with halved steps and node sets for ``tx_bias``.
 
 **With KLU and no node sets, the first operating point of the trim fault's netlist failed at ff_cold.** It was 1 of 102 first points checked at three corners. Node sets from ``tx_bias`` alone solved it, but they slowed every sweep point by up to a half, so only the retry carries them.
+
+**The first trim stack fault was not caught in CI.** Its short stack sat in segment 2's middle unary cell, whose 31 to 32 carry lies where training takes segment 2. At tt, ss_cold and ff_cold the trim step read 1.66 to 1.68 %, but training then stalled on the 3 LSB carry and the driver bench stopped without a level ratio, so signoff had no value at three of the four corners and judged the item an error rather than a failure (at ss_hot, where training reached ready, it read 1.37 %). The fault now sits in segment 2's top unary cell, whose 47 to 48 carry lies far from the codes that training reaches.

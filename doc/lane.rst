@@ -155,7 +155,7 @@ With all twelve blocks on transistors, loads on two inverters of ``rx_cml_to_cmo
      - +29
      - 63.6
 
-The design value is ``delay_trim = 1``, the default of ``rx_group`` and ``lane``, which puts the sampling instant 3 ps after the eye centre, one sweep step from it. Each run took about 1810 CPU seconds, of which the PRBS run is about three quarters.
+That sweep was made on the first lane's receiver, for which ``delay_trim = 1`` put the sampling instant 3 ps after the eye centre. Each run took about 1810 CPU seconds, of which the PRBS run is about three quarters. The present receiver, with its swing-referenced bias and the delay match's stages of the clock buffer's kind, uses ``delay_trim = 2.5``. A lower trim narrows the eye, because the trim capacitors shape the pulse as well as delaying it, and the eye centre still sits 9 to 46 ps after the sampling instant over corners (the model bench's ``centring_error_ps``), which ``signoff/pending`` holds under ``timing_margin``.
 
 .. image:: plots/eye_tt.png
 
