@@ -1,21 +1,12 @@
 """Clock bench measurements on known waveforms"""
 
-import re
-
 import pytest
 
 from hacklet import spice
+from known_decks import control_block, run
 
-BENCHES = spice.ROOT / "benches" / "blocks"
 PERIOD = 250e-12
 EDGE = 10e-12
-
-
-def control_block(deck):
-    text = (BENCHES / deck).read_text()
-    match = re.search(r"^\.control\b.*?^\.endc\b", text, re.S | re.M)
-    assert match, f"{deck} has no control block"
-    return match.group(0)
 
 
 def clock_pwl(duties, first=100e-12, high=0.7):
@@ -39,14 +30,6 @@ def edge_pwl(rising, falling, low, high, stop):
         points += [(time - EDGE / 2, level), (time + EDGE / 2, target)]
         level = target
     return " ".join(f"{time:.5g} {value:.4g}" for time, value in points)
-
-
-def run(tmp_path, title, netlist, control):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
-    deck = tmp_path / "known.sp"
-    deck.write_text(f"{title}\n.include header.spice\n{netlist}\n{control}\n.end\n")
-    return spice.measures(spice.run(deck, tmp_path, timeout=300))
 
 
 # chain bench: only the converter's outputs and a few probed nodes are needed

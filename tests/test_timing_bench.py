@@ -1,23 +1,16 @@
 """Receiver timing bench on known waveforms"""
 
-import re
-
 import pytest
 
 from hacklet import spice
+from known_decks import control_block
+from known_decks import run as run_known
 
-DECK = spice.ROOT / "benches" / "blocks" / "rx_timing.sp"
 FREQUENCY = 4e9
 
 # stage delays in ps, in probe order, each different so that a swap shows
 DELAYS = {"ctle": -20.0, "delay_match": 25.0, "divider": 10.0, "buffer1": 6.0, "buffer2": 8.0, "buffer3": 2.0,
           "converter1": 12.0, "converter2": 11.0, "converter3": 13.0, "driver": 9.0, "ckb": 1.0}
-
-
-def control_block():
-    match = re.search(r"^\.control\b.*?^\.endc\b", DECK.read_text(), re.S | re.M)
-    assert match, "rx_timing.sp has no control block"
-    return match.group(0)
 
 
 def phase(delay_ps):
@@ -69,10 +62,7 @@ def netlist(delays, flat=None, missing=None):
 
 
 def run(tmp_path, text):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    deck = tmp_path / "known.sp"
-    deck.write_text(f"known timing\n{text}{control_block()}\n.end\n")
-    return spice.measures(spice.run(deck, tmp_path, timeout=300))
+    return run_known(tmp_path, "known timing", text, control_block("rx_timing.sp"))
 
 
 def test_stage_delays(tmp_path):
