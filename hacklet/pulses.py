@@ -25,7 +25,9 @@ BASELINE = 100e-12
 CLOCK_SETTLE = 3.0e-9
 GRID = 0.5e-12
 
-# slicer kickback lasts about 25 ps after each clock edge at tt
+# Slicer kickback starts with regeneration, 1.9 to 4.4 ps after the clock's mid-supply crossing over
+# corners, and lasts about 25 ps at tt. The window starts after the crossing because the lane reads
+# its eye at the crossing, and at ff_cold the data's last transition ends right there.
 KICKBACK = (2e-12, 30e-12)
 
 # trim run: one driver per held level, every segment at the swept code
@@ -179,7 +181,7 @@ def bridge(time, values, edges):
     """
     inside = np.zeros(time.size, dtype=bool)
     for edge in edges:
-        inside |= (time > edge - KICKBACK[0]) & (time < edge + KICKBACK[1])
+        inside |= (time > edge + KICKBACK[0]) & (time < edge + KICKBACK[1])
     if np.count_nonzero(~inside) < 2:
         raise measure.MeasurementError("kickback windows cover the whole run")
     bridged = values.copy()

@@ -294,6 +294,18 @@ def test_kickback_is_bridged():
     assert np.max(np.abs(bridged - clean)) < 0.5 * MV
 
 
+def test_level_at_the_edge_is_kept():
+    print("a transition that ends at a clock edge keeps its value at the edge and 1 ps after it")
+    from hacklet import pulses as transistor
+    time = np.arange(0.0, 200 * PS, 0.1 * PS)
+    edge = 100 * PS
+    diff = np.interp(time, [edge - 10 * PS, edge + 1 * PS], [0.0, 100 * MV])
+    bridged = transistor.bridge(time, diff, np.array([edge]))
+    for instant in (edge, edge + 1 * PS):
+        assert np.interp(instant, time, bridged) == pytest.approx(np.interp(instant, time, diff), abs=0.1 * MV)
+    assert np.array_equal(bridged[time < edge], diff[time < edge])
+
+
 def test_staircase_without_steps_fails():
     print("a slicer input that never leaves level 3 fails")
     from hacklet import pulses as transistor
