@@ -200,10 +200,15 @@ Receiver (bench DRAM model)
      - 12.2 ps
      - 13.9 ps
    * - Duty of ck and ckb after 3 ns, 5 mV input offset (``rx_clock_chain.sp``)
-     - 50.44 to 50.62 %
-     - 49.93 to 50.77 %
-     - 49.20 to 50.11 %
-     - 49.52 to 51.35 %
+     - 50.35 to 50.63 %
+     - 50.09 to 50.68 %
+     - 49.62 to 49.80 %
+     - 50.31 to 50.67 %
+   * - Duty loop settling (``rx_clock_chain.sp``)
+     - 2.46 ns
+     - 1.72 ns
+     - 2.35 ns
+     - 2.44 ns
 
 The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and the duty loop settles in 3.12 ns at ss_cold and 3.96 ns at ff_cold against 3 ns. Both stand in ``signoff/pending``.
 

@@ -99,7 +99,7 @@ Clock path
 
 **The old 4 GHz inverter chain drifted 25 ps against the data over corners** and sat 18 ps late at tt. The new path copies the data path stage by stage (q inverters, pulse gate, slot gate, a select stage like one mux channel, a predriver) and drifts ±0.5 ps.
 
-**The duty loop still misses its settling time at the cold corners.** The pump's gain is about 28 mV of control a percent of duty, because the short devices' output resistance is low, while the clock buffer's own duty keeps drifting for 2 to 5 ns after the clocks start. At ff_cold ckb reaches 51.35 % and settles in 3.96 ns, and at ss_cold it settles in 3.12 ns. A higher-gain integrator or a faster-settling buffer is still needed.
+**The duty loop seemed to miss its settling time at the cold corners.** Runs of the clock chain bench made before the clock buffer's 400 µA stages and the swing-referenced bias read 3.12 ns at ss_cold and 3.96 ns at ff_cold, and those figures stood in the pending list after the circuits had changed. Run again on the circuits of 3aa2175, the same bench settles in 2.46, 1.72, 2.35 and 2.44 ns at tt, ss_hot, ss_cold and ff_cold, and every cycle after 3 ns lies within 49.62 to 50.68 %.
 
 **The converter's corner spread sets the centring error.** The stage-by-stage timing bench (``benches/blocks/rx_timing.sp``) put the clock path from the pads to ``ck`` at 70.8, 87.4, 91.0 and 52.4 ps at tt, ss_hot, ss_cold and ff_cold, of which the converter is 44 to 67 ps and the clock buffer 20 to 31 ps, while the eye centre sits 100 ps after the pad clock crossing within 1.2 ps at every corner. With the delay capacitors removed, the converter takes 19 to 38 ps and the eye centre would be 36 to 58 ps late. Centring that with the data path would need 70 to 80 ps more CML delay, which costs eye bandwidth, and no mix of CML and CMOS stages gives a corner-independent 100 ps. A delay locked to the clock period is needed.
 
@@ -120,6 +120,8 @@ Lane
 **The group's operating point failed at ff_cold in the first CI run of the trained lane.** The new bias loops (``tx_bias`` and ``rx_bias``) give the group several ways to fail from a guess with their amplifiers off, and at ff_cold gmin and source stepping succeeded or failed with the order of the deck's source lines. Node sets from the bias loops' own operating point, and 1 Tohm to ground on every node, each rescued one deck and not the next. The bench now tries three ways in turn (gmin stepping from the bias node sets, plain Newton without them, and gmin stepping with 1 Gohm to ground), each with 10 or 1 Gohm from every node to ground, and says in its log which one found the operating point. The model bench at ff_cold then ran through on the second way. A sturdier start-up for the two bias amplifiers is still the real fix.
 
 **A 4 ps largest time step stopped the PRBS run at 0.7 ns.** ngspice reported the time step too small at ``iref_rx``, and with 100 fF on both reference nodes at a channel ladder node at the same instant. Gear integration at 4 ps got to 2.06 ns. The lane uses 3 ps, which ran the whole tt lane, and a run whose step collapses is made again at 2 ps.
+
+**The 3 ps step still collapses at ff_cold, so the lane there takes twice the CPU.** The staircase deck of ff_cold, cut at 2 ns, stops at 1.2725 ns with a time step of 4e-24 s. With 1 pF added on ``iref_rx`` it stops at the same instant at a channel ladder node, so the named node is incidental. Gear integration stops at 20 ps, and a largest step of 2.9 ps runs through. No source has a breakpoint at that instant. A step chosen just below a failing one would pass this deck by luck, so the fall-back to 2 ps stays.
 
 Driver bench
 ------------
