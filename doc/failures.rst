@@ -63,7 +63,7 @@ Model
 
 **The first pulse responses gave worst-case eyes of 7 to 17 mV.** Each slicer kicks about 20 mV back onto its input for about 25 ps after its clock edge, and that kick landed on every cursor of the pulses. The model's transistor runs then replaced the slicer input from 2 ps before to 30 ps after each clock edge with a straight line before the pulses were cut.
 
-**The model read the ff_cold eye 44 % low.** The lane's worst eye at ff_cold was 42.37 mV and the model's 23.83 mV over the same symbols (CI of c844a7e, schematic, 508 bits). At ff_cold the clock samples 46 ps before the eye centre, just as the data's transitions end, and the lane's eye rises from -16 mV 8 ps before the sampling edge to 49 mV at it. The kickback window began 2 ps before each edge, so the staircase's own transition into the edge was replaced by a straight line to a point 30 ps later, and the model saw a slow edge. The window now starts 2 ps after the clock's mid-supply crossing, where the slicer's regeneration begins at the fastest corner (1.9 ps, from the timing bench). Recomputed from the stored staircase and PRBS runs of that CI, the model's error is 1.5, 7.6, 8.3 and 0.4 % at ff_cold, tt, ss_cold and ss_hot, against 43.8, 6.4, 13.0 and 1.0 % before. A window from the crossing itself gives 15.6, 6.3, 9.9 and 1.6 %, because single edges fall up to 1 ps either side of the mean instant. The model bench's timing margin at ff_cold moves from -0.159 to -0.114 UI, and by at most 0.003 UI elsewhere.
+**The model read the ff_cold eye 44 % low.** The lane's worst eye at ff_cold was 42.37 mV and the model's 23.83 mV over the same symbols (CI of c844a7e, schematic, 508 bits). At ff_cold the clock samples 46 ps before the eye centre, just as the data's transitions end, and the lane's eye rises from -16 mV 8 ps before the sampling edge to 49 mV at it. The kickback window began 2 ps before each edge, so the staircase's own transition into the edge was replaced by a straight line to a point 30 ps later, and the model saw a slow edge. The window now starts 2 ps after the clock's mid-supply crossing, where the slicer's regeneration begins at the fastest corner (1.9 ps, from the timing bench). Recomputed from the stored staircase and PRBS runs of that CI, the model's error is 1.5, 7.6, 8.3 and 0.4 % at ff_cold, tt, ss_cold and ss_hot, against 43.8, 6.4, 13.0 and 1.0 % before. A window from the crossing itself gives 15.6, 6.3, 9.9 and 1.6 %, because single edges fall up to 1 ps either side of the mean instant. The model bench's timing margin at ff_cold moves from -0.159 to -0.114 UI, and by at most 0.003 UI elsewhere. A lane run at ff_cold with the new window (commit 3aa2175, schematic, 508 bits, outside CI) then read 42.44 mV on transistors and 41.80 mV from the model, an error of 1.5 %, with 0 bit errors.
 
 **A ripple at the clock period never died out in the pulses.** It is 6 to 9 % of the level peak to peak and changes sign with the level, because the ghost clock's common-mode current modulates the receiver's gain. It is removed per volt of level before the pulses are cut, and the model applies it back as a gain on each clock edge's levels (-3.0 to +2.6 % at tt).
 
