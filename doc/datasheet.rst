@@ -210,7 +210,7 @@ Receiver (bench DRAM model)
      - 2.35 ns
      - 2.44 ns
 
-The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and the duty loop settles in 3.12 ns at ss_cold and 3.96 ns at ff_cold against 3 ns. Both stand in ``signoff/pending``.
+The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and stands in ``signoff/pending``. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175).
 
 Channel
 -------

@@ -101,6 +101,8 @@ Clock path
 
 **The duty loop seemed to miss its settling time at the cold corners.** Runs of the clock chain bench made before the clock buffer's 400 µA stages and the swing-referenced bias read 3.12 ns at ss_cold and 3.96 ns at ff_cold, and those figures stood in the pending list after the circuits had changed. Run again on the circuits of 3aa2175, the same bench settles in 2.46, 1.72, 2.35 and 2.44 ns at tt, ss_hot, ss_cold and ff_cold, and every cycle after 3 ns lies within 49.62 to 50.68 %.
 
+**A subthreshold PMOS across the delay stage's degeneration held the gain over corners, but the operating point was lost at ff_cold.** Both receiver stages spread. The buffer's 1/gm is 22 to 37 % of its degeneration over corners, and the delay stage's tail sits near triode (158 mV at ss_cold), so its output conductance shunts the degeneration more at the slow corners. A current or sizing change alone traded ss_cold against ss_hot at about 2.5 to 1. A 16-fin PMOS with its gate at vss across the delay stage's degeneration, with 10 mV more buffer drop, gave -7.4 / +5.8 / +3.7 % at a gain of 0.809, with the peaking and the delay unchanged (``rx_data_gain.sp`` and ``rx_path_delay.sp`` on copies of the circuits, schematic). The operating point at ff_cold then failed in both block benches under every stepping method, for every PMOS form strong enough to matter, so the change was not taken.
+
 **The converter's corner spread sets the centring error.** The stage-by-stage timing bench (``benches/blocks/rx_timing.sp``) put the clock path from the pads to ``ck`` at 70.8, 87.4, 91.0 and 52.4 ps at tt, ss_hot, ss_cold and ff_cold, of which the converter is 44 to 67 ps and the clock buffer 20 to 31 ps, while the eye centre sits 100 ps after the pad clock crossing within 1.2 ps at every corner. With the delay capacitors removed, the converter takes 19 to 38 ps and the eye centre would be 36 to 58 ps late. Centring that with the data path would need 70 to 80 ps more CML delay, which costs eye bandwidth, and no mix of CML and CMOS stages gives a corner-independent 100 ps. A delay locked to the clock period is needed.
 
 **Lowering the delay-match trim cost 10 mV of eye.** At a trim of 0.7 instead of 2.5, the worst eye at ss_hot fell from 48.2 to 38.0 mV, and the eye moved later rather than earlier, because the trim capacitors shape the pulse as well as delaying it.
