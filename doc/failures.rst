@@ -103,6 +103,10 @@ Clock path
 
 **A subthreshold PMOS across the delay stage's degeneration held the gain over corners, but the operating point was lost at ff_cold.** Both receiver stages spread. The buffer's 1/gm is 22 to 37 % of its degeneration over corners, and the delay stage's tail sits near triode (158 mV at ss_cold), so its output conductance shunts the degeneration more at the slow corners. A current or sizing change alone traded ss_cold against ss_hot at about 2.5 to 1. A 16-fin PMOS with its gate at vss across the delay stage's degeneration, with 10 mV more buffer drop, gave -7.4 / +5.8 / +3.7 % at a gain of 0.809, with the peaking and the delay unchanged (``rx_data_gain.sp`` and ``rx_path_delay.sp`` on copies of the circuits, schematic). The operating point at ff_cold then failed in both block benches under every stepping method, for every PMOS form strong enough to matter, so the change was not taken.
 
+**Tail headroom was not the delay stage's main spread.** Raising the delay stage's tail node by 22 mV with a 240-fin input pair, or stacking its tail, took its gain at ss_cold only from +9.4 % to about +8 % against tt. The stage's small-signal gain rises 7.9 % at ss_cold against 3.1 % at ff_cold, and headroom accounts for about 2 points of that.
+
+**A subthreshold device across the degeneration worked on small signals and failed on large ones.** With its gate at 0.8 of the input common mode, an NMOS across the delay stage's degeneration flattened the small-signal gain at ss_cold. Its conduction grew faster than linearly with the outer PAM4 levels, most at cold, so the path gain at ss_cold stayed 15 % above tt's. Two 1.5 kohm resistors in series with it made it linear (level ratio 0.997), but ss_cold still read +15.5 %, and the operating point of ``rx_path_delay.sp`` failed at ff_cold. The change was not taken.
+
 **The converter's corner spread sets the centring error.** The stage-by-stage timing bench (``benches/blocks/rx_timing.sp``) put the clock path from the pads to ``ck`` at 70.8, 87.4, 91.0 and 52.4 ps at tt, ss_hot, ss_cold and ff_cold, of which the converter is 44 to 67 ps and the clock buffer 20 to 31 ps, while the eye centre sits 100 ps after the pad clock crossing within 1.2 ps at every corner. With the delay capacitors removed, the converter takes 19 to 38 ps and the eye centre would be 36 to 58 ps late. Centring that with the data path would need 70 to 80 ps more CML delay, which costs eye bandwidth, and no mix of CML and CMOS stages gives a corner-independent 100 ps. A delay locked to the clock period is needed.
 
 **Lowering the delay-match trim cost 10 mV of eye.** At a trim of 0.7 instead of 2.5, the worst eye at ss_hot fell from 48.2 to 38.0 mV, and the eye moved later rather than earlier, because the trim capacitors shape the pulse as well as delaying it.
