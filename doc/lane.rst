@@ -213,3 +213,5 @@ At equal codes the eye, its centre and the energy agree within 0.01 mV, 0 ps and
 Note that the levels run, which reads each level 1.5 ns after its step, put pair a's steps at 80.6, 90.7 and 96.2 mV at the trained codes, while the model's staircase, which reads each level six symbols after a one-level step, had trimmed them to within a code of each other. Why the two differ by up to 8 mV in the top step was not found. The eyes at the trained codes are 2.8 mV larger than at mid-scale.
 
 The PRBS and staircase runs use a largest time step of 3 ps. Against 2 ps, a 5 ns slice of the tt PRBS run took about a quarter fewer time points, gave the same decisions and clock edges within 0.6 ps, and moved the slicer input at the sampling instants by 1 to 2 mV rms. The whole trained lane at tt moved its worst eye from 60.8 to 59.23 mV, with two segments one code apart. A run whose time step collapses at 3 ps is run again at 2 ps.
+
+In the CI of commit 289e2c2 the lane took 1033, 1029, 1021 and 1982 CPU seconds at tt, ss_hot, ss_cold and ff_cold, within the 25 minutes a corner that the plan allows except at ff_cold, where the staircase and PRBS runs both lost their 3 ps step and ran again at 2 ps. The spec group took 2072 s and the whole of CI 42 minutes (2517 s), against the 30 minutes that the specification aims at.

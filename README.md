@@ -24,23 +24,23 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit c844a7e on 2026-12-20, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, and the group took 2684 s, set by the lane at ff_cold. The run as a whole ended in SIGNOFF FAIL after 55 minutes, because the trim stack fault was not caught (`doc/failures.rst` has why). The fault was then moved to another trim cell, and `signoff run --only faults` on a clean clone of commit 214e181 then caught both faults (PASS, 2 of 2, in 2999 s). With the moved fault the driver bench read trim_step 1.56, 0.92, 1.54 and 1.63 % at tt, ss_hot, ss_cold and ff_cold, and training reached ready at each.
+The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 289e2c2 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 2072 s, set by the lane at ff_cold, and the whole run took 42 minutes (2517 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. Both listed faults were caught (2 of 2, 391 s). The commits after it change only documents and the reasons in `signoff/pending`.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors, both pairs, Gray-coded PRBS7 at the trained codes (lane) | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
-| Worst of six eyes at the sampling instants (lane) | 59.23 mV | 51.94 mV | 59.87 mV | 42.37 mV | 40 mV at ss_hot and ss_cold |
-| Model's worst eye over the same symbols, and its error (lane) | 55.46 mV, 6.4 % | 52.44 mV, 1.0 % | 67.65 mV, 13.0 % | 23.83 mV, 43.8 % | 20 % |
+| Worst of six eyes at the sampling instants (lane) | 58.87 mV | 51.94 mV | 59.87 mV | 42.44 mV | 40 mV at ss_hot and ss_cold |
+| Model's worst eye over the same symbols, and its error (lane) | 54.79 mV, 6.9 % | 52.17 mV, 0.4 % | 64.84 mV, 8.3 % | 41.80 mV, 1.5 % | 20 % |
 | Sampling-clock duty at the slicer pins, per cycle (lane) | 49.92 to 50.93 % | 48.99 to 51.52 % | 48.97 to 50.06 % | 49.84 to 51.09 % | 47 to 53 % |
-| Transmitter energy of the group (lane) | 0.593 pJ/bit | 0.584 pJ/bit | 0.462 pJ/bit | 0.788 pJ/bit | 1.9 pJ/bit at tt |
-| Trained trim codes, pair a / pair b (lane) | 32 26 52 / 33 24 54 | 32 25 60 / 32 24 62 | 28 32 46 / 29 32 47 | 32 29 56 / 32 27 58 | |
-| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.023 UI | 0.090 UI | 0.123 UI | -0.159 UI | 0.1 UI |
-| Eye centre after the sampling instant (model bench) | 28.7 ps | 12.8 ps | 8.9 ps | 46.0 ps | |
+| Transmitter energy of the group (lane) | 0.593 pJ/bit | 0.584 pJ/bit | 0.462 pJ/bit | 0.787 pJ/bit | 1.9 pJ/bit at tt |
+| Trained trim codes, pair a / pair b (lane) | 32 26 50 / 33 24 53 | 32 25 61 / 32 24 62 | 28 32 46 / 29 32 47 | 32 29 55 / 32 27 57 | |
+| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.026 UI | 0.091 UI | 0.121 UI | -0.114 UI | 0.1 UI |
+| Eye centre after the sampling instant (model bench) | 29.5 ps | 12.7 ps | 8.8 ps | 43.6 ps | |
 | Largest trim step, 16 mismatch seeds (driver bench) | 0.760 % | 0.569 % | 0.777 % | 0.795 % | 1 % |
 | Smallest trim range, 16 mismatch seeds (driver bench) | 14.32 % | 12.93 % | 14.39 % | 14.22 % | 8 % |
 | Level ratio after the logic's trim, worst seed (driver bench) | 0.9959 | 0.9955 | 0.9951 | 0.9953 | 0.95 |
-| Lane CPU time, model runs, training and PRBS run | 1385 s | 1352 s | 1334 s | 2675 s | |
-| Model bench and driver bench CPU time | 278 s, 549 s | 258 s, 532 s | 283 s, 566 s | 720 s, 579 s | |
+| Lane CPU time, model runs, training and PRBS run | 1033 s | 1029 s | 1021 s | 1982 s | |
+| Model bench and driver bench CPU time | 221 s, 442 s | 194 s, 410 s | 242 s, 451 s | 551 s, 462 s | |
 
 The lane and the model's runs use a largest time step of 3 ps. At ff_cold both runs lost their step at 3 ps within the first 1.3 ns and ran again at 2 ps, and each needed a later way to find its operating point, which is why that corner takes twice as long. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
 
