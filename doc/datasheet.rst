@@ -199,18 +199,18 @@ Receiver (bench DRAM model)
      - 6.4 ps
      - 12.2 ps
      - 13.9 ps
-   * - Duty of ck and ckb after 3 ns, 5 mV input offset (``rx_clock_chain.sp``)
-     - 50.35 to 50.63 %
+   * - Duty of ck and ckb after 3 ns, 5 mV input offset stepping in with the clock (``rx_clock_chain.sp``)
+     - 50.30 to 50.67 %
      - 50.09 to 50.68 %
      - 49.62 to 49.80 %
-     - 50.31 to 50.67 %
-   * - Duty loop settling (``rx_clock_chain.sp``)
-     - 2.46 ns
-     - 1.72 ns
-     - 2.35 ns
-     - 2.44 ns
+     - 50.26 to 50.72 %
+   * - Duty loop settling, same runs
+     - 2.71 ns
+     - 1.97 ns
+     - 2.60 ns
+     - 2.69 ns
 
-The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and stands in ``signoff/pending``. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175).
+The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and stands in ``signoff/pending``. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175, schematic).
 
 Channel
 -------

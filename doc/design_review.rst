@@ -122,7 +122,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - Nothing corrected the sampling clock's duty cycle. ck's worst cycle was 53.13 % at ss_hot, and the idle pulls added 0.7 %.
      - Serious
      - ``rx_cml_to_cmos`` carries a duty-correcting loop that settles within 3 ns and holds a defined state with the clock stopped.
-     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of input offset of either sign (49.62 to 50.68 % after 3 ns, settling within 1.72 to 2.46 ns, schematic, circuits of 3aa2175), and the lane's ``duty_min_pct`` and ``duty_max_pct``. The clock bench with 12 mismatch seeds is *pending*.
+     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of offset of either sign stepping in at the clock buffer's input as the clock starts (49.62 to 50.72 % after 3 ns, settling within 1.97 to 2.71 ns, schematic, circuits of 3aa2175), and the lane's ``duty_min_pct`` and ``duty_max_pct``. The clock bench with 12 mismatch seeds is *pending*.
    * - L4
      - With one delay setting the eye centre moved from 11 ps before the sampling instant at ss_hot to 5 ps after it at ss_cold.
      - Serious

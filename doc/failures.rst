@@ -101,6 +101,8 @@ Clock path
 
 **The duty loop seemed to miss its settling time at the cold corners.** Runs of the clock chain bench made before the clock buffer's 400 µA stages and the swing-referenced bias read 3.12 ns at ss_cold and 3.96 ns at ff_cold, and those figures stood in the pending list after the circuits had changed. Run again on the circuits of 3aa2175, the same bench settles in 2.46, 1.72, 2.35 and 2.44 ns at tt, ss_hot, ss_cold and ff_cold, and every cycle after 3 ns lies within 49.62 to 50.68 %.
 
+**The clock chain bench's offset tested nothing.** Its 5 mV of offset of either sign sat between the clock buffer and the converter from the operating point on, where the clock swings 0.5 V, so it moved a crossing by about 0.1 ps and both signs gave the same figures. The offset now steps in at the buffer's input as the clock starts, as the ghost clock's idle offset does, and the delays are taken from the common-mode crossing less the offset. The two signs then settle 0.25 ns apart at tt and ff_cold, and the loop settles within 1.97 to 2.71 ns over the four corners with every cycle after 3 ns within 49.62 to 50.72 % (schematic, circuits of 3aa2175).
+
 **A subthreshold PMOS across the delay stage's degeneration held the gain over corners, but the operating point was lost at ff_cold.** Both receiver stages spread. The buffer's 1/gm is 22 to 37 % of its degeneration over corners, and the delay stage's tail sits near triode (158 mV at ss_cold), so its output conductance shunts the degeneration more at the slow corners. A current or sizing change alone traded ss_cold against ss_hot at about 2.5 to 1. A 16-fin PMOS with its gate at vss across the delay stage's degeneration, with 10 mV more buffer drop, gave -7.4 / +5.8 / +3.7 % at a gain of 0.809, with the peaking and the delay unchanged (``rx_data_gain.sp`` and ``rx_path_delay.sp`` on copies of the circuits, schematic). The operating point at ff_cold then failed in both block benches under every stepping method, for every PMOS form strong enough to matter, so the change was not taken.
 
 **Tail headroom was not the delay stage's main spread.** Raising the delay stage's tail node by 22 mV with a 240-fin input pair, or stacking its tail, took its gain at ss_cold only from +9.4 % to about +8 % against tt. The stage's small-signal gain rises 7.9 % at ss_cold against 3.1 % at ff_cold, and headroom accounts for about 2 points of that.

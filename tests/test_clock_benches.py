@@ -38,8 +38,12 @@ Vddbuf vddbuf 0 0.7
 Vddconv vddconv 0 0.7
 Rbuf vddbuf 0 10k
 Rconv vddconv 0 10k
-Vcm1 cm1 0 pulse(0.585 0.615 100p 20p 20p 105p 250p)
-Vcm2 cm2 0 pulse(0.615 0.585 100p 20p 20p 105p 250p)
+Vcm1 cm1clock 0 pulse(0.585 0.615 100p 20p 20p 105p 250p)
+Vcm2 cm2clock 0 pulse(0.615 0.585 100p 20p 20p 105p 250p)
+Voffset1 cm1src cm1clock {offset/2}
+Voffset2 cm2src cm2clock {-offset/2}
+Vwire1 cm1 cm1src 0
+Vwire2 cm2 cm2src 0
 Vckp ckp 0 pulse(0.3 0.7 110p 20p 20p 105p 250p)
 Vckn ckn 0 pulse(0.7 0.3 110p 20p 20p 105p 250p)
 .subckt converter vdd
@@ -85,6 +89,14 @@ def test_chain_worst_of_either_clock(tmp_path):
     assert values["settle_ckb_ns"] == pytest.approx(3.875, abs=0.05)
     assert values["settle_ns"] == pytest.approx(3.875, abs=0.05)
     assert values["settle_ck_ns"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_chain_delay_leaves_out_the_offset(tmp_path):
+    print("chain bench: clock edges 240 ps after the common-mode crossings, with 5 mV of offset either way")
+    ck = [0.5] * CYCLES
+    values = run(tmp_path, "known chain", chain_netlist(ck, ck), control_block("rx_clock_chain.sp"))
+    assert values["delay_rise_ps"] == pytest.approx(240, abs=0.3)
+    assert values["delay_fall_ps"] == pytest.approx(240, abs=0.3)
 
 
 def test_chain_stopped_clock_fails(tmp_path):

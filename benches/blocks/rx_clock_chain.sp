@@ -7,8 +7,9 @@ rx_clock_buffer and rx_cml_to_cmos with twelve slicer loads
 .include ../../circuits/rx_slicer.sp
 
 * clock on the common modes, cm1 - cm2 = +/-amp, starting at tfirst
-* The offset is a dc difference added between the buffer and the converter. The converter's input
-* coupling removes it from the operating point on, so both signs give the same duty.
+* The offset is a difference between the common modes that steps in as the clock starts, as the
+* ghost clock's idle offset does. The buffer's input coupling would remove an offset present from
+* the operating point on.
 .param cm=0.6 amp=0.03 offset=0.005 tedge=30p period=250p tfirst=100p
 
 * supplies, one for each block so their currents can be read
@@ -18,8 +19,10 @@ Vddsl vddsl 0 {vdd}
 Vss vss 0 0
 
 * common modes through the termination dividers, 2.5 kohm each
-Vcm1 cm1src 0 pulse({cm-amp/2} {cm+amp/2} {tfirst} {tedge} {tedge} {period/2-tedge} {period})
-Vcm2 cm2src 0 pulse({cm+amp/2} {cm-amp/2} {tfirst} {tedge} {tedge} {period/2-tedge} {period})
+Vcm1 cm1clock 0 pulse({cm-amp/2} {cm+amp/2} {tfirst} {tedge} {tedge} {period/2-tedge} {period})
+Vcm2 cm2clock 0 pulse({cm+amp/2} {cm-amp/2} {tfirst} {tedge} {tedge} {period/2-tedge} {period})
+Voffset1 cm1src cm1clock pwl(0 0 {tfirst} 0 {tfirst+tedge} {offset/2})
+Voffset2 cm2src cm2clock pwl(0 0 {tfirst} 0 {tfirst+tedge} {-offset/2})
 Rcm1 cm1src cm1 2.5k
 Rcm2 cm2src cm2 2.5k
 
@@ -29,9 +32,7 @@ Xbias vddbuf vss iref nbias_buffer_a nbias_buffer_b nbias_delay_a nbias_delay_b 
 
 * blocks under test
 Xbuffer vddbuf vss cm1 cm2 nbias ckp ckn rx_clock_buffer
-Voffsetp ckpo ckp {offset/2}
-Voffsetn ckno ckn {-offset/2}
-Xconvert vddconv vss ckpo ckno ck ckb rx_cml_to_cmos
+Xconvert vddconv vss ckp ckn ck ckb rx_cml_to_cmos
 
 * six slicers on each clock, data held at a small positive difference
 Vdp dp 0 0.51
@@ -156,8 +157,8 @@ foreach offset_value 0.005 -0.005
   let swing_ckp_v = ckp_max - ckp_min
   echo "swing_ckp_v = $&swing_ckp_v"
 
-  * delay from the cm1 - cm2 zero crossing to the clock edges
-  let cmdiff = v(cm1) - v(cm2)
+  * delay from the cm1 - cm2 zero crossing, less the offset, to the clock edges
+  let cmdiff = v(cm1) - v(cm2) - v(cm1src) + v(cm1clock) + v(cm2src) - v(cm2clock)
   meas tran zero_rise when cmdiff=0 rise=1 td=5n
   meas tran ck_rise when v(ck)=$&half rise=1 td=$&zero_rise
   meas tran zero_fall when cmdiff=0 fall=1 td=5n
