@@ -24,7 +24,7 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 289e2c2 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 2072 s, set by the lane at ff_cold, and the whole run took 42 minutes (2517 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. Both listed faults were caught (2 of 2, 391 s). The commits after it change only documents and the reasons in `signoff/pending`.
+The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 289e2c2 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 2072 s, set by the lane at ff_cold, and the whole run took 42 minutes (2517 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. Both listed faults were caught (2 of 2, 391 s). The commits after it change only documents, reasons in `signoff/pending`, the clock chain block bench and its test, none of which a signoff bench reads, and `make test` passed again on a clean clone of commit d6a4452 (238 tests).
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
