@@ -129,6 +129,11 @@ class Analysis:
         return self.worst.margin - self.spread / 2 - WIRE_ALLOWANCE
 
     @property
+    def eye_min(self):
+        """Smallest of the three worst-case eye heights at the sampling instants."""
+        return float(np.min(self.heights))
+
+    @property
     def centring_error(self):
         """Centre of the worst rising-edge eye against its sampling instant (positive when the eye is late)."""
         rising = min((s for s in self.slicers if s.index < 3), key=lambda slicer: slicer.margin)
@@ -365,6 +370,7 @@ def report(analysis, sampling, runs, pairs, codes, stream_min):
     for eye in range(3):
         widths = [s.width for s in analysis.slicers if s.eye == eye]
         figures[f"eye_width_{eye + 1}_ps"] = min(widths) * 1e12
+    figures["eye_min_mv"] = analysis.eye_min * 1e3
     figures["stream_eye_min_mv"] = stream_min * 1e3
     for pair in pairs:
         for edge in "rf":

@@ -134,6 +134,17 @@ def test_worst_pair_in_both_orders(small):
     assert analysis.heights[2] == pytest.approx(0.09, abs=1e-9)
 
 
+@pytest.mark.parametrize("gains, worst", [((0.8, 1.0, 1.0), 0), ((1.0, 1.0, 0.8), 2)])
+def test_eye_min_in_both_orders(gains, worst):
+    # A segment at 0.8 leaves its eye 80 mV high at the peak, against 100 mV for the others.
+    print(f"segment gains {gains}: eye {worst + 1} sets the worst eye, 80 mV")
+    pairs = {"a": triangle(gains), "b": triangle()}
+    thresholds = {"a": [-0.1, 0.0, 0.1] * 2, "b": [-0.1, 0.0, 0.1] * 2}
+    analysis = model.analyse(pairs, model.Sampling(PEAK, PEAK), thresholds)
+    assert int(np.argmin(analysis.heights)) == worst
+    assert analysis.eye_min == pytest.approx(0.08, abs=1e-9)
+
+
 def test_stream_samples_by_hand():
     # 10 ps late, u = 0.08: sample n is 100 (0.92 s(n) + 0.08 s(n + 1)) - 150 mV for the stream 0, 3, 1, 2 repeating.
     print("samples of a repeating stream 10 ps after the peak, each with its next symbol's ISI")
