@@ -19,7 +19,7 @@ First review
      - Without equalisation the PRBS7 eye at the slow corner was 36 to 43 mV after the delay match, and 0.26 to 0.41 UI wide at 1e-12 against 0.47 UI needed.
      - Serious
      - ``rx_data_buffer`` is a source-degenerated CML stage whose RC zero gives the receiver's CTLE peaking.
-     - Lane bench (``eye_min_mv`` at every corner, held at ss_hot and ss_cold) and the model bench (``timing_margin_ui``).
+     - Lane bench (``eye_min_mv`` at every corner, held at ss_hot and ss_cold) and the model bench (``timing_margin_ui``, and ``eye_min_mv``, the worst peak-distortion eye, held at 45 mV at ss_hot by the project's row ``model_eye_worst``). The fault ``tests/faults/ctle_cap_dropped.patch`` drops the CTLE capacitor and must fail that row.
    * - 2
      - The slicers sampled 8.7 to 15.5 ps before the eye centre, because dispersion delays the data eye behind the forwarded clock.
      - Serious
