@@ -180,15 +180,25 @@ Receiver (bench DRAM model)
      - ss_cold
      - ff_cold
    * - Gain, pad to slicer (``rx_data_gain.sp``)
-     - 0.821
+     - 0.819
      - 0.765
-     - 0.972
+     - 0.880
+     - 0.884
+   * - Gain against tt
+     -
+     - -6.6 %
+     - +7.4 %
+     - +7.9 %
+   * - Smallest over largest level step at the slicer input, same runs
      - 0.902
-   * - Peaking at 4 GHz
+     - 0.889
+     - 0.965
+     - 0.942
+   * - Peaking at 4 GHz, same runs
      - 3.09 dB
      - 2.62 dB
-     - 3.77 dB
-     - 2.29 dB
+     - 3.80 dB
+     - 2.32 dB
    * - Clock swing at the buffer's output, single-ended (``rx_path_delay.sp``)
      - 0.452 V
      - 0.386 V
@@ -197,7 +207,7 @@ Receiver (bench DRAM model)
    * - Clock minus data path delay (``rx_path_delay.sp``)
      - 12.3 ps
      - 6.4 ps
-     - 12.2 ps
+     - 11.6 ps
      - 13.9 ps
    * - Duty of ck and ckb after 3 ns, 5 mV input offset stepping in with the clock (``rx_clock_chain.sp``)
      - 50.30 to 50.67 %
@@ -210,7 +220,7 @@ Receiver (bench DRAM model)
      - 2.60 ns
      - 2.69 ns
 
-The gain spreads -6.8 / +18.4 % over corners against the 10 % that the plan allows, and stands in ``signoff/pending``. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175, schematic).
+The data stages' tails take their current from a master of their own in ``rx_bias``, which holds the gain within 10 % of tt's at every corner (circuits of a5207b2, schematic). The clock stages stay on the swing-referenced loop, so their swing and duty are as before. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175, schematic).
 
 Channel
 -------

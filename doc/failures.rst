@@ -109,6 +109,8 @@ Clock path
 
 **A subthreshold device across the degeneration worked on small signals and failed on large ones.** With its gate at 0.8 of the input common mode, an NMOS across the delay stage's degeneration flattened the small-signal gain at ss_cold. Its conduction grew faster than linearly with the outer PAM4 levels, most at cold, so the path gain at ss_cold stayed 15 % above tt's. Two 1.5 kohm resistors in series with it made it linear (level ratio 0.997), but ss_cold still read +15.5 %, and the operating point of ``rx_path_delay.sp`` failed at ff_cold. The change was not taken.
 
+**A data master of its own held the receiver's gain within 8 %.** Scaling the data tails' current alone in ``rx_data_gain.sp`` showed that ss_cold wants about 15 % less current, while ss_hot takes none, because 4 % more lowered its level ratio by 0.011 and 7 % less took its gain to -11 %. A target that rises with temperature therefore raises ss_hot's current as much as it cuts ss_cold's, and a PMOS held at 0.75 of vdd less its Vsg gave only -11.1 / +11.8 / +9.8 %. The data tails now take a tenth of the loop's current, a PTAT branch of about 20 uA and a 28 uA branch whose PMOS is in triode at tt and hot but limits its current at the cold corners, while the clock line stays on the loop's diode. ``rx_data_gain.sp`` then reads 0.819 at tt and -6.6 / +7.4 / +7.9 % at ss_hot, ss_cold and ff_cold, with the level ratio within 0.001 and the peaking within 0.03 dB of before, and ``rx_path_delay.sp`` and ``rx_timing.sp`` find their operating point at every corner with the data delay within 0.7 ps (schematic, circuits of a5207b2). A lane run at ff_cold on the same circuits (schematic, 508 bits, outside CI) gave 0 bit errors, a worst eye of 41.84 mV against 42.44 mV before, and a model error of 4.8 %. Its group decks found their operating point on the first set of options, although both still lost their step at 3 ps and ran again at 2 ps, and the bench took 1461 CPU seconds against 1982 before.
+
 **The converter's corner spread sets the centring error.** The stage-by-stage timing bench (``benches/blocks/rx_timing.sp``) put the clock path from the pads to ``ck`` at 70.8, 87.4, 91.0 and 52.4 ps at tt, ss_hot, ss_cold and ff_cold, of which the converter is 44 to 67 ps and the clock buffer 20 to 31 ps, while the eye centre sits 100 ps after the pad clock crossing within 1.2 ps at every corner. With the delay capacitors removed, the converter takes 19 to 38 ps and the eye centre would be 36 to 58 ps late. Centring that with the data path would need 70 to 80 ps more CML delay, which costs eye bandwidth, and no mix of CML and CMOS stages gives a corner-independent 100 ps. A delay locked to the clock period is needed.
 
 **Lowering the delay-match trim cost 10 mV of eye.** At a trim of 0.7 instead of 2.5, the worst eye at ss_hot fell from 48.2 to 38.0 mV, and the eye moved later rather than earlier, because the trim capacitors shape the pulse as well as delaying it.
