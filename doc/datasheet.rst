@@ -43,7 +43,7 @@ Operating conditions
 Lane at every corner
 --------------------
 
-The lane bench runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver, with every segment at mid-scale trim. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 85d9b1a on 2026-12-20, schematic, one run of 508 bits a corner.
+The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 4d4b6e5 on 2026-12-21, schematic, one run of 508 bits a corner.
 
 .. list-table::
    :header-rows: 1
@@ -53,50 +53,50 @@ The lane bench runs both pairs with Gray-coded PRBS7 through the channel into th
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Bit errors
+   * - Bit errors, both pairs, Gray-coded PRBS7
      - 0 of 508
      - 0 of 508
      - 0 of 508
      - 0 of 508
-   * - Levels at the slicer input, pair a (mV)
-     - -110.9, -39.5, 38.1, 114.7
-     - -51.2, -18.6, 17.5, 53.7
-     - -157.2, -56.7, 55.1, 162.1
-     - -101.3, -36.8, 34.6, 105.9
-   * - Reference thresholds, pair a (mV)
-     - -75.2, -0.7, 76.4
-     - -34.9, -0.6, 35.6
-     - -107.0, -0.8, 108.6
-     - -69.1, -1.1, 70.3
+   * - Trained trim codes, pair a
+     - 31, 26, 50
+     - 32, 25, 61
+     - 28, 32, 46
+     - 31, 32, 55
+   * - Trained trim codes, pair b
+     - 33, 24, 52
+     - 32, 24, 62
+     - 29, 32, 46
+     - 32, 32, 56
    * - Worst of six eyes at the sampling instants
-     - 61.8 mV
-     - 27.0 mV
-     - 85.1 mV
-     - 51.6 mV
-   * - Eye centre against the sampling instant
-     - 3 ps before
-     - 11 ps before
-     - 5 ps after
-     - 3 ps before
-   * - Sampling-clock duty at the slicer pins
-     - 49.64 to 51.80 %
-     - 49.18 to 53.13 %
-     - 49.19 to 53.07 %
-     - 49.95 to 51.06 %
+     - 58.77 mV
+     - 51.96 mV
+     - 54.18 mV
+     - 41.84 mV
+   * - Model's worst eye over the same symbols
+     - 54.98 mV
+     - 52.18 mV
+     - 60.12 mV
+     - 43.86 mV
+   * - Sampling-clock duty at the slicer pins, per cycle
+     - 49.92 to 50.93 %
+     - 48.99 to 51.52 %
+     - 48.96 to 50.06 %
+     - 49.84 to 51.09 %
    * - Transmitter energy of the group, at 32 Gb/s
-     - 0.50 pJ/bit
-     - 0.42 pJ/bit
-     - 0.43 pJ/bit
-     - 0.56 pJ/bit
+     - 0.592 pJ/bit
+     - 0.584 pJ/bit
+     - 0.462 pJ/bit
+     - 0.789 pJ/bit
    * - CPU time of the bench
-     - 2384 s
-     - 2236 s
-     - 2556 s
-     - 2580 s
+     - 1108 s
+     - 1107 s
+     - 1139 s
+     - 1639 s
 
-The eye at ss_hot (limit 40 mV) and the duty at ss_hot and ss_cold (limit 53 %) are not met, and stand in ``signoff/pending``. At ss_hot the levels at the slicer input are half those at tt, because the driver tails lose current and the receiver's gain falls at 105 C. The worst cycles are those of ck, whose mean duty is 51.33 % at tt, 52.54 % at ss_hot and 51.72 % at ss_cold; it varies from cycle to cycle with the data on the forwarded clock, by up to 1.4 % at ss_cold. The converter's idle pulls add 0.7 % to ck at ss_cold (``doc/failures.rst``).
+Every lane row of the specification is met at every corner. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. At tt it is 31 % of the 1.9 pJ/bit limit.
 
-The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. The figure is 26 % of the 1.9 pJ/bit limit.
+The eye below is the slicer input at tt from the same run, folded on the 127 sampling edges after the settling time. The model bench of the same CI puts the eye centre 29.5 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
 
 .. image:: plots/eye_tt.png
 

@@ -24,29 +24,34 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 289e2c2 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 2072 s, set by the lane at ff_cold, and the whole run took 42 minutes (2517 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. Both listed faults were caught (2 of 2, 391 s). The commits after it change only documents, reasons in `signoff/pending`, the clock chain block bench and its test, none of which a signoff bench reads, and `make test` passed again on a clean clone of commit d6a4452 (238 tests).
+The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 4d4b6e5 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 1641 s, set by the lane at ff_cold, and the whole run took 40 minutes (2417 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. All three listed faults were caught (3 of 3, 715 s). The commits after it change only documents and reasons in `signoff/pending`.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors, both pairs, Gray-coded PRBS7 at the trained codes (lane) | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
-| Worst of six eyes at the sampling instants (lane) | 58.87 mV | 51.94 mV | 59.87 mV | 42.44 mV | 40 mV at ss_hot and ss_cold |
-| Model's worst eye over the same symbols, and its error (lane) | 54.79 mV, 6.9 % | 52.17 mV, 0.4 % | 64.84 mV, 8.3 % | 41.80 mV, 1.5 % | 20 % |
-| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.92 to 50.93 % | 48.99 to 51.52 % | 48.97 to 50.06 % | 49.84 to 51.09 % | 47 to 53 % |
-| Transmitter energy of the group (lane) | 0.593 pJ/bit | 0.584 pJ/bit | 0.462 pJ/bit | 0.787 pJ/bit | 1.9 pJ/bit at tt |
-| Trained trim codes, pair a / pair b (lane) | 32 26 50 / 33 24 53 | 32 25 61 / 32 24 62 | 28 32 46 / 29 32 47 | 32 29 55 / 32 27 57 | |
-| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.026 UI | 0.091 UI | 0.121 UI | -0.114 UI | 0.1 UI |
-| Eye centre after the sampling instant (model bench) | 29.5 ps | 12.7 ps | 8.8 ps | 43.6 ps | |
+| Worst of six eyes at the sampling instants (lane) | 58.77 mV | 51.96 mV | 54.18 mV | 41.84 mV | 40 mV at ss_hot and ss_cold |
+| Model's worst eye over the same symbols, and its error (lane) | 54.98 mV, 6.4 % | 52.18 mV, 0.4 % | 60.12 mV, 11.0 % | 43.86 mV, 4.8 % | 20 % |
+| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.92 to 50.93 % | 48.99 to 51.52 % | 48.96 to 50.06 % | 49.84 to 51.09 % | 47 to 53 % |
+| Transmitter energy of the group (lane) | 0.592 pJ/bit | 0.584 pJ/bit | 0.462 pJ/bit | 0.789 pJ/bit | 1.9 pJ/bit at tt |
+| Trained trim codes, pair a / pair b (lane) | 31 26 50 / 33 24 52 | 32 25 61 / 32 24 62 | 28 32 46 / 29 32 46 | 31 32 55 / 32 32 56 | |
+| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.025 UI | 0.091 UI | 0.114 UI | -0.111 UI | 0.1 UI |
+| Eye centre after the sampling instant (model bench) | 29.5 ps | 12.7 ps | 9.2 ps | 43.3 ps | |
+| Worst of three peak-distortion eyes at the sampling instants (model bench) | 51.77 mV | 48.22 mV | 51.97 mV | 30.48 mV | 45 mV at ss_hot, the project's row |
 | Largest trim step, 16 mismatch seeds (driver bench) | 0.760 % | 0.569 % | 0.777 % | 0.795 % | 1 % |
 | Smallest trim range, 16 mismatch seeds (driver bench) | 14.32 % | 12.93 % | 14.39 % | 14.22 % | 8 % |
 | Level ratio after the logic's trim, worst seed (driver bench) | 0.9959 | 0.9955 | 0.9951 | 0.9953 | 0.95 |
-| Lane CPU time, model runs, training and PRBS run | 1033 s | 1029 s | 1021 s | 1982 s | |
-| Model bench and driver bench CPU time | 221 s, 442 s | 194 s, 410 s | 242 s, 451 s | 551 s, 462 s | |
+| Lane CPU time, model runs, training and PRBS run | 1108 s | 1107 s | 1139 s | 1639 s | |
+| Model bench and driver bench CPU time | 256 s, 450 s | 208 s, 435 s | 241 s, 478 s | 445 s, 505 s | |
 
-The lane and the model's runs use a largest time step of 3 ps. At ff_cold both runs lost their step at 3 ps within the first 1.3 ns and ran again at 2 ps, and each needed a later way to find its operating point, which is why that corner takes twice as long. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
+The lane and the model's runs use a largest time step of 3 ps. At ff_cold the staircase and PRBS runs lost their step at 3 ps within the first 1.3 ns and ran again at 2 ps, which is why that corner takes half as long again. In this run the lane's and the model's group decks found their operating point on the first set of options at every corner, ff_cold included, where earlier runs needed a later one. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
 
-The logic bench (`make logic`, in the same CI run) ran its 9 cases with no failure and left 0 of 665 output bits unknown after reset. `doc/plots/training_tt.png` is the training trace of a lane run at tt outside CI, and `doc/plots/bathtub_tt.png` the model's bathtub at tt from an earlier model run outside CI. The rows not met yet stand in `signoff/pending`.
+The faults are a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`) and the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV). The logic bench (`make logic`, in the same CI run) ran its 9 cases with no failure and left 0 of 665 output bits unknown after reset. `doc/plots/training_tt.png` is the training trace of a lane run at tt outside CI, and `doc/plots/bathtub_tt.png` the model's bathtub at tt from the same CI. The rows not met yet stand in `signoff/pending`.
 
 ![Training trace at tt](doc/plots/training_tt.png)
+
+![Eye at the slicer input, tt](doc/plots/eye_tt.png)
+
+The eye above is the slicer input at tt from the lane run of the CI of commit 4d4b6e5, at the trained codes, folded on the 127 sampling edges after the settling time.
 
 The first lane's figures, at mid-scale trim with the thresholds from a levels run, are kept below for comparison.
 
@@ -70,9 +75,6 @@ That run (commit 85d9b1a) missed the eye at ss_hot and the duty at ss_hot and ss
 | Clock feedthrough onto held data, no mismatch | 5.7 mVpp | same run |
 | Channel loss SDD21 at 4 GHz, without pads | 4.00 dB | `tests/test_channel.py`, ngspice AC of the ladder |
 
-![Eye at the slicer input, tt](doc/plots/eye_tt.png)
-
-The eye above is the slicer input at tt from that CI run, folded on the 130 sampling edges after 5 ns.
 
 The signoff rows that are not met yet, and the parts not built yet, stand in `signoff/pending` with their reasons. The design review and its coverage are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
