@@ -132,7 +132,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious
      - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
-     - ``cpu_seconds`` of every bench. In CI on commit 289e2c2 the lane took 1021 to 1033 CPU seconds at tt, ss_hot and ss_cold with its model runs and training, within the 1500 of the budget, and 1982 at ff_cold, where both transients lost their 3 ps step and ran again at 2 ps, and the operating point needed later ways. The model bench took 194 to 551 and the driver bench 410 to 462 CPU seconds a corner, and the whole CI run 42 minutes, against the 30 aimed at. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
+     - ``cpu_seconds`` of every bench. In CI on commit 4d4b6e5 the lane took 1107 to 1139 CPU seconds at tt, ss_hot and ss_cold with its model runs and training, within the 1500 of the budget, and 1639 at ff_cold, where both transients lost their 3 ps step and ran again at 2 ps. The model bench took 208 to 445 and the driver bench 435 to 505 CPU seconds a corner, and the whole CI run 40 minutes, against the 30 aimed at, so the lane at ff_cold and CI's aim are still open. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
    * - L6
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor
