@@ -116,7 +116,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
    * - L2
      - The receiver's gain fell by a third at 105 °C, because its CML stages ran on fixed bench currents.
      - Serious
-     - ``rx_bias`` is a swing-referenced replica for every receiver CML stage (R1 replaced the constant-gm reference first planned), and ``rx_data_buffer``'s low-frequency gain is set by its degeneration.
+     - ``rx_bias`` is a swing-referenced replica (R1 replaced the constant-gm reference first planned), and ``rx_data_buffer``'s low-frequency gain is set by its degeneration. The clock stages take the replica loop's current. The data stages take a master of their own, a tenth of the loop's current plus a PTAT branch and a branch that falls at the cold corners, because the loop's current alone let their gain follow gm/Id over temperature.
      - ``benches/blocks/rx_data_gain.sp`` at four corners: the stages' swings hold within about 6 % of tt's, and the gain within -6.6 / +7.9 % of tt's, once the data stages' tails took a master of their own (third attempt, ``doc/failures.rst``). The lane's ``eye_min_mv``.
    * - L3
      - Nothing corrected the sampling clock's duty cycle. ck's worst cycle was 53.13 % at ss_hot, and the idle pulls added 0.7 %.
