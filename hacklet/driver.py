@@ -356,9 +356,19 @@ def run_sweep(name, setup, vdd, control_for, folder):
             if not lost or attempt == len(RAMPS) - 1:
                 raise
             log.rename(folder / f"{name}_ramp{attempt + 1}.log")
+            if name not in setup.setdefault("fallbacks", []):
+                setup["fallbacks"].append(name)
             finer = RAMPS[attempt + 1]
             print(f"{name}: sweep lost convergence, again with {finer[0]} steps a level, "
                   f"{finer[1]} a code and the bias node sets", flush=True)
+
+
+def print_fallbacks(setup):
+    """Count the decks that needed a second try, which shows a node without a defined state."""
+    fallbacks = setup.get("fallbacks", [])
+    if fallbacks:
+        print(f"decks run again: {', '.join(fallbacks)}", flush=True)
+    print(f"deck_fallbacks = {len(fallbacks)}")
 
 
 def pair_models(steps_by_seed):
@@ -457,6 +467,7 @@ def main(argv=None):
                 print(f"seed {seed}: codes {seed_codes}, steps "
                       + ", ".join(f"{1e3 * s:.2f}" for s in steps_of(row)) + " mV", flush=True)
             print(f"level_ratio = {level_ratio(levels):.4f}")
+        print_fallbacks(setup)
     except (spice.SimulationError, ValueError, RuntimeError, ImportError, OSError) as error:
         print(f"driver bench FAILED: {error}", file=sys.stderr)
         print(f"cpu_seconds = {time.process_time() + cpu_children() - start:.1f}")

@@ -232,6 +232,25 @@ def test_a_lost_sweep_runs_again_with_finer_ramps(monkeypatch, tmp_path):
     assert (tmp_path / "sweep_5_ramp1.log").read_text() == LOST
 
 
+def test_a_sweep_run_again_is_counted(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, [LOST])
+    setup = fake_setup(tmp_path)
+    driver.run_sweep("nominal", setup, 0.7, lambda ramp: driver.sweep_lines("nominal", ramp=ramp), tmp_path)
+    driver.run_sweep("sweep_5", setup, 0.7, lambda ramp: driver.sweep_lines("seed5", ramp=ramp), tmp_path)
+    driver.print_fallbacks(setup)
+    printed = capsys.readouterr().out
+    assert "decks run again: nominal\n" in printed
+    assert "deck_fallbacks = 1\n" in printed
+
+
+def test_sweeps_on_their_first_try_count_none(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, [])
+    setup = fake_setup(tmp_path)
+    driver.run_sweep("sweep_5", setup, 0.7, lambda ramp: driver.sweep_lines("seed5", ramp=ramp), tmp_path)
+    driver.print_fallbacks(setup)
+    assert capsys.readouterr().out.endswith("deck_fallbacks = 0\n")
+
+
 def test_a_sweep_lost_at_every_ramp_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, [LOST] * len(driver.RAMPS))
     with pytest.raises(spice.SimulationError):
