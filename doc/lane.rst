@@ -11,7 +11,7 @@ The bench runs four stages at its corner, and prints each as it starts.
 1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the settled levels, the slicer-input common mode and the clock's phase and duty. ``hacklet/model.py`` holds the model's equations.
 2. Training: the real RTL (``rtl/``) in Icarus under cocotb, at full width, around the two pairs' models (``hacklet/training.py``). It prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, with the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
-4. The model against the transistors: the model's worst eye over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
+4. The model against the transistors: the model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
 
 Before any transient the bench solves the two bias loops (``tx_bias`` and ``rx_bias``) on their own at the corner and gives their node voltages to the group as node sets, because the group's operating point was found from a guess with the amplifiers off only by chance at ff_cold. Every node also carries 10 Gohm to ground (``rshunt``), because the inner nodes of a trim stack whose enable is off float.
 
@@ -36,10 +36,59 @@ From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is
      - The trim codes and the thresholds that training found, and the lane used (``threshold_a2f_mv`` is the second threshold of pair a's ``ckb`` slicers).
    * - ``model_eye_min_mv``, ``model_eye_error_pct``
      - The model's worst eye over the same symbols, and its distance from ``eye_min_mv`` in % of ``eye_min_mv``.
+   * - ``span_a_left_ps``, ``span_a_right_ps``, ``span_a_width_ps``, ``span_a_centre_ps`` (and pair b)
+     - The span of common offsets of a pair's sampling instants over which all six of its eyes (three on the ``ck`` samples, three on the ``ckb`` samples) stay above zero, found in 2 ps steps over 128 ps each way with each edge interpolated between steps. The open stretch that holds offset 0 is taken, or the nearest one. A stretch that reaches the end of the scan, or a pair with no open offset, prints no span, so its rows fail.
+   * - ``model_span_a_left_ps`` and the rest
+     - The model's span over the same symbols and edges, with the pulses scaled to the trained codes as for ``model_eye_min_mv``, every cursor's ISI, and no noise or jitter.
+   * - ``span_centre_error_ps``, ``span_width_error_pct``
+     - The larger over the two pairs of the distance between the lane's and the model's span centres, and of their width difference in % of the lane's width.
    * - ``model_timing_margin_ui``
      - The model's timing margin at an estimated 1e-12 at the trained codes and thresholds (1 ps rms jitter and 1 mV rms noise assumed). It is printed only; the ``timing_margin`` row is the model bench's.
    * - ``cpu_seconds``
      - CPU time of the bench and of every simulator it ran.
+
+The spans below were found by ``hacklet/span.py`` and ``model.lane_spans`` from the waveform files of the lane runs in the CI of commit 4d4b6e5 (schematic, the PRBS run and the model's transistor runs, reloaded at the codes that training set in that run). That CI run itself printed no span figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span, schematic and model
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Lane, pair a, left to right (ps)
+     - -19.8 to 80.3
+     - -35.9 to 60.9
+     - -36.9 to 60.3
+     - -6.5 to 96.0
+   * - Lane, pair b, left to right (ps)
+     - -19.2 to 80.2
+     - -35.4 to 59.8
+     - -37.2 to 60.5
+     - -5.6 to 95.9
+   * - Model, pair a, left to right (ps)
+     - -20.1 to 80.9
+     - -36.4 to 61.4
+     - -39.1 to 61.2
+     - -6.4 to 94.9
+   * - Model, pair b, left to right (ps)
+     - -19.3 to 80.7
+     - -35.3 to 61.1
+     - -39.2 to 60.7
+     - -5.8 to 95.3
+   * - ``span_centre_error_ps``
+     - 0.2
+     - 0.7
+     - 0.9
+     - 0.5
+   * - ``span_width_error_pct``
+     - 0.9
+     - 1.2
+     - 3.2
+     - 1.1
+
+The lane's span centres lie within 1.8 ps of the model bench's ``centring_error_ps`` in the same CI run at tt, ss_hot and ff_cold, and 2.5 ps after it at ss_cold (11.7 and 11.6 ps against 9.2 ps). ``eye_centre_offset_ps`` is where the worst eye is tallest, which is not the middle of the span (53 ps at tt in the same run).
 
 ``make lane-old`` runs the first lane's procedure instead: a levels run at mid-scale trim sets the three thresholds of both edges, and the PRBS run settles for 5 ns.
 

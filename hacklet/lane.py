@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import measure, prbs, spice
+from hacklet import measure, prbs, spice, span
 
 CELLS = [
     "tx_clock_buffer", "tx_mux4", "tx_driver", "tx_odt", "tx_cm_switch", "tx_bias",
@@ -434,10 +434,19 @@ def evaluate(columns, sent, vdd, settle=SETTLE):
         sweeps.append(sweep)
         print(f"pair {pair}: lag {alignment.lag}, {alignment.bit_errors} errors in {alignment.bits_checked} bits, "
               f"eyes {np.round(np.array(heights) * 1e3, 1)} mV", flush=True)
+
+        # find the span of common offsets with all six eyes open
+        # A span that cannot be measured leaves its figures out, so that their rows fail while the
+        # bit errors and eyes are still reported.
+        try:
+            results.setdefault("spans", {})[pair] = span.lane_span(time, diff, instants, expected, clocks)
+        except measure.MeasurementError as error:
+            print(f"pair {pair}: no timing span, {error}", flush=True)
     worst_sweep = np.min(np.array(sweeps), axis=0)
     results["eye_min_mv"] = float(np.min(eyes)) * 1e3
     results["eye_centre_offset_ps"] = float(offsets[np.argmax(worst_sweep)]) * 1e12
     results["eye_centre_mv"] = float(np.max(worst_sweep)) * 1e3
+    results["span_figures"] = span.figures(results.get("spans", {}))
 
     # duty over the checked window
     window = time >= settle
@@ -513,6 +522,15 @@ def trained_way(setup, corner, vdd, folder):
     results["model_eye_error_pct"] = 100 * abs(predicted - results["eye_min_mv"]) / results["eye_min_mv"]
     analysis = model.run_model(runs, folder / "model", codes, thresholds)[0]
     results["model_timing_margin_ui"] = analysis.timing_margin / UI
+
+    # compare the model's timing span with the lane's
+    try:
+        spans = model.lane_spans(runs, pair_models, codes, results["expected"], results["clocks"])
+        results["span_figures"].update(span.figures(spans, "model_"))
+        results["span_figures"].update(span.agreement(results.get("spans", {}), spans))
+    except measure.MeasurementError as error:
+        print(f"model span FAILED: {error}", flush=True)
+
     results["training"] = trained
     return codes, thresholds, results
 
@@ -579,6 +597,8 @@ def main(argv=None):
                  "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui"):
         if name in results:
             print(f"{name} = {results[name]:.4g}")
+    for name, value in results.get("span_figures", {}).items():
+        print(f"{name} = {value:.4g}")
     print(f"cpu_seconds = {cpu_children() - start:.1f}")
     return 0
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from hacklet import lane, measure, plots, prbs, spice
+from hacklet import lane, measure, plots, prbs, spice, span
 from hacklet import pulses as transistor
 from hacklet.link import PairModel
 
@@ -428,6 +428,31 @@ def lane_eye_mv(runs, models, codes, expected, clocks):
         worst = min(worst, float(np.min(measure.eye_heights(samples, symbols))))
     return worst * 1e3
 
+
+def lane_spans(runs, models, codes, expected, clocks):
+    """Each pair's span of common offsets of the sampling instants with all six eyes open, no noise or jitter.
+
+    The symbols, their edges and the pulses' scaling to the codes are those of lane_eye_mv.
+    """
+    pairs, sampling = measured(runs)
+    spans = {}
+    for pair, pulses in pairs.items():
+        steps = models[pair].steps_mv
+        chosen = np.asarray(codes[pair], dtype=int)
+        scaled = pulses.scaled(steps[np.arange(3), chosen] / steps[:, transistor.MIDSCALE])
+        symbols = np.asarray(expected[pair], dtype=int)
+        on_ck = span.clock_edges(clocks[pair], symbols.size) == "r"
+        rising, falling = sampling.on_edge(scaled, pair, "r"), sampling.on_edge(scaled, pair, "f")
+
+        def samples_at(offset):
+            return np.where(on_ck, stream_samples(rising, symbols, sampling.rising + offset),
+                            stream_samples(falling, symbols, sampling.falling + offset))
+
+        try:
+            spans[pair] = span.scan(samples_at, symbols, clocks[pair])
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"pair {pair}: {error}") from error
+    return spans
 
 def run_model(runs, folder, codes=None, thresholds=None):
     """The model at the given codes and thresholds (V), or where training would set them."""
