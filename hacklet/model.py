@@ -454,6 +454,7 @@ def lane_spans(runs, models, codes, expected, clocks):
             raise measure.MeasurementError(f"pair {pair}: {error}") from error
     return spans
 
+
 def run_model(runs, folder, codes=None, thresholds=None):
     """The model at the given codes and thresholds (V), or where training would set them."""
     if codes is None:
