@@ -8,10 +8,12 @@ How it measures
 
 The bench runs four stages at its corner, and prints each as it starts.
 
-1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the settled levels, the slicer-input common mode and the clock's phase and duty. ``hacklet/model.py`` holds the model's equations.
+1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, a DC sweep of the whole group through levels 0 to 3 (the settled run), and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. The steps that training trims are the settled run's, scaled to each code by the trim sweep. ``hacklet/model.py`` holds the model's equations.
 2. Training: the real RTL (``rtl/``) in Icarus under cocotb, at full width, around the two pairs' models (``hacklet/training.py``). It prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, with the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors: the model's worst eye over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
+
+The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps are kept for the pulse shapes alone. In the settled run every bench clock is held high, which opens all four slots of each mux and leaves its latches transparent, and ``ck4`` and ``ck4b`` are held equal, so each common-mode switch splits its current evenly between the pairs, as it does on average. The sweep solves each level by gmin stepping from the bias loops' node sets, about 130 CPU seconds at ss_hot, and the bench prints its levels beside the staircase's.
 
 Before any transient the bench solves the two bias loops (``tx_bias`` and ``rx_bias``) on their own at the corner and gives their node voltages to the group as node sets, because the group's operating point was found from a guess with the amplifiers off only by chance at ff_cold. Every node also carries 10 Gohm to ground (``rshunt``), because the inner nodes of a trim stack whose enable is off float.
 
@@ -34,12 +36,20 @@ From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is
      - vdd times the mean current of the transmitter's ground return, over whole clock periods from 3 ns on, divided by 32 Gb/s. It holds every transmitter current, the driver current through the far-end termination and the bench's 100 uA reference.
    * - ``trim_*``, ``threshold_*_mv``
      - The trim codes and the thresholds that training found, and the lane used (``threshold_a2f_mv`` is the second threshold of pair a's ``ckb`` slicers).
+   * - ``trim_code_min``, ``trim_code_max``
+     - Lowest and highest of the six trim codes.
+   * - ``slicer_step_ratio``, ``slicer_step_ratio_a``, ``slicer_step_ratio_b``
+     - The samples of the slicer input at the sampling instants are averaged for each symbol sent, and the smallest of the three steps between these means is divided by the largest. The figure without a suffix is the worse pair's.
+   * - ``pad_step_ratio``, ``pad_step_ratio_a``, ``pad_step_ratio_b``
+     - The same for the differential pad voltage (``v(a_padp) - v(a_padn)``), sampled in the middle of each of 127 UIs from 3 ns on.
    * - ``model_eye_min_mv``, ``model_eye_error_pct``
      - The model's worst eye over the same symbols, and its distance from ``eye_min_mv`` in % of ``eye_min_mv``.
    * - ``model_timing_margin_ui``
      - The model's timing margin at an estimated 1e-12 at the trained codes and thresholds (1 ps rms jitter and 1 mV rms noise assumed). It is printed only; the ``timing_margin`` row is the model bench's.
    * - ``cpu_seconds``
      - CPU time of the bench and of every simulator it ran.
+
+The pad has no sampling clock of its own, so its UIs are found from the waveform. The UI boundaries are placed at the mean phase, taken on the circle, of the pad voltage's crossings of its own mean, and each UI is sampled half a UI later. The symbol that a UI carries follows from the whole number of UIs between its slot's launch and the pad, which is the lag at which the samples correlate best with the sent pattern (at least 0.9). The bench fails if the preamble would still be at the pad at 3 ns.
 
 ``make lane-old`` runs the first lane's procedure instead: a levels run at mid-scale trim sets the three thresholds of both edges, and the PRBS run settles for 5 ns.
 

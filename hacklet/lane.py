@@ -251,8 +251,8 @@ def bias_nodesets(setup, folder):
     return "".join(f".nodeset {item}\n" for item in sets)
 
 
-def deck(title, setup, stimulus, stop, outputs):
-    probes = " ".join(outputs)
+def group_netlist(title, setup, stimulus):
+    """A group deck up to its analysis: the lane, its supplies, the stimulus and the operating-point options."""
     return f"""* {title}
 .include {setup['header']}
 .param wire={setup['wire']}
@@ -273,7 +273,12 @@ Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 * The inner nodes of a trim stack whose enable is off float, which made the operating point hang at ff_cold,
 * so every node gets 10 Gohm to ground, 70 pA at most, far below any current the blocks carry.
 {OP_START[0]}
-{setup.get('nodesets', '')}.save {probes}
+{setup.get('nodesets', '')}"""
+
+
+def deck(title, setup, stimulus, stop, outputs):
+    probes = " ".join(outputs)
+    return group_netlist(title, setup, stimulus) + f""".save {probes}
 .tran 1p {stop:.4g} 0 {MAX_STEP * 1e12:g}p
 .control
 run
@@ -386,7 +391,9 @@ def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, 
     print(f"prbs run: {stop * 1e9:.3f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)
     run_deck(path, folder)
     columns = dict(zip(["time"] + probes, measure.load_columns(folder / "prbs.txt", probes)))
-    return evaluate(columns, sent, vdd, settle)
+    results = evaluate(columns, sent, vdd, settle)
+    results.update(step_ratios(columns, sent, results["expected"], vdd, settle))
+    return results
 
 
 def decisions(columns, pair, vdd, settle=SETTLE):
@@ -476,6 +483,43 @@ def setup_for(corner, folder, behavioural, wire, delay_trim):
     setup = {"header": header, "netlist": netlist, "levels": levels, "wire": wire, "delay_trim": delay_trim}
     setup["nodesets"] = bias_nodesets(setup, folder)
     return setup
+
+
+STEP_FIGURES = ("slicer_step_ratio", "pad_step_ratio") + tuple(
+    f"{where}_step_ratio_{pair}" for where in ("slicer", "pad") for pair in PAIRS)
+
+
+def step_ratios(columns, sent, expected, vdd, settle=SETTLE):
+    """Step ratios of the mean sampled levels at the slicer input and at the pads, each pair's and the worse."""
+    from hacklet import steps
+
+    missing = [name for name in SLICE_PROBES + PAD_PROBES[:4] if name not in columns]
+    if missing:
+        raise measure.MeasurementError(f"no column {missing} for the step ratios")
+    time = columns["time"]
+    figures = {}
+    for pair in PAIRS:
+        instants, _, _ = decisions(columns, pair, vdd, settle)
+        slicer = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
+        pad = columns[f"v({pair}_padp)"] - columns[f"v({pair}_padn)"]
+        try:
+            middles, carried, latency, phase = steps.symbol_middles(time, pad, sent[pair], FIRST_EDGE, UI, settle,
+                                                                    prbs.PERIOD, PREAMBLE)
+            sampled = {"slicer": (measure.sample(time, slicer, instants), expected[pair]), "pad": (middles, carried)}
+            for where, (values, levels) in sampled.items():
+                means = steps.level_means(values, levels)
+                figures[f"{where}_step_ratio_{pair}"] = steps.step_ratio(values, levels)
+                print(f"pair {pair}: mean sampled levels at the {where} {np.round(means * 1e3, 1)} mV, "
+                      f"steps {np.round(np.diff(means) * 1e3, 1)} mV", flush=True)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"pair {pair}: {error}") from error
+        print(f"pair {pair}: pad symbols {latency} UI after their slot, transitions {phase * 1e12:.0f} ps into the UI",
+              flush=True)
+
+    # keep the worse pair
+    for where in ("slicer", "pad"):
+        figures[f"{where}_step_ratio"] = steps.worst({p: figures[f"{where}_step_ratio_{p}"] for p in PAIRS})[1]
+    return figures
 
 
 def old_way(setup, vdd, folder, codes=None):
@@ -579,6 +623,11 @@ def main(argv=None):
                  "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui"):
         if name in results:
             print(f"{name} = {results[name]:.4g}")
+    for name in STEP_FIGURES:
+        print(f"{name} = {results[name]:.4g}")
+    trims = [code for pair in PAIRS for code in codes[pair]]
+    print(f"trim_code_min = {min(trims)}")
+    print(f"trim_code_max = {max(trims)}")
     print(f"cpu_seconds = {cpu_children() - start:.1f}")
     return 0
 

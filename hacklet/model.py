@@ -331,8 +331,11 @@ def measured(runs):
 
 
 def steps_against_code(runs, pairs):
-    """Each pair's settled steps (V) against code: the staircase's steps at mid-scale times the trim run's ratio."""
-    return np.array([np.diff(runs.pairs[p].levels)[:, None] * runs.trim_ratio for p in pairs])
+    """Each pair's settled steps (V) against code: its held levels' steps at mid-scale times the trim run's ratio."""
+    missing = [pair for pair in pairs if runs.pairs[pair].settled is None]
+    if missing:
+        raise measure.MeasurementError(f"no settled levels for pair {', '.join(missing)}")
+    return np.array([np.diff(runs.pairs[p].settled)[:, None] * runs.trim_ratio for p in pairs])
 
 
 def pair_models(runs):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import lane, measure, spice
+from hacklet import lane, measure, prbs, spice
 
 UI = lane.UI
 PERIOD = 2 * UI
@@ -40,6 +40,14 @@ FAR_END_OHMS = 50
 SLICE_PROBES = lane.SLICE_PROBES
 CLOCK_PROBES = lane.CLOCK_PROBES
 
+# settled run: the group's operating point at each held level, mid-scale trim
+# Every bench clock is held high, which opens all four slots of the mux and leaves each of its latches
+# transparent, so the held symbol reaches the driver with no clock running. ck4 and ck4b are held equal,
+# so each common-mode switch splits its current evenly between the pairs, as it does on average.
+HELD_CLOCKS = ("ck0", "ck90", "ck180", "ck270", "ck4", "ck4b")
+PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
+SETTLED_TIMEOUT = 1200
+
 
 @dataclass
 class PairRuns:
@@ -50,6 +58,8 @@ class PairRuns:
     tail: np.ndarray
     ripple: np.ndarray = None
     common_mode: float = 0.0
+    settled: np.ndarray = None
+    settled_pad: np.ndarray = None
 
     def gain(self, phase):
         """Level gain that the clock ripple gives at a phase of the bench clock."""
@@ -316,7 +326,7 @@ def sweep_columns(path, names):
     """The sweep and the named columns of a DC wrdata file."""
     try:
         table = spice.read_table(path)
-    except ValueError as error:
+    except (spice.SimulationError, ValueError) as error:
         raise measure.MeasurementError(f"{path}: unreadable sweep file: {error}") from error
     missing = [name for name in ["v-sweep", *names] if name not in table]
     if missing:
@@ -356,6 +366,72 @@ def read_trim(folder):
     return ratio
 
 
+def settled_deck(setup, vdd):
+    """The group at mid-scale trim with its clocks held, swept through levels 0 to 3 on both pairs."""
+    stimulus = "Vclocks clocks_held 0 {vdd}\n"
+    stimulus += "".join(f"R{name} clocks_held {name} {lane.SOURCE_OHMS}\n" for name in HELD_CLOCKS)
+    stimulus += ("Vlevel level 0 0\n"
+                 "Bmsb msb_held 0 V={vdd}*u(v(level)-1.5)\n"
+                 "Blsb lsb_held 0 V={vdd}*(u(v(level)-0.5)-u(v(level)-2.5))\n")
+    for pair in PAIRS:
+        for kind in ("msb", "lsb"):
+            for slot in range(4):
+                stimulus += f"R{pair}_{kind}{slot} {kind}_held {pair}_{kind}{slot} {lane.SOURCE_OHMS}\n"
+    stimulus += lane.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+    return lane.group_netlist("settled run", setup, stimulus) + f""".dc Vlevel 0 3 1
+.control
+run
+wrdata settled.txt {' '.join(SLICE_PROBES + PAD_PROBES)}
+.endc
+.end
+"""
+
+
+def run_settled(setup, vdd, folder):
+    """Each pair's held levels at the slicer input and at the pads, from a DC sweep of the symbol."""
+    path = Path(folder) / "settled.sp"
+    path.write_text(settled_deck(setup, vdd))
+    print("settled run: DC sweep of levels 0 to 3 on both pairs, clocks held, mid-scale trim", flush=True)
+
+    # take the first way of finding the operating point only, so that a node without a defined state shows
+    log = spice.run(path, folder, timeout=SETTLED_TIMEOUT)
+    failed = [marker for marker in lane.OP_FAILED if marker in log]
+    if failed:
+        raise spice.SimulationError(f"{path}: {failed[0]}")
+    return read_settled(folder)
+
+
+def read_settled(folder):
+    names = SLICE_PROBES + PAD_PROBES
+    columns = sweep_columns(Path(folder) / "settled.txt", names)
+    if columns[0].shape != (4,) or np.max(np.abs(columns[0] - np.arange(4))) > 1e-3:
+        raise measure.MeasurementError(f"settled run swept {np.round(columns[0], 3).tolist()}, not levels 0 to 3")
+    values = dict(zip(names, columns[1:]))
+
+    found = {}
+    for pair in PAIRS:
+        levels = {
+            "slicer": values[f"v({pair}_slicep)"] - values[f"v({pair}_slicen)"],
+            "pad": values[f"v({pair}_padp)"] - values[f"v({pair}_padn)"],
+        }
+        for where, held in levels.items():
+            if not np.all(np.diff(held) > 0):
+                raise measure.MeasurementError(f"pair {pair}: settled levels at the {where} are not monotonic: "
+                                               f"{np.round(held * 1e3, 1)} mV")
+        found[pair] = levels
+    return found
+
+
+def compare_levels(pairs):
+    """Print each pair's settled levels beside the staircase's."""
+    millivolts = lambda values: np.round(np.asarray(values) * 1e3, 1)
+    for pair, found in pairs.items():
+        print(f"pair {pair}: settled levels {millivolts(found.settled)} mV against the staircase's "
+              f"{millivolts(found.levels)} mV, steps {millivolts(np.diff(found.settled))} against "
+              f"{millivolts(np.diff(found.levels))} mV, settled steps at the pads "
+              f"{millivolts(np.diff(found.settled_pad))} mV", flush=True)
+
+
 def run_all(corner, folder):
     """The model's transistor runs at one corner, one after another in folder."""
     folder = spice.prepare(Path(folder).resolve())
@@ -368,5 +444,10 @@ def run_with(setup, corner, folder):
     folder = spice.prepare(Path(folder).resolve())
     vdd = float(spice.corner(corner)["vdd"])
     trim_ratio = run_trim(setup, vdd, folder)
+    settled = run_settled(setup, vdd, folder)
     pairs, clock = run_staircase(setup, vdd, folder)
+    for pair, found in pairs.items():
+        found.settled = settled[pair]["slicer"]
+        found.settled_pad = settled[pair]["pad"]
+    compare_levels(pairs)
     return TransistorRuns(corner, pairs, clock, trim_ratio, lane.cpu_children() - start)

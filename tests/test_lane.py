@@ -200,3 +200,38 @@ def test_step_lost_in_the_operating_point_tries_the_next_way(monkeypatch, tmp_pa
     calls = fake_runs(monkeypatch, tmp_path, [failed, "done"])
     assert lane.run_deck(deck, tmp_path) == "ok"
     assert lane.OP_START[1] in calls[1] and ".tran 1p 19n 0 3p" in calls[1]
+
+
+def with_pads(columns, inner=1.0, delay=3.3 * lane.UI):
+    """Pad columns of both pairs: the preamble, then the pattern, each symbol held a UI from its slot plus delay."""
+    time = columns["time"]
+    for pair in lane.PAIRS:
+        stream = np.concatenate([np.full(lane.PREAMBLE, 3), np.resize(SENT[pair], int(time[-1] / lane.UI) + 8)])
+        volts = LEVEL_VOLTS[stream] * np.where(np.abs(LEVEL_VOLTS[stream]) < 0.1, inner, 1.0)
+        diff = held(time, lane.FIRST_EDGE + np.arange(stream.size) * lane.UI + delay, volts, volts[0])
+        columns[f"v({pair}_padp)"] = 0.55 + diff / 2
+        columns[f"v({pair}_padn)"] = 0.55 - diff / 2
+    return columns
+
+
+@pytest.mark.parametrize("scale", [(0.4, 1.0), (1.0, 0.4)])
+def test_step_ratios_keep_the_worse_pair(scale):
+    # Inner levels at 0.4 of +-50 mV give steps of 130, 40 and 130 mV at the slicer; at the pads, at 0.5,
+    # steps of 125, 50 and 125 mV.
+    print(f"inner levels scaled by {scale} at the slicer and 0.5 at the pads: ratios 40 / 130 and 50 / 125")
+    columns = with_pads(synthetic_run(SENT, eye_scale=scale), inner=0.5)
+    results = lane.evaluate(columns, SENT, VDD)
+    figures = lane.step_ratios(columns, SENT, results["expected"], VDD)
+    assert figures["slicer_step_ratio"] == pytest.approx(0.04 / 0.13, abs=1e-3)
+    shrunk = lane.PAIRS[scale.index(0.4)]
+    assert figures[f"slicer_step_ratio_{shrunk}"] == pytest.approx(0.04 / 0.13, abs=1e-3)
+    assert figures[f"slicer_step_ratio_{lane.PAIRS[1 - lane.PAIRS.index(shrunk)]}"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["pad_step_ratio"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_step_ratios_without_pads_fail():
+    print("a run without the pad columns gives no step ratios")
+    columns = synthetic_run(SENT)
+    results = lane.evaluate(columns, SENT, VDD)
+    with pytest.raises(measure.MeasurementError, match="no column"):
+        lane.step_ratios(columns, SENT, results["expected"], VDD)

@@ -1,5 +1,6 @@
 """Peak-distortion model"""
 
+import copy
 from pathlib import Path
 
 import numpy as np
@@ -174,7 +175,7 @@ def test_trained_codes_meet_the_median():
 
 
 def test_pair_model_from_runs():
-    print("the pair model built from runs carries the staircase steps and unit-sum cursors")
+    print("the pair model built from runs carries the settled steps, not the staircase's, and unit-sum cursors")
     pulses = triangle()
     runs = fake_runs(pulses)
     models = model.pair_models(runs)
@@ -186,10 +187,20 @@ def test_pair_model_from_runs():
     assert found.cursors[found.main] == pytest.approx(1.0, abs=1e-9)
 
 
+def test_runs_without_settled_levels_fail():
+    print("a pair without settled levels gives no steps against code")
+    runs = fake_runs(triangle())
+    runs.pairs["b"] = copy.copy(runs.pairs["b"])
+    runs.pairs["b"].settled = None
+    with pytest.raises(measure.MeasurementError, match="settled"):
+        model.pair_models(runs)
+
+
 def fake_runs(pulses):
     from hacklet import pulses as transistor
-    pair = transistor.PairRuns(pulses.time, pulses.segments, np.array([-0.15, -0.05, 0.05, 0.15]), 0.5e-9,
-                               np.zeros(3))
+    # The staircase reads its top step 30 % short, as a receiver that has not settled would.
+    pair = transistor.PairRuns(pulses.time, pulses.segments, np.array([-0.15, -0.05, 0.05, 0.12]), 0.5e-9,
+                               np.zeros(3), settled=np.array([-0.15, -0.05, 0.05, 0.15]))
     ratio = np.tile((0.84 + 0.005 * np.arange(64)) / 1.0, (3, 1))
     clock = transistor.ClockRuns(np.full(4, PEAK % model.UI), np.full(4, PEAK % model.UI), np.full(4, 50.0), 0.0)
     return transistor.TransistorRuns("tt", {"a": pair, "b": pair}, clock, ratio)
@@ -453,3 +464,47 @@ def test_lane_eye_mv_needs_an_edge_for_every_symbol():
     with pytest.raises(measure.MeasurementError, match="clock edges"):
         model.lane_eye_mv(runs, model.pair_models(runs), {p: [32] * 3 for p in "ab"}, model.streams(),
                           {p: "rf" * 10 for p in "ab"})
+
+
+def settled_file(folder, sweep=(0, 1, 2, 3), slicer=(-0.12, -0.04, 0.04, 0.12), drop=None):
+    from hacklet import pulses as transistor
+    names = ["v-sweep"] + [name for name in transistor.SLICE_PROBES + transistor.PAD_PROBES if name != drop]
+    rows = []
+    for index, level in enumerate(sweep):
+        values = {"v-sweep": level}
+        pad = 0.108 * (index - 1.5)
+        for pair in "ab":
+            values.update({f"v({pair}_slicep)": 0.5 + slicer[index] / 2, f"v({pair}_slicen)": 0.5 - slicer[index] / 2,
+                           f"v({pair}_padp)": 0.6 + pad / 2, f"v({pair}_padn)": 0.6 - pad / 2})
+        rows.append([values[name] for name in names])
+    np.savetxt(folder / "settled.txt", np.array(rows), header=" ".join(names), comments="", fmt="%.8e")
+
+
+def test_settled_levels_are_read(tmp_path):
+    # Held levels of -120, -40, 40 and 120 mV at the slicer, steps of 108 mV at the pads.
+    print("the settled run's sweep gives each pair's levels at the slicer and the pads")
+    from hacklet import pulses as transistor
+    settled_file(tmp_path)
+    found = transistor.read_settled(tmp_path)
+    assert found["a"]["slicer"] == pytest.approx([-0.12, -0.04, 0.04, 0.12])
+    assert np.diff(found["b"]["pad"]) == pytest.approx([0.108] * 3)
+
+
+@pytest.mark.parametrize("case", [
+    {"slicer": (-0.12, 0.04, -0.04, 0.12)},
+    {"sweep": (0, 1, 2, 2)},
+    {"drop": "v(b_padn)"},
+])
+def test_bad_settled_run_fails(tmp_path, case):
+    print(f"a settled run with {case} fails")
+    from hacklet import pulses as transistor
+    settled_file(tmp_path, **case)
+    with pytest.raises(measure.MeasurementError):
+        transistor.read_settled(tmp_path)
+
+
+def test_missing_settled_run_fails(tmp_path):
+    print("a settled run that wrote nothing fails")
+    from hacklet import pulses as transistor
+    with pytest.raises(measure.MeasurementError):
+        transistor.read_settled(tmp_path)
