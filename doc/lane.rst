@@ -220,8 +220,45 @@ The trained procedure was run against the first lane's at tt on the circuits of 
 
 At equal codes the eye, its centre and the energy agree within 0.01 mV, 0 ps and 0.0001 pJ/bit, so dropping the levels run and cutting the settling to 3 ns moved none of them. The duty range is 0.15 points wider with 3 ns of settling, because the first cycles after 3 ns still carry the last of the duty loop's settling. The CPU times were taken on a shared machine and vary by about a fifth with its load. The CI figure ran beside three other corners.
 
-Note that the levels run, which reads each level 1.5 ns after its step, put pair a's steps at 80.6, 90.7 and 96.2 mV at the trained codes, while the model's staircase, which reads each level six symbols after a one-level step, had trimmed them to within a code of each other. Why the two differ by up to 8 mV in the top step was not found. The eyes at the trained codes are 2.8 mV larger than at mid-scale.
+Note that the levels run, which reads each level 1.5 ns after its step, put pair a's steps at 80.6, 90.7 and 96.2 mV at the trained codes, while the model's staircase, which reads each level six symbols after a one-level step, had trimmed them to within a code of each other. The staircase's top step was short because the receiver and the channel were still settling six symbols after each step (see Settled steps). The eyes at the trained codes are 2.8 mV larger than at mid-scale.
 
 The PRBS and staircase runs use a largest time step of 3 ps. Against 2 ps, a 5 ns slice of the tt PRBS run took about a quarter fewer time points, gave the same decisions and clock edges within 0.6 ps, and moved the slicer input at the sampling instants by 1 to 2 mV rms. The whole trained lane at tt moved its worst eye from 60.8 to 59.23 mV, with two segments one code apart. A run whose time step collapses at 3 ps is run again at 2 ps.
 
 In the CI of commit 289e2c2 the lane took 1033, 1029, 1021 and 1982 CPU seconds at tt, ss_hot, ss_cold and ff_cold, within the 25 minutes a corner that the plan allows except at ff_cold, where the staircase and PRBS runs both lost their 3 ps step and ran again at 2 ps. The spec group took 2072 s and the whole of CI 42 minutes (2517 s), against the 30 minutes that the specification aims at.
+
+Settled steps
+-------------
+
+Training trims the settled steps of the settled run. The staircase read its top step 11 % short at tt and 14 % at ss_hot, and training on it raised segment 3 to codes 50 to 62. With the settled steps, the lane at tt and ss_hot gave the figures below (lane, schematic, commit dd7b29e, outside CI, 508 bits). ss_cold and ff_cold were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Settled steps at the slicer input, mid-scale (mV)
+     - 88.4, 98.5, 88.4
+     - 77.9, 87.3, 77.9
+   * - Staircase steps, pair a (mV)
+     - 87.6, 90.1, 79.8
+     - 76.5, 78.9, 67.8
+   * - Settled steps at the pads, mid-scale (mV)
+     - 114.8, 114.9, 114.8
+     - 108.7, 109.1, 108.7
+   * - Trained codes, both pairs
+     - 32 12 32
+     - 32 9 32
+   * - ``slicer_step_ratio``, pair a / pair b
+     - 0.967 / 0.963
+     - 0.950 / 0.977
+   * - ``pad_step_ratio``, pair a / pair b
+     - 0.886 / 0.896
+     - 0.892 / 0.879
+   * - Bit errors, worst eye
+     - 0 of 508, 58.37 mV
+     - 0 of 508, 49.79 mV
+
+The receiver compresses the outer levels. At DC the outer steps at the slicer input are 0.897 of the middle one at tt and 0.892 at ss_hot, while the channel passes the pad steps within 0.3 %. At ss_hot most of it is at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, and training cuts segment 2 by about 11 %. The pads then carry the receiver's compression, and segment 2 falls below code 16.
+
+In the PRBS run the outer symbols swing less on average than a held level, so the samples see less compression than the settled run: the slicer's step per pad step is 0.92 to 0.94 of the middle one at ss_hot. The middle step then ends 2 to 5 % below the outer ones at the slicer. The staircase's pulses compress like held levels, with main cursors of the outer segments 0.89 to 0.905 of the middle one at ss_hot.
