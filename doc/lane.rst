@@ -13,7 +13,7 @@ The bench runs four stages at its corner, and prints each as it starts.
 3. The PRBS run on transistors, with the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors: the model's worst eye over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
 
-The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps are kept for the pulse shapes alone. In the settled run every bench clock is held high, which opens all four slots of each mux and leaves its latches transparent, and ``ck4`` and ``ck4b`` are held equal, so each common-mode switch splits its current evenly between the pairs, as it does on average. The sweep solves each level by gmin stepping from the bias loops' node sets, about 130 CPU seconds at ss_hot, and the bench prints its levels beside the staircase's.
+The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps are kept for the pulse shapes alone. In the settled run every bench clock is held high, which opens all four slots of each mux and leaves its latches transparent, and ``ck4`` and ``ck4b`` are held equal, so each common-mode switch splits its current evenly between the pairs, as it does on average. The sweep solves each level by gmin stepping from the bias loops' node sets, at every corner on the first set of options, and takes 130 to 230 CPU seconds. The bench prints its levels beside the staircase's.
 
 Before any transient the bench solves the two bias loops (``tx_bias`` and ``rx_bias``) on their own at the corner and gives their node voltages to the group as node sets, because the group's operating point was found from a guess with the amplifiers off only by chance at ff_cold. Every node also carries 10 Gohm to ground (``rshunt``), because the inner nodes of a trim stack whose enable is off float.
 
@@ -259,6 +259,6 @@ Training trims the settled steps of the settled run. The staircase read its top 
      - 0 of 508, 58.37 mV
      - 0 of 508, 49.79 mV
 
-The receiver compresses the outer levels. At DC the outer steps at the slicer input are 0.897 of the middle one at tt and 0.892 at ss_hot, while the channel passes the pad steps within 0.3 %. At ss_hot most of it is at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, and training cuts segment 2 by about 11 %. The pads then carry the receiver's compression, and segment 2 falls below code 16.
+The receiver compresses the outer levels. At DC the outer steps at the slicer input are 0.897 of the middle one at tt, 0.892 at ss_hot, 0.969 at ss_cold and 0.930 at ff_cold (the settled run alone at ss_cold and ff_cold), while the channel passes the pad steps within 0.3 %. At ss_hot most of it is at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, and training cuts segment 2 by about 11 %. The pads then carry the receiver's compression, and segment 2 falls below code 16.
 
 In the PRBS run the outer symbols swing less on average than a held level, so the samples see less compression than the settled run: the slicer's step per pad step is 0.92 to 0.94 of the middle one at ss_hot. The middle step then ends 2 to 5 % below the outer ones at the slicer. The staircase's pulses compress like held levels, with main cursors of the outer segments 0.89 to 0.905 of the middle one at ss_hot.
