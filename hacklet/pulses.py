@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import lane, measure, prbs, spice
+from hacklet import lane, measure, spice
 
 UI = lane.UI
 PERIOD = 2 * UI
@@ -370,6 +370,8 @@ def settled_deck(setup, vdd):
     """The group at mid-scale trim with its clocks held, swept through levels 0 to 3 on both pairs."""
     stimulus = "Vclocks clocks_held 0 {vdd}\n"
     stimulus += "".join(f"R{name} clocks_held {name} {lane.SOURCE_OHMS}\n" for name in HELD_CLOCKS)
+
+    # drive every data input with the Gray bits of the swept level
     stimulus += ("Vlevel level 0 0\n"
                  "Bmsb msb_held 0 V={vdd}*u(v(level)-1.5)\n"
                  "Blsb lsb_held 0 V={vdd}*(u(v(level)-0.5)-u(v(level)-2.5))\n")

@@ -508,3 +508,24 @@ def test_missing_settled_run_fails(tmp_path):
     from hacklet import pulses as transistor
     with pytest.raises(measure.MeasurementError):
         transistor.read_settled(tmp_path)
+
+
+def test_settled_deck_holds_the_clocks_and_sweeps_the_symbol():
+    print("the settled deck holds all six bench clocks, feeds all 16 data inputs and sweeps levels 0 to 3")
+    from hacklet import pulses as transistor
+    setup = {"header": "h.spice", "wire": 1.0, "netlist": "cells.spice", "levels": [], "delay_trim": None}
+    deck = transistor.settled_deck(setup, 0.7)
+    assert ".dc Vlevel 0 3 1" in deck and "noopiter" in deck
+    for name in transistor.HELD_CLOCKS:
+        assert f"R{name} clocks_held {name} " in deck
+    for pair in "ab":
+        for slot in range(4):
+            assert f"R{pair}_msb{slot} msb_held {pair}_msb{slot} " in deck
+            assert f"R{pair}_lsb{slot} lsb_held {pair}_lsb{slot} " in deck
+
+    # evaluate the deck's own bit sources: Gray bits of levels 0 to 3 are 00, 01, 11, 10
+    sources = {line.split()[0]: line.split("V=", 1)[1] for line in deck.splitlines() if line.startswith("B")}
+    bits = lambda name, level: eval(sources[name].replace("{vdd}", "1").replace("v(level)", str(level)),
+                                    {"u": lambda x: float(x > 0)})
+    for level, expected in enumerate([(0, 0), (0, 1), (1, 1), (1, 0)]):
+        assert (bits("Bmsb", level), bits("Blsb", level)) == expected
