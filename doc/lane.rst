@@ -8,10 +8,12 @@ How it measures
 
 The bench runs four stages at its corner, and prints each as it starts.
 
-1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the settled levels, the slicer-input common mode and the clock's phase and duty. ``hacklet/model.py`` holds the model's equations.
+1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, a DC sweep of the whole group through levels 0 to 3 (the settled run), and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. The steps that training trims are the settled run's, scaled to each code by the trim sweep. ``hacklet/model.py`` holds the model's equations.
 2. Training: the real RTL (``rtl/``) in Icarus under cocotb, at full width, around the two pairs' models (``hacklet/training.py``). It prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, with the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors: the model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
+
+The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps are kept for the pulse shapes alone. In the settled run every bench clock is held high, which opens all four slots of each mux and leaves its latches transparent, and ``ck4`` and ``ck4b`` are held equal, so each common-mode switch splits its current evenly between the pairs, as it does on average. The sweep solves each level by gmin stepping from the bias loops' node sets, at every corner on the first set of options, and takes 130 to 230 CPU seconds. The bench prints its levels beside the staircase's.
 
 Before any transient the bench solves the two bias loops (``tx_bias`` and ``rx_bias``) on their own at the corner and gives their node voltages to the group as node sets, because the group's operating point was found from a guess with the amplifiers off only by chance at ff_cold. Every node also carries 10 Gohm to ground (``rshunt``), because the inner nodes of a trim stack whose enable is off float.
 
@@ -34,6 +36,12 @@ From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is
      - vdd times the mean current of the transmitter's ground return, over whole clock periods from 3 ns on, divided by 32 Gb/s. It holds every transmitter current, the driver current through the far-end termination and the bench's 100 uA reference.
    * - ``trim_*``, ``threshold_*_mv``
      - The trim codes and the thresholds that training found, and the lane used (``threshold_a2f_mv`` is the second threshold of pair a's ``ckb`` slicers).
+   * - ``trim_code_min``, ``trim_code_max``
+     - Lowest and highest of the six trim codes.
+   * - ``slicer_step_ratio``, ``slicer_step_ratio_a``, ``slicer_step_ratio_b``
+     - The samples of the slicer input at the sampling instants are averaged for each symbol sent, and the smallest of the three steps between these means is divided by the largest. The figure without a suffix is the worse pair's.
+   * - ``pad_step_ratio``, ``pad_step_ratio_a``, ``pad_step_ratio_b``
+     - The same for the differential pad voltage (``v(a_padp) - v(a_padn)``), sampled in the middle of each of 127 UIs from 3 ns on.
    * - ``model_eye_min_mv``, ``model_eye_error_pct``
      - The model's worst eye over the same symbols, and its distance from ``eye_min_mv`` in % of ``eye_min_mv``.
    * - ``span_a_left_ps``, ``span_a_right_ps``, ``span_a_width_ps``, ``span_a_centre_ps`` (and pair b)
@@ -89,6 +97,8 @@ The spans below were found by ``hacklet/span.py`` and ``model.lane_spans`` from 
      - 1.1
 
 The lane's span centres lie within 1.8 ps of the model bench's ``centring_error_ps`` in the same CI run at tt, ss_hot and ff_cold, and 2.5 ps after it at ss_cold (11.7 and 11.6 ps against 9.2 ps). ``eye_centre_offset_ps`` is where the worst eye is tallest, which is not the middle of the span (53 ps at tt in the same run).
+
+The pad has no sampling clock of its own, so its UIs are found from the waveform. The UI boundaries are placed at the mean phase, taken on the circle, of the pad voltage's crossings of its own mean, and each UI is sampled half a UI later. The symbol that a UI carries follows from the whole number of UIs between its slot's launch and the pad, which is the lag at which the samples correlate best with the sent pattern (at least 0.9). The bench fails if the preamble would still be at the pad at 3 ns.
 
 ``make lane-old`` runs the first lane's procedure instead: a levels run at mid-scale trim sets the three thresholds of both edges, and the PRBS run settles for 5 ns.
 
@@ -259,8 +269,45 @@ The trained procedure was run against the first lane's at tt on the circuits of 
 
 At equal codes the eye, its centre and the energy agree within 0.01 mV, 0 ps and 0.0001 pJ/bit, so dropping the levels run and cutting the settling to 3 ns moved none of them. The duty range is 0.15 points wider with 3 ns of settling, because the first cycles after 3 ns still carry the last of the duty loop's settling. The CPU times were taken on a shared machine and vary by about a fifth with its load. The CI figure ran beside three other corners.
 
-Note that the levels run, which reads each level 1.5 ns after its step, put pair a's steps at 80.6, 90.7 and 96.2 mV at the trained codes, while the model's staircase, which reads each level six symbols after a one-level step, had trimmed them to within a code of each other. Why the two differ by up to 8 mV in the top step was not found. The eyes at the trained codes are 2.8 mV larger than at mid-scale.
+Note that the levels run, which reads each level 1.5 ns after its step, put pair a's steps at 80.6, 90.7 and 96.2 mV at the trained codes, while the model's staircase, which reads each level six symbols after a one-level step, had trimmed them to within a code of each other. The staircase's top step was short because the receiver and the channel were still settling six symbols after each step (see Settled steps). The eyes at the trained codes are 2.8 mV larger than at mid-scale.
 
 The PRBS and staircase runs use a largest time step of 3 ps. Against 2 ps, a 5 ns slice of the tt PRBS run took about a quarter fewer time points, gave the same decisions and clock edges within 0.6 ps, and moved the slicer input at the sampling instants by 1 to 2 mV rms. The whole trained lane at tt moved its worst eye from 60.8 to 59.23 mV, with two segments one code apart. A run whose time step collapses at 3 ps is run again at 2 ps.
 
 In the CI of commit 289e2c2 the lane took 1033, 1029, 1021 and 1982 CPU seconds at tt, ss_hot, ss_cold and ff_cold, within the 25 minutes a corner that the plan allows except at ff_cold, where the staircase and PRBS runs both lost their 3 ps step and ran again at 2 ps. The spec group took 2072 s and the whole of CI 42 minutes (2517 s), against the 30 minutes that the specification aims at.
+
+Settled steps
+-------------
+
+Training trims the settled steps of the settled run. The staircase read its top step 11 % short at tt and 14 % at ss_hot, and training on it raised segment 3 to codes 50 to 62. With the settled steps, the lane at tt and ss_hot gave the figures below (lane, schematic, commit dd7b29e, outside CI, 508 bits). ss_cold and ff_cold were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Settled steps at the slicer input, mid-scale (mV)
+     - 88.4, 98.5, 88.4
+     - 77.9, 87.3, 77.9
+   * - Staircase steps, pair a (mV)
+     - 87.6, 90.1, 79.8
+     - 76.5, 78.9, 67.8
+   * - Settled steps at the pads, mid-scale (mV)
+     - 114.8, 114.9, 114.8
+     - 108.7, 109.1, 108.7
+   * - Trained codes, both pairs
+     - 32 12 32
+     - 32 9 32
+   * - ``slicer_step_ratio``, pair a / pair b
+     - 0.967 / 0.963
+     - 0.950 / 0.977
+   * - ``pad_step_ratio``, pair a / pair b
+     - 0.886 / 0.896
+     - 0.892 / 0.879
+   * - Bit errors, worst eye
+     - 0 of 508, 58.37 mV
+     - 0 of 508, 49.79 mV
+
+The receiver compresses the outer levels. At DC the outer steps at the slicer input are 0.897 of the middle one at tt, 0.892 at ss_hot, 0.969 at ss_cold and 0.930 at ff_cold (the settled run alone at ss_cold and ff_cold), while the channel passes the pad steps within 0.3 %. At ss_hot most of it is at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, and training cuts segment 2 by about 11 %. The pads then carry the receiver's compression, and segment 2 falls below code 16.
+
+In the PRBS run the outer symbols swing less on average than a held level, so the samples see less compression than the settled run: the slicer's step per pad step is 0.92 to 0.94 of the middle one at ss_hot. The middle step then ends 2 to 5 % below the outer ones at the slicer. The staircase's pulses compress like held levels, with main cursors of the outer segments 0.89 to 0.905 of the middle one at ss_hot.
