@@ -38,6 +38,8 @@ From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is
      - The model's worst eye over the same symbols, and its distance from ``eye_min_mv`` in % of ``eye_min_mv``.
    * - ``model_timing_margin_ui``
      - The model's timing margin at an estimated 1e-12 at the trained codes and thresholds (1 ps rms jitter and 1 mV rms noise assumed). It is printed only; the ``timing_margin`` row is the model bench's.
+   * - ``deck_fallbacks``
+     - How many decks of the run (the staircase and the PRBS run) needed a later way of finding the operating point or the 2 ps step. Each of them is named in a ``fell back:`` line above it. The model bench prints the same figure for its staircase.
    * - ``cpu_seconds``
      - CPU time of the bench and of every simulator it ran.
 

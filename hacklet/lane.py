@@ -152,6 +152,20 @@ FINE_STEP = 2e-12
 
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "source stepping failed")
 
+# decks of this process's run that needed a later operating-point way or the finer step, by name
+FALLBACKS = {}
+
+
+def note_fallback(path, what):
+    FALLBACKS.setdefault(Path(path).name, []).append(what)
+
+
+def print_fallbacks():
+    """Print the count of decks that fell back, and each deck with what it needed."""
+    for name, needed in FALLBACKS.items():
+        print(f"fell back: {name} ({', '.join(needed)})")
+    print(f"deck_fallbacks = {len(FALLBACKS)}")
+
 
 def run_deck(path, folder, timeout=3600):
     """Run a group deck, trying each way of finding its operating point in turn."""
@@ -166,7 +180,10 @@ def run_deck(path, folder, timeout=3600):
             variant = "\n".join(line for line in variant.splitlines() if not line.startswith(".nodeset")) + "\n"
         path.write_text(variant)
         try:
-            return run_transient(path, folder, timeout)
+            text = run_transient(path, folder, timeout)
+            if attempt > 0:
+                note_fallback(path, f"operating-point way {attempt + 1} of {len(OP_START)}")
+            return text
         except spice.SimulationError:
             log = Path(folder) / (path.stem + ".log")
             failed_op = log.is_file() and any(marker in log.read_text() for marker in OP_FAILED)
@@ -188,6 +205,7 @@ def run_transient(path, folder, timeout):
         print(f"{path.name}: time step collapsed at {MAX_STEP * 1e12:g} ps, running again at "
               f"{FINE_STEP * 1e12:g} ps", flush=True)
         path.write_text(text.replace(coarse, f" 0 {FINE_STEP * 1e12:g}p\n"))
+        note_fallback(path, f"{FINE_STEP * 1e12:g} ps step")
         return spice.run(path, folder, timeout=timeout)
 
 
@@ -579,6 +597,7 @@ def main(argv=None):
                  "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui"):
         if name in results:
             print(f"{name} = {results[name]:.4g}")
+    print_fallbacks()
     print(f"cpu_seconds = {cpu_children() - start:.1f}")
     return 0
 

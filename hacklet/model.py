@@ -480,6 +480,7 @@ def main(argv=None):
         print(f"model FAILED: {error}", file=sys.stderr)
         return 1
     report(analysis, sampling, runs, pairs, codes, stream_min)
+    lane.print_fallbacks()
     print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
     return 0
 

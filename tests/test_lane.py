@@ -200,3 +200,38 @@ def test_step_lost_in_the_operating_point_tries_the_next_way(monkeypatch, tmp_pa
     calls = fake_runs(monkeypatch, tmp_path, [failed, "done"])
     assert lane.run_deck(deck, tmp_path) == "ok"
     assert lane.OP_START[1] in calls[1] and ".tran 1p 19n 0 3p" in calls[1]
+
+
+def test_fallbacks_are_counted_once_a_deck(monkeypatch, tmp_path, capsys):
+    print("staircase falls back twice, prbs once, levels runs on its first try: 2 decks")
+    monkeypatch.setattr(lane, "FALLBACKS", {})
+    collapsed = "Initial Transient Solution\nTimestep too small; time = 1.27e-9"
+    logs = {
+        "staircase.sp": ["operating point could not be simulated", collapsed, "done"],
+        "prbs.sp": [collapsed, "done"],
+        "levels.sp": ["done"],
+    }
+    for name, deck_logs in logs.items():
+        deck = tmp_path / name
+        deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+        calls = fake_runs(monkeypatch, tmp_path, deck_logs)
+        assert lane.run_deck(deck, tmp_path) == "ok"
+        assert len(calls) == len(deck_logs)
+    lane.print_fallbacks()
+    printed = capsys.readouterr().out
+    assert "deck_fallbacks = 2" in printed
+    assert "fell back: staircase.sp" in printed and "fell back: prbs.sp" in printed
+    assert "levels.sp" not in printed
+    assert lane.FALLBACKS["staircase.sp"] == [f"{lane.FINE_STEP * 1e12:g} ps step", "operating-point way 2 of 3"]
+
+
+def test_no_fallback_prints_zero(monkeypatch, tmp_path, capsys):
+    print("one deck on its first try: deck_fallbacks = 0")
+    monkeypatch.setattr(lane, "FALLBACKS", {})
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    fake_runs(monkeypatch, tmp_path, ["done"])
+    lane.run_deck(deck, tmp_path)
+    lane.print_fallbacks()
+    printed = capsys.readouterr().out
+    assert "deck_fallbacks = 0" in printed and "fell back" not in printed
