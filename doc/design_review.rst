@@ -24,7 +24,7 @@ First review
      - The slicers sampled 8.7 to 15.5 ps before the eye centre, because dispersion delays the data eye behind the forwarded clock.
      - Serious
      - ``rx_delay_match`` has a load trim, and its setting at tt (the default ``delay_trim`` of ``rx_group`` and ``lane``) comes from a sweep of the trim in the tt lane and from the lane's sweep of the sampling instant against the data (``eye_centre_offset_ps``). In this design the receiver's clock path is about 40 ps and the channel's common mode 26 ps slower than the data, which is the opposite sign, so ``rx_cml_to_cmos`` also carries a fixed clock delay (see ``doc/lane.rst``).
-     - Lane bench at tt (``eye_centre_offset_ps``) and the trim sweep in ``doc/lane.rst``. Centring from the model is *pending*.
+     - Lane bench at tt (``eye_centre_offset_ps``) and the trim sweep in ``doc/lane.rst``. The model's timing is held to the lane's by the span rows of T3. Centring by training is *pending* (T1).
    * - 3
      - A few millivolts of offset in the clock path set the duty cycle, at 1.1 to 1.3 % per millivolt.
      - Serious
@@ -191,3 +191,38 @@ Review of the revised plan
      - Minor
      - The driver's switches and tails are sized for it.
      - ``benches/blocks/tx_driver_trim.sp`` at ss_hot with every segment at code 63, and the driver bench's ``trim_range_pct`` at ss_hot.
+
+Review of the trained lane
+--------------------------
+
+The lane with the logic's training was reviewed by running CI on a fresh clone, reading its netlists, model and logic, and taking the mean sampled level of each symbol at the slicer input and at the pads from its PRBS runs at tt, ss_hot and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - No fixed setting centres the sampling instant. The eye centre sat 29.5, 12.7, 8.8 and 43.6 ps after it at tt, ss_hot, ss_cold and ff_cold, and the timing margin was -0.026 and -0.114 UI at tt and ff_cold against 0.1.
+     - Serious
+     - Write-timing training: a phase interpolator on the forwarded clock, set by the logic at the centre of the error-free window at each power-up.
+     - *Pending*. The interpolator and the phase sweep are not built. ``timing_margin`` stands in ``signoff/pending`` with its three attempts.
+   * - T2
+     - Training trimmed to levels that were still settling, so segment 3 went to codes 50 to 62 and the pads' step ratio fell to 0.85 to 0.89.
+     - Serious
+     - The steps that training trims come from the settled run, a DC sweep of the group through the four held levels (``hacklet/pulses.py``).
+     - The lane's ``slicer_step_ratio`` and ``pad_step_ratio`` (at least 0.95) and ``trim_code_min`` and ``trim_code_max`` (16 to 47) at every corner, rows of ``signoff/hacklet.toml``. The settled steps are built. The ratios and the lowest code are *pending*, because the receiver compresses the outer levels by about 10 % at tt and ss_hot and training moves that to the pads (``doc/failures.rst``).
+   * - T3
+     - The model's timing was never compared with the transistors', and ``eye_centre_offset_ps`` (where the eye is tallest) put the eye 55 ps after the sampling instant at tt while the model put its centre at 29.5 ps.
+     - Serious
+     - The lane prints each pair's span of common sampling offsets over which all six PRBS eyes stay open, and the model predicts the same span over the same symbols at the same codes (``hacklet/span.py``).
+     - The lane's ``span_centre_error_ps`` (at most 5 ps) and ``span_width_error_pct`` (at most 20 %) at every corner, rows of ``signoff/hacklet.toml``. Read again from the waveforms of the CI of 4d4b6e5, the two agree within 0.9 ps and 3.2 % (``doc/lane.rst``).
+   * - T4
+     - ff_cold found no operating point on the first try and lost its 3 ps step, which doubled its CPU time.
+     - Serious
+     - Every bench counts the decks that needed a later operating-point way or the finer step, and prints ``deck_fallbacks``.
+     - ``deck_fallbacks`` of the lane, ``model_deck_fallbacks`` and ``driver_deck_fallbacks``, held at 0 at every corner. The operating point is found on the first way at every corner. The lost 3 ps step at ff_cold is *pending*: its cause, at the slicers' first decisions, is not found yet.

@@ -133,6 +133,14 @@ Lane
 
 **The 3 ps step still collapses at ff_cold, so the lane there takes twice the CPU.** The staircase deck of ff_cold, cut at 2 ns, stops at 1.2725 ns with a time step of 4e-24 s. With 1 pF added on ``iref_rx`` it stops at the same instant at a channel ladder node, so the named node is incidental. Gear integration stops at 20 ps, and a largest step of 2.9 ps runs through. No source has a breakpoint at that instant. A step chosen just below a failing one would pass this deck by luck, so the fall-back to 2 ps stays.
 
+**Training trimmed the top step against levels that were still settling.** The model's staircase read levels 2 and 1 six symbols after each one-level step, while the channel and the receiver were still settling, so its top step read 11 % short at tt and 14 % at ss_hot. Training raised segment 3 to codes 50 to 62, and the PRBS runs at those codes gave step ratios of 0.86 to 0.92 at the pads (CI of 4d4b6e5, read again with the step-ratio measurement). Training now trims the steps of the settled run, a DC sweep of the whole group through the four held levels.
+
+**With settled steps, training cut segment 2 to code 9 at ss_hot and left the pads unequal.** The receiver compresses the outer levels. With equal steps at the pads, the outer steps at the slicer input are 0.897 of the middle one at tt and 0.892 at ss_hot at DC (0.908 already at the CTLE's output). Training equalises the slicer's steps, so it moved that compression to the pads (``pad_step_ratio`` 0.886 at tt and 0.879 at ss_hot) and took segment 2 below code 16 (lane, schematic, outside CI). Because the outer symbols swing less on average in PRBS than when held, the PRBS samples see less compression than the DC steps, and the slicer's ratio came out at 0.9498 at ss_hot. This is open, and stands in ``signoff/pending``.
+
+**Moving gain from the CTLE to the delay stage linearised the CTLE but not the path.** At ss_hot the CTLE's input pair enters triode at the outer levels (Vds 102 mV against a Vdsat of 123 mV), because the pad common mode puts its gate 105 mV below vdd while its drain falls by the load's drop and the swing. A 215 ohm CTLE load lifted the CTLE's own ratio from 0.910 to 0.983, but the delay stage then needed 1.5 times its gain at 0.2 mA a side, so its 1/gm share and its tail's headroom held the path at 0.90 to 0.95. The best split tried gave ``path_level_ratio`` of 0.948, 0.940, 0.970 and 0.964 at tt, ss_hot, ss_cold and ff_cold, with the gain at ss_hot 11.9 % below tt's, outside the receiver's 10 % budget (``rx_data_gain.sp`` on parameterised copies, schematic). It was not taken.
+
+**Loads on the slicer only moved the collapse of the 3 ps step at ff_cold.** The staircase deck collapses at 1.2725 ns and the PRBS deck at 0.66 ns, each at the first clock edge at which a group of slicers decides. With the behavioural slicer both decks run through, and 0.5 fF on the latch nodes kept the staircase at 3 ps, but with 1 fF on the slicer's tail the PRBS deck still collapsed, at 0.8975 ns. The collapse stays at the same instant with ``itl4=100`` and with KLU, so Newton fails there whatever the step or the solver. The loads also cost clock-to-q (41.4 to 52.1 ps at ss_hot) and were not taken. The fall-back to 2 ps stays, and the benches count it.
+
 Driver bench
 ------------
 
