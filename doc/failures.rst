@@ -139,6 +139,8 @@ Lane
 
 **Moving gain from the CTLE to the delay stage linearised the CTLE but not the path.** At ss_hot the CTLE's input pair enters triode at the outer levels (Vds 102 mV against a Vdsat of 123 mV), because the pad common mode puts its gate 105 mV below vdd while its drain falls by the load's drop and the swing. A 215 ohm CTLE load lifted the CTLE's own ratio from 0.910 to 0.983, but the delay stage then needed 1.5 times its gain at 0.2 mA a side, so its 1/gm share and its tail's headroom held the path at 0.90 to 0.95. The best split tried gave ``path_level_ratio`` of 0.948, 0.940, 0.970 and 0.964 at tt, ss_hot, ss_cold and ff_cold, with the gain at ss_hot 11.9 % below tt's, outside the receiver's 10 % budget (``rx_data_gain.sp`` on parameterised copies, schematic). It was not taken.
 
+**Lower-density data tails, an ideal load bleed and an ideal level shift did not linearise the receiver either.** Doubling or tripling every data tail from a wider data master raised the master's current by 9 to 12.5 % at ss_hot, so both load drops grew and ``path_level_ratio`` fell to 0.873 and 0.867. With the current held by an ideal copy it stayed at 0.887, because the CTLE's input pair, not the tails, sits 44 mV into triode at the outer level. A 30 % ideal current bleed on the CTLE's loads with an ideal 60 mV shift before the delay stage reached 0.959 at ss_hot with the gain 11.9 % below tt's. At 0.665 V, with the pads at 0.843 vdd, two CML stages cannot hold both the saturation margin and the degeneration at a path gain of 0.82, so a third stage, a gain set by feedback or a higher receiver supply is needed (probe decks on parameterised copies of ``rx_data_gain.sp``, schematic, none taken).
+
 **Loads on the slicer only moved the collapse of the 3 ps step at ff_cold.** The staircase deck collapses at 1.2725 ns and the PRBS deck at 0.66 ns, each at the first clock edge at which a group of slicers decides. With the behavioural slicer both decks run through, and 0.5 fF on the latch nodes kept the staircase at 3 ps, but with 1 fF on the slicer's tail the PRBS deck still collapsed, at 0.8975 ns. The collapse stays at the same instant with ``itl4=100`` and with KLU, so Newton fails there whatever the step or the solver. The loads also cost clock-to-q (41.4 to 52.1 ps at ss_hot) and were not taken. The fall-back to 2 ps stays, and the benches count it.
 
 Driver bench
