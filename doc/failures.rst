@@ -143,6 +143,8 @@ Lane
 
 **Loads on the slicer only moved the collapse of the 3 ps step at ff_cold.** The staircase deck collapses at 1.2725 ns and the PRBS deck at 0.66 ns, each at the first clock edge at which a group of slicers decides. With the behavioural slicer both decks run through, and 0.5 fF on the latch nodes kept the staircase at 3 ps, but with 1 fF on the slicer's tail the PRBS deck still collapsed, at 0.8975 ns. The collapse stays at the same instant with ``itl4=100`` and with KLU, so Newton fails there whatever the step or the solver. The loads also cost clock-to-q (41.4 to 52.1 ps at ss_hot) and were not taken. The fall-back to 2 ps stays, and the benches count it.
 
+**Defining the slicer's tail and the converter's stack nodes did not keep the 3 ps step at ff_cold either.** A reset device that also pulls the slicer's ``tail`` to vdd moved the collapses to 0.8975 ns (staircase) and 0.7725 ns (PRBS), and 200 kohm keepers on the duty-trim stack nodes of ``rx_cml_to_cmos``, which sit 0.1 V beyond the rails at the collapse, left the PRBS deck failing at 0.66 ns. A replay of the receiver alone, its inputs driven by the lane's waveforms, collapses in 8 s of CPU at the same instant, but only for some resamplings of its input, and only when several slicers evaluate together on one clock edge. A single device swept through Vds = 0 at ff_cold is smooth. The operating point also leaves every ``ck`` slicer's latch at its balance point (``xn`` = ``xp`` = 0.363 V) while ``ck`` is high, so which way each falls in the first 50 ps is set by numerical noise. Neither was shown to be the cause, and no change was taken (short decks and replays, schematic).
+
 Driver bench
 ------------
 
