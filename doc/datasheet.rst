@@ -43,7 +43,7 @@ Operating conditions
 Lane at every corner
 --------------------
 
-The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 4d4b6e5 on 2026-12-21, schematic, one run of 508 bits a corner.
+The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit eacddf5 on 2026-12-21, schematic, one run of 508 bits a corner.
 
 .. list-table::
    :header-rows: 1
@@ -58,45 +58,70 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 0 of 508
      - 0 of 508
      - 0 of 508
-   * - Trained trim codes, pair a
-     - 31, 26, 50
-     - 32, 25, 61
-     - 28, 32, 46
-     - 31, 32, 55
-   * - Trained trim codes, pair b
-     - 33, 24, 52
-     - 32, 24, 62
-     - 29, 32, 46
-     - 32, 32, 56
+
+   * - Trained trim codes, both pairs
+     - 32, 12, 32
+     - 32, 9, 32
+     - 32, 26, 32
+     - 32, 18, 32
+
    * - Worst of six eyes at the sampling instants
-     - 58.77 mV
-     - 51.96 mV
-     - 54.18 mV
-     - 41.84 mV
+     - 58.37 mV
+     - 49.79 mV
+     - 56.23 mV
+     - 42.15 mV
+
    * - Model's worst eye over the same symbols
-     - 54.98 mV
-     - 52.18 mV
-     - 60.12 mV
-     - 43.86 mV
+     - 54.15 mV
+     - 49.67 mV
+     - 59.96 mV
+     - 40.83 mV
+
+   * - Step ratio of the mean sampled levels at the slicer input, worse pair
+     - 0.963
+     - 0.9498
+     - 0.962
+     - 0.948
+
+   * - Step ratio in the middle of each symbol at the pads, worse pair
+     - 0.886
+     - 0.879
+     - 0.958
+     - 0.912
+
+   * - Span of sampling offsets with all six eyes open, pair a
+     - -19.6 to 80.3 ps
+     - -35.8 to 60.8 ps
+     - -37.5 to 60.1 ps
+     - -6.1 to 95.8 ps
+
+   * - Model's span against the lane's, worse pair, centre and width
+     - 0.17 ps, 0.6 %
+     - 0.87 ps, 0.9 %
+     - 0.96 ps, 2.2 %
+     - 0.86 ps, 1.3 %
+
    * - Sampling-clock duty at the slicer pins, per cycle
-     - 49.92 to 50.93 %
-     - 48.99 to 51.52 %
-     - 48.96 to 50.06 %
-     - 49.84 to 51.09 %
+     - 49.89 to 50.95 %
+     - 49.19 to 51.31 %
+     - 48.94 to 50.07 %
+     - 49.82 to 51.10 %
+
    * - Transmitter energy of the group, at 32 Gb/s
-     - 0.592 pJ/bit
-     - 0.584 pJ/bit
-     - 0.462 pJ/bit
-     - 0.789 pJ/bit
+     - 0.576 pJ/bit
+     - 0.563 pJ/bit
+     - 0.456 pJ/bit
+     - 0.765 pJ/bit
+
    * - CPU time of the bench
-     - 1108 s
-     - 1107 s
-     - 1139 s
-     - 1639 s
+     - 1194 s
+     - 1039 s
+     - 1083 s
+     - 1604 s
 
-Every lane row of the specification is met at every corner. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. At tt it is 31 % of the 1.9 pJ/bit limit.
+The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner. Training trims the settled steps of the group, and because the receiver compresses the outer levels by about 10 % at tt and ss_hot, it cuts segment 2 below code 16 there and the pads carry the compression, so the step ratios and the lowest code stand in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. At tt it is 30 % of the 1.9 pJ/bit limit.
 
-The eye below is the slicer input at tt from the same run, folded on the 127 sampling edges after the settling time. The model bench of the same CI puts the eye centre 29.5 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
+The eye below is the slicer input at tt from the same run, folded on the 127 sampling edges after the settling time. The model bench of the same CI puts the eye centre 28.7 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
 
 .. image:: plots/eye_tt.png
 
@@ -219,6 +244,8 @@ Receiver (bench DRAM model)
      - 1.97 ns
      - 2.60 ns
      - 2.69 ns
+
+The data path compresses the outer level steps at DC (the step row above), mostly in the CTLE, whose input pair enters triode at the outer levels at ss_hot because the pads' common mode (0.843 vdd) leaves its gate 105 mV below vdd. Training equalises the steps at the slicers, so the pads carry this compression, and the lane's step ratio at the pads stands in ``signoff/pending``. The attempts at a more linear path are in ``doc/failures.rst``.
 
 The data stages' tails take their current from a master of their own in ``rx_bias``, which holds the gain within 10 % of tt's at every corner (circuits of a5207b2, schematic). The clock stages stay on the swing-referenced loop, so their swing and duty are as before. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175, schematic).
 

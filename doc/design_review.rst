@@ -132,7 +132,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious
      - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
-     - ``cpu_seconds`` of every bench. In CI on commit 4d4b6e5 the lane took 1107 to 1139 CPU seconds at tt, ss_hot and ss_cold with its model runs and training, within the 1500 of the budget, and 1639 at ff_cold, where both transients lost their 3 ps step and ran again at 2 ps. The model bench took 208 to 445 and the driver bench 435 to 505 CPU seconds a corner, and the whole CI run 40 minutes, against the 30 aimed at, so the lane at ff_cold and CI's aim are still open. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
+     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
    * - L6
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor
@@ -215,14 +215,14 @@ The lane with the logic's training was reviewed by running CI on a fresh clone, 
      - Training trimmed to levels that were still settling, so segment 3 went to codes 50 to 62 and the pads' step ratio fell to 0.85 to 0.89.
      - Serious
      - The steps that training trims come from the settled run, a DC sweep of the group through the four held levels (``hacklet/pulses.py``).
-     - The lane's ``slicer_step_ratio`` and ``pad_step_ratio`` (at least 0.95) and ``trim_code_min`` and ``trim_code_max`` (16 to 47) at every corner, rows of ``signoff/hacklet.toml``. The settled steps are built. The ratios and the lowest code are *pending*, because the receiver compresses the outer levels by about 10 % at tt and ss_hot and training moves that to the pads (``doc/failures.rst``).
+     - The lane's ``slicer_step_ratio`` and ``pad_step_ratio`` (at least 0.95) and ``trim_code_min`` and ``trim_code_max`` (16 to 47) at every corner, rows of ``signoff/hacklet.toml``. The settled steps are built, and in the CI of eacddf5 every row is met at ss_cold. The ratios and the lowest code are *pending* after three attempts, because the receiver compresses the outer levels by about 10 % at tt and ss_hot and training moves that to the pads (``doc/failures.rst``).
    * - T3
      - The model's timing was never compared with the transistors', and ``eye_centre_offset_ps`` (where the eye is tallest) put the eye 55 ps after the sampling instant at tt while the model put its centre at 29.5 ps.
      - Serious
      - The lane prints each pair's span of common sampling offsets over which all six PRBS eyes stay open, and the model predicts the same span over the same symbols at the same codes (``hacklet/span.py``).
-     - The lane's ``span_centre_error_ps`` (at most 5 ps) and ``span_width_error_pct`` (at most 20 %) at every corner, rows of ``signoff/hacklet.toml``. Read again from the waveforms of the CI of 4d4b6e5, the two agree within 0.9 ps and 3.2 % (``doc/lane.rst``).
+     - The lane's ``span_centre_error_ps`` (at most 5 ps) and ``span_width_error_pct`` (at most 20 %) at every corner, rows of ``signoff/hacklet.toml``. In the CI of eacddf5 the two agree within 0.96 ps and 2.2 % at every corner (``doc/lane.rst``).
    * - T4
      - ff_cold found no operating point on the first try and lost its 3 ps step, which doubled its CPU time.
      - Serious
      - Every bench counts the decks that needed a later operating-point way or the finer step, and prints ``deck_fallbacks``.
-     - ``deck_fallbacks`` of the lane, ``model_deck_fallbacks`` and ``driver_deck_fallbacks``, held at 0 at every corner. The operating point is found on the first way at every corner. The lost 3 ps step at ff_cold is *pending*: its cause, at the slicers' first decisions, is not found yet.
+     - ``deck_fallbacks`` of the lane, ``model_deck_fallbacks`` and ``driver_deck_fallbacks``, held at 0 at every corner. In the CI of eacddf5 every deck found its operating point on the first way at every corner, and every deck kept its 3 ps step at tt, ss_hot and ss_cold. The lost step at ff_cold (one deck of the lane, one of the model bench) and the lane's 1604 CPU seconds there against the plan's 1500 (``lane_cpu``) are *pending*: their cause, at the slicers' first decisions, is not found yet after two attempts.

@@ -277,10 +277,12 @@ The PRBS and staircase runs use a largest time step of 3 ps. Against 2 ps, a 5 n
 
 In the CI of commit 289e2c2 the lane took 1033, 1029, 1021 and 1982 CPU seconds at tt, ss_hot, ss_cold and ff_cold, within the 25 minutes a corner that the plan allows except at ff_cold, where the staircase and PRBS runs both lost their 3 ps step and ran again at 2 ps. The spec group took 2072 s and the whole of CI 42 minutes (2517 s), against the 30 minutes that the specification aims at.
 
+In the CI of commit eacddf5, with the settled run added, the lane took 1194, 1039, 1083 and 1604 CPU seconds at tt, ss_hot, ss_cold and ff_cold. At ff_cold only the PRBS deck lost its 3 ps step, and the settled run took 130 to 230 s at each corner. The spec group took 1606 s and the whole of CI 39 minutes (2326 s).
+
 Settled steps
 -------------
 
-Training trims the settled steps of the settled run. The staircase read its top step 11 % short at tt and 14 % at ss_hot, and training on it raised segment 3 to codes 50 to 62. With the settled steps, the lane at tt and ss_hot gave the figures below (lane, schematic, commit dd7b29e, outside CI, 508 bits). ss_cold and ff_cold were not run.
+Training trims the settled steps of the settled run. The staircase read its top step 11 % short at tt and 14 % at ss_hot, and training on it raised segment 3 to codes 50 to 62. With the settled steps, the lane gave the figures below (lane in the CI of eacddf5, schematic, 508 bits a corner).
 
 .. list-table::
    :header-rows: 1
@@ -288,27 +290,61 @@ Training trims the settled steps of the settled run. The staircase read its top 
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
    * - Settled steps at the slicer input, mid-scale (mV)
      - 88.4, 98.5, 88.4
      - 77.9, 87.3, 77.9
+     - 93.5, 96.5, 93.5
+     - 100.8, 108.4, 100.8
+
    * - Staircase steps, pair a (mV)
      - 87.6, 90.1, 79.8
      - 76.5, 78.9, 67.8
+     - 92.0, 90.2, 84.2
+     - 98.4, 97.8, 87.9
+
    * - Settled steps at the pads, mid-scale (mV)
      - 114.8, 114.9, 114.8
      - 108.7, 109.1, 108.7
+     - 108.9, 109.0, 108.9
+     - 120.6, 120.7, 120.6
+
    * - Trained codes, both pairs
      - 32 12 32
      - 32 9 32
+     - 32 26 32
+     - 32 18 32
+
+   * - Mean sampled steps at the slicer input, pair a (mV)
+     - 80.9, 79.1, 78.2
+     - 71.4, 67.8, 69.1
+     - 92.0, 90.6, 88.5
+     - 80.0, 77.6, 75.8
+
+   * - Mean steps at the pads, pair a (mV)
+     - 119.9, 106.2, 117.9
+     - 121.3, 108.2, 119.5
+     - 105.4, 101.9, 104.2
+     - 135.2, 125.0, 133.3
+
    * - ``slicer_step_ratio``, pair a / pair b
      - 0.967 / 0.963
-     - 0.950 / 0.977
-   * - ``pad_step_ratio``, pair a / pair b
-     - 0.886 / 0.896
-     - 0.892 / 0.879
+     - 0.9498 / 0.977
+     - 0.962 / 0.970
+     - 0.948 / 0.967
+
+   * - ``pad_step_ratio``, worse pair
+     - 0.886
+     - 0.879
+     - 0.958
+     - 0.912
+
    * - Bit errors, worst eye
      - 0 of 508, 58.37 mV
      - 0 of 508, 49.79 mV
+     - 0 of 508, 56.23 mV
+     - 0 of 508, 42.15 mV
 
 The receiver compresses the outer levels. At DC the outer steps at the slicer input are 0.897 of the middle one at tt, 0.892 at ss_hot, 0.969 at ss_cold and 0.930 at ff_cold (the settled run alone at ss_cold and ff_cold), while the channel passes the pad steps within 0.3 %. At ss_hot most of it is at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, and training cuts segment 2 by about 11 %. The pads then carry the receiver's compression, and segment 2 falls below code 16.
 

@@ -24,34 +24,39 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit 4d4b6e5 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 1641 s, set by the lane at ff_cold, and the whole run took 40 minutes (2417 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. All three listed faults were caught (3 of 3, 715 s). The commits after it change only documents and reasons in `signoff/pending`.
+The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit eacddf5 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 1606 s, set by the lane at ff_cold, and the whole run took 39 minutes (2326 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. All three listed faults were caught (3 of 3, 666 s), and the logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. The commits after it change only documents, plots and reasons in `signoff/pending`.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors, both pairs, Gray-coded PRBS7 at the trained codes (lane) | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
-| Worst of six eyes at the sampling instants (lane) | 58.77 mV | 51.96 mV | 54.18 mV | 41.84 mV | 40 mV at ss_hot and ss_cold |
-| Model's worst eye over the same symbols, and its error (lane) | 54.98 mV, 6.4 % | 52.18 mV, 0.4 % | 60.12 mV, 11.0 % | 43.86 mV, 4.8 % | 20 % |
-| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.92 to 50.93 % | 48.99 to 51.52 % | 48.96 to 50.06 % | 49.84 to 51.09 % | 47 to 53 % |
-| Transmitter energy of the group (lane) | 0.592 pJ/bit | 0.584 pJ/bit | 0.462 pJ/bit | 0.789 pJ/bit | 1.9 pJ/bit at tt |
-| Trained trim codes, pair a / pair b (lane) | 31 26 50 / 33 24 52 | 32 25 61 / 32 24 62 | 28 32 46 / 29 32 46 | 31 32 55 / 32 32 56 | |
-| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.025 UI | 0.091 UI | 0.114 UI | -0.111 UI | 0.1 UI |
-| Eye centre after the sampling instant (model bench) | 29.5 ps | 12.7 ps | 9.2 ps | 43.3 ps | |
-| Worst of three peak-distortion eyes at the sampling instants (model bench) | 51.77 mV | 48.22 mV | 51.97 mV | 30.48 mV | 45 mV at ss_hot, the project's row |
+| Worst of six eyes at the sampling instants (lane) | 58.37 mV | 49.79 mV | 56.23 mV | 42.15 mV | 40 mV at ss_hot and ss_cold |
+| Model's worst eye over the same symbols, and its error (lane) | 54.15 mV, 7.2 % | 49.67 mV, 0.2 % | 59.96 mV, 6.6 % | 40.83 mV, 3.1 % | 20 % |
+| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.89 to 50.95 % | 49.19 to 51.31 % | 48.94 to 50.07 % | 49.82 to 51.10 % | 47 to 53 % |
+| Transmitter energy of the group (lane) | 0.576 pJ/bit | 0.563 pJ/bit | 0.456 pJ/bit | 0.765 pJ/bit | 1.9 pJ/bit at tt |
+| Trained trim codes, both pairs (lane) | 32 12 32 | 32 9 32 | 32 26 32 | 32 18 32 | 16 to 47 |
+| Step ratio of the mean sampled levels at the slicer input, worse pair (lane) | 0.963 | 0.9498 | 0.962 | 0.948 | 0.95 |
+| Step ratio in the middle of each symbol at the pads, worse pair (lane) | 0.886 | 0.879 | 0.958 | 0.912 | 0.95 |
+| Span of sampling offsets with all six eyes open, pair a, centre and width (lane) | 30.4 ps, 99.9 ps | 12.5 ps, 96.6 ps | 11.3 ps, 97.5 ps | 44.9 ps, 101.9 ps | |
+| Model's span against the lane's, worse pair, centre and width (lane) | 0.17 ps, 0.6 % | 0.87 ps, 0.9 % | 0.96 ps, 2.2 % | 0.86 ps, 1.3 % | 5 ps, 20 % |
+| Decks that needed a fallback (lane, model bench, driver bench) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 1, 1, 0 | 0 |
+| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.023 UI | 0.088 UI | 0.119 UI | -0.112 UI | 0.1 UI |
+| Eye centre after the sampling instant (model bench) | 28.7 ps | 12.5 ps | 9.4 ps | 42.4 ps | |
+| Worst of three peak-distortion eyes at the sampling instants (model bench) | 52.78 mV | 49.06 mV | 54.78 mV | 32.74 mV | 45 mV at ss_hot, the project's row |
 | Largest trim step, 16 mismatch seeds (driver bench) | 0.760 % | 0.569 % | 0.777 % | 0.795 % | 1 % |
 | Smallest trim range, 16 mismatch seeds (driver bench) | 14.32 % | 12.93 % | 14.39 % | 14.22 % | 8 % |
 | Level ratio after the logic's trim, worst seed (driver bench) | 0.9959 | 0.9955 | 0.9951 | 0.9953 | 0.95 |
-| Lane CPU time, model runs, training and PRBS run | 1108 s | 1107 s | 1139 s | 1639 s | |
-| Model bench and driver bench CPU time | 256 s, 450 s | 208 s, 435 s | 241 s, 478 s | 445 s, 505 s | |
+| Lane CPU time, model runs, training and PRBS run | 1194 s | 1039 s | 1083 s | 1604 s | 1500 s |
+| Model bench and driver bench CPU time | 431 s, 352 s | 324 s, 330 s | 394 s, 359 s | 599 s, 373 s | |
 
-The lane and the model's runs use a largest time step of 3 ps. At ff_cold the staircase and PRBS runs lost their step at 3 ps within the first 1.3 ns and ran again at 2 ps, which is why that corner takes half as long again. In this run the lane's and the model's group decks found their operating point on the first set of options at every corner, ff_cold included, where earlier runs needed a later one. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
+Training trims the settled steps, from a DC sweep of the whole group through the four held levels. The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 to equalise the steps at the slicers, and the pads then carry the compression: the pads' step ratio and the lowest trained code miss at tt, ss_hot and ff_cold, and the slicers' ratio misses by 0.002 at ss_hot and ff_cold (`doc/lane.rst`, Settled steps). The model's span of open sampling offsets agrees with the transistors' within 1 ps and 2.2 % at every corner. The lane and the model's runs use a largest time step of 3 ps. At ff_cold the PRBS deck of the lane and the staircase deck of the model bench lost their step at 3 ps as a clock's slicers took their first decisions and ran again at 2 ps, which is why the lane there takes 1604 s against the 1500 s the plan allows. Every deck found its operating point on the first set of options at every corner. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
 
-The faults are a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`) and the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV). The logic bench (`make logic`, in the same CI run) ran its 9 cases with no failure and left 0 of 665 output bits unknown after reset. `doc/plots/training_tt.png` is the training trace of a lane run at tt outside CI, and `doc/plots/bathtub_tt.png` the model's bathtub at tt from the same CI. The rows not met yet stand in `signoff/pending`.
+The faults are a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`) and the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV). `doc/plots/training_tt.png` is the training trace of the lane at tt and `doc/plots/bathtub_tt.png` the model bench's bathtub at tt, both from the CI of eacddf5. The trace shows segment 2 of every pair stepped down one code a pass to the compressed outer steps. The rows not met yet stand in `signoff/pending`.
 
 ![Training trace at tt](doc/plots/training_tt.png)
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
-The eye above is the slicer input at tt from the lane run of the CI of commit 4d4b6e5, at the trained codes, folded on the 127 sampling edges after the settling time.
+The eye above is the slicer input at tt from the lane run of the CI of commit eacddf5, at the trained codes, folded on the 127 sampling edges after the settling time.
 
 The first lane's figures, at mid-scale trim with the thresholds from a levels run, are kept below for comparison.
 
