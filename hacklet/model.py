@@ -410,47 +410,45 @@ def transistor_runs(setup, corner, folder):
     return transistor.run_with(setup, corner, folder)
 
 
-def lane_eye_mv(runs, models, codes, expected, clocks):
-    """Predicted worst eye (mV) over the lane's compared symbols, each sampled on the edge that the lane used.
+def lane_samplers(runs, models, codes, expected, clocks):
+    """For each pair, its symbols and a function that gives every symbol's sample at a common offset of the instants.
 
-    The pulses are scaled to the codes by the steps of the PairModels that training ran on.
+    The lane's compared symbols are each sampled on the edge that the lane used, with the pulses scaled to
+    the codes by the steps of the PairModels that training ran on.
     """
     pairs, sampling = measured(runs)
-    worst = np.inf
+    samplers = {}
     for pair, pulses in pairs.items():
         steps = models[pair].steps_mv
         chosen = np.asarray(codes[pair], dtype=int)
         scaled = pulses.scaled(steps[np.arange(3), chosen] / steps[:, transistor.MIDSCALE])
         symbols = np.asarray(expected[pair], dtype=int)
-        edges = np.array(list(clocks[pair]))
-        if edges.size != symbols.size or not np.all(np.isin(edges, ["r", "f"])):
-            raise measure.MeasurementError(f"pair {pair}: {edges.size} clock edges for {symbols.size} symbols")
-        instants = np.where(edges == "r", sampling.rising, sampling.falling)
-        samples = np.where(edges == "r", stream_samples(sampling.on_edge(scaled, pair, "r"), symbols, instants),
-                           stream_samples(sampling.on_edge(scaled, pair, "f"), symbols, instants))
-        worst = min(worst, float(np.min(measure.eye_heights(samples, symbols))))
+        try:
+            on_ck = span.clock_edges(clocks[pair], symbols.size) == "r"
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"pair {pair}: {error}") from error
+        rising, falling = sampling.on_edge(scaled, pair, "r"), sampling.on_edge(scaled, pair, "f")
+
+        def samples_at(offset, symbols=symbols, on_ck=on_ck, rising=rising, falling=falling):
+            return np.where(on_ck, stream_samples(rising, symbols, sampling.rising + offset),
+                            stream_samples(falling, symbols, sampling.falling + offset))
+
+        samplers[pair] = (symbols, samples_at)
+    return samplers
+
+
+def lane_eye_mv(runs, models, codes, expected, clocks):
+    """Predicted worst eye (mV) over the lane's compared symbols, each sampled on the edge that the lane used."""
+    samplers = lane_samplers(runs, models, codes, expected, clocks)
+    worst = min(float(np.min(measure.eye_heights(samples_at(0.0), symbols)))
+                for symbols, samples_at in samplers.values())
     return worst * 1e3
 
 
 def lane_spans(runs, models, codes, expected, clocks):
-    """Each pair's span of common offsets of the sampling instants with all six eyes open, no noise or jitter.
-
-    The symbols, their edges and the pulses' scaling to the codes are those of lane_eye_mv.
-    """
-    pairs, sampling = measured(runs)
+    """Each pair's span of common offsets of the sampling instants with all six eyes open, no noise or jitter."""
     spans = {}
-    for pair, pulses in pairs.items():
-        steps = models[pair].steps_mv
-        chosen = np.asarray(codes[pair], dtype=int)
-        scaled = pulses.scaled(steps[np.arange(3), chosen] / steps[:, transistor.MIDSCALE])
-        symbols = np.asarray(expected[pair], dtype=int)
-        on_ck = span.clock_edges(clocks[pair], symbols.size) == "r"
-        rising, falling = sampling.on_edge(scaled, pair, "r"), sampling.on_edge(scaled, pair, "f")
-
-        def samples_at(offset):
-            return np.where(on_ck, stream_samples(rising, symbols, sampling.rising + offset),
-                            stream_samples(falling, symbols, sampling.falling + offset))
-
+    for pair, (symbols, samples_at) in lane_samplers(runs, models, codes, expected, clocks).items():
         try:
             spans[pair] = span.scan(samples_at, symbols, clocks[pair])
         except measure.MeasurementError as error:
