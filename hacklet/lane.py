@@ -410,7 +410,7 @@ def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, 
     run_deck(path, folder)
     columns = dict(zip(["time"] + probes, measure.load_columns(folder / "prbs.txt", probes)))
     results = evaluate(columns, sent, vdd, settle)
-    results.update(step_ratios(columns, sent, results["expected"], vdd, settle))
+    results.update(step_ratios(columns, sent, results["expected"], results["instants"], settle))
     return results
 
 
@@ -439,7 +439,7 @@ def decisions(columns, pair, vdd, settle=SETTLE):
 
 def evaluate(columns, sent, vdd, settle=SETTLE):
     time = columns["time"]
-    results = {"bit_errors": 0, "bits_checked": 0, "expected": {}, "clocks": {}, "eyes": {}}
+    results = {"bit_errors": 0, "bits_checked": 0, "expected": {}, "clocks": {}, "instants": {}, "eyes": {}}
     eyes, sweeps = [], []
     offsets = np.arange(-UI, UI + 1e-13, 2e-12)
     for pair in PAIRS:
@@ -450,6 +450,7 @@ def evaluate(columns, sent, vdd, settle=SETTLE):
         expected = np.roll(sent[pair], -alignment.lag)[: len(received)]
         results["expected"][pair] = expected
         results["clocks"][pair] = clocks
+        results["instants"][pair] = instants
         diff = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
         heights = measure.eye_heights(measure.sample(time, diff, instants), expected)
         eyes.append(heights)
@@ -516,7 +517,7 @@ STEP_FIGURES = ("slicer_step_ratio", "pad_step_ratio") + tuple(
     f"{where}_step_ratio_{pair}" for where in ("slicer", "pad") for pair in PAIRS)
 
 
-def step_ratios(columns, sent, expected, vdd, settle=SETTLE):
+def step_ratios(columns, sent, expected, instants, settle=SETTLE):
     """Step ratios of the mean sampled levels at the slicer input and at the pads, each pair's and the worse."""
     from hacklet import steps
 
@@ -526,13 +527,12 @@ def step_ratios(columns, sent, expected, vdd, settle=SETTLE):
     time = columns["time"]
     figures = {}
     for pair in PAIRS:
-        instants, _, _ = decisions(columns, pair, vdd, settle)
         slicer = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
         pad = columns[f"v({pair}_padp)"] - columns[f"v({pair}_padn)"]
         try:
             middles, carried, latency, phase = steps.symbol_middles(time, pad, sent[pair], FIRST_EDGE, UI, settle,
                                                                     prbs.PERIOD, PREAMBLE)
-            sampled = {"slicer": (measure.sample(time, slicer, instants), expected[pair]), "pad": (middles, carried)}
+            sampled = {"slicer": (measure.sample(time, slicer, instants[pair]), expected[pair]), "pad": (middles, carried)}
             for where, (values, levels) in sampled.items():
                 means = steps.level_means(values, levels)
                 figures[f"{where}_step_ratio_{pair}"] = steps.step_ratio(values, levels)

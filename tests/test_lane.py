@@ -221,7 +221,7 @@ def test_step_ratios_keep_the_worse_pair(scale):
     print(f"inner levels scaled by {scale} at the slicer and 0.5 at the pads: ratios 40 / 130 and 50 / 125")
     columns = with_pads(synthetic_run(SENT, eye_scale=scale), inner=0.5)
     results = lane.evaluate(columns, SENT, VDD)
-    figures = lane.step_ratios(columns, SENT, results["expected"], VDD)
+    figures = lane.step_ratios(columns, SENT, results["expected"], results["instants"])
     assert figures["slicer_step_ratio"] == pytest.approx(0.04 / 0.13, abs=1e-3)
     shrunk = lane.PAIRS[scale.index(0.4)]
     assert figures[f"slicer_step_ratio_{shrunk}"] == pytest.approx(0.04 / 0.13, abs=1e-3)
@@ -234,7 +234,7 @@ def test_step_ratios_without_pads_fail():
     columns = synthetic_run(SENT)
     results = lane.evaluate(columns, SENT, VDD)
     with pytest.raises(measure.MeasurementError, match="no column"):
-        lane.step_ratios(columns, SENT, results["expected"], VDD)
+        lane.step_ratios(columns, SENT, results["expected"], results["instants"])
 
 
 def test_fallbacks_are_counted_once_a_deck(monkeypatch, tmp_path, capsys):
