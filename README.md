@@ -24,7 +24,7 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit eacddf5 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 1606 s, set by the lane at ff_cold, and the whole run took 39 minutes (2326 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. All three listed faults were caught (3 of 3, 666 s), and the logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. The commits after it change only documents, plots and reasons in `signoff/pending`.
+The figures below come from the lane, model and driver benches as `signoff run` ran them in CI on a clean clone of commit eacddf5 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the group took 1606 s, set by the lane at ff_cold, and the whole run took 39 minutes (2326 s, against the 30 minutes aimed at) and ended in SIGNOFF OPEN with exit 0. All three listed faults were caught (3 of 3, 666 s), and the logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. CI on a clean clone of commit 6d8365a, which only moves two pieces of the lane's and the model's code to one place each, gave the same figures at every corner, with lane CPU times of 1290, 1092, 1175 and 1744 s on a busier machine, and took 43 minutes (2596 s), again SIGNOFF OPEN with exit 0 and 3 of 3 faults caught. The commits after it change only documents and reasons in `signoff/pending`.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
