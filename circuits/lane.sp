@@ -12,7 +12,7 @@
 + a_q1r a_q2r a_q3r a_q1f a_q2f a_q3f b_q1r b_q2r b_q3r b_q1f b_q2f b_q3f
 + a_slicep a_slicen b_slicep b_slicen ck ckb cm1 cm2
 + a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn
-+ params: delay_trim=2.5
++ params: delay_trim=2.5 wire_tx=1
 
 * transmitter
 Xtx vdd_tx vss_tx ck0 ck90 ck180 ck270 ck4 ck4b iref
@@ -22,7 +22,7 @@ Xtx vdd_tx vss_tx ck0 ck90 ck180 ck270 ck4 ck4b iref
 + a_trim2_3 a_trim2_4 a_trim2_5 a_trim3_0 a_trim3_1 a_trim3_2 a_trim3_3 a_trim3_4 a_trim3_5
 + b_trim1_0 b_trim1_1 b_trim1_2 b_trim1_3 b_trim1_4 b_trim1_5 b_trim2_0 b_trim2_1 b_trim2_2
 + b_trim2_3 b_trim2_4 b_trim2_5 b_trim3_0 b_trim3_1 b_trim3_2 b_trim3_3 b_trim3_4 b_trim3_5
-+ a_padp a_padn b_padp b_padn tx_group
++ a_padp a_padn b_padp b_padn tx_group wire_tx={wire_tx}
 
 * package and board, one ladder a pair
 Xchannela a_padp a_padn a_rxp a_rxn channel_pair

@@ -1,5 +1,7 @@
 * Common-mode clock current switch
-.subckt tx_cm_switch vdd vss c4p c4n nbias ownp ownn partp partn
+.subckt tx_cm_switch vdd vss c4p c4n nbias ownp ownn partp partn wire=1
+
+* wire is local, so a deck can double this block's wire loads alone
 
 * filter the bias locally
 Rbias nbias bias {1k*rfactor}

@@ -2,7 +2,9 @@
 .subckt tx_driver vdd vss t1p t1n t2p t2n t3p t3n
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
 + trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5
-+ nbias padp padn
++ nbias padp padn wire=1
+
+* wire is local, so a deck can double this block's wire loads alone
 
 * filter the bias locally
 * Every tail gate of the three segments hangs here, so the filter keeps their drain kickback

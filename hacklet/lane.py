@@ -123,7 +123,7 @@ def reference_lines(thresholds, common_mode, vdd, ramp=False):
     return text
 
 
-def lane_instance(delay_trim):
+def lane_instance(delay_trim, wire_tx=1.0):
     bits = lambda p: " ".join(f"{p}_msb{i}" for i in range(4)) + " " + " ".join(f"{p}_lsb{i}" for i in range(4))
     trims = lambda p: " ".join(f"{p}_trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
     refs = lambda p: " ".join(f"{p}_ref{k}{e}{s}" for e in "rf" for k in (1, 2, 3) for s in "pn")
@@ -134,7 +134,8 @@ def lane_instance(delay_trim):
             f"+ {refs('a')}\n+ {refs('b')}\n+ {qs('a')} {qs('b')}\n"
             f"+ a_slicep a_slicen b_slicep b_slicen ck ckb cm1 cm2\n"
             f"+ a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn lane"
-            + ("\n" if delay_trim is None else f" delay_trim={delay_trim}\n"))
+            + ("" if delay_trim is None else f" delay_trim={delay_trim}")
+            + ("\n" if wire_tx == 1 else f" wire_tx={wire_tx:g}\n"))
 
 
 # Ways to find the group's operating point, in the order they are tried. At ff_cold the group solves by
@@ -285,7 +286,7 @@ Vrx vdd_rx 0 {{vdd}}
 Iref vdd_tx iref {REFERENCE_CURRENT}
 Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 
-{lane_instance(setup['delay_trim'])}
+{lane_instance(setup['delay_trim'], setup.get('wire_tx', 1.0))}
 {stimulus}
 * operating point: gmin stepping from the bias loops' node sets, then source stepping
 * The inner nodes of a trim stack whose enable is off float, which made the operating point hang at ff_cold,
@@ -487,7 +488,7 @@ def evaluate(columns, sent, vdd, settle=SETTLE):
     return results
 
 
-def setup_for(corner, folder, behavioural, wire, delay_trim):
+def setup_for(corner, folder, behavioural, wire_tx, delay_trim):
     """Header, cells and levels above them, from signoff or from the tree."""
     circuits = spice.ROOT / "circuits"
     header = os.environ.get("SIGNOFF_HEADER")
@@ -508,7 +509,8 @@ def setup_for(corner, folder, behavioural, wire, delay_trim):
     for path in levels:
         if not path.is_file():
             raise spice.SimulationError(f"missing {path}")
-    setup = {"header": header, "netlist": netlist, "levels": levels, "wire": wire, "delay_trim": delay_trim}
+    setup = {"header": header, "netlist": netlist, "levels": levels, "wire": 1.0, "wire_tx": wire_tx,
+             "delay_trim": delay_trim}
     setup["nodesets"] = bias_nodesets(setup, folder)
     return setup
 
@@ -602,7 +604,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--behavioural", default="", help="comma-separated cells taken from circuits/behavioural")
-    parser.add_argument("--wire", type=float, default=1.0)
+    parser.add_argument("--wire-tx", type=float, default=1.0,
+                        help="wire-load factor of tx_driver and tx_cm_switch alone (2 for the doubled-load run)")
     parser.add_argument("--delay-trim", type=float, default=None,
                         help="rx_delay_match trim in place of the design value, for the centring sweep")
     parser.add_argument("--levels-run", action="store_true",
@@ -637,7 +640,7 @@ def main(argv=None):
     try:
         spice.prepare(folder)
         vdd = float(spice.corner(args.corner)["vdd"])
-        setup = setup_for(args.corner, folder, behavioural, args.wire, args.delay_trim)
+        setup = setup_for(args.corner, folder, behavioural, args.wire_tx, args.delay_trim)
         print(f"lane at {args.corner} in {folder}" + (f", behavioural: {','.join(behavioural)}" if behavioural else ""),
               flush=True)
         if args.levels_run:

@@ -298,7 +298,8 @@ def trim_deck(setup, vdd):
         inputs = " ".join(f"t{level}_{k}{s}" for k in (1, 2, 3) for s in "pn")
         drivers += (f"Iref{level} vdd iref{level} {lane.REFERENCE_CURRENT}\n"
                     f"Xbias{level} vdd 0 iref{level} nbias{level} tx_bias\n"
-                    f"Xdriver{level} vdd 0 {inputs}\n+ {trims}\n+ nbias{level} p{level} n{level} tx_driver\n"
+                    f"Xdriver{level} vdd 0 {inputs}\n+ {trims}\n"
+                    f"+ nbias{level} p{level} n{level} tx_driver wire={setup.get('wire_tx', 1.0):g}\n"
                     f"Xodt{level} vdd p{level} n{level} tx_odt\n"
                     f"Rfar{level}p vdd p{level} {{{FAR_END_OHMS}*rfactor}}\n"
                     f"Rfar{level}n vdd n{level} {{{FAR_END_OHMS}*rfactor}}\n")
