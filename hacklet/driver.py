@@ -188,7 +188,7 @@ def bias_nodesets(setup, folder):
     return [f".nodeset v({name})={table[name][0]:.6f}" for name in names]
 
 
-def deck_text(setup, vdd, control, ramp=RAMPS[0], nodesets=()):
+def deck_text(setup, vdd, control, ramp=RAMPS[0], nodesets=(), wire=1):
     trims = " ".join(f"trim{s}_{b}" for s in range(1, SEGMENTS + 1) for b in range(6))
     lines = [
         "* driver trim sweep",
@@ -207,7 +207,7 @@ def deck_text(setup, vdd, control, ramp=RAMPS[0], nodesets=()):
         "",
         "* driver, bias and termination",
         "Xbias vdd 0 iref nbias tx_bias",
-        f"Xdriver vdd 0 t1p t1n t2p t2n t3p t3n {trims} nbias padp padn tx_driver",
+        f"Xdriver vdd 0 t1p t1n t2p t2n t3p t3n {trims} nbias padp padn tx_driver wire={wire:g}",
         "Xodt vdd padp padn tx_odt",
         "",
         "* bench load",
@@ -341,14 +341,14 @@ def setup_for(corner, folder):
     return {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "devices": devices}
 
 
-def run_sweep(name, setup, vdd, control_for, folder):
+def run_sweep(name, setup, vdd, control_for, folder, wire=1):
     """Run one sweep deck, again with finer steps and the bias node sets if the sweep loses convergence."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     for attempt, ramp in enumerate(RAMPS):
         # node sets cost CPU time at every point of a sweep, not only the first, so only a second try has them
         nodesets = setup["nodesets"] if attempt else ()
-        path.write_text(deck_text(setup, vdd, control_for(ramp), ramp, nodesets))
+        path.write_text(deck_text(setup, vdd, control_for(ramp), ramp, nodesets, wire))
         try:
             return spice.run(path, folder)
         except spice.SimulationError:
@@ -427,6 +427,13 @@ def main(argv=None):
         print(f"nominal steps at code {MIDSCALE}: " + ", ".join(f"{1e3 * s:.2f}" for s in nominal_steps) + " mV",
               flush=True)
 
+        # again with the driver's wire loads doubled
+        # A DC sweep does not see capacitance, so these shifts only show that the doubled loads change nothing else.
+        run_sweep("nominal_wire2", setup, vdd,
+                  lambda ramp: clear + sweep_lines("nominal_wire2", [MIDSCALE] * SEGMENTS, ramp), folder, wire=2)
+        doubled_steps = steps_of(parse_points(folder / "points_nominal_wire2.txt", 1)[0])
+        print("nominal steps at wire 2: " + ", ".join(f"{1e3 * s:.2f}" for s in doubled_steps) + " mV", flush=True)
+
         # sweep every code with each seed
         steps = []
         for seed in seeds:
@@ -440,6 +447,7 @@ def main(argv=None):
         steps = np.array(steps)
         figures = {
             "nominal_step_mv": 1e3 * nominal,
+            "wire_nominal_step_shift_mv": 1e3 * (float(np.mean(doubled_steps)) - nominal),
             "trim_step_pct": trim_step_pct(steps, nominal),
             "trim_range_pct": trim_range_pct(steps, nominal),
         }
@@ -455,18 +463,27 @@ def main(argv=None):
             codes = train_seeds(pair_models(steps), folder)
             offsets = [mismatch_lines(setup["devices"], seed) for seed in seeds]
 
-            def trained_control(ramp):
-                control = []
-                for seed, seed_offsets, seed_codes in zip(seeds, offsets, codes):
-                    control += seed_offsets + sweep_lines(f"trained{seed}", seed_codes, ramp)
+            def trained_control(tag):
+                def control(ramp):
+                    lines = []
+                    for seed, seed_offsets, seed_codes in zip(seeds, offsets, codes):
+                        lines += seed_offsets + sweep_lines(f"{tag}{seed}", seed_codes, ramp)
+                    return lines
                 return control
 
-            run_sweep("trained", setup, vdd, trained_control, folder)
+            run_sweep("trained", setup, vdd, trained_control("trained"), folder)
             levels = np.array([parse_points(folder / f"points_trained{seed}.txt", 1)[0] for seed in seeds])
             for seed, seed_codes, row in zip(seeds, codes, levels):
                 print(f"seed {seed}: codes {seed_codes}, steps "
                       + ", ".join(f"{1e3 * s:.2f}" for s in steps_of(row)) + " mV", flush=True)
-            print(f"level_ratio = {level_ratio(levels):.4f}")
+            ratio = level_ratio(levels)
+            print(f"level_ratio = {ratio:.4f}", flush=True)
+
+            # the same codes with the driver's wire loads doubled
+            run_sweep("trained_wire2", setup, vdd, trained_control("trained_wire2_"), folder, wire=2)
+            doubled = np.array([parse_points(folder / f"points_trained_wire2_{seed}.txt", 1)[0] for seed in seeds])
+            print(f"level_ratio_wire2 = {level_ratio(doubled):.4f}")
+            print(f"wire_level_ratio_shift = {level_ratio(doubled) - ratio:.4f}")
         print_fallbacks(setup)
     except (spice.SimulationError, ValueError, RuntimeError, ImportError, OSError) as error:
         print(f"driver bench FAILED: {error}", file=sys.stderr)
