@@ -586,6 +586,7 @@ def trained_way(setup, corner, vdd, folder):
     results["model_eye_error_pct"] = 100 * abs(predicted - results["eye_min_mv"]) / results["eye_min_mv"]
     analysis = model.run_model(runs, folder / "model", codes, thresholds)[0]
     results["model_timing_margin_ui"] = analysis.timing_margin / UI
+    results["model_wire_term_ps"] = analysis.wire_term * 1e12
 
     # compare the model's timing span with the lane's
     try:
@@ -659,7 +660,8 @@ def main(argv=None):
     for name in ("bit_errors", "bits_checked"):
         print(f"{name} = {results[name]}")
     for name in ("eye_min_mv", "eye_centre_offset_ps", "eye_centre_mv", "duty_min_pct", "duty_max_pct",
-                 "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui"):
+                 "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui",
+                 "model_wire_term_ps"):
         if name in results:
             print(f"{name} = {results[name]:.4g}")
     for name, value in results.get("span_figures", {}).items():

@@ -1,6 +1,7 @@
 """Peak-distortion model of the PAM4 eyes"""
 
 import argparse
+import dataclasses
 import os
 import sys
 from dataclasses import dataclass
@@ -20,7 +21,6 @@ Q = float(norm.isf(TARGET_BER))
 RANDOM_JITTER = 1e-12
 SLICER_NOISE = 1e-3
 DUTY_LIMIT = 0.03 * PERIOD
-WIRE_ALLOWANCE = 2e-12
 SCAN_STEP = 0.25e-12
 CODE_VOLTS = 1e-3
 SLICERS = 6
@@ -119,14 +119,21 @@ class Analysis:
     worse_sign: int
     spread: float
     heights: np.ndarray
+    wire_term: float
+    doubled: "Analysis" = None
 
     @property
     def worst(self):
         return min(self.slicers, key=lambda slicer: slicer.margin)
 
     @property
+    def open_margin(self):
+        """Timing margin before the wire term."""
+        return self.worst.margin - self.spread / 2
+
+    @property
     def timing_margin(self):
-        return self.worst.margin - self.spread / 2 - WIRE_ALLOWANCE
+        return self.open_margin - self.wire_term
 
     @property
     def eye_min(self):
@@ -207,7 +214,7 @@ def window_edges(taus, clearance, instant):
     return float(edges[0]), float(edges[1])
 
 
-def analyse(pairs, sampling, thresholds):
+def analyse(pairs, sampling, thresholds, wire_term):
     """Timing margin of every slicer, the falling-edge instants moved either way by the duty shift."""
     shift = max(DUTY_LIMIT, sampling.duty_error)
     slicers = []
@@ -228,7 +235,34 @@ def analyse(pairs, sampling, thresholds):
     kept = [s for s in slicers if s.sign in (0, worse)]
     heights = np.min([eye_heights(sampling.on_edge(pulses, pair, edge), tau) for pair, pulses in pairs.items()
                       for edge, tau in (("r", sampling.rising), ("f", sampling.falling))], axis=0)
-    return Analysis(kept, shift, worse, sampling.spread, heights)
+    return Analysis(kept, shift, worse, sampling.spread, heights, wire_term)
+
+
+def at_wire2(pairs, sampling, shift):
+    """Pulses and sampling instants moved and scaled as the wire runs found from wire 1 to wire 2."""
+    moved = {}
+    for pair, pulses in pairs.items():
+        if pair not in shift.delays:
+            raise measure.MeasurementError(f"no wire shift for pair {pair}")
+        segments = [gain * np.interp(pulses.time - delay, pulses.time, segment)
+                    for segment, delay, gain in zip(pulses.segments, shift.delays[pair], shift.gains[pair])]
+        moved[pair] = Pulses(pulses.time, segments)
+    return moved, dataclasses.replace(sampling, rising=sampling.rising + shift.clock,
+                                      falling=sampling.falling + shift.clock)
+
+
+def centre_shift(before, after):
+    """Largest move of an eye's centre against its sampling instant, slicer by slicer, from before to after.
+
+    Only slicers whose window is open in both count, because a closed window has no centre.
+    """
+    centres = lambda analysis: {(s.pair, s.index, s.sign): (s.left + s.right) / 2 - s.instant
+                                for s in analysis.slicers if s.right > s.left}
+    first, second = centres(before), centres(after)
+    shifts = [second[key] - first[key] for key in first if key in second]
+    if not shifts:
+        raise measure.MeasurementError("no slicer has an open window at both wire loads")
+    return float(max(shifts, key=abs))
 
 
 def bathtub(analysis, offsets):
@@ -356,7 +390,10 @@ def report(analysis, sampling, runs, pairs, codes, stream_min):
     print(f"worst slicer: pair {worst.pair}, slicer {worst.index}, threshold {worst.threshold * 1e3:.0f} mV, "
           f"window {(worst.left - worst.instant) * 1e12:+.1f} to {(worst.right - worst.instant) * 1e12:+.1f} ps "
           f"about its instant", flush=True)
-    print("wire allowance: a budget figure of 2 ps, held until the wire = 2 runs exist", flush=True)
+    doubled = analysis.doubled
+    print(f"wire 2: worst slicer pair {doubled.worst.pair}, slicer {doubled.worst.index}, window "
+          f"{(doubled.worst.left - doubled.worst.instant) * 1e12:+.1f} to "
+          f"{(doubled.worst.right - doubled.worst.instant) * 1e12:+.1f} ps about its instant", flush=True)
     figures = {
         "timing_margin_ui": analysis.timing_margin / UI,
         "timing_margin_ps": analysis.timing_margin * 1e12,
@@ -366,7 +403,14 @@ def report(analysis, sampling, runs, pairs, codes, stream_min):
         "duty_error_ps": sampling.duty_error * 1e12,
         "centring_error_ps": analysis.centring_error * 1e12,
         "clock_spread_ps": analysis.spread * 1e12,
-        "wire_allowance_ps": WIRE_ALLOWANCE * 1e12,
+        "wire_term_ps": analysis.wire_term * 1e12,
+        "wire_clock_shift_ps": runs.wire.clock * 1e12,
+        "wire_data_shift_ps": float(np.mean(list(runs.wire.delays.values()))) * 1e12,
+        "wire_pulse_gain_min": float(np.min(list(runs.wire.gains.values()))),
+        "wire_eye_min_mv": doubled.eye_min * 1e3,
+        "wire_eye_min_shift_mv": (doubled.eye_min - analysis.eye_min) * 1e3,
+        "wire_timing_margin_ui": doubled.open_margin / UI,
+        "wire_timing_margin_shift_ui": (doubled.open_margin - analysis.open_margin) / UI,
     }
     for eye in range(3):
         figures[f"eye_height_{eye + 1}_mv"] = analysis.heights[eye] * 1e3
@@ -470,7 +514,13 @@ def run_model(runs, folder, codes=None, thresholds=None):
     for pair in pairs:
         print(f"pair {pair}: codes {np.asarray(codes[pair]).tolist()}, "
               f"thresholds {np.round(np.asarray(thresholds[pair]) * 1e3).tolist()} mV", flush=True)
-    analysis = analyse(pairs, sampling, thresholds)
+    if runs.wire is None:
+        raise measure.MeasurementError("no wire runs, so no wire term")
+
+    # analyse at wire 2 first, whose pulses and instants carry the shift themselves
+    doubled = analyse(*at_wire2(pairs, sampling, runs.wire), thresholds, 0.0)
+    analysis = analyse(pairs, sampling, thresholds, 0.0)
+    analysis = dataclasses.replace(analysis, wire_term=abs(centre_shift(analysis, doubled)), doubled=doubled)
     stream_min = predicted_worst_eye(pairs, symbols, sampling)
 
     # keep the bathtub for the plot

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from hacklet import lane, measure, spice
+from hacklet import wire as wire_runs
 
 UI = lane.UI
 PERIOD = 2 * UI
@@ -86,6 +87,7 @@ class TransistorRuns:
     clock: ClockRuns
     trim_ratio: np.ndarray
     cpu_seconds: float = 0.0
+    wire: wire_runs.WireShift = None
 
     @property
     def slicer_common_mode(self):
@@ -453,4 +455,5 @@ def run_with(setup, corner, folder):
         found.settled = settled[pair]["slicer"]
         found.settled_pad = settled[pair]["pad"]
     compare_levels(pairs)
-    return TransistorRuns(corner, pairs, clock, trim_ratio, lane.cpu_children() - start)
+    shift = wire_runs.run(setup, vdd, folder)
+    return TransistorRuns(corner, pairs, clock, trim_ratio, lane.cpu_children() - start, shift)

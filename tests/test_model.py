@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hacklet import measure, model
+from hacklet import measure, model, wire
 from hacklet.link import PairModel
 
 CASES = Path(__file__).parent / "cases"
@@ -68,7 +68,7 @@ def test_closed_eye_has_no_window():
     print("a threshold outside the eye finds no window and a negative margin")
     pulses = triangle()
     assert model.open_window(pulses, 2, 0.149, PEAK) is None
-    analysis = model.analyse({"a": pulses}, model.Sampling(PEAK, PEAK), {"a": [-0.1, 0.0, 0.149, -0.1, 0.0, 0.1]})
+    analysis = model.analyse({"a": pulses}, model.Sampling(PEAK, PEAK), {"a": [-0.1, 0.0, 0.149, -0.1, 0.0, 0.1]}, 0.0)
     assert analysis.timing_margin < -100 * PS
 
 
@@ -78,7 +78,7 @@ def test_bathtub_of_the_worst_slicers():
     # reaches 1e-12 at 7.034 ps inside it, so the worst of them is below 1e-12 from -14.87 to -0.63 ps.
     print("the bathtub 4 ps late is below 1e-12 from -14.87 to -0.63 ps")
     thresholds = {"a": [-0.1, 0.0, 0.1, -0.1, 0.0, 0.1]}
-    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK + 4 * PS, PEAK + 4 * PS), thresholds)
+    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK + 4 * PS, PEAK + 4 * PS), thresholds, 0.0)
     offsets = np.arange(-40, 40.01, 0.01) * PS
     rates = model.bathtub(analysis, offsets)
     inside = offsets[rates <= 1e-12]
@@ -98,12 +98,12 @@ def test_trained_thresholds_of_the_triangle():
 @pytest.mark.parametrize("early, sign", [(4 * PS, 1), (-4 * PS, -1)])
 def test_duty_shift_picks_the_worse_sign(early, sign):
     # Sampled 4 ps off the peak, the falling-edge instant moved 7.5 ps away from the peak lands 11.5 ps off it.
-    # The top eye then reaches 17.90 - 11.5 = 6.40 ps, minus 7.034 ps of jitter and the 2 ps wire allowance,
+    # The top eye then reaches 17.90 - 11.5 = 6.40 ps, minus 7.034 ps of jitter and a 2 ps wire term,
     # a margin of -2.634 ps. Moved towards the peak it would land 3.5 ps off, 14.40 ps from the edge.
     print(f"sampling {early / PS:+.0f} ps from the peak: the duty shift is worse with sign {sign:+d}")
     thresholds = {"a": [-0.1, 0.0, 0.1, -0.1, 0.0, 0.1]}
     sampling = model.Sampling(PEAK + early, PEAK + early)
-    analysis = model.analyse({"a": triangle()}, sampling, thresholds)
+    analysis = model.analyse({"a": triangle()}, sampling, thresholds, 2 * PS)
     assert analysis.duty_shift == pytest.approx(7.5 * PS)
     assert analysis.worse_sign == sign
     assert analysis.worst.index in (3, 5)
@@ -114,7 +114,7 @@ def test_duty_shift_picks_the_worse_sign(early, sign):
 def test_measured_duty_error_replaces_the_limit_when_larger():
     print("a measured duty error of 10 ps sets the shift instead of 7.5 ps")
     thresholds = {"a": [-0.1, 0.0, 0.1, -0.1, 0.0, 0.1]}
-    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK, PEAK - 10 * PS), thresholds)
+    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK, PEAK - 10 * PS), thresholds, 2 * PS)
     assert analysis.duty_shift == pytest.approx(10 * PS)
 
     # the top eye reaches 17.90 - 10 ps, less 7.034 ps of jitter and 2 ps of wire
@@ -122,7 +122,7 @@ def test_measured_duty_error_replaces_the_limit_when_larger():
 
     # a worst cycle of 54 % duty is 10 ps of the 250 ps period
     excursion = model.Sampling(PEAK, PEAK, 0.0, None, 0.04 * model.PERIOD)
-    assert model.analyse({"a": triangle()}, excursion, thresholds).duty_shift == pytest.approx(10 * PS)
+    assert model.analyse({"a": triangle()}, excursion, thresholds, 0.0).duty_shift == pytest.approx(10 * PS)
 
 
 @pytest.mark.parametrize("small", ["a", "b"])
@@ -130,7 +130,7 @@ def test_worst_pair_in_both_orders(small):
     print(f"pair {small} has the smaller segment 3 and holds the worst slicer")
     pairs = {p: triangle((1.0, 1.0, 0.9) if p == small else (1.0, 1.0, 1.0)) for p in "ab"}
     thresholds = {"a": [-0.1, 0.0, 0.1] * 2, "b": [-0.1, 0.0, 0.1] * 2}
-    analysis = model.analyse(pairs, model.Sampling(PEAK, PEAK), thresholds)
+    analysis = model.analyse(pairs, model.Sampling(PEAK, PEAK), thresholds, 0.0)
     assert analysis.worst.pair == small
     assert analysis.heights[2] == pytest.approx(0.09, abs=1e-9)
 
@@ -141,7 +141,7 @@ def test_eye_min_in_both_orders(gains, worst):
     print(f"segment gains {gains}: eye {worst + 1} sets the worst eye, 80 mV")
     pairs = {"a": triangle(gains), "b": triangle()}
     thresholds = {"a": [-0.1, 0.0, 0.1] * 2, "b": [-0.1, 0.0, 0.1] * 2}
-    analysis = model.analyse(pairs, model.Sampling(PEAK, PEAK), thresholds)
+    analysis = model.analyse(pairs, model.Sampling(PEAK, PEAK), thresholds, 0.0)
     assert int(np.argmin(analysis.heights)) == worst
     assert analysis.eye_min == pytest.approx(0.08, abs=1e-9)
 
@@ -196,14 +196,15 @@ def test_runs_without_settled_levels_fail():
         model.pair_models(runs)
 
 
-def fake_runs(pulses):
+def fake_runs(pulses, shift=None):
     from hacklet import pulses as transistor
     # The staircase reads its top step 30 % short, as a receiver that has not settled would.
     pair = transistor.PairRuns(pulses.time, pulses.segments, np.array([-0.15, -0.05, 0.05, 0.12]), 0.5e-9,
                                np.zeros(3), settled=np.array([-0.15, -0.05, 0.05, 0.15]))
     ratio = np.tile((0.84 + 0.005 * np.arange(64)) / 1.0, (3, 1))
     clock = transistor.ClockRuns(np.full(4, PEAK % model.UI), np.full(4, PEAK % model.UI), np.full(4, 50.0), 0.0)
-    return transistor.TransistorRuns("tt", {"a": pair, "b": pair}, clock, ratio)
+    shift = shift or wire.WireShift({p: np.zeros(3) for p in "ab"}, {p: np.ones(3) for p in "ab"}, 0.0, 0.0)
+    return transistor.TransistorRuns("tt", {"a": pair, "b": pair}, clock, ratio, wire=shift)
 
 
 def test_sampling_reduced_to_the_peak():
@@ -383,7 +384,7 @@ def test_ripple_gain_scales_its_own_edge(gains, scaled):
     expected = np.array([-0.1, 0.0, 0.1] * 2)
     expected[scaled] *= 0.9
     assert found == pytest.approx(expected, abs=1e-9)
-    analysis = model.analyse({"a": triangle()}, sampling, {"a": found})
+    analysis = model.analyse({"a": triangle()}, sampling, {"a": found}, 0.0)
     assert analysis.heights == pytest.approx([0.09] * 3, abs=1e-9)
 
     # The stream eye pools both edges, as the lane's does, so the outer eyes span 135 - 50 = 85 mV.
@@ -395,7 +396,7 @@ def test_centring_error_sign(late):
     # The triangle's eyes are centred on its peak, so sampling 4 ps late leaves the eye centre 4 ps before the instant.
     print(f"sampling {late / PS:+.0f} ps off the peak gives a centring error of {-late / PS:+.0f} ps")
     thresholds = {"a": [-0.1, 0.0, 0.1] * 2}
-    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK + late, PEAK + late), thresholds)
+    analysis = model.analyse({"a": triangle()}, model.Sampling(PEAK + late, PEAK + late), thresholds, 0.0)
     assert analysis.centring_error == pytest.approx(-late, abs=0.02 * PS)
 
 
@@ -529,3 +530,63 @@ def test_settled_deck_holds_the_clocks_and_sweeps_the_symbol():
                                     {"u": lambda x: float(x > 0)})
     for level, expected in enumerate([(0, 0), (0, 1), (1, 1), (1, 0)]):
         assert (bits("Bmsb", level), bits("Blsb", level)) == expected
+
+
+def windows(moves, closed=()):
+    """An analysis whose slicers' windows are +/- 20 ps about the peak, each moved by its own amount."""
+    slicers = [model.Slicer(pair, 0, 0, PEAK, 0.0, PEAK - 20 * PS + move, PEAK + 20 * PS + move)
+               for pair, move in zip("ab", moves)]
+    for index in closed:
+        slicers[index].left, slicers[index].right = PEAK + model.UI, PEAK - model.UI
+    return model.Analysis(slicers, 0.0, 1, 0.0, np.full(3, 0.1), 0.0)
+
+
+@pytest.mark.parametrize("moves", [(1 * PS, -3 * PS), (-3 * PS, 1 * PS)])
+def test_centre_shift_keeps_the_largest_move(moves):
+    print(f"eye centres moved {moves[0] / PS:+.0f} and {moves[1] / PS:+.0f} ps: the shift is -3 ps")
+    assert model.centre_shift(windows((0.0, 0.0)), windows(moves)) == pytest.approx(-3 * PS)
+
+
+def test_centre_shift_leaves_closed_windows_out():
+    print("a window closed at wire 2 has no centre, so the other slicer's 1 ps move is the shift")
+    assert model.centre_shift(windows((0.0, 0.0)), windows((1 * PS, -3 * PS), closed=[1])) == pytest.approx(1 * PS)
+    with pytest.raises(measure.MeasurementError, match="open window"):
+        model.centre_shift(windows((0.0, 0.0)), windows((1 * PS, -3 * PS), closed=[0, 1]))
+
+
+@pytest.mark.parametrize("data, clock", [(3 * PS, 1 * PS), (1 * PS, 3 * PS)])
+def test_wire_term_from_the_shift(tmp_path, data, clock):
+    # Pulses 3 ps later sampled 1 ps later put every eye's centre 2 ps later against its instant, and
+    # the other way round 2 ps earlier. The term is 2 ps either way and comes off the timing margin.
+    print(f"pulses {data / PS:.0f} ps later and instants {clock / PS:.0f} ps later give a wire term of 2 ps")
+    shift = wire.WireShift({p: np.full(3, data) for p in "ab"}, {p: np.ones(3) for p in "ab"}, clock, clock)
+    analysis = model.run_model(fake_runs(triangle(), shift), tmp_path)[0]
+    assert analysis.wire_term == pytest.approx(2 * PS, abs=0.05 * PS)
+    assert analysis.timing_margin == pytest.approx(analysis.open_margin - analysis.wire_term)
+    assert model.centre_shift(analysis, analysis.doubled) == pytest.approx(data - clock, abs=0.05 * PS)
+
+
+def test_wire_gain_scales_the_eye(tmp_path):
+    # At the peak each eye is one segment's main cursor, 100 mV, so pulses at 0.9 leave 90 mV.
+    print("pulses scaled by 0.9 at wire 2 leave a worst eye of 90 mV against 100 mV")
+    shift = wire.WireShift({p: np.zeros(3) for p in "ab"}, {"a": np.ones(3), "b": np.array([1.0, 0.9, 1.0])},
+                           0.0, 0.0)
+    analysis = model.run_model(fake_runs(triangle(), shift), tmp_path)[0]
+    assert analysis.eye_min == pytest.approx(0.1, abs=1e-9)
+    assert analysis.doubled.eye_min == pytest.approx(0.09, abs=1e-9)
+    assert int(np.argmin(analysis.doubled.heights)) == 1
+
+
+def test_run_model_without_wire_runs_fails(tmp_path):
+    print("runs without the wire runs give no wire term and fail")
+    runs = fake_runs(triangle())
+    runs.wire = None
+    with pytest.raises(measure.MeasurementError, match="wire"):
+        model.run_model(runs, tmp_path)
+
+
+def test_wire_shift_for_a_missing_pair_fails():
+    print("a wire shift without pair b fails")
+    shift = wire.WireShift({"a": np.zeros(3)}, {"a": np.ones(3)}, 0.0, 0.0)
+    with pytest.raises(measure.MeasurementError, match="pair b"):
+        model.at_wire2({"a": triangle(), "b": triangle()}, model.Sampling(PEAK, PEAK), shift)
