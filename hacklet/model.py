@@ -517,7 +517,7 @@ def run_model(runs, folder, codes=None, thresholds=None):
     if runs.wire is None:
         raise measure.MeasurementError("no wire runs, so no wire term")
 
-    # analyse at wire 2 first, whose pulses and instants carry the shift themselves
+    # analyse at both loads; no term comes off wire 2, whose pulses and instants carry the shift themselves
     doubled = analyse(*at_wire2(pairs, sampling, runs.wire), thresholds, 0.0)
     analysis = analyse(pairs, sampling, thresholds, 0.0)
     analysis = dataclasses.replace(analysis, wire_term=abs(centre_shift(analysis, doubled)), doubled=doubled)

@@ -14,8 +14,8 @@ LOADS = (1, 2)
 # wire runs: level 0, which the mux gives from its operating point, then 1, 2 and 3, each held STEP_SYMBOLS
 # The shift is read by comparing the two runs, so the steps need not settle, and the clock's crossings
 # are read once the clock has reached the receiver and its AC coupling has mostly settled.
-FIRST_STEP_SYMBOL = 1
-STEP_SYMBOLS = 3
+FIRST_STEP_SYMBOL = 0
+STEP_SYMBOLS = 2
 LATENCY_ALLOWANCE = 1.3e-9
 CLOCK_SETTLE = 1.2e-9
 
@@ -24,7 +24,7 @@ CLOCK_SETTLE = 1.2e-9
 NEWTON_START = ".option rshunt=1e10"
 
 # fit of each pulse at wire 2 to the pulse at wire 1, moved and scaled
-WINDOW = (-0.75 * UI, 2.5 * UI)
+WINDOW = (-0.75 * UI, 1.5 * UI)
 FIT_GRID = 0.1e-12
 LARGEST_SHIFT = 15e-12
 
