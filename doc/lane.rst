@@ -8,7 +8,7 @@ How it measures
 
 The bench runs four stages at its corner, and prints each as it starts.
 
-1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, a DC sweep of the whole group through levels 0 to 3 (the settled run), and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. The steps that training trims are the settled run's, scaled to each code by the trim sweep. ``hacklet/model.py`` holds the model's equations.
+1. The model's transistor runs (``hacklet/pulses.py``): a DC sweep of the driver's trim codes, a DC sweep of the whole group through levels 0 to 3 (the settled run), and a 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group, which gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty, and the two wire runs (see Doubled wire loads). The steps that training trims are the settled run's, scaled to each code by the trim sweep. ``hacklet/model.py`` holds the model's equations.
 2. Training: the real RTL (``rtl/``) in Icarus under cocotb, at full width, around the two pairs' models (``hacklet/training.py``). It prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, with the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors: the model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge the lane used, against the lane's.
@@ -52,8 +52,10 @@ From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is
      - The larger over the two pairs of the distance between the lane's and the model's span centres, and of their width difference in % of the lane's width.
    * - ``model_timing_margin_ui``
      - The model's timing margin at an estimated 1e-12 at the trained codes and thresholds (1 ps rms jitter and 1 mV rms noise assumed). It is printed only; the ``timing_margin`` row is the model bench's.
+   * - ``model_wire_term_ps``
+     - The wire term that the model takes off that margin, from the wire runs (see Doubled wire loads).
    * - ``deck_fallbacks``
-     - How many decks of the run (the staircase and the PRBS run) needed a later way of finding the operating point or the 2 ps step. Each of them is named in a ``fell back:`` line above it. The model bench prints the same figure for its staircase.
+     - How many decks of the run (the staircase, the wire runs and the PRBS run) needed a later way of finding the operating point or the 2 ps step. Each of them is named in a ``fell back:`` line above it. The model bench prints the same figure for its own decks.
    * - ``cpu_seconds``
      - CPU time of the bench and of every simulator it ran.
 
@@ -349,3 +351,71 @@ Training trims the settled steps of the settled run. The staircase read its top 
 The receiver compresses the outer levels. At DC the outer steps at the slicer input are 0.897 of the middle one at tt, 0.892 at ss_hot, 0.969 at ss_cold and 0.930 at ff_cold (the settled run alone at ss_cold and ff_cold), while the channel passes the pad steps within 0.3 %. At ss_hot most of it is at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, and training cuts segment 2 by about 11 %. The pads then carry the receiver's compression, and segment 2 falls below code 16.
 
 In the PRBS run the outer symbols swing less on average than a held level, so the samples see less compression than the settled run: the slicer's step per pad step is 0.92 to 0.94 of the middle one at ss_hot. The middle step then ends 2 to 5 % below the outer ones at the slicer. The staircase's pulses compress like held levels, with main cursors of the outer segments 0.89 to 0.905 of the middle one at ss_hot.
+
+Doubled wire loads
+------------------
+
+No analog block is drawn, so the layout step of the design is a rerun with every local wire load of ``tx_driver`` and ``tx_cm_switch`` doubled (``wire_tx = 2``) and every other block at 1. The model's transistor runs end with two such runs, the wire runs (``hacklet/wire.py``), at ``wire_tx`` 1 and 2. Each holds the transmitter group, both channel ladders and the front end of the receiver (``rx_bias``, both terminations, both ``rx_data_buffer`` stages and ``rx_clock_buffer``), which loads the channel and the common modes as in the lane. The stages behind the front end are the same at both loads, so a shift at the receiver's inputs and at the clock buffer's outputs is the shift at the slicers. Both pairs carry levels 0, 1, 2 and 3, from the first slot on and two symbols each, and each run is 1.9 ns long. Level 0 is also what the mux gives from its operating point, so the receiver sees no start-up step.
+
+Capacitance does not change the operating point, so it is found once, by gmin stepping as in the lane, and both runs start plain Newton from a node set on every node. That takes about 5 iterations, where gmin stepping took about 1500 (33 CPU seconds at tt) in each run.
+
+Each segment's pulse at the receiver's input (the waveform less itself one UI earlier, from 0.75 UI before its step to 1.5 UI after it) at wire 2 is fitted by least squares as the pulse at wire 1 moved in time and scaled. The clock buffer's crossings are matched one to one from 1.2 ns on. The model then moves and scales each staircase pulse at the slicer by its segment's figures, moves both sampling instants by the mean move of the rising and falling crossings (the duty loop takes out a change of duty), and analyses the eyes again at the same codes, thresholds and phase. The wire term is the largest move of an eye's centre against its sampling instant, over the slicers whose window is open at both loads. It comes off the timing margin, in place of the 2 ps that the budget allowed before the wire runs existed. The model bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``wire_term_ps``
+     - The wire term taken off ``timing_margin_ui``.
+   * - ``wire_data_shift_ps``, ``wire_clock_shift_ps``
+     - Mean move of the segments' pulses and of the sampling instants from wire 1 to wire 2 (later is positive).
+   * - ``wire_pulse_gain_min``
+     - Smallest scale of a segment's pulse at wire 2 against wire 1.
+   * - ``wire_eye_min_mv``, ``wire_eye_min_shift_mv``
+     - The worst eye at wire 2, and it less ``eye_min_mv``.
+   * - ``wire_timing_margin_ui``, ``wire_timing_margin_shift_ui``
+     - The timing margin at wire 2, whose pulses and instants carry the shift themselves, so no wire term comes off it, and it less the margin at wire 1 before the wire term.
+
+The driver bench runs its nominal sweep and its sweep at the trained codes again with ``wire = 2`` on the driver, and prints ``level_ratio_wire2``, ``wire_level_ratio_shift`` and ``wire_nominal_step_shift_mv``. Both are DC sweeps, which capacitance does not change, so these figures only show that nothing else in the deck moved.
+
+The model bench gave the figures below at tt and ss_hot (schematic, commit 665a10c, outside CI, on a shared machine). The margins before the wire runs are those of the same bench with the 2 ps allowance, at tt on commit 5ce239c and at ss_hot in the CI of 6d8365a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - ``timing_margin_ui`` with the 2 ps allowance
+     - -0.02333
+     - 0.08823
+   * - ``timing_margin_ui`` with the wire term
+     - -0.007555
+     - 0.1039
+   * - ``wire_term_ps``
+     - 0.0279
+     - 0.0429
+   * - ``wire_data_shift_ps``
+     - 0.038
+     - 0.0559
+   * - ``wire_clock_shift_ps``
+     - 0.0116
+     - 0.0145
+   * - ``wire_pulse_gain_min``
+     - 1.0000
+     - 0.99996
+   * - ``eye_min_mv``, ``wire_eye_min_mv``
+     - 52.78, 52.79
+     - 49.06, 49.06
+   * - ``wire_eye_min_shift_mv``
+     - 0.0074
+     - 0.0036
+   * - ``wire_timing_margin_shift_ui``
+     - -0.00023
+     - -0.00034
+   * - CPU seconds of the wire runs (operating point and both runs)
+     - 143
+     - 161
+
+Each local net carries 0.15 fF, so doubling it adds 0.15 fF to nets that already hold several femtofarads of device capacitance, and the pads hold 150 fF. The three segments of a pair move alike within 0.002 ps. A run at ``wire_tx = 5`` (four times the added load) at tt, with levels held three symbols, moved the pulses 0.149 to 0.157 ps and the clock 0.045 ps, four times the figures at wire 2, so the fit resolves the shift and not the simulator's step noise. The driver bench at tt (16 seeds) printed a level ratio of 0.9959 at both loads, and a shift of 0 in the nominal step.
