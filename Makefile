@@ -5,8 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
-.PHONY: all venv test lane lane-old logic model driver bathtub training-trace lane-behavioural blocks channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver bathtub training-trace lane-behavioural blocks crossed channel plots signoff ci clean
 
 all: venv test
 
@@ -44,6 +45,9 @@ lane-behavioural: venv
 
 blocks: venv
 	@for deck in $(BLOCK_BENCHES); do $(PY) -m hacklet.block $$deck --corner $(CORNER) || exit 1; done
+
+crossed: venv
+	$(PY) -m hacklet.crossed $(CROSSED_BENCHES)
 
 channel: venv
 	$(PY) -m hacklet.channel --plot

@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hacklet.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossed_corners.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # Lines that mean a run did not finish, even where ngspice exits with 0
@@ -43,10 +44,14 @@ def pdk_root():
     return kit
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
+def corner_table(path):
+    with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corners():
+    return corner_table(LIMITS)
 
 
 def corner(name):
@@ -56,8 +61,24 @@ def corner(name):
     return table[name]
 
 
+def crossings():
+    return corner_table(CROSSINGS)
+
+
+def setting(name):
+    """A locked corner or a crossed corner of the block benches, by name."""
+    locked = corners()
+    if name in locked:
+        return locked[name]
+    crossed = crossings()
+    if name in crossed:
+        return crossed[name]
+    raise SimulationError(f"unknown corner {name!r}; the limits give {sorted(locked)} "
+                          f"and the crossed corners {sorted(crossed)}")
+
+
 def header_text(name):
-    entry = corner(name)
+    entry = setting(name)
     models = pdk_root() / "models" / "ngspice" / MODEL_FILES[entry["process"]]
     lines = [f"* {name}", f".include {models}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]

@@ -46,3 +46,41 @@ def test_unknown_corner_fails():
     print("a corner that the limits do not name must fail")
     with pytest.raises(spice.SimulationError):
         spice.corner("nokit_slow")
+
+
+def test_crossed_corner_header():
+    print("a crossed corner gives its own process, supply, temperature and passives")
+    entry = spice.setting("ss_hot_rc")
+    assert entry["process"] == "ss" and entry["vdd"] == pytest.approx(0.665) and entry["temp"] == 105
+    header = spice.header_text("ss_hot_rc")
+    assert "7nm_SS.pm" in header and ".temp 105" in header and ".param vdd=0.665" in header
+    assert ".param rfactor=1.15" in header and ".param cfactor=0.85" in header
+    header = spice.header_text("ff_hot_lv")
+    assert "7nm_FF.pm" in header and ".temp 105" in header and ".param vdd=0.665" in header
+    assert ".param rfactor=0.85" in header
+
+
+def test_crossed_corners_are_their_own():
+    print("the seven crossings stay apart from the locked corners, which keep their values")
+    crossed = spice.crossings()
+    assert set(crossed) == {"ss_cold_hv", "ss_hot_hv", "ff_hot_lv", "ff_hot_lv_rc",
+                            "ss_hot_rc", "ss_cold_rc", "ff_cold_rc"}
+    assert not set(crossed) & set(spice.corners())
+    assert spice.setting("ss_cold") == spice.corner("ss_cold")
+    assert ".param vdd=0.665" in spice.header_text("ss_cold") and ".temp -40" in spice.header_text("ss_cold")
+    with pytest.raises(spice.SimulationError):
+        spice.corner("ss_cold_hv")
+
+
+def test_unknown_crossing_fails():
+    print("a name that neither table gives must fail in the lookup, the header and the block runner")
+    from hacklet import block, crossed
+    with pytest.raises(spice.SimulationError):
+        spice.setting("nocorner")
+    with pytest.raises(spice.SimulationError):
+        spice.header_text("nocorner")
+    with pytest.raises(spice.SimulationError):
+        block.run_block("benches/blocks/rx_slicer_overdrive.sp", "nocorner")
+    assert block.main(["benches/blocks/rx_slicer_overdrive.sp", "--corner", "nocorner"]) == 1
+    with pytest.raises(spice.SimulationError):
+        crossed.main(["benches/blocks/rx_slicer_overdrive.sp", "--corners", "ss_hot_rc", "nocorner"])
