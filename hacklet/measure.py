@@ -177,8 +177,8 @@ def worst_eye(samples, levels):
     return Eye(float(heights[index]), index)
 
 
-def mean_over(t, x, start, stop):
-    """Time-weighted mean of x from start to stop, by trapezoids on the simulator's own steps."""
+def _window(t, x, start, stop):
+    """Times and values of x from start to stop, cut at the window's edges by interpolation."""
     t, x = _waveform(t, x, "x")
     start = _number(start, "start")
     stop = _number(stop, "stop")
@@ -187,12 +187,27 @@ def mean_over(t, x, start, stop):
     if start < t[0] or stop > t[-1]:
         raise MeasurementError(f"window {start:.4g} to {stop:.4g} s runs outside "
                                f"{t[0]:.4g} to {t[-1]:.4g} s")
-
-    # cut the waveform at the window edges
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]))
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+    return times, values
+
+
+def mean_over(t, x, start, stop):
+    """Time-weighted mean of x from start to stop, by trapezoids on the simulator's own steps."""
+    times, values = _window(t, x, start, stop)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0]))
+
+
+def peak_to_peak(t, x, start, stop, points=4):
+    """Largest minus smallest x from start to stop, with the window's edges interpolated."""
+    times, values = _window(t, x, start, stop)
+
+    # a window with fewer steps than this can step over a peak
+    if times.size - 2 < points:
+        raise MeasurementError(f"{times.size - 2} points from {times[0]:.4g} to {times[-1]:.4g} s, "
+                               f"at least {points} needed")
+    return float(values.max() - values.min())
 
 
 def energy_pj_per_bit(t, current, vdd, bit_rate, start, stop):

@@ -1,0 +1,304 @@
+"""Feedthrough bench"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hacklet import driver, lane, measure, spice
+
+CELLS = ["tx_clock_buffer", "tx_mux4", "tx_driver", "tx_odt", "tx_cm_switch", "tx_bias"]
+LEVELS = ["tx_pair", "tx_group"]
+PASSIVE = {"tx_odt"}
+PAIRS = lane.PAIRS
+SEEDS = list(range(1, 13))
+MIDSCALE = 32
+PAD_OHMS = 50
+PAD_FARADS = 150e-15
+PERIOD = 2 * lane.UI
+
+# held levels, one after another in each run
+# From the operating point the mux's latches can hold other levels, which reach the pads as glitches for
+# up to 0.7 ns at tt, so the first hold is six periods. A later level reaches the pads 160 to 280 ps after
+# its mux inputs move, at the frame phase that these holds give (tt), so each later hold leaves two periods
+# for that before its two measured periods, which span one frame of the mux's slot pulses.
+ORDER = (0, 1, 2, 3)
+FIRST_HOLD = 6 * PERIOD
+HOLD = 4 * PERIOD
+MEASURED_PERIODS = 2
+TAIL = 20e-12
+
+PROBES = [f"v({pair}_pad{side})" for pair in PAIRS for side in "pn"]
+
+
+def whole_periods(time, values, start, periods, period=PERIOD):
+    """Peak-to-peak of values over a whole number of periods from start."""
+    if isinstance(periods, bool) or int(periods) != periods or periods < 1:
+        raise measure.MeasurementError(f"periods must be a whole number of at least 1, got {periods!r}")
+    period = measure._number(period, "period", positive=True)
+    start = measure._number(start, "start")
+
+    # ask for a point every eighth of a period at least
+    return measure.peak_to_peak(time, values, start, start + periods * period, points=8 * int(periods))
+
+
+def windows(order=ORDER, first_hold=FIRST_HOLD, hold=HOLD, periods=MEASURED_PERIODS, period=PERIOD):
+    """Start of each level's hold and of its measured periods, which end its hold."""
+    starts, measured = [], []
+    at = 0.0
+    for index, _ in enumerate(order):
+        length = first_hold if index == 0 else hold
+        if length < periods * period:
+            raise ValueError(f"a hold of {length:.4g} s is shorter than {periods} periods")
+        starts.append(at)
+        measured.append(at + length - periods * period)
+        at += length
+    return starts, measured, at
+
+
+def level_feedthrough(time, columns, order=ORDER, **timing):
+    """Feedthrough of each pair at each held level, {(level, pair): volts peak-to-peak}."""
+    _, measured, _ = windows(order, **timing)
+    missing = [name for name in PROBES if name not in columns]
+    if missing:
+        raise measure.MeasurementError(f"no column {missing}")
+    figures = {}
+    for pair in PAIRS:
+        diff = np.asarray(columns[f"v({pair}_padp)"], dtype=float) - np.asarray(columns[f"v({pair}_padn)"], dtype=float)
+        for level, start in zip(order, measured):
+            figures[(level, pair)] = whole_periods(time, diff, start, timing.get("periods", MEASURED_PERIODS),
+                                                   timing.get("period", PERIOD))
+    return figures
+
+
+def level_means(time, columns, order=ORDER, **timing):
+    """Mean differential pad voltage of each pair over each measured window, {(level, pair): volts}."""
+    _, measured, _ = windows(order, **timing)
+    length = timing.get("periods", MEASURED_PERIODS) * timing.get("period", PERIOD)
+    means = {}
+    for pair in PAIRS:
+        diff = np.asarray(columns[f"v({pair}_padp)"], dtype=float) - np.asarray(columns[f"v({pair}_padn)"], dtype=float)
+        for level, start in zip(order, measured):
+            means[(level, pair)] = measure.mean_over(time, diff, start, start + length)
+    return means
+
+
+def check_levels(means):
+    """Raise unless each pair's held levels rise from level 0 to 3 and straddle zero."""
+    for pair in PAIRS:
+        try:
+            values = [means[(level, pair)] for level in range(4)]
+        except KeyError as error:
+            raise measure.MeasurementError(f"pair {pair}: no level {error}") from error
+        if not (np.all(np.diff(values) > 0) and values[0] < 0 < values[3]):
+            raise measure.MeasurementError(f"pair {pair}: held levels {np.round(np.array(values) * 1e3, 1)} mV "
+                                           "are not the four levels in order, so the data did not reach the pads")
+
+
+def worst(figures):
+    """Key and value of the largest figure."""
+    if not figures:
+        raise measure.MeasurementError("no feedthrough figure to take the worst of")
+    values = {key: measure._number(value, f"feedthrough at {key}") for key, value in figures.items()}
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+def subcircuit_instances(text, name):
+    """Instance names and subcircuits of the X lines of one subcircuit."""
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if match is None:
+        raise spice.SimulationError(f"no subcircuit {name}")
+    joined = re.sub(r"\n\+", " ", match.group(0))
+    found = []
+    for line in joined.splitlines():
+        if line[:1] not in ("X", "x"):
+            continue
+        tokens = [token for token in line.split() if "=" not in token and token.lower() != "params:"]
+        found.append((tokens[0].lower(), tokens[-1].lower()))
+    return found
+
+
+def instance_paths(text, top, prefix):
+    """Hierarchical path of every leaf cell under top, {path: cell}."""
+    paths = {}
+    for instance, cell in subcircuit_instances(text, top):
+        path = f"{prefix}.{instance}"
+        if cell in CELLS:
+            paths[path] = cell
+        else:
+            paths.update(instance_paths(text, cell, path))
+    return paths
+
+
+def setup_for(corner, folder):
+    """Header, cells and levels above them, from signoff or from the tree, and the devices with mismatch."""
+    circuits = spice.ROOT / "circuits"
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(spice.header_text(corner))
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        parts = []
+        for cell in CELLS:
+            source = circuits / f"{cell}.sp"
+            if not source.is_file():
+                raise spice.SimulationError(f"no netlist for {cell} at {source}")
+            parts.append(source.read_text())
+        netlist.write_text("\n".join(parts))
+    levels = [circuits / f"{name}.sp" for name in LEVELS]
+    for path in levels:
+        if not path.is_file():
+            raise spice.SimulationError(f"missing {path}")
+
+    # find every transistor of the group
+    cells_text = Path(netlist).read_text()
+    paths = instance_paths("\n".join(path.read_text() for path in levels), "tx_group", "xgroup")
+    missing = set(CELLS) - set(paths.values())
+    if missing:
+        raise spice.SimulationError(f"tx_group holds no {sorted(missing)}")
+    devices = {path: driver.subcircuit_devices(cells_text, cell)
+               for path, cell in paths.items() if cell not in PASSIVE}
+    setup = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "levels": levels,
+             "devices": devices}
+
+    # start the bias loop from its own operating point
+    nodesets = driver.bias_nodesets(setup, folder)
+    setup["nodesets"] = [line.replace("v(xbias.", "v(xgroup.xbias.").replace("v(nbias)", "v(xgroup.nbias)")
+                         for line in nodesets]
+    return setup
+
+
+def group_instance(wire_tx):
+    bits = lambda p: " ".join(f"{p}_msb{i}" for i in range(4)) + " " + " ".join(f"{p}_lsb{i}" for i in range(4))
+    trims = lambda p: " ".join(f"{p}_trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
+    return (f"Xgroup vdd_tx vss_tx ck0 ck90 ck180 ck270 ck4 ck4b iref\n"
+            f"+ {bits('a')} {bits('b')}\n+ {trims('a')}\n+ {trims('b')}\n"
+            f"+ a_padp a_padn b_padp b_padn tx_group" + ("\n" if wire_tx == 1 else f" wire_tx={wire_tx:g}\n"))
+
+
+def data_sources(order, vdd, first_hold=FIRST_HOLD, hold=HOLD):
+    """Mux inputs of both pairs, every slot at the held level, moving to the next level after each hold."""
+    levels = np.array(order)
+    msb, lsb = lane.prbs.bits_from_levels(levels)
+    times = [first_hold + index * hold for index in range(len(order) - 1)]
+    text = ""
+    for pair in PAIRS:
+        for slot in range(4):
+            for kind, bits in (("msb", msb), ("lsb", lsb)):
+                name = f"{pair}_{kind}{slot}"
+                text += lane.pwl(name, name, times, [int(b) for b in bits], vdd)
+    return text
+
+
+def deck(setup, vdd, seed, wire_tx=1, order=ORDER, first_hold=FIRST_HOLD, hold=HOLD, clocks=None):
+    """A group deck that holds each level in turn, with one seed's offsets on every transistor."""
+    _, _, stop = windows(order, first_hold, hold)
+    codes = {pair: [MIDSCALE] * 3 for pair in PAIRS}
+    clocks = lane.clock_sources() if clocks is None else clocks
+    stimulus = clocks + data_sources(order, vdd, first_hold, hold)
+    offsets = driver.mismatch_lines(setup["devices"], seed)
+    loads = ""
+    for pad in (f"{pair}_pad{side}" for pair in PAIRS for side in "pn"):
+        loads += f"Rload_{pad} vdd_tx {pad} {{{PAD_OHMS}*rfactor}}\n"
+        loads += f"Cload_{pad} {pad} 0 {{{PAD_FARADS:g}*cfactor}}\n"
+    probes = " ".join(PROBES)
+    return f"""* feedthrough run, seed {seed}, wire_tx {wire_tx:g}
+.include {setup['header']}
+.param wire=1
+.include {setup['netlist']}
+{''.join(f'.include {path}' + chr(10) for path in setup['levels'])}
+* supplies and reference
+Vtx vdd_tx 0 {{vdd}}
+Vtxgnd vss_tx 0 0
+Iref vdd_tx iref {lane.REFERENCE_CURRENT}
+
+{group_instance(wire_tx)}
+* clocks, held data and mid-scale trim
+{stimulus}{lane.trim_lines(codes)}
+* pad loads as in the driver bench
+{loads}
+* operating point
+* Floating stack nodes of the trim cells that are off get 10 Gohm to ground, as in the lane.
+{lane.OP_START[0]}
+{chr(10).join(setup['nodesets'])}
+.save {probes}
+.tran 1p {stop + TAIL:.4g} 0 {lane.MAX_STEP * 1e12:g}p
+.control
+{chr(10).join(offsets)}
+run
+wrdata feedthrough.txt {probes}
+.endc
+.end
+"""
+
+
+def run_seed(setup, vdd, seed, folder, wire_tx=1):
+    """One run through the held levels; returns {(level, pair): volts peak-to-peak}."""
+    name = f"seed{seed}" + ("" if wire_tx == 1 else f"_wire{wire_tx:g}")
+    run_folder = folder / name
+    spice.prepare(run_folder)
+    path = run_folder / f"{name}.sp"
+    path.write_text(deck(setup, vdd, seed, wire_tx))
+    lane.run_deck(path, run_folder)
+    columns = measure.load_columns(run_folder / "feedthrough.txt", PROBES)
+    waves = dict(zip(PROBES, columns[1:]))
+    means = level_means(columns[0], waves)
+    check_levels(means)
+    figures = level_feedthrough(columns[0], waves)
+    for level in ORDER:
+        print(f"{name}: level {level}, " + ", ".join(
+            f"pair {pair} {1e3 * means[(level, pair)]:.1f} mV {1e3 * figures[(level, pair)]:.2f} mVpp"
+            for pair in PAIRS), flush=True)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Clock feedthrough onto held data at the pads, with mismatch.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="fewer seeds while designing")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "feedthrough" / args.corner).resolve()
+    start = lane.cpu_children()
+    try:
+        spice.prepare(folder)
+        vdd = float(spice.corner(args.corner)["vdd"])
+        setup = setup_for(args.corner, folder)
+        count = sum(len(devices) for devices in setup["devices"].values())
+        print(f"feedthrough at {args.corner} in {folder}, {count} devices with mismatch", flush=True)
+
+        # every seed through the four levels
+        figures = {}
+        for seed in SEEDS[:args.seeds]:
+            for (level, pair), value in run_seed(setup, vdd, seed, folder).items():
+                figures[(seed, level, pair)] = value
+        (seed, level, pair), feedthrough = worst(figures)
+
+        # run the worst seed again with the switch and driver wire loads doubled
+        doubled = run_seed(setup, vdd, seed, folder, wire_tx=2)
+        _, doubled = worst({key: figure for key, figure in doubled.items() if key[0] == level})
+    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"feedthrough FAILED: {error}", file=sys.stderr)
+        print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+        return 1
+
+    for each in ORDER:
+        (at_seed, _, at_pair), at_level = worst({key: figure for key, figure in figures.items() if key[1] == each})
+        print(f"level {each}: worst {1e3 * at_level:.2f} mVpp, pair {at_pair}, seed {at_seed}")
+    print(f"worst: pair {pair}, level {level}, seed {seed}")
+    print(f"feedthrough_mvpp = {1e3 * feedthrough:.3f}")
+    print(f"feedthrough_wire2_mvpp = {1e3 * doubled:.3f}")
+    print(f"wire_feedthrough_shift_mvpp = {1e3 * (doubled - feedthrough):.3f}")
+    lane.print_fallbacks()
+    print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
