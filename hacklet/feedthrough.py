@@ -21,13 +21,15 @@ PAD_FARADS = 150e-15
 PERIOD = 2 * lane.UI
 
 # held levels, one after another in each run
-# From the operating point the mux's latches can hold other levels, which reach the pads as glitches for
-# up to 0.7 ns at tt, so the first hold is six periods. A later level reaches the pads 160 to 280 ps after
-# its mux inputs move, at the frame phase that these holds give (tt), so each later hold leaves two periods
-# for that before its two measured periods, which span one frame of the mux's slot pulses.
+# The mux inputs move DATA_LAUNCH after a ck0 edge, as the lane launches its words, because inputs that
+# moved near the slot-2 latch's window reached the pads a frame late in one slot with some seeds. A level
+# then reaches the pads one frame and about 25 ps after its launch (tt), and it is measured over the frame
+# that starts half a frame after that. Level 0 is there from the start, and its measured frame starts
+# 0.9 ns in, after the glitches of latches that the operating point left at other levels (up to 0.7 ns).
 ORDER = (0, 1, 2, 3)
-FIRST_HOLD = 6 * PERIOD
-HOLD = 4 * PERIOD
+LAUNCH = lane.FIRST_EDGE + lane.DATA_LAUNCH
+HOLD = 2 * lane.FRAME
+OFFSET = 1.5 * lane.FRAME
 MEASURED_PERIODS = 2
 TAIL = 20e-12
 
@@ -45,18 +47,17 @@ def whole_periods(time, values, start, periods, period=PERIOD):
     return measure.peak_to_peak(time, values, start, start + periods * period, points=8 * int(periods))
 
 
-def windows(order=ORDER, first_hold=FIRST_HOLD, hold=HOLD, periods=MEASURED_PERIODS, period=PERIOD):
-    """Start of each level's hold and of its measured periods, which end its hold."""
-    starts, measured = [], []
-    at = 0.0
-    for index, _ in enumerate(order):
-        length = first_hold if index == 0 else hold
-        if length < periods * period:
-            raise ValueError(f"a hold of {length:.4g} s is shorter than {periods} periods")
-        starts.append(at)
-        measured.append(at + length - periods * period)
-        at += length
-    return starts, measured, at
+def windows(order=ORDER, hold=HOLD, offset=OFFSET, periods=MEASURED_PERIODS, period=PERIOD, launch=LAUNCH):
+    """When the mux inputs move to each level, when its measured periods start, and when the run ends.
+
+    Level k is launched at launch + k * hold, level 0 being there from the start, and measured from
+    offset after its launch.
+    """
+    if periods * period > hold or offset < 0:
+        raise ValueError(f"{periods} periods from {offset:.4g} s after each launch do not fit a hold of {hold:.4g} s")
+    launches = [launch + index * hold for index in range(len(order))]
+    measured = [time + offset for time in launches]
+    return [0.0] + launches[1:], measured, measured[-1] + periods * period
 
 
 def level_feedthrough(time, columns, order=ORDER, **timing):
@@ -182,26 +183,25 @@ def group_instance(wire_tx):
             f"+ a_padp a_padn b_padp b_padn tx_group" + ("\n" if wire_tx == 1 else f" wire_tx={wire_tx:g}\n"))
 
 
-def data_sources(order, vdd, first_hold=FIRST_HOLD, hold=HOLD):
-    """Mux inputs of both pairs, every slot at the held level, moving to the next level after each hold."""
-    levels = np.array(order)
-    msb, lsb = lane.prbs.bits_from_levels(levels)
-    times = [first_hold + index * hold for index in range(len(order) - 1)]
+def data_sources(order, vdd, **timing):
+    """Mux inputs of both pairs, every slot at the held level, moving to each level at its launch."""
+    changes, _, _ = windows(order, **timing)
+    msb, lsb = lane.prbs.bits_from_levels(np.array(order))
     text = ""
     for pair in PAIRS:
         for slot in range(4):
             for kind, bits in (("msb", msb), ("lsb", lsb)):
                 name = f"{pair}_{kind}{slot}"
-                text += lane.pwl(name, name, times, [int(b) for b in bits], vdd)
+                text += lane.pwl(name, name, changes[1:], [int(b) for b in bits], vdd)
     return text
 
 
-def deck(setup, vdd, seed, wire_tx=1, order=ORDER, first_hold=FIRST_HOLD, hold=HOLD, clocks=None):
+def deck(setup, vdd, seed, wire_tx=1, order=ORDER, clocks=None, **timing):
     """A group deck that holds each level in turn, with one seed's offsets on every transistor."""
-    _, _, stop = windows(order, first_hold, hold)
+    _, _, stop = windows(order, **timing)
     codes = {pair: [MIDSCALE] * 3 for pair in PAIRS}
     clocks = lane.clock_sources() if clocks is None else clocks
-    stimulus = clocks + data_sources(order, vdd, first_hold, hold)
+    stimulus = clocks + data_sources(order, vdd, **timing)
     offsets = driver.mismatch_lines(setup["devices"], seed)
     loads = ""
     for pad in (f"{pair}_pad{side}" for pair in PAIRS for side in "pn"):

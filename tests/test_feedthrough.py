@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = feedthrough.PERIOD
 
 # timing of the case files: level 0 to 1 ns, then one level a nanosecond
-CASE_TIMING = {"first_hold": 1e-9, "hold": 1e-9}
+CASE_TIMING = {"hold": 1e-9, "offset": 0.5e-9, "launch": 0.0}
 
 # ripple written into the case files, peak-to-peak at each level
 RIPPLE = {"a": [0.002, 0.001, 0.001, 0.006], "b": [0.005, 0.001, 0.001, 0.002]}
@@ -156,14 +156,20 @@ def test_a_missing_pad_column_fails():
         feedthrough.level_feedthrough(time, columns, **CASE_TIMING)
 
 
-def test_windows_end_each_hold():
-    starts, measured, stop = feedthrough.windows((0, 1, 2, 3), first_hold=1e-9, hold=1e-9)
-    print("holds of 1 ns, two measured periods at the end of each")
-    assert starts == pytest.approx([0, 1e-9, 2e-9, 3e-9])
-    assert measured == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])
-    assert stop == pytest.approx(4e-9)
+def test_windows_follow_each_launch():
+    changes, measured, stop = feedthrough.windows((0, 1, 2, 3), hold=1e-9, offset=0.75e-9, launch=0.15e-9)
+    print("launches at 1.15, 2.15 and 3.15 ns, measured from 0.75 ns after each")
+    assert changes == pytest.approx([0, 1.15e-9, 2.15e-9, 3.15e-9])
+    assert measured == pytest.approx([0.9e-9, 1.9e-9, 2.9e-9, 3.9e-9])
+    assert stop == pytest.approx(4.4e-9)
+
+
+def test_windows_that_do_not_fit_fail():
+    print("a hold of 0.4 ns cannot take two periods")
     with pytest.raises(ValueError):
-        feedthrough.windows((0, 1), first_hold=1e-9, hold=0.4e-9)
+        feedthrough.windows((0, 1), hold=0.4e-9)
+    with pytest.raises(ValueError):
+        feedthrough.windows((0, 1), offset=-1e-12)
 
 
 def test_every_leaf_of_the_group_gets_a_path():
