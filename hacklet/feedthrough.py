@@ -22,10 +22,11 @@ PERIOD = 2 * lane.UI
 
 # held levels, one after another in each run
 # The mux inputs move DATA_LAUNCH after a ck0 edge, as the lane launches its words, because inputs that
-# moved near the slot-2 latch's window reached the pads a frame late in one slot with some seeds. A level
-# then reaches the pads one frame and about 25 ps after its launch (tt), and it is measured over the frame
-# that starts half a frame after that. Level 0 is there from the start, and its measured frame starts
-# 0.9 ns in, after the glitches of latches that the operating point left at other levels (up to 0.7 ns).
+# moved near the slot-2 latch's window reached the pads a frame late in one slot with seed 4. A level then
+# reaches the pads one frame and about 25 ps after its launch, and it is measured over the frame that
+# starts half a frame after that. Level 0 is there from the start, and its measured frame starts 0.9 ns in,
+# after the glitches of latches that the operating point left at other levels, which ended by 0.65 ns.
+# (This bench at tt with seed 4 and without mismatch, schematic.)
 ORDER = (0, 1, 2, 3)
 LAUNCH = lane.FIRST_EDGE + lane.DATA_LAUNCH
 HOLD = 2 * lane.FRAME
