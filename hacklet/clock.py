@@ -1,0 +1,405 @@
+"""Clock bench"""
+
+import argparse
+import os
+import re
+import sys
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from hacklet import driver, lane, measure, spice
+
+CELLS = lane.CELLS
+PAIRS = lane.PAIRS
+SEEDS = list(range(1, 13))
+
+# pair codes 16 LSB (8 %) apart on every segment
+CODES = {"a": [24, 24, 24], "b": [40, 40, 40]}
+
+# held symbols, the two extreme levels, where a pair's legs sit furthest apart
+SYMBOLS = {"a": 3, "b": 0}
+
+# driver inputs as the driver bench drives them
+INPUT_SWING = driver.INPUT_SWING
+
+# the duty loop settles within 3 ns of the start, and the whole cycles after it are measured
+SETTLE = 3e-9
+STOP = 4.4e-9
+MIN_CYCLES = 4
+CLOCKS = ("ck", "ckb")
+LOOP_PROBES = ["v(xlane.xrx.xcmos.vcp)", "v(xlane.xrx.xcmos.vcn)"]
+
+# gate fins that both muxes hang on each quadrature clock line and on nbias (tx_mux4)
+MUX_Q_FINS = {"nmos_lvt": 2 * 32, "pmos_lvt": 2 * 12}
+MUX_NBIAS_FINS = 2 * 240
+
+
+# group without the muxes
+# The muxes hold no part of the clock path and carry 40 % of the group's devices, so each driver's
+# inputs come from bench sources at the held symbol, and gate loads stand in for the mux inputs on
+# the quadrature clocks and on nbias. Instance names follow tx_group and tx_pair, so every block
+# has the same path, and the same offsets, as in the lane.
+CLOCK_LANE = """* clock path of one group, muxes left out
+.subckt clock_lane vdd_tx vss_tx vdd_rx vss_rx ck0 ck90 ck180 ck270 ck4 ck4b iref
++ {inputs_a} {inputs_b}
++ {trims_a}
++ {trims_b}
++ iref_rx
++ {refs_a}
++ {refs_b}
++ ck ckb cm1 cm2 a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn
++ params: wire_tx=1
+Xtx vdd_tx vss_tx ck0 ck90 ck180 ck270 ck4 ck4b iref {inputs_a} {inputs_b}
++ {trims_a}
++ {trims_b}
++ a_padp a_padn b_padp b_padn clock_tx wire_tx={{wire_tx}}
+Xchannela a_padp a_padn a_rxp a_rxn channel_pair
+Xchannelb b_padp b_padn b_rxp b_rxn channel_pair
+Xrx vdd_rx vss_rx a_rxp a_rxn b_rxp b_rxn iref_rx
++ {refs_a}
++ {refs_b}
++ {qs} a_slicep a_slicen b_slicep b_slicen ck ckb cm1 cm2 rx_group
+.ends clock_lane
+
+.subckt clock_tx vdd vss ck0 ck90 ck180 ck270 ck4 ck4b iref {inputs_a} {inputs_b}
++ {trims_a}
++ {trims_b}
++ a_padp a_padn b_padp b_padn
++ params: wire_tx=1
+Xbias vdd vss iref nbias tx_bias
+Xclock vdd vss ck0 ck90 ck180 ck270 ck4 ck4b q0 q1 q2 q3 c4p c4n tx_clock_buffer
+Xa vdd vss {inputs_a} nbias {trims_a} a_padp a_padn clock_pair wire_tx={{wire_tx}}
+Xb vdd vss {inputs_b} nbias {trims_b} b_padp b_padn clock_pair wire_tx={{wire_tx}}
+Xcma vdd vss c4p c4n nbias a_padp a_padn b_padp b_padn tx_cm_switch wire={{wire_tx}}
+Xcmb vdd vss c4n c4p nbias b_padp b_padn a_padp a_padn tx_cm_switch wire={{wire_tx}}
+{mux_loads}.ends clock_tx
+
+.subckt clock_pair vdd vss {inputs} nbias {trims} padp padn
++ params: wire_tx=1
+Xdriver vdd vss {inputs} {trims} nbias padp padn tx_driver wire={{wire_tx}}
+Xodt vdd padp padn tx_odt
+.ends clock_pair
+"""
+
+
+def port_names():
+    inputs = lambda p: " ".join(f"{p}_t{k}{s}" for k in (1, 2, 3) for s in "pn")
+    trims = lambda p: " ".join(f"{p}_trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
+    refs = lambda p: " ".join(f"{p}_ref{k}{e}{s}" for e in "rf" for k in (1, 2, 3) for s in "pn")
+    qs = " ".join(f"{p}_q{k}{e}" for p in PAIRS for e in "rf" for k in (1, 2, 3))
+    return {"inputs_a": inputs("a"), "inputs_b": inputs("b"), "trims_a": trims("a"), "trims_b": trims("b"),
+            "refs_a": refs("a"), "refs_b": refs("b"), "qs": qs,
+            "inputs": " ".join(f"t{k}{s}" for k in (1, 2, 3) for s in "pn"),
+            "trims": " ".join(f"trim{k}_{b}" for k in (1, 2, 3) for b in range(6))}
+
+
+def mux_loads():
+    lines = []
+    for line in range(4):
+        for model, fins in MUX_Q_FINS.items():
+            rail = "vss" if model == "nmos_lvt" else "vdd"
+            lines.append(f"Nmuxq{line}_{model[0]} {rail} q{line} {rail} {rail} {model} nfin={fins} l=20n"
+                         + (" $ both muxes' gates on this line" if line == 0 else ""))
+    lines.append(f"Nmuxbias vss nbias vss vss nmos_lvt nfin={MUX_NBIAS_FINS} l=20n $ both muxes' tail gates")
+    return "\n".join(lines) + "\n"
+
+
+def clock_lane_text():
+    return CLOCK_LANE.format(mux_loads=mux_loads(), **port_names())
+
+
+def clock_lane_instance(wire_tx):
+    names = port_names()
+    return (f"Xlane vdd_tx vss_tx vdd_rx 0 ck0 ck90 ck180 ck270 ck4 ck4b iref\n"
+            f"+ {names['inputs_a']} {names['inputs_b']}\n+ {names['trims_a']}\n+ {names['trims_b']}\n"
+            f"+ iref_rx\n+ {names['refs_a']}\n+ {names['refs_b']}\n"
+            f"+ ck ckb cm1 cm2 a_padp a_padn b_padp b_padn a_rxp a_rxn b_rxp b_rxn clock_lane"
+            + ("\n" if wire_tx == 1 else f" wire_tx={wire_tx:g}\n"))
+
+
+def held_driver_inputs(vdd):
+    """Thermometer inputs of each driver at its held symbol, each through the bench source impedance."""
+    text = ""
+    for pair in PAIRS:
+        for segment in (1, 2, 3):
+            on = segment <= SYMBOLS[pair]
+            levels = {"p": vdd if on else vdd - INPUT_SWING, "n": vdd - INPUT_SWING if on else vdd}
+            for side, level in levels.items():
+                name = f"{pair}_t{segment}{side}"
+                text += f"V{name} {name}_source 0 {level:.4f}\nR{name} {name}_source {name} {lane.SOURCE_OHMS}\n"
+    return text
+
+
+def held_mux_inputs(vdd):
+    """Gray bits of each pair's held symbol in every slot of its mux."""
+    from hacklet import prbs
+
+    text = ""
+    for pair in PAIRS:
+        msb, lsb = prbs.bits_from_levels(np.array([SYMBOLS[pair]]))
+        for slot in range(4):
+            for kind, bits in (("msb", msb), ("lsb", lsb)):
+                name = f"{pair}_{kind}{slot}"
+                text += lane.pwl(name, name, [], [int(bits[0])], vdd)
+    return text
+
+
+def stimulus(vdd, whole_lane):
+    text = lane.clock_sources() + lane.trim_lines(CODES)
+    text += held_mux_inputs(vdd) if whole_lane else held_driver_inputs(vdd)
+    text += lane.reference_lines({p: [0.0] * 6 for p in PAIRS}, {p: vdd / 2 for p in PAIRS}, vdd)
+    return text
+
+
+# hierarchy and mismatch
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(texts):
+    """Body lines of every subcircuit in the texts, by lower-case name."""
+    bodies, current = {}, None
+    for text in texts:
+        for line in logical_lines(text):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                current = line.split()[1].lower()
+                bodies[current] = []
+            elif word == ".ends":
+                current = None
+            elif current is not None:
+                bodies[current].append(line)
+    return bodies
+
+
+def instance_target(line):
+    """Subcircuit name of an X line: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
+    if not words:
+        raise spice.SimulationError(f"instance without a subcircuit: {line}")
+    return words[-1].lower()
+
+
+def deck_devices(top_lines, bodies, prefix=""):
+    """Alter paths and fin counts of every transistor below the given lines, in netlist order.
+
+    ngspice names a device in a subcircuit by its letter, the instance path and its own name, so
+    Nfoo in Xb inside Xa is n.xa.xb.nfoo.
+    """
+    devices = []
+    for line in top_lines:
+        name = line.split()[0].lower()
+        if name[0] == "n":
+            fins = re.search(r"\bnfin\s*=\s*([0-9]+)", line, re.I)
+            if fins is None or int(fins.group(1)) < 1:
+                raise spice.SimulationError(f"no fin count on {prefix}{name}")
+            devices.append((f"n.{prefix}{name}" if prefix else name, int(fins.group(1))))
+        elif name[0] == "x":
+            target = instance_target(line)
+            if target not in bodies:
+                raise spice.SimulationError(f"{prefix}{name}: no subcircuit {target}")
+            devices += deck_devices(bodies[target], bodies, f"{prefix}{name}.")
+    return devices
+
+
+def alter_lines(devices, seed):
+    """alter lines giving every device its threshold offset, drawn as the driver bench draws them.
+
+    Each block instance draws from the seed and its own path, so a block keeps its offsets in a
+    deck that leaves other blocks out.
+    """
+    by_instance = {}
+    for path, fins in devices:
+        by_instance.setdefault(path.rsplit(".", 1)[0], []).append((path, fins))
+    lines = []
+    for instance, members in by_instance.items():
+        offsets = driver.mismatch(members, [seed, zlib.crc32(instance.encode())])
+        lines += [f"alter @{path}[delvtrand] = {offset:.6e}" for (path, _), offset in zip(members, offsets)]
+    return lines
+
+
+# measurement
+
+def settled_duties(t, v, threshold, settle, minimum=MIN_CYCLES):
+    """Duty in percent of every whole cycle, rise to rise, that starts at or after settle."""
+    t, v = measure._waveform(t, v)
+    settle = measure._number(settle, "settle")
+    if settle < t[0] or settle >= t[-1]:
+        raise measure.MeasurementError(f"settle time {settle:.4g} s is outside {t[0]:.4g} to {t[-1]:.4g} s")
+    keep = t >= settle
+    try:
+        duties = measure.duty_cycles(t[keep], v[keep], threshold)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"after {settle * 1e9:.3g} ns: {error}") from error
+    if duties.size < minimum:
+        raise measure.MeasurementError(f"{duties.size} whole cycles after {settle * 1e9:.3g} ns, "
+                                       f"at least {minimum} needed")
+    return duties
+
+
+def extremes(duties):
+    """Lowest and highest duty over seeds and clocks, each as (value, seed, clock).
+
+    duties maps each seed to a mapping of clock name to its per-cycle duties.
+    """
+    if not duties:
+        raise measure.MeasurementError("no seed measured")
+    low = high = None
+    for seed, by_clock in duties.items():
+        if not by_clock:
+            raise measure.MeasurementError(f"seed {seed}: no clock measured")
+        for clock, values in by_clock.items():
+            values = measure._series(values, f"seed {seed} {clock}")
+            if low is None or values.min() < low[0]:
+                low = (float(values.min()), seed, clock)
+            if high is None or values.max() > high[0]:
+                high = (float(values.max()), seed, clock)
+    return low, high
+
+
+def worse_seed(low, high):
+    """Seed of whichever extreme lies further from 50 %."""
+    return low[1] if 50 - low[0] >= high[0] - 50 else high[1]
+
+
+def wire_shift(before, after):
+    """The larger move of the lowest and highest duty, signed, after minus before.
+
+    before and after are (lowest, highest) pairs of the same seed.
+    """
+    moves = [measure._number(after[index], "after") - measure._number(before[index], "before") for index in (0, 1)]
+    return moves[0] if abs(moves[0]) >= abs(moves[1]) else moves[1]
+
+
+def read_duties(path, vdd, settle=SETTLE):
+    names = [f"v({clock})" for clock in CLOCKS]
+    try:
+        columns = measure.load_columns(path, names)
+    except spice.SimulationError as error:
+        raise measure.MeasurementError(str(error)) from error
+    return {clock: settled_duties(columns[0], columns[1 + index], vdd / 2, settle)
+            for index, clock in enumerate(CLOCKS)}
+
+
+# runs
+
+def bench_setup(corner, folder, whole_lane):
+    setup = lane.setup_for(corner, folder, [], 1.0, None)
+    texts = [Path(setup["netlist"]).read_text()] + [Path(path).read_text() for path in setup["levels"]]
+    if whole_lane:
+        top = [lane.lane_instance(None)]
+    else:
+        own = folder / "clock_lane.sp"
+        own.write_text(clock_lane_text())
+        setup["levels"] = setup["levels"] + [own]
+        texts.append(own.read_text())
+        top = [clock_lane_instance(1.0)]
+    setup["devices"] = deck_devices(logical_lines("\n".join(top)), subcircuits(texts))
+    setup["whole_lane"] = whole_lane
+    return setup
+
+
+def deck_text(setup, vdd, seed, wire_tx):
+    title = f"clock seed {seed}" + ("" if wire_tx == 1 else f" wire_tx {wire_tx:g}")
+    setup = dict(setup, wire_tx=wire_tx)
+    text = lane.group_netlist(title, setup, stimulus(vdd, setup["whole_lane"]))
+    if not setup["whole_lane"]:
+        text = text.replace(lane.lane_instance(setup["delay_trim"], wire_tx), clock_lane_instance(wire_tx))
+    probes = [f"v({clock})" for clock in CLOCKS] + LOOP_PROBES + ["v(cm1)", "v(cm2)"]
+    control = "\n".join(alter_lines(setup["devices"], seed))
+    return text + f""".save {' '.join(probes)}
+.tran 1p {STOP:.4g} 0 {lane.MAX_STEP * 1e12:g}p
+.control
+{control}
+run
+wrdata {output_name(seed, wire_tx)} {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def output_name(seed, wire_tx):
+    return f"clock_{seed}" + ("" if wire_tx == 1 else f"_wire{wire_tx:g}") + ".txt"
+
+
+def run_seed(setup, vdd, seed, folder, wire_tx=1.0):
+    stem = f"seed{seed}" + ("" if wire_tx == 1 else f"_wire{wire_tx:g}")
+    path = folder / f"{stem}.sp"
+    path.write_text(deck_text(setup, vdd, seed, wire_tx))
+    lane.run_deck(path, folder)
+    return read_duties(folder / output_name(seed, wire_tx), vdd)
+
+
+def report_seed(seed, duties, label=""):
+    parts = [f"{clock} {np.min(values):.2f} to {np.max(values):.2f} % over {values.size} cycles"
+             for clock, values in duties.items()]
+    print(f"seed {seed}{label}: " + ", ".join(parts), flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Clock bench: the forwarded clock's duty at the slicers with mismatch.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--seeds", default=None, help="comma-separated seeds in place of 1 to 12, while designing")
+    parser.add_argument("--whole-lane", action="store_true", help="the lane with its muxes, data held, for comparison")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "clock" / args.corner).resolve()
+    seeds = SEEDS if args.seeds is None else [int(text) for text in args.seeds.split(",")]
+    start = lane.cpu_children()
+    try:
+        spice.prepare(folder)
+        for stale in folder.glob("clock_*.txt"):
+            stale.unlink()
+        vdd = float(spice.corner(args.corner)["vdd"])
+        setup = bench_setup(args.corner, folder, args.whole_lane)
+        print(f"clock bench at {args.corner} in {folder}, {len(setup['devices'])} devices with mismatch, "
+              f"codes a {CODES['a'][0]} and b {CODES['b'][0]}, symbols a {SYMBOLS['a']} and b {SYMBOLS['b']}",
+              flush=True)
+
+        # every seed at the design's wire loads
+        duties = {}
+        for seed in seeds:
+            duties[seed] = run_seed(setup, vdd, seed, folder)
+            report_seed(seed, duties[seed])
+            print(f"cpu {lane.cpu_children() - start:.0f} s", flush=True)
+        low, high = extremes(duties)
+
+        # the worse seed again with the transmitter's wire loads doubled
+        seed = worse_seed(low, high)
+        doubled = run_seed(setup, vdd, seed, folder, wire_tx=2.0)
+        report_seed(seed, doubled, " at wire_tx 2")
+        before = extremes({seed: duties[seed]})
+        after = extremes({seed: doubled})
+        shift = wire_shift((before[0][0], before[1][0]), (after[0][0], after[1][0]))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"clock bench FAILED: {error}", file=sys.stderr)
+        print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+        return 1
+
+    print(f"lowest duty at seed {low[1]} on {low[2]}, highest at seed {high[1]} on {high[2]}")
+    print(f"duty_min_pct = {low[0]:.3f}")
+    print(f"duty_max_pct = {high[0]:.3f}")
+    print(f"duty_min_wire2_pct = {after[0][0]:.3f}")
+    print(f"duty_max_wire2_pct = {after[1][0]:.3f}")
+    print(f"wire_duty_shift_pct = {shift:.3f}")
+    lane.print_fallbacks()
+    print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
