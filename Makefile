@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all venv test lane lane-old logic model driver bathtub training-trace lane-behavioural blocks channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock bathtub training-trace lane-behavioural blocks channel plots signoff ci clean
 
 all: venv test
 
@@ -38,6 +38,9 @@ bathtub: venv
 
 driver: venv
 	$(PY) -m hacklet.driver --corner $(CORNER)
+
+clock: venv
+	$(PY) -m hacklet.clock --corner $(CORNER)
 
 lane-behavioural: venv
 	$(PY) -m hacklet.lane --corner $(CORNER) --behavioural all --folder build/lane/behavioural

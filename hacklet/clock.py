@@ -215,11 +215,11 @@ def deck_devices(top_lines, bodies, prefix=""):
     return devices
 
 
-def alter_lines(devices, seed):
+def alter_lines(devices, seed, only=""):
     """alter lines giving every device its threshold offset, drawn as the driver bench draws them.
 
     Each block instance draws from the seed and its own path, so a block keeps its offsets in a
-    deck that leaves other blocks out.
+    deck that leaves other blocks out. With only, the devices whose path starts otherwise keep no offset.
     """
     by_instance = {}
     for path, fins in devices:
@@ -227,7 +227,8 @@ def alter_lines(devices, seed):
     lines = []
     for instance, members in by_instance.items():
         offsets = driver.mismatch(members, [seed, zlib.crc32(instance.encode())])
-        lines += [f"alter @{path}[delvtrand] = {offset:.6e}" for (path, _), offset in zip(members, offsets)]
+        lines += [f"alter @{path}[delvtrand] = {offset:.6e}" for (path, _), offset in zip(members, offsets)
+                  if path.startswith(only)]
     return lines
 
 
@@ -319,7 +320,7 @@ def deck_text(setup, vdd, seed, wire_tx):
     if not setup["whole_lane"]:
         text = text.replace(lane.lane_instance(setup["delay_trim"], wire_tx), clock_lane_instance(wire_tx))
     probes = [f"v({clock})" for clock in CLOCKS] + LOOP_PROBES + ["v(cm1)", "v(cm2)"]
-    control = "\n".join(alter_lines(setup["devices"], seed))
+    control = "\n".join(alter_lines(setup["devices"], seed, setup.get("only", "")))
     return text + f""".save {' '.join(probes)}
 .tran 1p {STOP:.4g} 0 {lane.MAX_STEP * 1e12:g}p
 .control
@@ -355,7 +356,12 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--seeds", default=None, help="comma-separated seeds in place of 1 to 12, while designing")
     parser.add_argument("--whole-lane", action="store_true", help="the lane with its muxes, data held, for comparison")
+    parser.add_argument("--mismatch-under", default=None,
+                        help="offsets only on the devices whose path starts so (xlane.xrx.xcmos.nload), to find a cause")
+    parser.add_argument("--no-wire", action="store_true", help="leave out the run with doubled wire loads")
     args = parser.parse_args(argv)
+    if "SIGNOFF_DIR" in os.environ and (args.seeds or args.whole_lane or args.mismatch_under or args.no_wire):
+        parser.error("design options never run under signoff")
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "clock" / args.corner).resolve()
     seeds = SEEDS if args.seeds is None else [int(text) for text in args.seeds.split(",")]
@@ -366,7 +372,12 @@ def main(argv=None):
             stale.unlink()
         vdd = float(spice.corner(args.corner)["vdd"])
         setup = bench_setup(args.corner, folder, args.whole_lane)
-        print(f"clock bench at {args.corner} in {folder}, {len(setup['devices'])} devices with mismatch, "
+        if args.mismatch_under:
+            setup["only"] = f"n.{args.mismatch_under.lower()}"
+        count = sum(path.startswith(setup.get("only", "")) for path, _ in setup["devices"])
+        if not count:
+            raise spice.SimulationError(f"no device under {args.mismatch_under}")
+        print(f"clock bench at {args.corner} in {folder}, {count} devices with mismatch, "
               f"codes a {CODES['a'][0]} and b {CODES['b'][0]}, symbols a {SYMBOLS['a']} and b {SYMBOLS['b']}",
               flush=True)
 
@@ -377,6 +388,13 @@ def main(argv=None):
             report_seed(seed, duties[seed])
             print(f"cpu {lane.cpu_children() - start:.0f} s", flush=True)
         low, high = extremes(duties)
+        print(f"lowest duty at seed {low[1]} on {low[2]}, highest at seed {high[1]} on {high[2]}")
+        print(f"duty_min_pct = {low[0]:.3f}")
+        print(f"duty_max_pct = {high[0]:.3f}", flush=True)
+        if args.no_wire:
+            lane.print_fallbacks()
+            print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+            return 0
 
         # the worse seed again with the transmitter's wire loads doubled
         seed = worse_seed(low, high)
@@ -390,9 +408,6 @@ def main(argv=None):
         print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
         return 1
 
-    print(f"lowest duty at seed {low[1]} on {low[2]}, highest at seed {high[1]} on {high[2]}")
-    print(f"duty_min_pct = {low[0]:.3f}")
-    print(f"duty_max_pct = {high[0]:.3f}")
     print(f"duty_min_wire2_pct = {after[0][0]:.3f}")
     print(f"duty_max_wire2_pct = {after[1][0]:.3f}")
     print(f"wire_duty_shift_pct = {shift:.3f}")

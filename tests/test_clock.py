@@ -205,3 +205,10 @@ def test_alter_lines_keep_a_block_offsets_without_its_neighbours():
     whole = clock.alter_lines([("n.xmux.n1", 4), ("n.xrx.n2", 4), ("n.xrx.n3", 2)], 5)
     reduced = clock.alter_lines([("n.xrx.n2", 4), ("n.xrx.n3", 2)], 5)
     assert whole[1:] == reduced
+
+
+def test_alter_lines_for_some_devices_keep_their_offsets():
+    print("offsets on the loads alone are the loads' offsets of the whole draw")
+    devices = [("n.xcmos.nsteer", 6), ("n.xcmos.nload_a", 11), ("n.xcmos.nload_b", 11)]
+    whole = clock.alter_lines(devices, 7)
+    assert clock.alter_lines(devices, 7, "n.xcmos.nload") == whole[1:]
