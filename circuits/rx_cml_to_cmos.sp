@@ -70,9 +70,13 @@ Cdelay3n b3n vss {2f*cfactor}
 * duty detectors and integrators, one differential charge pump for each clock
 * Each clock and its own complement steer a tail current between two loaded sides, so the side that
 * ck pulls down (vcp) falls while ck's duty is above 50 % and rises while it is below. The loads'
-* output resistance makes the integrator lossy, about 28 mV of vcp for 1 % of duty, so the loop
-* leaves a residue of the duty error at its input. The skew of the complement inverter enters the
-* duty directly. Its ratio and the wider ck-side switch centre that residue over the corners.
+* output resistance makes the integrator lossy, so the loop leaves a residue of the duty error at its
+* input. The skew of the complement inverter enters the duty directly. Its ratio and the wider
+* ck-side switch centre that residue over the corners.
+* A current mismatch between a pump's two loads also enters the duty directly, and with three-high
+* stacks of 11 fins it set most of the clock bench's worst duty (53.37 % at tt, seed 7, schematic).
+* Stacks twice as high and twice as wide keep the sides' voltage, halve that mismatch and double the
+* output resistance, which raises the loop gain.
 Ncompp_p ckc ck vdd vdd pmos_lvt nfin=1 l=20n $ light load on ck
 Ncompp_n ckc ck vss vss nmos_lvt nfin=2 l=20n
 Ncompn_p ckbc ckb vdd vdd pmos_lvt nfin=1 l=20n
@@ -88,12 +92,18 @@ Nsteerp vcp ck pumpp vss nmos_lvt nfin=6 l=20n $ wider than the complement side,
 Nsteerpc vcpc ckc pumpp vss nmos_lvt nfin=4 l=20n
 Ntailp_a pumpp pumpbias tailpmid vss nmos_lvt nfin=4 l=20n $ twice the bias stack
 Ntailp_b tailpmid pumpbias vss vss nmos_lvt nfin=4 l=20n
-Nloadp_a loadpa cmp vdd vdd pmos_lvt nfin=11 l=20n $ three high for output resistance, 11 fins set the sides near 0.34 V
-Nloadp_b loadpb cmp loadpa vdd pmos_lvt nfin=11 l=20n
-Nloadp_c vcp cmp loadpb vdd pmos_lvt nfin=11 l=20n
-Nloadpc_a loadpca cmp vdd vdd pmos_lvt nfin=11 l=20n
-Nloadpc_b loadpcb cmp loadpca vdd pmos_lvt nfin=11 l=20n
-Nloadpc_c vcpc cmp loadpcb vdd pmos_lvt nfin=11 l=20n
+Nloadp_a loadpa cmp vdd vdd pmos_lvt nfin=22 l=20n $ W/L of the former three-high 11-fin stacks, so the sides stay near 0.34 V, at four times the area
+Nloadp_b loadpb cmp loadpa vdd pmos_lvt nfin=22 l=20n
+Nloadp_c loadpc cmp loadpb vdd pmos_lvt nfin=22 l=20n
+Nloadp_d loadpd cmp loadpc vdd pmos_lvt nfin=22 l=20n
+Nloadp_e loadpe cmp loadpd vdd pmos_lvt nfin=22 l=20n
+Nloadp_f vcp cmp loadpe vdd pmos_lvt nfin=22 l=20n
+Nloadpc_a loadpca cmp vdd vdd pmos_lvt nfin=22 l=20n
+Nloadpc_b loadpcb cmp loadpca vdd pmos_lvt nfin=22 l=20n
+Nloadpc_c loadpcc cmp loadpcb vdd pmos_lvt nfin=22 l=20n
+Nloadpc_d loadpcd cmp loadpcc vdd pmos_lvt nfin=22 l=20n
+Nloadpc_e loadpce cmp loadpcd vdd pmos_lvt nfin=22 l=20n
+Nloadpc_f vcpc cmp loadpce vdd pmos_lvt nfin=22 l=20n
 Rcmp vcp cmp {500k*rfactor} $ common-mode sense for the load gates
 Rcmpc vcpc cmp {500k*rfactor}
 Cpumpp vcp vss {10f*cfactor} $ ripple against settling time
@@ -104,12 +114,18 @@ Nsteern vcn ckb pumpn vss nmos_lvt nfin=6 l=20n
 Nsteernc vcnc ckbc pumpn vss nmos_lvt nfin=4 l=20n
 Ntailn_a pumpn pumpbias tailnmid vss nmos_lvt nfin=4 l=20n
 Ntailn_b tailnmid pumpbias vss vss nmos_lvt nfin=4 l=20n
-Nloadn_a loadna cmn vdd vdd pmos_lvt nfin=11 l=20n
-Nloadn_b loadnb cmn loadna vdd pmos_lvt nfin=11 l=20n
-Nloadn_c vcn cmn loadnb vdd pmos_lvt nfin=11 l=20n
-Nloadnc_a loadnca cmn vdd vdd pmos_lvt nfin=11 l=20n
-Nloadnc_b loadncb cmn loadnca vdd pmos_lvt nfin=11 l=20n
-Nloadnc_c vcnc cmn loadncb vdd pmos_lvt nfin=11 l=20n
+Nloadn_a loadna cmn vdd vdd pmos_lvt nfin=22 l=20n
+Nloadn_b loadnb cmn loadna vdd pmos_lvt nfin=22 l=20n
+Nloadn_c loadnc cmn loadnb vdd pmos_lvt nfin=22 l=20n
+Nloadn_d loadnd cmn loadnc vdd pmos_lvt nfin=22 l=20n
+Nloadn_e loadne cmn loadnd vdd pmos_lvt nfin=22 l=20n
+Nloadn_f vcn cmn loadne vdd pmos_lvt nfin=22 l=20n
+Nloadnc_a loadnca cmn vdd vdd pmos_lvt nfin=22 l=20n
+Nloadnc_b loadncb cmn loadnca vdd pmos_lvt nfin=22 l=20n
+Nloadnc_c loadncc cmn loadncb vdd pmos_lvt nfin=22 l=20n
+Nloadnc_d loadncd cmn loadncc vdd pmos_lvt nfin=22 l=20n
+Nloadnc_e loadnce cmn loadncd vdd pmos_lvt nfin=22 l=20n
+Nloadnc_f vcnc cmn loadnce vdd pmos_lvt nfin=22 l=20n
 Rcmn vcn cmn {500k*rfactor}
 Rcmnc vcnc cmn {500k*rfactor}
 Cpumpn vcn vss {10f*cfactor}
@@ -138,16 +154,28 @@ Cw_pumpp pumpp vss {0.15f*wire*cfactor}
 Cw_tailpmid tailpmid vss {0.15f*wire*cfactor}
 Cw_loadpa loadpa vss {0.15f*wire*cfactor}
 Cw_loadpb loadpb vss {0.15f*wire*cfactor}
+Cw_loadpc loadpc vss {0.15f*wire*cfactor}
+Cw_loadpd loadpd vss {0.15f*wire*cfactor}
+Cw_loadpe loadpe vss {0.15f*wire*cfactor}
 Cw_loadpca loadpca vss {0.15f*wire*cfactor}
 Cw_loadpcb loadpcb vss {0.15f*wire*cfactor}
+Cw_loadpcc loadpcc vss {0.15f*wire*cfactor}
+Cw_loadpcd loadpcd vss {0.15f*wire*cfactor}
+Cw_loadpce loadpce vss {0.15f*wire*cfactor}
 Cw_cmp cmp vss {0.15f*wire*cfactor}
 Cw_vcpc vcpc vss {0.15f*wire*cfactor}
 Cw_pumpn pumpn vss {0.15f*wire*cfactor}
 Cw_tailnmid tailnmid vss {0.15f*wire*cfactor}
 Cw_loadna loadna vss {0.15f*wire*cfactor}
 Cw_loadnb loadnb vss {0.15f*wire*cfactor}
+Cw_loadnc loadnc vss {0.15f*wire*cfactor}
+Cw_loadnd loadnd vss {0.15f*wire*cfactor}
+Cw_loadne loadne vss {0.15f*wire*cfactor}
 Cw_loadnca loadnca vss {0.15f*wire*cfactor}
 Cw_loadncb loadncb vss {0.15f*wire*cfactor}
+Cw_loadncc loadncc vss {0.15f*wire*cfactor}
+Cw_loadncd loadncd vss {0.15f*wire*cfactor}
+Cw_loadnce loadnce vss {0.15f*wire*cfactor}
 Cw_cmn cmn vss {0.15f*wire*cfactor}
 Cw_vcnc vcnc vss {0.15f*wire*cfactor}
 Cw_vcp vcp vss {0.15f*wire*cfactor}
