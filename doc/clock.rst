@@ -18,7 +18,7 @@ The deck is the lane without its two muxes. ``tx_clock_buffer`` drives both ``tx
    * - Held symbols
      - Pair a at level 3 and pair b at level 0, where each pair's legs sit furthest apart
    * - Mismatch
-     - ``delvtrand`` on each of the 984 transistors, sigma = 30 mV / sqrt(nfin), seeds 1 to 12
+     - ``delvtrand`` on each of the 996 transistors, sigma = 30 mV / sqrt(nfin), seeds 1 to 12
    * - Run
      - 4.4 ns from an operating point, 3 ps largest step
    * - Measured
