@@ -48,3 +48,40 @@ Figures
      - CPU time of the bench and every simulator it ran.
 
 A line a seed gives the range of each clock's duty over its measured cycles. ``--seeds 3,7`` runs some seeds alone while you design, and ``--whole-lane`` runs the lane with its muxes and held data for comparison.
+
+Results
+-------
+
+These figures are from the schematic, run outside CI with ``python -m hacklet.clock`` on the circuits of the commit that made the converter's pump loads six high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``duty_min_pct``
+     - ``duty_max_pct``
+     - ``wire_duty_shift_pct``
+     - ``deck_fallbacks``
+     - CPU seconds
+   * - tt
+     - 48.96 (seed 2, ``ck``)
+     - 51.96 (seed 3, ``ckb``)
+     - -0.001
+     - 0
+     - 1585
+   * - ss_hot
+     - 48.09 (seed 4, ``ckb``)
+     - 52.52 (seed 12, ``ck``)
+     - 0.000
+     - 0
+     - 1311
+   * - ss_cold
+     - 47.94 (seed 2, ``ck``)
+     - 52.14 (seed 11, ``ckb``)
+     - -0.001
+     - 0
+     - 1347
+
+The bench takes about 90 to 130 CPU seconds a deck at tt, ss_hot and ss_cold, so a corner costs over twice the 10 CPU minutes that the plan gives a bench. The whole lane with held data took 265 CPU seconds a deck at tt. At ff_cold, which was run for seeds 1 and 4 alone (49.29 to 50.99 %), the transient loses its 3 ps step and runs again at 2 ps, which takes a deck to 230 to 260 CPU seconds.
+
+The duty loop is still moving in the measured window, and at ss_cold it rings. Seed 3 at tt, run on to 10 ns, settled by 6 ns at 51.37 % on ``ck`` and 51.50 % on ``ckb``, against 50.77 to 51.14 % and 51.71 to 51.96 % from 3 to 4.4 ns. Seed 2 at ss_cold, run on to 10 ns, reached its lowest duty (47.94 % on ``ck``, 47.96 % on ``ckb``) between 4.1 and 4.7 ns and settled by 7 ns at 48.45 % and 48.48 %. Doubling the transmitter's wire loads moves the duty by less than 0.01 points, because the receiver's AC coupling takes out the common modes' DC and their 0.15 fF wire loads are small against the pads.
