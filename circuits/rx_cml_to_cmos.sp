@@ -14,9 +14,11 @@ Rselfn an b1n {40k*rfactor}
 * at ss_cold. These pulls tip the second stage so that ck is held high and ckb low. On the second
 * stage, which drives them easily, they cost less duty than on the first stage's inputs. At ss_cold
 * the converter with lumped loads still held its rails with 450 kohm pulls and fell to mid-rail with
-* 500 kohm. The duty loop cannot hold the idle state, because its integrators run to their ends.
-Ridlep b2p vdd {300k*rfactor}
-Ridlen b2n vss {300k*rfactor}
+* 500 kohm. At 0.735 V with fast or slow cold devices and R + 15 % (crossed corners ss_cold_hv and
+* ff_cold_rc), 300 kohm no longer tipped it, so the pulls are 150 kohm. The duty loop cannot hold the idle
+* state, because its integrators run to their ends.
+Ridlep b2p vdd {150k*rfactor}
+Ridlen b2n vss {150k*rfactor}
 
 * first inverters
 N1pp b1p ap vdd vdd pmos_lvt nfin=2 l=20n
