@@ -7,7 +7,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
-.PHONY: all venv test lane lane-old logic model driver clock bathtub training-trace lane-behavioural blocks crossed channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel plots signoff ci clean
 
 all: venv test
 
@@ -42,6 +42,9 @@ driver: venv
 
 clock: venv
 	$(PY) -m hacklet.clock --corner $(CORNER)
+
+feedthrough: venv
+	$(PY) -m hacklet.feedthrough --corner $(CORNER)
 
 lane-behavioural: venv
 	$(PY) -m hacklet.lane --corner $(CORNER) --behavioural all --folder build/lane/behavioural

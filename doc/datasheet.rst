@@ -155,8 +155,8 @@ The figures below are each block's own testbench in ``benches/blocks/``, schemat
      - The 4 GHz path copies the data path stage by stage. Its delay against the data's launch at the pads is -0.43, -0.32, +0.27 and -0.77 ps at tt, ss_hot, ss_cold and ff_cold (the old inverter chain: -18.2 to -34.3 ps).
    * - ``tx_cm_switch``
      - 2
-     - ``tx_clock_buffer_phase.sp``
-     - CM1 - CM2 is 80.5 mVpp at the pads at tt, 61.3 at ss_hot, 69.4 at ss_cold and 95.5 at ff_cold.
+     - ``tx_clock_buffer_phase.sp``, ``tx_cm_switch_group.sp``
+     - CM1 - CM2 is 80.5 mVpp at the pads at tt, 61.3 at ss_hot, 69.4 at ss_cold and 95.5 at ff_cold. Each leg has a tail of its own, so held data no longer splits the clock's current: the group's feedthrough without mismatch is 4.06 mVpp at tt and 3.90 at ss_hot.
    * - ``tx_odt``
      - 2
      - ``tx_driver_levels.sp``
@@ -255,6 +255,88 @@ Channel
 The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm of package and 50 mm of board, with skin and dielectric loss, written by ``hacklet/channel.py``. Its differential loss is 4.00 dB at 4 GHz and its common-mode loss 3.56 dB. The odd-mode impedance is 50.2 to 50.5 ohm, and the even mode is 26 ps slower than the odd mode at 1 GHz. The ladder agrees with the analytic mixed-mode lines from scikit-rf within 0.21 dB (SDD21) and 0.24 dB (SCC21) up to 12 GHz. No compliance with any standard is claimed.
 
 .. image:: plots/channel_loss.png
+
+Mismatch benches
+----------------
+
+Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Clock feedthrough, worse pair, worst level and seed
+     - 4.42 mVpp
+     - 3.45 mVpp
+     - 3.23 mVpp
+     - 5.69 mVpp
+     - 10 mVpp
+   * - Sampling-clock duty, lowest and highest over 12 seeds
+     - 48.96 to 51.96 %
+     - 48.09 to 52.52 %
+     - 47.94 to 52.14 %
+     - see CI
+     - 47 to 53 %
+
+These figures are from the schematic, outside CI, each bench run at one corner at a time on the circuits of this release (the clock bench before the converter's idle pulls were halved).
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn, so the layout step of this design is a rerun with every local wire load of ``tx_driver`` and ``tx_cm_switch`` doubled (``wire_tx = 2``, every other block at 1). Each bench that makes a margin reruns its own case and prints the shift, wire 2 less wire 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench, source
+   * - Wire term, the eye centre's largest move against its sampling instant
+     - 0.028 ps
+     - 0.043 ps
+     - 
+     - 
+     - model, from the wire runs on transistors
+   * - Worst eye (``wire_eye_min_shift_mv``)
+     - +0.007 mV
+     - +0.004 mV
+     - 
+     - 
+     - model
+   * - Timing margin (``wire_timing_margin_shift_ui``)
+     - -0.0002 UI
+     - -0.0003 UI
+     - 
+     - 
+     - model
+   * - Level ratio at the trained codes (``wire_level_ratio_shift``)
+     - 0.0000
+     - 
+     - 
+     - 
+     - driver bench, schematic, DC
+   * - Feedthrough, worst seed (``wire_feedthrough_shift_mvpp``)
+     - +0.048 mVpp
+     - +0.014 mVpp
+     - +0.041 mVpp
+     - +0.044 mVpp
+     - feedthrough bench, schematic
+   * - Duty, worse seed (``wire_duty_shift_pct``)
+     - -0.001
+     - 0.000
+     - -0.001
+     - 
+     - clock bench, schematic
+
+The trained codes come from the settled steps, which are DC sweeps on which a capacitance has no effect, so they do not move. The figures above are from runs outside CI, one bench at one corner at a time. The timing budget's allowance of 2 ps for doubled wire loads is replaced in the model by the measured term.
 
 Not yet given
 -------------

@@ -29,7 +29,7 @@ First review
      - A few millivolts of offset in the clock path set the duty cycle, at 1.1 to 1.3 % per millivolt.
      - Serious
      - CM1 - CM2 is AC coupled into ``rx_clock_buffer``, and ``rx_cml_to_cmos`` corrects duty.
-     - Lane bench (``duty_min_pct``, ``duty_max_pct``) and the block testbench ``benches/blocks/rx_clock_chain.sp`` with a 5 mV input offset. The clock bench with 12 mismatch seeds and codes 8 % apart is *pending*.
+     - Lane bench (``duty_min_pct``, ``duty_max_pct``), the block testbench ``benches/blocks/rx_clock_chain.sp`` with a 5 mV input offset, and the clock bench (``doc/clock.rst``): the clock path from the current switches to the slicer pins with 12 mismatch seeds and the pairs' codes at 24 and 40, held to 47 to 53 % by ``clock_duty_low`` and ``clock_duty_high`` at four corners. Its first run at tt gave 53.37 % on one seed, set by the mismatch of the duty detector's pump loads, which are now six high and 22 fins. Then tt, ss_hot and ss_cold gave 48.96 to 51.96, 48.09 to 52.52 and 47.94 to 52.14 % (outside CI, schematic).
    * - 4
      - With one decision a probe, slicer noise made the one-LSB stop rule fail on a healthy part.
      - Serious
@@ -54,12 +54,12 @@ First review
      - A one-fin LSB of 0.4 % gave a major carry of sigma 2.1 LSB, so a quarter of arrays broke the 1 % step limit.
      - Serious
      - LSB of 0.5 %, top two bits unary, each LSB at least 25 stacked fin areas.
-     - ``circuits/tx_driver.sp`` sizes and ``benches/blocks/tx_driver_trim.sp``. The driver bench with 16 seeds is *pending*.
+     - ``circuits/tx_driver.sp`` sizes and ``benches/blocks/tx_driver_trim.sp``, and the driver bench with 16 mismatch seeds at four corners (``trim_step`` at most 0.795 % and ``trim_range`` at least 12.93 % in the CI of eacddf5, schematic).
    * - 9
      - A one-pair feedthrough bench drove half the common-mode current, so 14 mVpp would have passed.
      - Serious
      - The feedthrough bench runs the whole group with both pairs held at each level.
-     - ``benches/blocks/tx_cm_switch_group.sp`` runs the group. The signoff feedthrough bench is *pending*.
+     - The feedthrough bench (``hacklet/feedthrough.py``) runs the whole transmitter group with both pairs held at each of the four levels, 12 mismatch seeds and mid-scale trim, and reports the worse pair, held to 10 mVpp by ``clock_feedthrough``. With the current switch's own tails it gave 4.42, 3.45, 3.23 and 5.69 mVpp at tt, ss_hot, ss_cold and ff_cold (outside CI, schematic).
    * - 10
      - The benches did not fit the CPU budget.
      - Serious
@@ -122,7 +122,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - Nothing corrected the sampling clock's duty cycle. ck's worst cycle was 53.13 % at ss_hot, and the idle pulls added 0.7 %.
      - Serious
      - ``rx_cml_to_cmos`` carries a duty-correcting loop that settles within 3 ns and holds a defined state with the clock stopped.
-     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of offset of either sign stepping in at the clock buffer's input as the clock starts (49.62 to 50.72 % after 3 ns, settling within 1.97 to 2.71 ns, schematic, circuits of 3aa2175), and the lane's ``duty_min_pct`` and ``duty_max_pct``. The clock bench with 12 mismatch seeds is *pending*.
+     - ``benches/blocks/rx_clock_chain.sp`` at four corners with 5 mV of offset of either sign stepping in at the clock buffer's input as the clock starts (49.19 to 50.62 % after 3 ns, settling within 1.72 to 2.72 ns, schematic, with the six-high pump loads), the lane's ``duty_min_pct`` and ``duty_max_pct``, and the clock bench with 12 mismatch seeds (see finding 3 of the first review). With mismatch the loop rings at ss_cold and settles by about 7 ns, although every cycle after 3 ns stays within the row, which stands in ``signoff/pending`` as an open item of the project's own.
    * - L4
      - With one delay setting the eye centre moved from 11 ps before the sampling instant at ss_hot to 5 ps after it at ss_cold.
      - Serious
@@ -137,7 +137,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor
      - Keep the current switch's split equal at unequal drain voltages.
-     - The feedthrough bench with 12 seeds, *pending*.
+     - Each leg of ``tx_cm_switch`` has a tail of its own, so its switch works as a cascode. On the group at tt without mismatch, the switch's share of the feedthrough fell from 3.29 to 0.78 mVpp and the block testbench's from 5.41 to 4.06 mVpp, with the ghost clock unchanged (79.1 mVpp). The feedthrough bench's worst at tt fell from 6.61 to 4.42 mVpp (outside CI, schematic). What is left is mostly spikes at the common-mode clock's edges on the driver's pads. Covered by the feedthrough bench and ``clock_feedthrough`` at four corners.
 
 Review of the revised plan
 --------------------------

@@ -86,8 +86,14 @@ Receiver
 
 **The group's operating point failed under gmin stepping.** With ``noopiter`` the group failed at tt, ss_cold and ff_cold in turn, because the new bias loops start from a state where their amplifier is off. Plain Newton with node sets on the rx_bias amplifier's nodes solves all four corners.
 
+**The receiver's gain leaves its 10 % band at four crossed corners.** ``rx_data_gain.sp`` gave -11.3 % against tt at ss_hot_hv, -14.9 % at ff_hot_lv, -16.7 % at ff_hot_lv_rc and +12.1 % at ff_cold_rc, with the level ratio down to 0.777 at ff_hot_lv_rc. The CTLE's gain follows gm/Id, which falls hot, its input pair leaves saturation at the outer levels where the threshold is lowest (82 mV drain-source at ff_hot_lv_rc), and the data master's current grows faster than vdd / R at the high supply. CTLE loads and degeneration scaled by 0.85 gave 0.667 and 0.790 at ff_hot_lv_rc and were not taken. It is the same cause as the receiver's compression, and stands open (``doc/corners.rst``).
+
 Clock path
 ----------
+
+**The clock bench's first run at tt gave 53.37 % on one mismatch seed.** The two PMOS loads of each pump of the duty detector carried unequal currents, an offset that the loop can't see, and the lossy integrator's loop gain of about 1.4 left much of every other offset in place. With mismatch on the pump loads alone the same seed gave 52.76 %. The load stacks are now six high and 22 fins, the same W/L at four times the area, which halves their mismatch and doubles their output resistance. The same twelve seeds then gave 48.96 to 51.96 % at tt, and the converter's delay moved by 0.1 ps (clock bench and ``rx_clock_chain.sp``, schematic, outside CI).
+
+**At the crossed corners the converter lost its stopped-clock state.** At ss_cold_hv the clock chain found no operating point by any of its four ways, and at ff_cold_rc ``ck`` and ``ckb`` both sat at 0.326 V with the clock stopped, because the 300 kohm idle pulls (times R + 15 %) no longer tipped the second stage against fast or slow cold devices at 0.735 V. With 150 kohm pulls the chain solves at ss_cold_hv, holds ck high and ckb low at both crossings, and keeps its duty at tt (50.26 to 50.62 %) and its settling there (2.71 ns). The loop still takes 3.70 ns to settle at ff_cold_rc, against 3 ns, and that stands open (``doc/corners.rst``).
 
 **A five-transistor integrator stalled the duty loop.** At l = 20n its DC gain was about 2, and the loop stopped at the end of its range with 1 to 3 % of duty error left. A charge pump replaced it.
 
@@ -119,6 +125,12 @@ Clock path
 
 **Locking ahead of the third inverter centred the eye, and the duty then drifted at tt and ss_cold.** Driving the delay loop's mixer from the second inverters' outputs instead of ``ck`` and ``ckb`` puts the third inverter and the output driver after the locked point, and their delay grows at the slow corners as the centring error did. The centring error fell to -1.7, 4.8 and 5.5 ps and the margin rose to 0.148, 0.144 and 0.157 UI at tt, ss_hot and ff_cold (model bench, schematic). The duty per cycle then ran from 45.88 to 53.21 % at tt and from 43.59 to 53.96 % at ss_cold, where the margin was -0.029 UI. The delay loop settles within 0.7 ns of the clock's start, so it does not chase the duty loop. The ghost clock's idle offset steps when the clock starts, and that step passes the clock buffer's two AC couplings and leaves a tail of about 1.5 ns (+59 mV of ``ckp`` - ``ckn`` at 0.5 ns, -24 mV at 2 ns at tt). The loop's weak, starved pull-downs make the first inverter's delay depend on its input level, which turns that tail into opposite duty errors on ``ck`` and ``ckb``, and the duty loop's control sits near its floor and cannot follow. A strong first inverter with the control on the second one removed that sensitivity, but the two loops then rang with a period of about 1 ns, or fell into a 2 ns limit cycle with a slower delay loop. None of these loops is in the design.
 
+**Held data split the ghost clock's current unequally, which put the clock on the data.** The two legs of a pair shared one tail in ``tx_cm_switch``, so at held data their drain voltages, 120 to 170 mV apart, split the switch current through the short devices' output resistance. On the group at tt without mismatch that was 133 uA peak to peak, 3.3 of the 4.8 mVpp at the pads. Each leg now has a tail of its own, so the switch device works as a cascode on it. The switch's share fell to 0.78 mVpp, and the feedthrough bench's worst at tt from 6.61 to 4.42 mVpp, with the ghost swing and the tails' headroom unchanged (feedthrough bench and ``tx_cm_switch_group.sp``, schematic, outside CI).
+
+**The first feedthrough windows caught the mux's start-up and a late slot.** From the operating point the mux latches hold other levels, which put glitches on the pads until about 0.65 ns, and held inputs that changed near the latch window of slot 2 sent one slot a frame late on one seed, which read 119 mVpp. The bench now launches each level 50 ps after a ``ck0`` edge as the lane does, measures over the frame after it reaches the pads, and refuses a run whose four held levels are not in order.
+
+**The first wire runs cost about 100 CPU seconds each.** A third of that was gmin stepping, and a staircase that began at level 3 spent about 1 ns on the 0 to 3 step from the mux's start-up state, while a 0.1 ps fit grid read the real shift of about 0.04 ps as zero. The wire runs now find the operating point once, start both transients by plain Newton from a node set on every node, step up from level 0, and refine the fit on a parabola between grid points, so both runs take 143 to 161 CPU seconds together.
+
 Transmitter mux
 ---------------
 
@@ -144,6 +156,8 @@ Lane
 **Loads on the slicer only moved the collapse of the 3 ps step at ff_cold.** The staircase deck collapses at 1.2725 ns and the PRBS deck at 0.66 ns, each at the first clock edge at which a group of slicers decides. With the behavioural slicer both decks run through, and 0.5 fF on the latch nodes kept the staircase at 3 ps, but with 1 fF on the slicer's tail the PRBS deck still collapsed, at 0.8975 ns. The collapse stays at the same instant with ``itl4=100`` and with KLU, so Newton fails there whatever the step or the solver. The loads also cost clock-to-q (41.4 to 52.1 ps at ss_hot) and were not taken. The fall-back to 2 ps stays, and the benches count it.
 
 **Defining the slicer's tail and the converter's stack nodes did not keep the 3 ps step at ff_cold either.** A reset device that also pulls the slicer's ``tail`` to vdd moved the collapses to 0.8975 ns (staircase) and 0.7725 ns (PRBS), and 200 kohm keepers on the duty-trim stack nodes of ``rx_cml_to_cmos``, which sit 0.1 V beyond the rails at the collapse, left the PRBS deck failing at 0.66 ns. A replay of the receiver alone, its inputs driven by the lane's waveforms, collapses in 8 s of CPU at the same instant, but only for some resamplings of its input, and only when several slicers evaluate together on one clock edge. A single device swept through Vds = 0 at ff_cold is smooth. The operating point also leaves every ``ck`` slicer's latch at its balance point (``xn`` = ``xp`` = 0.363 V) while ``ck`` is high, so which way each falls in the first 50 ps is set by numerical noise. Neither was shown to be the cause, and no change was taken (short decks and replays, schematic).
+
+**The collapse of the 3 ps step at ff_cold is one Newton attempt that diverges inside a slicer decision, not a node without a defined state.** At ff_cold a decision pulls the slicer's ``tail`` from 0.42 V to 0 and ``dp`` from 0.75 V to 0 in 1 to 3 ps. When a 3 ps step begins partway through that fall (``tail`` 0.15 to 0.19 V, ``dp`` 0.37 to 0.52 V, at 1.2725 ns in the staircase deck and 0.663 ns in the PRBS deck), the first Newton iterate carries ``dp`` to -0.36 to -0.48 V. There the input and latch devices see more than 1.1 V of gate drive, which at ff_cold is past the peak of their drain current, so the linearised model barely pulls the node back. The kit's compiled BSIM-CMG limits no terminal voltage, so the iterates reach tens of volts and then NaN within six iterations, and ngspice starts every shorter retry from that vector, so no retry recovers. Neither failure was the deck's first decision (the ``ck`` slicers had decided at 0.766 and 1.019 ns), and whether an edge fails depends on where the step boundaries fall. In receiver replays the step was lost in 18 of 36 cases at 3 ps, 2 at 2.5 ps and 1 at 2 ps. In a three-device reproducer, 5 fF on ``tail`` cut the losses from 37 of 40 cases to 1, but loads of that size cost clock-to-q the slicer has not got (41.42 ps at ss_hot against 41 ps). Clamps on ``dp`` and ``tail``, a tail resistor, backward Euler, gear and a retry from the accepted solution did not help. This was the third attempt (device-evaluation traces of both lane decks at ff_cold, replays and reproducer decks, schematic). No change was taken, and the fall-back to 2 ps stays and is counted.
 
 Driver bench
 ------------

@@ -17,7 +17,7 @@ The staircase reads each level only six symbols after a one-level step, while th
 
 Before any transient the bench solves the two bias loops (``tx_bias`` and ``rx_bias``) on their own at the corner and gives their node voltages to the group as node sets, because the group's operating point was found from a guess with the amplifiers off only by chance at ff_cold. Every node also carries 10 Gohm to ground (``rshunt``), because the inner nodes of a trim stack whose enable is off float.
 
-From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is a sampling instant. The duty loop settles within 3 ns. The three slicers of that edge are read 100 ps later (their clock-to-q is at most 41 ps with 5 mV of overdrive at ss_hot), their thermometer code gives the level, and the first 127 levels of each pair are aligned cyclically with the sent pattern. The bench prints:
+From 3 ns on, each rising edge of ``ck`` and ``ckb`` at the slicer clock pins is a sampling instant. The duty loop settles within 3 ns without mismatch (``rx_clock_chain.sp``), while with mismatch at ss_cold it rings for about 7 ns (``doc/clock.rst``). The three slicers of that edge are read 100 ps later (their clock-to-q is at most 41 ps with 5 mV of overdrive at ss_hot), their thermometer code gives the level, and the first 127 levels of each pair are aligned cyclically with the sent pattern. The bench prints:
 
 .. list-table::
    :header-rows: 1

@@ -96,6 +96,9 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 | `make logic` | Runs the logic bench: the RTL's bring-up at full width in Icarus under cocotb around the pair model, and the reset test. |
 | `make model` | Runs the model's transistor runs and the peak-distortion model at `CORNER`. `make bathtub` draws its bathtub. |
 | `make driver` | Runs the driver bench (trim sweeps with 16 mismatch seeds, training, pad levels) at `CORNER`. |
+| `make feedthrough` | Runs the feedthrough bench (the group with both pairs held at each level, 12 mismatch seeds) at `CORNER`. |
+| `make clock` | Runs the clock bench (the forwarded clock to the slicer pins, 12 mismatch seeds, pair codes 8 % apart) at `CORNER`. |
+| `make crossed` | Runs every block testbench at the seven crossed corners of `benches/crossed_corners.toml`, outside signoff (see `doc/corners.rst`). |
 | `make lane-behavioural` | Runs the same bench with every block replaced by its behavioural stand-in from `circuits/behavioural/`. |
 | `make blocks` | Runs every block testbench in `benches/blocks/` at `CORNER`. |
 | `make channel` | Writes `circuits/channel_pair.sp` and `doc/plots/channel_loss.png` again. |
