@@ -280,10 +280,10 @@ Two benches run the group with a threshold offset on every transistor, drawn for
      - 48.96 to 51.96 %
      - 48.09 to 52.52 %
      - 47.94 to 52.14 %
-     - see CI
+     - 48.90 to 52.23 %
      - 47 to 53 %
 
-These figures are from the schematic, outside CI, each bench run at one corner at a time on the circuits of this release (the clock bench before the converter's idle pulls were halved).
+These figures are from the schematic, outside CI, each bench run at one corner at a time on the circuits of this release (the clock bench at tt, ss_hot and ss_cold before the converter's idle pulls were halved, at ff_cold after, where every deck ran again at 2 ps and the twelve seeds took about 2620 CPU seconds).
 
 Doubled wire loads
 ------------------
