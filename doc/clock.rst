@@ -82,6 +82,8 @@ These figures are from the schematic, run outside CI with ``python -m hacklet.cl
      - 0
      - 1347
 
+In the CI of commit 7cce490, after the converter's idle pulls were halved to 150 kohm, the bench gave 49.07 to 52.09 % at tt, 47.80 to 52.90 % at ss_hot, 48.01 to 52.08 % at ss_cold and 48.90 to 52.23 % at ff_cold, a wire shift of at most 0.001 points, and took 1910, 1604, 1689 and 3414 CPU seconds. At ff_cold all 13 decks ran again at 2 ps.
+
 The bench takes about 90 to 130 CPU seconds a deck at tt, ss_hot and ss_cold, so a corner costs over twice the 10 CPU minutes that the plan gives a bench. The whole lane with held data took 265 CPU seconds a deck at tt. At ff_cold, which was run for seeds 1 and 4 alone (49.29 to 50.99 %), the transient loses its 3 ps step and runs again at 2 ps, which takes a deck to 230 to 260 CPU seconds.
 
 The duty loop is still moving in the measured window, and at ss_cold it rings. Seed 3 at tt, run on to 10 ns, settled by 6 ns at 51.37 % on ``ck`` and 51.50 % on ``ckb``, against 50.77 to 51.14 % and 51.71 to 51.96 % from 3 to 4.4 ns. Seed 2 at ss_cold, run on to 10 ns, reached its lowest duty (47.94 % on ``ck``, 47.96 % on ``ckb``) between 4.1 and 4.7 ns and settled by 7 ns at 48.45 % and 48.48 %. Doubling the transmitter's wire loads moves the duty by less than 0.01 points, because the receiver's AC coupling takes out the common modes' DC and their 0.15 fF wire loads are small against the pads.

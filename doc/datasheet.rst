@@ -43,7 +43,7 @@ Operating conditions
 Lane at every corner
 --------------------
 
-The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit eacddf5 on 2026-12-21, schematic, one run of 508 bits a corner.
+The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 7cce490 on 2026-12-21, schematic, one run of 508 bits a corner.
 
 .. list-table::
    :header-rows: 1
@@ -66,46 +66,46 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 32, 18, 32
 
    * - Worst of six eyes at the sampling instants
-     - 58.37 mV
-     - 49.79 mV
-     - 56.23 mV
-     - 42.15 mV
+     - 56.89 mV
+     - 49.37 mV
+     - 56.48 mV
+     - 44.34 mV
 
    * - Model's worst eye over the same symbols
-     - 54.15 mV
-     - 49.67 mV
-     - 59.96 mV
-     - 40.83 mV
+     - 53.87 mV
+     - 49.34 mV
+     - 58.61 mV
+     - 40.80 mV
 
    * - Step ratio of the mean sampled levels at the slicer input, worse pair
-     - 0.963
-     - 0.9498
-     - 0.962
+     - 0.964
      - 0.948
+     - 0.962
+     - 0.952
 
    * - Step ratio in the middle of each symbol at the pads, worse pair
-     - 0.886
+     - 0.885
      - 0.879
-     - 0.958
+     - 0.957
      - 0.912
 
    * - Span of sampling offsets with all six eyes open, pair a
-     - -19.6 to 80.3 ps
-     - -35.8 to 60.8 ps
-     - -37.5 to 60.1 ps
-     - -6.1 to 95.8 ps
+     - -19.6 to 80.2 ps
+     - -35.4 to 60.9 ps
+     - -37.4 to 60.1 ps
+     - -6.1 to 95.7 ps
 
    * - Model's span against the lane's, worse pair, centre and width
-     - 0.17 ps, 0.6 %
-     - 0.87 ps, 0.9 %
-     - 0.96 ps, 2.2 %
-     - 0.86 ps, 1.3 %
+     - 0.34 ps, 0.7 %
+     - 1.08 ps, 0.5 %
+     - 0.74 ps, 2.4 %
+     - 0.49 ps, 1.6 %
 
    * - Sampling-clock duty at the slicer pins, per cycle
-     - 49.89 to 50.95 %
-     - 49.19 to 51.31 %
-     - 48.94 to 50.07 %
-     - 49.82 to 51.10 %
+     - 49.95 to 50.80 %
+     - 48.84 to 51.63 %
+     - 48.98 to 51.09 %
+     - 49.88 to 50.87 %
 
    * - Transmitter energy of the group, at 32 Gb/s
      - 0.576 pJ/bit
@@ -114,14 +114,14 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 0.765 pJ/bit
 
    * - CPU time of the bench
-     - 1194 s
-     - 1039 s
-     - 1083 s
-     - 1604 s
+     - 1440 s
+     - 1293 s
+     - 1366 s
+     - 2002 s
 
 The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner. Training trims the settled steps of the group, and because the receiver compresses the outer levels by about 10 % at tt and ss_hot, it cuts segment 2 below code 16 there and the pads carry the compression, so the step ratios and the lowest code stand in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. At tt it is 30 % of the 1.9 pJ/bit limit.
 
-The eye below is the slicer input at tt from the same run, folded on the 127 sampling edges after the settling time. The model bench of the same CI puts the eye centre 28.7 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
+The eye below is the slicer input at tt from the lane run in the CI of commit eacddf5, folded on the 127 sampling edges after the settling time (the plot was not drawn again). The model bench of the CI of 7cce490 puts the eye centre 29.4 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
 
 .. image:: plots/eye_tt.png
 
@@ -259,7 +259,7 @@ The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm 
 Mismatch benches
 ----------------
 
-Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on.
+Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The figures are from ``signoff run`` in CI on a clean clone of commit 7cce490, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -277,18 +277,24 @@ Two benches run the group with a threshold offset on every transistor, drawn for
      - 5.69 mVpp
      - 10 mVpp
    * - Sampling-clock duty, lowest and highest over 12 seeds
-     - 48.96 to 51.96 %
-     - 48.09 to 52.52 %
-     - 47.94 to 52.14 %
+     - 49.07 to 52.09 %
+     - 47.80 to 52.90 %
+     - 48.01 to 52.08 %
      - 48.90 to 52.23 %
      - 47 to 53 %
+   * - CPU time of the feedthrough and clock benches
+     - 1619 s, 1910 s
+     - 1413 s, 1604 s
+     - 1647 s, 1689 s
+     - 2310 s, 3414 s
+     - 
 
-These figures are from the schematic, outside CI, each bench run at one corner at a time on the circuits of this release (the clock bench at tt, ss_hot and ss_cold before the converter's idle pulls were halved, at ff_cold after, where every deck ran again at 2 ps and the twelve seeds took about 2620 CPU seconds).
+Both benches cost more than the plan's 10 CPU minutes a corner, and at ff_cold 6 of the feedthrough bench's 13 decks and 13 of the clock bench's ran again at 2 ps. Both stand in ``signoff/pending`` as open items of the project's own.
 
 Doubled wire loads
 ------------------
 
-Nothing analog is drawn, so the layout step of this design is a rerun with every local wire load of ``tx_driver`` and ``tx_cm_switch`` doubled (``wire_tx = 2``, every other block at 1). Each bench that makes a margin reruns its own case and prints the shift, wire 2 less wire 1.
+Nothing analog is drawn, so the layout step of this design is a rerun with every local wire load of ``tx_driver`` and ``tx_cm_switch`` doubled (``wire_tx = 2``, every other block at 1). Each bench that makes a margin reruns its own case and prints the shift, wire 2 less wire 1. The figures are from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -299,29 +305,35 @@ Nothing analog is drawn, so the layout step of this design is a rerun with every
      - ss_cold
      - ff_cold
      - Bench, source
-   * - Wire term, the eye centre's largest move against its sampling instant
-     - 0.028 ps
-     - 0.043 ps
-     - 
-     - 
-     - model, from the wire runs on transistors
+   * - Wire term, the largest move of an eye centre against its sampling instant
+     - 0.032 ps
+     - 0.044 ps
+     - 0.044 ps
+     - 0.019 ps
+     - model bench, from its wire runs on the schematic
    * - Worst eye (``wire_eye_min_shift_mv``)
-     - +0.007 mV
-     - +0.004 mV
-     - 
-     - 
-     - model
+     - -0.014 mV
+     - -0.019 mV
+     - +0.001 mV
+     - -0.117 mV
+     - model bench
    * - Timing margin (``wire_timing_margin_shift_ui``)
-     - -0.0002 UI
      - -0.0003 UI
-     - 
-     - 
-     - model
+     - -0.0003 UI
+     - -0.0003 UI
+     - -0.0002 UI
+     - model bench
    * - Level ratio at the trained codes (``wire_level_ratio_shift``)
      - 0.0000
-     - 
-     - 
-     - 
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - driver bench, schematic, DC
+   * - Mid-scale level step (``wire_nominal_step_shift_mv``)
+     - 0.0000 mV
+     - 0.0000 mV
+     - 0.0000 mV
+     - 0.0000 mV
      - driver bench, schematic, DC
    * - Feedthrough, worst seed (``wire_feedthrough_shift_mvpp``)
      - +0.048 mVpp
@@ -330,13 +342,13 @@ Nothing analog is drawn, so the layout step of this design is a rerun with every
      - +0.044 mVpp
      - feedthrough bench, schematic
    * - Duty, worse seed (``wire_duty_shift_pct``)
+     - -0.000
+     - -0.000
      - -0.001
      - 0.000
-     - -0.001
-     - 
      - clock bench, schematic
 
-The trained codes come from the settled steps, which are DC sweeps on which a capacitance has no effect, so they do not move. The figures above are from runs outside CI, one bench at one corner at a time. The timing budget's allowance of 2 ps for doubled wire loads is replaced in the model by the measured term.
+The trained codes come from the settled steps, which are DC sweeps on which a capacitance has no effect, so they do not move, as the driver bench's DC reruns show for the levels. The model replaces the timing budget's allowance of 2 ps for doubled wire loads with the measured term, which is below 0.05 ps at every corner because 0.15 fF a net is small against the 150 fF pads.
 
 Not yet given
 -------------

@@ -48,7 +48,7 @@ The figures below come from the lane, model and driver benches as `signoff run` 
 | Lane CPU time, model runs, training and PRBS run | 1194 s | 1039 s | 1083 s | 1604 s | 1500 s |
 | Model bench and driver bench CPU time | 431 s, 352 s | 324 s, 330 s | 394 s, 359 s | 599 s, 373 s | |
 
-Training trims the settled steps, from a DC sweep of the whole group through the four held levels. The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 to equalise the steps at the slicers, and the pads then carry the compression: the pads' step ratio and the lowest trained code miss at tt, ss_hot and ff_cold, and the slicers' ratio misses by 0.002 at ss_hot and ff_cold (`doc/lane.rst`, Settled steps). The model's span of open sampling offsets agrees with the transistors' within 1 ps and 2.2 % at every corner. The lane and the model's runs use a largest time step of 3 ps. At ff_cold the PRBS deck of the lane and the staircase deck of the model bench lost their step at 3 ps as a clock's slicers took their first decisions and ran again at 2 ps, which is why the lane there takes 1604 s against the 1500 s the plan allows. Every deck found its operating point on the first set of options at every corner. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
+Training trims the settled steps, from a DC sweep of the whole group through the four held levels. The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 to equalise the steps at the slicers, and the pads then carry the compression: the pads' step ratio and the lowest trained code miss at tt, ss_hot and ff_cold, and the slicers' ratio misses by 0.002 at ss_hot (`doc/lane.rst`, Settled steps). The model's span of open sampling offsets agrees with the transistors' within 1.1 ps and 2.4 % at every corner. The lane and the model's runs use a largest time step of 3 ps. At ff_cold the PRBS deck of the lane and the staircase deck of the model bench lost their step at 3 ps inside a slicer decision, where one Newton attempt runs away in the kit's device model (`doc/failures.rst`), and ran again at 2 ps, which is why the lane there takes 2002 s against the 1500 s the plan allows. Every deck found its operating point on the first set of options at every corner. `doc/lane.rst` compares the trained procedure with the first lane's at tt.
 
 The faults are a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`) and the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV). `doc/plots/training_tt.png` is the training trace of the lane at tt and `doc/plots/bathtub_tt.png` the model bench's bathtub at tt, both from the CI of eacddf5. The trace shows segment 2 of every pair stepped down one code a pass to the compressed outer steps. The rows not met yet stand in `signoff/pending`.
 
