@@ -129,6 +129,8 @@ Clock path
 
 **The first feedthrough windows caught the mux's start-up and a late slot.** From the operating point the mux latches hold other levels, which put glitches on the pads until about 0.65 ns, and held inputs that changed near the latch window of slot 2 sent one slot a frame late on one seed, which read 119 mVpp. The bench now launches each level 50 ps after a ``ck0`` edge as the lane does, measures over the frame after it reaches the pads, and refuses a run whose four held levels are not in order.
 
+**The CTLE fault stopped the model bench instead of failing its row.** With the CTLE's capacitor dropped every eye at ss_hot is closed, so no slicer had an open window at both wire loads, the wire term had no centre to compare, and the model bench exited with an error before it printed ``eye_min_mv``. Signoff then had no value for ``model_eye_worst`` and could not see the fault (CI of 7cce490). Where no window is open at both loads, the wire term is now the margin that wire 2 takes off, never below zero, so the bench prints every figure and the margin is that of the worse load.
+
 **The first wire runs cost about 100 CPU seconds each.** A third of that was gmin stepping, and a staircase that began at level 3 spent about 1 ns on the 0 to 3 step from the mux's start-up state, while a 0.1 ps fit grid read the real shift of about 0.04 ps as zero. The wire runs now find the operating point once, start both transients by plain Newton from a node set on every node, step up from level 0, and refine the fit on a parabola between grid points, so both runs take 143 to 161 CPU seconds together.
 
 Transmitter mux

@@ -251,6 +251,20 @@ def at_wire2(pairs, sampling, shift):
                                       falling=sampling.falling + shift.clock)
 
 
+def wire_term(analysis, doubled):
+    """The wire term: the largest move of an open eye's centre, or the margin that wire 2 takes off.
+
+    Where no window is open at both loads there is no centre to move, so the term is the margin lost from
+    wire 1 to wire 2, never below zero, and the timing margin is then that of the worse load.
+    """
+    try:
+        return abs(centre_shift(analysis, doubled))
+    except measure.MeasurementError:
+        print("wire term: no slicer has an open window at both wire loads, so the margin lost to wire 2 "
+              "is taken", flush=True)
+        return max(0.0, analysis.open_margin - doubled.open_margin)
+
+
 def centre_shift(before, after):
     """Largest move of an eye's centre against its sampling instant, slicer by slicer, from before to after.
 
@@ -520,7 +534,7 @@ def run_model(runs, folder, codes=None, thresholds=None):
     # analyse at both loads; no term comes off wire 2, whose pulses and instants carry the shift themselves
     doubled = analyse(*at_wire2(pairs, sampling, runs.wire), thresholds, 0.0)
     analysis = analyse(pairs, sampling, thresholds, 0.0)
-    analysis = dataclasses.replace(analysis, wire_term=abs(centre_shift(analysis, doubled)), doubled=doubled)
+    analysis = dataclasses.replace(analysis, wire_term=wire_term(analysis, doubled), doubled=doubled)
     stream_min = predicted_worst_eye(pairs, symbols, sampling)
 
     # keep the bathtub for the plot

@@ -554,6 +554,25 @@ def test_centre_shift_leaves_closed_windows_out():
         model.centre_shift(windows((0.0, 0.0)), windows((1 * PS, -3 * PS), closed=[0, 1]))
 
 
+def test_wire_term_with_every_window_closed_keeps_the_margin_failing():
+    # With no window open at either load the term is zero, and the margin stays that of a closed eye.
+    print("every window closed at both loads: no centre moves, the term is 0 and the margin stays below -0.9 UI")
+    closed = windows((0.0, 0.0), closed=[0, 1])
+    assert model.wire_term(closed, windows((0.0, 0.0), closed=[0, 1])) == 0.0
+    assert closed.open_margin < -0.9 * model.UI
+
+
+@pytest.mark.parametrize("first, second", [((), [0, 1]), ([0], [1])])
+def test_wire_term_takes_the_margin_lost_where_no_window_is_open_at_both(first, second):
+    # Open at wire 1 and closed at wire 2 leaves no centre to compare, so the term is the margin that wire 2
+    # takes off, and wire 1's margin less the term is wire 2's.
+    print(f"windows closed at wire 1 {list(first)} and at wire 2 {list(second)}: the term is the margin lost")
+    before, after = windows((0.0, 0.0), closed=first), windows((0.0, 0.0), closed=second)
+    term = model.wire_term(before, after)
+    assert term == pytest.approx(max(0.0, before.open_margin - after.open_margin))
+    assert before.open_margin - term == pytest.approx(min(before.open_margin, after.open_margin))
+
+
 @pytest.mark.parametrize("data, clock", [(3 * PS, 1 * PS), (1 * PS, 3 * PS)])
 def test_wire_term_from_the_shift(tmp_path, data, clock):
     # Pulses 3 ps later sampled 1 ps later put every eye's centre 2 ps later against its instant, and
