@@ -29,7 +29,7 @@ First review
      - A few millivolts of offset in the clock path set the duty cycle, at 1.1 to 1.3 % per millivolt.
      - Serious
      - CM1 - CM2 is AC coupled into ``rx_clock_buffer``, and ``rx_cml_to_cmos`` corrects duty.
-     - Lane bench (``duty_min_pct``, ``duty_max_pct``), the block testbench ``benches/blocks/rx_clock_chain.sp`` with a 5 mV input offset, and the clock bench (``doc/clock.rst``): the clock path from the current switches to the slicer pins with 12 mismatch seeds and the pairs' codes at 24 and 40, held to 47 to 53 % by ``clock_duty_low`` and ``clock_duty_high`` at four corners. Its first run at tt gave 53.37 % on one seed, set by the mismatch of the duty detector's pump loads, which are now six high and 22 fins. Then tt, ss_hot and ss_cold gave 48.96 to 51.96, 48.09 to 52.52 and 47.94 to 52.14 % (outside CI, schematic).
+     - Lane bench (``duty_min_pct``, ``duty_max_pct``), the block testbench ``benches/blocks/rx_clock_chain.sp`` with a 5 mV input offset, and the clock bench (``doc/clock.rst``): the clock path from the current switches to the slicer pins with 12 mismatch seeds and the pairs' codes at 24 and 40, held to 47 to 53 % by ``clock_duty_low`` and ``clock_duty_high`` at four corners. Its first run at tt gave 53.37 % on one seed, set by the mismatch of the duty detector's pump loads, which are now six high and 22 fins. In the CI of commit 7cce490 (schematic) it gave 49.07 to 52.09, 47.80 to 52.90, 48.01 to 52.08 and 48.90 to 52.23 % at tt, ss_hot, ss_cold and ff_cold.
    * - 4
      - With one decision a probe, slicer noise made the one-LSB stop rule fail on a healthy part.
      - Serious
@@ -59,7 +59,7 @@ First review
      - A one-pair feedthrough bench drove half the common-mode current, so 14 mVpp would have passed.
      - Serious
      - The feedthrough bench runs the whole group with both pairs held at each level.
-     - The feedthrough bench (``hacklet/feedthrough.py``) runs the whole transmitter group with both pairs held at each of the four levels, 12 mismatch seeds and mid-scale trim, and reports the worse pair, held to 10 mVpp by ``clock_feedthrough``. With the current switch's own tails it gave 4.42, 3.45, 3.23 and 5.69 mVpp at tt, ss_hot, ss_cold and ff_cold (outside CI, schematic).
+     - The feedthrough bench (``hacklet/feedthrough.py``) runs the whole transmitter group with both pairs held at each of the four levels, 12 mismatch seeds and mid-scale trim, and reports the worse pair, held to 10 mVpp by ``clock_feedthrough``. With the current switch's own tails it gave 4.42, 3.45, 3.23 and 5.69 mVpp at tt, ss_hot, ss_cold and ff_cold in the CI of commit 7cce490 (schematic).
    * - 10
      - The benches did not fit the CPU budget.
      - Serious
@@ -132,12 +132,12 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious
      - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
-     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
+     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. In the CI of commit 7cce490, with the wire runs and the two mismatch benches added, the lane took 1293 to 1440 CPU seconds at tt, ss_hot and ss_cold and 2002 at ff_cold, the feedthrough bench 1413 to 2310 and the clock bench 1604 to 3414, and the whole run 105 minutes. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
    * - L6
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor
      - Keep the current switch's split equal at unequal drain voltages.
-     - Each leg of ``tx_cm_switch`` has a tail of its own, so its switch works as a cascode. On the group at tt without mismatch, the switch's share of the feedthrough fell from 3.29 to 0.78 mVpp and the block testbench's from 5.41 to 4.06 mVpp, with the ghost clock unchanged (79.1 mVpp). The feedthrough bench's worst at tt fell from 6.61 to 4.42 mVpp (outside CI, schematic). What is left is mostly spikes at the common-mode clock's edges on the driver's pads. Covered by the feedthrough bench and ``clock_feedthrough`` at four corners.
+     - Each leg of ``tx_cm_switch`` has a tail of its own, so its switch works as a cascode. On the group at tt without mismatch, the switch's share of the feedthrough fell from 3.29 to 0.78 mVpp and the block testbench's from 5.41 to 4.06 mVpp, with the ghost clock unchanged (79.1 mVpp). The feedthrough bench's worst at tt fell from 6.61 to 4.42 mVpp (outside CI, schematic), and the CI of commit 7cce490 gave at most 5.69 mVpp, at ff_cold. What is left is mostly spikes at the common-mode clock's edges on the driver's pads. Covered by the feedthrough bench and ``clock_feedthrough`` at four corners.
 
 Review of the revised plan
 --------------------------
