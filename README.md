@@ -24,7 +24,7 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model, driver, feedthrough and clock benches as `signoff run` ran them in CI on a clean clone of commit 7cce490 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the spec group took 5358 s, set by the clock bench at ff_cold, and the whole run took 105 minutes (6274 s), against the 30 minutes that the specification aims at, and ended in SIGNOFF FAIL with exit 1, because one of the three listed faults was not caught (2 of 3, 859 s). With the CTLE's capacitor dropped every eye closed, and the model bench stopped on its wire term instead of printing a failing `eye_min_mv`. Commit 8aaac03 mends the model (`doc/failures.rst`), and the faults group was run again on a clean clone of it (see below). The logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. The shift of each margin with the wire loads of `tx_driver` and `tx_cm_switch` doubled is in the table "Doubled wire loads" of `doc/datasheet.rst`, and the runs at the crossed corners are in `doc/corners.rst`.
+The figures below come from the lane, model, driver, feedthrough and clock benches as `signoff run` ran them in CI on a clean clone of commit 7cce490 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the spec group took 5358 s, set by the clock bench at ff_cold, and the whole run took 105 minutes (6274 s), against the 30 minutes that the specification aims at, and ended in SIGNOFF FAIL with exit 1, because one of the three listed faults was not caught (2 of 3, 859 s). With the CTLE's capacitor dropped every eye closed, and the model bench stopped on its wire term instead of printing a failing `eye_min_mv`. Commit 8aaac03 mends the model (`doc/failures.rst`), and the faults group was started again on a clean clone of it with `signoff run --only faults`. Its faulted model bench at ss_hot printed `eye_min_mv = -25.54` against the row's 45 mV, where 7cce490 had stopped, but the group had not finished when this was written, and no whole CI of 8aaac03 was run. The logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. The shift of each margin with the wire loads of `tx_driver` and `tx_cm_switch` doubled is in the table "Doubled wire loads" of `doc/datasheet.rst`, and the runs at the crossed corners are in `doc/corners.rst`.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
