@@ -1,6 +1,7 @@
 # hacklet build and benches
 
-PYTHON ?= python3
+# The project needs Python 3.11, which a machine may have beside another python3
+PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
@@ -14,6 +15,8 @@ all: venv test
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "make venv: $(PYTHON) is not on PATH; hacklet needs Python 3.11 (set PYTHON=/path/to/python3.11)"; exit 1; }
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { echo "make venv: $(PYTHON) is Python $$($(PYTHON) -c 'import platform; print(platform.python_version())'), and hacklet needs 3.11"; exit 1; }
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .
