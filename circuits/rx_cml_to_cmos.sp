@@ -33,6 +33,9 @@ N2np b2n b1n vdd vdd pmos_lvt nfin=3 l=20n
 N2nn b2n b1n vss vss nmos_lvt nfin=3 l=20n
 
 * weak cross coupling keeps the two phases complementary
+* Start it in the state that the idle pulls give, because a latch left to the solver sat at its balance
+* point at ss_cold with 0.735 V, where no operating point of the clock chain converged.
+.nodeset v(b2p)=0.7 v(b2n)=0
 Nxpp b2n b2p vdd vdd pmos_lvt nfin=1 l=20n
 Nxpn b2n b2p vss vss nmos_lvt nfin=1 l=20n
 Nxnp b2p b2n vdd vdd pmos_lvt nfin=1 l=20n
@@ -40,19 +43,21 @@ Nxnn b2p b2n vss vss nmos_lvt nfin=1 l=20n
 
 * third inverters with a controlled pull-up and pull-down
 * A rising vcp strengthens the pull-down and weakens the pull-up of b3p, which moves ck's rising
-* edge earlier and its falling edge later, by about 10 % of duty over 0.2 V of vcp at tt.
-N3pp b3p b2p vdd vdd pmos_lvt nfin=2 l=20n $ half the former driver, so the trim branches dominate
-N3pn b3p b2p vss vss nmos_lvt nfin=2 l=20n
-N3pua b3p b2p u3p vdd pmos_lvt nfin=8 l=20n $ four times the fixed pair, for the range
-N3puc u3p vcp vdd vdd pmos_lvt nfin=8 l=20n
-N3pda b3p b2p d3p vss nmos_lvt nfin=8 l=20n
-N3pdc d3p vcp vss vss nmos_lvt nfin=8 l=20n
-N3np b3n b2n vdd vdd pmos_lvt nfin=2 l=20n
-N3nn b3n b2n vss vss nmos_lvt nfin=2 l=20n
-N3nua b3n b2n u3n vdd pmos_lvt nfin=8 l=20n
-N3nuc u3n vcn vdd vdd pmos_lvt nfin=8 l=20n
-N3nda b3n b2n d3n vss nmos_lvt nfin=8 l=20n
-N3ndc d3n vcn vss vss nmos_lvt nfin=8 l=20n
+* edge earlier and its falling edge later. The controlled branches carry almost all of the drive, so
+* the control moves the duty about twice as far per volt as with 8-fin branches beside a 2-fin pair,
+* which is what lets the loop follow the clock buffer's start-up tail within 3 ns.
+N3pp b3p b2p vdd vdd pmos_lvt nfin=1 l=20n $ smallest fixed pair, so the trim branches dominate
+N3pn b3p b2p vss vss nmos_lvt nfin=1 l=20n
+N3pua b3p b2p u3p vdd pmos_lvt nfin=16 l=20n $ sixteen times the fixed pair, for the loop gain
+N3puc u3p vcp vdd vdd pmos_lvt nfin=16 l=20n
+N3pda b3p b2p d3p vss nmos_lvt nfin=16 l=20n
+N3pdc d3p vcp vss vss nmos_lvt nfin=16 l=20n
+N3np b3n b2n vdd vdd pmos_lvt nfin=1 l=20n
+N3nn b3n b2n vss vss nmos_lvt nfin=1 l=20n
+N3nua b3n b2n u3n vdd pmos_lvt nfin=16 l=20n
+N3nuc u3n vcn vdd vdd pmos_lvt nfin=16 l=20n
+N3nda b3n b2n d3n vss nmos_lvt nfin=16 l=20n
+N3ndc d3n vcn vss vss nmos_lvt nfin=16 l=20n
 
 * output drivers for six slicer clk pins each
 N4pp ck b3p vdd vdd pmos_lvt nfin=12 l=20n
@@ -79,6 +84,9 @@ Cdelay3n b3n vss {2f*cfactor}
 * stacks of 11 fins it set most of the clock bench's worst duty (53.37 % at tt, seed 7, schematic).
 * Stacks twice as high and twice as wide keep the sides' voltage, halve that mismatch and double the
 * output resistance, which raises the loop gain.
+* The integrating capacitors go from each side to the common-mode sense node, not to vss. The load
+* gates then follow the sides' common mode at once, and the common-mode loop no longer lags the
+* 264 fins of gate on cmp by several ns, which made the duty ring by about 1 % after the start.
 Ncompp_p ckc ck vdd vdd pmos_lvt nfin=1 l=20n $ light load on ck
 Ncompp_n ckc ck vss vss nmos_lvt nfin=2 l=20n
 Ncompn_p ckbc ckb vdd vdd pmos_lvt nfin=1 l=20n
@@ -106,10 +114,10 @@ Nloadpc_c loadpcc cmp loadpcb vdd pmos_lvt nfin=22 l=20n
 Nloadpc_d loadpcd cmp loadpcc vdd pmos_lvt nfin=22 l=20n
 Nloadpc_e loadpce cmp loadpcd vdd pmos_lvt nfin=22 l=20n
 Nloadpc_f vcpc cmp loadpce vdd pmos_lvt nfin=22 l=20n
-Rcmp vcp cmp {500k*rfactor} $ common-mode sense for the load gates
-Rcmpc vcpc cmp {500k*rfactor}
-Cpumpp vcp vss {10f*cfactor} $ ripple against settling time
-Cpumppc vcpc vss {10f*cfactor}
+Rcmp vcp cmp {5meg*rfactor} $ common-mode sense at DC only, so it hardly loads the integrator
+Rcmpc vcpc cmp {5meg*rfactor}
+Cpumpp vcp cmp {10f*cfactor} $ ripple against settling time
+Cpumppc vcpc cmp {10f*cfactor}
 
 * pump for ckb
 Nsteern vcn ckb pumpn vss nmos_lvt nfin=6 l=20n
@@ -128,10 +136,10 @@ Nloadnc_c loadncc cmn loadncb vdd pmos_lvt nfin=22 l=20n
 Nloadnc_d loadncd cmn loadncc vdd pmos_lvt nfin=22 l=20n
 Nloadnc_e loadnce cmn loadncd vdd pmos_lvt nfin=22 l=20n
 Nloadnc_f vcnc cmn loadnce vdd pmos_lvt nfin=22 l=20n
-Rcmn vcn cmn {500k*rfactor}
-Rcmnc vcnc cmn {500k*rfactor}
-Cpumpn vcn vss {10f*cfactor}
-Cpumpnc vcnc vss {10f*cfactor}
+Rcmn vcn cmn {5meg*rfactor}
+Rcmnc vcnc cmn {5meg*rfactor}
+Cpumpn vcn cmn {10f*cfactor}
+Cpumpnc vcnc cmn {10f*cfactor}
 
 * wire loads
 Cw_ap ap vss {0.15f*wire*cfactor}

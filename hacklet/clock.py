@@ -28,6 +28,12 @@ INPUT_SWING = driver.INPUT_SWING
 SETTLE = 3e-9
 STOP = 4.4e-9
 MIN_CYCLES = 4
+
+# duty settling from the first clock edge of the sources, against the mean of the last cycles
+# The deck stops at 4.4 ns, so only its last four cycles can stand for the final duty.
+CLOCK_START = lane.FIRST_EDGE
+SETTLING_BAND = 0.3
+SETTLING_TAIL = 4
 CLOCKS = ("ck", "ckb")
 LOOP_PROBES = ["v(xlane.xrx.xcmos.vcp)", "v(xlane.xrx.xcmos.vcn)"]
 
@@ -285,14 +291,55 @@ def wire_shift(before, after):
     return moves[0] if abs(moves[0]) >= abs(moves[1]) else moves[1]
 
 
-def read_duties(path, vdd, settle=SETTLE):
+def clock_columns(path):
     names = [f"v({clock})" for clock in CLOCKS]
     try:
-        columns = measure.load_columns(path, names)
+        return measure.load_columns(path, names)
     except spice.SimulationError as error:
         raise measure.MeasurementError(str(error)) from error
-    return {clock: settled_duties(columns[0], columns[1 + index], vdd / 2, settle)
+
+
+def read_duties(path, vdd, settle=SETTLE):
+    """Duties of each clock from settle on; settle is one time or a time for each clock."""
+    columns = clock_columns(path)
+    starts = settle if isinstance(settle, dict) else {clock: settle for clock in CLOCKS}
+    return {clock: settled_duties(columns[0], columns[1 + index], vdd / 2, starts[clock])
             for index, clock in enumerate(CLOCKS)}
+
+
+def read_settling(path, vdd):
+    """Duty settling of each clock from the first source edge."""
+    columns = clock_columns(path)
+    return {clock: measure.duty_settling(columns[0], columns[1 + index], vdd / 2, CLOCK_START,
+                                         band=SETTLING_BAND, tail=SETTLING_TAIL)
+            for index, clock in enumerate(CLOCKS)}
+
+
+def settled_starts(settling):
+    """Where each clock's duty reading starts, the later of 3 ns and its settling.
+
+    The start is put 10 ps ahead of the settled cycle's rising edge, which would be lost at the
+    window's edge otherwise.
+    """
+    return {clock: max(SETTLE, CLOCK_START + result.seconds - 10e-12) for clock, result in settling.items()}
+
+
+def slowest(settling):
+    """Longest settling time over seeds and clocks, as (seconds, seed, clock).
+
+    settling maps each seed to a mapping of clock name to its Settling.
+    """
+    worst = None
+    for seed, by_clock in settling.items():
+        if not by_clock:
+            raise measure.MeasurementError(f"seed {seed}: no clock measured")
+        for clock, result in by_clock.items():
+            seconds = measure._number(result.seconds, f"seed {seed} {clock} settling")
+            if worst is None or seconds > worst[0]:
+                worst = (seconds, seed, clock)
+    if worst is None:
+        raise measure.MeasurementError("no seed measured")
+    return worst
 
 
 # runs
@@ -341,12 +388,16 @@ def run_seed(setup, vdd, seed, folder, wire_tx=1.0):
     path = folder / f"{stem}.sp"
     path.write_text(deck_text(setup, vdd, seed, wire_tx))
     lane.run_deck(path, folder)
-    return read_duties(folder / output_name(seed, wire_tx), vdd)
+
+    # read each clock from the later of 3 ns and its own settling
+    output = folder / output_name(seed, wire_tx)
+    settling = read_settling(output, vdd)
+    return read_duties(output, vdd, settled_starts(settling)), settling
 
 
-def report_seed(seed, duties, label=""):
-    parts = [f"{clock} {np.min(values):.2f} to {np.max(values):.2f} % over {values.size} cycles"
-             for clock, values in duties.items()]
+def report_seed(seed, duties, settling, label=""):
+    parts = [f"{clock} {np.min(values):.2f} to {np.max(values):.2f} % over {values.size} cycles, "
+             f"settled in {settling[clock].seconds * 1e9:.2f} ns" for clock, values in duties.items()]
     print(f"seed {seed}{label}: " + ", ".join(parts), flush=True)
 
 
@@ -382,15 +433,18 @@ def main(argv=None):
               flush=True)
 
         # every seed at the design's wire loads
-        duties = {}
+        duties, settling = {}, {}
         for seed in seeds:
-            duties[seed] = run_seed(setup, vdd, seed, folder)
-            report_seed(seed, duties[seed])
+            duties[seed], settling[seed] = run_seed(setup, vdd, seed, folder)
+            report_seed(seed, duties[seed], settling[seed])
             print(f"cpu {lane.cpu_children() - start:.0f} s", flush=True)
         low, high = extremes(duties)
+        worst = slowest(settling)
         print(f"lowest duty at seed {low[1]} on {low[2]}, highest at seed {high[1]} on {high[2]}")
         print(f"duty_min_pct = {low[0]:.3f}")
-        print(f"duty_max_pct = {high[0]:.3f}", flush=True)
+        print(f"duty_max_pct = {high[0]:.3f}")
+        print(f"slowest settling at seed {worst[1]} on {worst[2]}")
+        print(f"settling_ns = {worst[0] * 1e9:.3f}", flush=True)
         if args.no_wire:
             lane.print_fallbacks()
             print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
@@ -398,8 +452,8 @@ def main(argv=None):
 
         # the worse seed again with the transmitter's wire loads doubled
         seed = worse_seed(low, high)
-        doubled = run_seed(setup, vdd, seed, folder, wire_tx=2.0)
-        report_seed(seed, doubled, " at wire_tx 2")
+        doubled, doubled_settling = run_seed(setup, vdd, seed, folder, wire_tx=2.0)
+        report_seed(seed, doubled, doubled_settling, " at wire_tx 2")
         before = extremes({seed: duties[seed]})
         after = extremes({seed: doubled})
         shift = wire_shift((before[0][0], before[1][0]), (after[0][0], after[1][0]))

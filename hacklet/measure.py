@@ -222,3 +222,43 @@ def energy_pj_per_bit(t, current, vdd, bit_rate, start, stop):
         raise MeasurementError(f"mean supply current is {mean:.4g} A; pass the current drawn "
                                "from the supply, which is -i(vdd) in ngspice")
     return vdd * mean / bit_rate * 1e12
+
+
+class Settling(NamedTuple):
+    seconds: float
+    final: float
+
+
+def duty_settling(t, v, threshold, start, band=0.3, tail=8):
+    """Settling of a clock's duty, as the time from start to the rising edge that begins the earliest whole cycle after which no cycle's duty leaves the mean duty of the last tail cycles by more than band points.
+
+    Only cycles that rise at or after start count, and the last tail cycles must lie within the band
+    themselves, or the duty has not settled within the waveform.
+    """
+    t, v = _waveform(t, v)
+    start = _number(start, "start")
+    band = _number(band, "band", positive=True)
+    if isinstance(tail, bool) or not isinstance(tail, (int, np.integer)) or tail < 2:
+        raise MeasurementError(f"tail must be a whole number of at least 2 cycles, got {tail!r}")
+    if start < t[0] or start >= t[-1]:
+        raise MeasurementError(f"start {start:.4g} s is outside {t[0]:.4g} to {t[-1]:.4g} s")
+
+    # whole cycles from start on
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"no waveform after {start:.4g} s")
+    rises = crossings(t[keep], v[keep], threshold, "rise")
+    duties = duty_cycles(t[keep], v[keep], threshold)
+    if duties.size <= tail:
+        raise MeasurementError(f"{duties.size} whole cycles after {start:.4g} s, more than {tail} needed")
+
+    # final duty from the last cycles, which must agree among themselves
+    final = float(duties[-tail:].mean())
+    if np.any(np.abs(duties[-tail:] - final) > band):
+        raise MeasurementError(f"the last {tail} cycles spread over {duties[-tail:].min():.3f} to "
+                               f"{duties[-tail:].max():.3f} %, wider than {band} points about their mean")
+
+    # first cycle after the last one outside the band
+    outside = np.flatnonzero(np.abs(duties - final) > band)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return Settling(float(rises[first] - start), final)

@@ -212,3 +212,56 @@ def test_alter_lines_for_some_devices_keep_their_offsets():
     devices = [("n.xcmos.nsteer", 6), ("n.xcmos.nload_a", 11), ("n.xcmos.nload_b", 11)]
     whole = clock.alter_lines(devices, 7)
     assert clock.alter_lines(devices, 7, "n.xcmos.nload") == whole[1:]
+
+
+# Settling of each clock
+
+def write_clocks(path, ck, ckb):
+    t = np.union1d(ck[0], ckb[0])
+    v_ck, v_ckb = np.interp(t, *ck), np.interp(t, *ckb)
+    lines = ["time v(ck) v(ckb)"] + [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, v_ck, v_ckb)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_run_reads_each_clock_from_its_own_settling(tmp_path):
+    print("ck settles at cycle 13 (3.25 ns), ckb at cycle 4, and each is read from 3 ns or later")
+    ck = [44.0] * 12 + [48.0] + [50.4] * 4
+    ckb = [46.0, 48.0, 49.0, 49.5] + [50.1] * 13
+    path = tmp_path / "clocks.txt"
+    write_clocks(path, square(ck), square(ckb))
+    settling = clock.read_settling(path, 0.7)
+    print(f"  got {settling}")
+    assert settling["ck"].seconds == pytest.approx(13 * 250e-12, abs=1e-13)
+    assert settling["ckb"].seconds == pytest.approx(4 * 250e-12, abs=1e-13)
+
+    # ck's cycles from its settling, ckb's from 3 ns
+    duties = clock.read_duties(path, 0.7, clock.settled_starts(settling))
+    assert np.allclose(duties["ck"], 50.4, atol=1e-4) and duties["ck"].size == 4
+    assert np.allclose(duties["ckb"], 50.1, atol=1e-4) and duties["ckb"].size == 5
+
+
+def test_run_refuses_a_clock_still_moving(tmp_path):
+    print("a duty still ramping in the last four cycles must fail")
+    ramp = list(np.linspace(45, 50, 17))
+    path = tmp_path / "clocks.txt"
+    write_clocks(path, square(ramp), square([50.0] * 17))
+    with pytest.raises(measure.MeasurementError):
+        clock.read_settling(path, 0.7)
+
+
+def test_slowest_names_seed_and_clock_in_either_order():
+    print("slowest 2.9 ns on ckb of seed 5 against 2.1 ns on ck of seed 8, seeds in both orders")
+    first = {8: {"ck": measure.Settling(2.1e-9, 50.0), "ckb": measure.Settling(1.0e-9, 50.0)},
+             5: {"ck": measure.Settling(0.5e-9, 50.0), "ckb": measure.Settling(2.9e-9, 50.0)}}
+    second = dict(reversed(list(first.items())))
+    for settling in (first, second):
+        assert clock.slowest(settling) == (pytest.approx(2.9e-9), 5, "ckb")
+    swapped = {5: {"ckb": measure.Settling(0.5e-9, 50.0), "ck": measure.Settling(2.9e-9, 50.0)}}
+    assert clock.slowest(swapped) == (pytest.approx(2.9e-9), 5, "ck")
+
+
+@pytest.mark.parametrize("settling", [{}, {3: {}}, {3: {"ck": measure.Settling(float("nan"), 50.0)}}])
+def test_slowest_refuses_missing_or_garbled_settling(settling):
+    print(f"{settling} must fail")
+    with pytest.raises(measure.MeasurementError):
+        clock.slowest(settling)

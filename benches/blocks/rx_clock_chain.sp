@@ -54,7 +54,8 @@ Xs12 vddsl vss dp dn ref ref ckb q12 qb12 rx_slicer
 .control
 let tfirst = 100p
 let tstop = 7.5n
-let band = 1
+let band = 0.3
+let tail = 8
 let failed = 0
 let worst_low = 100
 let worst_high = 0
@@ -83,18 +84,17 @@ foreach offset_value 0.005 -0.005
   let offset_mv = 1000*$offset_value
   echo "offset_mv = $&offset_mv"
 
-  * duty of every whole cycle, and the end of the last cycle outside the band
+  * duty of every whole cycle from the clock's start
   foreach clock ck ckb
     let dmin = 100
     let dmax = 0
-    let last_out = tfirst
+    let rises = vector(60)*0
+    let duties = vector(60)*0
     let tstart = tfirst
     let cycles = 0
-    let passes = 0
     let done = 0
     while done eq 0
-      let passes = passes + 1
-      if passes gt 60
+      if cycles ge 59
         echo "Error: no end to the cycles of $clock"
         let const.failed = 1
         let done = 1
@@ -114,9 +114,8 @@ foreach offset_value 0.005 -0.005
       end
       if done eq 0
         let duty = 100*(tfall - trise)/(tnext - trise)
-        if abs(duty - 50) gt band
-          let last_out = tnext
-        end
+        let rises[cycles] = trise
+        let duties[cycles] = duty
         if trise ge tfirst + 3n
           if duty lt dmin
             let dmin = duty
@@ -136,8 +135,33 @@ foreach offset_value 0.005 -0.005
       echo "Error: only $&cycles cycles of $clock measured"
       let const.failed = 1
     end
-    let settle_ns = (last_out - tfirst)*1e9
+
+    * final duty, the mean of the last cycles
+    let final = 0
+    let index = cycles - tail
+    while index lt cycles
+      let final = final + duties[index]/tail
+      let index = index + 1
+    end
+
+    * settled from the cycle after the last one outside the band
+    * The last cycles must lie inside the band themselves, or the loop is still moving at the end.
+    let first = 0
+    let index = 0
+    while index lt cycles
+      if abs(duties[index] - final) gt band
+        let first = index + 1
+      end
+      let index = index + 1
+    end
+    if first gt cycles - tail
+      echo "Error: $clock still moving in its last cycles"
+      let const.failed = 1
+      let first = cycles - tail
+    end
+    let settle_ns = (rises[first] - tfirst)*1e9
     echo "settle_{$clock}_ns = $&settle_ns"
+    echo "final_{$clock}_pct = $&final"
     echo "duty_{$clock}_min_pct = $&dmin"
     echo "duty_{$clock}_max_pct = $&dmax"
     if dmin lt worst_low
