@@ -65,12 +65,12 @@ CYCLES = 31
 
 
 def test_chain_settling_and_worst_duty(tmp_path):
-    print("chain bench: ck settles at 1.6 ns, ckb is low from the start")
+    print("chain bench: ck settles at 1.6 ns, ckb is low from its first edge at 0.225 ns")
     ck = [0.44] * 6 + [0.506] * (CYCLES - 6)
     ckb = [0.493] * CYCLES
     values = run(tmp_path, "known chain", chain_netlist(ck, ckb), control_block("rx_clock_chain.sp"))
     assert values["settle_ck_ns"] == pytest.approx(1.5, abs=0.05)
-    assert values["settle_ckb_ns"] == pytest.approx(0.0, abs=1e-3)
+    assert values["settle_ckb_ns"] == pytest.approx(0.125, abs=1e-3)
     assert values["duty_ck_min_pct"] == pytest.approx(50.6, abs=0.05)
     assert values["duty_ck_max_pct"] == pytest.approx(50.6, abs=0.05)
     assert values["duty_ckb_min_pct"] == pytest.approx(49.3, abs=0.05)

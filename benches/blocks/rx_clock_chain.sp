@@ -90,7 +90,7 @@ foreach offset_value 0.005 -0.005
     let dmax = 0
     let rises = vector(60)*0
     let duties = vector(60)*0
-    let tstart = tfirst
+    let tstart = tfirst - 10p
     let cycles = 0
     let done = 0
     while done eq 0
