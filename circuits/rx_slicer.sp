@@ -50,4 +50,12 @@ Cw_setmid setmid vss {0.15f*wire*cfactor}
 Cw_rstmid rstmid vss {0.15f*wire*cfactor}
 Cw_q q vss {0.15f*wire*cfactor}
 Cw_qb qb vss {0.15f*wire*cfactor}
+
+* start state, q low and qb high
+* ngspice drops a nodeset after the first gmin step, and the lane's decks go straight to gmin stepping,
+* so q and qb are also given as .ic, which a transient's operating point holds through every gmin and
+* source step and releases at t = 0. Holding xn as well left the sparse solver without a pivot once six
+* or more slicers were held (rx_clock_chain at ss_cold_hv), so xn is only a nodeset.
+.nodeset v(xn)={vdd} v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd}
 .ends rx_slicer
