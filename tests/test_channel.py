@@ -1,6 +1,7 @@
 """Channel ladder against the continuous lines"""
 
 import dataclasses
+import re
 
 import numpy as np
 import pytest
@@ -99,3 +100,48 @@ def test_missing_output():
     assert not missing.exists()
     with pytest.raises(spice.SimulationError, match="no waveform file"):
         channel.read_ac(missing)
+
+
+# Skewed variant
+
+def test_skewed_variant_lengthens_the_board_and_one_leg():
+    sections, leg = channel.skewed_channel()
+    assert [section.length for section in sections] == pytest.approx([10e-3, channel.LONG_BOARD])
+    assert leg.length == pytest.approx(channel.EXTRA_LEG)
+    assert leg.mutual_inductance == 0 and leg.mutual_capacitance == 0
+    text = channel.netlist(sections, leg)
+    coupled = len(channel.cells(sections))
+    print(f"{coupled} coupled cells, skew {channel.leg_skew(leg) * 1e12:.2f} ps")
+    assert len(re.findall(r"^K\d+ ", text, re.M)) == coupled
+    assert re.search(r"^Lk1 \S+ outp ", text, re.M)
+    assert not re.search(r"^L\S* \S+ outn ", text.split("\n* board p leg\n")[1], re.M)
+    assert 2e-12 <= channel.leg_skew(leg) <= 6e-12
+    assert "not a signoff channel" in text.splitlines()[0]
+
+
+def test_skewed_variant_stays_out_of_the_tree():
+    assert channel.SKEWED_NETLIST.is_relative_to(spice.ROOT / "build")
+    assert channel.netlist() == channel.netlist(channel.CHANNEL, None)
+
+
+def test_p_leg_arrives_later_by_the_skew(tmp_path):
+    sections, leg = channel.skewed_channel()
+    path = channel.write(tmp_path / "skewed.sp", sections, leg)
+    lines = ["skewed channel common-mode step", ".param cfactor=1", f".include {path}"]
+    lines += channel.port_lines("c", "pwl(0 0 50p 0 70p 1)", "pwl(0 0 50p 0 70p 1)")
+    lines += [".tran 0.5p 1.2n 0 0.5p", ".control", "run", "wrdata step.txt v(coutp) v(coutn)", ".endc", ".end", ""]
+    deck = tmp_path / "step.sp"
+    deck.write_text("\n".join(lines))
+    spice.prepare(tmp_path)
+    print("running a common-mode step through the skewed channel")
+    spice.run(deck, tmp_path, timeout=300)
+    table = spice.read_table(tmp_path / "step.txt")
+    final = table["v(coutn)"][-1]
+    arrival = {}
+    for node in ("coutp", "coutn"):
+        values = table[f"v({node})"]
+        arrival[node] = float(np.interp(final / 2, values[: np.argmax(values > 0.8 * final)],
+                                        table["time"][: np.argmax(values > 0.8 * final)]))
+    skew = arrival["coutp"] - arrival["coutn"]
+    print(f"p leg {skew * 1e12:.2f} ps after the n leg, {channel.leg_skew(leg) * 1e12:.2f} ps expected")
+    assert skew == pytest.approx(channel.leg_skew(leg), rel=0.3)
