@@ -7,7 +7,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots signoff ci clean
 
 all: venv test
 
@@ -57,6 +57,10 @@ crossed: venv
 
 channel: venv
 	$(PY) -m hacklet.channel --plot
+
+settled-skew: venv
+	$(PY) -m hacklet.channel --skewed
+	$(PY) -m hacklet.settled --corner $(CORNER) --channel build/channel/skewed/channel_pair.sp
 
 plots: venv
 	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots

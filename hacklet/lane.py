@@ -488,8 +488,8 @@ def evaluate(columns, sent, vdd, settle=SETTLE):
     return results
 
 
-def setup_for(corner, folder, behavioural, wire_tx, delay_trim):
-    """Header, cells and levels above them, from signoff or from the tree."""
+def setup_for(corner, folder, behavioural, wire_tx, delay_trim, channel=None):
+    """Header, cells and levels above them, from signoff or from the tree, on the tree's channel or another."""
     circuits = spice.ROOT / "circuits"
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -505,7 +505,7 @@ def setup_for(corner, folder, behavioural, wire_tx, delay_trim):
                 raise spice.SimulationError(f"no netlist for {cell} at {source}")
             parts.append(source.read_text())
         netlist.write_text("\n".join(parts))
-    levels = [circuits / "channel_pair.sp"] + [circuits / f"{name}.sp" for name in LEVELS]
+    levels = [Path(channel or circuits / "channel_pair.sp").resolve()] + [circuits / f"{name}.sp" for name in LEVELS]
     for path in levels:
         if not path.is_file():
             raise spice.SimulationError(f"missing {path}")

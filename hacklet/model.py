@@ -550,7 +550,10 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--bathtub", type=Path, default=None, help="only draw the bathtub of the last run to this PNG")
+    parser.add_argument("--channel", type=Path, default=None, help="a channel netlist in place of the tree's")
     args = parser.parse_args(argv)
+    if args.channel is not None and "SIGNOFF_DIR" in os.environ:
+        parser.error("signoff runs on the tree's channel only")
     default = spice.ROOT / "build" / "model" / args.corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or default).resolve()
 
@@ -565,7 +568,7 @@ def main(argv=None):
     start = lane.cpu_children()
     try:
         print(f"model at {args.corner} in {folder}", flush=True)
-        runs = transistor.run_all(args.corner, folder)
+        runs = transistor.run_all(args.corner, folder, args.channel)
         analysis, sampling, pairs, codes, stream_min = run_model(runs, folder)
     except (spice.SimulationError, ValueError) as error:
         print(f"model FAILED: {error}", file=sys.stderr)

@@ -48,6 +48,7 @@ CLOCK_PROBES = lane.CLOCK_PROBES
 HELD_CLOCKS = ("ck0", "ck90", "ck180", "ck270", "ck4", "ck4b")
 PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
 SETTLED_TIMEOUT = 1200
+FRESH_START = "Starting dynamic gmin stepping"
 
 
 @dataclass
@@ -403,7 +404,16 @@ def run_settled(setup, vdd, folder):
     failed = [marker for marker in lane.OP_FAILED if marker in log]
     if failed:
         raise spice.SimulationError(f"{path}: {failed[0]}")
+    print(f"settled run: {fresh_points(log)} of 4 levels found afresh by gmin stepping", flush=True)
     return read_settled(folder)
+
+
+def fresh_points(log):
+    """Points of a DC sweep that ngspice found from scratch by gmin stepping, not from the point before.
+
+    noopiter holds for every point of a sweep, so with it every point is found afresh.
+    """
+    return log.count(FRESH_START)
 
 
 def read_settled(folder):
@@ -437,10 +447,10 @@ def compare_levels(pairs):
               f"{millivolts(np.diff(found.settled_pad))} mV", flush=True)
 
 
-def run_all(corner, folder):
+def run_all(corner, folder, channel=None):
     """The model's transistor runs at one corner, one after another in folder."""
     folder = spice.prepare(Path(folder).resolve())
-    return run_with(lane.setup_for(corner, folder, [], 1.0, None), corner, folder)
+    return run_with(lane.setup_for(corner, folder, [], 1.0, None, channel), corner, folder)
 
 
 def run_with(setup, corner, folder):

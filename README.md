@@ -105,6 +105,7 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 | `make lane-behavioural` | Runs the same bench with every block replaced by its behavioural stand-in from `circuits/behavioural/`. |
 | `make blocks` | Runs every block testbench in `benches/blocks/` at `CORNER`. |
 | `make channel` | Writes `circuits/channel_pair.sp` and `doc/plots/channel_loss.png` again. |
+| `make settled-skew` | Writes a longer channel with 3.6 ps of skew inside each pair under `build/channel/skewed/`, runs the settled sweep of the group on it at `CORNER` and prints for each level whether its operating point was found on the first try or from scratch. No signoff bench uses this channel. `python -m hacklet.model --channel FILE` runs the model on it. |
 | `make plots` | Draws the eye at the slicer input from the last lane run at `CORNER`. |
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
