@@ -384,6 +384,10 @@ def settled_deck(setup, vdd):
             for slot in range(4):
                 stimulus += f"R{pair}_{kind}{slot} {kind}_held {pair}_{kind}{slot} {lane.SOURCE_OHMS}\n"
     stimulus += lane.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+
+    # Each level is found afresh by gmin stepping, because noopiter holds for every point of a sweep. Without
+    # it a sweep still cannot go from one point to the next: the slicers on ck are in evaluation, a DC analysis
+    # has no .ic to start them from, and gmin stepping leaves their StrongARM nodes at the metastable point.
     return lane.group_netlist("settled run", setup, stimulus) + f""".dc Vlevel 0 3 1
 .control
 run
