@@ -48,6 +48,7 @@ CLOCK_PROBES = lane.CLOCK_PROBES
 HELD_CLOCKS = ("ck0", "ck90", "ck180", "ck270", "ck4", "ck4b")
 PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
 SETTLED_TIMEOUT = 1200
+FRESH_START = "Starting dynamic gmin stepping"
 
 
 @dataclass
@@ -383,6 +384,10 @@ def settled_deck(setup, vdd):
             for slot in range(4):
                 stimulus += f"R{pair}_{kind}{slot} {kind}_held {pair}_{kind}{slot} {lane.SOURCE_OHMS}\n"
     stimulus += lane.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+
+    # Each level is found afresh by gmin stepping, because noopiter holds for every point of a sweep. Without
+    # it a sweep still cannot go from one point to the next: the slicers on ck are in evaluation, a DC analysis
+    # has no .ic to start them from, and gmin stepping leaves their StrongARM nodes at the metastable point.
     return lane.group_netlist("settled run", setup, stimulus) + f""".dc Vlevel 0 3 1
 .control
 run
@@ -403,7 +408,16 @@ def run_settled(setup, vdd, folder):
     failed = [marker for marker in lane.OP_FAILED if marker in log]
     if failed:
         raise spice.SimulationError(f"{path}: {failed[0]}")
+    print(f"settled run: {fresh_points(log)} of 4 levels found afresh by gmin stepping", flush=True)
     return read_settled(folder)
+
+
+def fresh_points(log):
+    """Points of a DC sweep that ngspice found from scratch by gmin stepping, not from the point before.
+
+    noopiter holds for every point of a sweep, so with it every point is found afresh.
+    """
+    return log.count(FRESH_START)
 
 
 def read_settled(folder):
@@ -437,10 +451,10 @@ def compare_levels(pairs):
               f"{millivolts(np.diff(found.settled_pad))} mV", flush=True)
 
 
-def run_all(corner, folder):
+def run_all(corner, folder, channel=None):
     """The model's transistor runs at one corner, one after another in folder."""
     folder = spice.prepare(Path(folder).resolve())
-    return run_with(lane.setup_for(corner, folder, [], 1.0, None), corner, folder)
+    return run_with(lane.setup_for(corner, folder, [], 1.0, None, channel), corner, folder)
 
 
 def run_with(setup, corner, folder):
