@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import driver, lane, measure, spice
+from hacklet import driver, group, measure, spice
 
-CELLS = lane.CELLS
-PAIRS = lane.PAIRS
+CELLS = group.CELLS
+PAIRS = group.PAIRS
 SEEDS = list(range(1, 13))
 
 # pair codes 16 LSB (8 %) apart on every segment
@@ -128,7 +128,7 @@ def held_driver_inputs(vdd):
             levels = {"p": vdd if on else vdd - INPUT_SWING, "n": vdd - INPUT_SWING if on else vdd}
             for side, level in levels.items():
                 name = f"{pair}_t{segment}{side}"
-                text += f"V{name} {name}_source 0 {level:.4f}\nR{name} {name}_source {name} {lane.SOURCE_OHMS}\n"
+                text += f"V{name} {name}_source 0 {level:.4f}\nR{name} {name}_source {name} {group.SOURCE_OHMS}\n"
     return text
 
 
@@ -142,14 +142,14 @@ def held_mux_inputs(vdd):
         for slot in range(4):
             for kind, bits in (("msb", msb), ("lsb", lsb)):
                 name = f"{pair}_{kind}{slot}"
-                text += lane.pwl(name, name, [], [int(bits[0])], vdd)
+                text += group.pwl(name, name, [], [int(bits[0])], vdd)
     return text
 
 
 def stimulus(vdd, whole_lane):
-    text = lane.clock_sources() + lane.trim_lines(CODES)
+    text = group.clock_sources() + group.trim_lines(CODES)
     text += held_mux_inputs(vdd) if whole_lane else held_driver_inputs(vdd)
-    text += lane.reference_lines({p: [0.0] * 6 for p in PAIRS}, {p: vdd / 2 for p in PAIRS}, vdd)
+    text += group.reference_lines({p: [0.0] * 6 for p in PAIRS}, {p: vdd / 2 for p in PAIRS}, vdd)
     return text
 
 
@@ -298,10 +298,10 @@ def read_duties(path, vdd, settle=SETTLE):
 # runs
 
 def bench_setup(corner, folder, whole_lane):
-    setup = lane.setup_for(corner, folder, [], 1.0, None)
+    setup = group.setup_for(corner, folder, [], 1.0, None)
     texts = [Path(setup["netlist"]).read_text()] + [Path(path).read_text() for path in setup["levels"]]
     if whole_lane:
-        top = [lane.lane_instance(None)]
+        top = [group.lane_instance(None)]
     else:
         own = folder / "clock_lane.sp"
         own.write_text(clock_lane_text())
@@ -316,13 +316,13 @@ def bench_setup(corner, folder, whole_lane):
 def deck_text(setup, vdd, seed, wire_tx):
     title = f"clock seed {seed}" + ("" if wire_tx == 1 else f" wire_tx {wire_tx:g}")
     setup = dict(setup, wire_tx=wire_tx)
-    text = lane.group_netlist(title, setup, stimulus(vdd, setup["whole_lane"]))
+    text = group.group_netlist(title, setup, stimulus(vdd, setup["whole_lane"]))
     if not setup["whole_lane"]:
-        text = text.replace(lane.lane_instance(setup["delay_trim"], wire_tx), clock_lane_instance(wire_tx))
+        text = text.replace(group.lane_instance(setup["delay_trim"], wire_tx), clock_lane_instance(wire_tx))
     probes = [f"v({clock})" for clock in CLOCKS] + LOOP_PROBES + ["v(cm1)", "v(cm2)"]
     control = "\n".join(alter_lines(setup["devices"], seed, setup.get("only", "")))
     return text + f""".save {' '.join(probes)}
-.tran 1p {STOP:.4g} 0 {lane.MAX_STEP * 1e12:g}p
+.tran 1p {STOP:.4g} 0 {group.step_of(setup)}
 .control
 {control}
 run
@@ -338,10 +338,11 @@ def output_name(seed, wire_tx):
 
 def run_seed(setup, vdd, seed, folder, wire_tx=1.0):
     stem = f"seed{seed}" + ("" if wire_tx == 1 else f"_wire{wire_tx:g}")
-    path = folder / f"{stem}.sp"
+    run_folder = group.run_folder(folder, stem)
+    path = run_folder / f"{stem}.sp"
     path.write_text(deck_text(setup, vdd, seed, wire_tx))
-    lane.run_deck(path, folder)
-    return read_duties(folder / output_name(seed, wire_tx), vdd)
+    group.run_deck(path, run_folder)
+    return read_duties(run_folder / output_name(seed, wire_tx), vdd)
 
 
 def report_seed(seed, duties, label=""):
@@ -365,10 +366,10 @@ def main(argv=None):
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or spice.ROOT / "build" / "clock" / args.corner).resolve()
     seeds = SEEDS if args.seeds is None else [int(text) for text in args.seeds.split(",")]
-    start = lane.cpu_children()
+    start = group.cpu_children()
     try:
         spice.prepare(folder)
-        for stale in folder.glob("clock_*.txt"):
+        for stale in folder.glob("*/clock_*.txt"):
             stale.unlink()
         vdd = float(spice.corner(args.corner)["vdd"])
         setup = bench_setup(args.corner, folder, args.whole_lane)
@@ -382,18 +383,21 @@ def main(argv=None):
               flush=True)
 
         # every seed at the design's wire loads
-        duties = {}
-        for seed in seeds:
-            duties[seed] = run_seed(setup, vdd, seed, folder)
-            report_seed(seed, duties[seed])
-            print(f"cpu {lane.cpu_children() - start:.0f} s", flush=True)
+        def measured(seed):
+            found = run_seed(setup, vdd, seed, folder)
+            report_seed(seed, found)
+            return found
+
+        print(f"{len(seeds)} seeds, {group.WORKERS} at a time", flush=True)
+        duties = dict(zip(seeds, group.run_workers(measured, seeds)))
+        print(f"cpu {group.cpu_children() - start:.0f} s", flush=True)
         low, high = extremes(duties)
         print(f"lowest duty at seed {low[1]} on {low[2]}, highest at seed {high[1]} on {high[2]}")
         print(f"duty_min_pct = {low[0]:.3f}")
         print(f"duty_max_pct = {high[0]:.3f}", flush=True)
         if args.no_wire:
-            lane.print_fallbacks()
-            print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+            group.print_fallbacks()
+            print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
             return 0
 
         # the worse seed again with the transmitter's wire loads doubled
@@ -405,14 +409,14 @@ def main(argv=None):
         shift = wire_shift((before[0][0], before[1][0]), (after[0][0], after[1][0]))
     except (spice.SimulationError, ValueError) as error:
         print(f"clock bench FAILED: {error}", file=sys.stderr)
-        print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+        print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
         return 1
 
     print(f"duty_min_wire2_pct = {after[0][0]:.3f}")
     print(f"duty_max_wire2_pct = {after[1][0]:.3f}")
     print(f"wire_duty_shift_pct = {shift:.3f}")
-    lane.print_fallbacks()
-    print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+    group.print_fallbacks()
+    print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
     return 0
 
 

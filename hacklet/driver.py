@@ -3,14 +3,12 @@
 import argparse
 import os
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from hacklet import spice
+from hacklet import group, spice
 
 CELLS = ["tx_driver", "tx_bias", "tx_odt"]
 MISMATCH_CELLS = {"tx_driver": "xdriver", "tx_bias": "xbias"}
@@ -29,11 +27,6 @@ PAD_FARADS = 150e-15
 # dc steps a level move and a code move take, tried in turn
 RAMPS = ((4, 8), (8, 16))
 DC_FAILED = ("simulation(s) aborted", "Timestep too small", "could not be simulated")
-
-
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def subcircuit_devices(netlist_text, cell):
@@ -148,44 +141,6 @@ def input_sources(vdd):
         lines.append(f"Rt{segment}p t{segment}p_src t{segment}p {SOURCE_OHMS}")
         lines.append(f"Rt{segment}n t{segment}n_src t{segment}n {SOURCE_OHMS}")
     return lines
-
-
-BIAS_DECK = """* tx_bias operating point
-.include {header}
-.param wire=1
-.include {netlist}
-Vsupply vdd 0 {{vdd}}
-Iref vdd iref {current:g}
-Xbias vdd 0 iref nbias tx_bias
-.control
-op
-wrdata bias.txt all
-.endc
-.end
-"""
-
-
-def bias_nodesets(setup, folder):
-    """Node sets for tx_bias and nbias from the bias block's own operating point at the corner.
-
-    From the default guess, with the bias amplifier off, the first point of a sweep failed at
-    ff_cold with the fault netlist and KLU, while tx_bias alone solves at once. Its only load in
-    the sweep is the driver's gates, so the same voltages hold there.
-    """
-    path = folder / "bias.sp"
-    path.write_text(BIAS_DECK.format(header=setup["header"], netlist=setup["netlist"], current=REFERENCE_CURRENT))
-    spice.run(path, folder)
-    try:
-        table = spice.read_table(folder / "bias.txt")
-    except ValueError as error:
-        raise spice.SimulationError(f"{folder / 'bias.txt'}: unreadable ({error})") from error
-    names = [name for name in table if name in ("iref", "nbias") or (name.startswith("xbias.") and "#" not in name)]
-    if "nbias" not in names or len(names) < 2:
-        raise spice.SimulationError(f"{folder / 'bias.txt'}: no tx_bias nodes")
-    for name in names:
-        if table[name].size != 1 or not np.isfinite(table[name][0]):
-            raise spice.SimulationError(f"{folder / 'bias.txt'}: {name} is not one finite value")
-    return [f".nodeset v({name})={table[name][0]:.6f}" for name in names]
 
 
 def deck_text(setup, vdd, control, ramp=RAMPS[0], nodesets=(), wire=1):
@@ -322,20 +277,7 @@ def _sweep_array(steps, nominal):
 
 
 def setup_for(corner, folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header is None:
-        header = folder / "header.spice"
-        header.write_text(spice.header_text(corner))
-    if netlist is None:
-        netlist = folder / "cells.spice"
-        parts = []
-        for cell in CELLS:
-            source = spice.ROOT / "circuits" / f"{cell}.sp"
-            if not source.is_file():
-                raise spice.SimulationError(f"no netlist for {cell} at {source}")
-            parts.append(source.read_text())
-        netlist.write_text("\n".join(parts))
+    header, netlist = group.header_and_netlist(corner, folder, CELLS)
     text = Path(netlist).read_text()
     devices = {instance: subcircuit_devices(text, cell) for cell, instance in MISMATCH_CELLS.items()}
     return {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "devices": devices}
@@ -407,43 +349,48 @@ def main(argv=None):
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "driver" / args.corner).resolve()
     seeds = SEEDS[:args.seeds]
-    start = time.process_time() + cpu_children()
+    start = group.cpu_children()
     try:
         spice.prepare(folder)
-        for stale in folder.glob("points_*.txt"):
+        for stale in folder.glob("*/points_*.txt"):
             stale.unlink()
         vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(args.corner)["vdd"])
         setup = setup_for(args.corner, folder)
-        setup["nodesets"] = bias_nodesets(setup, folder)
+        setup["nodesets"] = group.bias_nodesets(setup, folder, transmitter="", receiver=None, places=6)
         count = sum(len(devices) for devices in setup["devices"].values())
         print(f"driver bench at {args.corner} in {folder}, {count} devices with mismatch", flush=True)
 
-        # find the nominal level spacing
+        def sweep(job):
+            name, control_for, wire = job
+            run_folder = group.run_folder(folder, name)
+            run_sweep(name, setup, vdd, control_for, run_folder, wire)
+            return run_folder
+
+        # sweep the nominal spacing, at both wire loads, and every code with each seed
+        # A DC sweep does not see capacitance, so the wire 2 shifts only show that the doubled loads change nothing else.
         clear = mismatch_lines(setup["devices"], None)
-        run_sweep("nominal", setup, vdd,
-                  lambda ramp: clear + sweep_lines("nominal", [MIDSCALE] * SEGMENTS, ramp), folder)
-        nominal_steps = steps_of(parse_points(folder / "points_nominal.txt", 1)[0])
+        jobs = [("nominal", lambda ramp: clear + sweep_lines("nominal", [MIDSCALE] * SEGMENTS, ramp), 1),
+                ("nominal_wire2", lambda ramp: clear + sweep_lines("nominal_wire2", [MIDSCALE] * SEGMENTS, ramp), 2)]
+        for seed in seeds:
+            offsets = mismatch_lines(setup["devices"], seed)
+            jobs.append((f"sweep_{seed}",
+                         lambda ramp, offsets=offsets, seed=seed: offsets + sweep_lines(f"seed{seed}", ramp=ramp), 1))
+        print(f"{len(jobs)} sweeps, {group.WORKERS} at a time", flush=True)
+        folders = dict(zip([name for name, _, _ in jobs], group.run_workers(sweep, jobs)))
+
+        nominal_steps = steps_of(parse_points(folders["nominal"] / "points_nominal.txt", 1)[0])
         nominal = float(np.mean(nominal_steps))
         print(f"nominal steps at code {MIDSCALE}: " + ", ".join(f"{1e3 * s:.2f}" for s in nominal_steps) + " mV",
               flush=True)
-
-        # again with the driver's wire loads doubled
-        # A DC sweep does not see capacitance, so these shifts only show that the doubled loads change nothing else.
-        run_sweep("nominal_wire2", setup, vdd,
-                  lambda ramp: clear + sweep_lines("nominal_wire2", [MIDSCALE] * SEGMENTS, ramp), folder, wire=2)
-        doubled_steps = steps_of(parse_points(folder / "points_nominal_wire2.txt", 1)[0])
+        doubled_steps = steps_of(parse_points(folders["nominal_wire2"] / "points_nominal_wire2.txt", 1)[0])
         print("nominal steps at wire 2: " + ", ".join(f"{1e3 * s:.2f}" for s in doubled_steps) + " mV", flush=True)
-
-        # sweep every code with each seed
         steps = []
         for seed in seeds:
-            offsets = mismatch_lines(setup["devices"], seed)
-            run_sweep(f"sweep_{seed}", setup, vdd,
-                      lambda ramp: offsets + sweep_lines(f"seed{seed}", ramp=ramp), folder)
-            steps.append(steps_of(by_code(parse_points(folder / f"points_seed{seed}.txt", CODES))).T)
+            points = folders[f"sweep_{seed}"] / f"points_seed{seed}.txt"
+            steps.append(steps_of(by_code(parse_points(points, CODES))).T)
             print(f"seed {seed}: steps at code {MIDSCALE} "
-                  + ", ".join(f"{1e3 * s:.2f}" for s in steps[-1][:, MIDSCALE]) + " mV, "
-                  + f"cpu {time.process_time() + cpu_children() - start:.0f} s", flush=True)
+                  + ", ".join(f"{1e3 * s:.2f}" for s in steps[-1][:, MIDSCALE]) + " mV", flush=True)
+        print(f"cpu {group.cpu_children() - start:.0f} s", flush=True)
         steps = np.array(steps)
         figures = {
             "nominal_step_mv": 1e3 * nominal,
@@ -456,7 +403,7 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value:.4f}", flush=True)
 
-        # trim on the model, then levels at those codes
+        # trim on the model
         if not args.no_training:
             if len(seeds) % PAIRS_PER_CALL:
                 raise spice.SimulationError(f"training needs a multiple of {PAIRS_PER_CALL} seeds")
@@ -471,26 +418,25 @@ def main(argv=None):
                     return lines
                 return control
 
-            run_sweep("trained", setup, vdd, trained_control("trained"), folder)
-            levels = np.array([parse_points(folder / f"points_trained{seed}.txt", 1)[0] for seed in seeds])
+            # levels at those codes, and the same codes with the driver's wire loads doubled
+            jobs = [("trained", trained_control("trained"), 1), ("trained_wire2", trained_control("trained_wire2_"), 2)]
+            trained, doubled = group.run_workers(sweep, jobs)
+            levels = np.array([parse_points(trained / f"points_trained{seed}.txt", 1)[0] for seed in seeds])
             for seed, seed_codes, row in zip(seeds, codes, levels):
                 print(f"seed {seed}: codes {seed_codes}, steps "
                       + ", ".join(f"{1e3 * s:.2f}" for s in steps_of(row)) + " mV", flush=True)
             ratio = level_ratio(levels)
             print(f"level_ratio = {ratio:.4f}", flush=True)
-
-            # the same codes with the driver's wire loads doubled
-            run_sweep("trained_wire2", setup, vdd, trained_control("trained_wire2_"), folder, wire=2)
-            doubled = np.array([parse_points(folder / f"points_trained_wire2_{seed}.txt", 1)[0] for seed in seeds])
+            doubled = np.array([parse_points(doubled / f"points_trained_wire2_{seed}.txt", 1)[0] for seed in seeds])
             print(f"level_ratio_wire2 = {level_ratio(doubled):.4f}")
             print(f"wire_level_ratio_shift = {level_ratio(doubled) - ratio:.4f}")
         print_fallbacks(setup)
     except (spice.SimulationError, ValueError, RuntimeError, ImportError, OSError) as error:
         print(f"driver bench FAILED: {error}", file=sys.stderr)
-        print(f"cpu_seconds = {time.process_time() + cpu_children() - start:.1f}")
+        print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
         return 1
 
-    print(f"cpu_seconds = {time.process_time() + cpu_children() - start:.1f}")
+    print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
     return 0
 
 

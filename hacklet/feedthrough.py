@@ -8,17 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import driver, lane, measure, spice
+from hacklet import driver, group, measure, prbs, spice
 
 CELLS = ["tx_clock_buffer", "tx_mux4", "tx_driver", "tx_odt", "tx_cm_switch", "tx_bias"]
 LEVELS = ["tx_pair", "tx_group"]
 PASSIVE = {"tx_odt"}
-PAIRS = lane.PAIRS
+PAIRS = group.PAIRS
 SEEDS = list(range(1, 13))
 MIDSCALE = 32
 PAD_OHMS = 50
 PAD_FARADS = 150e-15
-PERIOD = 2 * lane.UI
+PERIOD = 2 * group.UI
 
 # held levels, one after another in each run
 # The mux inputs move DATA_LAUNCH after a ck0 edge, as the lane launches its words, because inputs that
@@ -28,9 +28,9 @@ PERIOD = 2 * lane.UI
 # after the glitches of latches that the operating point left at other levels, which ended by 0.65 ns.
 # (This bench at tt with seed 4 and without mismatch, schematic.)
 ORDER = (0, 1, 2, 3)
-LAUNCH = lane.FIRST_EDGE + lane.DATA_LAUNCH
-HOLD = 2 * lane.FRAME
-OFFSET = 1.5 * lane.FRAME
+LAUNCH = group.FIRST_EDGE + group.DATA_LAUNCH
+HOLD = 2 * group.FRAME
+OFFSET = 1.5 * group.FRAME
 MEASURED_PERIODS = 2
 TAIL = 20e-12
 
@@ -139,20 +139,7 @@ def instance_paths(text, top, prefix):
 def setup_for(corner, folder):
     """Header, cells and levels above them, from signoff or from the tree, and the devices with mismatch."""
     circuits = spice.ROOT / "circuits"
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header is None:
-        header = folder / "header.spice"
-        header.write_text(spice.header_text(corner))
-    if netlist is None:
-        netlist = folder / "cells.spice"
-        parts = []
-        for cell in CELLS:
-            source = circuits / f"{cell}.sp"
-            if not source.is_file():
-                raise spice.SimulationError(f"no netlist for {cell} at {source}")
-            parts.append(source.read_text())
-        netlist.write_text("\n".join(parts))
+    header, netlist = group.header_and_netlist(corner, folder, CELLS)
     levels = [circuits / f"{name}.sp" for name in LEVELS]
     for path in levels:
         if not path.is_file():
@@ -167,12 +154,10 @@ def setup_for(corner, folder):
     devices = {path: driver.subcircuit_devices(cells_text, cell)
                for path, cell in paths.items() if cell not in PASSIVE}
     setup = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "levels": levels,
-             "devices": devices}
+             "devices": devices, "step": group.largest_step(corner)}
 
     # start the bias loop from its own operating point
-    nodesets = driver.bias_nodesets(setup, folder)
-    setup["nodesets"] = [line.replace("v(xbias.", "v(xgroup.xbias.").replace("v(nbias)", "v(xgroup.nbias)")
-                         for line in nodesets]
+    setup["nodesets"] = group.bias_nodesets(setup, folder, transmitter="xgroup.", receiver=None, places=6)
     return setup
 
 
@@ -187,13 +172,13 @@ def group_instance(wire_tx):
 def data_sources(order, vdd, **timing):
     """Mux inputs of both pairs, every slot at the held level, moving to each level at its launch."""
     changes, _, _ = windows(order, **timing)
-    msb, lsb = lane.prbs.bits_from_levels(np.array(order))
+    msb, lsb = prbs.bits_from_levels(np.array(order))
     text = ""
     for pair in PAIRS:
         for slot in range(4):
             for kind, bits in (("msb", msb), ("lsb", lsb)):
                 name = f"{pair}_{kind}{slot}"
-                text += lane.pwl(name, name, changes[1:], [int(b) for b in bits], vdd)
+                text += group.pwl(name, name, changes[1:], [int(b) for b in bits], vdd)
     return text
 
 
@@ -201,7 +186,7 @@ def deck(setup, vdd, seed, wire_tx=1, order=ORDER, clocks=None, **timing):
     """A group deck that holds each level in turn, with one seed's offsets on every transistor."""
     _, _, stop = windows(order, **timing)
     codes = {pair: [MIDSCALE] * 3 for pair in PAIRS}
-    clocks = lane.clock_sources() if clocks is None else clocks
+    clocks = group.clock_sources() if clocks is None else clocks
     stimulus = clocks + data_sources(order, vdd, **timing)
     offsets = driver.mismatch_lines(setup["devices"], seed)
     loads = ""
@@ -217,19 +202,19 @@ def deck(setup, vdd, seed, wire_tx=1, order=ORDER, clocks=None, **timing):
 * supplies and reference
 Vtx vdd_tx 0 {{vdd}}
 Vtxgnd vss_tx 0 0
-Iref vdd_tx iref {lane.REFERENCE_CURRENT}
+Iref vdd_tx iref {group.REFERENCE_CURRENT}
 
 {group_instance(wire_tx)}
 * clocks, held data and mid-scale trim
-{stimulus}{lane.trim_lines(codes)}
+{stimulus}{group.trim_lines(codes)}
 * pad loads as in the driver bench
 {loads}
 * operating point
 * Floating stack nodes of the trim cells that are off get 10 Gohm to ground, as in the lane.
-{lane.OP_START[0]}
+{group.OP_START[0]}
 {chr(10).join(setup['nodesets'])}
 .save {probes}
-.tran 1p {stop + TAIL:.4g} 0 {lane.MAX_STEP * 1e12:g}p
+.tran 1p {stop + TAIL:.4g} 0 {group.step_of(setup)}
 .control
 {chr(10).join(offsets)}
 run
@@ -246,7 +231,7 @@ def run_seed(setup, vdd, seed, folder, wire_tx=1):
     spice.prepare(run_folder)
     path = run_folder / f"{name}.sp"
     path.write_text(deck(setup, vdd, seed, wire_tx))
-    lane.run_deck(path, run_folder)
+    group.run_deck(path, run_folder)
     columns = measure.load_columns(run_folder / "feedthrough.txt", PROBES)
     waves = dict(zip(PROBES, columns[1:]))
     means = level_means(columns[0], waves)
@@ -266,7 +251,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "feedthrough" / args.corner).resolve()
-    start = lane.cpu_children()
+    start = group.cpu_children()
     try:
         spice.prepare(folder)
         vdd = float(spice.corner(args.corner)["vdd"])
@@ -275,9 +260,11 @@ def main(argv=None):
         print(f"feedthrough at {args.corner} in {folder}, {count} devices with mismatch", flush=True)
 
         # every seed through the four levels
+        seeds = SEEDS[:args.seeds]
+        print(f"{len(seeds)} seeds, {group.WORKERS} at a time", flush=True)
         figures = {}
-        for seed in SEEDS[:args.seeds]:
-            for (level, pair), value in run_seed(setup, vdd, seed, folder).items():
+        for seed, found in zip(seeds, group.run_workers(lambda seed: run_seed(setup, vdd, seed, folder), seeds)):
+            for (level, pair), value in found.items():
                 figures[(seed, level, pair)] = value
         (seed, level, pair), feedthrough = worst(figures)
 
@@ -286,7 +273,7 @@ def main(argv=None):
         _, doubled = worst({key: figure for key, figure in doubled.items() if key[0] == level})
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"feedthrough FAILED: {error}", file=sys.stderr)
-        print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+        print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
         return 1
 
     for each in ORDER:
@@ -296,8 +283,8 @@ def main(argv=None):
     print(f"feedthrough_mvpp = {1e3 * feedthrough:.3f}")
     print(f"feedthrough_wire2_mvpp = {1e3 * doubled:.3f}")
     print(f"wire_feedthrough_shift_mvpp = {1e3 * (doubled - feedthrough):.3f}")
-    lane.print_fallbacks()
-    print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+    group.print_fallbacks()
+    print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
     return 0
 
 

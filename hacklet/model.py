@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from hacklet import lane, measure, plots, prbs, spice, span
+from hacklet import group, measure, plots, prbs, spice, span
 from hacklet import pulses as transistor
 from hacklet.link import PairModel
 
@@ -25,7 +25,7 @@ SCAN_STEP = 0.25e-12
 CODE_VOLTS = 1e-3
 SLICERS = 6
 PULSE_COLUMNS = ["time", "segment1", "segment2", "segment3"]
-SECOND_PAIR_OFFSET = lane.SECOND_PAIR_OFFSET
+SECOND_PAIR_OFFSET = group.SECOND_PAIR_OFFSET
 
 
 @dataclass
@@ -562,7 +562,7 @@ def main(argv=None):
             return 1
         return 0
 
-    start = lane.cpu_children()
+    start = group.cpu_children()
     try:
         print(f"model at {args.corner} in {folder}", flush=True)
         runs = transistor.run_all(args.corner, folder)
@@ -571,8 +571,8 @@ def main(argv=None):
         print(f"model FAILED: {error}", file=sys.stderr)
         return 1
     report(analysis, sampling, runs, pairs, codes, stream_min)
-    lane.print_fallbacks()
-    print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+    group.print_fallbacks()
+    print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
     return 0
 
 

@@ -10,21 +10,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from hacklet import lane, measure, spice
+from hacklet import group, measure, spice
 
 
 def eye(folder, output, corner):
     """Fold the slicer input around each sampling edge of the PRBS run."""
-    probes = lane.SLICE_PROBES + lane.CLOCK_PROBES
+    probes = group.SLICE_PROBES + group.CLOCK_PROBES
     columns = dict(zip(["time"] + probes, measure.load_columns(Path(folder) / "prbs.txt", probes)))
     time = columns["time"]
     vdd = float(spice.corner(corner)["vdd"])
-    edges = np.sort(np.concatenate([measure.crossings(time, columns[c], vdd / 2, "rise") for c in lane.CLOCK_PROBES]))
-    edges = edges[(edges > lane.SETTLE) & (edges + lane.UI < time[-1])]
+    edges = np.sort(np.concatenate([measure.crossings(time, columns[c], vdd / 2, "rise") for c in group.CLOCK_PROBES]))
+    edges = edges[(edges > group.SETTLE) & (edges + group.UI < time[-1])]
 
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=90, sharey=True)
-    offsets = np.linspace(-lane.UI, lane.UI, 201)
-    for axis, pair in zip(axes, lane.PAIRS):
+    offsets = np.linspace(-group.UI, group.UI, 201)
+    for axis, pair in zip(axes, group.PAIRS):
         diff = columns[f"v({pair}_slicep)"] - columns[f"v({pair}_slicen)"]
         for edge in edges:
             axis.plot(offsets * 1e12, np.interp(edge + offsets, time, diff) * 1e3, color="tab:blue", lw=0.4, antialiased=False)

@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import lane, measure, spice
+from hacklet import group, measure, spice
 from hacklet import wire as wire_runs
 
-UI = lane.UI
+UI = group.UI
 PERIOD = 2 * UI
-PAIRS = lane.PAIRS
-MIDSCALE = lane.MIDSCALE
+PAIRS = group.PAIRS
+MIDSCALE = group.MIDSCALE
 CODES = 64
 
 # staircase run: level 3 from the operating point, then 2, 1 and 0, each held STEP_SYMBOLS
@@ -38,8 +38,8 @@ TRIM_CODES = (0, 16, 32, 48, 63)
 TRIM_TIMEOUT = 600
 CML_SWING = 0.4
 FAR_END_OHMS = 50
-SLICE_PROBES = lane.SLICE_PROBES
-CLOCK_PROBES = lane.CLOCK_PROBES
+SLICE_PROBES = group.SLICE_PROBES
+CLOCK_PROBES = group.CLOCK_PROBES
 
 # settled run: the group's operating point at each held level, mid-scale trim
 # Every bench clock is held high, which opens all four slots of the mux and leaves each of its latches
@@ -96,7 +96,7 @@ class TransistorRuns:
 
 def step_time(step):
     """Bench time at which the slot of the staircase's step (0, 1, 2) is launched."""
-    return lane.FIRST_EDGE + (FIRST_STEP_SYMBOL + step * STEP_SYMBOLS) * UI
+    return group.FIRST_EDGE + (FIRST_STEP_SYMBOL + step * STEP_SYMBOLS) * UI
 
 
 def staircase():
@@ -115,20 +115,20 @@ def reference_sources(vdd):
     the slicers in a defined state.
     """
     text = ""
-    for node in sorted(set(re.findall(r"\b\w*_ref\w*\b", lane.lane_instance(None)))):
+    for node in sorted(set(re.findall(r"\b\w*_ref\w*\b", group.lane_instance(None)))):
         text += f"V{node} {node} 0 {vdd / 2:.5f}\n"
     return text
 
 
 def run_staircase(setup, vdd, folder):
     symbols, stop = staircase()
-    stimulus = lane.clock_sources() + lane.data_sources({p: symbols for p in PAIRS}, vdd)
-    stimulus += lane.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+    stimulus = group.clock_sources() + group.data_sources({p: symbols for p in PAIRS}, vdd)
+    stimulus += group.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
     probes = SLICE_PROBES + CLOCK_PROBES
     path = Path(folder) / "staircase.sp"
-    path.write_text(lane.deck("staircase run", setup, stimulus, stop, probes))
+    path.write_text(group.deck("staircase run", setup, stimulus, stop, probes))
     print(f"staircase run: {stop * 1e9:.2f} ns, levels 3, 2, 1, 0 on both pairs", flush=True)
-    lane.run_deck(path, folder)
+    group.run_deck(path, folder)
     return read_staircase(folder, vdd)
 
 
@@ -160,7 +160,7 @@ def read_staircase(folder, vdd):
 def fold(time, values, end):
     """Mean of values over the two clock periods before end, against the phase of the bench clock."""
     phases = np.arange(0.0, PERIOD, GRID)
-    start = end - 2 * PERIOD - (end - 2 * PERIOD - lane.FIRST_EDGE) % PERIOD
+    start = end - 2 * PERIOD - (end - 2 * PERIOD - group.FIRST_EDGE) % PERIOD
     if start < time[0]:
         raise measure.MeasurementError(f"no two clock periods before {end * 1e9:.3f} ns")
     return phases, np.interp(start + phases[None, :] + np.array([[0.0], [PERIOD]]), time, values).mean(axis=0)
@@ -181,7 +181,7 @@ def modulation(time, diff, top_end, bottom_end):
 
 
 def demodulate(time, diff, phases, ripple, centre):
-    phase = (time - lane.FIRST_EDGE) % PERIOD
+    phase = (time - group.FIRST_EDGE) % PERIOD
     return diff - (diff - centre) * np.interp(phase, phases, ripple, period=PERIOD)
 
 
@@ -275,7 +275,7 @@ def clock_timing(columns, vdd):
 
 def clock_phase(edges):
     """Mean phase of edges within the bench clock's period, taken about the first so that it never wraps."""
-    phases = (edges - lane.FIRST_EDGE) % PERIOD
+    phases = (edges - group.FIRST_EDGE) % PERIOD
     unwrapped = phases[0] + (phases - phases[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     return float(np.mean(unwrapped) % PERIOD)
 
@@ -289,7 +289,7 @@ def trim_deck(setup, vdd):
             code = f"min(v(code),{CODES - 1})"
             value = f"floor({code}/{2 ** bit}+1e-3)-2*floor({code}/{2 ** (bit + 1)}+1e-3)"
             bits += f"Btrim{segment}_{bit} trim{segment}_{bit}_source 0 V={{vdd}}*({value})\n"
-            bits += f"Rtrim{segment}_{bit} trim{segment}_{bit}_source trim{segment}_{bit} {lane.SOURCE_OHMS}\n"
+            bits += f"Rtrim{segment}_{bit} trim{segment}_{bit}_source trim{segment}_{bit} {group.SOURCE_OHMS}\n"
     trims = " ".join(f"trim{k}_{b}" for k in (1, 2, 3) for b in range(6))
     drivers = ""
     for level in range(4):
@@ -298,7 +298,7 @@ def trim_deck(setup, vdd):
             for side, value in (("p", high if on else low), ("n", low if on else high)):
                 drivers += f"Vt{level}_{segment}{side} t{level}_{segment}{side} 0 {value:.4f}\n"
         inputs = " ".join(f"t{level}_{k}{s}" for k in (1, 2, 3) for s in "pn")
-        drivers += (f"Iref{level} vdd iref{level} {lane.REFERENCE_CURRENT}\n"
+        drivers += (f"Iref{level} vdd iref{level} {group.REFERENCE_CURRENT}\n"
                     f"Xbias{level} vdd 0 iref{level} nbias{level} tx_bias\n"
                     f"Xdriver{level} vdd 0 {inputs}\n+ {trims}\n"
                     f"+ nbias{level} p{level} n{level} tx_driver wire={setup.get('wire_tx', 1.0):g}\n"
@@ -372,7 +372,7 @@ def read_trim(folder):
 def settled_deck(setup, vdd):
     """The group at mid-scale trim with its clocks held, swept through levels 0 to 3 on both pairs."""
     stimulus = "Vclocks clocks_held 0 {vdd}\n"
-    stimulus += "".join(f"R{name} clocks_held {name} {lane.SOURCE_OHMS}\n" for name in HELD_CLOCKS)
+    stimulus += "".join(f"R{name} clocks_held {name} {group.SOURCE_OHMS}\n" for name in HELD_CLOCKS)
 
     # drive every data input with the Gray bits of the swept level
     stimulus += ("Vlevel level 0 0\n"
@@ -381,9 +381,9 @@ def settled_deck(setup, vdd):
     for pair in PAIRS:
         for kind in ("msb", "lsb"):
             for slot in range(4):
-                stimulus += f"R{pair}_{kind}{slot} {kind}_held {pair}_{kind}{slot} {lane.SOURCE_OHMS}\n"
-    stimulus += lane.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
-    return lane.group_netlist("settled run", setup, stimulus) + f""".dc Vlevel 0 3 1
+                stimulus += f"R{pair}_{kind}{slot} {kind}_held {pair}_{kind}{slot} {group.SOURCE_OHMS}\n"
+    stimulus += group.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+    return group.group_netlist("settled run", setup, stimulus) + f""".dc Vlevel 0 3 1
 .control
 run
 wrdata settled.txt {' '.join(SLICE_PROBES + PAD_PROBES)}
@@ -400,7 +400,7 @@ def run_settled(setup, vdd, folder):
 
     # take the first way of finding the operating point only, so that a node without a defined state shows
     log = spice.run(path, folder, timeout=SETTLED_TIMEOUT)
-    failed = [marker for marker in lane.OP_FAILED if marker in log]
+    failed = [marker for marker in group.OP_FAILED if marker in log]
     if failed:
         raise spice.SimulationError(f"{path}: {failed[0]}")
     return read_settled(folder)
@@ -438,22 +438,32 @@ def compare_levels(pairs):
 
 
 def run_all(corner, folder):
-    """The model's transistor runs at one corner, one after another in folder."""
+    """The model's transistor runs at one corner in folder."""
     folder = spice.prepare(Path(folder).resolve())
-    return run_with(lane.setup_for(corner, folder, [], 1.0, None), corner, folder)
+    return run_with(group.setup_for(corner, folder, [], 1.0, None), corner, folder)
 
 
 def run_with(setup, corner, folder):
-    """The model's transistor runs on a lane setup, in a folder of their own."""
-    start = lane.cpu_children()
+    """The model's transistor runs on a lane setup, side by side, each in a run folder of its own under folder."""
+    start = group.cpu_children()
     folder = spice.prepare(Path(folder).resolve())
     vdd = float(spice.corner(corner)["vdd"])
-    trim_ratio = run_trim(setup, vdd, folder)
-    settled = run_settled(setup, vdd, folder)
-    pairs, clock = run_staircase(setup, vdd, folder)
-    for pair, found in pairs.items():
-        found.settled = settled[pair]["slicer"]
-        found.settled_pad = settled[pair]["pad"]
-    compare_levels(pairs)
-    shift = wire_runs.run(setup, vdd, folder)
-    return TransistorRuns(corner, pairs, clock, trim_ratio, lane.cpu_children() - start, shift)
+    with group.pool() as workers:
+        staircase = workers.submit(run_staircase, setup, vdd, group.run_folder(folder, "staircase"))
+        operating_point = workers.submit(wire_runs.operating_point, setup, vdd, group.run_folder(folder, "wireop"))
+        trim = workers.submit(run_trim, setup, vdd, group.run_folder(folder, "trim"))
+        settled = workers.submit(run_settled, setup, vdd, group.run_folder(folder, "settled"))
+
+        # start both wire runs once their operating point is known
+        nodesets = operating_point.result()
+        loads = [workers.submit(wire_runs.run_load, setup, vdd, load, nodesets, group.run_folder(folder, f"wire{load}"))
+                 for load in wire_runs.LOADS]
+        trim_ratio = trim.result()
+        settled = settled.result()
+        pairs, clock = staircase.result()
+        for pair, found in pairs.items():
+            found.settled = settled[pair]["slicer"]
+            found.settled_pad = settled[pair]["pad"]
+        compare_levels(pairs)
+        shift = wire_runs.read_runs(*[load.result() for load in loads])
+    return TransistorRuns(corner, pairs, clock, trim_ratio, group.cpu_children() - start, shift)

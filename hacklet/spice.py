@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -14,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hacklet.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossed_corners.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# start of the lines that a deck echoes to report how far its transient has got
+PROGRESS = "progress: "
 
 # Lines that mean a run did not finish, even where ngspice exits with 0
 FATAL = [
@@ -106,22 +110,46 @@ def check_log(text, where="ngspice"):
 
 
 def run(deck, folder, timeout=3600, echo=False):
-    """Run one deck in batch mode in folder and return its log; raise on any failure."""
+    """Run one deck in batch mode in folder and return its log; raise on any failure.
+
+    The output is read as it comes, and every line that a deck's control block echoes with PROGRESS
+    in front is printed at once with the deck's name.
+    """
     folder = Path(folder)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     log = folder / (Path(deck).stem + ".log")
+    process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, stop)
+    timer.start()
+    lines = []
     try:
-        done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: no result after {timeout} s") from error
-    text = done.stdout + done.stderr
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith(PROGRESS):
+                print(f"{Path(deck).name}: {line[len(PROGRESS):].strip()}", flush=True)
+        process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        process.stdout.close()
+    text = "".join(lines)
     log.write_text(text)
+    if expired.is_set():
+        raise SimulationError(f"{deck}: no result after {timeout} s")
     if echo:
         sys.stdout.write(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {done.returncode}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
     check_log(text, str(deck))
     return text
 

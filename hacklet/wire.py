@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import lane, measure, spice
+from hacklet import group, measure, spice
 
-UI = lane.UI
-PAIRS = lane.PAIRS
+UI = group.UI
+PAIRS = group.PAIRS
 LOADS = (1, 2)
 
 # wire runs: level 0, which the mux gives from its operating point, then 1, 2 and 3, each held STEP_SYMBOLS
@@ -71,7 +71,7 @@ def lane_text(load):
 
 def step_time(step):
     """Bench time at which the slot of step 0, 1 or 2 is launched."""
-    return lane.FIRST_EDGE + (FIRST_STEP_SYMBOL + step * STEP_SYMBOLS) * UI
+    return group.FIRST_EDGE + (FIRST_STEP_SYMBOL + step * STEP_SYMBOLS) * UI
 
 
 def stop_time():
@@ -87,8 +87,8 @@ def symbols():
 
 def netlist(setup, vdd, load, nodesets):
     """The transmitter, channel and receiver front end at one wire-load factor of tx_driver and tx_cm_switch."""
-    stimulus = lane.clock_sources() + lane.data_sources({p: symbols() for p in PAIRS}, vdd)
-    stimulus += lane.trim_lines({p: [lane.MIDSCALE] * 3 for p in PAIRS})
+    stimulus = group.clock_sources() + group.data_sources({p: symbols() for p in PAIRS}, vdd)
+    stimulus += group.trim_lines({p: [group.MIDSCALE] * 3 for p in PAIRS})
     levels = "".join(f".include {path}\n" for path in setup["levels"])
     return f"""* wire run
 .include {setup['header']}
@@ -99,11 +99,11 @@ def netlist(setup, vdd, load, nodesets):
 Vtx vdd_tx 0 {{vdd}}
 Vtxgnd vss_tx 0 0
 Vrx vdd_rx 0 {{vdd}}
-Iref vdd_tx iref {lane.REFERENCE_CURRENT}
-Iref_rx vdd_rx iref_rx {lane.REFERENCE_CURRENT}
+Iref vdd_tx iref {group.REFERENCE_CURRENT}
+Iref_rx vdd_rx iref_rx {group.REFERENCE_CURRENT}
 
 {stimulus}
-{lane.OP_START[0]}
+{group.OP_START[0]}
 {nodesets}"""
 
 
@@ -119,9 +119,9 @@ wrdata wireop.txt all
 
 def wire_deck(setup, vdd, load, nodesets):
     probes = " ".join(DATA_PROBES + CLOCK_PROBES)
-    text = netlist(setup, vdd, load, nodesets).replace(lane.OP_START[0], NEWTON_START)
+    text = netlist(setup, vdd, load, nodesets).replace(group.OP_START[0], NEWTON_START)
     return text + f""".save {probes}
-.tran 1p {stop_time():.4g} 0 {lane.MAX_STEP * 1e12:g}p
+.tran 1p {stop_time():.4g} 0 {group.step_of(setup)}
 .control
 run
 wrdata wire{load:g}.txt {probes}
@@ -175,7 +175,7 @@ def fit_pulse(before, after, origin):
     after(t) = gain * before(t - delay), by least squares on a grid of delays.
     """
     before, after = measure._waveform(*before, "before"), measure._waveform(*after, "after")
-    grid = origin + np.arange(WINDOW[0], WINDOW[1], lane.EDGE / 40)
+    grid = origin + np.arange(WINDOW[0], WINDOW[1], group.EDGE / 40)
     for time, _ in (before, after):
         if grid[0] - UI - LARGEST_SHIFT < time[0] or grid[-1] + LARGEST_SHIFT > time[-1]:
             raise measure.MeasurementError(f"pulse window about {origin * 1e9:.3f} ns runs outside the run")
@@ -277,33 +277,40 @@ def read_runs(before, after):
 def run_from_nodesets(path, folder):
     """Run a wire deck from its node sets, or by the lane's ways of finding the operating point if that fails."""
     try:
-        return lane.run_transient(path, folder, 3600)
+        return group.run_transient(path, folder, 3600)
     except spice.SimulationError:
         log = Path(folder) / (path.stem + ".log")
-        if not (log.is_file() and any(marker in log.read_text() for marker in lane.OP_FAILED)):
+        if not (log.is_file() and any(marker in log.read_text() for marker in group.OP_FAILED)):
             raise
     print(f"{path.name}: no operating point from the node sets, trying the lane's ways", flush=True)
-    lane.note_fallback(path, "the lane's operating-point ways")
-    path.write_text(path.read_text().replace(NEWTON_START, lane.OP_START[0]))
-    return lane.run_deck(path, folder)
+    group.note_fallback(path, "the lane's operating-point ways")
+    path.write_text(path.read_text().replace(NEWTON_START, group.OP_START[0]))
+    return group.run_deck(path, folder)
 
 
-def run(setup, vdd, folder):
-    """Both wire runs in folder, one after the other, and the shift between them."""
-    probes = DATA_PROBES + CLOCK_PROBES
+def operating_point(setup, vdd, folder):
+    """The wire runs' operating point, as a node set on every node."""
     path = Path(folder) / "wireop.sp"
     path.write_text(operating_point_deck(setup, vdd))
     print("wire runs' operating point", flush=True)
-    lane.run_deck(path, folder)
-    nodesets = every_nodeset(Path(folder) / "wireop.txt")
+    group.run_deck(path, folder)
+    return every_nodeset(Path(folder) / "wireop.txt")
 
-    # start both runs from it
-    columns = {}
-    for load in LOADS:
-        path = Path(folder) / f"wire{load}.sp"
-        path.write_text(wire_deck(setup, vdd, load, nodesets))
-        print(f"wire run: {stop_time() * 1e9:.2f} ns, tx_driver and tx_cm_switch at wire {load}, "
-              "levels 0, 1, 2, 3 on both pairs", flush=True)
-        run_from_nodesets(path, folder)
-        columns[load] = dict(zip(["time"] + probes, measure.load_columns(Path(folder) / f"wire{load}.txt", probes)))
-    return read_runs(columns[1], columns[2])
+
+def run_load(setup, vdd, load, nodesets, folder):
+    """One wire run from the operating point's node sets; returns its time and probes."""
+    probes = DATA_PROBES + CLOCK_PROBES
+    path = Path(folder) / f"wire{load}.sp"
+    path.write_text(wire_deck(setup, vdd, load, nodesets))
+    print(f"wire run: {stop_time() * 1e9:.2f} ns, tx_driver and tx_cm_switch at wire {load}, "
+          "levels 0, 1, 2, 3 on both pairs", flush=True)
+    run_from_nodesets(path, folder)
+    return dict(zip(["time"] + probes, measure.load_columns(Path(folder) / f"wire{load}.txt", probes)))
+
+
+def run(setup, vdd, folder):
+    """The operating point, then both wire runs side by side, each in a run folder of its own, and the shift."""
+    nodesets = operating_point(setup, vdd, group.run_folder(folder, "wireop"))
+    columns = group.run_workers(lambda load: run_load(setup, vdd, load, nodesets,
+                                                      group.run_folder(folder, f"wire{load}")), LOADS)
+    return read_runs(*columns)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hacklet import driver, spice
+from hacklet import driver, group, spice
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = 0.115
@@ -273,7 +273,7 @@ def bias_from(monkeypatch, tmp_path, case):
         return "ok"
 
     monkeypatch.setattr(spice, "run", run)
-    return driver.bias_nodesets(fake_setup(tmp_path), tmp_path)
+    return group.bias_nodesets(fake_setup(tmp_path), tmp_path, transmitter="", receiver=None, places=6)
 
 
 def test_bias_nodesets_take_the_bias_nodes_only(monkeypatch, tmp_path):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hacklet import lane, measure, prbs
+from hacklet import group, lane, measure, prbs
 
 VDD = 0.7
 STEP = 1e-12
@@ -162,44 +162,44 @@ def fake_runs(monkeypatch, tmp_path, logs):
         log = logs[len(calls) - 1]
         (tmp_path / (path.stem + ".log")).write_text(log)
         if "too small" in log or "could not" in log:
-            raise lane.spice.SimulationError(log)
+            raise group.spice.SimulationError(log)
         return "ok"
 
-    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(group.spice, "run", run)
     return calls
 
 
 def test_collapsed_step_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     deck = tmp_path / "prbs.sp"
-    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    deck.write_text(f"{group.OP_START[0]}\n.tran 1p 19n 0 3p\n")
     calls = fake_runs(monkeypatch, tmp_path, ["Initial Transient Solution\nTimestep too small; time = 7e-10", "done"])
-    assert lane.run_deck(deck, tmp_path) == "ok"
+    assert group.run_deck(deck, tmp_path) == "ok"
     assert ".tran 1p 19n 0 3p" in calls[0] and ".tran 1p 19n 0 2p" in calls[1]
 
 
 def test_collapsed_step_at_the_finer_step_fails(monkeypatch, tmp_path):
     deck = tmp_path / "prbs.sp"
-    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    deck.write_text(f"{group.OP_START[0]}\n.tran 1p 19n 0 3p\n")
     fake_runs(monkeypatch, tmp_path, ["Initial Transient Solution\nTimestep too small"] * 2)
-    with pytest.raises(lane.spice.SimulationError):
-        lane.run_deck(deck, tmp_path)
+    with pytest.raises(group.spice.SimulationError):
+        group.run_deck(deck, tmp_path)
 
 
 def test_failed_operating_point_tries_the_next_way(monkeypatch, tmp_path):
     deck = tmp_path / "prbs.sp"
-    deck.write_text(f"{lane.OP_START[0]}\n.nodeset v(a)=0.1\n.tran 1p 19n 0 3p\n")
+    deck.write_text(f"{group.OP_START[0]}\n.nodeset v(a)=0.1\n.tran 1p 19n 0 3p\n")
     calls = fake_runs(monkeypatch, tmp_path, ["operating point could not be simulated", "done"])
-    assert lane.run_deck(deck, tmp_path) == "ok"
-    assert lane.OP_START[1] in calls[1] and ".nodeset" not in calls[1]
+    assert group.run_deck(deck, tmp_path) == "ok"
+    assert group.OP_START[1] in calls[1] and ".nodeset" not in calls[1]
 
 
 def test_step_lost_in_the_operating_point_tries_the_next_way(monkeypatch, tmp_path):
     deck = tmp_path / "prbs.sp"
-    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    deck.write_text(f"{group.OP_START[0]}\n.tran 1p 19n 0 3p\n")
     failed = "source stepping failed\nTimestep too small; trouble with node iref\nTransient op failed"
     calls = fake_runs(monkeypatch, tmp_path, [failed, "done"])
-    assert lane.run_deck(deck, tmp_path) == "ok"
-    assert lane.OP_START[1] in calls[1] and ".tran 1p 19n 0 3p" in calls[1]
+    assert group.run_deck(deck, tmp_path) == "ok"
+    assert group.OP_START[1] in calls[1] and ".tran 1p 19n 0 3p" in calls[1]
 
 
 def with_pads(columns, inner=1.0, delay=3.3 * lane.UI):
@@ -239,7 +239,7 @@ def test_step_ratios_without_pads_fail():
 
 def test_fallbacks_are_counted_once_a_deck(monkeypatch, tmp_path, capsys):
     print("staircase falls back twice, prbs once, levels runs on its first try: 2 decks")
-    monkeypatch.setattr(lane, "FALLBACKS", {})
+    monkeypatch.setattr(group, "FALLBACKS", {})
     collapsed = "Initial Transient Solution\nTimestep too small; time = 1.27e-9"
     logs = {
         "staircase.sp": ["operating point could not be simulated", collapsed, "done"],
@@ -248,25 +248,25 @@ def test_fallbacks_are_counted_once_a_deck(monkeypatch, tmp_path, capsys):
     }
     for name, deck_logs in logs.items():
         deck = tmp_path / name
-        deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+        deck.write_text(f"{group.OP_START[0]}\n.tran 1p 19n 0 3p\n")
         calls = fake_runs(monkeypatch, tmp_path, deck_logs)
-        assert lane.run_deck(deck, tmp_path) == "ok"
+        assert group.run_deck(deck, tmp_path) == "ok"
         assert len(calls) == len(deck_logs)
-    lane.print_fallbacks()
+    group.print_fallbacks()
     printed = capsys.readouterr().out
     assert "deck_fallbacks = 2" in printed
     assert "fell back: staircase.sp" in printed and "fell back: prbs.sp" in printed
     assert "levels.sp" not in printed
-    assert lane.FALLBACKS["staircase.sp"] == [f"{lane.FINE_STEP * 1e12:g} ps step", "operating-point way 2 of 3"]
+    assert group.FALLBACKS["staircase.sp"] == [f"{group.FINE_STEP * 1e12:g} ps step", "operating-point way 2 of 3"]
 
 
 def test_no_fallback_prints_zero(monkeypatch, tmp_path, capsys):
     print("one deck on its first try: deck_fallbacks = 0")
-    monkeypatch.setattr(lane, "FALLBACKS", {})
+    monkeypatch.setattr(group, "FALLBACKS", {})
     deck = tmp_path / "prbs.sp"
-    deck.write_text(f"{lane.OP_START[0]}\n.tran 1p 19n 0 3p\n")
+    deck.write_text(f"{group.OP_START[0]}\n.tran 1p 19n 0 3p\n")
     fake_runs(monkeypatch, tmp_path, ["done"])
-    lane.run_deck(deck, tmp_path)
-    lane.print_fallbacks()
+    group.run_deck(deck, tmp_path)
+    group.print_fallbacks()
     printed = capsys.readouterr().out
     assert "deck_fallbacks = 0" in printed and "fell back" not in printed

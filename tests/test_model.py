@@ -279,12 +279,12 @@ def staircase_wave(ripple=0.0, spikes=None):
     pulse = triangle()
     time = np.arange(0.0, stop + 0.1 * PS, 0.5 * PS)
     diff = np.full(time.size, OFFSET)
-    launches = transistor.lane.FIRST_EDGE + np.arange(symbols.size) * model.UI
+    launches = transistor.group.FIRST_EDGE + np.arange(symbols.size) * model.UI
     for launch, symbol in zip(launches, symbols):
         for k in range(symbol):
             diff += GAINS[k] * np.interp(time - launch, pulse.time, pulse.segments[k], left=0.0, right=0.0)
     centre = OFFSET + GAINS.sum() * 0.1 / 2
-    diff += (diff - centre) * ripple * np.sin(2 * np.pi * (time - transistor.lane.FIRST_EDGE) / model.PERIOD)
+    diff += (diff - centre) * ripple * np.sin(2 * np.pi * (time - transistor.group.FIRST_EDGE) / model.PERIOD)
     if spikes is not None:
         for edge in spikes:
             diff -= 0.02 * np.clip(1 - np.abs(time - edge - 10 * PS) / (8 * PS), 0, None)
@@ -441,8 +441,8 @@ def test_trim_file_without_its_columns_fails(tmp_path):
 def test_every_slicer_reference_is_driven():
     print("the staircase deck drives every reference node of the lane instance")
     import re
-    from hacklet import lane, pulses as transistor
-    nodes = set(re.findall(r"\b\w*_ref\w*\b", lane.lane_instance(None)))
+    from hacklet import group, pulses as transistor
+    nodes = set(re.findall(r"\b\w*_ref\w*\b", group.lane_instance(None)))
     driven = {line.split()[1] for line in transistor.reference_sources(0.7).splitlines()}
     assert nodes and driven == nodes
 

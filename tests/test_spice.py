@@ -84,3 +84,41 @@ def test_unknown_crossing_fails():
     assert block.main(["benches/blocks/rx_slicer_overdrive.sp", "--corner", "nocorner"]) == 1
     with pytest.raises(spice.SimulationError):
         crossed.main(["benches/blocks/rx_slicer_overdrive.sp", "--corners", "ss_hot_rc", "nocorner"])
+
+
+RC_DECK = """* rc progress
+V1 a 0 PULSE(0 1 0 10p 10p 0.5n 1n)
+R1 a b 1k
+C1 b 0 1p
+.save v(b)
+.tran {step} {stop} 0 {step}
+.control
+{run}
+wrdata rc.txt v(b)
+.endc
+.end
+"""
+
+
+def test_progress_lines_are_printed_and_the_run_is_whole(tmp_path, capsys):
+    from hacklet import group
+
+    print("a 3.5 ns RC run pauses at 1, 2 and 3 ns, prints each time reached, and ends at 3.5 ns")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(step="2p", stop="3.5n", run="\n".join(group.progress_lines(3.5e-9))))
+    log = spice.run(deck, tmp_path, timeout=60)
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("rc.sp: ")]
+    print("\n".join(printed))
+    reached = [float(line.split()[1]) for line in printed]
+    assert len(reached) == 3 and all(1 + k <= value < 1.01 + k for k, value in enumerate(reached))
+    assert (tmp_path / "rc.log").read_text() == log
+    assert float(spice.read_table(tmp_path / "rc.txt")["time"][-1]) == pytest.approx(3.5e-9)
+
+
+def test_a_run_past_its_time_limit_fails(tmp_path):
+    print("a run that needs far more than 1 s is stopped and fails")
+    deck = tmp_path / "slow.sp"
+    deck.write_text(RC_DECK.replace("rc.txt", "slow.txt").format(step="0.001p", stop="1000n", run="run"))
+    with pytest.raises(spice.SimulationError, match="no result after 1 s"):
+        spice.run(deck, tmp_path, timeout=1)

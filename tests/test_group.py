@@ -1,0 +1,178 @@
+"""Group decks and their workers"""
+
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from hacklet import group, spice
+
+CASES = Path(__file__).parent / "cases"
+COLLAPSED = "Initial Transient Solution\nTimestep too small; time = 1.27e-9"
+
+
+def fake_setup(tmp_path, corner="tt"):
+    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "levels": [], "wire": 1.0,
+            "delay_trim": None, "step": group.largest_step(corner)}
+
+
+def fake_runs(monkeypatch, logs):
+    """spice.run stand-in that gives each deck, by name, its logs in turn, and fails while the log holds an error."""
+    calls = {}
+    lock = threading.Lock()
+
+    def run(path, folder, timeout=None):
+        with lock:
+            calls.setdefault(path.name, []).append(path.read_text())
+            log = logs[path.name][len(calls[path.name]) - 1]
+        (Path(folder) / (path.stem + ".log")).write_text(log)
+        time.sleep(0.01)
+        if "too small" in log or "could not" in log:
+            raise spice.SimulationError(log)
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_workers_keep_the_order_and_the_count():
+    print(f"twelve calls, {group.WORKERS} at a time, results in the order given")
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def work(item):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.02 * (12 - item) / 12)
+        with lock:
+            running[0] -= 1
+        return item * item
+
+    assert group.run_workers(work, range(12)) == [item * item for item in range(12)]
+    assert most[0] == group.WORKERS
+
+
+def test_a_failed_worker_fails_the_bench():
+    print("seed 3 of 9 fails: the error reaches the caller and the seeds not started are dropped")
+    started = []
+
+    def work(seed):
+        started.append(seed)
+        time.sleep(0.02)
+        if seed == 3:
+            raise spice.SimulationError("seed 3: Timestep too small")
+        return seed
+
+    with pytest.raises(spice.SimulationError, match="seed 3"):
+        group.run_workers(work, range(1, 10))
+    assert len(started) < 9
+
+
+@pytest.mark.parametrize("corner, step", [("tt", "3p"), ("ss_hot", "3p"), ("ss_cold", "3p"), ("ff_cold", "2p")])
+def test_each_corner_starts_at_its_own_step(tmp_path, corner, step):
+    print(f"{corner}: transients start at {step}")
+    text = group.deck("prbs run", fake_setup(tmp_path, corner), "", 19e-9, group.SLICE_PROBES)
+    assert f".tran 1p 1.9e-08 0 {step}\n" in text
+
+
+def test_ff_cold_start_at_the_fine_step_is_no_fallback(monkeypatch, tmp_path, capsys):
+    print("at ff_cold a deck runs at 2 ps on its first try and counts as no fallback")
+    monkeypatch.setattr(group, "FALLBACKS", {})
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(group.deck("prbs run", fake_setup(tmp_path, "ff_cold"), "", 19e-9, group.SLICE_PROBES))
+    calls = fake_runs(monkeypatch, {"prbs.sp": ["done"]})
+    assert group.run_deck(deck, tmp_path) == "ok"
+    group.print_fallbacks()
+    assert len(calls["prbs.sp"]) == 1 and " 0 2p\n" in calls["prbs.sp"][0]
+    assert "deck_fallbacks = 0" in capsys.readouterr().out
+
+
+def test_ff_cold_collapse_at_the_fine_step_fails(monkeypatch, tmp_path):
+    print("at ff_cold a step collapse at 2 ps has no finer step to fall back to")
+    monkeypatch.setattr(group, "FALLBACKS", {})
+    deck = tmp_path / "prbs.sp"
+    deck.write_text(group.deck("prbs run", fake_setup(tmp_path, "ff_cold"), "", 19e-9, group.SLICE_PROBES))
+    calls = fake_runs(monkeypatch, {"prbs.sp": [COLLAPSED, "done"]})
+    with pytest.raises(spice.SimulationError):
+        group.run_deck(deck, tmp_path)
+    assert len(calls["prbs.sp"]) == 1
+
+
+def test_ff_cold_later_operating_point_way_still_counts(monkeypatch, tmp_path, capsys):
+    print("at ff_cold a deck that needs the second operating-point way is a fallback")
+    monkeypatch.setattr(group, "FALLBACKS", {})
+    deck = tmp_path / "seed1.sp"
+    deck.write_text(group.deck("clock seed 1", fake_setup(tmp_path, "ff_cold"), "", 4.4e-9, group.CLOCK_PROBES))
+    fake_runs(monkeypatch, {"seed1.sp": ["operating point could not be simulated", "done"]})
+    group.run_deck(deck, tmp_path)
+    group.print_fallbacks()
+    assert "deck_fallbacks = 1" in capsys.readouterr().out
+    assert group.FALLBACKS["seed1.sp"] == ["operating-point way 2 of 3"]
+
+
+def test_fallbacks_are_counted_from_workers(monkeypatch, tmp_path, capsys):
+    print("twelve seeds in workers, seeds 2, 5 and 11 collapse at 3 ps once: deck_fallbacks = 3")
+    monkeypatch.setattr(group, "FALLBACKS", {})
+    collapsing = {2, 5, 11}
+    logs = {f"seed{seed}.sp": [COLLAPSED, "done"] if seed in collapsing else ["done"] for seed in range(1, 13)}
+    calls = fake_runs(monkeypatch, logs)
+
+    def work(seed):
+        folder = tmp_path / f"seed{seed}"
+        folder.mkdir()
+        deck = folder / f"seed{seed}.sp"
+        deck.write_text(group.deck(f"clock seed {seed}", fake_setup(tmp_path), "", 4.4e-9, group.CLOCK_PROBES))
+        return group.run_deck(deck, folder)
+
+    assert group.run_workers(work, range(1, 13)) == ["ok"] * 12
+    group.print_fallbacks()
+    printed = capsys.readouterr().out
+    assert "deck_fallbacks = 3" in printed
+    assert sorted(group.FALLBACKS) == sorted(f"seed{seed}.sp" for seed in collapsing)
+    assert all(" 0 2p\n" in calls[f"seed{seed}.sp"][1] for seed in collapsing)
+
+
+def test_progress_pauses_at_every_nanosecond():
+    lines = group.progress_lines(19.3e-9)
+    stops = [line for line in lines if line.startswith("stop when time >")]
+    print(f"a 19.3 ns run pauses {len(stops)} times")
+    assert stops[0] == "stop when time > 1n" and stops[-1] == "stop when time > 19n" and len(stops) == 19
+    assert lines[1] == "run" and lines.count("resume") == 19
+    assert sum(line.startswith(f'echo "{spice.PROGRESS}') for line in lines) == 19
+
+    # every breakpoint goes before the run resumes, or it stops the run again at once
+    for index, line in enumerate(lines):
+        if line == "resume":
+            assert lines[index - 1].startswith("stop when") or lines[index - 1] == "delete all"
+    assert group.progress_lines(0.5e-9) == ["run"]
+
+
+def test_lane_bias_node_sets_follow_the_lane(monkeypatch, tmp_path):
+    def run(path, folder, timeout=3600, echo=False):
+        (Path(folder) / "bias.txt").write_text((CASES / "lane_bias_good.txt").read_text())
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    lines = group.bias_nodesets(fake_setup(tmp_path), tmp_path)
+    print("\n".join(lines))
+    assert lines == [".nodeset v(iref)=0.48240", ".nodeset v(iref_rx)=0.47120", ".nodeset v(xlane.xtx.nbias)=0.51334",
+                     ".nodeset v(xlane.xrx.nbias_buffer_a)=0.39000", ".nodeset v(xlane.xrx.nbias_buffer_b)=0.39100",
+                     ".nodeset v(xlane.xrx.nbias_delay_a)=0.41000", ".nodeset v(xlane.xrx.nbias_delay_b)=0.41100",
+                     ".nodeset v(xlane.xrx.nbias_clock)=0.42000", ".nodeset v(xlane.xtx.xbias.amp_out)=0.49146",
+                     ".nodeset v(xlane.xrx.xbias.mirror)=0.55556"]
+    deck = (tmp_path / "bias.sp").read_text()
+    assert "rx_bias" in deck and "tx_bias" in deck
+
+
+def test_lane_bias_node_sets_need_the_receiver(monkeypatch, tmp_path):
+    print("a table from the transmitter alone is refused when the lane's receiver is asked for")
+
+    def run(path, folder, timeout=3600, echo=False):
+        (Path(folder) / "bias.txt").write_text((CASES / "driver_bias_good.txt").read_text())
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="only"):
+        group.bias_nodesets(fake_setup(tmp_path), tmp_path)
