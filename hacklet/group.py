@@ -31,6 +31,8 @@ MIDSCALE = 32
 SETTLE = 3e-9
 SECOND_PAIR_OFFSET = 64
 REF_RAMP = (0.5e-9, 1.5e-9)
+
+# slicers on ck and on ckb
 EDGES = "rf"
 
 # Signoff runs up to 8 bench jobs side by side on the 8 cores and 24 GiB, so a bench keeps 3 decks running.
@@ -143,8 +145,8 @@ OP_START = (
 MAX_STEP = 3e-12
 FINE_STEP = 2e-12
 
-# At ff_cold one Newton iterate runs away inside a slicer decision and the step collapses at 3 ps in
-# every group transient, so decks there start at the fine step instead of failing at 3 ps first.
+# The step collapse at ff_cold is numerical and took 19 of the 26 feedthrough and clock decks in CI, so
+# every group transient there starts at the fine step rather than losing its 3 ps run first.
 FINE_START = ("ff_cold",)
 
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "source stepping failed")
@@ -319,34 +321,16 @@ Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 {setup.get('nodesets', '')}"""
 
 
-def deck(title, setup, stimulus, stop, outputs, progress=False):
+def deck(title, setup, stimulus, stop, outputs):
     probes = " ".join(outputs)
-    run = "\n".join(progress_lines(stop) if progress else ["run"])
     return group_netlist(title, setup, stimulus) + f""".save {probes}
 .tran 1p {stop:.4g} 0 {step_of(setup)}
 .control
-{run}
+run
 wrdata {title.split()[0]}.txt {probes}
 .endc
 .end
 """
-
-
-def progress_lines(stop, every=1e-9):
-    """Control lines that run a transient with a pause at every whole ns, where the time reached is printed.
-
-    A stop condition stays met once passed, so each pause deletes its breakpoint before the run resumes.
-    The time printed is read from the run itself, so a run that has aborted does not report progress.
-    """
-    marks = np.arange(every, stop, every)
-    lines = [f"stop when time > {marks[0] * 1e9:g}n" if marks.size else "", "run"]
-    for index in range(marks.size):
-        lines += ["let reached = time[length(time) - 1] * 1e9",
-                  f'echo "{spice.PROGRESS}$&reached ns of {stop * 1e9:.4g} ns"', "delete all"]
-        if index + 1 < marks.size:
-            lines.append(f"stop when time > {marks[index + 1] * 1e9:g}n")
-        lines.append("resume")
-    return [line for line in lines if line]
 
 
 def run_workers(work, items, workers=WORKERS):

@@ -111,7 +111,7 @@ def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, 
     stimulus = clock_sources() + data_sources(streams, vdd) + trim_lines(codes)
     stimulus += reference_lines(thresholds, common_mode, vdd, ramp=ramp)
     probes = SLICE_PROBES + CLOCK_PROBES + Q_PROBES + PAD_PROBES + ["i(Vtxgnd)"]
-    text = deck("prbs run", setup, stimulus, stop, probes, progress=True)
+    text = deck("prbs run", setup, stimulus, stop, probes)
     path = folder / "prbs.sp"
     path.write_text(text)
     print(f"prbs run: {stop * 1e9:.3f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)

@@ -16,8 +16,11 @@ LIMITS = ROOT / "signoff" / "hacklet.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossed_corners.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
-# start of the lines that a deck echoes to report how far its transient has got
-PROGRESS = "progress: "
+# In batch mode ngspice writes the analysis' reference value, the time in a transient, to stderr every
+# quarter second of CPU time, each ended by a carriage return.
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
+TRANSIENT = re.compile(r"^\s*\.tran\s+\S+\s+(\S+)", re.I | re.M)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # Lines that mean a run did not finish, even where ngspice exits with 0
 FATAL = [
@@ -112,13 +115,14 @@ def check_log(text, where="ngspice"):
 def run(deck, folder, timeout=3600, echo=False):
     """Run one deck in batch mode in folder and return its log; raise on any failure.
 
-    The output is read as it comes, and every line that a deck's control block echoes with PROGRESS
-    in front is printed at once with the deck's name.
+    The output is read as it comes, and a transient prints the simulated time each time it passes a
+    whole nanosecond.
     """
     folder = Path(folder)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     log = folder / (Path(deck).stem + ".log")
+    progress = Progress(Path(deck).name, transient_stop(Path(deck).read_text()))
     process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
     expired = threading.Event()
@@ -133,8 +137,7 @@ def run(deck, folder, timeout=3600, echo=False):
     try:
         for line in process.stdout:
             lines.append(line)
-            if line.startswith(PROGRESS):
-                print(f"{Path(deck).name}: {line[len(PROGRESS):].strip()}", flush=True)
+            progress.read(line)
         process.wait()
     finally:
         timer.cancel()
@@ -152,6 +155,35 @@ def run(deck, folder, timeout=3600, echo=False):
         raise SimulationError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
     check_log(text, str(deck))
     return text
+
+
+def transient_stop(text):
+    """Stop time in seconds of a deck's .tran line, or None where it has none."""
+    match = TRANSIENT.search(text)
+    if match is None:
+        return None
+    number = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", match.group(1), re.I)
+    if number is None:
+        return None
+    return float(number.group(1)) * SCALES[number.group(2).lower()]
+
+
+class Progress:
+    """Prints a transient's simulated time from ngspice's reference values, once a nanosecond."""
+
+    def __init__(self, name, stop, every=1e-9):
+        self.name, self.stop, self.every = name, stop, every
+        self.reported = 0
+
+    def read(self, line):
+        if self.stop is None:
+            return
+        for match in REFERENCE_VALUE.finditer(line):
+            reached = float(match.group(1))
+            count = int(reached / self.every + 1e-9)
+            if count > self.reported:
+                self.reported = count
+                print(f"{self.name}: {reached * 1e9:.2f} of {self.stop * 1e9:.2f} ns", flush=True)
 
 
 def cpu_seconds(log_text):

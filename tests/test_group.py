@@ -134,21 +134,6 @@ def test_fallbacks_are_counted_from_workers(monkeypatch, tmp_path, capsys):
     assert all(" 0 2p\n" in calls[f"seed{seed}.sp"][1] for seed in collapsing)
 
 
-def test_progress_pauses_at_every_nanosecond():
-    lines = group.progress_lines(19.3e-9)
-    stops = [line for line in lines if line.startswith("stop when time >")]
-    print(f"a 19.3 ns run pauses {len(stops)} times")
-    assert stops[0] == "stop when time > 1n" and stops[-1] == "stop when time > 19n" and len(stops) == 19
-    assert lines[1] == "run" and lines.count("resume") == 19
-    assert sum(line.startswith(f'echo "{spice.PROGRESS}') for line in lines) == 19
-
-    # every breakpoint goes before the run resumes, or it stops the run again at once
-    for index, line in enumerate(lines):
-        if line == "resume":
-            assert lines[index - 1].startswith("stop when") or lines[index - 1] == "delete all"
-    assert group.progress_lines(0.5e-9) == ["run"]
-
-
 def test_lane_bias_node_sets_follow_the_lane(monkeypatch, tmp_path):
     def run(path, folder, timeout=3600, echo=False):
         (Path(folder) / "bias.txt").write_text((CASES / "lane_bias_good.txt").read_text())

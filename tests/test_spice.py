@@ -86,6 +86,7 @@ def test_unknown_crossing_fails():
         crossed.main(["benches/blocks/rx_slicer_overdrive.sp", "--corners", "ss_hot_rc", "nocorner"])
 
 
+
 RC_DECK = """* rc progress
 V1 a 0 PULSE(0 1 0 10p 10p 0.5n 1n)
 R1 a b 1k
@@ -93,32 +94,57 @@ C1 b 0 1p
 .save v(b)
 .tran {step} {stop} 0 {step}
 .control
-{run}
+run
 wrdata rc.txt v(b)
 .endc
 .end
 """
 
 
-def test_progress_lines_are_printed_and_the_run_is_whole(tmp_path, capsys):
-    from hacklet import group
+@pytest.mark.parametrize("line, stop", [(".tran 1p 1.93e-08 0 3p", 1.93e-8), (".TRAN 1p 19n", 19e-9),
+                                        (".tran 0.1p 4.4ns 0 2p", 4.4e-9), (".dc vlevel 0 3 1", None),
+                                        (".tran 1p {stop}", None)])
+def test_transient_stop_is_read_from_the_deck(line, stop):
+    print(f"{line!r}: stop {stop}")
+    found = spice.transient_stop(f"* deck\nR1 a 0 1k\n{line}\n.end\n")
+    assert found == (None if stop is None else pytest.approx(stop))
 
-    print("a 3.5 ns RC run pauses at 1, 2 and 3 ns, prints each time reached, and ends at 3.5 ns")
+
+def test_progress_is_printed_once_a_nanosecond(capsys):
+    print("reference values of 0.4 to 3.1 ns, one out of order, give three lines, at 1.2, 2.05 and 3.1 ns")
+    progress = spice.Progress("prbs.sp", 19.3e-9)
+    for line in [" Reference value :  4.00000e-10", " Reference value :  1.20000e-09",
+                 " Reference value :  1.90000e-09 Reference value :  2.05000e-09", "Initial Transient Solution",
+                 " Reference value :  1.99000e-09", " Reference value :  3.10000e-09"]:
+        progress.read(line)
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("prbs.sp")]
+    assert printed == ["prbs.sp: 1.20 of 19.30 ns", "prbs.sp: 2.05 of 19.30 ns", "prbs.sp: 3.10 of 19.30 ns"]
+
+
+def test_a_sweep_prints_no_progress(capsys):
+    progress = spice.Progress("trim.sp", None)
+    progress.read(" Reference value :  3.20000e+01")
+    assert capsys.readouterr().out == ""
+
+
+def test_a_run_prints_its_progress_while_it_runs(tmp_path, capsys):
+    print("a 5 ns RC run with a 0.02 ps step prints its time as it passes whole nanoseconds and ends at 5 ns")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
     deck = tmp_path / "rc.sp"
-    deck.write_text(RC_DECK.format(step="2p", stop="3.5n", run="\n".join(group.progress_lines(3.5e-9))))
-    log = spice.run(deck, tmp_path, timeout=60)
+    deck.write_text(RC_DECK.format(step="0.02p", stop="5n"))
+    log = spice.run(deck, tmp_path, timeout=120)
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("rc.sp: ")]
     print("\n".join(printed))
     reached = [float(line.split()[1]) for line in printed]
-    assert len(reached) == 3 and all(1 + k <= value < 1.01 + k for k, value in enumerate(reached))
+    assert len(reached) >= 2 and all(later > earlier for earlier, later in zip(reached, reached[1:]))
+    assert reached[-1] < 5
     assert (tmp_path / "rc.log").read_text() == log
-    assert float(spice.read_table(tmp_path / "rc.txt")["time"][-1]) == pytest.approx(3.5e-9)
+    assert float(spice.read_table(tmp_path / "rc.txt")["time"][-1]) == pytest.approx(5e-9)
 
 
 def test_a_run_past_its_time_limit_fails(tmp_path):
     print("a run that needs far more than 1 s is stopped and fails")
     deck = tmp_path / "slow.sp"
-    deck.write_text(RC_DECK.replace("rc.txt", "slow.txt").format(step="0.001p", stop="1000n", run="run"))
+    deck.write_text(RC_DECK.replace("rc.txt", "slow.txt").format(step="0.001p", stop="1000n"))
     with pytest.raises(spice.SimulationError, match="no result after 1 s"):
         spice.run(deck, tmp_path, timeout=1)
