@@ -109,6 +109,8 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
 
+Every bench runs its independent decks (seeds, and the model's transistor runs) three at a time, each in a run folder of its own under the bench's folder, because signoff runs up to eight bench jobs side by side on the 8 cores. A transient prints its simulated time once a nanosecond while it runs. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`.
+
 ## Layout
 
 | Path | Contents |
@@ -117,7 +119,7 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 | `circuits/behavioural/` | Behavioural stand-ins with the same ports. They are never part of a signoff bench. |
 | `benches/blocks/` | Plain ngspice testbenches for single blocks, run with `python -m hacklet.block`. |
 | `rtl/` | The logic in SystemVerilog, one module a file, with `hacklet_top` at the top (see `doc/logic.rst`). |
-| `hacklet/` | Lane, model, driver and logic benches, the pair model, the cocotb training bench, measurements, PRBS, channel generator, plots and the ngspice runner. |
+| `hacklet/` | Lane, model, driver and logic benches, the group's decks and the workers that run them (`group.py`), the pair model, the cocotb training bench, measurements, PRBS, channel generator, plots and the ngspice runner. |
 | `signoff/` | The configuration, a copy of the locked limits, and the pending list. |
 | `tests/` | pytest suite, with its hand-written inputs in `tests/cases/`. |
 | `doc/` | Design review, design failures, datasheet and plots. |
