@@ -161,3 +161,39 @@ def test_lane_bias_node_sets_need_the_receiver(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError, match="only"):
         group.bias_nodesets(fake_setup(tmp_path), tmp_path)
+
+
+def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
+    print("staircase, trim, settled and the wire operating point start at once, the wire runs after the operating point")
+    from hacklet import pulses, wire
+
+    started, lock = [], threading.Lock()
+
+    def stand_in(name, result):
+        def run(*args):
+            folder = Path(args[-1])
+            with lock:
+                started.append((name, folder.name, sorted(path.name for path in folder.iterdir())))
+            time.sleep(0.02)
+            return result
+        return run
+
+    pair = pulses.PairRuns(time=None, pulses=None, levels=None, latency=0.0, tail=None)
+    settled = {p: {"slicer": [0.0, 1.0], "pad": [0.0, 2.0]} for p in group.PAIRS}
+    monkeypatch.setattr(pulses, "run_staircase", stand_in("staircase", ({p: pair for p in group.PAIRS}, "clock")))
+    monkeypatch.setattr(pulses, "run_trim", stand_in("trim", "ratio"))
+    monkeypatch.setattr(pulses, "run_settled", stand_in("settled", settled))
+    monkeypatch.setattr(pulses, "compare_levels", lambda pairs: None)
+    monkeypatch.setattr(wire, "operating_point", stand_in("wireop", "nodesets"))
+    monkeypatch.setattr(wire, "run_load", lambda setup, vdd, load, nodesets, folder: (
+        stand_in(f"wire{load}", (load, nodesets))(setup, vdd, load, nodesets, folder)))
+    monkeypatch.setattr(wire, "read_runs", lambda before, after: (before, after))
+
+    runs = pulses.run_with({}, "tt", tmp_path)
+    names = [name for name, _, _ in started]
+    print(names)
+    assert sorted(names) == ["settled", "staircase", "trim", "wire1", "wire2", "wireop"]
+    assert all(name == folder and ".spiceinit" in files for name, folder, files in started)
+    assert names.index("wireop") < names.index("wire1") and names.index("wireop") < names.index("wire2")
+    assert runs.wire == ((1, "nodesets"), (2, "nodesets")) and runs.trim_ratio == "ratio"
+    assert runs.pairs["a"].settled == [0.0, 1.0] and runs.clock == "clock"
