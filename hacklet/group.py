@@ -333,8 +333,8 @@ wrdata {title.split()[0]}.txt {probes}
 """
 
 
-def run_workers(work, items, workers=WORKERS):
-    """Call work on every item in worker threads, at most workers at once, and return the results in order.
+def run_workers(work, items, workers=None):
+    """Call work on every item in worker threads, WORKERS at once unless told, and return the results in order.
 
     Each worker runs its ngspice as a child of this process, so cpu_children counts it. The first error
     is raised once the running calls have ended, and the calls not yet started are dropped.
@@ -346,9 +346,9 @@ def run_workers(work, items, workers=WORKERS):
 
 
 @contextmanager
-def pool(workers=WORKERS):
+def pool(workers=None):
     """Worker threads for decks, for benches whose decks wait on others."""
-    executor = ThreadPoolExecutor(max_workers=workers)
+    executor = ThreadPoolExecutor(max_workers=workers or WORKERS)
     try:
         yield executor
     except BaseException:
