@@ -204,7 +204,7 @@ def run_deck(path, folder, timeout=3600):
 
 
 def run_transient(path, folder, timeout):
-    """Run a deck at the lane's largest time step, and again at the finer one if the step collapses."""
+    """Run a deck at its largest time step, and again at the finer one if a 3 ps step collapses."""
     try:
         return spice.run(path, folder, timeout=timeout)
     except spice.SimulationError:
@@ -278,9 +278,9 @@ def bias_nodesets(setup, folder, transmitter="xlane.xtx.", receiver="xlane.xrx."
     sets = []
     for name, values in table.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        prefix = next((key for key in prefixes if node.startswith(key)), None)
         if "#" in node:
             continue
+        prefix = next((key for key in prefixes if node.startswith(key)), None)
         if prefix is not None:
             target = prefixes[prefix] + node[len(prefix):]
         elif node in names:
@@ -290,8 +290,10 @@ def bias_nodesets(setup, folder, transmitter="xlane.xtx.", receiver="xlane.xrx."
         if values.size != 1 or not np.isfinite(values[0]):
             raise spice.SimulationError(f"bias operating point: {node} is not one finite value")
         sets.append(f".nodeset v({target})={values[0]:.{places}f}")
+    if not any(line.startswith(f".nodeset v({transmitter}nbias)=") for line in sets):
+        raise spice.SimulationError(f"bias operating point: no nbias in {folder / 'bias.txt'}")
     needed = 3 + len(RECEIVER_LINES) if receiver is not None else 2
-    if len(sets) < needed or not any(line.startswith(f".nodeset v({transmitter}nbias)=") for line in sets):
+    if len(sets) < needed:
         raise spice.SimulationError(f"bias operating point gave only {len(sets)} nodes")
     return sets
 
