@@ -122,7 +122,10 @@ def run(deck, folder, timeout=3600, echo=False):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     log = folder / (Path(deck).stem + ".log")
-    progress = Progress(Path(deck).name, transient_stop(Path(deck).read_text()))
+    try:
+        progress = Progress(Path(deck).name, transient_stop(Path(deck).read_text()))
+    except OSError as error:
+        raise SimulationError(f"{deck}: no deck to run ({error})") from error
     process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
     expired = threading.Event()

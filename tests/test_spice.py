@@ -148,3 +148,9 @@ def test_a_run_past_its_time_limit_fails(tmp_path):
     deck.write_text(RC_DECK.replace("rc.txt", "slow.txt").format(step="0.001p", stop="1000n"))
     with pytest.raises(spice.SimulationError, match="no result after 1 s"):
         spice.run(deck, tmp_path, timeout=1)
+
+
+def test_a_missing_deck_fails(tmp_path):
+    print("a deck that is not there fails as a simulation error")
+    with pytest.raises(spice.SimulationError, match="no deck"):
+        spice.run(tmp_path / "missing.sp", tmp_path)
