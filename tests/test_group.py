@@ -60,7 +60,7 @@ def test_a_failed_worker_fails_the_bench():
 
     def work(seed):
         started.append(seed)
-        time.sleep(0.02)
+        time.sleep(0.02 if seed <= 3 else 0.2)
         if seed == 3:
             raise spice.SimulationError("seed 3: Timestep too small")
         return seed
