@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import lane, measure, spice
+from hacklet import group, measure, spice
 from hacklet import pulses as transistor
 
 LEVELS = 4
@@ -58,13 +58,13 @@ def main(argv=None):
     folder = (args.folder or spice.ROOT / "build" / "settled" / f"{args.corner}-{name}").resolve()
 
     # run the sweep, keeping the log of a failed one
-    start = lane.cpu_children()
+    start = group.cpu_children()
     spice.prepare(folder)
     vdd = float(spice.corner(args.corner)["vdd"])
     print(f"settled run at {args.corner} in {folder}" + (f" on {args.channel}" if args.channel else ""), flush=True)
     failed = None
     try:
-        setup = lane.setup_for(args.corner, folder, [], 1.0, None, args.channel)
+        setup = group.setup_for(args.corner, folder, [], 1.0, None, args.channel)
         found = transistor.run_settled(setup, vdd, folder)
     except (spice.SimulationError, measure.MeasurementError) as error:
         failed = error
@@ -82,7 +82,7 @@ def main(argv=None):
                 print(f"pair {pair}: settled levels at the {where} {np.round(held * 1e3, 4)} mV")
     print(f"fresh_points = {fresh}")
     print(f"levels_first_try = {sum(first for _, first in starts)}")
-    print(f"cpu_seconds = {lane.cpu_children() - start:.1f}")
+    print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
     return 1 if failed else 0
 
 

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -14,6 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hacklet.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossed_corners.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# In batch mode ngspice writes the analysis' reference value, the time in a transient, to stderr every
+# quarter second of CPU time, each ended by a carriage return.
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
+TRANSIENT = re.compile(r"^\s*\.tran\s+\S+\s+(\S+)", re.I | re.M)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # Lines that mean a run did not finish, even where ngspice exits with 0
 FATAL = [
@@ -106,24 +113,80 @@ def check_log(text, where="ngspice"):
 
 
 def run(deck, folder, timeout=3600, echo=False):
-    """Run one deck in batch mode in folder and return its log; raise on any failure."""
+    """Run one deck in batch mode in folder and return its log; raise on any failure.
+
+    The output is read as it comes, and a transient prints the simulated time each time it passes a
+    whole nanosecond.
+    """
     folder = Path(folder)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     log = folder / (Path(deck).stem + ".log")
     try:
-        done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: no result after {timeout} s") from error
-    text = done.stdout + done.stderr
+        progress = Progress(Path(deck).name, transient_stop(Path(deck).read_text()))
+    except OSError as error:
+        raise SimulationError(f"{deck}: no deck to run ({error})") from error
+    process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, stop)
+    timer.start()
+    lines = []
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            progress.read(line)
+        process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        process.stdout.close()
+    text = "".join(lines)
     log.write_text(text)
+    if expired.is_set():
+        raise SimulationError(f"{deck}: no result after {timeout} s")
     if echo:
         sys.stdout.write(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {done.returncode}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
     check_log(text, str(deck))
     return text
+
+
+def transient_stop(text):
+    """Stop time in seconds of a deck's .tran line, or None where it has none."""
+    match = TRANSIENT.search(text)
+    if match is None:
+        return None
+    number = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", match.group(1), re.I)
+    if number is None:
+        return None
+    return float(number.group(1)) * SCALES[number.group(2).lower()]
+
+
+class Progress:
+    """Prints a transient's simulated time from ngspice's reference values, once a nanosecond."""
+
+    def __init__(self, name, stop, every=1e-9):
+        self.name, self.stop, self.every = name, stop, every
+        self.reported = 0
+
+    def read(self, line):
+        if self.stop is None:
+            return
+        for match in REFERENCE_VALUE.finditer(line):
+            reached = float(match.group(1))
+            count = int(reached / self.every + 1e-9)
+            if count > self.reported:
+                self.reported = count
+                print(f"{self.name}: {reached * 1e9:.2f} of {self.stop * 1e9:.2f} ns", flush=True)
 
 
 def cpu_seconds(log_text):
