@@ -169,3 +169,26 @@ Driver bench
 **With KLU and no node sets, the first operating point of the trim fault's netlist failed at ff_cold.** It was 1 of 102 first points checked at three corners. Node sets from ``tx_bias`` alone solved it, but they slowed every sweep point by up to a half, so only the retry carries them.
 
 **The first trim stack fault was not caught in CI.** Its short stack sat in segment 2's middle unary cell, whose 31 to 32 carry lies where training takes segment 2. At tt, ss_cold and ff_cold the trim step read 1.66 to 1.68 %, but training then stalled on the 3 LSB carry and the driver bench stopped without a level ratio, so signoff had no value at three of the four corners and judged the item an error rather than a failure (at ss_hot, where training reached ready, it read 1.37 %). The fault now sits in segment 2's top unary cell, whose 47 to 48 carry lies far from the codes that training reaches.
+
+Duty loop and latch states
+--------------------------
+
+**The duty loop rang at ss_cold and settled only by about 7 ns.** The pump's common-mode sense, 500 kohm into the 264 fins of load gate on ``cmp``, made a slow common-mode pole that coupled into the control voltages, so the duty overshot by about 1 point. The integrating capacitors now go from each pump side to ``cmp`` instead of vss, with 5 Mohm sense resistors, and the response has no overshoot (``rx_clock_chain.sp``, schematic).
+
+**A smaller or larger integrating capacitor slowed the loop.** At 5 fF it took 3.35 to 3.58 ns at tt, ss_cold and ff_cold, and at 20 fF 3.33 to 3.46 ns at tt, against the 3 ns asked. At 0.735 V, 5, 7, 14 and 20 fF gave 3.95, 3.45, 2.95 and 3.21 ns at tt. The control already ripples 0.12 to 0.26 V peak to peak, and more ripple lowers the loop's effective gain, while the duty's final creep, with a time constant of about 0.7 ns, grew longer with less capacitance. The capacitors stay at 10 fF.
+
+**More pump current did not speed the loop.** Doubling the pump tail without resizing the loads pulled ``cmp`` from 0.29 to 0.25 V and moved the duty at ss_cold to 47.2 to 47.7 %. A 1.5 times tail with four-high loads gave 3.58 ns at tt, and an 11 kohm pump bias resistor in place of 15 kohm 3.33 ns at tt and 0.735 V. None was taken.
+
+**Wider trim branches bought speed with delay.** 16-fin trim branches beside the 2-fin fixed pair cost 0.6 ps but still settled in 3.08 ns at tt. With a 1-fin fixed pair the loop settles in 2.71 ns, and the converter's delay grows by 1.6 ps at tt, 4.6 ps at ss_cold and 1.2 ps at ff_cold (rising edge, ``rx_clock_chain.sp``). That design was taken. Twelve-high 44-fin pump loads helped little and moved the duty at ss_cold to 47.6 to 47.9 %, so they were not.
+
+**A zero in the integrator made the duty overshoot.** A 20 or 50 kohm resistor in series with each integrating capacitor, with 2 fF across it, let the duty overshoot by about 2 points on its way in, and it settled in 4.2 to 4.3 ns at tt and 0.735 V. It was not taken. A shorter input coupling (self-bias resistors of 30 or 20 kohm, or 10 fF coupling capacitors) gave 3.08 to 3.33 ns, and was not taken either.
+
+**The clock bench still settles after 3 ns at tt and ff_cold.** With the loop above, the block bench settles within 2.96 ns at every locked corner and both ends of the supply, but with the clock bench's 12 mismatch seeds the slowest seed settles in 3.20 ns at tt (seed 1, ``ck``) and 3.29 ns at ff_cold (seed 9, ``ckb``), against 2.36 at ss_hot and 2.98 at ss_cold. The loop follows the clock buffer's own start-up tail: ``ckp - ckn`` has 47.5 % duty at 2.5 ns and 49.9 % at 8 ns at tt, so the converter corrects a duty that is itself still moving. The settling time can only take the values of the clock's rising edges, 0.25 ns apart, so one cycle decides the row. This is open, and stands in ``signoff/pending``.
+
+**Recentring the duty at ss_cold gained too little.** The tighter loop lowered the duty's centre at ss_cold by about 0.7 points, to 47.29 % at the worst seed. A 7/4 steer ratio moved ck's final duty by -0.12 points, a 5-fin complement side by +0.18 and a 1p/1n complement inverter by +0.30. The last moved ss_hot's ``ck`` by +0.44 points and delayed settling by one cycle, to 3.07 ns at 0.735 V at tt and ff_cold. A shift that is the same at every corner gains at most about 0.24 points, because ss_cold sits at the low end and ss_hot's ``ck`` at the high end. The 1p/2n ratio stays.
+
+**A nodeset on the slicer's latch did nothing.** ngspice applies a ``.nodeset`` only in the first step of gmin stepping and then drops it, and every group deck starts with ``noopiter``, which goes straight to gmin stepping, so every latch still came out at its balance point. On a bistable test deck with ``noopiter``, the nodeset gave 0.377 and 0.377 V and an ``.ic`` 0.735 and 0 V. The slicer now holds ``q`` low and ``qb`` high with an ``.ic`` through the transient's operating point, which ngspice keeps through every gmin and source step and releases at t = 0, and ``xn`` is a nodeset only.
+
+**Holding the slicer's ``xn`` as well broke the operating point.** With an ``.ic`` on ``xn``, the clock chain at ss_cold_hv failed with "Pivot not found" whenever six or more slicers shared their inputs. ``xn`` is therefore a nodeset, not an ``.ic``.
+
+**The settled run could not be made to start each level from the one before.** Three attempts were made. A 61-point sweep in steps of 0.05 level, with ramped Gray bits, still found 22 of its first points from scratch and had cost 1112 CPU seconds when it was stopped. A transient settled run lost its time step at 1.125 ns, during the first level ramp, with trouble at ``iref``. Pulls of 1 Mohm on the slicers' ``q`` with 300 mV reference offsets let a sweep that changes nothing continue, but not the level sweep. Two causes were found. ``noopiter`` applies to every point of a DC sweep, and the slicers on ``ck``, which is held high in the settled run, sit in evaluation, where a DC analysis leaves each StrongARM at its balance point and no ``.ic`` applies. The settled run therefore still finds each of its four levels by gmin stepping from scratch, on the first set of options (``make settled-skew``, schematic). A defined state of an evaluating StrongARM needs a deliberate asymmetry in the slicer, which was not made.
