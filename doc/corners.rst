@@ -780,6 +780,49 @@ Failures
 
 **The converter's idle state is lost at ff_cold_rc, and its duty loop settles in 4.2 ns there.** With the clock stopped, ck and ckb both sit at 0.326 V, half the supply, because the 300 kohm pulls, 345 kohm with the resistors 15 % high, no longer tip the second stage at fast cold devices. The 150 kohm pulls hold ck high there. With the clock running, the loop takes 4.2 ns to bring ckb within 49 to 51 %, against the 3 ns of the plan, with the old and the new pulls alike. The pump's bias current falls with R while its capacitors and the coupling network grow with R and C, but a pump bias 25 % stronger (12 kohm in place of 15 kohm, on the copy with the 150 kohm pulls) brought the settling only to 3.95 ns, with the duty at 49.59 to 51.28 %. The pump is therefore not the whole cause, and the loop's settling at high R and C is still open. At ff_hot_lv_rc the loop settles in time but to a residue of 51.1 %, just above the 1 % band, so the bench reads 7.3 ns. The duty stays within 47 to 53 % at both corners.
 
+Clock chain after the duty loop was mended
+------------------------------------------
+
+``rx_clock_chain.sp`` was run again at the seven crossed corners on the converter with the faster duty loop and the slicers that start with ``q`` low (schematic, outside CI, one run at a time). Every run found its operating point, ss_cold_hv included, and kept ck high with the clock stopped. The settling time is that of ``measure.duty_settling``, 0.3 points about the mean of the last 8 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - Duty from 3 ns (%)
+     - ``ck`` delay (ps)
+   * - ss_cold_hv
+     - 2.84
+     - 49.82 to 50.11
+     - 67.97
+   * - ss_hot_hv
+     - 2.22
+     - 49.83 to 50.75
+     - 68.77
+   * - ff_hot_lv
+     - 2.45
+     - 50.33 to 50.89
+     - 50.08
+   * - ff_hot_lv_rc
+     - 3.46
+     - 50.78 to 51.10
+     - 62.97
+   * - ss_hot_rc
+     - 2.22
+     - 50.02 to 50.66
+     - 72.23
+   * - ss_cold_rc
+     - 1.84
+     - 47.96 to 48.47
+     - 65.04
+   * - ff_cold_rc
+     - 3.70
+     - 50.06 to 50.90
+     - 53.57
+
+The loop settles within 3 ns at five of the seven, and misses at ff_hot_lv_rc and ff_cold_rc, where resistors and capacitors 15 % high slow the clock buffer's own start-up tail while the pump's current is lower. That case stands in ``signoff/pending`` as ``crossed_duty_loop_settling``. The chain at the locked corners and at both ends of the supply is now a row of the project's configuration (``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high``), which covers ss_cold_hv's operating point at the locked corners' processes and passives.
+
 Pending rows
 ------------
 

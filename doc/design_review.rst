@@ -226,3 +226,93 @@ The lane with the logic's training was reviewed by running CI on a fresh clone, 
      - Serious
      - Every bench counts the decks that needed a later operating-point way or the finer step, and prints ``deck_fallbacks``.
      - ``deck_fallbacks`` of the lane, ``model_deck_fallbacks`` and ``driver_deck_fallbacks``, held at 0 at every corner. In the CI of eacddf5 every deck found its operating point on the first way at every corner, and every deck kept its 3 ps step at tt, ss_hot and ss_cold. The lost step at ff_cold (one deck of the lane, one of the model bench) and the lane's 1604 CPU seconds there against the plan's 1500 (``lane_cpu``) are *pending*: their cause, at the slicers' first decisions, is not found yet after two attempts.
+
+Review after the mismatch benches
+---------------------------------
+
+The project after the doubled-wire-load runs, the feedthrough and clock benches and the crossed corners was reviewed by running CI on a clean clone, reading the changed netlists and the two new benches, and taking the mean sampled levels and the open timing span from the lane's PRBS runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI took 77 to 105 minutes on 8 cores, against the 120 minutes after which a landing is refused, with the flow and the write-timing training still to come. The feedthrough and clock benches took 1193 to 2300 CPU seconds a corner, and every deck of the clock bench at ff_cold lost its 3 ps step.
+     - Serious
+     - A CPU budget for each bench (B1 to B5), with the seeds, limits and measured quantities unchanged.
+     - Each bench's ``cpu_seconds`` at every corner and CI's run time, given in the README. The lane's own budget is the row ``lane_cpu``, and a bench over its budget stands in ``signoff/pending``.
+   * - C2
+     - With the clock high, every slicer's StrongARM sat at its balance point in every operating point that converged, and at ss_cold with 0.735 V none converged. On a channel with skew inside each pair the settled run found no operating point at level 3.
+     - Serious
+     - Each slicer starts with ``q`` low and ``qb`` high from an ``.ic`` inside ``rx_slicer``, held through the transient's operating point, and ``rx_cml_to_cmos`` starts its cross-coupled pair from a nodeset. The clock chain at both ends of the supply is a row. The settled run still finds each level afresh, see ``doc/failures.rst``.
+     - The rows ``feedthrough_deck_fallbacks`` and ``clock_deck_fallbacks`` at every corner, and ``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high`` on ``benches/blocks/rx_clock_chain.sp`` at 0.665 and 0.735 V at every corner (``signoff sim``, schematic, outside CI: every point found its operating point and settled within 1.98 to 2.96 ns). ``make settled-skew`` on a longer channel with 3.6 ps of skew inside each pair found every level on the first set of options at tt, but levels 1 to 3 afresh, not from the level before. The old deck on that channel also converged, so the failure was not reproduced.
+   * - C3
+     - The clock bench's worst duty was 52.90 % at ss_hot, 0.1 % from the limit.
+     - Minor
+     - The duty loop now settles before the duty is read. ``tx_clock_phase`` is not built yet.
+     - ``clock_duty_low`` and ``clock_duty_high`` at every corner. Outside CI, with 12 seeds (schematic), the clock bench gave 47.74 to 52.23 % at ss_hot, 48.94 to 51.69 % at tt and 47.29 to 51.37 % at ss_cold, so the margin moved to the low end.
+   * - C4
+     - ``make venv`` called ``python3``, so CI stopped at pip's "requires a different Python" on a PATH whose ``python3`` is 3.13.
+     - Minor
+     - ``make venv`` takes ``python3.11`` by name, and stops with a message that names the version it found or says that there is none. CI installs Python 3.11 where it is missing.
+     - ``make venv PYTHON=/usr/bin/python3.13`` stops with "is Python 3.13.5, and hacklet needs 3.11", and ``make venv`` with ``/usr/bin`` first on the PATH builds the venv on Python 3.11.2.
+   * - C5
+     - The documents had outgrown a user guide.
+     - Minor
+     - Pages of a page or two each, with the history in git and ``doc/failures.rst``.
+     - *Pending*. This change comes with the datasheet and the flow.
+   * - C6
+     - ``hacklet/lane.py`` was also the library of the group's deck, so five modules imported each other in a circle, and the feedthrough and clock benches built groups of their own.
+     - Minor
+     - ``hacklet/group.py`` holds the bench sources, probes, deck text, operating-point ways, fallback count and the parallel runner, and every bench imports it.
+     - ``tests/test_imports.py`` fails on any import cycle in ``hacklet/``, function-level imports included. The feedthrough and clock benches build their decks from the parts of ``group``, and their deck texts at tt are the same as before, byte for byte.
+
+Review of the CPU budget
+------------------------
+
+The first CPU budget written from C1 was reviewed against the project's records by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The budgets summed to about 20,800 CPU seconds, 43 minutes on 8 busy cores, while the spec group kept 5 cores busy on average because each bench ran its decks one after another.
+     - Serious
+     - Every bench runs its seeds and decks as parallel workers, three at a time, each in a run folder of its own with one ngspice thread.
+     - ``group.run_workers`` and its tests, and CI's run time in the README. Outside CI (schematic, beside other jobs), the 12 seeds of the feedthrough bench at tt took 8 minutes 52 seconds of wall time for 1302 CPU seconds.
+   * - B2
+     - The model's runs could not hold the phase law and the drift runs, and the lane repeated them.
+     - Serious
+     - The model's runs start side by side, and the phase law will come from a few codes. The drift runs come with ``tx_clock_phase``.
+     - The model bench's ``cpu_seconds``: 296 s at tt outside CI. The phase law and the drift runs are *pending* with ``tx_clock_phase``.
+   * - B3
+     - The feedthrough bench cannot be shortened without changing what it measures.
+     - Serious
+     - A budget of 1400 CPU seconds, with the wire rerun of the worst seed only.
+     - The feedthrough bench's ``cpu_seconds``: 1302 s at tt and 1750 s at ff_cold outside CI (schematic), with every deck at ff_cold started at 2 ps.
+   * - B4
+     - The clock bench read the duty while the loop still moved, and the loop rang at ss_cold and settled only by 6 to 7 ns.
+     - Serious
+     - The duty loop's integrating capacitors go to its common-mode sense node, which ends the ringing, and its trim branches are wider, so it settles faster. The clock bench reads each clock from the later of 3 ns and its own settling time, and prints the slowest seed's ``settling_ns``.
+     - ``clock_settling`` at every corner, and the chain rows of C2. Outside CI, with 12 seeds, the slowest seed settled in 3.20 ns at tt, 2.36 ns at ss_hot and 2.98 ns at ss_cold (schematic), so the row is *pending* at tt and ff_cold after the attempts in ``doc/failures.rst``. The muxes' loads on ``q0`` and ``q1`` come with ``tx_clock_phase``.
+   * - B5
+     - The step collapse at ff_cold is numerical, inside a slicer decision, so no defined stopped-clock state can cure it.
+     - Serious
+     - Every group transient at ff_cold starts at 2 ps, and the latches start from a stated state (C2).
+     - ``deck_fallbacks``, ``model_deck_fallbacks``, ``feedthrough_deck_fallbacks`` and ``clock_deck_fallbacks`` at ff_cold. Outside CI (schematic), the lane, the clock bench's 13 decks and the feedthrough bench's 13 decks at ff_cold ran with no fallback.
+
+Plan findings 3 and 9 and finding L6 after the mismatch benches
+---------------------------------------------------------------
+
+Finding 3 (offsets set the duty) is covered by the clock bench's 12 mismatch seeds with the pairs' codes at 24 and 40, held by ``clock_duty_low``, ``clock_duty_high`` and now ``clock_settling`` at every corner. Finding 9 (the feedthrough bench drove half the common-mode current) is covered by the feedthrough bench, which runs the whole group with both pairs held at each level and reports the worse pair under ``clock_feedthrough``: 4.42 mVpp at tt and 5.72 mVpp at ff_cold outside CI. Finding L6 (feedthrough of 5.7 mVpp without mismatch, from an unequal split at unequal drain voltages) is covered by the same bench, after each leg of ``tx_cm_switch`` got a tail of its own so that its switch works as a cascode (``doc/failures.rst``). The figures of each at every corner are in the README, from CI.
