@@ -43,7 +43,7 @@ Operating conditions
 Lane at every corner
 --------------------
 
-The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 7cce490 on 2026-12-21, schematic, one run of 508 bits a corner.
+The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim and threshold codes that the training found. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 683c727 on 2026-12-21, schematic, one run of 508 bits a corner.
 
 .. list-table::
    :header-rows: 1
@@ -66,22 +66,22 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 32, 18, 32
 
    * - Worst of six eyes at the sampling instants
-     - 56.89 mV
-     - 49.37 mV
-     - 56.48 mV
-     - 44.34 mV
+     - 56.73 mV
+     - 48.89 mV
+     - 54.07 mV
+     - 52.20 mV
 
    * - Model's worst eye over the same symbols
-     - 53.87 mV
-     - 49.34 mV
-     - 58.61 mV
-     - 40.80 mV
+     - 52.47 mV
+     - 49.49 mV
+     - 57.64 mV
+     - 47.88 mV
 
    * - Step ratio of the mean sampled levels at the slicer input, worse pair
      - 0.964
      - 0.948
      - 0.962
-     - 0.952
+     - 0.953
 
    * - Step ratio in the middle of each symbol at the pads, worse pair
      - 0.885
@@ -90,22 +90,22 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 0.912
 
    * - Span of sampling offsets with all six eyes open, pair a
-     - -19.6 to 80.2 ps
-     - -35.4 to 60.9 ps
-     - -37.4 to 60.1 ps
-     - -6.1 to 95.7 ps
+     - -21.3 to 78.7 ps
+     - -38.5 to 58.1 ps
+     - -41.7 to 56.4 ps
+     - -7.2 to 94.6 ps
 
    * - Model's span against the lane's, worse pair, centre and width
-     - 0.34 ps, 0.7 %
-     - 1.08 ps, 0.5 %
-     - 0.74 ps, 2.4 %
-     - 0.49 ps, 1.6 %
+     - 0.50 ps, 0.1 %
+     - 0.82 ps, 0.9 %
+     - 0.95 ps, 1.7 %
+     - 0.31 ps, 1.7 %
 
    * - Sampling-clock duty at the slicer pins, per cycle
-     - 49.95 to 50.80 %
-     - 48.84 to 51.63 %
-     - 48.98 to 51.09 %
-     - 49.88 to 50.87 %
+     - 49.80 to 50.57 %
+     - 48.55 to 51.17 %
+     - 48.70 to 49.36 %
+     - 49.88 to 50.66 %
 
    * - Transmitter energy of the group, at 32 Gb/s
      - 0.576 pJ/bit
@@ -114,10 +114,10 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 0.765 pJ/bit
 
    * - CPU time of the bench
-     - 1440 s
-     - 1293 s
-     - 1366 s
-     - 2002 s
+     - 834 s
+     - 774 s
+     - 854 s
+     - 1067 s
 
 The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner. Training trims the settled steps of the group, and because the receiver compresses the outer levels by about 10 % at tt and ss_hot, it cuts segment 2 below code 16 there and the pads carry the compression, so the step ratios and the lowest code stand in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. At tt it is 30 % of the 1.9 pJ/bit limit.
 
@@ -247,7 +247,7 @@ Receiver (bench DRAM model)
 
 The data path compresses the outer level steps at DC (the step row above), mostly in the CTLE, whose input pair enters triode at the outer levels at ss_hot because the pads' common mode (0.843 vdd) leaves its gate 105 mV below vdd. Training equalises the steps at the slicers, so the pads carry this compression, and the lane's step ratio at the pads stands in ``signoff/pending``. The attempts at a more linear path are in ``doc/failures.rst``.
 
-The data stages' tails take their current from a master of their own in ``rx_bias``, which holds the gain within 10 % of tt's at every corner (circuits of a5207b2, schematic). The clock stages stay on the swing-referenced loop, so their swing and duty are as before. The duty loop settles within the 3 ns that the plan allows at every corner (circuits of 3aa2175, schematic).
+The data stages' tails take their current from a master of their own in ``rx_bias``, which holds the gain within 10 % of tt's at every corner (circuits of a5207b2, schematic). The clock stages stay on the swing-referenced loop, so their swing and duty are as before. Without mismatch, the clock chain (``rx_clock_chain.sp``) settles within 1.98 to 2.96 ns at every corner and both ends of the supply, the rows ``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high`` of the same CI.
 
 Channel
 -------
@@ -259,7 +259,7 @@ The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm 
 Mismatch benches
 ----------------
 
-Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The figures are from ``signoff run`` in CI on a clean clone of commit 7cce490, schematic.
+Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The clock bench reads each clock from the later of 3 ns and its own settling time. The figures are from ``signoff run`` in CI on a clean clone of commit 683c727, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -274,27 +274,33 @@ Two benches run the group with a threshold offset on every transistor, drawn for
      - 4.42 mVpp
      - 3.45 mVpp
      - 3.23 mVpp
-     - 5.69 mVpp
+     - 5.72 mVpp
      - 10 mVpp
    * - Sampling-clock duty, lowest and highest over 12 seeds
-     - 49.07 to 52.09 %
-     - 47.80 to 52.90 %
-     - 48.01 to 52.08 %
-     - 48.90 to 52.23 %
+     - 48.94 to 51.69 %
+     - 47.74 to 52.23 %
+     - 47.29 to 51.37 %
+     - 49.02 to 51.84 %
      - 47 to 53 %
+   * - Slowest seed's duty settling
+     - 3.198 ns
+     - 2.362 ns
+     - 2.982 ns
+     - 3.291 ns
+     - 3 ns
    * - CPU time of the feedthrough and clock benches
-     - 1619 s, 1910 s
-     - 1413 s, 1604 s
-     - 1647 s, 1689 s
-     - 2310 s, 3414 s
-     - 
+     - 871 s, 881 s
+     - 763 s, 783 s
+     - 860 s, 1039 s
+     - 1077 s, 1171 s
+     - 1400 s, 1300 s at tt
 
-Both benches cost more than the plan's 10 CPU minutes a corner, and at ff_cold 6 of the feedthrough bench's 13 decks and 13 of the clock bench's ran again at 2 ps. Both stand in ``signoff/pending`` as open items of the project's own.
+Every deck of both benches found its operating point on the first way and kept its step, with every deck at ff_cold started at 2 ps. The settling misses its 3 ns at tt and ff_cold and stands in ``signoff/pending``, see ``doc/failures.rst``.
 
 Doubled wire loads
 ------------------
 
-Nothing analog is drawn, so the layout step of this design is a rerun with every local wire load of ``tx_driver`` and ``tx_cm_switch`` doubled (``wire_tx = 2``, every other block at 1). Each bench that makes a margin reruns its own case and prints the shift, wire 2 less wire 1. The figures are from the same CI run.
+Nothing analog is drawn, so the layout step of this design is a rerun with every local wire load of ``tx_driver`` and ``tx_cm_switch`` doubled (``wire_tx = 2``, every other block at 1). Each bench that makes a margin reruns its own case and prints the shift, wire 2 less wire 1. The figures are from the same CI run, of commit 683c727.
 
 .. list-table::
    :header-rows: 1
@@ -306,22 +312,22 @@ Nothing analog is drawn, so the layout step of this design is a rerun with every
      - ff_cold
      - Bench, source
    * - Wire term, the largest move of an eye centre against its sampling instant
-     - 0.032 ps
-     - 0.044 ps
-     - 0.044 ps
+     - 0.031 ps
+     - 0.043 ps
+     - 0.043 ps
      - 0.019 ps
      - model bench, from its wire runs on the schematic
    * - Worst eye (``wire_eye_min_shift_mv``)
-     - -0.014 mV
-     - -0.019 mV
-     - +0.001 mV
-     - -0.117 mV
+     - +0.069 mV
+     - +0.014 mV
+     - +0.021 mV
+     - -0.091 mV
      - model bench
    * - Timing margin (``wire_timing_margin_shift_ui``)
      - -0.0003 UI
      - -0.0003 UI
      - -0.0003 UI
-     - -0.0002 UI
+     - -0.0001 UI
      - model bench
    * - Level ratio at the trained codes (``wire_level_ratio_shift``)
      - 0.0000
@@ -339,12 +345,12 @@ Nothing analog is drawn, so the layout step of this design is a rerun with every
      - +0.048 mVpp
      - +0.014 mVpp
      - +0.041 mVpp
-     - +0.044 mVpp
+     - +0.046 mVpp
      - feedthrough bench, schematic
    * - Duty, worse seed (``wire_duty_shift_pct``)
      - -0.000
      - -0.000
-     - -0.001
+     - +0.001
      - 0.000
      - clock bench, schematic
 

@@ -192,3 +192,5 @@ Duty loop and latch states
 **Holding the slicer's ``xn`` as well broke the operating point.** With an ``.ic`` on ``xn``, the clock chain at ss_cold_hv failed with "Pivot not found" whenever six or more slicers shared their inputs. ``xn`` is therefore a nodeset, not an ``.ic``.
 
 **The settled run could not be made to start each level from the one before.** Three attempts were made. A 61-point sweep in steps of 0.05 level, with ramped Gray bits, still found 22 of its first points from scratch and had cost 1112 CPU seconds when it was stopped. A transient settled run lost its time step at 1.125 ns, during the first level ramp, with trouble at ``iref``. Pulls of 1 Mohm on the slicers' ``q`` with 300 mV reference offsets let a sweep that changes nothing continue, but not the level sweep. Two causes were found. ``noopiter`` applies to every point of a DC sweep, and the slicers on ``ck``, which is held high in the settled run, sit in evaluation, where a DC analysis leaves each StrongARM at its balance point and no ``.ic`` applies. The settled run therefore still finds each of its four levels by gmin stepping from scratch, on the first set of options (``make settled-skew``, schematic). A defined state of an evaluating StrongARM needs a deliberate asymmetry in the slicer, which was not made.
+
+**The faster duty loop moved the sampling instant, and with it the eyes and margins.** The 1-fin fixed pair of the converter's third inverters makes the forwarded clock 1.6 ps later at tt, 4.6 ps at ss_cold and 1.2 ps at ff_cold (rising edge, ``rx_clock_chain.sp``). The eye centre sits after the sampling instant at every corner, so the model bench's timing margin rose from -0.010, 0.099, 0.123 and -0.098 UI (CI of 7cce490) to 0.001, 0.119, 0.161 and -0.094 UI at tt, ss_hot, ss_cold and ff_cold (CI of 683c727, schematic). At ff_cold the clock samples 42 ps before the eye centre, on the eye's steep leading edge, so the lane's worst eye there rose from 44.34 to 52.20 mV and the model bench's peak-distortion eye from 32.14 to 38.78 mV. At ss_cold the lane's worst eye fell from 56.48 to 54.07 mV. The clock bench's duty moved from 47.80 to 52.90 % to 47.74 to 52.23 % at ss_hot and from 48.01 to 52.08 % to 47.29 to 51.37 % at ss_cold, because the tighter loop lowered the duty's centre at ss_cold. The lane's duty per cycle moved with the loop as well, to 49.80 to 50.57 % at tt and 48.70 to 49.36 % at ss_cold (49.95 to 50.80 % and 48.98 to 51.09 % before), and the model's eye error and the span centres moved with the eyes. The driver bench's figures, the energy, the trained codes and the pads' step ratios came out as in the CI of 7cce490, the slicers' step ratio within 0.0015, and the feedthrough moved only at ff_cold, from 5.69 to 5.72 mVpp, because every deck there now runs at 2 ps.

@@ -24,34 +24,44 @@ Every block of the lane is a hand-written ngspice subcircuit of `nmos_lvt` and `
 
 The lane trains itself. At its corner the lane bench runs the model's transistor runs, then the logic's bring-up in Icarus around the model, then the PRBS run on transistors with the trim and threshold codes that the training found, then the model against the transistors.
 
-The figures below come from the lane, model, driver, feedthrough and clock benches as `signoff run` ran them in CI on a clean clone of commit 7cce490 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. Every failing row of the spec group stood in `signoff/pending`, the spec group took 5358 s, set by the clock bench at ff_cold, and the whole run took 105 minutes (6274 s), against the 30 minutes that the specification aims at, and ended in SIGNOFF FAIL with exit 1, because one of the three listed faults was not caught (2 of 3, 859 s). With the CTLE's capacitor dropped every eye closed, and the model bench stopped on its wire term instead of printing a failing `eye_min_mv`. Commit 8aaac03 mends the model (`doc/failures.rst`), and the faults group was started again on a clean clone of it with `signoff run --only faults`. Its faulted model bench at ss_hot printed `eye_min_mv = -25.54` against the row's 45 mV, where 7cce490 had stopped, but the group had not finished when this was written, and no whole CI of 8aaac03 was run. The logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. The shift of each margin with the wire loads of `tx_driver` and `tx_cm_switch` doubled is in the table "Doubled wire loads" of `doc/datasheet.rst`, and the runs at the crossed corners are in `doc/corners.rst`.
+The figures below come from the lane, model, driver, feedthrough, clock and chain benches as `signoff run` ran them in CI on a clean clone of commit 683c727 on 2026-12-21, with an empty HOME, schematic, one run of 127 symbols a pair (508 bits) a corner. The whole `.ci/run` took 35 minutes (2106 s, 15,287 CPU seconds) on 8 cores and ended in SIGNOFF OPEN with exit 0: the spec group took 1850 s with every failing row in `signoff/pending`, and the faults group caught all three faults in 219 s. The logic bench ran its 9 cases with no failure and left 0 of its output bits unknown after reset. The shift of each margin with the wire loads of `tx_driver` and `tx_cm_switch` doubled is in the table "Doubled wire loads" of `doc/datasheet.rst`, and the runs at the crossed corners are in `doc/corners.rst`.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors, both pairs, Gray-coded PRBS7 at the trained codes (lane) | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
-| Worst of six eyes at the sampling instants (lane) | 56.89 mV | 49.37 mV | 56.48 mV | 44.34 mV | 40 mV at ss_hot and ss_cold |
-| Model's worst eye over the same symbols, and its error (lane) | 53.87 mV, 5.3 % | 49.34 mV, 0.1 % | 58.61 mV, 3.8 % | 40.80 mV, 8.0 % | 20 % |
-| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.95 to 50.80 % | 48.84 to 51.63 % | 48.98 to 51.09 % | 49.88 to 50.87 % | 47 to 53 % |
-| Sampling-clock duty, 12 mismatch seeds, pair codes 24 and 40 (clock bench) | 49.07 to 52.09 % | 47.80 to 52.90 % | 48.01 to 52.08 % | 48.90 to 52.23 % | 47 to 53 % |
-| Clock feedthrough at the pads, held data, 12 mismatch seeds, worse pair (feedthrough bench) | 4.42 mVpp | 3.45 mVpp | 3.23 mVpp | 5.69 mVpp | 10 mVpp |
+| Worst of six eyes at the sampling instants (lane) | 56.73 mV | 48.89 mV | 54.07 mV | 52.20 mV | 40 mV at ss_hot and ss_cold |
+| Model's worst eye over the same symbols, and its error (lane) | 52.47 mV, 7.5 % | 49.49 mV, 1.2 % | 57.64 mV, 6.6 % | 47.88 mV, 8.3 % | 20 % |
+| Sampling-clock duty at the slicer pins, per cycle (lane) | 49.80 to 50.57 % | 48.55 to 51.17 % | 48.70 to 49.36 % | 49.88 to 50.66 % | 47 to 53 % |
+| Sampling-clock duty, 12 mismatch seeds, pair codes 24 and 40, settled cycles (clock bench) | 48.94 to 51.69 % | 47.74 to 52.23 % | 47.29 to 51.37 % | 49.02 to 51.84 % | 47 to 53 % |
+| Slowest seed's duty settling (clock bench) | 3.198 ns | 2.362 ns | 2.982 ns | 3.291 ns | 3 ns |
+| Duty settling without mismatch, at 0.665 and 0.735 V (chain bench) | 2.46, 2.95 ns | 1.98, 2.22 ns | 2.35, 2.84 ns | 2.57, 2.94 ns | 3 ns |
+| Clock feedthrough at the pads, held data, 12 mismatch seeds, worse pair (feedthrough bench) | 4.42 mVpp | 3.45 mVpp | 3.23 mVpp | 5.72 mVpp | 10 mVpp |
 | Transmitter energy of the group (lane) | 0.576 pJ/bit | 0.563 pJ/bit | 0.456 pJ/bit | 0.765 pJ/bit | 1.9 pJ/bit at tt |
 | Trained trim codes, both pairs (lane) | 32 12 32 | 32 9 32 | 32 26 32 | 32 18 32 | 16 to 47 |
-| Step ratio of the mean sampled levels at the slicer input, worse pair (lane) | 0.964 | 0.948 | 0.962 | 0.952 | 0.95 |
+| Step ratio of the mean sampled levels at the slicer input, worse pair (lane) | 0.964 | 0.948 | 0.962 | 0.953 | 0.95 |
 | Step ratio in the middle of each symbol at the pads, worse pair (lane) | 0.885 | 0.879 | 0.957 | 0.912 | 0.95 |
-| Span of sampling offsets with all six eyes open, pair a, centre and width (lane) | 30.3 ps, 99.8 ps | 12.8 ps, 96.3 ps | 11.4 ps, 97.5 ps | 44.8 ps, 101.7 ps | |
-| Model's span against the lane's, worse pair, centre and width (lane) | 0.34 ps, 0.7 % | 1.08 ps, 0.5 % | 0.74 ps, 2.4 % | 0.49 ps, 1.6 % | 5 ps, 20 % |
-| Decks that needed a fallback (lane, model, driver, feedthrough, clock) | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 1, 1, 0, 6, 13 | 0 |
-| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | -0.010 UI | 0.099 UI | 0.123 UI | -0.098 UI | 0.1 UI |
-| Eye centre after the sampling instant (model bench) | 29.4 ps | 13.0 ps | 9.8 ps | 43.4 ps | |
-| Wire term of the timing margin, from the wire runs (model bench) | 0.032 ps | 0.044 ps | 0.044 ps | 0.019 ps | |
-| Worst of three peak-distortion eyes at the sampling instants (model bench) | 51.43 mV | 48.59 mV | 55.60 mV | 32.14 mV | 45 mV at ss_hot, the project's row |
+| Span of sampling offsets with all six eyes open, pair a, centre and width (lane) | 28.7 ps, 99.9 ps | 9.8 ps, 96.6 ps | 7.3 ps, 98.1 ps | 43.7 ps, 101.8 ps | |
+| Model's span against the lane's, worse pair, centre and width (lane) | 0.50 ps, 0.1 % | 0.82 ps, 0.9 % | 0.95 ps, 1.7 % | 0.31 ps, 1.7 % | 5 ps, 20 % |
+| Decks that needed a fallback (lane, model, driver, feedthrough, clock) | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0 |
+| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise (model bench) | 0.001 UI | 0.119 UI | 0.161 UI | -0.094 UI | 0.1 UI |
+| Eye centre after the sampling instant (model bench, `centring_error_ps`) | 27.5 ps | 9.9 ps | 5.6 ps | 42.2 ps | |
+| Wire term of the timing margin, from the wire runs (model bench) | 0.031 ps | 0.043 ps | 0.043 ps | 0.019 ps | |
+| Worst of three peak-distortion eyes at the sampling instants (model bench) | 49.42 mV | 47.86 mV | 53.02 mV | 38.78 mV | 45 mV at ss_hot, the project's row |
 | Largest trim step, 16 mismatch seeds (driver bench) | 0.760 % | 0.569 % | 0.777 % | 0.795 % | 1 % |
 | Smallest trim range, 16 mismatch seeds (driver bench) | 14.32 % | 12.93 % | 14.39 % | 14.22 % | 8 % |
 | Level ratio after the logic's trim, worst seed (driver bench) | 0.9959 | 0.9955 | 0.9951 | 0.9953 | 0.95 |
-| Lane CPU time, model runs, training and PRBS run | 1440 s | 1293 s | 1366 s | 2002 s | 1500 s |
-| Model, driver, feedthrough and clock bench CPU time | 748, 473, 1619, 1910 s | 606, 452, 1413, 1604 s | 723, 505, 1647, 1689 s | 994, 535, 2310, 3414 s | |
 
-Training trims the settled steps, from a DC sweep of the whole group through the four held levels. The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 to equalise the steps at the slicers, and the pads then carry the compression: the pads' step ratio and the lowest trained code miss at tt, ss_hot and ff_cold, and the slicers' ratio misses by 0.002 at ss_hot (`doc/lane.rst`, Settled steps). The model's span of open sampling offsets agrees with the transistors' within 1.1 ps and 2.4 % at every corner. The lane and the model's runs use a largest time step of 3 ps, and 2 ps at ff_cold from the start, because there a 3 ps step can begin partway through a slicer decision, where one Newton attempt runs away in the kit's device model (`doc/failures.rst`). `doc/lane.rst` compares the trained procedure with the first lane's at tt.
+Each bench runs its decks as three parallel workers, and prints its CPU seconds, this process and every simulator it ran. The same CI gave:
+
+| Bench, CPU seconds | tt | ss_hot | ss_cold | ff_cold | Plan's budget at tt (ff_cold 30 % more) |
+|---|---|---|---|---|---|
+| lane (model runs, training and PRBS run) | 834 | 774 | 854 | 1067 | 1500, held by `lane_cpu` at every corner |
+| model | 357 | 323 | 399 | 451 | 700 |
+| driver | 220 | 203 | 229 | 240 | 450 |
+| feedthrough | 871 | 763 | 860 | 1077 | 1400 |
+| clock | 881 | 783 | 1039 | 1171 | 1300 |
+
+Training trims the settled steps, from a DC sweep of the whole group through the four held levels. The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 to equalise the steps at the slicers, and the pads then carry the compression: the pads' step ratio and the lowest trained code miss at tt, ss_hot and ff_cold, and the slicers' ratio misses by 0.002 at ss_hot (`doc/lane.rst`, Settled steps). The model's span of open sampling offsets agrees with the transistors' within 0.95 ps and 1.7 % at every corner. The lane and the model's runs use a largest time step of 3 ps, and 2 ps at ff_cold from the start, because there a 3 ps step can begin partway through a slicer decision, where one Newton attempt runs away in the kit's device model (`doc/failures.rst`). `doc/lane.rst` compares the trained procedure with the first lane's at tt.
 
 The faults are a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`) and the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV). `doc/plots/training_tt.png` is the training trace of the lane at tt and `doc/plots/bathtub_tt.png` the model bench's bathtub at tt, both from the CI of eacddf5. The trace shows segment 2 of every pair stepped down one code a pass to the compressed outer steps. The rows not met yet stand in `signoff/pending`.
 
