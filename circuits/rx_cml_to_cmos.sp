@@ -33,8 +33,8 @@ N2np b2n b1n vdd vdd pmos_lvt nfin=3 l=20n
 N2nn b2n b1n vss vss nmos_lvt nfin=3 l=20n
 
 * weak cross coupling keeps the two phases complementary
-* Start it in the state that the idle pulls give, because a latch left to the solver sat at its balance
-* point at ss_cold with 0.735 V, where no operating point of the clock chain converged.
+* The nodeset states the latch that the idle pulls give. ngspice keeps a nodeset only through the first
+* gmin step, so the idle pulls, not the nodeset, hold that state in the group's decks.
 .nodeset v(b2p)=0.7 v(b2n)=0
 Nxpp b2n b2p vdd vdd pmos_lvt nfin=1 l=20n
 Nxpn b2n b2p vss vss nmos_lvt nfin=1 l=20n
