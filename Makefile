@@ -8,6 +8,12 @@ CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
+# Run folders for the plots; RUNS=build/signoff/hacklet/spec draws them from a signoff run
+RUNS ?= build
+LANE_RUN ?= $(RUNS)/lane/$(CORNER)
+MODEL_RUN ?= $(RUNS)/model/$(CORNER)
+PLOTS ?= doc/plots
+
 .PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots signoff ci clean
 
 all: venv test
@@ -38,7 +44,8 @@ model: venv
 	$(PY) -m hacklet.model --corner $(CORNER)
 
 bathtub: venv
-	$(PY) -m hacklet.model --corner $(CORNER) --bathtub doc/plots/bathtub_$(CORNER).png
+	@mkdir -p $(PLOTS)
+	$(PY) -m hacklet.model --corner $(CORNER) --folder $(MODEL_RUN) --bathtub $(PLOTS)/bathtub_$(CORNER).png
 
 driver: venv
 	$(PY) -m hacklet.driver --corner $(CORNER)
@@ -66,10 +73,12 @@ settled-skew: venv
 	$(PY) -m hacklet.settled --corner $(CORNER) --channel build/channel/skewed/channel_pair.sp
 
 plots: venv
-	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots
+	@mkdir -p $(PLOTS)
+	$(PY) -m hacklet.plots $(LANE_RUN) $(PLOTS)/eye_$(CORNER).png --corner $(CORNER)
 
 training-trace: venv
-	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots/training_$(CORNER).png --training
+	@mkdir -p $(PLOTS)
+	$(PY) -m hacklet.plots $(LANE_RUN) $(PLOTS)/training_$(CORNER).png --training
 
 signoff: venv
 	signoff run signoff/hacklet.toml
