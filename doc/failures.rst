@@ -95,6 +95,8 @@ Clock path
 
 **At the crossed corners the converter lost its stopped-clock state.** At ss_cold_hv the clock chain found no operating point by any of its four ways, and at ff_cold_rc ``ck`` and ``ckb`` both sat at 0.326 V with the clock stopped, because the 300 kohm idle pulls (times R + 15 %) no longer tipped the second stage against fast or slow cold devices at 0.735 V. With 150 kohm pulls the chain solves at ss_cold_hv, holds ck high and ckb low at both crossings, and keeps its duty at tt (50.26 to 50.62 %) and its settling there (2.71 ns). The loop still takes 3.70 ns to settle at ff_cold_rc, against 3 ns, and that stands open (``doc/corners.rst``).
 
+**A pull on the slicer's q did not give the slicers a state at ss_cold_hv, and a stronger pump did not speed the loop at ff_cold_rc.** Every operating point of the clock chain that converged left each slicer at its metastable point, and a 1 Mohm pull from ``q`` to vss found an operating point at ss_cold_hv with the latches still metastable. The slicers now start from an ``.ic`` (see Duty loop and latch states). On the 150 kohm pulls and the loop of that time, a pump bias 25 % stronger (12 kohm in place of 15 kohm) took the settling at ff_cold_rc only from 4.2 to 3.95 ns, so the pump was not the whole cause (``rx_clock_chain.sp`` on copies of the circuits, schematic).
+
 **A five-transistor integrator stalled the duty loop.** At l = 20n its DC gain was about 2, and the loop stopped at the end of its range with 1 to 3 % of duty error left. A charge pump replaced it.
 
 **The charge pump's common mode collapsed to 0.11 V.** The first pump had one-fin loads three high under a 40 µA tail. The loads are now 11 fins wide.
