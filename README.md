@@ -25,7 +25,7 @@ hacklet is the write-data transmitter of a DRAM interface, built on the ASAP7 pr
 
 ## Results
 
-Figures from `signoff run` in the CI of commit 683c727, schematic, one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench.
+The figures below are from `signoff run` in the CI of commit 683c727, schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 ## CPU time
 
-Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread, because signoff runs up to eight bench jobs side by side on 8 cores. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. CPU seconds a corner in the CI of commit 683c727:
+Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread, because signoff runs up to eight bench jobs side by side on 8 cores. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 683c727.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
