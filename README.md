@@ -67,7 +67,7 @@ make lane
 
 ## How the lane trains itself
 
-The lane bench first makes the model's transistor runs at its corner: a DC sweep of the trim codes, a DC sweep of the whole group through the four held levels (the settled run), and a staircase that gives each segment's pulse response at the slicer input and the clock's phase and duty. The logic's bring-up then runs at full width in Icarus under cocotb, with the pair models of those runs in place of the DRAM. The logic checks the slicers, trims every segment one code a pass toward the median of its group's settled steps, and then sets each slicer's threshold code in the middle of the span in which that slicer makes no error with PRBS7 running. Finally one group of transistors carries Gray-coded PRBS7 through the channel at the trained trim and threshold codes, and the model is compared with the transistors over the same symbols.
+The lane bench first makes the model's transistor runs at its corner: a DC sweep of the trim codes, a DC sweep of the whole group through the four held levels (the settled run), and a staircase that gives each segment's pulse response at the slicer input and the clock's phase and duty. The logic's bring-up then runs at full width in Icarus under cocotb, with the pair models of those runs in place of the DRAM. The logic checks the slicers, trims every segment one code a pass toward the median of its group's six steps, which the model takes from the settled run, and then sets each slicer's threshold code in the middle of the span in which that slicer makes no error with PRBS7 running. Finally one group of transistors carries Gray-coded PRBS7 through the channel at the trained trim and threshold codes, and the model is compared with the transistors over the same symbols.
 
 The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 until the steps at the slicers are equal, and the pads then carry the compression. This is why the pads' step ratio and the lowest trim code miss their rows ([Lane bench](doc/lane.rst), section Settled steps). The write-timing phase is not trained yet, because `tx_clock_phase` is not built.
 
