@@ -23,8 +23,8 @@ First review
    * - 2
      - The slicers sampled 8.7 to 15.5 ps before the eye centre, because dispersion delays the data eye behind the forwarded clock.
      - Serious
-     - ``rx_delay_match`` has a load trim, and its setting at tt (the default ``delay_trim`` of ``rx_group`` and ``lane``) comes from a sweep of the trim in the tt lane and from the lane's sweep of the sampling instant against the data (``eye_centre_offset_ps``). In this design the receiver's clock path is about 40 ps and the channel's common mode 26 ps slower than the data, which is the opposite sign, so ``rx_cml_to_cmos`` also carries a fixed clock delay (see ``doc/lane.rst``).
-     - Lane bench at tt (``eye_centre_offset_ps``) and the trim sweep in ``doc/lane.rst``. The model's timing is held to the lane's by the span rows of T3. Centring by training is *pending* (T1).
+     - ``rx_delay_match`` has a load trim, and its setting at tt (the default ``delay_trim`` of ``rx_group`` and ``lane``) comes from a sweep of the trim in the tt lane and from the lane's sweep of the sampling instant against the data (``eye_centre_offset_ps``). In this design the receiver's clock path is about 40 ps and the channel's common mode 26 ps slower than the data, which is the opposite sign, so ``rx_cml_to_cmos`` also carries a fixed clock delay (the centring sweep in ``doc/lane.rst`` of commit 6cc753c).
+     - Lane bench at tt (``eye_centre_offset_ps``) and the trim sweep recorded in ``doc/lane.rst`` of commit 6cc753c. The model's timing is held to the lane's by the span rows of T3. Centring by training is *pending* (T1).
    * - 3
      - A few millivolts of offset in the clock path set the duty cycle, at 1.1 to 1.3 % per millivolt.
      - Serious
@@ -132,7 +132,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious
      - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
-     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. In the CI of commit 7cce490, with the wire runs and the two mismatch benches added, the lane took 1293 to 1440 CPU seconds at tt, ss_hot and ss_cold and 2002 at ff_cold, the feedthrough bench 1413 to 2310 and the clock bench 1604 to 3414, and the whole run 105 minutes. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst``).
+     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. In the CI of commit 7cce490, with the wire runs and the two mismatch benches added, the lane took 1293 to 1440 CPU seconds at tt, ss_hot and ss_cold and 2002 at ff_cold, the feedthrough bench 1413 to 2310 and the clock bench 1604 to 3414, and the whole run 105 minutes. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst`` of commit 6cc753c).
    * - L6
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor
@@ -170,7 +170,7 @@ Review of the revised plan
      - The PRBS run alone needed at least 1268 CPU seconds at the first lane's device count, and a 60-minute CI budget eased the 30-minute aim.
      - Serious
      - A 19 ns PRBS run, parallel fingers as one device, and CI held to the 30-minute aim with the lane corners side by side.
-     - ``cpu_seconds`` of every bench and CI's run time in ``doc/lane.rst``.
+     - ``cpu_seconds`` of every bench, and CI's run time in the README's CPU table.
    * - R5
      - With a mean target, a segment stuck at 1.2 of nominal trained with no flag.
      - Serious
@@ -220,7 +220,7 @@ The lane with the logic's training was reviewed by running CI on a fresh clone, 
      - The model's timing was never compared with the transistors', and ``eye_centre_offset_ps`` (where the eye is tallest) put the eye 55 ps after the sampling instant at tt while the model put its centre at 29.5 ps.
      - Serious
      - The lane prints each pair's span of common sampling offsets over which all six PRBS eyes stay open, and the model predicts the same span over the same symbols at the same codes (``hacklet/span.py``).
-     - The lane's ``span_centre_error_ps`` (at most 5 ps) and ``span_width_error_pct`` (at most 20 %) at every corner, rows of ``signoff/hacklet.toml``. In the CI of eacddf5 the two agree within 0.96 ps and 2.2 % at every corner (``doc/lane.rst``).
+     - The lane's ``span_centre_error_ps`` (at most 5 ps) and ``span_width_error_pct`` (at most 20 %) at every corner, rows of ``signoff/hacklet.toml``. In the CI of eacddf5 the two agree within 0.96 ps and 2.2 % at every corner (``doc/lane.rst`` of commit 6cc753c).
    * - T4
      - ff_cold found no operating point on the first try and lost its 3 ps step, which doubled its CPU time.
      - Serious
