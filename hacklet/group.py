@@ -379,6 +379,17 @@ CLOCK_PROBES = ["v(ck)", "v(ckb)"]
 Q_PROBES = [f"v({p}_q{k}{e})" for p in PAIRS for e in "rf" for k in (1, 2, 3)]
 PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)", "v(a_rxp)", "v(a_rxn)", "v(cm1)", "v(cm2)"]
 
+# ground return of each transmitter block in the lane deck, by the sense sources of tx_group and tx_pair
+BLOCK_GROUNDS = {
+    "tx_driver": ("xa.vgnd_driver", "xb.vgnd_driver"),
+    "tx_mux4": ("xa.vgnd_mux", "xb.vgnd_mux"),
+    "tx_clock_buffer": ("vgnd_clock",),
+    "tx_cm_switch": ("vgnd_cma", "vgnd_cmb"),
+    "tx_bias": ("vgnd_bias",),
+}
+GROUND_PROBES = {block: [f"i(v.xlane.xtx.{source})" for source in sources] for block, sources in BLOCK_GROUNDS.items()}
+GROUND_COLUMNS = [name for names in GROUND_PROBES.values() for name in names]
+
 
 def header_and_netlist(corner, folder, cells, behavioural=()):
     """The corner's header and the cells' netlist, from signoff or written from the tree into folder."""

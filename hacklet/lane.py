@@ -8,12 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from hacklet import measure, prbs, spice, span
-from hacklet.group import (CELLS, CLOCK_PROBES, DATA_LAUNCH, EDGES, FIRST_EDGE, MIDSCALE, PAD_PROBES, PAIRS,
-                           Q_PROBES, SECOND_PAIR_OFFSET, SETTLE, SLICE_PROBES, UI, clock_sources,
-                           cpu_children, data_sources, deck, print_fallbacks, reference_lines, run_deck,
-                           setup_for, trim_lines)
+from hacklet.group import (CELLS, CLOCK_PROBES, DATA_LAUNCH, EDGES, FIRST_EDGE, GROUND_COLUMNS, GROUND_PROBES,
+                           MIDSCALE, PAD_PROBES, PAIRS, Q_PROBES, SECOND_PAIR_OFFSET, SETTLE, SLICE_PROBES, UI,
+                           clock_sources, cpu_children, data_sources, deck, print_fallbacks, reference_lines,
+                           run_deck, setup_for, trim_lines)
 
 BIT_RATE = 32e9
+
+# The blocks' ground returns must add up to the transmitter's own within this share of it. Only the
+# trim lines' bench resistors reach vss_tx outside the blocks, and they carry gate charge alone.
+CLOSURE = 1e-3
 
 # PRBS run
 SETTLE_LEVELS_RUN = 5e-9
@@ -110,7 +114,7 @@ def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, 
     streams = {p: np.concatenate([preamble, np.resize(sent[p], count - PREAMBLE)]) for p in PAIRS}
     stimulus = clock_sources() + data_sources(streams, vdd) + trim_lines(codes)
     stimulus += reference_lines(thresholds, common_mode, vdd, ramp=ramp)
-    probes = SLICE_PROBES + CLOCK_PROBES + Q_PROBES + PAD_PROBES + ["i(Vtxgnd)"]
+    probes = SLICE_PROBES + CLOCK_PROBES + Q_PROBES + PAD_PROBES + ["i(Vtxgnd)"] + GROUND_COLUMNS
     text = deck("prbs run", setup, stimulus, stop, probes)
     path = folder / "prbs.sp"
     path.write_text(text)
@@ -191,8 +195,40 @@ def evaluate(columns, sent, vdd, settle=SETTLE):
     # energy over whole clock periods
     start = settle
     stop = start + np.floor((time[-1] - start - 0.1e-9) / (2 * UI)) * 2 * UI
-    results["energy_pj_bit"] = measure.energy_pj_per_bit(time, columns["i(Vtxgnd)"], vdd, BIT_RATE, start, stop)
+    results.update(block_energies(columns, vdd, start, stop))
     return results
+
+
+ENERGY_FIGURES = ("energy_pj_bit",) + tuple(f"energy_pj_bit_{block}" for block in GROUND_PROBES)
+
+
+def block_energies(columns, vdd, start, stop, closure=CLOSURE):
+    """Energy per bit of the transmitter from its ground return, and of each block from its own.
+
+    The blocks' figures must add up to the transmitter's within closure, a share of it.
+    """
+    missing = [name for name in ["i(Vtxgnd)", *GROUND_COLUMNS] if name not in columns]
+    if missing:
+        raise measure.MeasurementError(f"no column {missing} for the energy by block")
+    time = columns["time"]
+    figures = {"energy_pj_bit": measure.energy_pj_per_bit(time, columns["i(Vtxgnd)"], vdd, BIT_RATE, start, stop)}
+    for block, names in GROUND_PROBES.items():
+        current = np.sum([columns[name] for name in names], axis=0)
+        try:
+            figures[f"energy_pj_bit_{block}"] = measure.energy_pj_per_bit(time, current, vdd, BIT_RATE, start, stop)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{block}: {error}") from error
+
+    # check that the blocks account for the whole return
+    blocks = sum(figures[name] for name in ENERGY_FIGURES[1:])
+    gap = (blocks - figures["energy_pj_bit"]) / figures["energy_pj_bit"]
+    print(f"energy by block: {blocks:.4f} pJ/bit against {figures['energy_pj_bit']:.4f} from vss_tx, "
+          f"{gap * 100:+.4f} %", flush=True)
+    if abs(gap) > closure:
+        raise measure.MeasurementError(f"the blocks' ground returns add up to {blocks:.4f} pJ/bit, "
+                                       f"{gap * 100:+.3f} % off the {figures['energy_pj_bit']:.4f} of vss_tx, "
+                                       f"beyond {closure * 100:g} %")
+    return figures
 
 
 
@@ -341,7 +377,7 @@ def main(argv=None):
     for name in ("bit_errors", "bits_checked"):
         print(f"{name} = {results[name]}")
     for name in ("eye_min_mv", "eye_centre_offset_ps", "eye_centre_mv", "duty_min_pct", "duty_max_pct",
-                 "energy_pj_bit", "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui",
+                 *ENERGY_FIGURES, "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui",
                  "model_wire_term_ps"):
         if name in results:
             print(f"{name} = {results[name]:.4g}")

@@ -51,6 +51,21 @@ def synthetic_run(sent, lag=0, eye_scale=(1.0, 1.0), duty=0.5, current=10e-3, fl
                     decided[target] = VDD - decided[target]
                 columns[f"v({pair}_q{k}{edge_name})"] = held(time, own + 20e-12, decided, 0.0)
     columns["i(Vtxgnd)"] = np.full(time.size, current)
+    columns.update(block_returns(time, current))
+    return columns
+
+
+# share of the ground return that each block draws in the synthetic runs
+SHARES = {"tx_driver": 0.5, "tx_mux4": 0.2, "tx_clock_buffer": 0.15, "tx_cm_switch": 0.1, "tx_bias": 0.05}
+
+
+def block_returns(time, current, shares=SHARES):
+    """Ground returns of the blocks, each block's share split unequally over its sense sources."""
+    columns = {}
+    for block, names in lane.GROUND_PROBES.items():
+        weights = np.arange(1, len(names) + 1) / sum(range(1, len(names) + 1))
+        for name, weight in zip(names, weights):
+            columns[name] = np.full(time.size, current * shares[block] * weight)
     return columns
 
 
@@ -66,6 +81,63 @@ def test_clean_run_has_no_errors_and_known_figures():
     assert results["duty_min_pct"] == pytest.approx(50, abs=0.5)
     assert results["duty_max_pct"] == pytest.approx(50, abs=0.5)
     assert results["energy_pj_bit"] == pytest.approx(VDD * 10e-3 / 32e9 * 1e12, rel=1e-3)
+
+
+def test_energy_by_block_known_answer():
+    print("10 mA split 50, 20, 15, 10 and 5 % over the blocks: each block's share of 0.21875 pJ/bit")
+    results = lane.evaluate(synthetic_run(SENT), SENT, VDD)
+    total = VDD * 10e-3 / 32e9 * 1e12
+    for block, share in SHARES.items():
+        assert results[f"energy_pj_bit_{block}"] == pytest.approx(share * total, rel=1e-6)
+
+
+def test_energy_by_block_window_skips_the_settling():
+    print("mux current of 20 mA before the settling time and 2 mA after: 2 mA counts")
+    time = np.arange(0, 10e-9, STEP)
+    columns = {"time": time, "i(Vtxgnd)": np.full(time.size, 10e-3), **block_returns(time, 10e-3)}
+    early = np.where(time < 3e-9, 9e-3, 0.0)
+    for name in lane.GROUND_PROBES["tx_mux4"]:
+        columns[name] = columns[name] + early
+    columns["i(Vtxgnd)"] = columns["i(Vtxgnd)"] + 2 * early
+    figures = lane.block_energies(columns, VDD, 3e-9, 9e-9)
+    assert figures["energy_pj_bit_tx_mux4"] == pytest.approx(0.2 * VDD * 10e-3 / 32e9 * 1e12, rel=1e-6)
+    assert figures["energy_pj_bit"] == pytest.approx(VDD * 10e-3 / 32e9 * 1e12, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["i(Vtxgnd)", "i(v.xlane.xtx.xb.vgnd_driver)", "i(v.xlane.xtx.vgnd_bias)"])
+def test_energy_by_block_missing_column_fails(name):
+    print(f"a run without {name} gives no energy figure")
+    columns = synthetic_run(SENT)
+    del columns[name]
+    with pytest.raises(measure.MeasurementError, match="no column"):
+        lane.evaluate(columns, SENT, VDD)
+
+
+@pytest.mark.parametrize("scale", [1.01, 0.99])
+def test_energy_by_block_that_does_not_close_fails(scale):
+    print(f"one clock buffer return scaled by {scale}: the blocks miss the total by 0.15 %")
+    columns = synthetic_run(SENT)
+    columns["i(v.xlane.xtx.vgnd_clock)"] = columns["i(v.xlane.xtx.vgnd_clock)"] * scale
+    with pytest.raises(measure.MeasurementError, match="add up"):
+        lane.evaluate(columns, SENT, VDD)
+
+
+def test_energy_by_block_within_the_closure_passes():
+    print("a gap of 0.05 % is inside the 0.1 % closure")
+    columns = synthetic_run(SENT)
+    columns["i(v.xlane.xtx.vgnd_bias)"] = columns["i(v.xlane.xtx.vgnd_bias)"] * 1.01
+    results = lane.evaluate(columns, SENT, VDD)
+    assert results["energy_pj_bit_tx_bias"] == pytest.approx(0.0505 * VDD * 10e-3 / 32e9 * 1e12, rel=1e-6)
+
+
+def test_energy_by_block_of_the_wrong_sign_fails():
+    print("a driver return of the wrong sign, made up by the others, must fail")
+    columns = synthetic_run(SENT)
+    for name in lane.GROUND_PROBES["tx_driver"]:
+        columns[name] = -columns[name]
+    columns["i(v.xlane.xtx.vgnd_clock)"] = columns["i(v.xlane.xtx.vgnd_clock)"] + 10e-3
+    with pytest.raises(measure.MeasurementError, match="tx_driver"):
+        lane.evaluate(columns, SENT, VDD)
 
 
 def test_planted_decision_error_is_counted():
