@@ -255,6 +255,26 @@ def trim_range_pct(steps, nominal):
     return float(100 * np.min(np.minimum(up, down)) / nominal)
 
 
+def segment_figures(steps, nominal):
+    """Each segment's largest code step, range and range ends from mid-scale, % of nominal, worst seed.
+
+    The low end is the smallest move down from the seed's own mid-scale step (negative), the high end
+    the smallest move up, and the range the smaller of the two.
+    """
+    steps = _sweep_array(steps, nominal)
+    largest = np.max(np.diff(steps, axis=-1), axis=(0, 2))
+    down = np.min(steps[..., MIDSCALE] - steps[..., 0], axis=0)
+    up = np.min(steps[..., CODES - 1] - steps[..., MIDSCALE], axis=0)
+    figures = {}
+    for index in range(SEGMENTS):
+        segment = f"seg{index + 1}"
+        figures[f"trim_step_pct_{segment}"] = float(100 * largest[index] / nominal)
+        figures[f"trim_range_pct_{segment}"] = float(100 * min(up[index], down[index]) / nominal)
+        figures[f"trim_low_pct_{segment}"] = float(-100 * down[index] / nominal)
+        figures[f"trim_high_pct_{segment}"] = float(100 * up[index] / nominal)
+    return figures
+
+
 def level_ratio(levels):
     """Smallest step over largest, worst seed; levels has shape (seeds, 4)."""
     steps = steps_of(levels)
@@ -397,6 +417,7 @@ def main(argv=None):
             "wire_nominal_step_shift_mv": 1e3 * (float(np.mean(doubled_steps)) - nominal),
             "trim_step_pct": trim_step_pct(steps, nominal),
             "trim_range_pct": trim_range_pct(steps, nominal),
+            **segment_figures(steps, nominal),
         }
 
         # print the sweep figures now, so a failed training still leaves them judged

@@ -63,6 +63,45 @@ def test_trim_figures_refuse_a_wrong_sweep(bad):
         driver.trim_step_pct(bad, NOMINAL)
     with pytest.raises(ValueError):
         driver.trim_range_pct(bad, NOMINAL)
+    with pytest.raises(ValueError):
+        driver.segment_figures(bad, NOMINAL)
+
+
+def test_segment_figures_of_an_ideal_array():
+    print("ideal array on every segment: steps of 0.5 %, ends at -16 % and +15.5 %")
+    figures = driver.segment_figures(linear_sweep(), NOMINAL)
+    for segment in (1, 2, 3):
+        assert figures[f"trim_step_pct_seg{segment}"] == pytest.approx(0.5, rel=1e-6)
+        assert figures[f"trim_low_pct_seg{segment}"] == pytest.approx(-16.0, rel=1e-6)
+        assert figures[f"trim_high_pct_seg{segment}"] == pytest.approx(15.5, rel=1e-6)
+        assert figures[f"trim_range_pct_seg{segment}"] == pytest.approx(15.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_segment_figures_keep_each_segment_apart(order):
+    sweep = linear_sweep()
+    sweep[1, 0, 16:] += 0.005 * NOMINAL
+    sweep[0, 2, 0] = sweep[0, 2, driver.MIDSCALE] - 0.07 * NOMINAL
+    sweep[1, 2, driver.CODES - 1] = sweep[1, 2, driver.MIDSCALE] + 0.12 * NOMINAL
+    print("a double carry on segment 1 of seed 1; segment 3 reaches -7 % on seed 0 and +12 % on seed 1")
+    figures = driver.segment_figures(sweep[order], NOMINAL)
+    assert figures["trim_step_pct_seg1"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["trim_step_pct_seg2"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["trim_low_pct_seg3"] == pytest.approx(-7.0, rel=1e-6)
+    assert figures["trim_high_pct_seg3"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["trim_range_pct_seg3"] == pytest.approx(7.0, rel=1e-6)
+    assert figures["trim_range_pct_seg1"] == pytest.approx(15.5, rel=1e-3)
+
+    # the group figures are the worst of the segments'
+    assert driver.trim_step_pct(sweep, NOMINAL) == pytest.approx(figures["trim_step_pct_seg1"], rel=1e-9)
+    assert driver.trim_range_pct(sweep, NOMINAL) == pytest.approx(figures["trim_range_pct_seg3"], rel=1e-9)
+
+
+def test_segment_figures_scale_with_the_nominal_spacing():
+    print("nominal spacing doubled halves every figure")
+    figures = driver.segment_figures(linear_sweep(), 2 * NOMINAL)
+    assert figures["trim_step_pct_seg2"] == pytest.approx(0.25, rel=1e-6)
+    assert figures["trim_low_pct_seg2"] == pytest.approx(-8.0, rel=1e-6)
 
 
 def test_level_ratio_known_answers():
