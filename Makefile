@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area signoff ci clean
 
 all: venv test
 
@@ -67,6 +67,9 @@ settled-skew: venv
 
 plots: venv
 	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots
+
+area: venv
+	$(PY) -m hacklet.area
 
 training-trace: venv
 	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots/training_$(CORNER).png --training
