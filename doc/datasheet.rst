@@ -125,6 +125,33 @@ The eye below is the slicer input at tt from the lane run in the CI of commit ea
 
 .. image:: plots/eye_tt.png
 
+Energy by block
+---------------
+
+Each transmitter block returns its current to the group's ground through a 0 V source of its own in ``tx_group`` and ``tx_pair``. The lane bench reads these currents in its PRBS run and averages each over the same whole clock periods after the 3 ns settling time as the transmitter's ground return, which gives the total above. The drivers' figure contains the current that they pull through the terminations at both ends of the channel, and the bias figure contains its 100 µA reference. The bench fails, with no energy figure, if a block's current is missing or if the blocks add up to the ground return with a gap of more than 0.1 %.
+
+The tt column is from the lane bench at tt, outside CI, schematic, commit eb030d5, at the trained codes 32, 12 and 32 on both pairs. Its blocks add up to the ground return within 0.0001 %, and it repeats the tt column of the lane table above, energy included, in 675 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+   * - ``tx_driver``, both, with the terminations' current
+     - 0.4009 pJ/bit
+   * - ``tx_mux4``, both, CML and CMOS
+     - 0.0674 pJ/bit
+   * - ``tx_clock_buffer``
+     - 0.0211 pJ/bit
+   * - ``tx_cm_switch``, both
+     - 0.0685 pJ/bit
+   * - ``tx_bias``, with its reference
+     - 0.0181 pJ/bit
+   * - Transmitter, ground return
+     - 0.576 pJ/bit
+
+Against the energy budget of the architecture plan, the drivers take 0.40 pJ/bit where the plan gives 0.37 to the segments and predrivers together, because each predriver draws 2.53 mA instead of the planned 1.5 mA. The muxes and the clock buffer take 0.067 and 0.021 pJ/bit against 0.15 and 0.13, the switches and the bias are close to their 0.07 and 0.01, and ``tx_clock_phase`` (0.04 in the budget) is not in the group yet, so the total is 0.576 pJ/bit against the budget's 0.77.
+
 Transmitter blocks
 ------------------
 
@@ -192,6 +219,26 @@ With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, o
      - 0.795 %
      - 14.22 %
      - 0.9953
+
+Each segment's own figures are below, from the driver bench at tt with seeds 1 to 16, outside CI, schematic, commit 47deadf, in 191 CPU seconds. The range runs from the narrowest seed's move down to code 0 to its move up to code 63, each from that seed's own mid-scale step and in % of the nominal mid-scale step of 115.13 mV. The worst segment gives the figures of the table above, which the run repeated, level ratio included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Segment 1, largest step
+     - 0.760 %
+   * - Segment 1, range
+     - -15.12 to +14.32 %
+   * - Segment 2, largest step
+     - 0.709 %
+   * - Segment 2, range
+     - -15.08 to +14.49 %
+   * - Segment 3, largest step
+     - 0.693 %
+   * - Segment 3, range
+     - -14.88 to +14.43 %
 
 Receiver (bench DRAM model)
 ---------------------------
@@ -356,7 +403,9 @@ Nothing analog is drawn, so the layout step of this design is a rerun with every
 
 The trained codes come from the settled steps, which are DC sweeps on which a capacitance has no effect, so they do not move, as the driver bench's DC reruns show for the levels. The model replaces the timing budget's allowance of 2 ps for doubled wire loads with the measured term, which is below 0.05 ps at every corner because 0.15 fF a net is small against the 150 fF pads.
 
-Not yet given
--------------
+Area
+----
 
-Energy per bit block by block from the lane and area are not given yet. They stand in ``signoff/pending``.
+The area of each analog block is estimated before layout as its fin count times the fin pitch and the contacted gate pitch. The pitches are 27 nm and 54 nm, rules FIN.S.1 and GATE.S.1 of the ASAP7 PDK Design Rule Manual (sections 3.3 and 3.4), and the fin pitch agrees with ``fpitch`` in the kit's model cards. A transistor counts nfin times its multiplicity. The figures are active area only, without diffusion breaks, wells, taps, contacts or routing. Resistors and capacitors are ideal elements in these netlists and are left out, so the terminations show no area and neither do the 3 pF of compensation and filter capacitance in ``tx_bias``. The tables are written by ``make area`` from the cells in ``circuits/``.
+
+.. include:: area_table.rst
