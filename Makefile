@@ -14,7 +14,7 @@ LANE_RUN ?= $(RUNS)/lane/$(CORNER)
 MODEL_RUN ?= $(RUNS)/model/$(CORNER)
 PLOTS ?= doc/plots
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area signoff ci clean
 
 all: venv test
 
@@ -75,6 +75,9 @@ settled-skew: venv
 plots: venv
 	@mkdir -p $(PLOTS)
 	$(PY) -m hacklet.plots $(LANE_RUN) $(PLOTS)/eye_$(CORNER).png --corner $(CORNER)
+
+area: venv
+	$(PY) -m hacklet.area
 
 training-trace: venv
 	@mkdir -p $(PLOTS)
