@@ -124,6 +124,7 @@ The configuration plants three faults from `tests/faults/`, and each must fail a
 | `make plots` | Draws `eye_CORNER.png` from the PRBS run of the lane run in `LANE_RUN`. The committed `eye_tt.png` comes from the lane run at tt in the CI of commit eacddf5. |
 | `make training-trace` | Draws `training_CORNER.png` from the training result of the lane run in `LANE_RUN`. The committed `training_tt.png` comes from the lane run at tt in the CI of commit eacddf5. |
 | `make bathtub` | Draws `bathtub_CORNER.png` from the model run in `MODEL_RUN`. The committed `bathtub_tt.png` comes from the model bench at tt in the CI of commit eacddf5. |
+| `make area` | Writes `doc/area_table.rst`, the active area of each analog block from its fins and the kit's fin and gate pitch, an estimate before layout. |
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
 
