@@ -48,7 +48,7 @@ Figure                                                Unit    Meaning
 ``energy_pj_bit``                                     pJ/bit  vdd times the mean current of the transmitter's ground return over whole clock
                                                               periods from 3 ns on, divided by 32 Gb/s. It contains the driver current
                                                               through the far-end termination and the bench's 100 uA reference.
-``energy_pj_bit_tx_driver`` and four more           pJ/bit  The same for each block's own 0 V ground source in ``tx_group`` and
+``energy_pj_bit_tx_driver`` and four more             pJ/bit  The same for each block's own 0 V ground source in ``tx_group`` and
                                                               ``tx_pair`` (``_tx_mux4``, ``_tx_clock_buffer``, ``_tx_cm_switch``,
                                                               ``_tx_bias``). The bench fails if the blocks' mean currents miss the
                                                               ground return by more than 0.1 %.
