@@ -196,3 +196,28 @@ Duty loop and latch states
 **The settled run could not be made to start each level from the one before.** Three attempts were made. A 61-point sweep in steps of 0.05 level, with ramped Gray bits, still found 22 of its first points from scratch and had cost 1112 CPU seconds when it was stopped. A transient settled run lost its time step at 1.125 ns, during the first level ramp, with trouble at ``iref``. Pulls of 1 Mohm on the slicers' ``q`` with 300 mV reference offsets let a sweep that changes nothing continue, but not the level sweep. Two causes were found. ``noopiter`` applies to every point of a DC sweep, and the slicers on ``ck``, which is held high in the settled run, sit in evaluation, where a DC analysis leaves each StrongARM at its balance point and no ``.ic`` applies. The settled run therefore still finds each of its four levels by gmin stepping from scratch, on the first set of options (``make settled-skew``, schematic). A defined state of an evaluating StrongARM needs a deliberate asymmetry in the slicer, which was not made.
 
 **The faster duty loop moved the sampling instant, and with it the eyes and margins.** The 1-fin fixed pair of the converter's third inverters makes the forwarded clock 1.6 ps later at tt, 4.6 ps at ss_cold and 1.2 ps at ff_cold (rising edge, ``rx_clock_chain.sp``). The eye centre sits after the sampling instant at every corner, so the model bench's timing margin rose from -0.010, 0.099, 0.123 and -0.098 UI (CI of 7cce490) to 0.001, 0.119, 0.161 and -0.094 UI at tt, ss_hot, ss_cold and ff_cold (CI of 683c727, schematic). At ff_cold the clock samples 42 ps before the eye centre, on the eye's steep leading edge, so the lane's worst eye there rose from 44.34 to 52.20 mV and the model bench's peak-distortion eye from 32.14 to 38.78 mV. At ss_cold the lane's worst eye fell from 56.48 to 54.07 mV. The clock bench's duty moved from 47.80 to 52.90 % to 47.74 to 52.23 % at ss_hot and from 48.01 to 52.08 % to 47.29 to 51.37 % at ss_cold, because the tighter loop lowered the duty's centre at ss_cold. The lane's duty per cycle moved with the loop as well, to 49.80 to 50.57 % at tt and 48.70 to 49.36 % at ss_cold (49.95 to 50.80 % and 48.98 to 51.09 % before), and the model's eye error and the span centres moved with the eyes. The driver bench's figures, the energy, the trained codes and the pads' step ratios came out as in the CI of 7cce490, the slicers' step ratio within 0.0015, and the feedthrough moved only at ff_cold, from 5.69 to 5.72 mVpp, because every deck there now runs at 2 ps.
+
+Rows that stay open
+-------------------
+
+Each binding row below stands in ``signoff/pending`` with its best figure. Its attempts are the notes named here, and its analysis is the last sentence of its entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure (schematic)
+     - Attempts recorded above
+     - Why the present design cannot meet it
+   * - ``slicer_step_ratio``, ``pad_step_ratio``, ``trim_code_min``
+     - 0.948, 0.879 and 9 at ss_hot, the worst corner (lane in the CI of 683c727 and of 7cce490, 508 bits a corner)
+     - "With settled steps, training cut segment 2 to code 9 at ss_hot", "Moving gain from the CTLE to the delay stage linearised the CTLE but not the path", "Lower-density data tails, an ideal load bleed and an ideal level shift did not linearise the receiver either"
+     - The receiver compresses the outer levels by 10 to 11 % at tt and ss_hot. At 0.665 V, with the pads at 0.843 vdd, two CML stages cannot hold both the saturation margin and the degeneration at a path gain of 0.82, so training has to move the compression into the pads. A third stage, a gain set by feedback or a higher receiver supply is needed.
+   * - ``clock_settling``
+     - 3.198 ns at tt and 3.291 ns at ff_cold against 3 ns (clock bench in the CI of 683c727, 12 seeds)
+     - "A smaller or larger integrating capacitor slowed the loop", "More pump current did not speed the loop", "A zero in the integrator made the duty overshoot" (with the shorter input coupling)
+     - The loop follows the clock buffer's own start-up tail (47.5 % of duty at 2.5 ns, 49.9 % at 8 ns at tt). A faster loop tracks that tail, and a slower one settles later, so the time is set by the AC couplings ahead of the loop.
+   * - ``timing_margin``
+     - 0.001 UI at tt and -0.094 UI at ff_cold (model bench in the CI of 683c727)
+     - "The old 4 GHz inverter chain drifted 25 ps against the data over corners", "A quarter-period delay loop in the converter broke the duty at tt", "Locking ahead of the third inverter centred the eye, and the duty then drifted at tt and ss_cold"
+     - The receiver's clock path to ``ck`` takes 52 to 91 ps over corners against a two-stage CML data path, and no mix of CML and CMOS stages gives a corner-independent delay ("The converter's corner spread sets the centring error"). Write-timing training with a phase interpolator on the forwarded clock is the design change, and is not built yet.
