@@ -1,0 +1,253 @@
+"""Logic through the OpenROAD flow"""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "hacklet.sdc"
+REPORT_SCRIPT = ROOT / "flow" / "report_corner.tcl"
+RESULTS = Path("results/asap7/hacklet/base")
+LOGS = Path("logs/asap7/hacklet/base")
+
+# each stage with the file that shows it finished
+STAGES = [
+    ("synth", "1_synth.odb"),
+    ("floorplan", "2_floorplan.odb"),
+    ("place", "3_place.odb"),
+    ("cts", "4_cts.odb"),
+    ("route", "5_route.odb"),
+    ("finish", "6_final.odb"),
+]
+CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0}
+
+CORE_METRIC = "finish__design__core__area"
+PHYSICAL_ONLY = ("Fill", "Tap", "Endcap")
+ROUTE_METRIC = "detailedroute__route__drc_errors"
+
+
+class FlowError(Exception):
+    """A stage that failed, or a report that could not be read."""
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    return Path(home)
+
+
+def make_command(target, folder, threads):
+    return ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
+            "FLOW_VARIANT=base", f"NUM_CORES={threads}", target]
+
+
+def first_error(log):
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("[ERROR") or line.startswith("Error") or "ERROR:" in line:
+            return line.strip()
+    return None
+
+
+def run_stage(stage, result, folder, threads):
+    log = folder / f"make_{stage}.log"
+    started = time.time()
+    with open(log, "w") as output:
+        done = subprocess.run(make_command(stage, folder, threads), stdout=output, stderr=subprocess.STDOUT)
+    print(f"stage {stage}: exit {done.returncode} after {time.time() - started:.0f} s", flush=True)
+
+    # ORFS can stop with exit 0, so ask for the stage's own result and a clean log too
+    error = first_error(log)
+    if done.returncode != 0 or not (folder / RESULTS / result).is_file() or error:
+        detail = f": {error}" if error else ""
+        raise FlowError(f"stage {stage} failed (exit {done.returncode}){detail}, see {log}")
+
+
+def library_files(folder):
+    """The flow's own Liberty lists of both corners."""
+    targets = [f"print-{name}" for name in CORNERS.values()]
+    command = make_command("", folder, 1)[:-1] + ["-s"] + targets
+    done = subprocess.run(command, capture_output=True, text=True)
+    files = {}
+    for corner, name in CORNERS.items():
+        found = re.findall(rf"^{name}: (.+)$", done.stdout, flags=re.MULTILINE)
+        if done.returncode != 0 or len(found) != 1 or not found[0].split():
+            raise FlowError(f"the flow gave no {name}")
+        files[corner] = found[0].split()
+    return files
+
+
+def read_corner_report(text, corner):
+    """Setup and hold slack in ns from report_corner.tcl's output at one corner."""
+    named = re.findall(r"^corner (\S+)$", text, flags=re.MULTILINE)
+    if named != [corner]:
+        raise FlowError(f"the report is not of corner {corner} alone: {named}")
+
+    units = re.findall(r"^\s*time (\S+)$", text, flags=re.MULTILINE)
+    if len(units) != 1 or units[0] not in TIME_UNITS_NS:
+        raise FlowError(f"no time unit in the report of corner {corner}")
+    scale = TIME_UNITS_NS[units[0]]
+
+    # every driver must carry extracted parasitics
+    for kind in ("unannotated", "partially unannotated"):
+        counts = re.findall(rf"^Found (\d+) {kind} drivers\.$", text, flags=re.MULTILINE)
+        if len(counts) != 1:
+            raise FlowError(f"no count of {kind} drivers at corner {corner}")
+        if int(counts[0]) != 0:
+            raise FlowError(f"{counts[0]} {kind} drivers at corner {corner}")
+
+    slack = {}
+    for check, key in (("setup", "max"), ("hold", "min")):
+        lines = re.findall(rf"^worst slack {key}(.*)$", text, flags=re.MULTILINE)
+        if len(lines) != 1:
+            raise FlowError(f"{len(lines)} lines of {check} slack at corner {corner}")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise FlowError(f"unreadable {check} slack at corner {corner}: '{lines[0].strip()}'") from None
+        if not math.isfinite(value):
+            raise FlowError(f"no constrained {check} path at corner {corner}")
+        slack[check] = value * scale
+    return slack["setup"], slack["hold"]
+
+
+def read_metric(path, key):
+    """One number from a metrics file of the flow."""
+    try:
+        metrics = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise FlowError(f"cannot read {path}: {error}") from None
+    value = metrics.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FlowError(f"{path} has no number under {key}")
+    return value
+
+
+def read_route_violations(path):
+    value = read_metric(path, ROUTE_METRIC)
+    if value != int(value) or value < 0:
+        raise FlowError(f"{path} gives {value} route violations")
+    return int(value)
+
+
+def read_cell_usage(text):
+    """Count and area of the routed block's cells, from report_cell_usage, without fill, tap and endcap cells."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.startswith("Cell type report:")]
+    if len(heads) != 1:
+        raise FlowError(f"{len(heads)} cell usage tables in the report")
+
+    # read rows up to the total
+    rows = {}
+    for line in lines[heads[0] + 1:]:
+        found = re.fullmatch(r"\s+(\S.*?)\s+(\d+)\s+(\d+\.?\d*)\s*", line)
+        if not found:
+            raise FlowError(f"unreadable cell usage line: '{line.strip()}'")
+        name, count, area = found[1], int(found[2]), float(found[3])
+        if name in rows:
+            raise FlowError(f"two rows of {name} in the cell usage table")
+        rows[name] = (count, area)
+        if name == "Total":
+            break
+    if "Total" not in rows:
+        raise FlowError("no total in the cell usage table")
+
+    # the rows must add up to the total, or a row was misread
+    total_count, total_area = rows.pop("Total")
+    if sum(count for count, _ in rows.values()) != total_count or \
+            abs(sum(area for _, area in rows.values()) - total_area) > 0.01 * len(rows):
+        raise FlowError("the cell usage rows do not add up to their total")
+
+    physical = [name for name in rows if name.split()[0] in PHYSICAL_ONLY]
+    cells = total_count - sum(rows[name][0] for name in physical)
+    area = total_area - sum(rows[name][1] for name in physical)
+    if cells <= 0:
+        raise FlowError(f"{cells} logic cells in the cell usage table")
+    return cells, area
+
+
+def time_corner(folder, corner, libraries, threads):
+    results = folder / RESULTS
+    environment = dict(os.environ, CORNER_NAME=corner, LIB_FILES=" ".join(libraries),
+                       ODB_FILE=str(results / "6_final.odb"), SPEF_FILE=str(results / "6_final.spef"),
+                       SDC_FILE=str(SDC))
+    report = folder / f"timing_{corner}.txt"
+    command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(threads), str(REPORT_SCRIPT)]
+    done = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=1800)
+    report.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FlowError(f"timing at corner {corner} stopped with exit {done.returncode}, see {report}")
+    return read_corner_report(done.stdout, corner)
+
+
+def figures(folder, threads):
+    """Every figure of a finished run, in the order the bench prints them."""
+    libraries = library_files(folder)
+    values = {}
+    for corner in CORNERS:
+        print(f"timing at the {corner} corner, 5 % derate, extracted parasitics", flush=True)
+        setup, hold = time_corner(folder, corner, libraries[corner], threads)
+        values[f"setup_slack_{corner}_ns"] = setup
+        values[f"hold_slack_{corner}_ns"] = hold
+    values["route_violations"] = read_route_violations(folder / LOGS / "5_2_route.json")
+    values["cells"], values["stdcell_area_um2"] = read_cell_usage((folder / LOGS / "6_report.log").read_text())
+    values["core_area_um2"] = read_metric(folder / LOGS / "6_report.json", CORE_METRIC)
+    return values
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    if name.endswith("_ns"):
+        return f"{name} = {value:.4f}"
+    return f"{name} = {value:.1f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--threads", type=int, default=int(os.environ.get("NUM_CORES", "4")))
+    parser.add_argument("--report-only", action="store_true", help="read a finished run again")
+    args = parser.parse_args(argv)
+
+    folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", "build/flow"))
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    try:
+        for tool in ("make", "openroad", "yosys"):
+            if shutil.which(tool) is None:
+                raise FlowError(f"{tool} is not on PATH")
+        if not args.report_only:
+            for stage, result in STAGES:
+                print(f"stage {stage}: started, {args.threads} threads", flush=True)
+                run_stage(stage, result, folder, args.threads)
+        values = figures(folder, args.threads)
+    except (FlowError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+
+    print(f"wall time {time.time() - started:.0f} s", flush=True)
+    for name, value in values.items():
+        print(format_figure(name, value))
+    if not args.report_only:
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        print(f"cpu_seconds = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
