@@ -15,6 +15,10 @@ export SYNTH_HDL_FRONTEND = slang
 # With the regular ones the trim's 18-bit compare missed the slow corner by 280 ps.
 export ASAP7_USE_VT = LVT
 
+# Leave the adders to Yosys and ABC. The platform's full-adder map makes ripple chains
+# of FAx1 cells, and with them the trim's compare still missed the slow corner.
+export ADDER_MAP_FILE =
+
 # synthesise at the slow corner, repair at both
 export CORNER  = WC
 export CORNERS = slow fast
@@ -22,10 +26,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION  = 40
+export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.50
+export PLACE_DENSITY     = 0.60
 
 # timing repair
 export SETUP_SLACK_MARGIN = 10

@@ -10,7 +10,7 @@ read_spef $::env(SPEF_FILE)
 
 puts "corner $::env(CORNER_NAME)"
 report_units
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 

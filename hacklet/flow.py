@@ -47,9 +47,9 @@ def flow_home():
     return Path(home)
 
 
-def make_command(target, folder, threads):
+def make_command(targets, folder, threads):
     return ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
-            "FLOW_VARIANT=base", f"NUM_CORES={threads}", target]
+            "FLOW_VARIANT=base", f"NUM_CORES={threads}", *targets]
 
 
 def first_error(log):
@@ -63,7 +63,7 @@ def run_stage(stage, result, folder, threads):
     log = folder / f"make_{stage}.log"
     started = time.time()
     with open(log, "w") as output:
-        done = subprocess.run(make_command(stage, folder, threads), stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(make_command([stage], folder, threads), stdout=output, stderr=subprocess.STDOUT)
     print(f"stage {stage}: exit {done.returncode} after {time.time() - started:.0f} s", flush=True)
 
     # ORFS can stop with exit 0, so ask for the stage's own result and a clean log too
@@ -75,9 +75,8 @@ def run_stage(stage, result, folder, threads):
 
 def library_files(folder):
     """The flow's own Liberty lists of both corners."""
-    targets = [f"print-{name}" for name in CORNERS.values()]
-    command = make_command("", folder, 1)[:-1] + ["-s"] + targets
-    done = subprocess.run(command, capture_output=True, text=True)
+    targets = ["-s"] + [f"print-{name}" for name in CORNERS.values()]
+    done = subprocess.run(make_command(targets, folder, 1), capture_output=True, text=True)
     files = {}
     for corner, name in CORNERS.items():
         found = re.findall(rf"^{name}: (.+)$", done.stdout, flags=re.MULTILINE)
@@ -98,13 +97,18 @@ def read_corner_report(text, corner):
         raise FlowError(f"no time unit in the report of corner {corner}")
     scale = TIME_UNITS_NS[units[0]]
 
-    # every driver must carry extracted parasitics
+    # Every driver must carry extracted parasitics. The clock tree's dummy loads (clkload*)
+    # drive no net, so nothing is extracted for them and they are left out.
     for kind in ("unannotated", "partially unannotated"):
-        counts = re.findall(rf"^Found (\d+) {kind} drivers\.$", text, flags=re.MULTILINE)
-        if len(counts) != 1:
+        found = re.findall(rf"^Found (\d+) {kind} drivers\.\n((?: \S+\n)*)", text + "\n", flags=re.MULTILINE)
+        if len(found) != 1:
             raise FlowError(f"no count of {kind} drivers at corner {corner}")
-        if int(counts[0]) != 0:
-            raise FlowError(f"{counts[0]} {kind} drivers at corner {corner}")
+        pins = found[0][1].split()
+        if len(pins) != int(found[0][0]):
+            raise FlowError(f"the list of {kind} drivers at corner {corner} is not of its count")
+        missing = [pin for pin in pins if not re.fullmatch(r"clkload\d+/Y", pin)]
+        if missing:
+            raise FlowError(f"{len(missing)} {kind} drivers at corner {corner}, {missing[0]} the first")
 
     slack = {}
     for check, key in (("setup", "max"), ("hold", "min")):
@@ -229,7 +233,11 @@ def main(argv=None):
         for tool in ("make", "openroad", "yosys"):
             if shutil.which(tool) is None:
                 raise FlowError(f"{tool} is not on PATH")
+
+        # clear an earlier run, since make would take its results as up to date
         if not args.report_only:
+            for part in ("results", "logs", "reports", "objects"):
+                shutil.rmtree(folder / part, ignore_errors=True)
             for stage, result in STAGES:
                 print(f"stage {stage}: started, {args.threads} threads", flush=True)
                 run_stage(stage, result, folder, args.threads)

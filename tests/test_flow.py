@@ -47,7 +47,7 @@ def test_both_corners_in_one_report_fail():
 @pytest.mark.parametrize("name, message", [
     ("flow_timing_garbled.txt", "unreadable setup"),
     ("flow_timing_no_hold.txt", "0 lines of hold"),
-    ("flow_timing_unannotated.txt", "12 unannotated"),
+    ("flow_timing_unannotated.txt", "1 unannotated drivers at corner slow, u_prbs"),
 ])
 def test_bad_report_fails(name, message):
     with pytest.raises(FlowError, match=message):
