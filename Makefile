@@ -5,10 +5,12 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
+FLOW_RUN ?= build/flow
+NUM_CORES ?= 4
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots flow routed-plot signoff ci clean
 
 all: venv test
 
@@ -70,6 +72,12 @@ plots: venv
 
 training-trace: venv
 	$(PY) -m hacklet.plots build/lane/$(CORNER) doc/plots/training_$(CORNER).png --training
+
+flow: venv
+	NUM_CORES=$(NUM_CORES) $(PY) -m hacklet.flow --folder $(FLOW_RUN)
+
+routed-plot:
+	$${PYTHON_EXE:-python3} flow/routed_plot.py $(FLOW_RUN) doc/plots/routed_logic.png
 
 signoff: venv
 	signoff run signoff/hacklet.toml

@@ -321,4 +321,4 @@ The run printed ``failures = 0``, ``cases_run = 9`` and ``reset_unknown_bits = 0
 
 With ``tests/faults/level_trim_away.patch`` applied to a copy of the tree, the trim compares each step with its target the wrong way round. The segments at 0.87 and 1.18 then walk to codes 0 and 63 and end ``pinned``, and the bench prints ``failures = 2``.
 
-Yosys (``read_slang rtl/*.sv --top hacklet_top; synth -top hacklet_top``) maps the logic to 30 549 generic cells, 4 060 of them flip-flops. The sequencer holds about half of them, mostly the 48 trackers of the threshold sweep.
+Yosys (``read_slang rtl/*.sv --top hacklet_top; synth -top hacklet_top``) maps the logic to 30 549 generic cells, 4 060 of them flip-flops. The sequencer holds about half of them, mostly the 48 trackers of the threshold sweep. The layout of the logic by the OpenROAD flow, and its timing at the slow and fast corners, are in ``doc/flow.rst``.

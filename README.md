@@ -98,7 +98,7 @@ The signoff rows that are not met yet, and the parts not built yet, stand in `si
 
 ## Using it
 
-You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. `signoff` ends its report with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, Python 3.11, `signoff`, the project's sign-off command, and for the logic's layout `openroad`, `yosys` and OpenROAD-flow-scripts under `FLOW_HOME`. `signoff` ends its report with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -117,6 +117,8 @@ You need the machine's tools on `PATH`: ngspice 45 with OSDI, the ASAP7 kit unde
 | `make channel` | Writes `circuits/channel_pair.sp` and `doc/plots/channel_loss.png` again. |
 | `make settled-skew` | Writes a longer channel with 3.6 ps of skew inside each pair under `build/channel/skewed/`, runs the settled sweep of the group on it at `CORNER` and prints for each level whether its operating point was found on the first try or from scratch. No signoff bench uses this channel. `python -m hacklet.model --channel FILE` runs the model on it. |
 | `make plots` | Draws the eye at the slicer input from the last lane run at `CORNER`. |
+| `make flow` | Runs the logic through the stock OpenROAD flow for asap7 into `build/flow` (`FLOW_RUN`), with `NUM_CORES` threads (4), and prints the slack at the slow and fast corners, the route violations, cells and areas (see `doc/flow.rst`). |
+| `make routed-plot` | Draws the routed logic of the run in `FLOW_RUN` into `doc/plots/routed_logic.png`. |
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
 
@@ -130,6 +132,7 @@ Every bench runs its independent decks (seeds, and the model's transistor runs) 
 | `circuits/behavioural/` | Behavioural stand-ins with the same ports. They are never part of a signoff bench. |
 | `benches/blocks/` | Plain ngspice testbenches for single blocks, run with `python -m hacklet.block`. |
 | `rtl/` | The logic in SystemVerilog, one module a file, with `hacklet_top` at the top (see `doc/logic.rst`). |
+| `flow/` | The logic's settings and constraints for OpenROAD-flow-scripts, its timing script and the routed-logic picture (see `doc/flow.rst`). |
 | `hacklet/` | Lane, model, driver and logic benches, the group's decks and the workers that run them (`group.py`), the pair model, the cocotb training bench, measurements, PRBS, channel generator, plots and the ngspice runner. |
 | `signoff/` | The configuration, a copy of the locked limits, and the pending list. |
 | `tests/` | pytest suite, with its hand-written inputs in `tests/cases/`. |
