@@ -5,6 +5,8 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
+FLOW_RUN ?= build/flow
+NUM_CORES ?= 4
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSED_BENCHES ?= $(BLOCK_BENCHES)
 
@@ -14,7 +16,7 @@ LANE_RUN ?= $(RUNS)/lane/$(CORNER)
 MODEL_RUN ?= $(RUNS)/model/$(CORNER)
 PLOTS ?= doc/plots
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area flow routed-plot signoff ci clean
 
 all: venv test
 
@@ -82,6 +84,12 @@ area: venv
 training-trace: venv
 	@mkdir -p $(PLOTS)
 	$(PY) -m hacklet.plots $(LANE_RUN) $(PLOTS)/training_$(CORNER).png --training
+
+flow: venv
+	NUM_CORES=$(NUM_CORES) $(PY) -m hacklet.flow --folder $(FLOW_RUN)
+
+routed-plot:
+	$${PYTHON_EXE:-python3} flow/routed_plot.py $(FLOW_RUN) doc/plots/routed_logic.png
 
 signoff: venv
 	signoff run signoff/hacklet.toml

@@ -63,7 +63,7 @@ make test
 make lane
 ```
 
-`make test` runs the pytest suite, and `make lane` runs the lane bench at tt (`CORNER=ss_hot make lane` picks another corner). You need ngspice 45 with OSDI, Python 3.11, Icarus Verilog and `signoff`, the project's sign-off command, on your `PATH`, and the ASAP7 PDK under `PDK_ROOT`. Only the last line of a `signoff` report, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+`make test` runs the pytest suite, and `make lane` runs the lane bench at tt (`CORNER=ss_hot make lane` picks another corner). You need ngspice 45 with OSDI, Python 3.11, Icarus Verilog and `signoff`, the project's sign-off command, on your `PATH`, and the ASAP7 PDK under `PDK_ROOT`. The logic's layout also needs `openroad`, `yosys` and OpenROAD-flow-scripts under `FLOW_HOME`. Only the last line of a `signoff` report, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ## How the lane trains itself
 
@@ -101,7 +101,7 @@ Each bench runs its independent decks (seeds, and the model's transistor runs) a
 
 ## Faults
 
-The configuration plants three faults from `tests/faults/`, and each must fail a row: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`) and the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV).
+The configuration plants four faults from `tests/faults/`, and each must fail a row: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`, which stops the flow at placement, so `setup_slack_slow` has no figure).
 
 ## Commands
 
@@ -124,6 +124,8 @@ The configuration plants three faults from `tests/faults/`, and each must fail a
 | `make plots` | Draws `eye_CORNER.png` from the PRBS run of the lane run in `LANE_RUN`. The committed `eye_tt.png` comes from the lane run at tt in the CI of commit eacddf5. |
 | `make training-trace` | Draws `training_CORNER.png` from the training result of the lane run in `LANE_RUN`. The committed `training_tt.png` comes from the lane run at tt in the CI of commit eacddf5. |
 | `make bathtub` | Draws `bathtub_CORNER.png` from the model run in `MODEL_RUN`. The committed `bathtub_tt.png` comes from the model bench at tt in the CI of commit eacddf5. |
+| `make flow` | Runs the logic through the stock OpenROAD flow for asap7 into `build/flow` (`FLOW_RUN`), with `NUM_CORES` threads (4), and prints the slack at the slow and fast corners, the route violations, cells and areas ([The logic's layout](doc/flow.rst)). |
+| `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. |
 | `make area` | Writes `doc/area_table.rst`, the active area of each analog block from its fins and the kit's fin and gate pitch, an estimate before layout. |
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
@@ -139,6 +141,7 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 | `benches/blocks/` | Plain ngspice testbenches for single blocks, run with `python -m hacklet.block`. |
 | `rtl/` | The logic in SystemVerilog, one module a file, with `hacklet_top` at the top ([Logic](doc/logic.rst)). |
 | `hacklet/` | Lane, model, driver, feedthrough, clock and logic benches, the group's decks and the workers that run them (`group.py`), the pair model, the cocotb training bench, measurements, PRBS, channel generator, plots and the ngspice runner. |
+| `flow/` | The logic's settings and constraints for OpenROAD-flow-scripts, its one-corner timing script and the routed-logic picture's script. |
 | `signoff/` | The configuration, a copy of the locked limits, and the pending list. |
 | `tests/` | pytest suite, with its hand-written inputs in `tests/cases/`. |
 | `doc/` | Datasheet, bench pages, design review, design failures and plots. |
