@@ -197,6 +197,19 @@ Duty loop and latch states
 
 **The faster duty loop moved the sampling instant, and with it the eyes and margins.** The 1-fin fixed pair of the converter's third inverters makes the forwarded clock 1.6 ps later at tt, 4.6 ps at ss_cold and 1.2 ps at ff_cold (rising edge, ``rx_clock_chain.sp``). The eye centre sits after the sampling instant at every corner, so the model bench's timing margin rose from -0.010, 0.099, 0.123 and -0.098 UI (CI of 7cce490) to 0.001, 0.119, 0.161 and -0.094 UI at tt, ss_hot, ss_cold and ff_cold (CI of 683c727, schematic). At ff_cold the clock samples 42 ps before the eye centre, on the eye's steep leading edge, so the lane's worst eye there rose from 44.34 to 52.20 mV and the model bench's peak-distortion eye from 32.14 to 38.78 mV. At ss_cold the lane's worst eye fell from 56.48 to 54.07 mV. The clock bench's duty moved from 47.80 to 52.90 % to 47.74 to 52.23 % at ss_hot and from 48.01 to 52.08 % to 47.29 to 51.37 % at ss_cold, because the tighter loop lowered the duty's centre at ss_cold. The lane's duty per cycle moved with the loop as well, to 49.80 to 50.57 % at tt and 48.70 to 49.36 % at ss_cold (49.95 to 50.80 % and 48.98 to 51.09 % before), and the model's eye error and the span centres moved with the eyes. The driver bench's figures, the energy, the trained codes and the pads' step ratios came out as in the CI of 7cce490, the slicers' step ratio within 0.0015, and the feedthrough moved only at ff_cold, from 5.69 to 5.72 mVpp, because every deck there now runs at 2 ps.
 
+Logic layout
+------------
+
+**Regular-threshold cells missed the slow corner by 280 ps.** The path is the level trim's compare of the step sum less the target, about 40 cells deep through ripple chains of full-adder cells. Repair during clock-tree synthesis stopped at -287 ps after 800 iterations. The flow now uses the low-threshold cells (``ASAP7_USE_VT = LVT``), as the analog blocks use the low-threshold devices.
+
+**Low-threshold cells with the platform's full-adder map still missed after global routing.** The slack was -9.2 ps at 50 % utilisation and -25.8 ps at 40 %, and repair gave up (RSZ-0062). With ``ADDER_MAP_FILE`` left empty, Yosys and ABC build the adders, and the slack became +76 ps after placement and +60 ps after routing (flow with the settings of 348f1cf, outside CI).
+
+**Lower utilisation did not shorten detailed routing and cost setup slack.** At 40 % and a place density of 0.50 the router's first pass left 9374 violations against 9870 at 50 %, and took 31 CPU minutes against 29. The flow stays at 50 % and 0.60.
+
+**The first annotation check failed on 224 drivers without parasitics.** All were the clock tree's dummy loads (``clkload*``), whose outputs drive no net. The timing reader now passes over exactly those names.
+
+**The flow takes 8822 CPU seconds against the plan's 2400.** Detailed routing took 2203 s of the 2801 s of wall time and about 6500 CPU seconds at 4 threads, with about 11,700 violations after its first pass, most of them end-of-line keep-outs on M2. The block has 42,719 cells, because every register is a ``DFFASRHQNx1`` whose unused set pin takes a tie cell (about 4060) and the fast corner adds about 2800 hold buffers. Cell padding, ``ROUTING_LAYER_ADJUSTMENT`` and ``SKIP_REPAIR_TIE_FANOUT`` were not tried. The budget stays missed, and CI runs the flow with 8 threads beside the spec group.
+
 Rows that stay open
 -------------------
 
