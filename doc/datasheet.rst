@@ -194,7 +194,7 @@ Trim
 
 Each segment has a fixed part of 0.84 I and a 6-bit trim with an LSB of 0.5 % of I, its top two bits three unary cells. Without mismatch (``tx_driver_trim.sp``) the range is -16.2 / +15.6 % of the mid-scale step at tt, -14.9 / +13.6 % at ss_hot, -16.4 / +15.7 % at ss_cold and -16.0 / +15.5 % at ff_cold.
 
-With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, outside CI, on the circuits of commit 8b5e8cf) the worst seed's largest step and smallest range are below. Each run took 494 to 597 CPU seconds, about 170 of them in the two training calls.
+With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, in the CI of commit e95e5e8, schematic) the worst seed's largest step and smallest range are below.
 
 .. list-table::
    :header-rows: 1
@@ -220,25 +220,46 @@ With 16 mismatch seeds (driver bench, ``python -m hacklet.driver``, schematic, o
      - 14.22 %
      - 0.9953
 
-Each segment's own figures are below, from the driver bench at tt with seeds 1 to 16, outside CI, schematic, commit 47deadf, in 191 CPU seconds. The range runs from the narrowest seed's move down to code 0 to its move up to code 63, each from that seed's own mid-scale step and in % of the nominal mid-scale step of 115.13 mV. The worst segment gives the figures of the table above, which the run repeated, level ratio included.
+Each segment's own figures are below, from the driver bench with seeds 1 to 16 at every corner, as ``signoff run`` ran it in the CI of commit e95e5e8, schematic. The range runs from the narrowest seed's move down to code 0 to its move up to code 63, each from that seed's own mid-scale step and in % of the nominal mid-scale step (115.13 mV at tt). Segment 1 is the worst at every corner and gives the figures of the table above, which the run repeated, level ratio included. The bench took 198, 186, 205 and 214 CPU seconds at tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - Segment 1, largest step
      - 0.760 %
+     - 0.569 %
+     - 0.777 %
+     - 0.795 %
    * - Segment 1, range
      - -15.12 to +14.32 %
+     - -14.31 to +12.93 %
+     - -15.24 to +14.39 %
+     - -14.96 to +14.22 %
    * - Segment 2, largest step
      - 0.709 %
+     - 0.551 %
+     - 0.734 %
+     - 0.729 %
    * - Segment 2, range
      - -15.08 to +14.49 %
+     - -14.28 to +13.12 %
+     - -15.18 to +14.56 %
+     - -14.92 to +14.40 %
    * - Segment 3, largest step
      - 0.693 %
+     - 0.542 %
+     - 0.715 %
+     - 0.717 %
    * - Segment 3, range
      - -14.88 to +14.43 %
+     - -14.20 to +13.02 %
+     - -14.97 to +14.51 %
+     - -14.73 to +14.31 %
 
 Receiver (bench DRAM model)
 ---------------------------
