@@ -9,17 +9,9 @@
 + a_padp a_padn b_padp b_padn
 + params: wire_tx=1
 
-* ground return of each block
-* Each block returns its current through a 0 V source of its own, so that a bench can read the
-* group's supply current block by block.
-Vgnd_bias vss_bias vss 0
-Vgnd_clock vss_clock vss 0
-Vgnd_cma vss_cma vss 0
-Vgnd_cmb vss_cmb vss 0
-
 * bias and clocks
-Xbias vdd vss_bias iref nbias tx_bias
-Xclock vdd vss_clock ck0 ck90 ck180 ck270 ck4 ck4b q0 q1 q2 q3 c4p c4n tx_clock_buffer
+Xbias vdd vss iref nbias tx_bias
+Xclock vdd vss ck0 ck90 ck180 ck270 ck4 ck4b q0 q1 q2 q3 c4p c4n tx_clock_buffer
 
 * data pairs
 Xa vdd vss a_msb0 a_msb1 a_msb2 a_msb3 a_lsb0 a_lsb1 a_lsb2 a_lsb3 q0 q1 q2 q3 nbias
@@ -33,6 +25,6 @@ Xb vdd vss b_msb0 b_msb1 b_msb2 b_msb3 b_lsb0 b_lsb1 b_lsb2 b_lsb3 q0 q1 q2 q3 n
 
 * ghost clock on the common modes
 * Switch b takes the clock inverted, so both switches feed the same pair in each half period.
-Xcma vdd vss_cma c4p c4n nbias a_padp a_padn b_padp b_padn tx_cm_switch wire={wire_tx}
-Xcmb vdd vss_cmb c4n c4p nbias b_padp b_padn a_padp a_padn tx_cm_switch wire={wire_tx}
+Xcma vdd vss c4p c4n nbias a_padp a_padn b_padp b_padn tx_cm_switch wire={wire_tx}
+Xcmb vdd vss c4n c4p nbias b_padp b_padn a_padp a_padn tx_cm_switch wire={wire_tx}
 .ends tx_group

@@ -128,7 +128,7 @@ The eye below is the slicer input at tt from the lane run in the CI of commit ea
 Energy by block
 ---------------
 
-Each transmitter block returns its current to the group's ground through a 0 V source of its own in ``tx_group`` and ``tx_pair``. The lane bench reads these currents in its PRBS run and averages each over the same whole clock periods after the 3 ns settling time as the transmitter's ground return, which gives the total above. The drivers' figure contains the current that they pull through the terminations at both ends of the channel, and the bias figure contains its 100 µA reference. The bench fails, with no energy figure, if a block's current is missing or if the blocks add up to the ground return with a gap of more than 0.1 %.
+In the lane bench's PRBS deck each transmitter block returns its current to the group's ground through a 0 V source of its own, which the bench puts into copies of ``tx_group`` and ``tx_pair`` for that deck alone. The bench reads these currents and averages each over the same whole clock periods after the 3 ns settling time as the transmitter's ground return, which gives the total above. The drivers' figure contains the current that they pull through the terminations at both ends of the channel, and the bias figure contains its 100 µA reference. The bench fails, with no energy figure, if a block's current is missing or if the blocks add up to the ground return with a gap of more than 0.1 %.
 
 The tt column is from the lane bench at tt, outside CI, schematic, commit eb030d5, at the trained codes 32, 12 and 32 on both pairs. Its blocks add up to the ground return within 0.0001 %, and it repeats the tt column of the lane table above, energy included, in 675 CPU seconds.
 

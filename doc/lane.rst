@@ -48,10 +48,10 @@ Figure                                                Unit    Meaning
 ``energy_pj_bit``                                     pJ/bit  vdd times the mean current of the transmitter's ground return over whole clock
                                                               periods from 3 ns on, divided by 32 Gb/s. It contains the driver current
                                                               through the far-end termination and the bench's 100 uA reference.
-``energy_pj_bit_tx_driver`` and four more             pJ/bit  The same for each block's own 0 V ground source in ``tx_group`` and
-                                                              ``tx_pair`` (``_tx_mux4``, ``_tx_clock_buffer``, ``_tx_cm_switch``,
-                                                              ``_tx_bias``). The bench fails if the blocks' mean currents miss the
-                                                              ground return by more than 0.1 %.
+``energy_pj_bit_tx_driver`` and four more             pJ/bit  The same for each block's own 0 V ground source in the PRBS deck's
+                                                              copies of ``tx_group`` and ``tx_pair`` (``_tx_mux4``, ``_tx_clock_buffer``,
+                                                              ``_tx_cm_switch``, ``_tx_bias``). The bench fails if the blocks' mean
+                                                              currents miss the ground return by more than 0.1 %.
 ``trim_*``, ``threshold_*_mv``                        mV      The trim codes and thresholds that training found and the lane used
                                                               (``threshold_a2f_mv`` is the second threshold of pair a's ``ckb`` slicers).
 ``trim_code_min``, ``trim_code_max``                          Lowest and highest of the six trim codes.

@@ -379,7 +379,9 @@ CLOCK_PROBES = ["v(ck)", "v(ckb)"]
 Q_PROBES = [f"v({p}_q{k}{e})" for p in PAIRS for e in "rf" for k in (1, 2, 3)]
 PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)", "v(a_rxp)", "v(a_rxn)", "v(cm1)", "v(cm2)"]
 
-# ground return of each transmitter block in the lane deck, by the sense sources of tx_group and tx_pair
+# ground return of each transmitter block in the lane's PRBS deck, by sense sources that
+# sensed_levels puts into copies of tx_group and tx_pair
+SENSED_INSTANCES = {"tx_pair": ("mux", "driver"), "tx_group": ("bias", "clock", "cma", "cmb")}
 BLOCK_GROUNDS = {
     "tx_driver": ("xa.vgnd_driver", "xb.vgnd_driver"),
     "tx_mux4": ("xa.vgnd_mux", "xb.vgnd_mux"),
@@ -389,6 +391,42 @@ BLOCK_GROUNDS = {
 }
 GROUND_PROBES = {block: [f"i(v.xlane.xtx.{source})" for source in sources] for block, sources in BLOCK_GROUNDS.items()}
 GROUND_COLUMNS = [name for names in GROUND_PROBES.values() for name in names]
+
+
+def sensed_text(text, instances):
+    """A level's netlist with each named instance's ground pin returned through a 0 V source of its own."""
+    lines = text.splitlines()
+    for name in instances:
+        matches = [index for index, line in enumerate(lines) if line.split()[:3] == [f"X{name}", "vdd", "vss"]]
+        if len(matches) != 1:
+            raise spice.SimulationError(f"expected one instance X{name} with its ground on vss, found {len(matches)}")
+        words = lines[matches[0]].split(" ")
+        words[2] = f"vss_{name}"
+        lines[matches[0]] = " ".join(words)
+    ends = [index for index, line in enumerate(lines) if line.startswith(".ends")]
+    if len(ends) != 1:
+        raise spice.SimulationError(f"expected one .ends, found {len(ends)}")
+    sources = [f"Vgnd_{name} vss_{name} vss 0" for name in instances]
+    return "\n".join(lines[:ends[0]] + ["* ground return of each block, for the energy by block"] + sources
+                     + lines[ends[0]:]) + "\n"
+
+
+def sensed_levels(setup, folder):
+    """The setup with copies of tx_pair and tx_group whose blocks return their ground through sense sources.
+
+    Only the PRBS deck reads the blocks' currents, so the other decks keep the netlists as drawn.
+    """
+    levels = []
+    for path in setup["levels"]:
+        path = Path(path)
+        if path.stem in SENSED_INSTANCES:
+            copy = Path(folder) / f"{path.stem}_sensed.sp"
+            copy.write_text(sensed_text(path.read_text(), SENSED_INSTANCES[path.stem]))
+            path = copy
+        levels.append(path)
+    if sum(Path(path).stem.endswith("_sensed") for path in levels) != len(SENSED_INSTANCES):
+        raise spice.SimulationError("the setup's levels lack tx_pair or tx_group")
+    return {**setup, "levels": levels}
 
 
 def header_and_netlist(corner, folder, cells, behavioural=()):

@@ -11,7 +11,7 @@ from hacklet import measure, prbs, spice, span
 from hacklet.group import (CELLS, CLOCK_PROBES, DATA_LAUNCH, EDGES, FIRST_EDGE, GROUND_COLUMNS, GROUND_PROBES,
                            MIDSCALE, PAD_PROBES, PAIRS, Q_PROBES, SECOND_PAIR_OFFSET, SETTLE, SLICE_PROBES, UI,
                            clock_sources, cpu_children, data_sources, deck, print_fallbacks, reference_lines,
-                           run_deck, setup_for, trim_lines)
+                           run_deck, sensed_levels, setup_for, trim_lines)
 
 BIT_RATE = 32e9
 
@@ -115,7 +115,7 @@ def run_prbs(setup, vdd, codes, thresholds, common_mode, folder, settle=SETTLE, 
     stimulus = clock_sources() + data_sources(streams, vdd) + trim_lines(codes)
     stimulus += reference_lines(thresholds, common_mode, vdd, ramp=ramp)
     probes = SLICE_PROBES + CLOCK_PROBES + Q_PROBES + PAD_PROBES + ["i(Vtxgnd)"] + GROUND_COLUMNS
-    text = deck("prbs run", setup, stimulus, stop, probes)
+    text = deck("prbs run", sensed_levels(setup, folder), stimulus, stop, probes)
     path = folder / "prbs.sp"
     path.write_text(text)
     print(f"prbs run: {stop * 1e9:.3f} ns, {prbs.PERIOD} symbols a pair checked", flush=True)

@@ -197,3 +197,38 @@ def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
     assert names.index("wireop") < names.index("wire1") and names.index("wireop") < names.index("wire2")
     assert runs.wire == ((1, "nodesets"), (2, "nodesets")) and runs.trim_ratio == "ratio"
     assert runs.pairs["a"].settled == [0.0, 1.0] and runs.clock == "clock"
+
+
+# sense sources for the energy by block
+
+def test_sensed_text_returns_each_block_through_its_own_source():
+    from hacklet import group
+    text = (spice.ROOT / "circuits" / "tx_pair.sp").read_text()
+    sensed = group.sensed_text(text, ("mux", "driver"))
+    assert "Xmux vdd vss_mux msb0" in sensed
+    assert "Xdriver vdd vss_driver t1p" in sensed
+    assert "Xodt vdd padp padn tx_odt" in sensed
+    body = sensed.split(".ends")[0]
+    assert "Vgnd_mux vss_mux vss 0" in body and "Vgnd_driver vss_driver vss 0" in body
+
+
+def test_sensed_text_refuses_a_missing_instance():
+    from hacklet import group, spice
+    text = (spice.ROOT / "circuits" / "tx_pair.sp").read_text()
+    with pytest.raises(spice.SimulationError):
+        group.sensed_text(text, ("mux", "bias"))
+    with pytest.raises(spice.SimulationError):
+        group.sensed_text(text.replace(".ends tx_pair", ""), ("mux",))
+
+
+def test_sensed_levels_copies_only_the_transmitter_levels(tmp_path):
+    from hacklet import group, spice
+    circuits = spice.ROOT / "circuits"
+    levels = [circuits / "channel_pair.sp"] + [circuits / f"{name}.sp" for name in group.LEVELS]
+    sensed = group.sensed_levels({"levels": levels}, tmp_path)
+    names = [path.name for path in sensed["levels"]]
+    assert names == ["channel_pair.sp", "tx_pair_sensed.sp", "tx_group_sensed.sp", "rx_group.sp", "lane.sp"]
+    assert "Vgnd_cma vss_cma vss 0" in (tmp_path / "tx_group_sensed.sp").read_text()
+    assert "vgnd" not in (circuits / "tx_group.sp").read_text().lower()
+    with pytest.raises(spice.SimulationError):
+        group.sensed_levels({"levels": levels[:1] + levels[3:]}, tmp_path)
