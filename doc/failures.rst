@@ -197,6 +197,8 @@ Duty loop and latch states
 
 **The faster duty loop moved the sampling instant, and with it the eyes and margins.** The 1-fin fixed pair of the converter's third inverters makes the forwarded clock 1.6 ps later at tt, 4.6 ps at ss_cold and 1.2 ps at ff_cold (rising edge, ``rx_clock_chain.sp``). The eye centre sits after the sampling instant at every corner, so the model bench's timing margin rose from -0.010, 0.099, 0.123 and -0.098 UI (CI of 7cce490) to 0.001, 0.119, 0.161 and -0.094 UI at tt, ss_hot, ss_cold and ff_cold (CI of 683c727, schematic). At ff_cold the clock samples 42 ps before the eye centre, on the eye's steep leading edge, so the lane's worst eye there rose from 44.34 to 52.20 mV and the model bench's peak-distortion eye from 32.14 to 38.78 mV. At ss_cold the lane's worst eye fell from 56.48 to 54.07 mV. The clock bench's duty moved from 47.80 to 52.90 % to 47.74 to 52.23 % at ss_hot and from 48.01 to 52.08 % to 47.29 to 51.37 % at ss_cold, because the tighter loop lowered the duty's centre at ss_cold. The lane's duty per cycle moved with the loop as well, to 49.80 to 50.57 % at tt and 48.70 to 49.36 % at ss_cold (49.95 to 50.80 % and 48.98 to 51.09 % before), and the model's eye error and the span centres moved with the eyes. The driver bench's figures, the energy, the trained codes and the pads' step ratios came out as in the CI of 7cce490, the slicers' step ratio within 0.0015, and the feedthrough moved only at ff_cold, from 5.69 to 5.72 mVpp, because every deck there now runs at 2 ps.
 
+**Sense sources in the drawn group netlists broke the settled run at ff_cold.** A 0 V source in the ground of each transmitter block in ``tx_group`` and ``tx_pair`` changed none of the circuit's solutions, but it changed the matrix that gmin stepping walks, and the settled run at ff_cold then found no operating point for level 1 ("singular matrix" in the clock buffer, then "timestep too small" at ``iref``), so the lane and model benches failed there (CI of e95e5e8). The same deck with the netlists as drawn found all four levels. The lane bench now puts the sense sources into copies of the two netlists for its PRBS deck alone, and every other deck keeps the netlists as drawn.
+
 Logic layout
 ------------
 
