@@ -121,9 +121,11 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
 
 The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner. Training trims the settled steps of the group, and because the receiver compresses the outer levels by about 10 % at tt and ss_hot, it cuts segment 2 below code 16 there and the pads carry the compression, so the step ratios and the lowest code stand in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, both common-mode switches and the bias, with its 100 uA reference. At tt it is 30 % of the 1.9 pJ/bit limit.
 
-The eye below is the slicer input at tt from the lane run in the CI of commit eacddf5, folded on the 127 sampling edges after the settling time (the plot was not drawn again). The model bench of the CI of 7cce490 puts the eye centre 29.4 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
+The eyes below are the slicer input at tt and at ss_hot, the worst corner, from the lane runs in the CI of commit 4326349, folded on the 127 sampling edges after the settling time. The model bench of the CI of 7cce490 puts the eye centre 29.4 ps after the sampling edge, which is why the timing margin at tt stands in ``signoff/pending``.
 
 .. image:: plots/eye_tt.png
+
+.. image:: plots/eye_ss_hot.png
 
 Energy by block
 ---------------

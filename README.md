@@ -79,6 +79,10 @@ The training trace at tt shows segment 2 of every pair stepped down one code a p
 
 The eye is the slicer input at tt at the trained codes, folded on the 127 sampling edges after the settling time.
 
+![Eye at the slicer input, ss_hot](doc/plots/eye_ss_hot.png)
+
+At ss_hot, the corner with the least swing, the worst of the six eyes is 48.89 mV.
+
 ![Bathtub at tt](doc/plots/bathtub_tt.png)
 
 The bathtub is the model's estimated error rate of the worst slicer at tt against the offset from its sampling instant.
@@ -121,11 +125,11 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make lane-behavioural` | Runs the lane with every block replaced by its behavioural stand-in from `circuits/behavioural/`. |
 | `make channel` | Writes `circuits/channel_pair.sp` again, and draws `doc/plots/channel_loss.png` from its own ngspice AC run of the ladder in `build/channel/plot`, which is where the committed plot comes from. |
 | `make settled-skew` | Writes a longer channel with 3.6 ps of skew inside each pair under `build/channel/skewed/`, and runs the settled sweep of the group on it at `CORNER`. No signoff bench uses this channel. |
-| `make plots` | Draws `eye_CORNER.png` from the PRBS run of the lane run in `LANE_RUN`. The committed `eye_tt.png` comes from the lane run at tt in the CI of commit eacddf5. |
-| `make training-trace` | Draws `training_CORNER.png` from the training result of the lane run in `LANE_RUN`. The committed `training_tt.png` comes from the lane run at tt in the CI of commit eacddf5. |
-| `make bathtub` | Draws `bathtub_CORNER.png` from the model run in `MODEL_RUN`. The committed `bathtub_tt.png` comes from the model bench at tt in the CI of commit eacddf5. |
+| `make plots` | Draws `eye_CORNER.png` from the PRBS run of the lane run in `LANE_RUN`. The committed `eye_tt.png` and `eye_ss_hot.png` come from the lane runs at tt and ss_hot in the CI of commit 4326349 (`RUNS=build/signoff/hacklet/spec`). |
+| `make training-trace` | Draws `training_CORNER.png` from the training result of the lane run in `LANE_RUN`. The committed `training_tt.png` comes from the lane run at tt in the CI of commit 4326349. |
+| `make bathtub` | Draws `bathtub_CORNER.png` from the model run in `MODEL_RUN`. The committed `bathtub_tt.png` comes from the model bench at tt in the CI of commit 4326349. |
 | `make flow` | Runs the logic through the stock OpenROAD flow for asap7 into `build/flow` (`FLOW_RUN`), with `NUM_CORES` threads (4), and prints the slack at the slow and fast corners, the route violations, cells and areas ([The logic's layout](doc/flow.rst)). |
-| `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. |
+| `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. The committed picture comes from the flow run with the settings of commit 348f1cf, outside CI. |
 | `make area` | Writes `doc/area_table.rst`, the active area of each analog block from its fins and the kit's fin and gate pitch, an estimate before layout. |
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
@@ -148,4 +152,6 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 ## Release state
 
-The rows that are still open stand in `signoff/pending`, each with its reason.
+The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, whose design change is write-timing training with `tx_clock_phase`, not built yet; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; and `clock_settling`, set by the clock buffer's start-up tail. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation, the flow's CPU over its budget and the energy table's corners.
+
+`signoff run signoff/hacklet.toml --release` has not been run on this state, so no release verdict is given here.
