@@ -132,25 +132,46 @@ Energy by block
 
 In the lane bench's PRBS deck each transmitter block returns its current to the group's ground through a 0 V source of its own, which the bench puts into copies of ``tx_group`` and ``tx_pair`` for that deck alone. The bench reads these currents and averages each over the same whole clock periods after the 3 ns settling time as the transmitter's ground return, which gives the total above. The drivers' figure contains the current that they pull through the terminations at both ends of the channel, and the bias figure contains its 100 µA reference. The bench fails, with no energy figure, if a block's current is missing or if the blocks add up to the ground return with a gap of more than 0.1 %.
 
-The tt column is from the lane bench at tt, outside CI, schematic, commit eb030d5, at the trained codes 32, 12 and 32 on both pairs. Its blocks add up to the ground return within 0.0001 %, and it repeats the tt column of the lane table above, energy included, in 675 CPU seconds.
+The figures are from the lane bench at every corner, as ``signoff run`` ran it in the CI of commit 4326349, schematic, at the trained codes, over 508 bits a corner. At every corner the blocks add up to the ground return within 0.1 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - ``tx_driver``, both, with the terminations' current
      - 0.4009 pJ/bit
+     - 0.3991 pJ/bit
+     - 0.3188 pJ/bit
+     - 0.5334 pJ/bit
    * - ``tx_mux4``, both, CML and CMOS
      - 0.0674 pJ/bit
+     - 0.0658 pJ/bit
+     - 0.0534 pJ/bit
+     - 0.0886 pJ/bit
    * - ``tx_clock_buffer``
      - 0.0211 pJ/bit
+     - 0.0193 pJ/bit
+     - 0.0160 pJ/bit
+     - 0.0283 pJ/bit
    * - ``tx_cm_switch``, both
      - 0.0685 pJ/bit
+     - 0.0598 pJ/bit
+     - 0.0527 pJ/bit
+     - 0.0924 pJ/bit
    * - ``tx_bias``, with its reference
      - 0.0181 pJ/bit
+     - 0.0187 pJ/bit
+     - 0.0148 pJ/bit
+     - 0.0224 pJ/bit
    * - Transmitter, ground return
      - 0.576 pJ/bit
+     - 0.563 pJ/bit
+     - 0.456 pJ/bit
+     - 0.765 pJ/bit
 
 Against the energy budget of the architecture plan, the drivers take 0.40 pJ/bit where the plan gives 0.37 to the segments and predrivers together, because each predriver draws 2.53 mA instead of the planned 1.5 mA. The muxes and the clock buffer take 0.067 and 0.021 pJ/bit against 0.15 and 0.13, the switches and the bias are close to their 0.07 and 0.01, and ``tx_clock_phase`` (0.04 in the budget) is not in the group yet, so the total is 0.576 pJ/bit against the budget's 0.77.
 
@@ -432,3 +453,34 @@ Area
 The area of each analog block is estimated before layout as its fin count times the fin pitch and the contacted gate pitch. The pitches are 27 nm and 54 nm, rules FIN.S.1 and GATE.S.1 of the ASAP7 PDK Design Rule Manual (sections 3.3 and 3.4), and the fin pitch agrees with ``fpitch`` in the kit's model cards. A transistor counts nfin times its multiplicity. The figures are active area only, without diffusion breaks, wells, taps, contacts or routing. Resistors and capacitors are ideal elements in these netlists and are left out, so the terminations show no area and neither do the 3 pF of compensation and filter capacitance in ``tx_bias``. The tables are written by ``make area`` from the cells in ``circuits/``.
 
 .. include:: area_table.rst
+
+The routed logic of the whole interface (``hacklet_top``, four groups) is 42719 standard cells of the asap7 low-threshold library, fill and tap cells left out, with 5233.4 µm² of cell area in a core of 9516.2 µm² (flow bench in the CI of commit 4326349, routed logic).
+
+Logic
+-----
+
+The logic runs through the stock OpenROAD flow for asap7 (``doc/flow.rst``). The flow bench in the CI of commit 4326349 gave the figures below, from the routed logic with its extracted parasitics and a 5 % derate, one library corner at a time. It took 9169 CPU seconds with 8 OpenROAD threads beside the spec group's benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack, slow corner
+     - 0.0601 ns
+     - 0
+   * - Worst hold slack, slow corner
+     - 0.0442 ns
+     - 0
+   * - Worst setup slack, fast corner
+     - 0.2324 ns
+     - 0
+   * - Worst hold slack, fast corner
+     - 0.0118 ns
+     - 0
+   * - Detailed-route violations
+     - 0
+     - 0
+
+.. image:: plots/routed_logic.png

@@ -86,7 +86,7 @@ The bench checks that every driver carries extracted parasitics, except the cloc
 Results
 -------
 
-The figures below come from one run of the flow with the settings of commit 348f1cf, outside CI, with 4 OpenROAD threads, read again with ``--report-only``. They are of the routed logic, timed with the extracted parasitics. The CPU time is the sum of the user and system times in ORFS's stage logs.
+The figures below come from one run of the flow with the settings of commit 348f1cf, outside CI, with 4 OpenROAD threads, read again with ``--report-only``. The flow bench in the CI of commit 4326349, with 8 threads beside the spec group's benches, gave the same figures in 2068 s of wall time and 9169 CPU seconds, and the picture below is drawn from that run. They are of the routed logic, timed with the extracted parasitics. The CPU time is the sum of the user and system times in ORFS's stage logs.
 
 .. list-table::
    :header-rows: 1

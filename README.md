@@ -54,6 +54,17 @@ The figures below are from `signoff run` in the CI of commit 683c727, schematic,
 
 In the same CI the logic bench ran its 9 cases with no failure and left none of its output bits unknown after reset.
 
+The logic of the whole interface went through the stock OpenROAD flow for asap7 in the same CI (flow bench, routed logic, 5 % derate, extracted parasitics, one library corner at a time).
+
+| Routed logic (flow) | Value | Limit |
+|---|---|---|
+| Worst setup and hold slack, slow corner | 0.0601 ns, 0.0442 ns | 0 |
+| Worst setup and hold slack, fast corner | 0.2324 ns, 0.0118 ns | 0 |
+| Detailed-route violations | 0 | 0 |
+| Cells, cell area and core area | 42,719, 5233.4 µm², 9516.2 µm² | |
+
+![Routed logic](doc/plots/routed_logic.png)
+
 ## Running it
 
 On a fresh machine you need two commands. Both make the venv first.
@@ -129,7 +140,7 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make training-trace` | Draws `training_CORNER.png` from the training result of the lane run in `LANE_RUN`. The committed `training_tt.png` comes from the lane run at tt in the CI of commit 4326349. |
 | `make bathtub` | Draws `bathtub_CORNER.png` from the model run in `MODEL_RUN`. The committed `bathtub_tt.png` comes from the model bench at tt in the CI of commit 4326349. |
 | `make flow` | Runs the logic through the stock OpenROAD flow for asap7 into `build/flow` (`FLOW_RUN`), with `NUM_CORES` threads (4), and prints the slack at the slow and fast corners, the route violations, cells and areas ([The logic's layout](doc/flow.rst)). |
-| `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. The committed picture comes from the flow run with the settings of commit 348f1cf, outside CI. |
+| `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. The committed picture comes from the flow bench in the CI of commit 4326349. |
 | `make area` | Writes `doc/area_table.rst`, the active area of each analog block from its fins and the kit's fin and gate pitch, an estimate before layout. |
 | `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
@@ -152,6 +163,6 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 ## Release state
 
-The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, whose design change is write-timing training with `tx_clock_phase`, not built yet; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; and `clock_settling`, set by the clock buffer's start-up tail. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation, the flow's CPU over its budget and the energy table's corners.
+The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, whose design change is write-timing training with `tx_clock_phase`, not built yet; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; and `clock_settling`, set by the clock buffer's start-up tail. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation and the flow's CPU over its budget.
 
 `signoff run signoff/hacklet.toml --release` has not been run on this state, so no release verdict is given here.
