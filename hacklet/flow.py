@@ -222,6 +222,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--threads", type=int, default=int(os.environ.get("NUM_CORES", "4")))
     parser.add_argument("--report-only", action="store_true", help="read a finished run again")
+    parser.add_argument("--until", choices=[stage for stage, _ in STAGES],
+                        help="run the stages up to this one and stop, without timing or figures")
     args = parser.parse_args(argv)
 
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", "build/flow"))
@@ -241,6 +243,9 @@ def main(argv=None):
             for stage, result in STAGES:
                 print(f"stage {stage}: started, {args.threads} threads", flush=True)
                 run_stage(stage, result, folder, args.threads)
+                if stage == args.until:
+                    print(f"stages up to {stage} passed in {time.time() - started:.0f} s", flush=True)
+                    return 0
         values = figures(folder, args.threads)
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", flush=True)

@@ -130,3 +130,23 @@ def test_first_failing_stage_stops_the_flow(tmp_path, monkeypatch, capsys, floor
     assert " = " not in output
     assert not (run / "placed").exists()
 
+
+
+def test_until_stops_after_its_stage(tmp_path, monkeypatch, capsys):
+    ran = []
+    monkeypatch.setattr(shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.setattr(flow, "run_stage", lambda stage, result, folder, threads: ran.append(stage))
+    monkeypatch.setattr(flow, "figures", lambda folder, threads: pytest.fail("--until must not read figures"))
+    assert flow.main(["--folder", str(tmp_path), "--until", "place"]) == 0
+    assert ran == ["synth", "floorplan", "place"]
+    assert "stages up to place passed" in capsys.readouterr().out
+
+
+def test_until_reports_a_failing_stage(tmp_path, monkeypatch, capsys):
+    def run_stage(stage, result, folder, threads):
+        if stage == "floorplan":
+            raise FlowError("stage floorplan failed (exit 2): [ERROR] utilisation")
+    monkeypatch.setattr(shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.setattr(flow, "run_stage", run_stage)
+    assert flow.main(["--folder", str(tmp_path), "--until", "place"]) == 1
+    assert "stage floorplan failed" in capsys.readouterr().out
