@@ -135,4 +135,4 @@ The picture shows M2 to M7 of ``6_final.gds``.
 Layout fault
 ------------
 
-``tests/faults/core_utilisation_typo.patch`` sets ``CORE_UTILIZATION`` to 500 in place of 50. The floorplan accepts it and makes a core of 949 µm², and the first placement step then stops with ``GPL-0301`` (a utilisation of 584 %). The bench names the stage ``place``, exits with 1 and prints no figure, so the row ``setup_slack_slow`` fails. On a scratch copy of the tree it stopped 163 s after its start, 72 s of it in synthesis.
+``tests/faults/core_utilisation_typo.patch`` sets ``CORE_UTILIZATION`` to 500 in place of 50. The floorplan accepts it and makes a core of 949 µm², and the first placement step then stops with ``GPL-0301`` (a utilisation of 584 %). The bench names the stage ``place``, exits with 1 and prints no figure. Signoff counts a row without a value as an error, not as a row that went from pass to fail, so the fault's own test is ``python -m hacklet.flow --until place``, which runs the flow's first three stages and stops. On a clean copy it passes, and on the patched copy it fails at placement and prints the placer's error (``says = "Utilization"`` in ``signoff/hacklet.toml``). On a scratch copy of the tree the patched flow stopped 163 s after its start, 72 s of it in synthesis.

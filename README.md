@@ -25,7 +25,7 @@ hacklet is the write-data transmitter of a DRAM interface, built on the ASAP7 pr
 
 ## Results
 
-The figures below are from `signoff run` in the CI of commit 683c727, schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench.
+The figures below are from `signoff run` in the CI of commit 4326349, schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -104,19 +104,21 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 ## CPU time
 
-Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread, because signoff runs up to eight bench jobs side by side on 8 cores. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 683c727.
+Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread, because signoff runs up to eight bench jobs side by side on 8 cores. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 4326349, whose whole `.ci/run` took 64 minutes (3869 s) on 8 cores, against the 60 minutes asked, and ended in SIGNOFF FAIL because the layout fault gave the flow bench no figure instead of a failing one (mended since, see Faults). The spec group took 3605 s. The flow bench is the 22nd of its 30 jobs, because signoff starts them in the order of the rows, and the flow's rows come last in the locked limits, so the flow ran mostly after the other benches had finished.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
-| lane (model runs, training and PRBS run) | 834 | 774 | 854 | 1067 | 1500, held by `lane_cpu` at every corner |
-| model | 357 | 323 | 399 | 451 | 700 |
-| driver | 220 | 203 | 229 | 240 | 450 |
-| feedthrough | 871 | 763 | 860 | 1077 | 1400 |
-| clock | 881 | 783 | 1039 | 1171 | 1300 |
+| lane (model runs, training and PRBS run) | 732 | 687 | 775 | 961 | 1500, held by `lane_cpu` at every corner |
+| model | 327 | 303 | 359 | 398 | 700 |
+| driver | 200 | 187 | 208 | 218 | 450 |
+| feedthrough | 799 | 712 | 792 | 989 | 1400 |
+| clock | 799 | 681 | 926 | 1061 | 1300 |
+| flow (one run, 8 OpenROAD threads) | 9169 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
+| logic (one run) | 76 | | | | 300 |
 
 ## Faults
 
-The configuration plants four faults from `tests/faults/`, and each must fail a row: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`, which stops the flow at placement, so `setup_slack_slow` has no figure).
+The configuration plants four faults from `tests/faults/`, and each must fail a row: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`, caught by the flow's first stages, `python -m hacklet.flow --until place`, whose placement stops with GPL-0301 at 584 % utilisation). The whole flow bench gives no figure when a stage fails, and signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own that runs the flow up to placement.
 
 ## Commands
 
