@@ -265,7 +265,7 @@ The project after the doubled-wire-load runs, the feedthrough and clock benches 
      - The documents had outgrown a user guide.
      - Minor
      - The README and the lane, clock and crossed-corner pages are written as a user guide of a page or two each: the design, how you run each bench, what it prints and its figures in tables. Superseded runs and comparisons with older procedures were dropped, since git and ``doc/failures.rst`` hold them, and the crossed-corner attempts at the converter went to ``doc/failures.rst``.
-     - ``README.md`` has 147 lines, ``doc/corners.rst`` 120 (829 before), ``doc/lane.rst`` 121 (421) and ``doc/clock.rst`` 74 (127). The README names each run once, in the caption line of its results and CPU tables and in the command table for each committed plot, and the plot targets draw every plot again from a run folder (``RUNS``, ``LANE_RUN``, ``MODEL_RUN``).
+     - ``README.md`` has 170 lines with the flow and faults, ``doc/corners.rst`` 120 (829 before), ``doc/lane.rst`` 125 (421) and ``doc/clock.rst`` 74 (127). The README names each run once, in the caption line of its results and CPU tables and in the command table for each committed plot, and the plot targets draw every plot again from a run folder (``RUNS``, ``LANE_RUN``, ``MODEL_RUN``).
    * - C6
      - ``hacklet/lane.py`` was also the library of the group's deck, so five modules imported each other in a circle, and the feedthrough and clock benches built groups of their own.
      - Minor
