@@ -5,12 +5,13 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from hacklet.group import cpu_children
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -255,10 +256,7 @@ def main(argv=None):
     for name, value in values.items():
         print(format_figure(name, value))
     if not args.report_only:
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-        print(f"cpu_seconds = {cpu:.1f}")
+        print(f"cpu_seconds = {cpu_children():.1f}")
     return 0
 
 
