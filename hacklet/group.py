@@ -400,7 +400,7 @@ def sensed_text(text, instances):
         matches = [index for index, line in enumerate(lines) if line.split()[:3] == [f"X{name}", "vdd", "vss"]]
         if len(matches) != 1:
             raise spice.SimulationError(f"expected one instance X{name} with its ground on vss, found {len(matches)}")
-        words = lines[matches[0]].split(" ")
+        words = lines[matches[0]].split()
         words[2] = f"vss_{name}"
         lines[matches[0]] = " ".join(words)
     ends = [index for index, line in enumerate(lines) if line.startswith(".ends")]
@@ -416,15 +416,16 @@ def sensed_levels(setup, folder):
 
     Only the PRBS deck reads the blocks' currents, so the other decks keep the netlists as drawn.
     """
-    levels = []
+    levels, sensed = [], set()
     for path in setup["levels"]:
         path = Path(path)
         if path.stem in SENSED_INSTANCES:
             copy = Path(folder) / f"{path.stem}_sensed.sp"
             copy.write_text(sensed_text(path.read_text(), SENSED_INSTANCES[path.stem]))
+            sensed.add(path.stem)
             path = copy
         levels.append(path)
-    if sum(Path(path).stem.endswith("_sensed") for path in levels) != len(SENSED_INSTANCES):
+    if sensed != set(SENSED_INSTANCES):
         raise spice.SimulationError("the setup's levels lack tx_pair or tx_group")
     return {**setup, "levels": levels}
 
