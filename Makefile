@@ -92,7 +92,7 @@ routed-plot:
 	$${PYTHON_EXE:-python3} flow/routed_plot.py $(FLOW_RUN) doc/plots/routed_logic.png
 
 signoff: venv
-	signoff run signoff/hacklet.toml
+	signoff run -j 30 signoff/hacklet.toml
 
 ci:
 	bash .ci/run

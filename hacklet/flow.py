@@ -33,6 +33,10 @@ CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0}
 
 CORE_METRIC = "finish__design__core__area"
+# report_design_area's line, which each step of the floorplan stage prints as it ends
+DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$", flags=re.MULTILINE)
+# Global placement refuses a core that its cells overfill (GPL-0301), so the floorplan stage stops there.
+MAX_UTILISATION_PCT = 100
 PHYSICAL_ONLY = ("Fill", "Tap", "Endcap")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
@@ -72,6 +76,25 @@ def run_stage(stage, result, folder, threads):
     if done.returncode != 0 or not (folder / RESULTS / result).is_file() or error:
         detail = f": {error}" if error else ""
         raise FlowError(f"stage {stage} failed (exit {done.returncode}){detail}, see {log}")
+    if stage == "floorplan":
+        used = floorplan_utilisation(log.read_text(errors="replace"))
+        if used > MAX_UTILISATION_PCT:
+            raise FlowError(f"stage floorplan failed: the cells take {used:g} % of the core, and the placer "
+                            f"takes at most {MAX_UTILISATION_PCT} %, see {log}")
+
+
+def floorplan_utilisation(text):
+    """Percentage of the core that the cells take, from the floorplan stage's last report of its area."""
+    found = DESIGN_AREA.findall(text)
+    if not found:
+        raise FlowError("the floorplan stage reported no design area")
+    try:
+        value = float(found[-1][1])
+    except ValueError:
+        raise FlowError(f"unreadable utilisation in the floorplan's report: '{found[-1][1]}'") from None
+    if not math.isfinite(value) or value <= 0:
+        raise FlowError(f"a utilisation of {value} in the floorplan's report")
+    return value
 
 
 def library_files(folder):

@@ -35,7 +35,8 @@ REF_RAMP = (0.5e-9, 1.5e-9)
 # slicers on ck and on ckb
 EDGES = "rf"
 
-# Signoff runs up to 8 bench jobs side by side on the 8 cores and 24 GiB, so a bench keeps 3 decks running.
+# CI starts all 30 jobs of the spec group at once on the 8 cores and 24 GiB, and a deck takes about 40 MB,
+# so a bench keeps 3 decks running and the benches that end last still fill the cores.
 WORKERS = 3
 
 

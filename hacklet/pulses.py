@@ -35,7 +35,7 @@ KICKBACK = (2e-12, 30e-12)
 # The trim law is taken at the unary cells' boundaries and interpolated between them, because each
 # DC point needs gmin stepping at ff_cold. The driver bench checks every code.
 TRIM_CODES = (0, 16, 32, 48, 63)
-TRIM_TIMEOUT = 600
+TRIM_TIMEOUT = 600  # CPU seconds of the run
 CML_SWING = 0.4
 FAR_END_OHMS = 50
 SLICE_PROBES = group.SLICE_PROBES
@@ -47,7 +47,7 @@ CLOCK_PROBES = group.CLOCK_PROBES
 # so each common-mode switch splits its current evenly between the pairs, as it does on average.
 HELD_CLOCKS = ("ck0", "ck90", "ck180", "ck270", "ck4", "ck4b")
 PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
-SETTLED_TIMEOUT = 1200
+SETTLED_TIMEOUT = 1200  # CPU seconds of the run
 FRESH_START = "Starting dynamic gmin stepping"
 
 

@@ -1,11 +1,13 @@
 """ngspice runs on the ASAP7 kit"""
 
+import math
 import os
 import re
+import resource
 import shutil
+import signal
 import subprocess
 import sys
-import threading
 import tomllib
 from pathlib import Path
 
@@ -115,6 +117,8 @@ def check_log(text, where="ngspice"):
 def run(deck, folder, timeout=3600, echo=False):
     """Run one deck in batch mode in folder and return its log; raise on any failure.
 
+    timeout is in CPU seconds of the ngspice process, not in seconds of the clock on the wall: the analog
+    benches run at the lowest priority beside the flow, so a deck's wall time says little of its work.
     The output is read as it comes, and a transient prints the simulated time each time it passes a
     whole nanosecond.
     """
@@ -126,16 +130,15 @@ def run(deck, folder, timeout=3600, echo=False):
         progress = Progress(Path(deck).name, transient_stop(Path(deck).read_text()))
     except OSError as error:
         raise SimulationError(f"{deck}: no deck to run ({error})") from error
+    limit = max(1, math.ceil(timeout))
+
+    def limit_cpu():
+        # the kernel sends SIGXCPU at the soft limit and SIGKILL at the hard one
+        resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 2))
+
     process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
-    expired = threading.Event()
-
-    def stop():
-        expired.set()
-        process.kill()
-
-    timer = threading.Timer(timeout, stop)
-    timer.start()
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace",
+                               preexec_fn=limit_cpu)
     lines = []
     try:
         for line in process.stdout:
@@ -143,15 +146,14 @@ def run(deck, folder, timeout=3600, echo=False):
             progress.read(line)
         process.wait()
     finally:
-        timer.cancel()
         if process.poll() is None:
             process.kill()
             process.wait()
         process.stdout.close()
     text = "".join(lines)
     log.write_text(text)
-    if expired.is_set():
-        raise SimulationError(f"{deck}: no result after {timeout} s")
+    if process.returncode == -signal.SIGXCPU:
+        raise SimulationError(f"{deck}: no result after {limit} CPU s")
     if echo:
         sys.stdout.write(text)
     if process.returncode != 0:

@@ -102,6 +102,28 @@ def test_core_area():
     assert flow.read_metric(CASES / "flow_final.json", flow.CORE_METRIC) == pytest.approx(10362.48)
 
 
+def test_floorplan_utilisation():
+    assert flow.floorplan_utilisation((CASES / "flow_floorplan.log").read_text()) == 52
+    assert flow.floorplan_utilisation((CASES / "flow_floorplan_overfull.log").read_text()) == 522
+
+
+def test_floorplan_utilisation_is_the_last_report():
+    print("each step of the floorplan reports its area, and the last one is the floorplan's")
+    low, high = "Design area 4949 um^2 52% utilization.", "Design area 4957 um^2 522% utilization."
+    assert flow.floorplan_utilisation(f"{low}\n{high}\n") == 522
+    assert flow.floorplan_utilisation(f"{high}\n{low}\n") == 52
+
+
+@pytest.mark.parametrize("text, message", [
+    ((CASES / "flow_floorplan_garbled.log").read_text(), "unreadable utilisation"),
+    ("[INFO IFP-0107] Defining die area using utilization: 50.00% and aspect ratio: 1.\n", "no design area"),
+    ("Design area 4949 um^2 0% utilization.\n", "a utilisation of 0"),
+])
+def test_bad_floorplan_report_fails(text, message):
+    with pytest.raises(FlowError, match=message):
+        flow.floorplan_utilisation(text)
+
+
 # a stand-in for ORFS whose floorplan stops, once with an error and once with exit 0 and no result
 FAKE_MAKEFILE = """\
 RESULTS = $(WORK_HOME)/results/asap7/hacklet/base
@@ -114,7 +136,11 @@ place:
 """
 
 
-@pytest.mark.parametrize("floorplan", ['@echo "[ERROR IFP-0000] utilisation over 100"; exit 2', "@echo done"])
+@pytest.mark.parametrize("floorplan", [
+    '@echo "[ERROR IFP-0000] utilisation over 100"; exit 2',
+    "@echo done",
+    '@echo "Design area 4957 um^2 522% utilization." && touch $(RESULTS)/2_floorplan.odb',
+])
 def test_first_failing_stage_stops_the_flow(tmp_path, monkeypatch, capsys, floorplan):
     if shutil.which("openroad") is None or shutil.which("yosys") is None:
         pytest.fail("openroad and yosys must be on PATH")
@@ -150,3 +176,17 @@ def test_until_reports_a_failing_stage(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow, "run_stage", run_stage)
     assert flow.main(["--folder", str(tmp_path), "--until", "place"]) == 1
     assert "stage floorplan failed" in capsys.readouterr().out
+
+
+def test_floorplan_within_its_core_goes_on(tmp_path, monkeypatch, capsys):
+    if shutil.which("openroad") is None or shutil.which("yosys") is None:
+        pytest.fail("openroad and yosys must be on PATH")
+    home = tmp_path / "orfs"
+    home.mkdir()
+    floorplan = '@echo "Design area 4949 um^2 52% utilization." && touch $(RESULTS)/2_floorplan.odb'
+    (home / "Makefile").write_text(FAKE_MAKEFILE.format(floorplan=floorplan))
+    monkeypatch.setenv("FLOW_HOME", str(home))
+
+    run = tmp_path / "run"
+    assert flow.main(["--folder", str(run), "--threads", "1", "--until", "floorplan"]) == 0
+    assert "stages up to floorplan passed" in capsys.readouterr().out

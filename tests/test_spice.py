@@ -143,10 +143,10 @@ def test_a_run_prints_its_progress_while_it_runs(tmp_path, capsys):
 
 
 def test_a_run_past_its_time_limit_fails(tmp_path):
-    print("a run that needs far more than 1 s is stopped and fails")
+    print("a run that needs far more than 1 CPU s is stopped and fails")
     deck = tmp_path / "slow.sp"
     deck.write_text(RC_DECK.replace("rc.txt", "slow.txt").format(step="0.001p", stop="1000n"))
-    with pytest.raises(spice.SimulationError, match="no result after 1 s"):
+    with pytest.raises(spice.SimulationError, match="no result after 1 CPU s"):
         spice.run(deck, tmp_path, timeout=1)
 
 
