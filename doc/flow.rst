@@ -86,7 +86,7 @@ The bench checks that every driver carries extracted parasitics, except the cloc
 Results
 -------
 
-The figures below come from one run of the flow with the settings of commit 348f1cf, outside CI, with 4 OpenROAD threads, read again with ``--report-only``. The flow bench in the CI of commit 4326349, with 8 threads beside the spec group's benches, gave the same figures in 2068 s of wall time and 9169 CPU seconds, and the picture below is drawn from that run. They are of the routed logic, timed with the extracted parasitics. The CPU time is the sum of the user and system times in ORFS's stage logs.
+The figures below come from one run of the flow with the settings of commit 348f1cf, outside CI, with 4 OpenROAD threads, read again with ``--report-only``. The flow bench in the CI of commit 4326349, with 8 threads beside the spec group's benches, gave the same figures in 2068 s of wall time and 9169 CPU seconds, and the picture below is drawn from that run. In the CI of commit 4bbc42d, which starts the flow with the analog benches at the lowest priority beside it, they were the same again, in 1991 s and 8410 CPU seconds. They are of the routed logic, timed with the extracted parasitics. The CPU time is the sum of the user and system times in ORFS's stage logs.
 
 .. list-table::
    :header-rows: 1
@@ -135,4 +135,4 @@ The picture shows M2 to M7 of ``6_final.gds``.
 Layout fault
 ------------
 
-``tests/faults/core_utilisation_typo.patch`` sets ``CORE_UTILIZATION`` to 500 in place of 50. The floorplan accepts it and makes a core of 949 µm², and the first placement step then stops with ``GPL-0301`` (a utilisation of 584 %). The bench names the stage ``place``, exits with 1 and prints no figure. Signoff counts a row without a value as an error, not as a row that went from pass to fail, so the fault's own test is ``python -m hacklet.flow --until place``, which runs the flow's first three stages and stops. On a clean copy it passes, and on the patched copy it fails at placement and prints the placer's error (``says = "Utilization"`` in ``signoff/hacklet.toml``). On a scratch copy of the tree the patched flow stopped 163 s after its start, 72 s of it in synthesis.
+``tests/faults/core_utilisation_typo.patch`` sets ``CORE_UTILIZATION`` to 500 in place of 50. The floorplan accepts it and makes a core of 949 µm², and the first placement step would stop with ``GPL-0301``. The bench reads the last ``Design area`` line of the floorplan stage, and stops the flow there when the cells take more than 100 % of the core, the most that the placer takes. Signoff counts a row without a value as an error, not as a row that went from pass to fail, so the fault's own test is ``python -m hacklet.flow --until floorplan``, which runs synthesis and the floorplan and stops. On a clean copy it passes at 52 %, and on the patched copy it fails with "the cells take 522 % of the core, and the placer takes at most 100 %" (``says`` in ``signoff/hacklet.toml``). On a scratch copy of the tree the patched run stopped 147 s after its start with 4 threads.

@@ -104,21 +104,21 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 ## CPU time
 
-Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread, because signoff runs up to eight bench jobs side by side on 8 cores. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 4326349, whose whole `.ci/run` took 64 minutes (3869 s) on 8 cores, against the 60 minutes asked, and ended in SIGNOFF FAIL because the layout fault gave the flow bench no figure instead of a failing one (mended since, see Faults). The spec group took 3605 s. The flow bench is the 22nd of its 30 jobs, because signoff starts them in the order of the rows, and the flow's rows come last in the locked limits, so the flow ran mostly after the other benches had finished.
+Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts all 30 jobs of the spec group at once (`signoff run -j 30`), and the analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each and the ngspice workers take the cores that the flow leaves. A deck's limit is therefore in CPU seconds, not in seconds of wall time. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 4bbc42d, whose whole `.ci/run` took 55 minutes (3283 s) on 8 cores and ended in SIGNOFF OPEN: the spec group took 2937 s and the faults 310 s. That run printed the same figures as the CI of commit 4326349, CPU seconds aside, in which the flow had started as the 22nd of the 30 jobs and CI took 64 minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
-| lane (model runs, training and PRBS run) | 732 | 687 | 775 | 961 | 1500, held by `lane_cpu` at every corner |
-| model | 327 | 303 | 359 | 398 | 700 |
-| driver | 200 | 187 | 208 | 218 | 450 |
-| feedthrough | 799 | 712 | 792 | 989 | 1400 |
-| clock | 799 | 681 | 926 | 1061 | 1300 |
-| flow (one run, 8 OpenROAD threads) | 9169 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
-| logic (one run) | 76 | | | | 300 |
+| lane (model runs, training and PRBS run) | 745 | 706 | 785 | 937 | 1500, held by `lane_cpu` at every corner |
+| model | 332 | 309 | 375 | 456 | 700 |
+| driver | 207 | 195 | 217 | 227 | 450 |
+| feedthrough | 881 | 789 | 885 | 1077 | 1400 |
+| clock | 882 | 749 | 990 | 1140 | 1300 |
+| flow (one run, 8 OpenROAD threads, 1991 s of wall time) | 8410 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
+| logic (one run) | 80 | | | | 300 |
 
 ## Faults
 
-The configuration plants four faults from `tests/faults/`, and each must fail a row: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`, caught by the flow's first stages, `python -m hacklet.flow --until place`, whose placement stops with GPL-0301 at 584 % utilisation). The whole flow bench gives no figure when a stage fails, and signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own that runs the flow up to placement.
+The configuration plants four faults from `tests/faults/`, and each must fail a row or a test: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`). The flow bench stops at a floorplan whose cells take more than 100 % of the core, the most that the placer takes, and gives no figure. Signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own, `python -m hacklet.flow --until floorplan`, which passes on a clean copy at 52 % and fails on the patched one at 522 %. All four were caught in the CI of commit 4bbc42d.
 
 ## Commands
 
@@ -144,7 +144,7 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make flow` | Runs the logic through the stock OpenROAD flow for asap7 into `build/flow` (`FLOW_RUN`), with `NUM_CORES` threads (4), and prints the slack at the slow and fast corners, the route violations, cells and areas ([The logic's layout](doc/flow.rst)). |
 | `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. The committed picture comes from the flow bench in the CI of commit 4326349. |
 | `make area` | Writes `doc/area_table.rst`, the active area of each analog block from its fins and the kit's fin and gate pitch, an estimate before layout. |
-| `make signoff` | Runs `signoff run signoff/hacklet.toml`, whole. |
+| `make signoff` | Runs `signoff run -j 30 signoff/hacklet.toml`, whole, as CI does. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
 
 The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODEL_RUN` default to `RUNS/lane/CORNER` and `RUNS/model/CORNER` with `RUNS=build`, the folders that `make lane` and `make model` use. `signoff run` leaves each bench's run folder at `build/signoff/hacklet/spec/BENCH/CORNER`, so `make plots training-trace bathtub RUNS=build/signoff/hacklet/spec` draws all three from a sign-off run. `python -m hacklet.model --channel FILE` runs the model on another channel.
