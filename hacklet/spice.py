@@ -131,14 +131,18 @@ def run(deck, folder, timeout=3600, echo=False):
     except OSError as error:
         raise SimulationError(f"{deck}: no deck to run ({error})") from error
     limit = max(1, math.ceil(timeout))
-
-    def limit_cpu():
-        # the kernel sends SIGXCPU at the soft limit and SIGKILL at the hard one
-        resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 2))
-
     process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace",
-                               preexec_fn=limit_cpu)
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
+
+    # limit the run's CPU time from here, since a function run in the child is unsafe beside the workers' threads
+    # The kernel sends SIGXCPU at the soft limit and SIGKILL at the hard one.
+    try:
+        resource.prlimit(process.pid, resource.RLIMIT_CPU, (limit, limit + 2))
+    except OSError as error:
+        process.kill()
+        process.wait()
+        process.stdout.close()
+        raise SimulationError(f"{deck}: cannot limit the run's CPU time ({error})") from error
     lines = []
     try:
         for line in process.stdout:
