@@ -165,6 +165,6 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 ## Release state
 
-The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, whose design change is write-timing training with `tx_clock_phase`, not built yet; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; and `clock_settling`, set by the clock buffer's start-up tail. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation and the flow's CPU over its budget.
+The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Five binding rows are open: `timing_margin`, whose design change is write-timing training with `tx_clock_phase`, not built yet; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; and `clock_settling`, set by the clock buffer's start-up tail. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation and the flow's CPU over its budget.
 
-`signoff run signoff/hacklet.toml --release` has not been run to its end on this state: one run on commit 8cf610f was stopped before its spec group had finished, so no release verdict is given here.
+`signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. Its spec group failed on the five open binding rows above with the same figures as CI, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off.
