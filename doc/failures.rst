@@ -212,7 +212,7 @@ Logic layout
 
 **The flow takes 8822 CPU seconds against the plan's 2400.** Detailed routing took 2203 s of the 2801 s of wall time and about 6500 CPU seconds at 4 threads, with about 11,700 violations after its first pass, most of them end-of-line keep-outs on M2. The block has 42,719 cells, because every register is a ``DFFASRHQNx1`` whose unused set pin takes a tie cell (about 4060) and the fast corner adds about 2800 hold buffers. Cell padding, ``ROUTING_LAYER_ADJUSTMENT`` and ``SKIP_REPAIR_TIE_FANOUT`` were not tried. The budget stays missed, and CI runs the flow with 8 threads beside the spec group.
 
-**CI took 64 minutes because the flow started last.** Signoff starts its jobs in the order of the rows, eight at a time, and the flow's rows come last in the locked limits, so in the CI of 4326349 the flow started 1537 s into the spec group and ran alone for its last 1766 s, on 4.4 cores on average. CI now starts all 30 jobs at once (``signoff run -j 30``), and the analog benches run at ``nice -n 19``, so the flow's serial stages keep their cores and the ngspice workers fill the rest. Their decks are limited in CPU seconds, since their wall time now waits on the flow. The layout fault's test stops at the floorplan instead of after placement. The CI of 4bbc42d took 55 minutes (3283 s), with the same figures.
+**CI took 64 minutes because the flow started last.** Signoff starts its jobs in the order of the rows, eight at a time, and the flow's rows come last in the locked limits, so in the CI of 4326349 the flow started 1537 s into the spec group and ran alone for its last 1766 s, on 4.4 cores on average. CI now starts all 30 jobs at once (``signoff run -j 30``), and the analog benches run at ``nice -n 19``, so the flow's serial stages keep their cores and the ngspice workers fill the rest. Their decks are limited in CPU seconds, since their wall time now waits on the flow. The layout fault's test stops at the floorplan instead of after placement. The CI of 4bbc42d took 55 minutes (3283 s), with the same figures, and the CI of 20cf0ed 59 minutes (3555 s), so the margin to the hour is small.
 
 **The layout fault was not counted as caught.** With the utilisation typed as 500 the flow bench stopped at placement and exited with no figure, and signoff took ``setup_slack_slow`` as a row without a value, an error rather than a row that went from pass to fail, so the faults check failed (CI of 4326349). The fault is now caught by a test of its own that passes on a clean copy and fails on the patched one. It first ran the flow's first three stages (``--until place``), 480 s on a clean copy, and now stops at the floorplan (``--until floorplan``), whose stage fails when its cells take more than 100 % of the core.
 

@@ -104,7 +104,7 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 ## CPU time
 
-Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts all 30 jobs of the spec group at once (`signoff run -j 30`), and the analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each and the ngspice workers take the cores that the flow leaves. A deck's limit is therefore in CPU seconds, not in seconds of wall time. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 4bbc42d, whose whole `.ci/run` took 55 minutes (3283 s) on 8 cores and ended in SIGNOFF OPEN: the spec group took 2937 s and the faults 310 s. That run printed the same figures as the CI of commit 4326349, CPU seconds aside, in which the flow had started as the 22nd of the 30 jobs and CI took 64 minutes.
+Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts all 30 jobs of the spec group at once (`signoff run -j 30`), and the analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each and the ngspice workers take the cores that the flow leaves. A deck's limit is therefore in CPU seconds, not in seconds of wall time. Every bench prints its CPU seconds, its own and those of every simulator it ran. A transient prints its simulated time once a nanosecond. At ff_cold every group transient starts at a largest step of 2 ps, and at the other corners a deck whose 3 ps step collapses runs again at 2 ps and counts in `deck_fallbacks`. The table gives the CPU seconds a corner in the CI of commit 4bbc42d, whose whole `.ci/run` took 55 minutes (3283 s) on 8 cores and ended in SIGNOFF OPEN: the spec group took 2937 s and the faults 310 s. That run printed the same figures as the CI of commit 4326349, CPU seconds aside, in which the flow had started as the 22nd of the 30 jobs and CI took 64 minutes. The CI of commit 20cf0ed, the same benches and settings, took 59 minutes (3555 s): 3181 s for the spec group, whose flow took 2092 s of wall time where it took 1991 s, and 330 s for the faults. The spec group ends on the lanes' PRBS runs, each one ngspice deck that starts after the lane's model runs and training.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
