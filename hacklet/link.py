@@ -7,6 +7,8 @@ import numpy as np
 STEPS = 3
 CODES = 64
 LEVELS = 4
+PHASE_CODES = 128
+PERIOD_PS = 250.0
 
 
 def _codes(codes):
@@ -20,11 +22,79 @@ def _codes(codes):
     return array.astype(int)
 
 
+def wrap_ps(offset):
+    """Offset in ps folded into one clock period, from -125 up to 125."""
+    return (np.asarray(offset, dtype=float) + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+
+
+@dataclass
+class PairTiming:
+    """A pair's cursors against the sampling offset, and the offset that each phase code gives.
+
+    Offsets are in ps from the instant at which the pair model's own cursors were taken. Row k of
+    `cursors` holds the cursors seen at offsets_ps[k], indexed as the pair model's cursors are, so the
+    main cursor of a late offset shrinks and the cursor after it grows.
+    """
+    offsets_ps: np.ndarray
+    cursors: np.ndarray
+    phase_ps: np.ndarray
+    clock_ps: float = 0.0
+    falling_ps: float = 0.0
+
+    def __post_init__(self):
+        self.offsets_ps = np.asarray(self.offsets_ps, dtype=float)
+        self.cursors = np.asarray(self.cursors, dtype=float)
+        self.phase_ps = np.asarray(self.phase_ps, dtype=float)
+        self.clock_ps = float(self.clock_ps)
+        self.falling_ps = float(self.falling_ps)
+        if self.offsets_ps.ndim != 1 or self.offsets_ps.size < 3:
+            raise ValueError("offsets_ps must be a vector of at least 3 offsets")
+        steps = np.diff(self.offsets_ps)
+        if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps[0]:
+            raise ValueError("offsets_ps must rise in equal steps")
+        if self.offsets_ps[0] > -PERIOD_PS / 2 or self.offsets_ps[-1] < PERIOD_PS / 2:
+            raise ValueError(f"offsets_ps must cover -{PERIOD_PS / 2:g} to {PERIOD_PS / 2:g} ps, "
+                             f"got {self.offsets_ps[0]:g} to {self.offsets_ps[-1]:g}")
+        if self.cursors.ndim != 2 or self.cursors.shape[0] != self.offsets_ps.size:
+            raise ValueError(f"cursors must have one row an offset, got shape {self.cursors.shape}")
+        if self.phase_ps.shape != (PHASE_CODES,):
+            raise ValueError(f"phase_ps must have shape ({PHASE_CODES},), got {self.phase_ps.shape}")
+        for name in ("cursors", "phase_ps"):
+            if not np.all(np.isfinite(getattr(self, name))):
+                raise ValueError(f"{name} holds a value that is not finite")
+        if not (np.isfinite(self.clock_ps) and np.isfinite(self.falling_ps)):
+            raise ValueError("clock_ps and falling_ps must be finite")
+
+    def instant_ps(self, code, edge="r"):
+        """Sampling offset of the ck ('r') or ckb ('f') slicers at a phase code, folded into one period."""
+        code = np.asarray(code)
+        if code.dtype.kind not in "iu" or np.any((code < 0) | (code >= PHASE_CODES)):
+            raise ValueError(f"phase codes must be integers 0 to {PHASE_CODES - 1}")
+        if edge not in ("r", "f"):
+            raise ValueError(f"edge must be 'r' or 'f', got {edge!r}")
+        shift = self.falling_ps if edge == "f" else 0.0
+        return wrap_ps(self.clock_ps + self.phase_ps[code] + shift)
+
+    def cursors_at(self, offset_ps):
+        """Cursors at any offsets (ps), interpolated linearly between the table's rows."""
+        offset = np.asarray(offset_ps, dtype=float)
+        if not np.all(np.isfinite(offset)):
+            raise ValueError("offsets must be finite")
+        if np.any(offset < self.offsets_ps[0]) or np.any(offset > self.offsets_ps[-1]):
+            raise ValueError("offset outside the table")
+        step = self.offsets_ps[1] - self.offsets_ps[0]
+        position = (offset - self.offsets_ps[0]) / step
+        below = np.clip(np.floor(position).astype(int), 0, self.offsets_ps.size - 2)
+        fraction = (position - below)[..., None]
+        return self.cursors[below] * (1 - fraction) + self.cursors[below + 1] * fraction
+
+
 @dataclass
 class PairModel:
     steps_mv: np.ndarray
     cursors: np.ndarray
     main: int
+    timing: PairTiming | None = None
 
     def __post_init__(self):
         self.steps_mv = np.asarray(self.steps_mv, dtype=float)
@@ -42,6 +112,8 @@ class PairModel:
         if int(self.main) != self.main or not 0 <= self.main < self.cursors.size:
             raise ValueError(f"main must index cursors, got {self.main!r}")
         self.main = int(self.main)
+        if self.timing is not None and self.timing.cursors.shape[1] != self.cursors.size:
+            raise ValueError(f"timing cursors need {self.cursors.size} taps, got {self.timing.cursors.shape[1]}")
 
     def levels_mv(self, codes):
         codes = _codes(codes)

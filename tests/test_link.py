@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hacklet.link import PairModel
+from hacklet.link import PairModel, PairTiming
 
 
 def flat(steps, cursors=(1.0,), main=0):
@@ -84,3 +84,58 @@ def test_bad_model_fails():
     steps[1, 3] = np.nan
     with pytest.raises(ValueError):
         PairModel(steps, np.array([1.0]), 0)
+
+
+def timing(clock_ps=0.0, falling_ps=0.0, taps=2):
+    offsets = np.arange(-125.0, 126.0, 1.0)
+    late = np.clip(offsets / 125.0, 0.0, 1.0)
+    cursors = np.zeros((offsets.size, taps))
+    cursors[:, 0] = 1 - late
+    cursors[:, 1] = late
+    phase = np.arange(128) * 250.0 / 128
+    return PairTiming(offsets, cursors, phase, clock_ps, falling_ps)
+
+
+def test_instant_follows_the_phase_code_and_wraps():
+    table = timing(clock_ps=-100.0)
+    assert table.instant_ps(0) == pytest.approx(-100.0)
+    assert table.instant_ps(64) == pytest.approx(25.0)
+    assert table.instant_ps(127) == pytest.approx(-100.0 + 248.046875 - 250.0)
+
+
+def test_falling_edge_takes_its_own_shift():
+    table = timing(clock_ps=10.0, falling_ps=7.5)
+    assert table.instant_ps(0, "f") - table.instant_ps(0, "r") == pytest.approx(7.5)
+    with pytest.raises(ValueError):
+        table.instant_ps(0, "x")
+
+
+def test_cursors_interpolate_between_rows():
+    table = timing()
+    assert table.cursors_at(62.5) == pytest.approx([0.5, 0.5])
+    assert table.cursors_at(-30.0) == pytest.approx([1.0, 0.0])
+    assert table.cursors_at(np.array([0.0, 125.0])) == pytest.approx(np.array([[1.0, 0.0], [0.0, 1.0]]))
+
+
+@pytest.mark.parametrize("code", [-1, 128, 1.5])
+def test_bad_phase_codes_fail(code):
+    with pytest.raises(ValueError):
+        timing().instant_ps(np.array(code))
+
+
+def test_bad_tables_fail():
+    good = timing()
+    with pytest.raises(ValueError):
+        PairTiming(np.arange(-100.0, 101.0), good.cursors[:201], good.phase_ps)
+    with pytest.raises(ValueError):
+        PairTiming(good.offsets_ps, good.cursors[:-1], good.phase_ps)
+    with pytest.raises(ValueError):
+        PairTiming(good.offsets_ps, good.cursors, good.phase_ps[:64])
+    bad = good.cursors.copy()
+    bad[3, 0] = np.nan
+    with pytest.raises(ValueError):
+        PairTiming(good.offsets_ps, bad, good.phase_ps)
+    with pytest.raises(ValueError):
+        good.cursors_at(200.0)
+    with pytest.raises(ValueError):
+        PairModel(np.zeros((3, 64)), np.array([1.0]), 0, timing=good)
