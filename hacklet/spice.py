@@ -1,5 +1,6 @@
 """ngspice runs on the ASAP7 kit"""
 
+import fcntl
 import math
 import os
 import re
@@ -8,6 +9,9 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -37,6 +41,16 @@ FATAL = [
     re.compile(r"solution failed", re.I),
     re.compile(r"iteration limit reached", re.I),
 ]
+
+
+# Every ngspice run on the machine takes a slot of one pool, one a core, so that benches started side by
+# side never run more simulators than there are cores. Waiters are served in the order of their bench's
+# rank, the longest chain first, then in the order they came.
+SLOTS_FOLDER = "HACKLET_SLOTS"
+SLOTS_COUNT = "HACKLET_SLOT_COUNT"
+RANKS = {"lane": 0, "clock": 1, "feedthrough": 2, "model": 3, "phase": 4, "driver": 5}
+POLL_SECONDS = 0.2
+TICKET = re.compile(r"wait-(\d+)-(\d+)-(\d+)-(\d+)")
 
 
 class SimulationError(RuntimeError):
@@ -114,13 +128,103 @@ def check_log(text, where="ngspice"):
             raise SimulationError(f"{where}: {line.strip()}")
 
 
+def slots_folder():
+    folder = Path(os.environ.get(SLOTS_FOLDER) or Path(tempfile.gettempdir()) / f"hacklet-slots-{os.getuid()}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def slot_count():
+    text = os.environ.get(SLOTS_COUNT)
+    if not text:
+        return len(os.sched_getaffinity(0))
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"{SLOTS_COUNT} must be a whole number, got {text!r}") from None
+    if count < 1:
+        raise SimulationError(f"{SLOTS_COUNT} must be at least 1, got {count}")
+    return count
+
+
+def bench_rank(program=None):
+    """Rank of the running bench in the pool's queue: its place in RANKS, or after them all."""
+    name = Path(program or sys.argv[0]).stem
+    return RANKS.get(name, len(RANKS))
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def waiting(folder):
+    """Tickets of the waiters whose process still runs, as (rank, arrival, path), first in line first."""
+    tickets = []
+    for path in Path(folder).glob("wait-*"):
+        match = TICKET.fullmatch(path.name)
+        if match is None:
+            raise SimulationError(f"{path}: not a waiter's ticket")
+        rank, arrival, pid = (int(match.group(k)) for k in (1, 2, 3))
+        if not alive(pid):
+            path.unlink(missing_ok=True)
+            continue
+        tickets.append((rank, arrival, path))
+    return sorted(tickets)
+
+
+class Slot:
+    """One of the machine's simulator slots, held for the length of a with block."""
+
+    def __init__(self, rank=None, folder=None, count=None):
+        self.rank = bench_rank() if rank is None else rank
+        self.folder = Path(folder) if folder is not None else slots_folder()
+        self.count = count or slot_count()
+        self.handle = None
+
+    def __enter__(self):
+        ticket = self.folder / f"wait-{self.rank}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+        ticket.touch()
+        try:
+            while self.handle is None:
+                line = waiting(self.folder)
+                if line and line[0][2] == ticket:
+                    self.handle = self.take()
+                if self.handle is None:
+                    time.sleep(POLL_SECONDS)
+        finally:
+            ticket.unlink(missing_ok=True)
+        return self
+
+    def take(self):
+        for index in range(self.count):
+            handle = os.open(self.folder / f"slot-{index}", os.O_CREAT | os.O_RDWR, 0o600)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            return handle
+        return None
+
+    def __exit__(self, *exc):
+        os.close(self.handle)
+        self.handle = None
+        return False
+
+
 def run(deck, folder, timeout=3600, echo=False):
     """Run one deck in batch mode in folder and return its log; raise on any failure.
 
     timeout is in CPU seconds of the ngspice process, not in seconds of the clock on the wall: the analog
     benches run at the lowest priority beside the flow, so a deck's wall time says little of its work.
-    The output is read as it comes, and a transient prints the simulated time each time it passes a
-    whole nanosecond.
+    The run waits for a slot of the machine's pool first. The output is read as it comes, and a
+    transient prints the simulated time each time it passes a whole nanosecond.
     """
     folder = Path(folder)
     if shutil.which("ngspice") is None:
@@ -131,29 +235,26 @@ def run(deck, folder, timeout=3600, echo=False):
     except OSError as error:
         raise SimulationError(f"{deck}: no deck to run ({error})") from error
     limit = max(1, math.ceil(timeout))
-    process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
-
-    # limit the run's CPU time from here, since a function run in the child is unsafe beside the workers' threads
-    # The kernel sends SIGXCPU at the soft limit and SIGKILL at the hard one.
-    try:
-        resource.prlimit(process.pid, resource.RLIMIT_CPU, (limit, limit + 2))
-    except OSError as error:
-        process.kill()
-        process.wait()
-        process.stdout.close()
-        raise SimulationError(f"{deck}: cannot limit the run's CPU time ({error})") from error
-    lines = []
-    try:
-        for line in process.stdout:
-            lines.append(line)
-            progress.read(line)
-        process.wait()
-    finally:
-        if process.poll() is None:
-            process.kill()
+    with Slot():
+        process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace")
+        lines = []
+        try:
+            # limit the run's CPU time from here, since a function run in the child is unsafe beside the workers' threads
+            # The kernel sends SIGXCPU at the soft limit and SIGKILL at the hard one.
+            try:
+                resource.prlimit(process.pid, resource.RLIMIT_CPU, (limit, limit + 2))
+            except OSError as error:
+                raise SimulationError(f"{deck}: cannot limit the run's CPU time ({error})") from error
+            for line in process.stdout:
+                lines.append(line)
+                progress.read(line)
             process.wait()
-        process.stdout.close()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            process.stdout.close()
     text = "".join(lines)
     log.write_text(text)
     if process.returncode == -signal.SIGXCPU:

@@ -1,5 +1,9 @@
 """ngspice log checks and the corner table"""
 
+import subprocess
+import threading
+import time
+
 import pytest
 
 from hacklet import spice
@@ -154,3 +158,95 @@ def test_a_missing_deck_fails(tmp_path):
     print("a deck that is not there fails as a simulation error")
     with pytest.raises(spice.SimulationError, match="no deck"):
         spice.run(tmp_path / "missing.sp", tmp_path)
+
+
+def hold_then_release(folder, order, name, rank):
+    with spice.Slot(rank=rank, folder=folder, count=1):
+        order.append(name)
+        time.sleep(0.05)
+
+
+def test_one_slot_serves_one_run_at_a_time(tmp_path, monkeypatch):
+    print("with one slot a second run waits until the first lets go")
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    order = []
+    first = spice.Slot(rank=3, folder=tmp_path, count=1)
+    with first:
+        worker = threading.Thread(target=hold_then_release, args=(tmp_path, order, "second", 3))
+        worker.start()
+        time.sleep(0.1)
+        assert order == []
+        order.append("first done")
+    worker.join(5)
+    assert order == ["first done", "second"]
+
+
+@pytest.mark.parametrize("ranks", [(5, 0), (0, 5)])
+def test_lower_rank_goes_first_whatever_the_arrival(tmp_path, monkeypatch, ranks):
+    print(f"waiters of ranks {ranks} arriving in that order: the lower rank takes the freed slot first")
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    order = []
+    with spice.Slot(rank=0, folder=tmp_path, count=1):
+        workers = []
+        for rank in ranks:
+            workers.append(threading.Thread(target=hold_then_release, args=(tmp_path, order, rank, rank)))
+            workers[-1].start()
+            time.sleep(0.05)
+    for worker in workers:
+        worker.join(5)
+    assert order == [0, 5]
+
+
+def test_same_rank_in_order_of_arrival(tmp_path, monkeypatch):
+    print("waiters of one rank are served in the order they came")
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    order = []
+    with spice.Slot(rank=0, folder=tmp_path, count=1):
+        workers = []
+        for name in ("early", "late"):
+            workers.append(threading.Thread(target=hold_then_release, args=(tmp_path, order, name, 2)))
+            workers[-1].start()
+            time.sleep(0.05)
+    for worker in workers:
+        worker.join(5)
+    assert order == ["early", "late"]
+
+
+def test_two_slots_run_two_at_once(tmp_path):
+    print("a pool of two gives two slots side by side and no third")
+    with spice.Slot(rank=1, folder=tmp_path, count=2), spice.Slot(rank=1, folder=tmp_path, count=2):
+        assert spice.Slot(rank=1, folder=tmp_path, count=2).take() is None
+
+
+def test_ticket_of_a_finished_process_is_dropped(tmp_path, monkeypatch):
+    print("a ticket left by a process that has ended blocks no one")
+    monkeypatch.setattr(spice, "POLL_SECONDS", 0.01)
+    finished = subprocess.Popen(["true"])
+    finished.wait()
+    stale = tmp_path / f"wait-0-1-{finished.pid}-1"
+    stale.touch()
+    with spice.Slot(rank=4, folder=tmp_path, count=1) as slot:
+        assert slot.handle is not None
+    assert not stale.exists()
+
+
+def test_garbled_ticket_fails(tmp_path):
+    print("a file in the pool that is not a ticket must fail the run, not be read as one")
+    (tmp_path / "wait-lane-now").touch()
+    with pytest.raises(spice.SimulationError):
+        spice.waiting(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["eight", "0", "-2"])
+def test_bad_slot_count_fails(monkeypatch, text):
+    print(f"a slot count of {text!r} must fail")
+    monkeypatch.setenv(spice.SLOTS_COUNT, text)
+    with pytest.raises(spice.SimulationError):
+        spice.slot_count()
+
+
+def test_rank_follows_the_bench():
+    print("the lane ranks first, the driver after the phase bench, and any other program last")
+    assert spice.bench_rank("/x/hacklet/lane.py") == 0
+    assert spice.bench_rank("driver.py") > spice.bench_rank("phase.py") > spice.bench_rank("clock.py")
+    assert spice.bench_rank("pytest") == len(spice.RANKS)
