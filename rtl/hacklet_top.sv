@@ -81,9 +81,8 @@ module hacklet_top (
     assign ser_rst_n  = ser_sync[1];
 
     // decisions from the bench deserialiser
-    always_ff @(posedge clk_word or negedge word_rst_n)
-        if (!word_rst_n) decision_q <= '0;
-        else             decision_q <= decision;
+    always_ff @(posedge clk_word)
+        decision_q <= decision;
 
     // word source: data, a held Gray symbol or PRBS7
     assign held_word = {8{held_symbol[1], held_symbol[1] ^ held_symbol[0]}};
@@ -101,7 +100,6 @@ module hacklet_top (
 
     prbs u_prbs (
         .clk          (clk_word),
-        .rst_n        (word_rst_n),
         .restart      (prbs_restart),
         .latency      (latency),
         .decision     (decision_q),

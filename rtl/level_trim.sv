@@ -177,36 +177,11 @@ module level_trim (
 
     always_ff @(posedge clk or negedge rst_n) begin
         int s, p, k;
+        // The search and its sums are set up when a group starts, so only the state, the held
+        // level, the pass count and the pulses to the sequencer are reset.
         if (!rst_n) begin
             state        <= IDLE;
             level        <= '0;
-            bit_index    <= '0;
-            settle_count <= '0;
-            word_count   <= '0;
-            index        <= '0;
-            kept         <= '0;
-            probe        <= '0;
-            ones         <= '0;
-            last_ones    <= '0;
-            last_above   <= '0;
-            fraction     <= '0;
-            extra        <= 1'b0;
-            divide_index <= '0;
-            divide_step  <= '0;
-            remainder    <= '0;
-            divisor      <= '0;
-            quotient     <= '0;
-            level_sum    <= '0;
-            middle_value <= '0;
-            middle       <= 1'b0;
-            median_add   <= 1'b0;
-            steps        <= '0;
-            target       <= '0;
-            too_high     <= '0;
-            too_low      <= '0;
-            first_pass   <= 1'b0;
-            within_run   <= '0;
-            pin_run      <= '0;
             pass_count   <= '0;
             pass_done    <= 1'b0;
             done         <= 1'b0;

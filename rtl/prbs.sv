@@ -2,7 +2,6 @@
 
 module prbs (
     input  logic                clk,
-    input  logic                rst_n,
     input  logic                restart,
     input  logic [3:0]          latency,
     input  logic [7:0][23:0]    decision,
@@ -66,12 +65,8 @@ module prbs (
     end
 
     // generator and its delayed copy for the checker
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state         <= SEED;
-            history       <= '0;
-            history_valid <= '0;
-        end else if (restart) begin
+    always_ff @(posedge clk) begin
+        if (restart) begin
             state         <= SEED;
             history       <= '0;
             history_valid <= '0;
@@ -115,15 +110,10 @@ module prbs (
 
     // Count wrong symbols of each pair, saturating. The compare is registered first, to keep
     // the path short, so counting trails count_enable by one word.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         int p, i;
         logic [4:0] count;
-        if (!rst_n) begin
-            error_count  <= '0;
-            any_errors   <= 1'b0;
-            wrong_q      <= '0;
-            count_q      <= 1'b0;
-        end else if (clear_counts) begin
+        if (clear_counts) begin
             error_count  <= '0;
             any_errors   <= 1'b0;
             count_q      <= 1'b0;

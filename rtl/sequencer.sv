@@ -112,7 +112,8 @@ module sequencer (
     assign trim_abort   = state == START || (busy && watchdog);
     // Hold PRBS7 at its seed outside the sweep and the check, which also idles the checker.
     assign prbs_restart = source != SOURCE_PRBS || (state == SWEEP_SET && sweep_code == 9'd0 && settle_count == 4'd0);
-    assign prbs_clear   = state == PRBS_SETTLE;
+    // The error counts have no reset of their own and are cleared while the sequencer is idle.
+    assign prbs_clear   = state == IDLE || state == PRBS_SETTLE;
     assign prbs_count   = state == PRBS_RUN;
 
     always_comb begin
@@ -138,22 +139,12 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         int s;
+        // The step's counters and sweep trackers are cleared where their step begins, so only
+        // what steers the bring-up or leaves the block is reset.
         if (!rst_n) begin
             state         <= IDLE;
-            settle_count  <= '0;
-            word_count    <= '0;
-            check_words   <= '0;
             bringup_words <= '0;
-            phase_high    <= 1'b0;
-            saw_one       <= '0;
-            saw_zero      <= '0;
             group         <= '0;
-            sweep_code    <= '0;
-            error_seen    <= '0;
-            in_run        <= '0;
-            run_start     <= '0;
-            best_low      <= '0;
-            best_length   <= '0;
             codes         <= '0;
             flags         <= '0;
             watchdog      <= 1'b0;
@@ -232,6 +223,7 @@ module sequencer (
                             sweep_code   <= '0;
                             settle_count <= '0;
                             in_run       <= '0;
+                            best_low     <= '0;
                             best_length  <= '0;
                             state        <= SWEEP_SET;
                         end else begin

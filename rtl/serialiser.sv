@@ -31,12 +31,13 @@ module serialiser (
     end
 
     // register the word and mark each word clock
+    always_ff @(posedge clk_word)
+        word_q <= word;
+
     always_ff @(posedge clk_word or negedge word_rst_n) begin
         if (!word_rst_n) begin
-            word_q <= '0;
             toggle <= 1'b0;
         end else begin
-            word_q <= word;
             toggle <= ~toggle;
         end
     end
@@ -48,19 +49,27 @@ module serialiser (
             toggle_seen <= 1'b0;
             tx_msb      <= '0;
             tx_lsb      <= '0;
-            late_msb    <= '0;
-            late_lsb    <= '0;
         end else begin
             toggle_seen <= toggle;
             if (toggle != toggle_seen) begin
                 tx_msb   <= first_msb;
                 tx_lsb   <= first_lsb;
-                late_msb <= second_msb;
-                late_lsb <= second_lsb;
             end else begin
                 tx_msb <= late_msb;
                 tx_lsb <= late_lsb;
             end
+        end
+    end
+
+    // Clear the kept half with the synchronised reset, because the first clk_ser edges after
+    // its release send it before any word has arrived.
+    always_ff @(posedge clk_ser) begin
+        if (!ser_rst_n) begin
+            late_msb <= '0;
+            late_lsb <= '0;
+        end else if (toggle != toggle_seen) begin
+            late_msb <= second_msb;
+            late_lsb <= second_lsb;
         end
     end
 
