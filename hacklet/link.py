@@ -3,12 +3,17 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import erf
 
 STEPS = 3
 CODES = 64
 LEVELS = 4
 PHASE_CODES = 128
 PERIOD_PS = 250.0
+UI_PS = PERIOD_PS / 2
+NOMINAL_CURSORS = (-0.04, 0.86, 0.16, 0.02)
+NOMINAL_CLOCK_PS = 80.0
+NOMINAL_EDGE_PS = 15.0
 
 
 def _codes(codes):
@@ -137,9 +142,36 @@ class PairModel:
         return full[post + pre: post + pre + held.size]
 
     @classmethod
-    def nominal(cls, scale=1.0, segment_scale=(1.0, 1.0, 1.0)):
+    def nominal(cls, scale=1.0, segment_scale=(1.0, 1.0, 1.0), clock_late_ps=0.0, edge_ps=NOMINAL_EDGE_PS):
         code = np.arange(CODES)
         gain = (0.84 + 0.005 * code) / 1.0
         steps = np.array([75.0 * scale * factor * gain for factor in segment_scale])
-        cursors = np.array([-0.04, 0.86, 0.16, 0.02])
-        return cls(steps, cursors / cursors.sum(), 1)
+        timing = nominal_timing(clock_late_ps, edge_ps)
+        return cls(steps, timing.cursors_at(0.0), 2, timing)
+
+
+def edge_pulse(time_ps, cursors, main, edge_ps):
+    """Pulse that holds cursor k for the UI about k UI, with Gaussian edges of edge_ps rms."""
+    time_ps = np.asarray(time_ps, dtype=float)
+    pulse = np.zeros_like(time_ps)
+    for index, cursor in enumerate(cursors):
+        centre = (index - main) * UI_PS
+        rise = erf((time_ps - centre + UI_PS / 2) / (np.sqrt(2) * edge_ps))
+        fall = erf((time_ps - centre - UI_PS / 2) / (np.sqrt(2) * edge_ps))
+        pulse += cursor * (rise - fall) / 2
+    return pulse
+
+
+def nominal_timing(clock_late_ps=0.0, edge_ps=NOMINAL_EDGE_PS):
+    """Timing of the nominal pair: its cursors padded by one tap each side, and an ideal phase law."""
+    if not (np.isfinite(edge_ps) and edge_ps > 0):
+        raise ValueError(f"edge_ps must be positive, got {edge_ps!r}")
+    offsets = np.arange(-UI_PS, UI_PS + 0.5, 1.0)
+    taps = np.arange(len(NOMINAL_CURSORS) + 2) - 2
+    table = edge_pulse(offsets[:, None] + taps[None, :] * UI_PS, NOMINAL_CURSORS, 1, edge_ps)
+
+    # Rows must sum to one, or a held level would depend on the phase. The erf tails beyond
+    # the padded taps take up to 0.1 % with the slowest edges used.
+    table /= table.sum(axis=1, keepdims=True)
+    phase = np.arange(PHASE_CODES) * PERIOD_PS / PHASE_CODES
+    return PairTiming(offsets, table, phase, NOMINAL_CLOCK_PS + clock_late_ps)

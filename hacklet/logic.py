@@ -14,10 +14,13 @@ from pathlib import Path
 import numpy as np
 
 from hacklet import training
-from hacklet.link import PairModel
+from hacklet.link import PERIOD_PS, PHASE_CODES, PairModel
 
 FLAG = {name: 1 << bit for bit, name in enumerate(training.FLAG_NAMES)}
-OUTPUT_BITS = 32 + 32 + 144 + 432 + 16 + 1 + 8
+OUTPUT_BITS = 32 + 32 + 144 + 432 + 28 + 16 + 1 + 16
+LATE_PS = 75.0
+LATE_SHIFT_CODES = -LATE_PS / (PERIOD_PS / PHASE_CODES)
+NARROW_EDGE_PS = 35.0
 
 
 @dataclass
@@ -28,9 +31,14 @@ class Case:
     scale: tuple | None = None
     options: dict = field(default_factory=dict)
     words_below: int | None = None
+    late_ps: float = 0.0
+    narrow_pair: int | None = None
+    phase_shift: tuple | None = None
 
     def pairs(self):
-        pairs = [PairModel.nominal() for _ in range(training.PAIRS)]
+        pairs = [PairModel.nominal(clock_late_ps=self.late_ps) for _ in range(training.PAIRS)]
+        if self.narrow_pair is not None:
+            pairs[self.narrow_pair] = PairModel.nominal(clock_late_ps=self.late_ps, edge_ps=NARROW_EDGE_PS)
         if self.scale is not None:
             pair, segment, factor = self.scale
             if segment is None:
@@ -43,6 +51,10 @@ class Case:
 # Segments beyond the trim range sit in group 0, so their flag ends the run early.
 CASES = [
     Case("normal bring-up", ready=True),
+    Case("clock path 0.6 UI late", ready=True, late_ps=LATE_PS, phase_shift=("normal bring-up", LATE_SHIFT_CODES)),
+    Case("eye too narrow for the window limit", ready=False, flag=FLAG["phase"], narrow_pair=3),
+    Case("top phase bit stuck at 0", ready=False, flag=FLAG["phase"], options={"stuck_phase": (2, 6, 0)}),
+    Case("top phase bit stuck at 1", ready=False, flag=FLAG["phase"], options={"stuck_phase": (2, 6, 1)}),
     Case("segment at 0.87 of nominal", ready=True, scale=(5, 1, 0.87)),
     Case("segment at 1.18 of nominal", ready=True, scale=(2, 2, 1.18)),
     Case("segment at 0.86 of nominal", ready=False, flag=FLAG["pinned"], scale=(1, 0, 0.86)),
@@ -70,9 +82,10 @@ module reset_test;
     logic [7:0][3:0]      tx_lsb;
     logic [7:0][2:0][5:0] trim;
     logic [7:0][5:0][8:0] ref_code;
+    logic [3:0][6:0]      phase;
     logic [15:0]          reg_rdata;
     logic                 ready;
-    logic [7:0]           flags;
+    logic [15:0]          flags;
     integer               total = 0;
 
     hacklet_top dut (.*);
@@ -88,7 +101,7 @@ module reset_test;
     task automatic count(input string label);
         logic [OUTPUT_BITS - 1:0] outputs;
         integer unknown;
-        outputs = {tx_msb, tx_lsb, trim, ref_code, reg_rdata, ready, flags};
+        outputs = {tx_msb, tx_lsb, trim, ref_code, phase, reg_rdata, ready, flags};
         unknown = 0;
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
@@ -127,7 +140,21 @@ def trimmed_spread_pct(pairs, trim):
     return 100 * worst
 
 
-def run_case(case, folder, seed):
+def model_windows(pairs, trim, ref_code, seed, offset_mv=3.0):
+    """Each group's longest run of phase codes at which the model, without noise or jitter, makes no error."""
+    receiver = training.Receiver(pairs, seed=seed, noise_mv=0.0, offset_mv=offset_mv, jitter_ps=0.0)
+    return [training.longest_run(codes) for codes in receiver.open_codes(trim, ref_code)]
+
+
+def inside(code, window):
+    """Whether a phase code lies in a (start, length, centre) run, round the wrap."""
+    if window is None:
+        return False
+    start, length, _ = window
+    return (int(code) - start) % PHASE_CODES < length
+
+
+def run_case(case, folder, seed, earlier=None):
     print(f"case '{case.name}': expecting {'ready' if case.ready else 'no ready'}, "
           f"flags {case.flag:#04x}", flush=True)
     try:
@@ -146,6 +173,10 @@ def run_case(case, folder, seed):
         spread = trimmed_spread_pct(case.pairs(), result.trim)
         print(f"  model steps at the final codes: worst {spread:.2f} % from the group's median at code 32",
               flush=True)
+    for index, errors in enumerate(result.phase_errors):
+        runs = [training.longest_run(~group) for group in errors]
+        print(f"  phase sweep {index + 1}, longest error-free runs (start, length, centre): {runs}", flush=True)
+    print(f"  phase codes {result.phase.tolist()}", flush=True)
     if result.trace:
         training.plot_trace(result, folder / "trace.png")
 
@@ -161,11 +192,30 @@ def run_case(case, folder, seed):
         problems.append(f"ready is {int(result.ready)}")
     if result.flags != case.flag:
         problems.append(f"flags are {result.flags:#04x}, not {case.flag:#04x}")
+
+    # the trained phase against the model's own window at the final codes
+    if result.ready:
+        windows = model_windows(case.pairs(), result.trim, result.ref_code, seed,
+                                case.options.get("offset_mv", 3.0))
+        print(f"  model windows (start, length, centre): {windows}", flush=True)
+        for group, (code, window) in enumerate(zip(result.phase, windows)):
+            if not inside(code, window):
+                problems.append(f"group {group}'s phase code {code} lies outside the model's window {window}")
+    if case.phase_shift is not None:
+        name, shift = case.phase_shift
+        reference = (earlier or {}).get(name)
+        if reference is None or not reference.ready:
+            problems.append(f"case '{name}' gave no trained phase to compare with")
+        else:
+            moved = [training.code_distance(before, after) for before, after in zip(reference.phase, result.phase)]
+            print(f"  phase moved by {moved} codes from '{name}', {shift:.1f} expected", flush=True)
+            if any(abs(step - shift) > 1 for step in moved):
+                problems.append(f"the phase moved by {moved} codes, not {shift:.1f} within 1")
     for problem in problems:
         print(f"  FAIL: {problem}", flush=True)
     if not problems:
         print("  pass", flush=True)
-    return not problems
+    return not problems, result
 
 
 def reset_test(folder, sources=None):
@@ -208,9 +258,10 @@ def main(argv=None):
     cases = [case for case in CASES if args.only is None or any(text in case.name for text in args.only)]
     failures = 0
     cases_run = 0
+    results = {}
     try:
         for index, case in enumerate(cases):
-            passed = run_case(case, folder / f"case{index}", args.seed)
+            passed, results[case.name] = run_case(case, folder / f"case{index}", args.seed, results)
             cases_run += 1
             failures += not passed
         unknown = reset_test(folder / "reset")

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet.link import PairModel
+from hacklet import prbs
+from hacklet.link import PHASE_CODES, UI_PS, PairModel, PairTiming
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -19,13 +20,20 @@ SYMBOLS = 8
 GROUPS = 4
 LATENCY_WORDS = 4
 LATENCY_REGISTER = 0x17
+PHASE_WORDS_REGISTER = 0x1A
+PHASE_REGISTER = 0x88
 MAX_WORDS = 600_000
-FLAG_NAMES = ("clock", "slicer", "search", "pinned", "stall", "threshold", "prbs", "watchdog")
+FLAG_NAMES = ("clock", "slicer", "search", "pinned", "stall", "threshold", "prbs", "watchdog", "phase")
+READY_OR_FLAG = (1 << 17) - 1
+DUTY_SETTLE_WORDS = 3
+JITTER_PS = 1.0
+TABLE_STEP_PS = 0.25
 CONFIG_VARIABLE = "HACKLET_TRAINING"
 
 # The bench top makes both clocks in one process so that their edges coincide without a race.
 # It collects the serialiser's two halves into `sent`, which moves only on rising clk_word, and
-# packs the few bits read every word into `status`, because each cocotb read costs time.
+# packs the few bits read every word into `status`, because each cocotb read costs time. The top
+# bits of `status` carry the phase step's result at each code it has counted.
 BENCH = """\
 `timescale 1ps/1ps
 
@@ -41,10 +49,11 @@ module hacklet_bench (
     output logic [127:0] sent,
     output logic [143:0] trim,
     output logic [431:0] ref_code,
+    output logic [27:0]  phase,
     output logic [15:0]  reg_rdata,
     output logic         ready,
-    output logic [7:0]   flags,
-    output logic [10:0]  status
+    output logic [15:0]  flags,
+    output logic [31:0]  status
 );
 
     logic [7:0][3:0] tx_msb;
@@ -54,7 +63,7 @@ module hacklet_bench (
     logic [7:0][3:0] second_msb = '0;
     logic [7:0][3:0] second_lsb = '0;
     logic [127:0]    collected;
-    logic [575:0]    codes_seen = '0;
+    logic [603:0]    codes_seen = '0;
 
     initial begin
         clk_word = 1'b0;
@@ -89,11 +98,13 @@ module hacklet_bench (
 
     always @(posedge clk_word) begin
         sent       <= collected;
-        codes_seen <= {trim, ref_code};
+        codes_seen <= {trim, ref_code, phase};
     end
 
-    // one read a word tells the bench whether the codes moved and whether a trim pass ended
-    assign status = {{trim, ref_code} != codes_seen, dut.u_level_trim.pass_done, ready, flags};
+    // one read a word tells the bench whether the codes moved and whether a trim pass or a phase code ended
+    assign status = {dut.u_phase_train.all_slicers, dut.u_phase_train.error_seen, dut.u_phase_train.code,
+                     dut.u_phase_train.code_done, {trim, ref_code, phase} != codes_seen,
+                     dut.u_level_trim.pass_done, ready, flags};
 
     hacklet_top dut (
         .clk_word  (clk_word),
@@ -104,6 +115,7 @@ module hacklet_bench (
         .tx_lsb    (tx_lsb),
         .trim      (trim),
         .ref_code  (ref_code),
+        .phase     (phase),
         .decision  (decision),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
@@ -129,6 +141,8 @@ class TrainingResult:
     registers_agree: bool = False
     cpu_seconds: float = 0.0
     folder: Path | None = None
+    phase: np.ndarray | None = None
+    phase_errors: np.ndarray | None = None
 
     def flag_names(self):
         return [name for bit, name in enumerate(FLAG_NAMES) if self.flags >> bit & 1]
@@ -168,7 +182,8 @@ def pack_decisions(bits):
 class Receiver:
     """DRAM side of the bench: slicer decisions from each pair's model."""
 
-    def __init__(self, pairs, seed=1, noise_mv=1.0, offset_mv=3.0, frozen=None, late_words=0):
+    def __init__(self, pairs, seed=1, noise_mv=1.0, offset_mv=3.0, frozen=None, late_words=0,
+                 jitter_ps=JITTER_PS, settle_words=DUTY_SETTLE_WORDS):
         if len(pairs) != PAIRS:
             raise ValueError(f"need {PAIRS} pair models, got {len(pairs)}")
         self.pairs = list(pairs)
@@ -202,6 +217,70 @@ class Receiver:
         threshold = np.arange(3)[None, :]
         self.slicer = threshold + 3 * (symbol % 2)
 
+        # sampling instants from the phase codes, when the models carry timing
+        timed = [pair.timing is not None for pair in self.pairs]
+        if any(timed) and not all(timed):
+            raise ValueError("either every pair model carries timing or none does")
+        self.timed = all(timed)
+        self.jitter_ps = float(jitter_ps)
+        self.settle_words = int(settle_words)
+        if self.settle_words < 0:
+            raise ValueError(f"settle_words must be 0 or more, got {settle_words}")
+        self.edge = np.arange(SYMBOLS) % 2
+        self.group = np.arange(PAIRS) // 2
+        self.phase_history = [np.zeros(GROUPS, dtype=np.int64)] * (self.settle_words + 1)
+        self.phase = None
+        self.edge_cursors = None
+        self.edge_slopes = None
+        self.symbol_cursors = None
+        if self.timed:
+            self.grid, self.table = self.timing_table()
+            self.table_reversed = self.table[:, :, ::-1].copy()
+
+    def timing_table(self):
+        """Every pair's cursors against the offset on one grid, aligned as self.cursors."""
+        timings = [pair.timing for pair in self.pairs]
+        grid = timings[0].offsets_ps
+        if not all(np.array_equal(timing.offsets_ps, grid) for timing in timings):
+            grid = np.arange(-UI_PS, UI_PS + TABLE_STEP_PS / 2, TABLE_STEP_PS)
+        table = np.zeros((PAIRS, grid.size, self.cursors.shape[1]))
+        for index, pair in enumerate(self.pairs):
+            start = self.pre - pair.main
+            table[index, :, start:start + pair.cursors.size] = pair.timing.cursors_at(grid)
+        return grid, table
+
+    def set_phase(self, phase):
+        """Take the phase codes now on the port; each acts once the duty loop has settled."""
+        if phase is None:
+            phase = self.phase_history[-1]
+        phase = np.asarray(phase)
+        if phase.shape != (GROUPS,):
+            raise ValueError(f"phase codes must have shape (4,), got {phase.shape}")
+        self.phase_history = self.phase_history[1:] + [phase]
+        acting = self.phase_history[0]
+        if acting is self.phase:
+            return
+        self.phase = acting
+
+        # Jitter moves an edge by about 1 ps, so each symbol takes its cursors on the tangent
+        # at its edge's instant, which saves an interpolation every word.
+        instants = np.array([[pair.timing.instant_ps(int(code), edge) for edge in ("r", "f")]
+                             for pair, code in zip(self.pairs, acting[self.group])])[:, self.edge]
+        step = self.grid[1] - self.grid[0]
+        self.edge_cursors = self.cursors_at(instants)
+        self.edge_slopes = (self.cursors_at(instants + step) - self.cursors_at(instants - step)) / (2 * step)
+
+    def cursors_at(self, offset):
+        """Cursors of each pair at offsets (pairs, ...) in ps, reversed to match self.window."""
+        grid = self.grid
+        step = grid[1] - grid[0]
+        position = (np.clip(offset, grid[0], grid[-1]) - grid[0]) / step
+        below = np.minimum(position.astype(np.int64), grid.size - 2)
+        fraction = (position - below)[..., None]
+        rows = np.arange(PAIRS).reshape((PAIRS,) + (1,) * (np.ndim(offset) - 1))
+        low = self.table_reversed[rows, below]
+        return low + (self.table_reversed[rows, below + 1] - low) * fraction
+
     def sampled(self, trim):
         """Slicer-input levels of the word `lookahead` words back, in mV, with ISI."""
         if trim is not self.codes:
@@ -209,9 +288,11 @@ class Receiver:
             trim = np.asarray(trim, dtype=np.int64)
             self.levels = np.array([pair.levels_mv(trim[index]) for index, pair in enumerate(self.pairs)])
         held = self.levels[self.rows, self.stream]
+        if self.symbol_cursors is not None:
+            return np.einsum("pst,pst->ps", held[:, self.window], self.symbol_cursors)
         return (held[:, self.window] @ self.reversed[:, :, None])[:, :, 0]
 
-    def step(self, symbols, trim, ref_code):
+    def step(self, symbols, trim, ref_code, phase=None):
         """Take one sent word and give the decisions of the word `lookahead` words back.
 
         Codes are cached by identity, so pass a new array when they change."""
@@ -220,13 +301,22 @@ class Receiver:
         self.stream[:, :-SYMBOLS] = self.stream[:, SYMBOLS:]
         self.stream[:, -SYMBOLS:] = symbols
         self.words += 1
+
+        # sample each symbol on its clock edge, with the edge's own jitter shared by the group
+        if self.timed:
+            self.set_phase(phase)
+            draws = self.rng.standard_normal(GROUPS * SYMBOLS + PAIRS * SYMBOLS * 3)
+            jitter = self.jitter_ps * draws[:GROUPS * SYMBOLS].reshape(GROUPS, SYMBOLS)[self.group]
+            self.symbol_cursors = self.edge_cursors + self.edge_slopes * jitter[:, :, None]
+            noise = self.noise_mv * draws[GROUPS * SYMBOLS:].reshape(PAIRS, SYMBOLS, 3)
+        else:
+            noise = self.noise_mv * self.rng.standard_normal((PAIRS, SYMBOLS, 3))
         levels = self.sampled(trim)
 
         # compare with each slicer's threshold, offset and noise
         if ref_code is not self.ref_code:
             self.ref_code = ref_code
             self.threshold = np.asarray(ref_code, dtype=float)[:, self.slicer] + self.offset[:, self.slicer]
-        noise = self.noise_mv * self.rng.standard_normal((PAIRS, SYMBOLS, 3))
         bits = levels[:, :, None] + noise > self.threshold
 
         # a stopped clock leaves every slicer where it was
@@ -236,6 +326,81 @@ class Receiver:
             pair, slicer, value = self.frozen
             bits[pair, slicer // 3::2, slicer % 3] = bool(value)
         return bits
+
+    def open_codes(self, trim, ref_code, slicers=tuple(range(SLICERS))):
+        """Phase codes at which no counted slicer of a group errs on PRBS7, without noise or jitter.
+
+        Every symbol of two PRBS7 periods is sampled, so each is seen on both clock edges.
+        Returns (groups, codes) booleans."""
+        if not self.timed:
+            raise ValueError("the pair models carry no timing")
+        trim = np.asarray(trim, dtype=np.int64)
+        ref_code = np.asarray(ref_code, dtype=float)
+        if trim.shape != (PAIRS, 3) or ref_code.shape != (PAIRS, SLICERS):
+            raise ValueError(f"trim and ref_code must have shapes (8, 3) and (8, 6), got {trim.shape}, {ref_code.shape}")
+        slicers = np.asarray(slicers, dtype=np.int64)
+        if slicers.size == 0 or np.any((slicers < 0) | (slicers >= SLICERS)):
+            raise ValueError(f"slicers must be 0 to 5, got {slicers.tolist()}")
+
+        # held levels of a periodic stream and its shifted copies, one a tap
+        symbols = prbs.pattern(2 * prbs.PERIOD)
+        levels = np.array([pair.levels_mv(trim[index]) for index, pair in enumerate(self.pairs)])
+        held = levels[:, symbols]
+        taps = self.cursors.shape[1]
+        shifted = np.stack([np.roll(held, self.post - tap, axis=1) for tap in range(taps)], axis=-1)
+
+        # cursors at every code's instants, both edges
+        codes = np.arange(PHASE_CODES)
+        instants = np.array([[pair.timing.instant_ps(codes, edge) for edge in ("r", "f")] for pair in self.pairs])
+        edge = np.arange(symbols.size) % 2
+        cursors = self.cursors_at(np.transpose(instants[:, edge, :], (0, 2, 1)))
+        sampled = np.einsum("pcnt,pnt->cpn", cursors, shifted)
+
+        # decisions against the expected thermometer bits
+        slicer = np.arange(3)[None, :] + 3 * edge[:, None]
+        threshold = (ref_code + self.offset)[:, slicer]
+        expected = np.stack(prbs.thermometer(symbols), axis=-1).astype(bool)
+        wrong = (sampled[..., None] > threshold[None]) != expected[None, None]
+        counted = np.isin(slicer, slicers)
+        errors = np.any(wrong & counted[None, None], axis=(2, 3))
+        return ~(errors[:, 0::2] | errors[:, 1::2]).T
+
+
+def runs_round_wrap(open_codes):
+    """Runs of open codes as (start, length), the run through the last code joined to the one at code 0."""
+    open_codes = np.asarray(open_codes)
+    if open_codes.shape != (PHASE_CODES,) or open_codes.dtype != bool:
+        raise ValueError(f"open codes must be {PHASE_CODES} booleans, got {open_codes.dtype} of shape {open_codes.shape}")
+    if open_codes.all():
+        return [(0, PHASE_CODES)]
+    closed = np.flatnonzero(~open_codes)
+
+    # start after a closed code, so that every run ends inside the turn
+    runs = []
+    first = closed[0]
+    length = 0
+    for step in range(1, PHASE_CODES + 1):
+        code = (first + step) % PHASE_CODES
+        if open_codes[code]:
+            length += 1
+        elif length:
+            runs.append((int(code - length) % PHASE_CODES, length))
+            length = 0
+    return sorted(runs)
+
+
+def longest_run(open_codes):
+    """The longest run of open codes round the wrap as (start, length, centre), or None."""
+    runs = runs_round_wrap(open_codes)
+    if not runs:
+        return None
+    start, length = max(runs, key=lambda run: run[1])
+    return int(start), int(length), int(start + (length - 1) // 2) % PHASE_CODES
+
+
+def code_distance(first, second):
+    """Codes from first to second, taken round the wrap into -64 to 63."""
+    return (int(second) - int(first) + PHASE_CODES // 2) % PHASE_CODES - PHASE_CODES // 2
 
 
 def lookahead_words(pairs):
@@ -254,13 +419,25 @@ def write_bench(folder):
 
 
 def train(pairs, folder, seed=1, noise_mv=1.0, offset_mv=3.0, frozen=None, late_words=0,
-          registers=None, max_words=MAX_WORDS):
-    """Run the RTL's bring-up in Icarus around 8 pair models and return what it found."""
+          registers=None, max_words=MAX_WORDS, jitter_ps=JITTER_PS, phase_step=None, stuck_phase=None):
+    """Run the RTL's bring-up in Icarus around 8 pair models and return what it found.
+
+    The phase step runs when the models carry timing, unless phase_step says otherwise.
+    stuck_phase = (group, bit, value) holds one bit of a group's phase code between the port and the receiver."""
     from cocotb_tools.runner import get_runner
 
     if len(pairs) != PAIRS:
         raise ValueError(f"need {PAIRS} pair models, got {len(pairs)}")
     registers = dict(registers or {})
+    timed = all(pair.timing is not None for pair in pairs)
+    if stuck_phase is not None:
+        group, bit, value = stuck_phase
+        if not (0 <= group < GROUPS and 0 <= bit < 7 and value in (0, 1)):
+            raise ValueError(f"stuck_phase must be (group 0 to 3, bit 0 to 6, value 0 or 1), got {stuck_phase!r}")
+
+    # Without timing every code would pass, so the phase step is turned off.
+    if not (timed if phase_step is None else phase_step):
+        registers[PHASE_WORDS_REGISTER] = 0
 
     # Each word of pre-cursors beyond the first delays the decisions by one more word.
     latency = LATENCY_WORDS - 1 + lookahead_words(pairs)
@@ -272,10 +449,16 @@ def train(pairs, folder, seed=1, noise_mv=1.0, offset_mv=3.0, frozen=None, late_
     result_path.unlink(missing_ok=True)
 
     # models and options for the cocotb test
+    timing = {}
+    for index, pair in enumerate(pairs):
+        if pair.timing is not None:
+            timing.update({f"offsets{index}": pair.timing.offsets_ps, f"table{index}": pair.timing.cursors,
+                           f"phase{index}": pair.timing.phase_ps,
+                           f"edges{index}": np.array([pair.timing.clock_ps, pair.timing.falling_ps])})
     np.savez(folder / "pairs.npz",
              steps=np.array([pair.steps_mv for pair in pairs]),
              **{f"cursors{index}": pair.cursors for index, pair in enumerate(pairs)},
-             main=np.array([pair.main for pair in pairs]))
+             main=np.array([pair.main for pair in pairs]), **timing)
     config = {
         "pairs": str(folder / "pairs.npz"),
         "result": str(result_path),
@@ -284,6 +467,8 @@ def train(pairs, folder, seed=1, noise_mv=1.0, offset_mv=3.0, frozen=None, late_
         "offset_mv": float(offset_mv),
         "frozen": list(frozen) if frozen is not None else None,
         "late_words": int(late_words),
+        "jitter_ps": float(jitter_ps),
+        "stuck_phase": list(stuck_phase) if stuck_phase is not None else None,
         "registers": {str(address): int(value) for address, value in registers.items()},
         "max_words": int(max_words),
     }
@@ -319,13 +504,21 @@ def train(pairs, folder, seed=1, noise_mv=1.0, offset_mv=3.0, frozen=None, late_
         registers_agree=bool(data["registers_agree"]),
         cpu_seconds=(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
         folder=folder,
+        phase=np.array(data["phase"], dtype=int),
+        phase_errors=np.array(data["phase_errors"], dtype=bool).reshape(-1, GROUPS, PHASE_CODES),
     )
 
 
 def load_pairs(path):
     data = np.load(path)
-    return [PairModel(data["steps"][index], data[f"cursors{index}"], int(data["main"][index]))
-            for index in range(PAIRS)]
+    pairs = []
+    for index in range(PAIRS):
+        timing = None
+        if f"table{index}" in data:
+            clock, falling = data[f"edges{index}"]
+            timing = PairTiming(data[f"offsets{index}"], data[f"table{index}"], data[f"phase{index}"], clock, falling)
+        pairs.append(PairModel(data["steps"][index], data[f"cursors{index}"], int(data["main"][index]), timing))
+    return pairs
 
 
 def plot_trace(result, path):
@@ -399,7 +592,8 @@ async def bring_up_body(dut, config):
     pairs = load_pairs(config["pairs"])
     frozen = tuple(config["frozen"]) if config["frozen"] is not None else None
     receiver = Receiver(pairs, seed=config["seed"], noise_mv=config["noise_mv"], offset_mv=config["offset_mv"],
-                        frozen=frozen, late_words=config["late_words"])
+                        frozen=frozen, late_words=config["late_words"], jitter_ps=config["jitter_ps"])
+    stuck = config["stuck_phase"]
     trim_unit = dut.dut.u_level_trim
     group_signal = dut.dut.u_sequencer.group
 
@@ -424,32 +618,48 @@ async def bring_up_body(dut, config):
         await write_register(dut, 0x00, 1)
 
     trace = []
+    phase_errors = []
     words = 0
     timed_out = True
     last_sent = last_decision = None
-    trim = ref_code = symbols = None
+    trim = ref_code = phase = symbols = None
     dut._log.info("bring-up started")
     while words < config["max_words"]:
         await FallingEdge(dut.clk_word)
         words += 1
         status = dut.status.value.to_unsigned()
 
-        # read the codes only when they moved
-        if status >> 10 & 1 or trim is None:
+        # read the codes only when they moved, and hold the stuck phase bit on the way to the receiver
+        if status >> 18 & 1 or trim is None:
             trim = unpack_fields(dut.trim.value.to_unsigned(), (PAIRS, 3), 6)
             ref_code = unpack_fields(dut.ref_code.value.to_unsigned(), (PAIRS, SLICERS), 9, signed=True)
+            phase = unpack_fields(dut.phase.value.to_unsigned(), (GROUPS,), 7)
+            if stuck is not None:
+                group, bit, value = stuck
+                phase[group] = phase[group] | 1 << bit if value else phase[group] & ~(1 << bit)
         sent = dut.sent.value.to_unsigned()
         if sent != last_sent:
             last_sent = sent
             symbols = symbols_of(sent)
 
-        decision = pack_decisions(receiver.step(symbols, trim, ref_code))
+        decision = pack_decisions(receiver.step(symbols, trim, ref_code, phase))
         if decision != last_decision:
             dut.decision.value = decision
             last_decision = decision
 
+        # record each phase code's errors, a new sweep at code 0
+        if status >> 19 & 1:
+            code = status >> 20 & 0x7F
+            if code == 0:
+                phase_errors.append(np.zeros((GROUPS, PHASE_CODES), dtype=bool))
+            phase_errors[-1][:, code] = [bool(status >> (27 + group) & 1) for group in range(GROUPS)]
+            if code == PHASE_CODES - 1:
+                runs = [longest_run(~errors) for errors in phase_errors[-1]]
+                dut._log.info(f"phase sweep {len(phase_errors)} on {'all' if status >> 31 else 'the middle'} slicers: "
+                              f"longest runs (start, length, centre) {runs}")
+
         # record each trim pass
-        if status >> 9 & 1:
+        if status >> 17 & 1:
             group = group_signal.value.to_unsigned()
             steps = unpack_fields(trim_unit.step_sum.value.to_unsigned(), (2, 3), 17, signed=True) / 96
             target = unpack_fields(trim_unit.target.value.to_unsigned(), (1,), 18, signed=True)[0] / 192
@@ -464,16 +674,18 @@ async def bring_up_body(dut, config):
             dut._log.info(f"group {group} pass {trace[-1]['pass']}: steps {np.round(steps, 2).tolist()} mV, "
                           f"target {target:.2f} mV, codes {trim[2 * group:2 * group + 2].tolist()}")
 
-        if status & 0x1FF:
+        if status & READY_OR_FLAG:
             timed_out = False
             break
 
     # read back a few registers through the port
     final_trim = unpack_fields(dut.trim.value.to_unsigned(), (PAIRS, 3), 6)
     final_ref = unpack_fields(dut.ref_code.value.to_unsigned(), (PAIRS, SLICERS), 9, signed=True)
+    final_phase = unpack_fields(dut.phase.value.to_unsigned(), (GROUPS,), 7)
     registers_agree = (await read_register(dut, 0x02) == dut.flags.value.to_unsigned()
                        and await read_register(dut, 0x20 + 4 * 5 + 1) == final_trim[5][1]
-                       and await read_register(dut, 0x40 + 8 * 6 + 4) == final_ref[6][4] & 0xFFFF)
+                       and await read_register(dut, 0x40 + 8 * 6 + 4) == final_ref[6][4] & 0xFFFF
+                       and await read_register(dut, PHASE_REGISTER + 2) == final_phase[2])
 
     return {
         "registers_agree": bool(registers_agree),
@@ -481,6 +693,8 @@ async def bring_up_body(dut, config):
         "flags": dut.flags.value.to_unsigned(),
         "trim": unpack_fields(dut.trim.value.to_unsigned(), (PAIRS, 3), 6).tolist(),
         "ref_code": unpack_fields(dut.ref_code.value.to_unsigned(), (PAIRS, SLICERS), 9, signed=True).tolist(),
+        "phase": final_phase.tolist(),
+        "phase_errors": [errors.tolist() for errors in phase_errors],
         "trace": trace,
         "words": words,
         "timed_out": timed_out,

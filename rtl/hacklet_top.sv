@@ -9,13 +9,14 @@ module hacklet_top (
     output logic [7:0][3:0]      tx_lsb,
     output logic [7:0][2:0][5:0] trim,
     output logic [7:0][5:0][8:0] ref_code,
+    output logic [3:0][6:0]      phase,
     input  logic [7:0][23:0]     decision,
     input  logic [7:0]           reg_addr,
     input  logic [15:0]          reg_wdata,
     input  logic                 reg_write,
     output logic [15:0]          reg_rdata,
     output logic                 ready,
-    output logic [7:0]           flags
+    output logic [15:0]          flags
 );
 
     logic [1:0]           word_sync;
@@ -36,8 +37,12 @@ module hacklet_top (
     logic [15:0]          prbs_words;
     logic [3:0]           latency;
     logic [15:0]          bringup_limit;
+    logic [7:0]           phase_settle;
+    logic [7:0]           phase_words;
+    logic [7:0]           window_limit;
     logic                 trim_write;
     logic                 ref_write;
+    logic                 phase_write;
 
     logic                 trim_start;
     logic                 trim_abort;
@@ -54,6 +59,11 @@ module hacklet_top (
     logic [1:0][2:0][16:0] step_sum;
     logic [17:0]          target;
 
+    logic                 phase_start;
+    logic                 phase_all;
+    logic                 phase_done;
+    logic                 phase_flag;
+
     logic                 prbs_restart;
     logic                 prbs_count;
     logic                 prbs_clear;
@@ -66,7 +76,7 @@ module hacklet_top (
     logic [1:0]           source;
     logic [1:0]           held_symbol;
     logic                 busy;
-    logic [3:0]           state_code;
+    logic [4:0]           state_code;
 
     // reset: asserted at once, released on each clock
     always_ff @(posedge clk_word or negedge rst_n)
@@ -143,6 +153,26 @@ module hacklet_top (
         .target        (target)
     );
 
+    phase_train u_phase_train (
+        .clk           (clk_word),
+        .rst_n         (word_rst_n),
+        .start         (phase_start),
+        .abort         (trim_abort),
+        .all_slicers   (phase_all),
+        .settle_words  (phase_settle),
+        .count_words   (phase_words),
+        .window_limit  (window_limit),
+        .prbs_valid    (prbs_valid),
+        .slicer_error  (slicer_error),
+        .manual_write  (phase_write && !busy),
+        .manual_index  (reg_addr[1:0]),
+        .manual_code   (reg_wdata[6:0]),
+        .busy          (),
+        .done          (phase_done),
+        .flag_phase    (phase_flag),
+        .phase         (phase)
+    );
+
     sequencer u_sequencer (
         .clk           (clk_word),
         .rst_n         (word_rst_n),
@@ -163,6 +193,10 @@ module hacklet_top (
         .trim_stall    (trim_stall),
         .trim_symbol   (trim_symbol),
         .trim_code     (trim_code),
+        .phase_start   (phase_start),
+        .phase_all     (phase_all),
+        .phase_done    (phase_done),
+        .phase_flag    (phase_flag),
         .prbs_restart  (prbs_restart),
         .prbs_count    (prbs_count),
         .prbs_clear    (prbs_clear),
@@ -196,6 +230,7 @@ module hacklet_top (
         .pass_count    (pass_count),
         .trim          (trim),
         .ref_code      (ref_code),
+        .phase         (phase),
         .error_count   (error_count),
         .restart       (restart),
         .check_limit   (check_limit),
@@ -207,8 +242,12 @@ module hacklet_top (
         .prbs_words    (prbs_words),
         .latency       (latency),
         .bringup_limit (bringup_limit),
+        .phase_settle  (phase_settle),
+        .phase_words   (phase_words),
+        .window_limit  (window_limit),
         .trim_write    (trim_write),
-        .ref_write     (ref_write)
+        .ref_write     (ref_write),
+        .phase_write   (phase_write)
     );
 
 endmodule

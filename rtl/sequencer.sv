@@ -22,6 +22,11 @@ module sequencer (
     input  logic [1:0]           trim_symbol,
     input  logic [1:0][5:0][8:0] trim_code,
 
+    output logic                 phase_start,
+    output logic                 phase_all,
+    input  logic                 phase_done,
+    input  logic                 phase_flag,
+
     output logic                 prbs_restart,
     output logic                 prbs_count,
     output logic                 prbs_clear,
@@ -38,18 +43,18 @@ module sequencer (
     output logic [1:0]           held_symbol,
     output logic                 busy,
     output logic                 ready,
-    output logic [7:0]           flags,
-    output logic [3:0]           state_code
+    output logic [15:0]          flags,
+    output logic [4:0]           state_code
 );
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         IDLE, START, CHECK_SET, CHECK_OBSERVE, CHECK_EVAL, TRIM_START, TRIM_WAIT,
         SWEEP_SET, SWEEP_OBSERVE, SWEEP_UPDATE, SWEEP_FINISH,
-        PRBS_SETTLE, PRBS_RUN, PRBS_EVAL, READY, FAIL
+        PRBS_SETTLE, PRBS_RUN, PRBS_EVAL, READY, FAIL, PHASE_START, PHASE_WAIT
     } state_t;
 
     localparam int CLOCK = 0, SLICER = 1, SEARCH = 2, PINNED = 3;
-    localparam int STALL = 4, THRESHOLD = 5, PRBS = 6, WATCHDOG = 7;
+    localparam int STALL = 4, THRESHOLD = 5, PRBS = 6, WATCHDOG = 7, PHASE = 8;
 
     localparam logic [1:0] SOURCE_DATA = 2'd0, SOURCE_HELD = 2'd1, SOURCE_PRBS = 2'd2;
 
@@ -76,6 +81,9 @@ module sequencer (
     logic [431:0]      codes;
     logic              watchdog;
     logic [47:0]       manual_select;
+    logic [3:0][8:0]   level_one;
+    logic [3:0][8:0]   level_two;
+    logic [3:0][9:0]   level_sum;
 
     // Slicer arrays are indexed 6 * pair + slicer, as ref_code is laid out.
     assign ref_code  = codes;
@@ -100,6 +108,11 @@ module sequencer (
         end
     end
 
+    // average levels 1 and 2 at each middle slicer
+    for (genvar m = 0; m < 4; m++) begin : middle
+        assign level_sum[m] = {level_one[m][8], level_one[m]} + {level_two[m][8], level_two[m]};
+    end
+
     // one slicer for a register write
     assign manual_select = manual_write && manual_index[2:0] < 3'd6
                            ? 48'd1 << (6*manual_index[5:3] + manual_index[2:0]) : '0;
@@ -108,6 +121,7 @@ module sequencer (
     assign ready        = state == READY;
     assign state_code   = state;
     assign trim_start   = state == TRIM_START;
+    assign phase_start  = state == PHASE_START;
     assign trim_init    = state == START;
     assign trim_abort   = state == START || (busy && watchdog);
     // Hold PRBS7 at its seed outside the sweep and the check, which also idles the checker.
@@ -125,7 +139,8 @@ module sequencer (
                 source      = SOURCE_HELD;
                 held_symbol = trim_symbol;
             end
-            SWEEP_SET, SWEEP_OBSERVE, SWEEP_UPDATE, SWEEP_FINISH, PRBS_SETTLE, PRBS_RUN, PRBS_EVAL: begin
+            SWEEP_SET, SWEEP_OBSERVE, SWEEP_UPDATE, SWEEP_FINISH, PRBS_SETTLE, PRBS_RUN, PRBS_EVAL,
+            PHASE_START, PHASE_WAIT: begin
                 source      = SOURCE_PRBS;
                 held_symbol = 2'd0;
             end
@@ -134,6 +149,14 @@ module sequencer (
                 held_symbol = 2'd0;
             end
         endcase
+    end
+
+    // Keep the middle slicers' last probes of levels 1 and 2. Each lies within a code of its level.
+    always_ff @(posedge clk) begin
+        if (state == TRIM_WAIT && trim_symbol == 2'd1)
+            level_one <= {trim_code[1][4], trim_code[1][1], trim_code[0][4], trim_code[0][1]};
+        if (state == TRIM_WAIT && trim_symbol == 2'd2)
+            level_two <= {trim_code[1][4], trim_code[1][1], trim_code[0][4], trim_code[0][1]};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -157,6 +180,7 @@ module sequencer (
             codes         <= '0;
             flags         <= '0;
             watchdog      <= 1'b0;
+            phase_all     <= 1'b0;
         end else if (restart) begin
             state <= START;
         end else if (busy && watchdog) begin
@@ -228,12 +252,14 @@ module sequencer (
                         flags[STALL]  <= trim_stall;
                         state         <= FAIL;
                     end else if (trim_done) begin
+                        // set the middle slicers between levels 1 and 2 for the first phase sweep
+                        codes[108*group + 9 +: 9]  <= level_sum[0][9:1];
+                        codes[108*group + 36 +: 9] <= level_sum[1][9:1];
+                        codes[108*group + 63 +: 9] <= level_sum[2][9:1];
+                        codes[108*group + 90 +: 9] <= level_sum[3][9:1];
                         if (group == 2'd3) begin
-                            sweep_code   <= '0;
-                            settle_count <= '0;
-                            in_run       <= '0;
-                            best_length  <= '0;
-                            state        <= SWEEP_SET;
+                            phase_all <= 1'b0;
+                            state     <= PHASE_START;
                         end else begin
                             group <= group + 2'd1;
                             state <= TRIM_START;
@@ -289,7 +315,26 @@ module sequencer (
                         flags[THRESHOLD] <= 1'b1;
                         state            <= FAIL;
                     end else begin
+                        phase_all <= 1'b1;
+                        state     <= PHASE_START;
+                    end
+                end
+
+                // sweep the phase of every group, then thresholds or the PRBS check
+                PHASE_START: state <= PHASE_WAIT;
+
+                PHASE_WAIT: begin
+                    settle_count <= '0;
+                    if (phase_flag) begin
+                        flags[PHASE] <= 1'b1;
+                        state        <= FAIL;
+                    end else if (phase_done && phase_all) begin
                         state <= PRBS_SETTLE;
+                    end else if (phase_done) begin
+                        sweep_code  <= '0;
+                        in_run      <= '0;
+                        best_length <= '0;
+                        state       <= SWEEP_SET;
                     end
                 end
 

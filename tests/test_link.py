@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from hacklet import link
 from hacklet.link import PairModel, PairTiming
 
 
@@ -139,3 +140,40 @@ def test_bad_tables_fail():
         good.cursors_at(200.0)
     with pytest.raises(ValueError):
         PairModel(np.zeros((3, 64)), np.array([1.0]), 0, timing=good)
+
+
+def test_edge_pulse_holds_each_cursor_for_a_ui():
+    print("checking a pulse with 1 ps edges at the cursor instants and half-way between them")
+    cursors = (-0.04, 0.86, 0.16, 0.02)
+    times = np.array([-125.0, 0.0, 125.0, 250.0, 62.5, 312.5])
+    pulse = link.edge_pulse(times, cursors, 1, 1.0)
+    print(f"  got {pulse}")
+    assert pulse == pytest.approx([-0.04, 0.86, 0.16, 0.02, 0.51, 0.01], abs=1e-9)
+
+
+def test_nominal_timing():
+    print("checking the nominal pair's cursors at offset 0, its rows and its clock offset")
+    pair = PairModel.nominal()
+    assert pair.main == 2
+    assert pair.cursors == pytest.approx([0.0, -0.04, 0.86, 0.16, 0.02, 0.0], abs=1e-4)
+    assert pair.timing.cursors.sum(axis=1) == pytest.approx(np.ones(251))
+    assert pair.timing.clock_ps == pytest.approx(80.0)
+    assert PairModel.nominal(clock_late_ps=75.0).timing.clock_ps == pytest.approx(155.0)
+
+    # the main cursor falls away from offset 0 on both sides, and a late sample takes the next symbol
+    main = pair.timing.cursors_at(np.array([-60.0, 0.0, 60.0]))[:, 2]
+    assert main[1] > main[0] and main[1] > main[2]
+    assert pair.timing.cursors_at(100.0)[1] > pair.timing.cursors_at(0.0)[1]
+
+
+def test_slower_edges_narrow_the_pulse():
+    wide = PairModel.nominal().timing.cursors_at(50.0)[2]
+    narrow = PairModel.nominal(edge_ps=35.0).timing.cursors_at(50.0)[2]
+    print(f"  main cursor 50 ps late: {wide:.3f} with 15 ps edges, {narrow:.3f} with 35 ps")
+    assert narrow < wide - 0.05
+
+
+@pytest.mark.parametrize("edge", [0.0, -1.0, np.nan])
+def test_bad_edges_fail(edge):
+    with pytest.raises(ValueError):
+        PairModel.nominal(edge_ps=edge)

@@ -7,7 +7,7 @@ import pytest
 from scipy.stats import norm
 
 from hacklet import logic, prbs, training
-from hacklet.link import PairModel
+from hacklet.link import PairModel, PairTiming
 
 
 def flat_pairs(steps=(10.0, 20.0, 40.0), cursors=(1.0,), main=0):
@@ -82,6 +82,7 @@ def test_trim_codes_move_the_levels():
 def test_isi_matches_pair_model():
     print("checking the receiver's ISI against PairModel.sampled_mv")
     pair = PairModel.nominal()
+    pair.timing = None
     pair.cursors = np.array([-0.05, 0.8, 0.2, 0.05])
     pair.main = 1
     receiver = quiet([pair] * 8)
@@ -98,6 +99,7 @@ def test_isi_matches_pair_model():
 def test_long_precursor_tail_waits_more_words():
     print("checking 10 pre-cursors: two words of look-ahead and the same samples")
     pair = PairModel.nominal()
+    pair.timing = None
     pair.cursors = np.array([0.01] * 9 + [0.02, 0.8, 0.1])
     pair.main = 10
     receiver = quiet([pair] * 8)
@@ -157,6 +159,180 @@ def test_frozen_slicer_and_late_clock():
     assert decided.sum() == 4 and decided[4, 1::2, 2].all()
 
 
+# Sampling at the phase code
+
+def ramp_timing(clock_ps=0.0, falling_ps=0.0, step_ps=1.0):
+    """Taps (next, this, previous symbol): an offset of t ps takes |t|/125 of the neighbour on its side."""
+    offsets = np.arange(-125.0, 125.0 + step_ps / 2, step_ps)
+    late = np.clip(offsets / 125.0, 0.0, 1.0)
+    early = np.clip(-offsets / 125.0, 0.0, 1.0)
+    cursors = np.stack([late, 1 - late - early, early], axis=1)
+    return PairTiming(offsets, cursors, np.arange(128) * 250.0 / 128, clock_ps, falling_ps)
+
+
+def box_timing(clock_ps=0.0):
+    """The symbol alone within 30 ps of its instant, and only its neighbour beyond."""
+    offsets = np.arange(-125.0, 126.0, 1.0)
+    cursors = np.zeros((offsets.size, 3))
+    cursors[:, 0] = offsets > 30
+    cursors[:, 1] = np.abs(offsets) <= 30
+    cursors[:, 2] = offsets < -30
+    return PairTiming(offsets, cursors, np.arange(128) * 250.0 / 128, clock_ps)
+
+
+def timed_pairs(timings):
+    table = np.full((3, 64), 20.0)
+    return [PairModel(table.copy(), np.array([0.0, 1.0, 0.0]), 1, timing) for timing in timings]
+
+
+def alternate():
+    return np.tile([3, 0], (8, 4))
+
+
+def test_symbols_sampled_at_their_edges_instant():
+    print("checking code 32 with clock -12.5 ps: ck at +50 ps, ckb 75 ps earlier at -25 ps")
+    receiver = quiet(timed_pairs([ramp_timing(-12.5, -75.0)] * 8), jitter_ps=0.0, settle_words=0)
+    phase = np.full(4, 32)
+    for _ in range(3):
+        receiver.step(alternate(), TRIM, np.zeros((8, 6), dtype=int), phase)
+    sampled = receiver.sampled(TRIM)
+    print(f"  even symbols {sampled[0, 0]:.3f} mV (6 expected), odd {sampled[0, 1]:.3f} mV (-18 expected)")
+    assert sampled[:, 0::2] == pytest.approx(np.full((8, 4), 6.0))
+    assert sampled[:, 1::2] == pytest.approx(np.full((8, 4), -18.0))
+
+
+def test_phase_code_acts_after_the_duty_loop_settles():
+    print("checking that a new code acts three words after it reaches the receiver")
+    receiver = quiet(timed_pairs([ramp_timing(-12.5)] * 8), jitter_ps=0.0)
+    ref = np.zeros((8, 6), dtype=int)
+    for _ in range(3):
+        receiver.step(alternate(), TRIM, ref, np.zeros(4, dtype=int))
+    at_zero = receiver.sampled(TRIM)[0, 0]
+    moved = np.full(4, 32)
+    seen = []
+    for _ in range(4):
+        receiver.step(alternate(), TRIM, ref, moved)
+        seen.append(receiver.sampled(TRIM)[0, 0])
+    print(f"  even symbol at code 0: {at_zero:.2f} mV, then {np.round(seen, 2).tolist()}")
+    assert seen[:3] == pytest.approx([at_zero] * 3)
+    assert seen[3] == pytest.approx(6.0)
+
+
+def test_jitter_is_one_ps_rms_and_shared_by_a_group():
+    print("checking the spread of samples on a 0.48 mV/ps slope")
+    receiver = quiet(timed_pairs([ramp_timing(-12.5)] * 8), jitter_ps=1.0, settle_words=0)
+    samples = []
+    for _ in range(400):
+        receiver.step(alternate(), TRIM, np.zeros((8, 6), dtype=int), np.full(4, 32))
+        samples.append(receiver.sampled(TRIM)[:, 0::2])
+    samples = np.array(samples[2:])
+    spread_ps = np.std(samples[:, 0]) / 0.48
+    print(f"  {spread_ps:.3f} ps rms")
+    assert spread_ps == pytest.approx(1.0, rel=0.06)
+    assert np.array_equal(samples[:, 0], samples[:, 1])
+    assert not np.allclose(samples[:, 0], samples[:, 2])
+    assert not np.allclose(samples[:, 0, 0], samples[:, 0, 1])
+
+
+def test_tables_on_other_grids_are_resampled():
+    print("checking pairs whose tables have 1 ps and 0.5 ps rows")
+    timings = [ramp_timing(step_ps=1.0), ramp_timing(step_ps=0.5)] * 4
+    receiver = quiet(timed_pairs(timings), jitter_ps=0.0)
+    assert receiver.grid[1] - receiver.grid[0] == pytest.approx(0.25)
+    offsets = np.tile([-97.3, -0.1, 0.0, 12.6, 124.9, 125.0], (8, 1))
+    expected = np.array([timing.cursors_at(row) for timing, row in zip(timings, offsets)])
+    assert receiver.cursors_at(offsets)[..., ::-1] == pytest.approx(expected, abs=1e-12)
+
+
+def test_open_codes_of_a_known_window():
+    print("checking a 60 ps box: codes 113 to 15 round the wrap at clock 0 ps, 62 to 92 at 100 ps")
+    timings = [box_timing(0.0)] * 2 + [box_timing(100.0)] * 6
+    receiver = quiet(timed_pairs(timings), jitter_ps=0.0)
+    ref = np.tile([-20, 0, 20, -20, 0, 20], (8, 1))
+    open_codes = receiver.open_codes(TRIM, ref)
+    runs = [training.runs_round_wrap(codes) for codes in open_codes]
+    print(f"  runs {runs}")
+    assert runs[0] == [(113, 31)]
+    assert runs[1] == [(62, 31)]
+    assert training.longest_run(open_codes[0]) == (113, 31, 0)
+
+
+def test_open_codes_count_only_the_slicers_asked():
+    print("checking outer thresholds that err everywhere, with and without the outer slicers")
+    receiver = quiet(timed_pairs([box_timing(100.0)] * 8), jitter_ps=0.0)
+    ref = np.tile([25, 0, 20, -20, 0, 20], (8, 1))
+    assert not receiver.open_codes(TRIM, ref).any()
+    assert training.runs_round_wrap(receiver.open_codes(TRIM, ref, slicers=(1, 4))[0]) == [(62, 31)]
+
+
+def test_nominal_pairs_window():
+    print("checking the nominal pairs' middle-eye window and its move with a 75 ps late clock")
+    ref = np.tile([-64, 0, 64, -64, 0, 64], (8, 1))
+    trim = np.full((8, 3), 32)
+    windows = {}
+    for late in (0.0, 75.0):
+        receiver = quiet([PairModel.nominal(clock_late_ps=late)] * 8, jitter_ps=0.0)
+        windows[late] = training.longest_run(receiver.open_codes(trim, ref, slicers=(1, 4))[0])
+        print(f"  late {late:g} ps: (start, length, centre) {windows[late]}")
+    start, length, centre = windows[0.0]
+    assert 0.6 <= length * 250 / 128 / 125 <= 0.72
+    assert 80 <= centre <= 100 and start > 64
+    assert training.code_distance(centre, windows[75.0][2]) == pytest.approx(-38.4, abs=1)
+
+    narrow = quiet([PairModel.nominal(edge_ps=35.0)] * 8, jitter_ps=0.0)
+    narrow_window = training.longest_run(narrow.open_codes(trim, ref, slicers=(1, 4))[0])
+    print(f"  35 ps edges: {narrow_window}")
+    assert narrow_window[1] < 24
+
+
+# Runs of open codes
+
+def codes_open(*runs):
+    codes = np.zeros(128, dtype=bool)
+    for start, length in runs:
+        codes[(start + np.arange(length)) % 128] = True
+    return codes
+
+
+def test_runs_join_across_the_wrap():
+    print("checking a run from code 120 to code 9 and one inside")
+    codes = codes_open((120, 18), (40, 5))
+    assert training.runs_round_wrap(codes) == [(40, 5), (120, 18)]
+    assert training.longest_run(codes) == (120, 18, 0)
+
+
+def test_longest_run_in_both_orders():
+    print("checking the longest of two runs, first and second")
+    assert training.longest_run(codes_open((10, 30), (60, 20))) == (10, 30, 24)
+    assert training.longest_run(codes_open((10, 20), (60, 30))) == (60, 30, 74)
+
+
+def test_all_or_no_codes_open():
+    assert training.runs_round_wrap(np.ones(128, dtype=bool)) == [(0, 128)]
+    assert training.runs_round_wrap(np.zeros(128, dtype=bool)) == []
+    assert training.longest_run(np.zeros(128, dtype=bool)) is None
+
+
+def test_code_distance_round_the_wrap():
+    assert training.code_distance(89, 51) == -38
+    assert training.code_distance(51, 89) == 38
+    assert training.code_distance(120, 5) == 13
+    assert training.code_distance(5, 120) == -13
+
+
+@pytest.mark.parametrize("codes", [np.ones(127, dtype=bool), np.ones(128, dtype=int), np.ones((2, 128), dtype=bool)])
+def test_garbled_open_codes_fail(codes):
+    with pytest.raises(ValueError):
+        training.runs_round_wrap(codes)
+
+
+def test_inside_a_window_round_the_wrap():
+    window = (120, 16, 127)
+    assert logic.inside(120, window) and logic.inside(3, window)
+    assert not logic.inside(119, window) and not logic.inside(8, window)
+    assert not logic.inside(3, None)
+
+
 # Port packing
 
 def test_pack_decisions_layout():
@@ -200,6 +376,16 @@ def test_bad_inputs_fail():
         quiet(flat_pairs()).step(np.zeros((8, 7), dtype=int), TRIM, np.zeros((8, 6), dtype=int))
     with pytest.raises(ValueError):
         training.train(flat_pairs()[:3], "unused")
+    with pytest.raises(ValueError):
+        training.Receiver(flat_pairs()[:4] + timed_pairs([ramp_timing()] * 4))
+    with pytest.raises(ValueError):
+        quiet(timed_pairs([ramp_timing()] * 8)).step(alternate(), TRIM, np.zeros((8, 6), dtype=int), np.zeros(3, dtype=int))
+    with pytest.raises(ValueError):
+        quiet(flat_pairs()).open_codes(TRIM, np.zeros((8, 6), dtype=int))
+    with pytest.raises(ValueError):
+        quiet(timed_pairs([ramp_timing()] * 8)).open_codes(TRIM, np.zeros((8, 5), dtype=int))
+    with pytest.raises(ValueError):
+        training.train(flat_pairs(), "unused", stuck_phase=(4, 6, 0))
 
 
 def test_plot_trace(tmp_path):
@@ -220,10 +406,10 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_reset_test_counts_unknown_bits(tmp_path):
-    print("checking the reset test on a top whose 8 flag bits are never driven")
+    print("checking the reset test on a top whose 16 flag bits are never driven")
     unknown = logic.reset_test(tmp_path, sources=[CASES / "reset_stub_top.sv"])
-    print(f"  got {unknown}, expected 8 bits at each of 3 checks")
-    assert unknown == 24
+    print(f"  got {unknown}, expected 16 bits at each of 3 checks")
+    assert unknown == 48
 
 
 def test_reset_test_fails_without_a_build(tmp_path):
