@@ -58,6 +58,8 @@ Logic
 
 **Register writes made just after reset were lost.** The reset synchroniser holds the logic for two word clocks after ``rst_n`` rises, so a check limit written at once was ignored. The bench waits three words before it writes, and ``doc/logic.rst`` says when the port accepts writes.
 
+**The first phase step stopped the training bench at its first word.** The register of errors seen at each phase code had no reset, because it is data path, and was first written at code 0 of the first sweep, so its unknown bits reached the bench's status word before the trim had begun. The phase step now clears it on every clock while it is idle, as it does its code and word counters, so it is known from the first clock after reset.
+
 Model
 -----
 

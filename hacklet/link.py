@@ -170,8 +170,8 @@ def nominal_timing(clock_late_ps=0.0, edge_ps=NOMINAL_EDGE_PS):
     taps = np.arange(len(NOMINAL_CURSORS) + 2) - 2
     table = edge_pulse(offsets[:, None] + taps[None, :] * UI_PS, NOMINAL_CURSORS, 1, edge_ps)
 
-    # Rows must sum to one, or a held level would depend on the phase. The erf tails beyond
-    # the padded taps take up to 0.1 % with the slowest edges used.
+    # Scale each row to sum to one, or a held level would depend on the phase. The erf tails
+    # beyond the padded taps hold about 0.1 % with 35 ps edges.
     table /= table.sum(axis=1, keepdims=True)
     phase = np.arange(PHASE_CODES) * PERIOD_PS / PHASE_CODES
     return PairTiming(offsets, table, phase, NOMINAL_CLOCK_PS + clock_late_ps)

@@ -193,7 +193,7 @@ def run_case(case, folder, seed, earlier=None):
     if result.flags != case.flag:
         problems.append(f"flags are {result.flags:#04x}, not {case.flag:#04x}")
 
-    # the trained phase against the model's own window at the final codes
+    # check the trained phase against the model's own window at the final codes
     if result.ready:
         windows = model_windows(case.pairs(), result.trim, result.ref_code, seed,
                                 case.options.get("offset_mv", 3.0))

@@ -217,7 +217,7 @@ class Receiver:
         threshold = np.arange(3)[None, :]
         self.slicer = threshold + 3 * (symbol % 2)
 
-        # sampling instants from the phase codes, when the models carry timing
+        # take sampling instants from the phase codes when the models carry timing
         timed = [pair.timing is not None for pair in self.pairs]
         if any(timed) and not all(timed):
             raise ValueError("either every pair model carries timing or none does")
@@ -342,21 +342,21 @@ class Receiver:
         if slicers.size == 0 or np.any((slicers < 0) | (slicers >= SLICERS)):
             raise ValueError(f"slicers must be 0 to 5, got {slicers.tolist()}")
 
-        # held levels of a periodic stream and its shifted copies, one a tap
+        # shift a periodic stream's held levels once for each tap
         symbols = prbs.pattern(2 * prbs.PERIOD)
         levels = np.array([pair.levels_mv(trim[index]) for index, pair in enumerate(self.pairs)])
         held = levels[:, symbols]
         taps = self.cursors.shape[1]
         shifted = np.stack([np.roll(held, self.post - tap, axis=1) for tap in range(taps)], axis=-1)
 
-        # cursors at every code's instants, both edges
+        # take the cursors at every code's instants on both edges
         codes = np.arange(PHASE_CODES)
         instants = np.array([[pair.timing.instant_ps(codes, edge) for edge in ("r", "f")] for pair in self.pairs])
         edge = np.arange(symbols.size) % 2
         cursors = self.cursors_at(np.transpose(instants[:, edge, :], (0, 2, 1)))
         sampled = np.einsum("pcnt,pnt->cpn", cursors, shifted)
 
-        # decisions against the expected thermometer bits
+        # compare the decisions with the expected thermometer bits
         slicer = np.arange(3)[None, :] + 3 * edge[:, None]
         threshold = (ref_code + self.offset)[:, slicer]
         expected = np.stack(prbs.thermometer(symbols), axis=-1).astype(bool)

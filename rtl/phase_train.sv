@@ -54,12 +54,12 @@ module phase_train (
         logic [6:0] closing_start;
         logic [7:0] closing_length;
 
-        // errors of this word on the counted slicers
+        // collect this word's errors on the counted slicers
         assign error_now[g] = all_slicers ? |{slicer_error[2*g], slicer_error[2*g + 1]}
                                           : |{slicer_error[2*g][1], slicer_error[2*g][4],
                                               slicer_error[2*g + 1][1], slicer_error[2*g + 1][4]};
 
-        // run that ends now: one closed by an error, or at the end the run through the wrap
+        // find the run that ends now, closed by an error or at the end through the wrap
         assign wrap_length    = (in_run ? run_length : 8'd0) + lead_length;
         assign closing        = state == UPDATE ? error_seen[g] && in_run
                               : state == WRAP && any_error && wrap_length != 8'd0;
@@ -109,7 +109,7 @@ module phase_train (
         end
     end
 
-    // sweep counters
+    // step the sweep counters
     always_ff @(posedge clk) begin
         case (state)
             IDLE: begin
@@ -183,7 +183,7 @@ module phase_train (
 
                     WRAP: state <= CENTRE;
 
-                    // one run at least the limit long in every group, or the flag
+                    // accept one run at least the limit long in every group, or flag
                     CENTRE: begin
                         for (g = 0; g < 4; g++)
                             if (found[g])
