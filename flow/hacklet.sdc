@@ -13,7 +13,7 @@ set_load 2 [all_outputs]
 
 # word-clock ports, register port and decisions included
 set word_inputs [get_ports {tx_word* decision* reg_addr* reg_wdata* reg_write rst_n}]
-set word_outputs [get_ports {trim* ref_code* reg_rdata* ready flags*}]
+set word_outputs [get_ports {trim* phase* ref_code* reg_rdata* ready flags*}]
 set_input_delay 200 -clock clk_word $word_inputs
 set_output_delay 200 -clock clk_word $word_outputs
 
