@@ -27,6 +27,10 @@ DATA_LAUNCH = 50e-12
 REFERENCE_CURRENT = 100e-6
 MIDSCALE = 32
 
+# tx_clock_phase: 128 codes through one clock period, and the code of every group deck
+PHASE_CODES = 128
+PHASE_REFERENCE = 0
+
 # PRBS run
 SETTLE = 3e-9
 SECOND_PAIR_OFFSET = 64

@@ -6,13 +6,14 @@ import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.stats import norm
 
-from hacklet import group, measure, plots, prbs, spice, span
+from hacklet import drift, group, measure, plots, prbs, spice, span
 from hacklet import pulses as transistor
-from hacklet.link import PairModel
+from hacklet.link import PairModel, PairTiming
 
 UI = 125e-12
 PERIOD = 2 * UI
@@ -26,6 +27,12 @@ CODE_VOLTS = 1e-3
 SLICERS = 6
 PULSE_COLUMNS = ["time", "segment1", "segment2", "segment3"]
 SECOND_PAIR_OFFSET = group.SECOND_PAIR_OFFSET
+PHASE_CODES = group.PHASE_CODES
+PHASE_REFERENCE = group.PHASE_REFERENCE
+
+# timing tables for training: sampling offsets over one clock period
+TIMING_STEP = 1e-12
+TIMING_OFFSETS = np.arange(-round(UI / TIMING_STEP), round(UI / TIMING_STEP) + 1) * TIMING_STEP
 
 
 @dataclass
@@ -121,6 +128,7 @@ class Analysis:
     heights: np.ndarray
     wire_term: float
     doubled: "Analysis" = None
+    drift: float = 0.0
 
     @property
     def worst(self):
@@ -133,7 +141,7 @@ class Analysis:
 
     @property
     def timing_margin(self):
-        return self.open_margin - self.wire_term
+        return self.open_margin - self.wire_term - self.drift
 
     @property
     def eye_min(self):
@@ -339,6 +347,173 @@ def trained_codes(steps):
     return np.argmin(np.abs(steps - target), axis=2)
 
 
+def wrap(offset):
+    """Offset (s) folded into one clock period, from -PERIOD / 2 up to PERIOD / 2."""
+    return (np.asarray(offset, dtype=float) + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+@dataclass
+class PhaseLaw:
+    """tx_clock_phase's delay (s) at a few codes, and at every code by interpolation as the trim law is.
+
+    The measured delays may come folded into any period, so each step between measured codes is taken
+    as a rise of less than one period. The code wraps from 127 to 0 with the delay one period later,
+    so the steps round the wrap must add up to exactly one period. A law that folds back adds up to two.
+    """
+    codes: np.ndarray
+    delays: np.ndarray
+
+    def __post_init__(self):
+        self.codes = np.asarray(self.codes)
+        self.delays = np.asarray(self.delays, dtype=float)
+        if self.codes.ndim != 1 or self.codes.size < 3 or self.codes.dtype.kind not in "iu":
+            raise measure.MeasurementError(f"the phase law needs at least 3 integer codes, got {self.codes!r}")
+        if self.delays.shape != self.codes.shape or not np.all(np.isfinite(self.delays)):
+            raise measure.MeasurementError(f"the phase law needs one finite delay a code, got {self.delays!r}")
+        if np.any(np.diff(self.codes) <= 0) or self.codes[0] < 0 or self.codes[-1] >= PHASE_CODES:
+            raise measure.MeasurementError(f"phase codes must rise within 0 to {PHASE_CODES - 1}, "
+                                           f"got {self.codes.tolist()}")
+
+        # unwrap the measured delays
+        steps = np.diff(np.append(self.delays, self.delays[0])) % PERIOD
+        turns = steps.sum() / PERIOD
+        if round(turns) != 1:
+            raise measure.MeasurementError(f"the phase law turns {turns:.2f} periods round the codes, not one, "
+                                           "so it does not rise with the code")
+        rising = self.delays[0] + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+
+        # interpolate round the wrap
+        codes = np.concatenate(([self.codes[-1] - PHASE_CODES], self.codes, [self.codes[0] + PHASE_CODES]))
+        delays = np.concatenate(([rising[-1] - PERIOD], rising, [rising[0] + PERIOD]))
+        self.every = np.interp(np.arange(PHASE_CODES), codes, delays)
+
+    @property
+    def steps(self):
+        """Delay step into each code from the one below, code 0's from code 127 round the wrap."""
+        return np.diff(np.concatenate(([self.every[-1] - PERIOD], self.every)))
+
+    @property
+    def span(self):
+        """Delay from code 0 to code 127."""
+        return float(self.every[-1] - self.every[0])
+
+    def shift(self, code, reference=None):
+        """Move of the sampling instants from the reference code to code, folded into one period."""
+        reference = PHASE_REFERENCE if reference is None else reference
+        return float(wrap(self.every[code] - self.every[reference]))
+
+
+def at_phase(sampling, law, code):
+    """Sampling instants at a phase code, each folded into one period about the ck instant at the reference code.
+
+    The ripple gains stay as measured, because the ghost clock that leaks onto the levels moves with the
+    phase just as the slicers' clock does.
+    """
+    shift = law.shift(code)
+    return dataclasses.replace(sampling, rising=sampling.rising + shift,
+                               falling=sampling.rising + float(wrap(sampling.falling - sampling.rising + shift)))
+
+
+@dataclass
+class PhaseWindow:
+    """The longest run of codes at which every counted slicer is open, taken round the wrap."""
+    start: int
+    length: int
+    second: int
+    codes: int = PHASE_CODES
+
+    @property
+    def centre(self):
+        return (self.start + self.length // 2) % self.codes
+
+
+def phase_window(is_open):
+    """Longest run of open codes round the wrap, with the length of the next longest."""
+    is_open = np.asarray(is_open)
+    if is_open.ndim != 1 or is_open.size < 3 or is_open.dtype != bool:
+        raise measure.MeasurementError(f"open codes must be a vector of booleans, got {is_open!r}")
+    if not np.any(is_open):
+        raise measure.MeasurementError("no phase code opens every counted eye")
+    if np.all(is_open):
+        raise measure.MeasurementError("every phase code opens every counted eye, so the window has no edge")
+
+    # start the scan at a closed code, so that no run crosses the scan's end
+    first = int(np.flatnonzero(~is_open)[0])
+    rolled = np.roll(is_open, -first)
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], rolled.astype(int), [0]))))
+    runs = sorted(((int(stop - start), int(start + first) % is_open.size) for start, stop in zip(edges[::2], edges[1::2])),
+                  key=lambda run: (-run[0], run[1]))
+    if len(runs) > 1 and runs[0][0] == runs[1][0]:
+        raise measure.MeasurementError(f"two runs of {runs[0][0]} open codes, from codes {runs[0][1]} and "
+                                       f"{runs[1][1]}, so the window is not one")
+    length, start = runs[0]
+    return PhaseWindow(start, length, runs[1][0] if len(runs) > 1 else 0, is_open.size)
+
+
+def clearances(pulses, symbols, instant, thresholds, eyes):
+    """Each slicer's least distance (V) from its threshold over the stream at one instant, less Q times the noise."""
+    samples = stream_samples(pulses, symbols, instant)
+    found = []
+    for eye in eyes:
+        threshold = thresholds[eye]
+        found.append(min(samples[symbols > eye].min() - threshold, threshold - samples[symbols <= eye].max()))
+    return np.array(found) - Q * SLICER_NOISE
+
+
+def open_codes(pairs, sampling, law, symbols, thresholds, eyes):
+    """Whether every counted slicer of both pairs, on both edges, is open over its stream at each phase code."""
+    found = np.ones(PHASE_CODES, dtype=bool)
+    for code in range(PHASE_CODES):
+        moved = at_phase(sampling, law, code)
+        for pair, pulses in pairs.items():
+            for index, (edge, tau) in enumerate((("r", moved.rising), ("f", moved.falling))):
+                counted = np.asarray(thresholds[pair], dtype=float)[3 * index: 3 * index + 3]
+                clear = clearances(moved.on_edge(pulses, pair, edge), symbols[pair], tau, counted, eyes)
+                found[code] &= bool(np.all(clear >= 0))
+    return found
+
+
+@dataclass
+class TrainedPhase:
+    code: int
+    window: PhaseWindow
+    first: PhaseWindow
+    thresholds: dict
+
+
+def train_phase(pairs, sampling, law, symbols, thresholds=None):
+    """The phase, and the thresholds where none are given, as the training sets them.
+
+    The first sweep counts only the middle slicers, at the middle of the held levels, which the model
+    centres on zero. The thresholds are then set at that phase, and the second sweep counts all twelve.
+    """
+    middle = {pair: np.zeros(SLICERS) for pair in pairs}
+    first = phase_window(open_codes(pairs, sampling, law, symbols, middle, (1,)))
+    if thresholds is None:
+        moved = at_phase(sampling, law, first.centre)
+        thresholds = {p: trained_thresholds(pairs[p], symbols[p], moved, p) for p in pairs}
+    window = phase_window(open_codes(pairs, sampling, law, symbols, thresholds, (0, 1, 2)))
+    return TrainedPhase(window.centre, window, first, thresholds)
+
+
+def fixed_cursors(pulses, taus, main, taps):
+    """h_k(tau + (j - main) UI) for every tau, segment k and tap j, with the taps fixed."""
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    points = taus[:, None] + (np.arange(taps) - main)[None, :] * UI
+    return np.stack([np.interp(points, pulses.time, segment, left=0.0, right=0.0) for segment in pulses.segments],
+                    axis=1)
+
+
+def pair_timing(pulses, sampling, law, main, taps):
+    """A pair's cursors against the offset from the ck instant at the reference code, and each code's offset."""
+    table = fixed_cursors(pulses, sampling.rising + TIMING_OFFSETS, main, taps)
+    average = (table / table.sum(axis=2, keepdims=True)).mean(axis=1)
+    cursors = average / average.sum(axis=1, keepdims=True)
+    return PairTiming(TIMING_OFFSETS * 1e12, cursors, (law.every - law.every[0]) * 1e12,
+                      float(wrap(law.every[0] - law.every[PHASE_REFERENCE])) * 1e12,
+                      (sampling.falling - sampling.rising) * 1e12)
+
+
 def streams():
     return {"a": prbs.pattern(), "b": prbs.pattern(offset=SECOND_PAIR_OFFSET)}
 
@@ -386,19 +561,36 @@ def steps_against_code(runs, pairs):
     return np.array([np.diff(runs.pairs[p].settled)[:, None] * runs.trim_ratio for p in pairs])
 
 
+def phase_law(runs):
+    """tx_clock_phase's law at every code from the runs' few codes."""
+    if runs.phase is None:
+        raise measure.MeasurementError("no phase run, so no phase law")
+    return PhaseLaw(runs.phase.codes, runs.phase.delays)
+
+
+def drift_term(runs):
+    """The largest change of the sampling instant in the symbol over the drift runs."""
+    if runs.drift is None:
+        raise measure.MeasurementError("no drift runs, so no drift term")
+    return drift.worst(runs.drift)
+
+
 def pair_models(runs):
-    """The two PairModels that training runs on."""
+    """The two PairModels that training runs on, each with its timing table."""
     pairs, sampling = measured(runs)
     steps = steps_against_code(runs, pairs)
+    law = phase_law(runs)
     models = {}
     for index, (pair, pulses) in enumerate(pairs.items()):
         table, main = cursor_table(pulses, [sampling.rising, sampling.falling])
         average = (table / table.sum(axis=2, keepdims=True)).mean(axis=(0, 1))
-        models[pair] = PairModel(steps[index] * 1e3, average / average.sum(), main)
+        timing = pair_timing(pulses, sampling, law, main, average.size)
+        models[pair] = PairModel(steps[index] * 1e3, average / average.sum(), main, timing)
     return models
 
 
-def report(analysis, sampling, runs, pairs, codes, stream_min):
+def report(found, runs):
+    analysis, sampling, pairs, codes, stream_min = found[:5]
     clock = runs.clock
     worst = analysis.worst
     print(f"worst slicer: pair {worst.pair}, slicer {worst.index}, threshold {worst.threshold * 1e3:.0f} mV, "
@@ -416,6 +608,12 @@ def report(analysis, sampling, runs, pairs, codes, stream_min):
         "duty_shift_sign": analysis.worse_sign,
         "duty_error_ps": sampling.duty_error * 1e12,
         "centring_error_ps": analysis.centring_error * 1e12,
+        "eye_centre_ps": found.eye_centre * 1e12,
+        "phase_code": found.phase,
+        "phase_shift_ps": found.law.shift(found.phase) * 1e12,
+        "phase_law_span_ps": found.law.span * 1e12,
+        "phase_law_step_ps": float(found.law.steps.max()) * 1e12,
+        "drift_ps": analysis.drift * 1e12,
         "clock_spread_ps": analysis.spread * 1e12,
         "wire_term_ps": analysis.wire_term * 1e12,
         "wire_clock_shift_ps": runs.wire.clock * 1e12,
@@ -432,6 +630,8 @@ def report(analysis, sampling, runs, pairs, codes, stream_min):
         widths = [s.width for s in analysis.slicers if s.eye == eye]
         figures[f"eye_width_{eye + 1}_ps"] = min(widths) * 1e12
     figures["eye_min_mv"] = analysis.eye_min * 1e3
+    if found.trained is not None:
+        figures["phase_window_codes"] = found.trained.window.length
     figures["stream_eye_min_mv"] = stream_min * 1e3
     for pair in pairs:
         for edge in "rf":
@@ -468,13 +668,15 @@ def transistor_runs(setup, corner, folder):
     return transistor.run_with(setup, corner, folder)
 
 
-def lane_samplers(runs, models, codes, expected, clocks):
+def lane_samplers(runs, models, codes, expected, clocks, phase=None):
     """For each pair, its symbols and a function that gives every symbol's sample at a common offset of the instants.
 
     The lane's compared symbols are each sampled on the edge that the lane used, with the pulses scaled to
-    the codes by the steps of the PairModels that training ran on.
+    the codes by the steps of the PairModels that training ran on, at the lane's phase code if one is given.
     """
     pairs, sampling = measured(runs)
+    if phase is not None:
+        sampling = at_phase(sampling, phase_law(runs), phase)
     samplers = {}
     for pair, pulses in pairs.items():
         steps = models[pair].steps_mv
@@ -495,18 +697,18 @@ def lane_samplers(runs, models, codes, expected, clocks):
     return samplers
 
 
-def lane_eye_mv(runs, models, codes, expected, clocks):
+def lane_eye_mv(runs, models, codes, expected, clocks, phase=None):
     """Predicted worst eye (mV) over the lane's compared symbols, each sampled on the edge that the lane used."""
-    samplers = lane_samplers(runs, models, codes, expected, clocks)
+    samplers = lane_samplers(runs, models, codes, expected, clocks, phase)
     worst = min(float(np.min(measure.eye_heights(samples_at(0.0), symbols)))
                 for symbols, samples_at in samplers.values())
     return worst * 1e3
 
 
-def lane_spans(runs, models, codes, expected, clocks):
+def lane_spans(runs, models, codes, expected, clocks, phase=None):
     """Each pair's span of common offsets of the sampling instants with all six eyes open, no noise or jitter."""
     spans = {}
-    for pair, (symbols, samples_at) in lane_samplers(runs, models, codes, expected, clocks).items():
+    for pair, (symbols, samples_at) in lane_samplers(runs, models, codes, expected, clocks, phase).items():
         try:
             spans[pair] = span.scan(samples_at, symbols, clocks[pair])
         except measure.MeasurementError as error:
@@ -514,27 +716,59 @@ def lane_spans(runs, models, codes, expected, clocks):
     return spans
 
 
-def run_model(runs, folder, codes=None, thresholds=None):
-    """The model at the given codes and thresholds (V), or where training would set them."""
+class ModelRun(NamedTuple):
+    analysis: Analysis
+    sampling: Sampling
+    pairs: dict
+    codes: dict
+    stream_min: float
+    phase: int
+    law: PhaseLaw
+    trained: TrainedPhase = None
+    eye_centre: float = 0.0
+
+
+def run_model(runs, folder, codes=None, thresholds=None, phase=None):
+    """The model at the given codes, thresholds (V) and phase code, or where training would set them."""
+    law = phase_law(runs)
+    print(f"phase law: {law.span * 1e12:.1f} ps from code 0 to 127, largest step {law.steps.max() * 1e12:.2f} ps "
+          f"(into code {int(np.argmax(law.steps))})", flush=True)
     if codes is None:
         measured_pairs, _ = measured(runs)
         codes = dict(zip(measured_pairs, trained_codes(steps_against_code(runs, measured_pairs))))
-    pairs, sampling = at_codes(runs, codes)
+    pairs, reference = at_codes(runs, codes)
     for pair in pairs:
         write_pulses(Path(folder) / f"pulses_{pair}.txt", pairs[pair])
     symbols = streams()
+    if runs.wire is None:
+        raise measure.MeasurementError("no wire runs, so no wire term")
+    drifted = drift_term(runs)
+
+    # find the eye centre at the reference code, where the transistor runs sampled
+    at_reference = thresholds or {p: trained_thresholds(pairs[p], symbols[p], reference, p) for p in pairs}
+    eye_centre = analyse(pairs, reference, at_reference, 0.0).centring_error
+
+    # set the phase as training would, or take the one given
+    trained = None
+    if phase is None:
+        trained = train_phase(pairs, reference, law, symbols, thresholds)
+        phase, thresholds = trained.code, trained.thresholds
+        print(f"phase: middle slicers open over {trained.first.length} codes from code {trained.first.start}, "
+              f"all twelve over {trained.window.length} codes from code {trained.window.start} "
+              f"(next longest run {trained.window.second}), code {phase}", flush=True)
+    elif not (isinstance(phase, (int, np.integer)) and 0 <= phase < PHASE_CODES):
+        raise measure.MeasurementError(f"phase code {phase!r} is not an integer from 0 to {PHASE_CODES - 1}")
+    sampling = at_phase(reference, law, int(phase))
     if thresholds is None:
         thresholds = {p: trained_thresholds(pairs[p], symbols[p], sampling, p) for p in pairs}
     for pair in pairs:
         print(f"pair {pair}: codes {np.asarray(codes[pair]).tolist()}, "
-              f"thresholds {np.round(np.asarray(thresholds[pair]) * 1e3).tolist()} mV", flush=True)
-    if runs.wire is None:
-        raise measure.MeasurementError("no wire runs, so no wire term")
+              f"thresholds {(np.round(np.asarray(thresholds[pair]) * 1e3) + 0.0).tolist()} mV", flush=True)
 
     # analyse at both loads; no term comes off wire 2, whose pulses and instants carry the shift themselves
     doubled = analyse(*at_wire2(pairs, sampling, runs.wire), thresholds, 0.0)
     analysis = analyse(pairs, sampling, thresholds, 0.0)
-    analysis = dataclasses.replace(analysis, wire_term=wire_term(analysis, doubled), doubled=doubled)
+    analysis = dataclasses.replace(analysis, wire_term=wire_term(analysis, doubled), doubled=doubled, drift=drifted)
     stream_min = predicted_worst_eye(pairs, symbols, sampling)
 
     # keep the bathtub for the plot
@@ -542,7 +776,7 @@ def run_model(runs, folder, codes=None, thresholds=None):
     rates = bathtub(analysis, offsets)
     np.savetxt(Path(folder) / "bathtub.txt", np.column_stack([offsets, rates]), header="offset error_rate",
                comments="", fmt="%.6e")
-    return analysis, sampling, pairs, codes, stream_min
+    return ModelRun(analysis, sampling, pairs, codes, stream_min, int(phase), law, trained, eye_centre)
 
 
 def main(argv=None):
@@ -569,11 +803,11 @@ def main(argv=None):
     try:
         print(f"model at {args.corner} in {folder}", flush=True)
         runs = transistor.run_all(args.corner, folder, args.channel)
-        analysis, sampling, pairs, codes, stream_min = run_model(runs, folder)
+        found = run_model(runs, folder)
     except (spice.SimulationError, ValueError) as error:
         print(f"model FAILED: {error}", file=sys.stderr)
         return 1
-    report(analysis, sampling, runs, pairs, codes, stream_min)
+    report(found, runs)
     group.print_fallbacks()
     print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hacklet import group, measure, spice
+from hacklet import drift, group, measure, spice
 from hacklet import wire as wire_runs
 
 UI = group.UI
@@ -50,6 +50,9 @@ PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
 SETTLED_TIMEOUT = 1200  # CPU seconds of the run
 FRESH_START = "Starting dynamic gmin stepping"
 
+# phase law: tx_clock_phase's delay at both ends and the middle of each quadrant, interpolated between them
+PHASE_SAMPLES = (0, 16, 31, 32, 48, 63, 64, 80, 95, 96, 112, 127)
+
 
 @dataclass
 class PairRuns:
@@ -82,6 +85,13 @@ class ClockRuns:
 
 
 @dataclass
+class PhaseRuns:
+    """tx_clock_phase's delay (s) at a few codes."""
+    codes: np.ndarray
+    delays: np.ndarray
+
+
+@dataclass
 class TransistorRuns:
     corner: str
     pairs: dict
@@ -89,6 +99,8 @@ class TransistorRuns:
     trim_ratio: np.ndarray
     cpu_seconds: float = 0.0
     wire: wire_runs.WireShift = None
+    phase: PhaseRuns = None
+    drift: dict = None
 
     @property
     def slicer_common_mode(self):
@@ -121,10 +133,15 @@ def reference_sources(vdd):
     return text
 
 
-def run_staircase(setup, vdd, folder):
-    symbols, stop = staircase()
+def staircase_stimulus(vdd):
+    symbols, _ = staircase()
     stimulus = group.clock_sources() + group.data_sources({p: symbols for p in PAIRS}, vdd)
-    stimulus += group.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+    return stimulus + group.trim_lines({p: [MIDSCALE] * 3 for p in PAIRS}) + reference_sources(vdd)
+
+
+def run_staircase(setup, vdd, folder):
+    _, stop = staircase()
+    stimulus = staircase_stimulus(vdd)
     probes = SLICE_PROBES + CLOCK_PROBES
     path = Path(folder) / "staircase.sp"
     path.write_text(group.deck("staircase run", setup, stimulus, stop, probes))
@@ -155,7 +172,7 @@ def read_staircase(folder, vdd):
     clock = clock_timing(columns, vdd)
     print(f"clock: ck at {np.mean(clock.rising) * 1e12:.1f} ps, ckb at {np.mean(clock.falling) * 1e12:.1f} ps "
           f"in the UI, duty {np.min(clock.duty_pct):.2f} to {np.max(clock.duty_pct):.2f} %", flush=True)
-    return pairs, clock
+    return pairs, clock, drift.path_timing(columns, vdd, step_time(0))
 
 
 def fold(time, values, end):
@@ -457,16 +474,60 @@ def run_all(corner, folder, channel=None):
     return run_with(group.setup_for(corner, folder, [], 1.0, None, channel), corner, folder)
 
 
-def run_with(setup, corner, folder):
-    """The model's transistor runs on a lane setup, side by side, each in a run folder of its own under folder."""
+def run_drift(setup, name, temperature, supply, folder):
+    """The staircase's first part at another temperature and supply, the corner's process and passives kept."""
+    folder = Path(folder)
+    header = folder / "header.spice"
+    header.write_text(drift.header_at(Path(setup["header"]).read_text(), temperature, supply))
+    moved = {**setup, "header": header}
+    moved["nodesets"] = "".join(f"{line}\n" for line in group.bias_nodesets(moved, folder))
+    path = folder / "drift.sp"
+    path.write_text(group.deck("drift run", moved, staircase_stimulus(supply), drift.STOP, SLICE_PROBES + CLOCK_PROBES))
+    print(f"drift run ({name}): {drift.STOP * 1e9:.2f} ns at {temperature:g} C and {supply:g} V", flush=True)
+    group.run_deck(path, folder, timeout=drift.DRIFT_TIMEOUT)
+    probes = SLICE_PROBES + CLOCK_PROBES
+    columns = dict(zip(["time"] + probes, measure.load_columns(folder / "drift.txt", probes)))
+    return drift.path_timing(columns, supply, step_time(0))
+
+
+def phase_bench_delays(setup, folder, codes):
+    """tx_clock_phase's delay (ps) at the codes, from the phase bench's own deck."""
+    try:
+        from hacklet import phase
+    except ImportError as error:
+        raise spice.SimulationError(f"no phase bench, so no phase law ({error})") from error
+    return phase.delays(setup, folder, codes)
+
+
+def run_phase_law(setup, folder, delays):
+    """tx_clock_phase's delay at PHASE_SAMPLES, in seconds."""
+    print(f"phase law: tx_clock_phase at codes {', '.join(map(str, PHASE_SAMPLES))}", flush=True)
+    found = np.asarray(delays(setup, folder, list(PHASE_SAMPLES)), dtype=float)
+    if found.shape != (len(PHASE_SAMPLES),) or not np.all(np.isfinite(found)):
+        raise measure.MeasurementError(f"the phase run gave {found!r}, not one finite delay a code")
+    print(f"phase law: delays {np.round(found, 2).tolist()} ps", flush=True)
+    return PhaseRuns(np.array(PHASE_SAMPLES), found * 1e-12)
+
+
+def run_with(setup, corner, folder, phase_delays=None):
+    """The model's transistor runs on a lane setup, side by side, each in a run folder of its own under folder.
+
+    phase_delays(setup, folder, codes) gives tx_clock_phase's delay (ps) at the codes, by default from the
+    phase bench's deck.
+    """
     start = group.cpu_children()
     folder = spice.prepare(Path(folder).resolve())
     vdd = float(spice.corner(corner)["vdd"])
+    others = drift.conditions(Path(setup["header"]).read_text())
     with group.pool() as workers:
         staircase = workers.submit(run_staircase, setup, vdd, group.run_folder(folder, "staircase"))
+        drifts = {name: workers.submit(run_drift, setup, name, *condition, group.run_folder(folder, f"drift_{name}"))
+                  for name, condition in others.items()}
         operating_point = workers.submit(wire_runs.operating_point, setup, vdd, group.run_folder(folder, "wireop"))
         trim = workers.submit(run_trim, setup, vdd, group.run_folder(folder, "trim"))
         settled = workers.submit(run_settled, setup, vdd, group.run_folder(folder, "settled"))
+        phase = workers.submit(run_phase_law, setup, group.run_folder(folder, "phase"),
+                               phase_delays or phase_bench_delays)
 
         # start both wire runs once their operating point is known
         nodesets = operating_point.result()
@@ -474,10 +535,16 @@ def run_with(setup, corner, folder):
                  for load in wire_runs.LOADS]
         trim_ratio = trim.result()
         settled = settled.result()
-        pairs, clock = staircase.result()
+        pairs, clock, at_corner = staircase.result()
         for pair, found in pairs.items():
             found.settled = settled[pair]["slicer"]
             found.settled_pad = settled[pair]["pad"]
         compare_levels(pairs)
+        changes = drift.changes(at_corner, {name: run.result() for name, run in drifts.items()})
+        for name, change in changes.items():
+            temperature, supply = others[name]
+            print(f"drift ({name}, {temperature:g} C and {supply:g} V): the sampling instant moves "
+                  f"{change * 1e12:+.2f} ps in the symbol", flush=True)
+        law = phase.result()
         shift = wire_runs.read_runs(*[load.result() for load in loads])
-    return TransistorRuns(corner, pairs, clock, trim_ratio, group.cpu_children() - start, shift)
+    return TransistorRuns(corner, pairs, clock, trim_ratio, group.cpu_children() - start, shift, law, changes)

@@ -164,8 +164,8 @@ def test_lane_bias_node_sets_need_the_receiver(monkeypatch, tmp_path):
 
 
 def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
-    print("staircase, trim, settled and the wire operating point start at once, the wire runs after the operating point")
-    from hacklet import pulses, wire
+    print("every model run starts in a folder of its own, the wire runs after their operating point")
+    from hacklet import drift, pulses, wire
 
     started, lock = [], threading.Lock()
 
@@ -178,9 +178,16 @@ def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
             return result
         return run
 
+    # the corner's instant sits 20 ps into the symbol, and each drift run moves pair b's by its own amount
+    timing = lambda b: drift.PathTiming({"a": 20e-12, "b": 20e-12 + b}, {}, 0.0)
+    moves = {"temperature": 2e-12, "supply": -1e-12, "both": 0.5e-12}
     pair = pulses.PairRuns(time=None, pulses=None, levels=None, latency=0.0, tail=None)
     settled = {p: {"slicer": [0.0, 1.0], "pad": [0.0, 2.0]} for p in group.PAIRS}
-    monkeypatch.setattr(pulses, "run_staircase", stand_in("staircase", ({p: pair for p in group.PAIRS}, "clock")))
+    monkeypatch.setattr(pulses, "run_staircase", stand_in("staircase", ({p: pair for p in group.PAIRS}, "clock",
+                                                                        timing(0.0))))
+    monkeypatch.setattr(pulses, "run_drift", lambda setup, name, temperature, supply, folder: (
+        stand_in(f"drift_{name}", timing(moves[name]))(folder)))
+    monkeypatch.setattr(pulses, "run_phase_law", lambda setup, folder, delays: stand_in("phase", "law")(folder))
     monkeypatch.setattr(pulses, "run_trim", stand_in("trim", "ratio"))
     monkeypatch.setattr(pulses, "run_settled", stand_in("settled", settled))
     monkeypatch.setattr(pulses, "compare_levels", lambda pairs: None)
@@ -189,14 +196,18 @@ def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
         stand_in(f"wire{load}", (load, nodesets))(setup, vdd, load, nodesets, folder)))
     monkeypatch.setattr(wire, "read_runs", lambda before, after: (before, after))
 
-    runs = pulses.run_with({}, "tt", tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "header_ss_hot.spice").read_text())
+    runs = pulses.run_with({"header": header}, "tt", tmp_path / "runs")
     names = [name for name, _, _ in started]
     print(names)
-    assert sorted(names) == ["settled", "staircase", "trim", "wire1", "wire2", "wireop"]
+    assert sorted(names) == ["drift_both", "drift_supply", "drift_temperature", "phase", "settled", "staircase",
+                             "trim", "wire1", "wire2", "wireop"]
     assert all(name == folder and ".spiceinit" in files for name, folder, files in started)
     assert names.index("wireop") < names.index("wire1") and names.index("wireop") < names.index("wire2")
     assert runs.wire == ((1, "nodesets"), (2, "nodesets")) and runs.trim_ratio == "ratio"
-    assert runs.pairs["a"].settled == [0.0, 1.0] and runs.clock == "clock"
+    assert runs.pairs["a"].settled == [0.0, 1.0] and runs.clock == "clock" and runs.phase == "law"
+    assert runs.drift == pytest.approx(moves)
 
 
 # sense sources for the energy by block

@@ -196,15 +196,25 @@ def test_runs_without_settled_levels_fail():
         model.pair_models(runs)
 
 
-def fake_runs(pulses, shift=None):
+def even_law(offset=0.0):
+    """Phase runs at four codes of a law whose every step is 250 ps / 128, with code 0 at offset (s)."""
+    from hacklet import pulses as transistor
+    codes = np.array([0, 40, 64, 127])
+    return transistor.PhaseRuns(codes, offset + codes * model.PERIOD / 128)
+
+
+def fake_runs(pulses, shift=None, late=0.0, drift=0.0):
     from hacklet import pulses as transistor
     # The staircase reads its top step 30 % short, as a receiver that has not settled would.
     pair = transistor.PairRuns(pulses.time, pulses.segments, np.array([-0.15, -0.05, 0.05, 0.12]), 0.5e-9,
                                np.zeros(3), settled=np.array([-0.15, -0.05, 0.05, 0.15]))
     ratio = np.tile((0.84 + 0.005 * np.arange(64)) / 1.0, (3, 1))
-    clock = transistor.ClockRuns(np.full(4, PEAK % model.UI), np.full(4, PEAK % model.UI), np.full(4, 50.0), 0.0)
+    instant = (PEAK + late) % model.UI
+    clock = transistor.ClockRuns(np.full(4, instant), np.full(4, instant), np.full(4, 50.0), 0.0)
     shift = shift or wire.WireShift({p: np.zeros(3) for p in "ab"}, {p: np.ones(3) for p in "ab"}, 0.0, 0.0)
-    return transistor.TransistorRuns("tt", {"a": pair, "b": pair}, clock, ratio, wire=shift)
+    drifts = {"temperature": drift, "supply": -drift / 2, "both": drift / 2}
+    return transistor.TransistorRuns("tt", {"a": pair, "b": pair}, clock, ratio, wire=shift, phase=even_law(),
+                                     drift=drifts)
 
 
 def test_sampling_reduced_to_the_peak():
@@ -243,10 +253,10 @@ def test_run_model_writes_its_files(tmp_path):
     # Equal steps need no trim, so every code stays at 32 and the thresholds at -100, 0, 100 mV.
     print("the model on the triangle runs writes its pulses and bathtub, and the bathtub plots")
     from hacklet import plots
-    analysis, sampling, pairs, codes, stream_min = model.run_model(fake_runs(triangle()), tmp_path)
-    assert [list(codes[p]) for p in "ab"] == [[32, 32, 32]] * 2
-    assert stream_min == pytest.approx(0.1, abs=1e-9)
-    assert analysis.worst.threshold in (pytest.approx(-0.1), pytest.approx(0.1))
+    found = model.run_model(fake_runs(triangle()), tmp_path)
+    assert [list(found.codes[p]) for p in "ab"] == [[32, 32, 32]] * 2
+    assert found.stream_min == pytest.approx(0.1, abs=1e-9)
+    assert found.analysis.worst.threshold in (pytest.approx(-0.1), pytest.approx(0.1))
     assert model.load_pulses(tmp_path / "pulses_a.txt").peak() == pytest.approx(PEAK)
     plots.bathtub(tmp_path, tmp_path / "bathtub.png", "tt")
     assert (tmp_path / "bathtub.png").stat().st_size > 1000
@@ -596,11 +606,12 @@ def test_wire_gain_scales_the_eye(tmp_path):
     assert int(np.argmin(analysis.doubled.heights)) == 1
 
 
-def test_run_model_without_wire_runs_fails(tmp_path):
-    print("runs without the wire runs give no wire term and fail")
+@pytest.mark.parametrize("part", ["wire", "drift", "phase"])
+def test_run_model_without_a_part_of_the_runs_fails(tmp_path, part):
+    print(f"runs without their {part} runs give no {part} term and fail")
     runs = fake_runs(triangle())
-    runs.wire = None
-    with pytest.raises(measure.MeasurementError, match="wire"):
+    setattr(runs, part, None)
+    with pytest.raises(measure.MeasurementError, match=part):
         model.run_model(runs, tmp_path)
 
 
@@ -609,3 +620,219 @@ def test_wire_shift_for_a_missing_pair_fails():
     shift = wire.WireShift({"a": np.zeros(3)}, {"a": np.ones(3)}, 0.0, 0.0)
     with pytest.raises(measure.MeasurementError, match="pair b"):
         model.at_wire2({"a": triangle(), "b": triangle()}, model.Sampling(PEAK, PEAK), shift)
+
+
+# Phase law. An even law steps 250 ps / 128 = 1.953 ps a code.
+STEP = model.PERIOD / 128
+
+
+def test_even_law_from_four_codes():
+    print("an even law measured at four codes: every step 1.953 ps, 248.0 ps from code 0 to 127")
+    law = model.PhaseLaw(np.array([0, 40, 64, 127]), np.array([0, 40, 64, 127]) * STEP + 100 * PS)
+    assert law.steps == pytest.approx(np.full(128, STEP))
+    assert law.span == pytest.approx(127 * STEP)
+    assert law.shift(10) == pytest.approx(10 * STEP)
+    assert law.shift(100) == pytest.approx(100 * STEP - model.PERIOD)
+
+
+def test_law_unwraps_folded_delays():
+    # The phase bench may give each delay within one period; the law must read them as rising.
+    print("delays given modulo 250 ps read as the same rising law")
+    codes = np.array([0, 32, 64, 96, 127])
+    delays = (200 * PS + codes * STEP) % model.PERIOD
+    law = model.PhaseLaw(codes, delays)
+    assert law.every == pytest.approx(200 * PS + np.arange(128) * STEP)
+
+
+def test_law_interpolates_between_codes_and_round_the_wrap():
+    # Codes 0 to 16 rise 24 ps (1.5 ps a code), 16 to 32 rise 38.5 ps (2.406 ps a code), the rest evenly.
+    # Measured at 16, 32 and 96 only, the wrap from 96 to 144 (code 16 again) spans the rest: 187.5 ps in 48 codes.
+    print("the largest interpolated step is 2.406 ps, between codes 16 and 32")
+    law = model.PhaseLaw(np.array([0, 16, 32, 96, 127]), np.array([0, 24, 62.5, 187.5, 248.046875]) * PS)
+    assert law.steps.max() == pytest.approx(38.5 / 16 * PS)
+    assert int(np.argmax(law.steps)) in range(17, 33)
+    assert law.every[8] == pytest.approx(12 * PS)
+    sparse = model.PhaseLaw(np.array([16, 32, 96]), np.array([24, 62.5, 187.5]) * PS)
+    assert sparse.steps[-1] == pytest.approx((24 + 250 - 187.5) / 48 * PS)
+    assert sparse.every[0] == pytest.approx(sparse.every[127] + sparse.steps[0] - model.PERIOD)
+
+
+def test_law_that_folds_back_fails():
+    print("a law that falls by 20 ps between two measured codes turns two periods and fails")
+    codes = np.array([0, 32, 64, 96, 127])
+    delays = codes * STEP
+    delays[2] = delays[1] - 20 * PS
+    with pytest.raises(measure.MeasurementError, match="turns"):
+        model.PhaseLaw(codes, delays)
+
+
+@pytest.mark.parametrize("codes, delays", [
+    ([0, 64], [0.0, 125e-12]),
+    ([0, 64, 64], [0.0, 1e-12, 2e-12]),
+    ([0, 64, 128], [0.0, 125e-12, 250e-12]),
+    ([0.0, 64.0, 127.0], [0.0, 125e-12, 248e-12]),
+    ([0, 64, 127], [0.0, np.nan, 248e-12]),
+    ([0, 64, 127], [0.0, 125e-12]),
+])
+def test_garbled_law_fails(codes, delays):
+    print(f"codes {codes} with delays {delays} must fail")
+    with pytest.raises(measure.MeasurementError):
+        model.PhaseLaw(np.array(codes), np.array(delays))
+
+
+def test_pair_models_without_a_phase_law_fail():
+    print("runs without the phase run give the pair models no timing and fail")
+    runs = fake_runs(triangle())
+    runs.phase = None
+    with pytest.raises(measure.MeasurementError, match="phase"):
+        model.pair_models(runs)
+
+
+# Phase window round the wrap
+
+def open_runs(*runs):
+    found = np.zeros(128, dtype=bool)
+    for start, length in runs:
+        found[(start + np.arange(length)) % 128] = True
+    return found
+
+
+def test_window_of_one_run():
+    print("codes 40 to 69 open: a window of 30 codes centred on code 55")
+    window = model.phase_window(open_runs((40, 30)))
+    assert (window.start, window.length, window.second, window.centre) == (40, 30, 0, 55)
+
+
+@pytest.mark.parametrize("runs", [((10, 20), (60, 35)), ((60, 35), (10, 20))])
+def test_window_takes_the_longer_of_two_runs(runs):
+    print("runs of 20 and 35 codes: the 35 from code 60 is the window in either order")
+    window = model.phase_window(open_runs(*runs))
+    assert (window.start, window.length, window.second, window.centre) == (60, 35, 20, 77)
+
+
+def test_window_across_the_wrap():
+    print("codes 110 to 127 and 0 to 11 open: one run of 30 codes from code 110, centred on code 125")
+    window = model.phase_window(open_runs((110, 30)))
+    assert (window.start, window.length, window.centre) == (110, 30, 125)
+    across = model.phase_window(open_runs((120, 20)))
+    assert (across.start, across.length, across.centre) == (120, 20, 2)
+
+
+def test_window_without_a_run_fails():
+    print("no open code, every code open, or two runs as long fail")
+    with pytest.raises(measure.MeasurementError, match="no phase code"):
+        model.phase_window(np.zeros(128, dtype=bool))
+    with pytest.raises(measure.MeasurementError, match="no edge"):
+        model.phase_window(np.ones(128, dtype=bool))
+    with pytest.raises(measure.MeasurementError, match="two runs"):
+        model.phase_window(open_runs((10, 20), (60, 20)))
+    with pytest.raises(measure.MeasurementError, match="booleans"):
+        model.phase_window(open_runs((10, 20)).astype(int))
+
+
+# Trained phase. The triangle's middle eye is open 26.85 ps either side of its peak at 1e-12 and the
+# outer eyes 17.90 ps (see the windows test), so 27 or 28 codes for the middle slicers alone and 18 or 19
+# for all twelve. The trained instant must land within a step of the peak.
+
+@pytest.mark.parametrize("late", [20 * PS, -30 * PS])
+def test_trained_phase_moves_the_instant_to_the_peak(tmp_path, late):
+    print(f"a clock {late / PS:+.0f} ps off the peak trains to a code that moves it back within a step")
+    found = model.run_model(fake_runs(triangle(), late=late), tmp_path)
+    assert found.trained.first.length in (27, 28)
+    assert found.trained.window.length in (18, 19)
+    assert found.law.shift(found.phase) == pytest.approx(-late, abs=STEP)
+    assert abs(found.analysis.centring_error) <= STEP / 2 + 0.05 * PS
+    assert found.eye_centre == pytest.approx(-late, abs=0.05 * PS)
+    assert found.analysis.worst.instant == pytest.approx(PEAK, abs=STEP + model.DUTY_LIMIT)
+
+
+def test_given_phase_is_kept(tmp_path):
+    # Code 5 moves the instants 9.77 ps late, so the eye centre sits 9.77 ps before them.
+    print("a given phase code 5 is analysed as given, 9.77 ps late")
+    found = model.run_model(fake_runs(triangle()), tmp_path, phase=5)
+    assert found.phase == 5 and found.trained is None
+    assert found.analysis.centring_error == pytest.approx(-5 * STEP, abs=0.05 * PS)
+    with pytest.raises(measure.MeasurementError, match="phase code"):
+        model.run_model(fake_runs(triangle()), tmp_path, phase=128)
+
+
+@pytest.mark.parametrize("drift", [3 * PS, -3 * PS])
+def test_drift_comes_off_the_margin(tmp_path, drift):
+    # The runs' changes are the drift, -drift / 2 and drift / 2, so the term is 3 ps whatever the sign.
+    print(f"drift runs of {drift / PS:+.0f}, {-drift / 2 / PS:+.1f} and {drift / 2 / PS:+.1f} ps take 3 ps off")
+    found = model.run_model(fake_runs(triangle(), drift=drift), tmp_path)
+    analysis = found.analysis
+    assert analysis.drift == pytest.approx(3 * PS)
+    assert analysis.timing_margin == pytest.approx(analysis.open_margin - analysis.wire_term - 3 * PS)
+
+
+# Timing tables. At an offset x from the triangle's peak, u = |x| / 125 ps: the main tap holds 1 - u of
+# the step, and the tap of the symbol after (index main - 1) holds u when late, the one before when early.
+
+def test_timing_table_of_the_triangle():
+    print("50 ps late the main tap is 0.6 and the next symbol's 0.4; 50 ps early the last symbol's is 0.4")
+    models = model.pair_models(fake_runs(triangle()))
+    timing, main = models["a"].timing, models["a"].main
+    assert timing.offsets_ps[0] <= -125 and timing.offsets_ps[-1] >= 125
+    late, early = timing.cursors_at(50.0), timing.cursors_at(-50.0)
+    assert late[main] == pytest.approx(0.6, abs=1e-6) and late[main - 1] == pytest.approx(0.4, abs=1e-6)
+    assert early[main] == pytest.approx(0.6, abs=1e-6) and early[main + 1] == pytest.approx(0.4, abs=1e-6)
+    assert timing.cursors_at(0.0) == pytest.approx(models["a"].cursors, abs=1e-9)
+
+
+def test_timing_table_follows_the_law_and_the_ckb_skew(monkeypatch):
+    # An even law with the reference at code 32 puts code 0 62.5 ps early; ckb rises 4 ps after ck.
+    print("reference code 32: code 0 sits 62.5 ps early and code 96 at +125 ps, ckb 4 ps after ck")
+    monkeypatch.setattr(model, "PHASE_REFERENCE", 32)
+    runs = fake_runs(triangle())
+    runs.clock.falling = runs.clock.falling + 4 * PS
+    timing = model.pair_models(runs)["b"].timing
+    assert timing.clock_ps == pytest.approx(-62.5)
+    assert timing.falling_ps == pytest.approx(4.0)
+    assert timing.instant_ps(32) == pytest.approx(0.0)
+    assert timing.instant_ps(48, "f") == pytest.approx(16 * STEP / PS + 4.0)
+    assert timing.phase_ps == pytest.approx(np.arange(128) * STEP / PS)
+
+
+def test_lane_span_moves_with_the_phase():
+    # A phase 10 codes late moves the sampling instants 19.53 ps later, so the span of offsets moves 19.53 ps earlier.
+    print("the lane's model span at phase code 10 sits 19.53 ps earlier than at the reference code")
+    runs = fake_runs(triangle())
+    models = model.pair_models(runs)
+    codes = {p: [32, 32, 32] for p in "ab"}
+    symbols, clocks = model.streams(), {p: "rf" * 63 + "r" for p in "ab"}
+    at_reference = model.lane_spans(runs, models, codes, symbols, clocks)
+    moved = model.lane_spans(runs, models, codes, symbols, clocks, phase=10)
+    assert moved["a"].centre - at_reference["a"].centre == pytest.approx(-10 * STEP, abs=0.1 * PS)
+
+
+def test_phase_run_takes_its_delays_in_ps(tmp_path):
+    print("the phase run's delays in ps become a law in seconds at the sampled codes")
+    from hacklet import pulses as transistor
+    asked = []
+
+    def delays(setup, folder, codes):
+        asked.append(list(codes))
+        return 100.0 + np.asarray(codes) * 250.0 / 128
+
+    found = transistor.run_phase_law({}, tmp_path, delays)
+    assert asked == [list(transistor.PHASE_SAMPLES)]
+    assert found.delays == pytest.approx((100.0 + found.codes * 250.0 / 128) * PS)
+    assert model.PhaseLaw(found.codes, found.delays).steps == pytest.approx(np.full(128, STEP))
+
+
+@pytest.mark.parametrize("result", [[1.0, 2.0], [np.nan] * 12, "garbled"])
+def test_phase_run_with_a_bad_answer_fails(tmp_path, result):
+    print(f"a phase run that answers {result!r} fails")
+    from hacklet import pulses as transistor
+    with pytest.raises((measure.MeasurementError, ValueError)):
+        transistor.run_phase_law({}, tmp_path, lambda setup, folder, codes: result)
+
+
+def test_phase_run_without_the_phase_bench_fails(monkeypatch, tmp_path):
+    print("without the phase bench there is no phase law, and the run fails")
+    import sys
+    from hacklet import pulses as transistor, spice
+    monkeypatch.setitem(sys.modules, "hacklet.phase", None)
+    with pytest.raises(spice.SimulationError, match="no phase bench"):
+        transistor.phase_bench_delays({}, tmp_path, [0, 64])
