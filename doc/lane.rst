@@ -8,7 +8,7 @@ How it runs
 
 The bench runs four stages at its corner and prints each as it starts.
 
-1. The model's transistor runs (``hacklet/pulses.py``). A DC sweep of the driver's trim codes gives the trim law. A DC sweep of the whole group through levels 0 to 3, the settled run, gives the steps that training trims. A 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. Two wire runs give the shift with doubled wire loads (see Doubled wire loads).
+1. The model's transistor runs (``hacklet/pulses.py``). A DC sweep of the driver's trim codes gives the trim law. A DC sweep of the whole group through levels 0 to 3, the settled run, gives the steps that training trims. A 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. Two wire runs give the shift with doubled wire loads (see Doubled wire loads). A run of ``tx_clock_phase`` at twelve codes gives the phase law, and three drift runs give the drift between trainings (see Write timing).
 2. Training. The RTL in ``rtl/`` runs at full width in Icarus under cocotb around the two pairs' models (``hacklet/training.py``). The bench prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, at the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, and then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors. The model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge that the lane used, are compared with the lane's.
@@ -72,8 +72,9 @@ Figure                                                Unit    Meaning
 ``span_centre_error_ps``, ``span_width_error_pct``    ps, %   The larger over the two pairs of the distance between the lane's and the
                                                               model's span centres, and of their width difference in % of the lane's width.
 ``model_timing_margin_ui``                            UI      The model's timing margin at an estimated 1e-12 at the trained codes and
-                                                              thresholds, with 1 ps rms jitter and 1 mV rms noise. It is printed only, and
-                                                              the ``timing_margin`` row is the model bench's.
+                                                              thresholds and at the phase that the model sets, with 1 ps rms jitter and
+                                                              1 mV rms noise. It is printed only, and the ``timing_margin`` row is the
+                                                              model bench's.
 ``model_wire_term_ps``                                ps      The wire term that the model takes off that margin.
 ``deck_fallbacks``                                            Decks of the run (the staircase, the wire runs and the PRBS run) that needed a
                                                               later operating-point way or the 2 ps step, each named in a ``fell back:``
@@ -123,3 +124,61 @@ Figure                                                               Unit  Meani
 ===================================================================  ====  ==========================================================================
 
 The driver bench runs its nominal sweep and its sweep at the trained codes again with ``wire = 2`` on the driver and prints ``level_ratio_wire2``, ``wire_level_ratio_shift`` and ``wire_nominal_step_shift_mv``. Both are DC sweeps, so these figures show only that nothing else in the deck moved. The datasheet, section Doubled wire loads, gives every shift at every corner from CI. The fit resolves the shift, not the simulator's step noise. A run at ``wire_tx = 5`` (four times the added load) at tt, with each level held three symbols, moved the pulses 0.149 to 0.157 ps and the clock 0.045 ps, four times the 0.038 and 0.0116 ps that the model bench gave at wire 2 on commit 665a10c (schematic, outside CI).
+
+Write timing
+------------
+
+``tx_clock_phase`` moves the group's forwarded clock, and with it both sampling edges at the slicers, through one clock period (250 ps) in 128 codes, and the code wraps from 127 to 0. Every group deck holds the code at ``PHASE_REFERENCE`` (code 0, set in ``hacklet/group.py``), so the staircase measures the sampling instants at that code. At code c the model moves both instants by law(c) less law(0), folded into one period about the ``ck`` instant at the reference code.
+
+The phase law
+~~~~~~~~~~~~~
+
+The model's runs take the interpolator's delay at twelve codes, both ends and the middle of each quadrant (0, 16, 31, 32, 48, 63, 64, 80, 95, 96, 112 and 127), from the phase bench's deck (``hacklet/phase.py``), and interpolate linearly between them, as the trim law is taken at five codes. Each step between measured codes is read as a rise of less than one period. The steps round the wrap must then add up to exactly one period, and a law that folds back adds up to two and fails the run. The model checks the law against nothing else, because the phase bench sweeps all 128 codes and holds the steps and reversals to its own rows.
+
+Drift between trainings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Training removes any fixed difference between the clock and data paths, but not a change after it. Three drift runs repeat the first 3.5 ns of the staircase at the corner's process and passives, one at the other end of the temperature range, one at the other end of the supply range, and one at both. The ranges are the ends of the locked corners, -40 to 105 °C and 0.665 to 0.735 V. tt lies inside both, so its runs take the farther end, 105 °C, and the low supply, because 0.665 and 0.735 V are equally far from 0.70 V.
+
+Each run's header is the corner's with its ``.temp`` line and its ``.param vdd`` line replaced, and each of those lines must appear exactly once. The same code therefore serves the tree's headers and signoff's ``$SIGNOFF_HEADER``. The bias loops' node sets are solved again at the run's own temperature and supply.
+
+The sampling instant in the symbol is read from each run, and from the corner's own staircase over the same window. It is the mean phase of the rising edges of ``ck`` and ``ckb`` from 3 to 3.5 ns, after the duty loop has settled, less the data latency. The latency is taken from the first step (level 3 to 2), where the slicer input falls through two thirds of level 3. Because both clocks' edges are averaged, a change of duty drops out, and the duty term carries it. The drift term is the largest change of that instant over the three runs and both pairs, and it comes off the timing margin in place of the budget's 4 ps allowance.
+
+How the model sets the phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs no logic, so it sets each group's phase as the training does:
+
+1. It sweeps all 128 codes with only the two middle slicers of each pair counted, at a threshold of zero, the middle of the held levels.
+2. It sets every slicer's threshold at the middle of its error-free span at the centre code of that sweep.
+3. It sweeps all 128 codes again with all twelve slicers counted at those thresholds.
+
+A code is open when every counted slicer, on its own clock edge, clears its threshold over the 127 PRBS symbols of each pair, with every cursor's ISI, by Q times the 1 mV rms slicer noise (7.0 mV at 1e-12). The longest run of open codes is taken round the wrap, and the phase is the code half the run's length (rounded down) after its first code. A sweep in which every code is open or none is, or in which two runs are longest, fails the bench. The eyes, the bathtub and the timing margin are then analysed at that phase and at those thresholds. The ripple gains stay as measured at the reference code, because the ghost clock that leaks onto the levels moves with the phase as the slicers' clock does.
+
+The timing margin is the worst slicer's distance from the nearer edge of its window at 1e-12, less the random jitter (7.0 ps), with the falling-edge instants moved by the duty shift, and less the clock spread, the wire term and the drift term. The lane bench gives the model the logic's codes and thresholds and lets the model set the phase, so ``model_timing_margin_ui`` is not yet at the logic's own phase. ``model.run_model`` takes a phase code (``phase=``) for that, and ``model.lane_spans`` and ``model.lane_eye_mv`` take it too.
+
+Timing tables for training
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model.pair_models`` gives each pair model a ``PairTiming``, from which the cocotb receiver samples at each phase code. It holds:
+
+- the cursors at every offset from -125 to +125 ps in 1 ps steps from the ``ck`` instant at the reference code, taken from the staircase pulses at that offset and normalised as the pair model's own cursors are,
+- the offset of the ``ck`` instant at code 0 (``clock_ps``) and the extra offset of the ``ckb`` instant (``falling_ps``),
+- the law at all 128 codes from code 0 (``phase_ps``).
+
+The model bench prints:
+
+==========================  ====  =====================================================================================
+Figure                      Unit  Meaning
+==========================  ====  =====================================================================================
+``phase_law_span_ps``       ps    The law's delay from code 0 to code 127.
+``phase_law_step_ps``       ps    The largest step of the interpolated law, the wrap from 127 to 0 included.
+``phase_code``                    The phase that the model sets.
+``phase_window_codes``            Length of the longest run of open codes in the second sweep.
+``phase_shift_ps``          ps    Move of the sampling instants from the reference code to ``phase_code``.
+``eye_centre_ps``           ps    Centre of the worst ``ck`` slicer's window against its instant at the reference code,
+                                  positive when the eye is late, as the model found it before the phase was trained.
+``centring_error_ps``       ps    The same at ``phase_code``, at most about half a step when the phase is centred.
+``drift_ps``                ps    The drift term.
+``timing_margin_ui``        UI    The timing margin at ``phase_code``, which the ``timing_margin`` row holds at 0.1 UI.
+==========================  ====  =====================================================================================

@@ -57,7 +57,7 @@ def ranges():
 
 
 def conditions(text):
-    """The temperature and supply of each drift run: the other end of the temperature range, of the supply's, and of both."""
+    """Temperature and supply of each drift run: the other end of the temperature range, of the supply's, and both."""
     temperature, supply = conditions_of(text)
     temperatures, supplies = ranges()
     other_temperature, other_supply = other_end(temperature, temperatures), other_end(supply, supplies)

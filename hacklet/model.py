@@ -441,8 +441,8 @@ def phase_window(is_open):
     first = int(np.flatnonzero(~is_open)[0])
     rolled = np.roll(is_open, -first)
     edges = np.flatnonzero(np.diff(np.concatenate(([0], rolled.astype(int), [0]))))
-    runs = sorted(((int(stop - start), int(start + first) % is_open.size) for start, stop in zip(edges[::2], edges[1::2])),
-                  key=lambda run: (-run[0], run[1]))
+    runs = [(int(stop - start), int(start + first) % is_open.size) for start, stop in zip(edges[::2], edges[1::2])]
+    runs.sort(key=lambda run: (-run[0], run[1]))
     if len(runs) > 1 and runs[0][0] == runs[1][0]:
         raise measure.MeasurementError(f"two runs of {runs[0][0]} open codes, from codes {runs[0][1]} and "
                                        f"{runs[1][1]}, so the window is not one")

@@ -481,11 +481,11 @@ def run_drift(setup, name, temperature, supply, folder):
     header.write_text(drift.header_at(Path(setup["header"]).read_text(), temperature, supply))
     moved = {**setup, "header": header}
     moved["nodesets"] = "".join(f"{line}\n" for line in group.bias_nodesets(moved, folder))
+    probes = SLICE_PROBES + CLOCK_PROBES
     path = folder / "drift.sp"
-    path.write_text(group.deck("drift run", moved, staircase_stimulus(supply), drift.STOP, SLICE_PROBES + CLOCK_PROBES))
+    path.write_text(group.deck("drift run", moved, staircase_stimulus(supply), drift.STOP, probes))
     print(f"drift run ({name}): {drift.STOP * 1e9:.2f} ns at {temperature:g} C and {supply:g} V", flush=True)
     group.run_deck(path, folder, timeout=drift.DRIFT_TIMEOUT)
-    probes = SLICE_PROBES + CLOCK_PROBES
     columns = dict(zip(["time"] + probes, measure.load_columns(folder / "drift.txt", probes)))
     return drift.path_timing(columns, supply, step_time(0))
 

@@ -730,6 +730,16 @@ def test_window_without_a_run_fails():
         model.phase_window(open_runs((10, 20)).astype(int))
 
 
+def test_clearances_of_the_triangle_at_its_peak():
+    # At the peak the samples are the held levels -150, -50, 50 and 150 mV. A threshold of 130 mV clears
+    # level 3 by 20 mV, less 7.03 mV of noise at 1e-12, and 100 mV clears levels 2 and 3 by 50 mV.
+    print("thresholds -100, 0 and 130 mV at the peak clear by 42.97, 42.97 and 12.97 mV")
+    symbols = model.streams()["a"]
+    found = model.clearances(triangle(), symbols, PEAK, np.array([-0.1, 0.0, 0.13]), (0, 1, 2))
+    assert found / MV == pytest.approx([42.97, 42.97, 12.97], abs=0.01)
+    assert model.clearances(triangle(), symbols, PEAK, np.array([-0.1, 0.0, 0.16]), (2,))[0] < 0
+
+
 # Trained phase. The triangle's middle eye is open 26.85 ps either side of its peak at 1e-12 and the
 # outer eyes 17.90 ps (see the windows test), so 27 or 28 codes for the middle slicers alone and 18 or 19
 # for all twelve. The trained instant must land within a step of the peak.
