@@ -71,7 +71,7 @@ Model
 
 **The trim sweep hung for more than 6 minutes at ff_cold.** The inner nodes of a trim stack whose enable is off are floating, which made the DC sweep singular. The sweep now takes five codes (0, 16, 32, 48 and 63) with ``.option rshunt=1e12`` and a time-out, and interpolates between them. It takes 20 s.
 
-**The drift between trainings is up to 14.8 ps, against the 4 ps that the timing budget allows.** With the phase held, the drift runs move the sampling instant in the symbol by +4.82 ps at tt (0.665 V), +6.14 ps at ff_cold (0.665 V) and -14.81 ps at ss_cold (105 °C and 0.735 V). The receiver's clock path to ``ck`` changes more with the supply than the data path does. At ss_cold the clock comes 17.6 ps earlier at 0.735 V and the data only 4.9 ps earlier, and at ff_cold the clock comes 9.2 ps later at 0.665 V and the data 3.1 ps later. Heating moves the data 10 to 13 ps later and the clock only 7 to 10 ps. At ss_cold both runs' changes therefore move the instant earlier, and in the run at both ends they add. The model takes the measured drift off the timing margin in place of the allowance, and the margin at ss_cold falls to 0.088 UI against the 0.1 UI of ``timing_margin``, while tt and ff_cold keep 0.177 and 0.174 UI (model bench on the schematic with an even phase law in place of the phase bench's, commit 534c217, outside CI; ss_hot was not run). No change to the clock path's supply sensitivity was made or tried here.
+**The drift between trainings is up to 14.8 ps, against the 4 ps that the timing budget allows.** With the phase held, the drift runs move the sampling instant in the symbol by +4.82 ps at tt (0.665 V), -13.55 ps at ss_hot (-40 °C and 0.735 V), -14.81 ps at ss_cold (105 °C and 0.735 V) and +6.14 ps at ff_cold (0.665 V). The receiver's clock path to ``ck`` changes more with the supply than the data path does. At ss_cold the clock comes 17.6 ps earlier at 0.735 V and the data only 4.9 ps earlier, and at ff_cold the clock comes 9.2 ps later at 0.665 V and the data 3.1 ps later. Most of it is in ``rx_cml_to_cmos``, whose CMOS stages have no counterpart in the data path: ``rx_timing.sp`` gives the converter 69.4 ps at ss_hot and 59.4 ps at ss_hot_hv (0.735 V), while the data path moves from 6.2 to 5.6 ps and the clock buffer by 0.3 ps. Heating moves the data 10 to 13 ps later and the clock only 7 to 10 ps. At ss_cold both runs' changes therefore move the instant earlier, and in the run at both ends they add. The model takes the measured drift off the timing margin in place of the allowance, and the margin falls to 0.092 UI at ss_hot and 0.088 UI at ss_cold against the 0.1 UI of ``timing_margin``, while tt and ff_cold keep 0.177 and 0.174 UI (model bench on the schematic with an even phase law in place of the phase bench's, commit 534c217, outside CI). No change to the clock path's supply sensitivity was made or tried here.
 
 Receiver
 --------
@@ -241,4 +241,4 @@ Each binding row below stands in ``signoff/pending`` with its best figure. Its a
    * - ``timing_margin``
      - 0.001 UI at tt and -0.094 UI at ff_cold (model bench in the CI of 683c727)
      - "The old 4 GHz inverter chain drifted 25 ps against the data over corners", "A quarter-period delay loop in the converter broke the duty at tt", "Locking ahead of the third inverter centred the eye, and the duty then drifted at tt and ss_cold"
-     - The receiver's clock path to ``ck`` takes 52 to 91 ps over corners against a two-stage CML data path, and no mix of CML and CMOS stages gives a corner-independent delay ("The converter's corner spread sets the centring error"). Write-timing training with a phase interpolator on the forwarded clock is the design change. The model now sets the phase as the training does, and what is left is the drift between trainings, 14.8 ps at ss_cold, where the margin is 0.088 UI ("The drift between trainings is up to 14.8 ps").
+     - The receiver's clock path to ``ck`` takes 52 to 91 ps over corners against a two-stage CML data path, and no mix of CML and CMOS stages gives a corner-independent delay ("The converter's corner spread sets the centring error"). Write-timing training with a phase interpolator on the forwarded clock is the design change. The model now sets the phase as the training does, and what is left is the drift between trainings, 13.6 ps at ss_hot and 14.8 ps at ss_cold, where the margin is 0.092 and 0.088 UI ("The drift between trainings is up to 14.8 ps").
