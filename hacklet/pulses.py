@@ -1,5 +1,6 @@
 """Transistor runs for the model"""
 
+import importlib
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,8 +51,11 @@ PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
 SETTLED_TIMEOUT = 1200  # CPU seconds of the run
 FRESH_START = "Starting dynamic gmin stepping"
 
-# phase law: tx_clock_phase's delay at both ends and the middle of each quadrant, interpolated between them
-PHASE_SAMPLES = (0, 16, 31, 32, 48, 63, 64, 80, 95, 96, 112, 127)
+# phase law: tx_clock_phase's delay at the start and the middle of each quadrant and at code 127,
+# interpolated between them
+# The phase bench holds each of these codes six periods after a 1.5 ns start, in one deck a quadrant, so
+# the nine codes cost about 50 CPU seconds and twelve about 61 at tt and ff_cold.
+PHASE_SAMPLES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 
 
 @dataclass
@@ -490,19 +494,32 @@ def run_drift(setup, name, temperature, supply, folder):
     return drift.path_timing(columns, supply, step_time(0))
 
 
-def phase_bench_delays(setup, folder, codes):
-    """tx_clock_phase's delay (ps) at the codes, from the phase bench's own deck."""
+def clock_centre(rising, falling):
+    """Phase (ps) midway between a clock's rising edge and its falling edge less half a period.
+
+    The receiver's duty loop centres ck and ckb on this phase, whatever the duty of the clock that arrives.
+    """
+    rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
+    period = PERIOD * 1e12
+    return rising + ((falling - rising) % period - period / 2) / 2
+
+
+def phase_bench_delays(corner, folder, codes):
+    """tx_clock_phase's delay (ps) at the codes, from the phase bench's own deck, one deck at a time."""
     try:
-        from hacklet import phase
+        phase = importlib.import_module("hacklet.phase")
     except ImportError as error:
         raise spice.SimulationError(f"no phase bench, so no phase law ({error})") from error
-    return phase.delays(setup, folder, codes)
+    found = np.asarray(phase.delays(corner, folder, codes, workers=1), dtype=float)
+    if found.shape != (len(codes), 2):
+        raise measure.MeasurementError(f"the phase bench gave delays of shape {found.shape}, not ({len(codes)}, 2)")
+    return clock_centre(found[:, 0], found[:, 1])
 
 
-def run_phase_law(setup, folder, delays):
+def run_phase_law(corner, folder, delays):
     """tx_clock_phase's delay at PHASE_SAMPLES, in seconds."""
     print(f"phase law: tx_clock_phase at codes {', '.join(map(str, PHASE_SAMPLES))}", flush=True)
-    found = np.asarray(delays(setup, folder, list(PHASE_SAMPLES)), dtype=float)
+    found = np.asarray(delays(corner, folder, list(PHASE_SAMPLES)), dtype=float)
     if found.shape != (len(PHASE_SAMPLES),) or not np.all(np.isfinite(found)):
         raise measure.MeasurementError(f"the phase run gave {found!r}, not one finite delay a code")
     print(f"phase law: delays {np.round(found, 2).tolist()} ps", flush=True)
@@ -512,7 +529,7 @@ def run_phase_law(setup, folder, delays):
 def run_with(setup, corner, folder, phase_delays=None):
     """The model's transistor runs on a lane setup, side by side, each in a run folder of its own under folder.
 
-    phase_delays(setup, folder, codes) gives tx_clock_phase's delay (ps) at the codes, by default from the
+    phase_delays(corner, folder, codes) gives tx_clock_phase's delay (ps) at the codes, by default from the
     phase bench's deck.
     """
     start = group.cpu_children()
@@ -526,7 +543,7 @@ def run_with(setup, corner, folder, phase_delays=None):
         operating_point = workers.submit(wire_runs.operating_point, setup, vdd, group.run_folder(folder, "wireop"))
         trim = workers.submit(run_trim, setup, vdd, group.run_folder(folder, "trim"))
         settled = workers.submit(run_settled, setup, vdd, group.run_folder(folder, "settled"))
-        phase = workers.submit(run_phase_law, setup, group.run_folder(folder, "phase"),
+        phase = workers.submit(run_phase_law, corner, group.run_folder(folder, "phase"),
                                phase_delays or phase_bench_delays)
 
         # start both wire runs once their operating point is known

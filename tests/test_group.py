@@ -187,7 +187,7 @@ def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
                                                                         timing(0.0))))
     monkeypatch.setattr(pulses, "run_drift", lambda setup, name, temperature, supply, folder: (
         stand_in(f"drift_{name}", timing(moves[name]))(folder)))
-    monkeypatch.setattr(pulses, "run_phase_law", lambda setup, folder, delays: stand_in("phase", "law")(folder))
+    monkeypatch.setattr(pulses, "run_phase_law", lambda corner, folder, delays: stand_in("phase", "law")(folder))
     monkeypatch.setattr(pulses, "run_trim", stand_in("trim", "ratio"))
     monkeypatch.setattr(pulses, "run_settled", stand_in("settled", settled))
     monkeypatch.setattr(pulses, "compare_levels", lambda pairs: None)

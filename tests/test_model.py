@@ -821,12 +821,12 @@ def test_phase_run_takes_its_delays_in_ps(tmp_path):
     from hacklet import pulses as transistor
     asked = []
 
-    def delays(setup, folder, codes):
-        asked.append(list(codes))
+    def delays(corner, folder, codes):
+        asked.append((corner, list(codes)))
         return 100.0 + np.asarray(codes) * 250.0 / 128
 
-    found = transistor.run_phase_law({}, tmp_path, delays)
-    assert asked == [list(transistor.PHASE_SAMPLES)]
+    found = transistor.run_phase_law("ss_hot", tmp_path, delays)
+    assert asked == [("ss_hot", list(transistor.PHASE_SAMPLES))]
     assert found.delays == pytest.approx((100.0 + found.codes * 250.0 / 128) * PS)
     assert model.PhaseLaw(found.codes, found.delays).steps == pytest.approx(np.full(128, STEP))
 
@@ -836,7 +836,7 @@ def test_phase_run_with_a_bad_answer_fails(tmp_path, result):
     print(f"a phase run that answers {result!r} fails")
     from hacklet import pulses as transistor
     with pytest.raises((measure.MeasurementError, ValueError)):
-        transistor.run_phase_law({}, tmp_path, lambda setup, folder, codes: result)
+        transistor.run_phase_law("tt", tmp_path, lambda corner, folder, codes: result)
 
 
 def test_phase_run_without_the_phase_bench_fails(monkeypatch, tmp_path):
@@ -845,4 +845,24 @@ def test_phase_run_without_the_phase_bench_fails(monkeypatch, tmp_path):
     from hacklet import pulses as transistor, spice
     monkeypatch.setitem(sys.modules, "hacklet.phase", None)
     with pytest.raises(spice.SimulationError, match="no phase bench"):
-        transistor.phase_bench_delays({}, tmp_path, [0, 64])
+        transistor.phase_bench_delays("tt", tmp_path, [0, 64])
+
+
+@pytest.mark.parametrize("rising, falling, centre", [(10.0, 139.0, 12.0), (249.0, 128.0, 251.0), (100.0, 217.0, 96.0)])
+def test_clock_centre_of_both_edges(rising, falling, centre):
+    # The falling edge sits half a period (125 ps) after the rising one at 50 % duty; 4 ps late moves the
+    # centre 2 ps late, also when the falling edge comes out folded past the period, and 8 ps early 4 ps early.
+    print(f"rising at {rising} ps and falling at {falling} ps: the clock is centred at {centre} ps")
+    from hacklet import pulses as transistor
+    assert float(transistor.clock_centre(rising, falling)) == pytest.approx(centre)
+
+
+def test_phase_bench_answer_of_another_shape_fails(monkeypatch, tmp_path):
+    print("a phase bench that gives one edge's delays only fails")
+    import types
+    import sys
+    from hacklet import pulses as transistor
+    bench = types.SimpleNamespace(delays=lambda corner, folder, codes, workers: np.zeros(len(codes)))
+    monkeypatch.setitem(sys.modules, "hacklet.phase", bench)
+    with pytest.raises(measure.MeasurementError, match="shape"):
+        transistor.phase_bench_delays("tt", tmp_path, [0, 64])
