@@ -294,7 +294,7 @@ The first CPU budget written from C1 was reviewed against the project's records 
    * - B2
      - The model's runs could not hold the phase law and the drift runs, and the lane repeated them.
      - Serious
-     - The model's runs start side by side. The phase law comes from twelve codes, interpolated, and the drift runs are the staircase's first 3.5 ns at the other temperature and supply, read against the corner's own staircase.
+     - The model's runs start side by side. The phase law comes from nine codes, interpolated, and the drift runs are the staircase's first 3.3 ns at the other temperature and supply, read against the corner's own staircase.
      - The model bench's ``cpu_seconds``. Outside CI, with two workers and an even phase law in place of the phase bench's deck, it took 555, 660, 621 and 841 s at tt, ss_hot, ss_cold and ff_cold (schematic).
    * - B3
      - The feedthrough bench cannot be shortened without changing what it measures.

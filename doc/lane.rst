@@ -8,7 +8,7 @@ How it runs
 
 The bench runs four stages at its corner and prints each as it starts.
 
-1. The model's transistor runs (``hacklet/pulses.py``). A DC sweep of the driver's trim codes gives the trim law. A DC sweep of the whole group through levels 0 to 3, the settled run, gives the steps that training trims. A 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. Two wire runs give the shift with doubled wire loads (see Doubled wire loads). A run of ``tx_clock_phase`` at twelve codes gives the phase law, and three drift runs give the drift between trainings (see Write timing).
+1. The model's transistor runs (``hacklet/pulses.py``). A DC sweep of the driver's trim codes gives the trim law. A DC sweep of the whole group through levels 0 to 3, the settled run, gives the steps that training trims. A 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. Two wire runs give the shift with doubled wire loads (see Doubled wire loads). A run of ``tx_clock_phase`` at nine codes gives the phase law, and three drift runs give the drift between trainings (see Write timing).
 2. Training. The RTL in ``rtl/`` runs at full width in Icarus under cocotb around the two pairs' models (``hacklet/training.py``). The bench prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, at the trim codes and the six threshold codes of each pair that training found (1 mV a code, each slicer its own). It starts with one word of level 3, and then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors. The model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge that the lane used, are compared with the lane's.
@@ -133,16 +133,16 @@ Write timing
 The phase law
 ~~~~~~~~~~~~~
 
-The model's runs take the interpolator's delay at twelve codes, both ends and the middle of each quadrant (0, 16, 31, 32, 48, 63, 64, 80, 95, 96, 112 and 127), from the phase bench's deck (``hacklet/phase.py``), and interpolate linearly between them, as the trim law is taken at five codes. Each step between measured codes is read as a rise of less than one period. The steps round the wrap must then add up to exactly one period, and a law that folds back adds up to two and fails the run. The model checks the law against nothing else, because the phase bench sweeps all 128 codes and holds the steps and reversals to its own rows.
+The model's runs take the interpolator's delay at nine codes, the start and the middle of each quadrant and code 127 (0, 16, 32, 48, 64, 80, 96, 112 and 127), from the phase bench's deck (``hacklet/phase.py``), and interpolate linearly between them, as the trim law is taken at five codes. The delay at each code is the mean of ``d4``'s rising edge and its falling edge less half a period, because the receiver's duty loop centres ``ck`` and ``ckb`` on that mean whatever the duty that arrives. The larger step at each quadrant boundary (2.26 ps against about 1.95 ps at tt) is therefore seen only at the wrap from 127 to 0, and the interpolation spreads the others over the quadrant. Each step between measured codes is read as a rise of less than one period. The steps round the wrap must then add up to exactly one period, and a law that folds back adds up to two and fails the run. The model checks the law against nothing else, because the phase bench sweeps all 128 codes and holds the steps and reversals to its own rows.
 
 Drift between trainings
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Training removes any fixed difference between the clock and data paths, but not a change after it. Three drift runs repeat the first 3.5 ns of the staircase at the corner's process and passives, one at the other end of the temperature range, one at the other end of the supply range, and one at both. The ranges are the ends of the locked corners, -40 to 105 °C and 0.665 to 0.735 V. tt lies inside both, so its runs take the farther end, 105 °C, and the low supply, because 0.665 and 0.735 V are equally far from 0.70 V.
+Training removes any fixed difference between the clock and data paths, but not a change after it. Three drift runs repeat the first 3.3 ns of the staircase at the corner's process and passives, one at the other end of the temperature range, one at the other end of the supply range, and one at both. The ranges are the ends of the locked corners, -40 to 105 °C and 0.665 to 0.735 V. tt lies inside both, so its runs take the farther end, 105 °C, and the low supply, because 0.665 and 0.735 V are equally far from 0.70 V.
 
 Each run's header is the corner's with its ``.temp`` line and its ``.param vdd`` line replaced, and each of those lines must appear exactly once. The same code therefore serves the tree's headers and signoff's ``$SIGNOFF_HEADER``. The bias loops' node sets are solved again at the run's own temperature and supply.
 
-The sampling instant in the symbol is read from each run, and from the corner's own staircase over the same window. It is the mean phase of the rising edges of ``ck`` and ``ckb`` from 3 to 3.5 ns, after the duty loop has settled, less the data latency. The latency is taken from the first step (level 3 to 2), where the slicer input falls through two thirds of level 3. Because both clocks' edges are averaged, a change of duty drops out, and the duty term carries it. The drift term is the largest change of that instant over the three runs and both pairs, and it comes off the timing margin in place of the budget's 4 ps allowance.
+The sampling instant in the symbol is read from each run, and from the corner's own staircase over the same window. It is the mean phase of the rising edges of ``ck`` and ``ckb`` from 3 to 3.3 ns, after the duty loop has settled, less the data latency. The latency is taken from the first step (level 3 to 2), where the slicer input falls through two thirds of level 3. Because both clocks' edges are averaged, a change of duty drops out, and the duty term carries it. The drift term is the largest change of that instant over the three runs and both pairs, and it comes off the timing margin in place of the budget's 4 ps allowance.
 
 How the model sets the phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,10 +13,10 @@ PAIRS = group.PAIRS
 TEMPERATURE_LINE = re.compile(r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$", re.I | re.M)
 SUPPLY_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$", re.I | re.M)
 
-# drift runs: the staircase's first 3.5 ns, so that ck and ckb each rise twice after the duty loop
-# has settled at 3 ns and the first step (3 to 2, launched at 2.1 ns) has reached the slicers
+# drift runs: the staircase's first 3.3 ns, so that ck and ckb each rise at least once after the duty
+# loop has settled at 3 ns and the first step (3 to 2, launched at 2.1 ns) has reached the slicers
 CLOCK_SETTLE = 3.0e-9
-STOP = 3.5e-9
+STOP = 3.3e-9
 BASELINE = 100e-12
 DRIFT_TIMEOUT = 600  # CPU seconds of a run
 
@@ -98,9 +98,9 @@ def path_timing(columns, vdd, launch):
     for probe in group.CLOCK_PROBES:
         found = measure.crossings(time, columns[probe], vdd / 2, "rise")
         found = found[(found >= CLOCK_SETTLE) & (found <= STOP)]
-        if found.size < 2:
+        if found.size == 0:
             raise measure.MeasurementError(f"{probe}: {found.size} rising edges from {CLOCK_SETTLE * 1e9:.1f} to "
-                                           f"{STOP * 1e9:.1f} ns, two needed")
+                                           f"{STOP * 1e9:.1f} ns")
         edges.append(found)
     clock = circular_mean(np.concatenate(edges) - launch, UI)
 

@@ -53,8 +53,8 @@ FRESH_START = "Starting dynamic gmin stepping"
 
 # phase law: tx_clock_phase's delay at the start and the middle of each quadrant and at code 127,
 # interpolated between them
-# The phase bench holds each of these codes six periods after a 1.5 ns start, in one deck a quadrant, so
-# the nine codes cost about 50 CPU seconds and twelve about 61 at tt and ff_cold.
+# The phase bench holds each of these codes six periods after a 1.5 ns start, one deck a quadrant, which
+# took 56 CPU seconds at tt.
 PHASE_SAMPLES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 
 

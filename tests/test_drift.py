@@ -105,9 +105,9 @@ def test_drift_across_the_symbol_edge():
 
 
 def test_bad_runs_fail():
-    print("a run ending before two clock edges, data that never steps, level 3 below zero or no runs fail")
+    print("a run that ends before ck rises, data that never steps, level 3 below zero or no runs fail")
     with pytest.raises(measure.MeasurementError, match="rising edges"):
-        drift.path_timing(staircase_columns(stop=3.2e-9), VDD, LAUNCH)
+        drift.path_timing(staircase_columns(stop=3.1e-9), VDD, LAUNCH)
     with pytest.raises(measure.MeasurementError, match="no step"):
         drift.path_timing(staircase_columns(fall=4e-9), VDD, LAUNCH)
     with pytest.raises(measure.MeasurementError, match="level 3"):
