@@ -182,3 +182,22 @@ Figure                      Unit  Meaning
 ``drift_ps``                ps    The drift term.
 ``timing_margin_ui``        UI    The timing margin at ``phase_code``, which the ``timing_margin`` row holds at 0.1 UI.
 ==========================  ====  =====================================================================================
+
+The figures below are from the model bench outside CI at commit 1c1da3a, schematic, with the group decks still without ``tx_clock_phase``, so the phase law comes from the phase bench's own deck and the sampling instants at the reference code from a group without the interpolator.
+
+=============================  =========  =========
+Figure                         tt         ff_cold
+=============================  =========  =========
+``phase_law_span_ps``          247.7      247.8
+``phase_law_step_ps``          2.26       2.19
+``eye_centre_ps``              27.5       42.2
+``phase_code``                 14         21
+``phase_shift_ps``             26.85      41.82
+``phase_window_codes``         43         45
+``centring_error_ps``          1.16       -0.79
+``drift_ps``                   5.01       5.99
+``timing_margin_ui``           0.171      0.173
+``cpu_seconds``                651        840
+=============================  =========  =========
+
+The drift runs at tt moved the instant -2.75 ps at 105 °C, +5.01 ps at 0.665 V and +2.60 ps at both, and at ff_cold -4.46, +5.99 and +2.49 ps. At tt the phase centres the common window of all twelve slicers over the PRBS symbols, and the worst slicer's peak-distortion window is centred 1.16 ps after that, a little more than half a step. The slow corners and the drift's share of their margin are described in Design failures, section Model.
