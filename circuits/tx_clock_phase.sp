@@ -177,6 +177,15 @@ Nmx_a mixn xfp mx_s vss nmos_lvt nfin=256 l=20n $ 1.6 uA a fin at full weight, w
 Nmx_b mixp xfn mx_s vss nmos_lvt nfin=256 l=20n
 Nmy_a mixn yfp my_s vss nmos_lvt nfin=256 l=20n
 Nmy_b mixp yfn my_s vss nmos_lvt nfin=256 l=20n
+
+* neutralisation, each phase's gate-drain feedthrough cancelled on the other output
+* A pair with no current still couples its phase to the output through its gate-drain capacitance,
+* and that coupling moved at each quadrant boundary, where the selects change phases, so the
+* boundary steps stood 0.45 ps above their neighbours at tt.
+Nneut_xa mixp xfp mixp vss nmos_lvt nfin=128 l=20n $ source and drain tied, about the gate-drain charge of a 256-fin pair device
+Nneut_xb mixn xfn mixn vss nmos_lvt nfin=128 l=20n
+Nneut_ya mixp yfp mixp vss nmos_lvt nfin=128 l=20n
+Nneut_yb mixn yfn mixn vss nmos_lvt nfin=128 l=20n
 Nunit_x mx_s vdd unit_d vss nmos_lvt nfin=2 l=20n $ one unit, always on x
 Nunit_top unit_d nbias unit_m vss nmos_lvt nfin=1 l=20n $ 12.5 uA a fin, as the muxes' tails
 Nunit_bot unit_m nbias vss vss nmos_lvt nfin=1 l=20n

@@ -30,6 +30,9 @@ START = 1.5e-9
 CODE_EDGE = 20e-12
 EDGE_GUARD = 5e-12
 
+# settled crossings of one edge lie a period apart to within the 2 GHz difference, about 1 ps
+SPACING_TOLERANCE = 10e-12
+
 # A 2 ps step moved every delay by 0.07 to 0.1 ps against 1 ps, and every step by at most 0.02 ps.
 MAX_STEP = 2e-12
 DECK_CPU_SECONDS = 300
@@ -129,17 +132,19 @@ def edge_delays(time, d4, windows, edge):
     """Delay in ps from the ck4 rise before it to d4's crossing on the given edge, one a window.
 
     Each window holds READ_PERIODS whole periods and ends where the next code starts to move; the delay
-    is the mean over its periods. A crossing that sits on a window's start can be found once more, and
-    the earlier one is dropped.
+    is the mean over its periods. A crossing that sits on a window's start can be found once more, just
+    before it, and is then dropped.
     """
     crossings = measure.crossings(time, d4, 0.0, edge)
     delays = []
     for start, stop in np.asarray(windows, dtype=float):
-        inside = crossings[(crossings >= start - EDGE_GUARD) & (crossings < stop)][-READ_PERIODS:]
+        inside = crossings[(crossings >= start - EDGE_GUARD) & (crossings < stop)]
+        if inside.size == READ_PERIODS + 1 and inside[0] < start:
+            inside = inside[1:]
         spacing = np.diff(inside)
-        if inside.size != READ_PERIODS or np.any(np.abs(spacing - PERIOD) > PERIOD / 4):
-            raise PhaseError(f"{inside.size} {edge} crossings of d4 a period apart from {start * 1e9:.4f} to "
-                             f"{stop * 1e9:.4f} ns, {READ_PERIODS} expected")
+        if inside.size != READ_PERIODS or np.any(np.abs(spacing - PERIOD) > SPACING_TOLERANCE):
+            raise PhaseError(f"{inside.size} {edge} crossings of d4 from {start * 1e9:.4f} to {stop * 1e9:.4f} ns, "
+                             f"{READ_PERIODS} a period apart expected")
         phases = (inside - CK4_RISE) % PERIOD
         phases = phases[0] + (phases - phases[0] + PERIOD / 2) % PERIOD - PERIOD / 2
         delays.append((phases.mean() % PERIOD) * 1e12)
@@ -151,7 +156,7 @@ def law_steps(delays_ps):
     delays = np.asarray(delays_ps, dtype=float)
     if delays.shape != (CODES,):
         raise PhaseError(f"a law needs {CODES} delays, got shape {delays.shape}")
-    period_ps = PERIOD * 1e12
+    period_ps = round(PERIOD * 1e12, 6)
     if not np.all(np.isfinite(delays)) or np.any((delays < 0) | (delays >= period_ps)):
         raise PhaseError(f"delays must be finite and within 0 to {period_ps:g} ps")
     return (np.roll(delays, -1) - delays + period_ps / 2) % period_ps - period_ps / 2
@@ -211,6 +216,7 @@ def delays(setup, folder, codes, workers=WORKERS):
     setup is a corner name, or a dict with the header and netlist paths of a bench that has the four cells.
     Codes of one quadrant share a deck. Each delay lies within one clock period, so a caller unwraps them along the codes.
     """
+    wanted = checked_codes(codes)
     folder = Path(folder).resolve()
     spice.prepare(folder)
     if isinstance(setup, str):
@@ -219,7 +225,6 @@ def delays(setup, folder, codes, workers=WORKERS):
     else:
         corner = setup.get("corner", os.environ.get("SIGNOFF_CORNER", "tt"))
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
-    wanted = checked_codes(codes)
     by_quadrant = {}
     for code in sorted(set(wanted)):
         by_quadrant.setdefault(code // QUADRANT, []).append(code)

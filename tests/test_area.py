@@ -65,14 +65,24 @@ def test_nested_counts_go_through_every_level():
 
 
 def test_tree_counts_match_the_group():
-    print("the tree's groups: two muxes, drivers, ODTs and switches, one bias and clock buffer, 12 slicers")
+    print("the tree's groups: two muxes, drivers, ODTs and switches, one bias, clock buffer and phase, 12 slicers")
     tables = area.estimate()
     counts = {row["cell"]: row["count"] for rows in tables.values() for row in rows}
     assert counts == {"tx_clock_buffer": 1, "tx_mux4": 2, "tx_driver": 2, "tx_odt": 2, "tx_cm_switch": 2,
-                      "tx_bias": 1, "rx_termination": 2, "rx_bias": 1, "rx_data_buffer": 2, "rx_delay_match": 2,
+                      "tx_bias": 1, "tx_clock_phase": 1, "rx_termination": 2, "rx_bias": 1, "rx_data_buffer": 2, "rx_delay_match": 2,
                       "rx_clock_buffer": 1, "rx_cml_to_cmos": 1, "rx_slicer": 12}
     odt = next(row for row in tables["transmitter"] if row["cell"] == "tx_odt")
     assert odt["fins"] == 0 and odt["passives"] == 2
+
+
+def test_planned_cell_is_counted_until_the_group_holds_it(tmp_path):
+    print("a planned cell counts as planned, and fails once the group holds it")
+    tables = area.estimate()
+    phase = next(row for row in tables["transmitter"] if row["cell"] == "tx_clock_phase")
+    assert phase["count"] == 1 and phase["planned"] and phase["fins"] > 0
+    assert "``tx_clock_phase`` is counted as planned" in area.rst_text(tables)
+    with pytest.raises(area.AreaError, match="take it off"):
+        area.estimate(planned={"tx_bias": ("transmitter", 1)})
 
 
 def test_missing_cell_netlist_fails(tmp_path):
