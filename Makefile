@@ -16,7 +16,7 @@ LANE_RUN ?= $(RUNS)/lane/$(CORNER)
 MODEL_RUN ?= $(RUNS)/model/$(CORNER)
 PLOTS ?= doc/plots
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area flow routed-plot signoff ci clean
+.PHONY: all venv test lane lane-old logic model driver clock feedthrough phase bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area flow routed-plot signoff ci clean
 
 all: venv test
 
@@ -57,6 +57,9 @@ clock: venv
 
 feedthrough: venv
 	$(PY) -m hacklet.feedthrough --corner $(CORNER)
+
+phase: venv
+	$(PY) -m hacklet.phase --corner $(CORNER)
 
 lane-behavioural: venv
 	$(PY) -m hacklet.lane --corner $(CORNER) --behavioural all --folder build/lane/behavioural

@@ -107,7 +107,7 @@ Nxb_hi1 xorp g0 xb_s vss nmos_lvt nfin=16 l=20n
 Nxb_hi1b xorn g0b xb_s vss nmos_lvt nfin=16 l=20n
 Nxb_hi2 xorn g0 xb_sb vss nmos_lvt nfin=16 l=20n
 Nxb_hi2b xorp g0b xb_sb vss nmos_lvt nfin=16 l=20n
-Rxa_tail xa_tail vss {600*rfactor} $ about 0.45 mA in both, so i swings as c4 does
+Rxa_tail xa_tail vss {600*rfactor} $ about 0.4 mA in both, so i swings nearly as c4 does
 Rxb_tail xb_tail vss {600*rfactor}
 
 * in-phase buffer, as the clock buffer's predriver
@@ -211,7 +211,7 @@ Ncell4_top cell4_d nbias cell4_m vss nmos_lvt nfin=16 l=20n
 Ncell4_bot cell4_m nbias vss vss nmos_lvt nfin=16 l=20n
 
 * limiters
-Rlimp vdd limp {1.5k*rfactor} $ gain of about 4 from the mixer's 60 mV
+Rlimp vdd limp {1.5k*rfactor} $ the high-gain stage, since the mixer swings about 0.1 V at tt
 Rlimn vdd limn {1.5k*rfactor}
 Nlim_a limn mixp lim_tail vss nmos_lvt nfin=128 l=20n
 Nlim_b limp mixn lim_tail vss nmos_lvt nfin=128 l=20n
@@ -226,9 +226,9 @@ Rlim2_tail lim2_tail vss {800*rfactor}
 * output stage, as the clock buffer's predriver, for both current switches' 224 fins on each output
 Rd4p vdd d4p {750*rfactor}
 Rd4n vdd d4n {750*rfactor}
-Nd4n d4n lim2p d4_tail vss nmos_lvt nfin=48 l=20n $ twice the predriver's, so d4 swings as c4 at ss_hot
+Nd4n d4n lim2p d4_tail vss nmos_lvt nfin=48 l=20n $ twice the predriver's, so d4 swings nearly as c4 did at ss_hot
 Nd4p d4p lim2n d4_tail vss nmos_lvt nfin=48 l=20n
-Rd4_tail d4_tail vss {500*rfactor} $ 0.45 mA at tt
+Rd4_tail d4_tail vss {500*rfactor} $ 0.48 mA at tt
 
 * wire loads
 Cw_phase0b phase0b vss {0.15f*wire*cfactor}

@@ -212,6 +212,104 @@ The figures below are each block's own testbench in ``benches/blocks/``, schemat
      - ``tx_driver_levels.sp``
      - 50 ohm from each pad to vdd.
 
+Write-timing interpolator
+-------------------------
+
+``tx_clock_phase`` moves the group's forwarded 4 GHz clock over one whole clock period in 128 steps, so that the logic can put both clock edges at the centre of the data eyes. It is a CML phase interpolator. Its in-phase clock is ``q0`` xor ``q1``, made by a CML xor after half-size copies of the clock buffer's pulse and slot gates, and then a copy of the clock buffer's predriver. Its quadrature clock is the clock buffer's ``c4p`` and ``c4n``, a quarter period later. Both paths pass the same kinds of stage from the bench clocks on, so the quadrants span 61.3 to 63.7 ps at every corner against the ideal 62.5 ps. Two select stages take the quadrant's first phase and the next, each one of +i, +q, -i and -q, and round their edges toward a sine with load capacitors and a second RC pole. The five low code bits steer 32 units of tail current from the first phase to the next in a weak-inversion mixer, whose gain follows its current. Two limiters and an output stage like the clock buffer's predriver drive both ``tx_cm_switch`` blocks. ``doc/phase.rst`` describes how the law is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V and ground
+   * - ``q0``, ``q1``
+     - in
+     - the clock buffer's 2 GHz quadrature CMOS clocks, which also drive both muxes. The interpolator adds 23 fins of gate to each, beside the muxes' 88.
+   * - ``c4p``, ``c4n``
+     - in
+     - the clock buffer's 4 GHz CML clock, a quarter period after ``q0`` xor ``q1``
+   * - ``nbias``
+     - in
+     - the tail bias line of ``tx_bias``, for the select stages and the mixer's 32 units of 12.5 µA at tt
+   * - ``phase0`` to ``phase6``
+     - in
+     - the phase code, static CMOS levels from the logic, ``phase0`` the least significant bit. ``phase6`` and ``phase5`` pick the quadrant, and the delay rises with the code, wrapping from 127 to 0.
+   * - ``d4p``, ``d4n``
+     - out
+     - the phased 4 GHz CML clock for both current switches (224 fins of gate on each output)
+
+The figures below are from the phase bench, ``python -m hacklet.phase`` at each corner, on the circuits of commit ae2b0ed, schematic, outside signoff. The delays are from the ck4 rise of the bench clocks, over all 128 codes and both edges of ``d4p - d4n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Largest step, worse edge, 127 to 0 included
+     - 2.10 ps (0.0168 UI)
+     - 2.17 ps (0.0174 UI)
+     - 2.23 ps (0.0178 UI)
+     - 2.23 ps (0.0178 UI)
+     - 0.02 UI
+   * - Smallest step
+     - 1.81 ps
+     - 1.79 ps
+     - 1.75 ps
+     - 1.48 ps
+     -
+   * - Reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Range, sum of the 128 steps
+     - 2.000 UI
+     - 2.000 UI
+     - 2.000 UI
+     - 2.000 UI
+     -
+   * - Delay at code 0, rising and falling edge
+     - 93.30, 218.30 ps
+     - 98.43, 223.43 ps
+     - 110.73, 235.68 ps
+     - 71.16, 196.16 ps
+     -
+   * - Supply current
+     - 2.73 mA
+     - 2.64 mA
+     - 2.15 mA
+     - 3.54 mA
+     -
+   * - Energy at 32 Gb/s
+     - 0.060 pJ/bit
+     - 0.055 pJ/bit
+     - 0.045 pJ/bit
+     - 0.081 pJ/bit
+     -
+   * - Deck fallbacks
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time of the bench
+     - 239 s
+     - 244 s
+     - 239 s
+     - 273 s
+     - 300 s at tt
+
+The largest step lies inside a quadrant at tt, ss_hot and ss_cold, and at a quadrant boundary at ff_cold, where they reach 2.23 ps beside steps of 1.5 to 1.6 ps. At code 0 the two halves of a 2 GHz cycle differ by 0.17 ps at tt, 0.25 ps at ss_hot, 0.71 ps at ff_cold and 0.78 ps at ss_cold, because each other rising edge of the in-phase clock comes from a falling edge of ``q0``. The block bench (``tx_clock_phase_law.sp``) gives the same delays at its codes and a swing at ``d4`` of 718 mVpp at tt and 492 mVpp at ss_hot, where the clock buffer's ``c4`` swung 510 mVpp into the switches. The interpolator draws 2.73 mA at tt against the 2.0 mA (0.04 pJ/bit) of the architecture plan's energy budget, see ``doc/failures.rst``. Its 3354 fins take 4.89 µm² of active area, and it has 668 fF of ideal capacitors. ``tx_group`` does not hold it yet, so the group's energy above does not count it.
+
 Trim
 ----
 

@@ -216,6 +216,27 @@ Logic layout
 
 **The layout fault was not counted as caught.** With the utilisation typed as 500 the flow bench stopped at placement and exited with no figure, and signoff took ``setup_slack_slow`` as a row without a value, an error rather than a row that went from pass to fail, so the faults check failed (CI of 4326349). The fault is now caught by a test of its own that passes on a clean copy and fails on the patched one. It first ran the flow's first three stages (``--until place``), 480 s on a clean copy, and now stops at the floorplan (``--until floorplan``), whose stage fails when its cells take more than 100 % of the core.
 
+Write-timing interpolator
+-------------------------
+
+The figures of these notes are from runs of ``tx_clock_phase`` in the phase bench's deck at tt unless a corner is named, schematic, made while the block was designed and not committed, except where a commit is named.
+
+**The first in-phase clock came 24 ps early.** Its xor took ``q0`` and ``q1`` straight from the clock buffer, while ``c4`` passes the clock buffer's pulse and slot gates after the same input inverters, so the quadrants spanned 86 ps instead of 62.5 ps and the first steps were 3.15 ps. Half-size copies of both gates, with half their loads, now stand before the xor, and a copy of the predriver after it. The quadrants span 61.3 to 63.7 ps at every corner.
+
+**Alternate in-phase edges were 13.5 ps apart.** One gate chain fed the xor, and an inverter after it made the complement, so a rising and a falling edge of ``q0`` reached the xor through different arcs of the two gates. Each xor input and its complement now have a chain of their own, as the clock buffer's select stage has. What remains is the complement inverter's own difference of rise and fall against that of ``q0``, which its p to n ratio of 8 to 4 sets to 0.17 ps at tt, while ss_cold keeps 0.78 ps at code 0 (``doc/phase.rst``).
+
+**A strong-inversion mixer bowed the law.** With 64-fin pairs at 6 µA a fin the steps over eight codes of a quadrant were 16.4, 12.1, 12.2 and 14.5 ps where 14.5 ps were even. In strong inversion a pair's gain goes as the root of its current, so the weights were not the currents. The mixer's pairs are now 256 fins, in weak inversion, where the gain follows the current, and the edges are rounded ahead of the mixer, in the select stages and a second pole, rather than at its output. The steps over eight codes then stayed within 7 % of even at tt.
+
+**The xor went weak at ss_hot.** With 8-fin switches, two in series left its tails at 41 mV, so the in-phase clock swung 158 mV against the quadrature clock's 255 mV, and the first eight steps of a quadrant came to 20 ps against 11 ps for the last seven. The switches are now 16 fins, with the gate chains at half size to drive them, and the in-phase clock swings 229 mV there.
+
+**The output swung 134 mVpp at ss_hot.** One limiter lifted the mixer's 27 mV there to only 80 mV, far short of what switches the predriver copy fully. A second limiter like the clock buffer's select stage now feeds it, and its pair is 48 fins, so ``d4`` swings 492 mVpp at ss_hot against the 510 mVpp of ``c4`` into the switches before (``tx_clock_phase_law.sp``).
+
+**The bench read one half of a 2 GHz cycle for some codes and the other for the rest.** Each code was held two periods and read in the last, and where the crossing passed the window's edge the read moved to the other half, which at ff_cold gave a step of 0.51 ps between codes 2 and 3 beside steps of 1.6 to 1.8 ps. A window that ran on past the next code's edge also read a crossing that the next code had moved. Each code is now held three periods and read over the two before the next code moves, as the mean of both halves.
+
+**The quadrant boundaries stepped 0.45 ps above their neighbours.** The phase bench at commit 1525daa gave 2.24 to 2.28 ps at the four boundaries at tt and 2.32 ps at ss_hot, beside steps of 1.8 ps. A mixer pair with no current still couples its phase to the output through its gate-drain capacitance, and the selects change both phases at a boundary. Four 128-fin devices with source and drain tied, each on the other output, cancel most of it, and the largest step fell to 2.10 ps at tt and 2.17 ps at ss_hot. At ff_cold the boundaries still step 2.23 ps beside 1.5 to 1.6 ps, with 128 or 256-fin neutralisation alike, and the cause there is not found.
+
+**The interpolator draws 2.73 mA against the plan's 2.0 mA.** The copied stages keep their resistor tails, 0.4 mA in the xor, 0.45 mA in the predriver copy and 0.48 mA in the output stage, beside 0.69 mA in the two limiters and 0.4 mA in the mixer. At ff_cold, where the resistors are 15 % low, it draws 3.54 mA. It was not cut, because every stage sets a swing that the law or the switches need, and the group's energy stays far inside its limit.
+
 Rows that stay open
 -------------------
 

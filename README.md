@@ -133,6 +133,7 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make driver` | Runs the driver bench (trim sweeps with 16 mismatch seeds, training, pad levels) at `CORNER`. |
 | `make feedthrough` | Runs the feedthrough bench (the group with both pairs held at each level, 12 mismatch seeds) at `CORNER`. |
 | `make clock` | Runs the clock bench (the forwarded clock to the slicer pins, 12 mismatch seeds, pair codes 8 % apart) at `CORNER`. |
+| `make phase` | Runs the phase bench (`tx_clock_phase`'s delay at all 128 codes, [Phase bench](doc/phase.rst)) at `CORNER`. |
 | `make blocks` | Runs every block testbench in `benches/blocks/` at `CORNER`. |
 | `make crossed` | Runs every block testbench at the seven crossed corners of `benches/crossed_corners.toml`, outside signoff ([Crossed corners](doc/corners.rst)). |
 | `make lane-behavioural` | Runs the lane with every block replaced by its behavioural stand-in from `circuits/behavioural/`. |
