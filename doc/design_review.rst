@@ -312,6 +312,31 @@ The first CPU budget written from C1 was reviewed against the project's records 
      - Every group transient at ff_cold starts at 2 ps, and the latches start from a stated state (C2).
      - ``deck_fallbacks``, ``model_deck_fallbacks``, ``feedthrough_deck_fallbacks`` and ``clock_deck_fallbacks`` at ff_cold. Outside CI (schematic), the lane, the clock bench's 13 decks and the feedthrough bench's 13 decks at ff_cold ran with no fallback.
 
+Review of the write-timing plan
+-------------------------------
+
+The plan for write-timing training was reviewed by a reviewer who had no part in it. The rows below are those that ``tx_clock_phase`` answers. The logic's phase sweep answers the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A switched-capacitor delay line cannot span the window, because its range and step both scale with RC.
+     - Serious
+     - ``tx_clock_phase``, a CML phase interpolator on the forwarded 4 GHz clock, whose range is one clock period at every corner, in 128 steps.
+     - ``phase_step`` and ``phase_reversals`` at four corners (``doc/phase.rst``). The phase bench on the circuits of ae2b0ed (schematic, outside CI) gave a largest step of 2.10, 2.17, 2.23 and 2.23 ps at tt, ss_hot, ss_cold and ff_cold, no reversal and a range of 2.000 UI at each.
+   * - P6
+     - After each phase step the logic must wait until the clock has settled.
+     - Minor
+     - The logic waits the settle words, at least the duty loop's 3 ns.
+     - For the interpolator, ``tx_clock_phase_law.sp`` reads each code, quadrant changes included, 2 ns after it moved, and at tt and ss_hot it gives the phase bench's settled delays within 0.01 ps.
+
 Plan findings 3 and 9 and finding L6 after the mismatch benches
 ---------------------------------------------------------------
 
