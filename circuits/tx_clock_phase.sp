@@ -39,7 +39,7 @@ Nquad3_nb quad3 phase5b vss vss nmos_lvt nfin=1 l=20n
 * complements of q0 and q1
 * The 4 GHz clock takes its rising edges from both edges of q0, so any difference between this
 * inverter's rise and fall, and q0's own, shows as a 2 GHz offset between alternate periods. The
-* p to n ratio sets that offset near zero at tt.
+* p to n ratio sets that offset to 0.17 ps at tt.
 Nq0b_n q0b q0 vss vss nmos_lvt nfin=4 l=20n $ with the chain, 23 fins on q0 beside both muxes' 88
 Nq0b_p q0b q0 vdd vdd pmos_lvt nfin=8 l=20n
 Nq1b_n q1b q1 vss vss nmos_lvt nfin=4 l=20n
@@ -95,7 +95,7 @@ Ngate1b_nb g1b pulse1b vss vss nmos_lvt nfin=2 l=20n
 * edge passes one upper and one lower switch.
 Rxorp vdd xorp {880*rfactor} $ as the select stage
 Rxorn vdd xorn {880*rfactor}
-Nxa_low xa_s g0 xa_tail vss nmos_lvt nfin=16 l=20n $ wide, so two switches in series leave the tail 0.1 V at ss_hot
+Nxa_low xa_s g0 xa_tail vss nmos_lvt nfin=16 l=20n $ 16 fins, since with 8 two switches in series left the tail at 41 mV at ss_hot
 Nxa_lowb xa_sb g0b xa_tail vss nmos_lvt nfin=16 l=20n
 Nxa_hi1 xorp g1 xa_s vss nmos_lvt nfin=16 l=20n
 Nxa_hi1b xorn g1b xa_s vss nmos_lvt nfin=16 l=20n
@@ -170,7 +170,7 @@ Cyfn yfn vss {60f*cfactor}
 * The five low bits k steer binary cells from x to y, and one unit stays on x, so x carries 32 - k
 * units and y carries k. The pairs work in weak inversion, where their gain follows their current, so
 * the weights are the currents. In strong inversion the gain goes as the root of the current, and the
-* steps near both ends of a quadrant came out 20 % above the mean.
+* steps near the ends of a quadrant came out up to 13 % above the mean.
 Rmixp vdd mixp {800*rfactor}
 Rmixn vdd mixn {800*rfactor}
 Nmx_a mixn xfp mx_s vss nmos_lvt nfin=256 l=20n $ 1.6 uA a fin at full weight, weak inversion

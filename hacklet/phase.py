@@ -21,9 +21,9 @@ BIT_RATE = 32e9
 CK4_RISE = group.FIRST_EDGE + UI / 2
 
 # Each code is held for three clock periods and read over the two before the next code moves. Reading
-# two periods takes the mean of the 2 GHz halves, between which q0's rise and fall differ. A one-code
-# step settles with about 50 ps, so the first read crossing, at least 240 ps after the code moved, is
-# within 0.02 ps of its final time. A deck holds its first code for START to let the bias loops settle.
+# two periods takes the mean of the 2 GHz halves, between which q0's rise and fall differ. The first read
+# crossing comes at least 240 ps after the code moved, and codes held seven periods read within 0.011 ps
+# of codes held three. A deck holds its first code for START to let the bias loops settle.
 HOLD_PERIODS = 3
 READ_PERIODS = 2
 START = 1.5e-9
