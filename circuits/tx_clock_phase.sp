@@ -39,7 +39,7 @@ Nquad3_nb quad3 phase5b vss vss nmos_lvt nfin=1 l=20n
 * complements of q0 and q1
 * The 4 GHz clock takes its rising edges from both edges of q0, so any difference between this
 * inverter's rise and fall, and q0's own, shows as a 2 GHz offset between alternate periods. The
-* p to n ratio sets that offset near zero at tt.
+* p to n ratio sets that offset to 0.17 ps at tt.
 Nq0b_n q0b q0 vss vss nmos_lvt nfin=4 l=20n $ with the chain, 23 fins on q0 beside both muxes' 88
 Nq0b_p q0b q0 vdd vdd pmos_lvt nfin=8 l=20n
 Nq1b_n q1b q1 vss vss nmos_lvt nfin=4 l=20n
@@ -95,7 +95,7 @@ Ngate1b_nb g1b pulse1b vss vss nmos_lvt nfin=2 l=20n
 * edge passes one upper and one lower switch.
 Rxorp vdd xorp {880*rfactor} $ as the select stage
 Rxorn vdd xorn {880*rfactor}
-Nxa_low xa_s g0 xa_tail vss nmos_lvt nfin=16 l=20n $ wide, so two switches in series leave the tail 0.1 V at ss_hot
+Nxa_low xa_s g0 xa_tail vss nmos_lvt nfin=16 l=20n $ 16 fins, since with 8 two switches in series left the tail at 41 mV at ss_hot
 Nxa_lowb xa_sb g0b xa_tail vss nmos_lvt nfin=16 l=20n
 Nxa_hi1 xorp g1 xa_s vss nmos_lvt nfin=16 l=20n
 Nxa_hi1b xorn g1b xa_s vss nmos_lvt nfin=16 l=20n
@@ -107,7 +107,7 @@ Nxb_hi1 xorp g0 xb_s vss nmos_lvt nfin=16 l=20n
 Nxb_hi1b xorn g0b xb_s vss nmos_lvt nfin=16 l=20n
 Nxb_hi2 xorn g0 xb_sb vss nmos_lvt nfin=16 l=20n
 Nxb_hi2b xorp g0b xb_sb vss nmos_lvt nfin=16 l=20n
-Rxa_tail xa_tail vss {600*rfactor} $ about 0.45 mA in both, so i swings as c4 does
+Rxa_tail xa_tail vss {600*rfactor} $ about 0.4 mA in both, so i swings nearly as c4 does
 Rxb_tail xb_tail vss {600*rfactor}
 
 * in-phase buffer, as the clock buffer's predriver
@@ -170,13 +170,22 @@ Cyfn yfn vss {60f*cfactor}
 * The five low bits k steer binary cells from x to y, and one unit stays on x, so x carries 32 - k
 * units and y carries k. The pairs work in weak inversion, where their gain follows their current, so
 * the weights are the currents. In strong inversion the gain goes as the root of the current, and the
-* steps near both ends of a quadrant came out 20 % above the mean.
+* steps near the ends of a quadrant came out up to 13 % above the mean.
 Rmixp vdd mixp {800*rfactor}
 Rmixn vdd mixn {800*rfactor}
 Nmx_a mixn xfp mx_s vss nmos_lvt nfin=256 l=20n $ 1.6 uA a fin at full weight, weak inversion
 Nmx_b mixp xfn mx_s vss nmos_lvt nfin=256 l=20n
 Nmy_a mixn yfp my_s vss nmos_lvt nfin=256 l=20n
 Nmy_b mixp yfn my_s vss nmos_lvt nfin=256 l=20n
+
+* neutralisation, each phase's gate-drain feedthrough cancelled on the other output
+* A pair with no current still couples its phase to the output through its gate-drain capacitance,
+* and that coupling moved at each quadrant boundary, where the selects change phases, so the
+* boundary steps stood 0.45 ps above their neighbours at tt.
+Nneut_xa mixp xfp mixp vss nmos_lvt nfin=128 l=20n $ source and drain tied, about the gate-drain charge of a 256-fin pair device
+Nneut_xb mixn xfn mixn vss nmos_lvt nfin=128 l=20n
+Nneut_ya mixp yfp mixp vss nmos_lvt nfin=128 l=20n
+Nneut_yb mixn yfn mixn vss nmos_lvt nfin=128 l=20n
 Nunit_x mx_s vdd unit_d vss nmos_lvt nfin=2 l=20n $ one unit, always on x
 Nunit_top unit_d nbias unit_m vss nmos_lvt nfin=1 l=20n $ 12.5 uA a fin, as the muxes' tails
 Nunit_bot unit_m nbias vss vss nmos_lvt nfin=1 l=20n
@@ -202,7 +211,7 @@ Ncell4_top cell4_d nbias cell4_m vss nmos_lvt nfin=16 l=20n
 Ncell4_bot cell4_m nbias vss vss nmos_lvt nfin=16 l=20n
 
 * limiters
-Rlimp vdd limp {1.5k*rfactor} $ gain of about 4 from the mixer's 60 mV
+Rlimp vdd limp {1.5k*rfactor} $ the high-gain stage, since the mixer swings about 0.1 V at tt
 Rlimn vdd limn {1.5k*rfactor}
 Nlim_a limn mixp lim_tail vss nmos_lvt nfin=128 l=20n
 Nlim_b limp mixn lim_tail vss nmos_lvt nfin=128 l=20n
@@ -217,9 +226,9 @@ Rlim2_tail lim2_tail vss {800*rfactor}
 * output stage, as the clock buffer's predriver, for both current switches' 224 fins on each output
 Rd4p vdd d4p {750*rfactor}
 Rd4n vdd d4n {750*rfactor}
-Nd4n d4n lim2p d4_tail vss nmos_lvt nfin=48 l=20n $ twice the predriver's, so d4 swings as c4 at ss_hot
+Nd4n d4n lim2p d4_tail vss nmos_lvt nfin=48 l=20n $ twice the predriver's, so d4 swings nearly as c4 did at ss_hot
 Nd4p d4p lim2n d4_tail vss nmos_lvt nfin=48 l=20n
-Rd4_tail d4_tail vss {500*rfactor} $ 0.45 mA at tt
+Rd4_tail d4_tail vss {500*rfactor} $ 0.48 mA at tt
 
 * wire loads
 Cw_phase0b phase0b vss {0.15f*wire*cfactor}
