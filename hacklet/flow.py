@@ -40,6 +40,16 @@ MAX_UTILISATION_PCT = 100
 PHYSICAL_ONLY = ("Fill", "Tap", "Endcap")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 
+# report_cell_usage's counts of the routed block's tie cells and flip-flops, as the finish stage's metrics
+TIE_METRIC = "finish__design__instance__count__class:tie_cell"
+FLOP_METRIC = "finish__design__instance__count__class:sequential_cell"
+
+# repair_timing's count of the hold buffers it inserted, in clock-tree synthesis and after global routing
+HOLD_METRICS = {
+    "4_1_cts.json": "cts__design__instance__count__hold_buffer",
+    "5_1_grt.json": "globalroute__design__instance__count__hold_buffer",
+}
+
 
 class FlowError(Exception):
     """A stage that failed, or a report that could not be read."""
@@ -152,20 +162,30 @@ def read_corner_report(text, corner):
 def read_metric(path, key):
     """One number from a metrics file of the flow."""
     try:
-        metrics = json.loads(Path(path).read_text())
+        pairs = json.loads(Path(path).read_text(), object_pairs_hook=lambda pairs: pairs)
     except (OSError, ValueError) as error:
         raise FlowError(f"cannot read {path}: {error}") from None
-    value = metrics.get(key)
+
+    # The flow writes a key again each time a step reports it, so a key must be there once.
+    values = [value for name, value in pairs if name == key]
+    if len(values) > 1:
+        raise FlowError(f"{path} has {len(values)} values under {key}")
+    value = values[0] if values else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise FlowError(f"{path} has no number under {key}")
     return value
 
 
-def read_route_violations(path):
-    value = read_metric(path, ROUTE_METRIC)
+def read_count(path, key):
+    """A count from a metrics file of the flow."""
+    value = read_metric(path, key)
     if value != int(value) or value < 0:
-        raise FlowError(f"{path} gives {value} route violations")
+        raise FlowError(f"{path} gives {value} under {key}")
     return int(value)
+
+
+def read_route_violations(path):
+    return read_count(path, ROUTE_METRIC)
 
 
 def read_cell_usage(text):
@@ -204,6 +224,11 @@ def read_cell_usage(text):
     return cells, area
 
 
+def read_hold_buffers(logs):
+    """Buffers that repair_timing inserted for hold, summed over the stages that repair it."""
+    return sum(read_count(Path(logs) / name, key) for name, key in HOLD_METRICS.items())
+
+
 def time_corner(folder, corner, libraries, threads):
     results = folder / RESULTS
     environment = dict(os.environ, CORNER_NAME=corner, LIB_FILES=" ".join(libraries),
@@ -229,6 +254,9 @@ def figures(folder, threads):
         values[f"hold_slack_{corner}_ns"] = hold
     values["route_violations"] = read_route_violations(folder / LOGS / "5_2_route.json")
     values["cells"], values["stdcell_area_um2"] = read_cell_usage((folder / LOGS / "6_report.log").read_text())
+    values["tie_cells"] = read_count(folder / LOGS / "6_report.json", TIE_METRIC)
+    values["hold_buffers"] = read_hold_buffers(folder / LOGS)
+    values["flops"] = read_count(folder / LOGS / "6_report.json", FLOP_METRIC)
     values["core_area_um2"] = read_metric(folder / LOGS / "6_report.json", CORE_METRIC)
     return values
 

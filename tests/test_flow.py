@@ -98,6 +98,30 @@ def test_garbled_cell_usage_line_fails():
         flow.read_cell_usage(report)
 
 
+def test_tie_cells_and_flops_of_the_routed_block():
+    print("814 tie cells and 4060 flip-flops in the finish stage's metrics")
+    assert flow.read_count(CASES / "flow_finish.json", flow.TIE_METRIC) == 814
+    assert flow.read_count(CASES / "flow_finish.json", flow.FLOP_METRIC) == 4060
+
+
+@pytest.mark.parametrize("name, key, message", [
+    ("flow_finish_garbled.json", "TIE_METRIC", "cannot read"),
+    ("flow_final.json", "TIE_METRIC", "no number under finish__design__instance__count__class:tie_cell"),
+    ("flow_final.json", "FLOP_METRIC", "no number under finish__design__instance__count__class:sequential_cell"),
+    ("flow_missing.json", "FLOP_METRIC", "cannot read"),
+])
+def test_bad_finish_metrics_fail(name, key, message):
+    with pytest.raises(FlowError, match=message):
+        flow.read_count(CASES / name, getattr(flow, key))
+
+
+def test_fractional_count_fails(tmp_path):
+    text = (CASES / "flow_finish.json").read_text().replace("tie_cell\": 814", "tie_cell\": 814.5")
+    (tmp_path / "6_report.json").write_text(text)
+    with pytest.raises(FlowError, match="gives 814.5"):
+        flow.read_count(tmp_path / "6_report.json", flow.TIE_METRIC)
+
+
 def test_core_area():
     assert flow.read_metric(CASES / "flow_final.json", flow.CORE_METRIC) == pytest.approx(10362.48)
 
@@ -136,26 +160,29 @@ place:
 """
 
 
-@pytest.mark.parametrize("floorplan", [
-    '@echo "[ERROR IFP-0000] utilisation over 100"; exit 2',
-    "@echo done",
-    '@echo "Design area 4957 um^2 522% utilization." && touch $(RESULTS)/2_floorplan.odb',
-])
-def test_first_failing_stage_stops_the_flow(tmp_path, monkeypatch, capsys, floorplan):
+def fake_flow(tmp_path, monkeypatch, floorplan):
+    """Run folder of a stand-in ORFS whose floorplan runs the given recipe."""
     if shutil.which("openroad") is None or shutil.which("yosys") is None:
         pytest.fail("openroad and yosys must be on PATH")
     home = tmp_path / "orfs"
     home.mkdir()
     (home / "Makefile").write_text(FAKE_MAKEFILE.format(floorplan=floorplan))
     monkeypatch.setenv("FLOW_HOME", str(home))
+    return tmp_path / "run"
 
-    run = tmp_path / "run"
+
+@pytest.mark.parametrize("floorplan", [
+    '@echo "[ERROR IFP-0000] utilisation over 100"; exit 2',
+    "@echo done",
+    '@echo "Design area 4957 um^2 522% utilization." && touch $(RESULTS)/2_floorplan.odb',
+])
+def test_first_failing_stage_stops_the_flow(tmp_path, monkeypatch, capsys, floorplan):
+    run = fake_flow(tmp_path, monkeypatch, floorplan)
     assert flow.main(["--folder", str(run), "--threads", "1"]) == 1
     output = capsys.readouterr().out
     assert "error: stage floorplan failed" in output
     assert " = " not in output
     assert not (run / "placed").exists()
-
 
 
 def test_until_stops_after_its_stage(tmp_path, monkeypatch, capsys):
@@ -179,14 +206,47 @@ def test_until_reports_a_failing_stage(tmp_path, monkeypatch, capsys):
 
 
 def test_floorplan_within_its_core_goes_on(tmp_path, monkeypatch, capsys):
-    if shutil.which("openroad") is None or shutil.which("yosys") is None:
-        pytest.fail("openroad and yosys must be on PATH")
-    home = tmp_path / "orfs"
-    home.mkdir()
     floorplan = '@echo "Design area 4949 um^2 52% utilization." && touch $(RESULTS)/2_floorplan.odb'
-    (home / "Makefile").write_text(FAKE_MAKEFILE.format(floorplan=floorplan))
-    monkeypatch.setenv("FLOW_HOME", str(home))
-
-    run = tmp_path / "run"
+    run = fake_flow(tmp_path, monkeypatch, floorplan)
     assert flow.main(["--folder", str(run), "--threads", "1", "--until", "floorplan"]) == 0
     assert "stages up to floorplan passed" in capsys.readouterr().out
+
+
+def hold_metrics(folder, cts="flow_cts.json", grt="flow_grt.json"):
+    """A logs folder holding the given cases as the clock-tree and global-route metrics."""
+    for name, case in zip(flow.HOLD_METRICS, (cts, grt)):
+        if case is not None:
+            shutil.copy(CASES / case, folder / name)
+    return folder
+
+
+def test_hold_buffers_add_up_over_both_stages(tmp_path):
+    print("2063 hold buffers in clock-tree synthesis and 8 after global routing")
+    assert flow.read_hold_buffers(hold_metrics(tmp_path)) == 2071
+
+
+def test_hold_buffers_leave_out_setup_buffers(tmp_path):
+    logs = hold_metrics(tmp_path)
+    text = (logs / "4_1_cts.json").read_text()
+    assert 'setup_buffer": 4,' in text
+    (logs / "4_1_cts.json").write_text(text.replace('setup_buffer": 4,', 'setup_buffer": 400,'))
+    assert flow.read_hold_buffers(logs) == 2071
+
+
+@pytest.mark.parametrize("cts, grt, message", [
+    ("flow_cts_garbled.json", "flow_grt.json", "cannot read"),
+    ("flow_cts.json", None, "cannot read"),
+    ("flow_route.json", "flow_grt.json", "no number under cts__design__instance__count__hold_buffer"),
+])
+def test_bad_hold_metrics_fail(tmp_path, cts, grt, message):
+    with pytest.raises(FlowError, match=message):
+        flow.read_hold_buffers(hold_metrics(tmp_path, cts, grt))
+
+
+def test_hold_metric_written_twice_fails(tmp_path):
+    logs = hold_metrics(tmp_path)
+    text = (logs / "5_1_grt.json").read_text()
+    (logs / "5_1_grt.json").write_text(text.replace('"globalroute__route__net"',
+                                                    '"globalroute__design__instance__count__hold_buffer": 3,\n\t"globalroute__route__net"'))
+    with pytest.raises(FlowError, match="2 values under"):
+        flow.read_hold_buffers(logs)
