@@ -216,6 +216,12 @@ Logic layout
 
 **The layout fault was not counted as caught.** With the utilisation typed as 500 the flow bench stopped at placement and exited with no figure, and signoff took ``setup_slack_slow`` as a row without a value, an error rather than a row that went from pass to fail, so the faults check failed (CI of 4326349). The fault is now caught by a test of its own that passes on a clean copy and fails on the patched one. It first ran the flow's first three stages (``--until place``), 480 s on a clean copy, and now stops at the floorplan (``--until floorplan``), whose stage fails when its cells take more than 100 % of the core.
 
+**The reset style cut the tie cells but not the routing.** With the asynchronous reset only on the registers that steer the bring-up or drive a port, 812 of the 4060 flip-flops keep the set-and-reset cell, and the routed block has 814 tie cells, 2071 hold buffers and 37 163 cells against about 4060, 2800 and 42 719. The flow bench still took 8273 CPU seconds and 2634 s at 4 threads (``hacklet.flow --threads 4`` on commit bf2b544, outside CI). Detailed routing took 6540 of them, because its first pass still left 10 599 violations (4470 of them end-of-line keep-outs on M2) and needed four more passes. Pin access, which global routing computes, took 644 CPU seconds on 22 386 groups of abutting cells. Most hold buffers delay the ``decision`` inputs, whose 200 ps input delay arrives before the 190 to 290 ps clock tree at the fast corner.
+
+**A one-site cell padding shortened pin access but not detailed routing.** With ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`` the detailed placer leaves a gap between neighbouring cells, so pin access ran on 37 112 groups, nearly all of them single cells, in 22 CPU seconds. The router's first pass still left 10 699 violations, 4551 of them end-of-line keep-outs on M2, and routing took 6592 CPU seconds. The bench took 7675 CPU seconds and 2464 s at 4 threads, with the same slack within 4 ps. The padding is kept.
+
+**Reserving M2 and M3 from the global router cut routing by a quarter, and the flow stays over its budget.** ``flow/fastroute.tcl`` takes 70 % of M2 and 40 % of M3 from the global router, against the platform's 25 % on every layer. Global routing then put 58 000 units of demand on M2 against 117 000, and moved it to M4 to M6. The router's first pass left 7939 violations (3162 end-of-line keep-outs on M2), the second 825, and routing took 5037 CPU seconds. The bench took 6150 CPU seconds and 2119 s at 4 threads (``hacklet.flow --threads 4``, outside CI), still 2.6 times the plan's 2400. Setup slack at the slow corner rose from 37.2 to 46.5 ps, and the other slacks moved by less than 1 ps. The adjustment is kept. Detailed routing alone takes twice the budget, so the budget needs a smaller block or a larger allowance.
+
 Rows that stay open
 -------------------
 

@@ -30,6 +30,10 @@ export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# global routing layers
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # timing repair
 export SETUP_SLACK_MARGIN = 10
