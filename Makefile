@@ -88,8 +88,8 @@ training-trace: venv
 flow: venv
 	NUM_CORES=$(NUM_CORES) $(PY) -m hacklet.flow --folder $(FLOW_RUN)
 
-routed-plot:
-	$${PYTHON_EXE:-python3} flow/routed_plot.py $(FLOW_RUN) doc/plots/routed_logic.png
+routed-plot: venv
+	$(PY) flow/routed_plot.py $(FLOW_RUN) $(PLOTS)/routed_logic.png
 
 signoff: venv
 	signoff run -j 30 signoff/hacklet.toml
