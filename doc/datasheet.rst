@@ -484,3 +484,5 @@ The logic runs through the stock OpenROAD flow for asap7 (``doc/flow.rst``). The
      - 0
 
 .. image:: plots/routed_logic.png
+
+The picture shows the routed layout of a later run of the flow bench with the settings of commit 70d762e (``hacklet.flow --threads 4``, outside CI), whole on the left and in a 4 µm window about its centre on the right.

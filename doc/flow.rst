@@ -12,7 +12,7 @@ Running it
 
 The script prints each stage as it starts and ends. It stops at the first stage that fails and names it. A stage has failed when make exits non-zero, when the stage's result database is missing, or when its log holds an error line, because some tools stop with exit code 0. ``python -m hacklet.flow --report-only --folder DIR`` reads a finished run again without running the flow.
 
-``make routed-plot`` draws the metal layers M2 to M7 of ``6_final.gds`` in ``FLOW_RUN`` with the kit's KLayout colours into ``doc/plots/routed_logic.png``. It needs the klayout Python module (``$PYTHON_EXE`` has it).
+``make routed-plot`` draws ``6_final.gds`` of ``FLOW_RUN`` into ``doc/plots/routed_logic.png`` with the ``klayout`` package, which the project installs from PyPI.
 
 Settings
 --------
@@ -44,10 +44,16 @@ Settings
      - 50 %, 1, 1 µm
    * - Place density
      - 0.60
+   * - Cell padding
+     - One site on each side in detailed placement, so that pin access sees single cells
+   * - Global routing layers
+     - 70 % of M2 and 40 % of M3 held back from the global router, 25 % of M4 to M7 (``flow/fastroute.tcl``), so that M2 is left to pin access
    * - Repair margins
      - 10 ps for setup, 15 ps for hold
    * - Parasitics for the figures
      - Extracted by OpenRCX with the platform's rules (``6_final.spef``)
+
+The logic keeps the asynchronous reset only on the registers that steer the bring-up or drive a port (812 of its 4060 flip-flops), as the Logic page describes under Clocks, reset and ports. The kit's only flip-flop with a reset, ``DFFASRHQNx1``, has both a set and a reset pin, and the floorplan gives each unused pin a tie cell of its own (``repair_tie_fanout``), so every register with a reset costs a second cell and a net. The other registers map to ``DFFHQx4`` without a tie cell.
 
 ``rst_n`` is timed like any other input. Its release reaches the registers only through the two-flip-flop synchronisers in ``hacklet_top``, so the recovery and removal checks that matter are those of the synchronised resets, and the flow times them as well.
 
@@ -74,6 +80,12 @@ The bench prints these figures as ``name = value`` lines. A stage that fails, a 
    * - ``cells``
      - Cells of the routed block, fill and tap cells left out
      - ``report_cell_usage`` in ``6_report.log``
+   * - ``tie_cells``, ``flops``
+     - Tie cells and flip-flops of the routed block
+     - ``report_cell_usage``'s classes ``tie_cell`` and ``sequential_cell`` in ``6_report.json``
+   * - ``hold_buffers``
+     - Buffers that ``repair_timing`` inserted for hold, in clock-tree synthesis and after global routing
+     - ``design__instance__count__hold_buffer`` in ``4_1_cts.json`` and ``5_1_grt.json``
    * - ``stdcell_area_um2``, ``core_area_um2``
      - Area of the same cells, and the core area
      - ``report_cell_usage`` and ``finish__design__core__area`` in ``6_report.json``
@@ -86,7 +98,7 @@ The bench checks that every driver carries extracted parasitics, except the cloc
 Results
 -------
 
-The figures below come from one run of the flow with the settings of commit 348f1cf, outside CI, with 4 OpenROAD threads, read again with ``--report-only``. The flow bench in the CI of commit 4326349, with 8 threads beside the spec group's benches, gave the same figures in 2068 s of wall time and 9169 CPU seconds, and the picture below is drawn from that run. In the CI of commit 4bbc42d, which starts the flow with the analog benches at the lowest priority beside it, they were the same again, in 1991 s and 8410 CPU seconds. They are of the routed logic, timed with the extracted parasitics. The CPU time is the sum of the user and system times in ORFS's stage logs.
+The figures below come from one run of the bench, ``python -m hacklet.flow --threads 4``, with the logic and settings of commit 70d762e, outside CI. They are of the routed layout, timed with the extracted parasitics, and the picture below is drawn from the same run. No CI has run these settings yet.
 
 .. list-table::
    :header-rows: 1
@@ -95,44 +107,91 @@ The figures below come from one run of the flow with the settings of commit 348f
      - Value
      - Limit
    * - Setup slack, slow corner
-     - 0.0601 ns
+     - 0.0465 ns
      - 0
    * - Hold slack, slow corner
-     - 0.0442 ns
+     - 0.0439 ns
      - 0
    * - Setup slack, fast corner
-     - 0.2324 ns
+     - 0.2241 ns
      - 0
    * - Hold slack, fast corner
-     - 0.0118 ns
+     - 0.0133 ns
      - 0
    * - Detailed-route violations
      - 0
      - 0
    * - Cells, fill and tap cells left out
-     - 42 719
+     - 37 125
+     -
+   * - Tie cells
+     - 814
+     -
+   * - Hold buffers
+     - 2032
+     -
+   * - Flip-flops
+     - 4060
      -
    * - Standard-cell area, fill and tap cells left out
-     - 5233.4 µm²
+     - 4860.6 µm²
      -
    * - Core area
-     - 9516.2 µm²
+     - 9296.2 µm²
      -
    * - CPU time of the bench
-     - 8822 s
+     - 6150 s
      - 2400 s in the CPU budget
    * - Wall time
-     - 2801 s
+     - 2119 s
      -
 
-Detailed routing took 2203 s of the 2801 s and about 6500 of the CPU seconds, so the flow is well over the plan's 2400 CPU seconds and its 25-minute aim. The router's first iteration left about 11 700 violations, mostly end-of-line keep-outs and spacing on M2, and needed five more iterations to reach none. Synthesis gave 36 445 cells. The routed block adds about 4 060 tie cells, because every flip-flop (``DFFASRHQNx1``) has both a set and a reset pin and each unused pin is given its own tie cell, and about 2 800 hold buffers at the fast corner.
+The flow is still 2.6 times over the plan's 2400 CPU seconds, and ``flow_cpu_budget`` stays in ``signoff/pending``. Detailed routing took 5037 of the CPU seconds. Its first pass left 7939 violations, mostly end-of-line keep-outs on M2, and four more passes reached none. Most hold buffers delay the ``decision`` inputs, whose 200 ps input delay arrives before the clock tree's 190 to 290 ps at the fast corner.
+
+The table below gives the CPU seconds of the bench's stages in the three runs made on the way, each with 4 threads outside CI, as the sum of the user and system times in ORFS's stage logs. The CPU time of the whole bench adds the timing at both corners. The layout with every register reset took 8822 CPU seconds with 4 threads outside CI, and 8410 with 8 threads in the CI of commit 4bbc42d, with 42 719 cells, about 4060 tie cells and about 2800 hold buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Reset style (bf2b544)
+     - With cell padding
+     - With M2 and M3 reserved (70d762e)
+   * - Synthesis and floorplan
+     - 146
+     - 146
+     - 146
+   * - Placement
+     - 383
+     - 379
+     - 372
+   * - Clock tree
+     - 146
+     - 137
+     - 167
+   * - Global routing with pin access
+     - 825
+     - 192
+     - 212
+   * - Detailed routing
+     - 6540
+     - 6592
+     - 5037
+   * - Fill and final report
+     - 169
+     - 153
+     - 153
+   * - CPU time of the bench
+     - 8273
+     - 7675
+     - 6150
 
 .. image:: plots/routed_logic.png
-   :width: 60 %
+   :width: 100 %
 
-The picture shows M2 to M7 of ``6_final.gds``.
+The picture shows the routed block without its fill, decap and tap cells, whole on the left and in a window of 4 µm about its centre on the right, where each wire and cell can be told apart. Each metal from M2 to M7 has its own colour over the grey logic cells, whose outlines are drawn over the wires in the window. The wide M5 and M6 stripes are the power grid, and the gaps between the cells come from the padding.
 
 Layout fault
 ------------
 
-``tests/faults/core_utilisation_typo.patch`` sets ``CORE_UTILIZATION`` to 500 in place of 50. The floorplan accepts it and makes a core of 949 µm², and the first placement step would stop with ``GPL-0301``. The bench reads the last ``Design area`` line of the floorplan stage, and stops the flow there when the cells take more than 100 % of the core, the most that the placer takes. Signoff counts a row without a value as an error, not as a row that went from pass to fail, so the fault's own test is ``python -m hacklet.flow --until floorplan``, which runs synthesis and the floorplan and stops. On a clean copy it passes at 52 %, and on the patched copy it fails with "the cells take 522 % of the core, and the placer takes at most 100 %" (``says`` in ``signoff/hacklet.toml``). On a scratch copy of the tree the patched run stopped 147 s after its start with 4 threads.
+``tests/faults/core_utilisation_typo.patch`` sets ``CORE_UTILIZATION`` to 500 in place of 50. The floorplan accepts it and makes a core of about 920 µm², and the first placement step would stop with ``GPL-0301``. The bench reads the last ``Design area`` line of the floorplan stage, and stops the flow there when the cells take more than 100 % of the core, the most that the placer takes. Signoff counts a row without a value as an error, not as a row that went from pass to fail, so the fault's own test is ``python -m hacklet.flow --until floorplan``, which runs synthesis and the floorplan and stops. With the settings of commit 70d762e it passes at 50 % on a clean copy, and on the patched copy it fails with "the cells take 510 % of the core, and the placer takes at most 100 %" (``says`` in ``signoff/hacklet.toml``). On a scratch copy of the tree the patched run stopped 131 s after its start with 4 threads.

@@ -26,6 +26,33 @@ Clocks, reset and ports
 
 ``clk_word`` (1 GHz) and ``clk_ser`` (2 GHz) must come from the same source with their rising edges aligned. ``rst_n`` is asserted asynchronously and released through two flip-flops in each clock domain. The only path between the domains is the serialiser's word register and its toggle, which ``clk_ser`` samples half a word clock after they change.
 
+Only the registers that steer the bring-up or drive a port take the asynchronous reset. The kit's only flip-flop with a reset has both a set and a reset pin, and the flow ties each unused pin with a cell of its own, so the data path uses plain flip-flops. Each of them is set up by the step that uses it or loaded on every clock. A register left out of a reset branch holds its value while ``rst_n`` is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Asynchronous reset
+     - No reset
+   * - ``hacklet_top``
+     - Reset synchronisers
+     - Decision register, loaded every clock
+   * - ``serialiser``
+     - Toggle and its copy on ``clk_ser``, ``tx_msb``, ``tx_lsb``
+     - Word register, loaded every clock. The kept second half is cleared synchronously by the synchronised reset, because it is sent before the first word arrives.
+   * - ``prbs``
+     -
+     - Generator and checker history, held at the seed by the sequencer outside the sweep and the check. Error counts, cleared while the sequencer is idle and before each PRBS check.
+   * - ``level_trim``
+     - State, held level, pass count, pulses to the sequencer, trim codes
+     - Search, counts, sums, steps and target, set up when a group starts
+   * - ``sequencer``
+     - State, flags, watchdog and its word count, group, threshold codes
+     - Step counters and the sweep's trackers, cleared where their step begins
+   * - ``registers``
+     - Limits and read data
+     -
+
 .. list-table::
    :header-rows: 1
 
@@ -321,4 +348,4 @@ The run printed ``failures = 0``, ``cases_run = 9`` and ``reset_unknown_bits = 0
 
 With ``tests/faults/level_trim_away.patch`` applied to a copy of the tree, the trim compares each step with its target the wrong way round. The segments at 0.87 and 1.18 then walk to codes 0 and 63 and end ``pinned``, and the bench prints ``failures = 2``.
 
-Yosys (``read_slang rtl/*.sv --top hacklet_top; synth -top hacklet_top``) maps the logic to 30 549 generic cells, 4 060 of them flip-flops. The sequencer holds about half of them, mostly the 48 trackers of the threshold sweep. The layout of the logic by the OpenROAD flow, and its timing at the slow and fast corners, are in ``doc/flow.rst``.
+Yosys (``read_slang rtl/*.sv --top hacklet_top; synth -top hacklet_top``) maps the logic to 29 552 generic cells, 4 060 of them flip-flops, of which 812 have an asynchronous reset. The sequencer holds about half of them, mostly the 48 trackers of the threshold sweep. The layout of the logic by the OpenROAD flow, and its timing at the slow and fast corners, are in ``doc/flow.rst``.
