@@ -294,14 +294,19 @@ def trained_way(setup, corner, vdd, folder):
     codes = {p: [int(c) for c in trained.trim[index]] for index, p in enumerate(PAIRS)}
     thresholds = {p: np.array(trained.ref_code[index], dtype=float) * 1e-3 for index, p in enumerate(PAIRS)}
 
-    print("stage 3: transistor lane at the trained codes", flush=True)
+    # The group of transistors holds no tx_clock_phase yet, so its PRBS run samples at the fixed timing,
+    # and the model compares with it there. The model's margin is taken at the logic's own phase.
+    phase = int(trained.phase[0])
+    print(f"stage 3: transistor lane at the trained codes; group 0 trained phase code {phase}, which the "
+          "transistor group does not carry yet", flush=True)
     results = run_prbs(setup, vdd, codes, thresholds, runs.slicer_common_mode, folder)
+    results["phase_code"] = phase
 
     print("stage 4: model against transistors", flush=True)
     predicted = model.lane_eye_mv(runs, pair_models, codes, results["expected"], results["clocks"])
     results["model_eye_min_mv"] = predicted
     results["model_eye_error_pct"] = 100 * abs(predicted - results["eye_min_mv"]) / results["eye_min_mv"]
-    analysis = model.run_model(runs, folder / "model", codes, thresholds)[0]
+    analysis = model.run_model(runs, folder / "model", codes, thresholds, phase)[0]
     results["model_timing_margin_ui"] = analysis.timing_margin / UI
     results["model_wire_term_ps"] = analysis.wire_term * 1e12
 
@@ -376,6 +381,8 @@ def main(argv=None):
             print(f"threshold_{pair}{index % 3 + 1}{EDGES[index // 3]}_mv = {threshold * 1e3:.2f}")
     for name in ("bit_errors", "bits_checked"):
         print(f"{name} = {results[name]}")
+    if "phase_code" in results:
+        print(f"phase_code = {results['phase_code']}")
     for name in ("eye_min_mv", "eye_centre_offset_ps", "eye_centre_mv", "duty_min_pct", "duty_max_pct",
                  *ENERGY_FIGURES, "model_eye_min_mv", "model_eye_error_pct", "model_timing_margin_ui",
                  "model_wire_term_ps"):

@@ -109,7 +109,19 @@ def figures(spans, prefix=""):
     for pair, span in spans.items():
         for name in ("left", "right", "width", "centre"):
             found[f"{prefix}span_{pair}_{name}_ps"] = getattr(span, name) * 1e12
+    if spans:
+        found[f"{prefix}span_reach_ui"] = reach(spans) / UI
     return found
+
+
+def reach(spans):
+    """Distance (s) from the sampling instant, offset 0, to the nearer end of the narrower pair's span.
+
+    It is negative where the instant lies outside a pair's open span.
+    """
+    if not spans:
+        raise measure.MeasurementError("no pair has a timing span")
+    return min(min(-found.left, found.right) for found in spans.values())
 
 
 def agreement(lane, model):

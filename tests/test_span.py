@@ -135,7 +135,28 @@ def test_figures_are_named_by_pair():
     print("figures in ps with the model's prefix")
     found = span.figures({"b": span.Span(-10 * PS, 64 * PS)}, "model_")
     assert found == pytest.approx({"model_span_b_left_ps": -10, "model_span_b_right_ps": 64,
-                                   "model_span_b_width_ps": 74, "model_span_b_centre_ps": 27})
+                                   "model_span_b_width_ps": 74, "model_span_b_centre_ps": 27,
+                                   "model_span_reach_ui": 0.08})
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_reach_takes_the_nearer_end_of_the_worse_pair(order):
+    print("reach is the instant's distance to the nearer end of either pair's span, whichever pair comes first")
+    spans = {"a": span.Span(-40 * PS, 60 * PS), "b": span.Span(-70 * PS, 25 * PS)}
+    spans = {pair: spans[pair] for pair in order}
+    assert span.reach(spans) == pytest.approx(25 * PS)
+    assert span.figures(spans)["span_reach_ui"] == pytest.approx(0.2)
+
+
+def test_reach_outside_the_span_is_negative():
+    print("an instant 5 ps past the span's left end gives a reach of -5 ps")
+    assert span.reach({"a": span.Span(5 * PS, 80 * PS)}) == pytest.approx(-5 * PS)
+
+
+def test_reach_without_spans_fails():
+    print("no span, no reach")
+    with pytest.raises(measure.MeasurementError):
+        span.reach({})
 
 
 def test_model_span_of_the_triangle():
