@@ -95,7 +95,7 @@ routed-plot: venv
 	$(PY) flow/routed_plot.py $(FLOW_RUN) $(PLOTS)/routed_logic.png
 
 signoff: venv
-	signoff run -j 30 signoff/hacklet.toml
+	signoff run -j 40 signoff/hacklet.toml
 
 ci:
 	bash .ci/run

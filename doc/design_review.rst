@@ -315,7 +315,7 @@ The first CPU budget written from C1 was reviewed against the project's records 
 Review of the write-timing plan
 -------------------------------
 
-The plan for write-timing training was reviewed by a reviewer who had no part in it. The rows below are those that ``tx_clock_phase`` answers. The logic's phase sweep answers the others.
+The plan for write-timing training was reviewed by a reviewer who had no part in it. ``tx_clock_phase`` answers P1, the logic's phase step P2, P4 and P6, and the model P3, P5 and P7.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,67 @@ The plan for write-timing training was reviewed by a reviewer who had no part in
      - After each phase step the logic must wait until the clock has settled.
      - Minor
      - The logic waits the settle words, at least the duty loop's 3 ns.
-     - For the interpolator, ``tx_clock_phase_law.sp`` reads each code, quadrant changes included, 2 ns after it moved, and at tt and ss_hot it gives the phase bench's settled delays within 0.01 ps.
+     - For the interpolator, ``tx_clock_phase_law.sp`` reads each code, quadrant changes included, 2 ns after it moved, and at tt and ss_hot it gives the phase bench's settled delays within 0.01 ps. The logic waits ``PHASE_SETTLE`` words (8 by default, 8 ns) after each code and counts ``PHASE_WORDS`` (32) words, and the cocotb receiver applies a new code only 3 words after it leaves the port, so a sweep that did not wait would count errors at the wrong codes (``tests/test_phase_train.py``, logic bench).
+   * - P2
+     - The phase sweep ran before the thresholds it needs, so with outer thresholds midway between held levels a healthy group could find no window.
+     - Serious
+     - The first phase sweep counts only the two middle slicers of each pair, set midway between their own probes of levels 1 and 2. The threshold sweep follows, then a second phase sweep with all twelve slicers.
+     - The logic bench's normal case on a pair model with ISI (``doc/logic.rst``, Write timing) and the lane's training on the model at every corner, which must reach ready. The model bench sets the phase by the same two sweeps.
+   * - P3
+     - The model counted the drift between corners that training removes.
+     - Serious
+     - The drift term is what training leaves: the change of the sampling instant in the symbol from the corner to the other end of the temperature range and of the supply, at the corner's process and passives, with the phase held (``hacklet/drift.py``).
+     - The model bench's ``drift_ps`` at every corner, taken off ``timing_margin_ui``. It is 13.6 and 14.8 ps at ss_hot and ss_cold against the plan's 4 ps, so ``timing_margin`` stays open there (``doc/failures.rst``, "The drift between trainings is up to 14.8 ps").
+   * - P4
+     - A stuck top code bit folds the phase law, and one window shows as two runs.
+     - Serious
+     - A second error-free run at least as long as the window limit ends the bring-up with the phase flag.
+     - The logic bench's cases with group 2's top phase bit stuck at 1 (two runs of 43 and 42 codes) and at 0 (no open code), each ending with the phase flag and no other, and ``tests/test_phase_train.py`` with two long runs in both orders.
+   * - P5
+     - The binding timing row comes from the model bench's own settings, not from the logic's.
+     - Minor
+     - The model bench sets the phase as the training would. The lane prints the model's margin at the logic's own codes and phase (``model_timing_margin_ui``).
+     - The model bench's ``timing_margin_ui`` and the lane's ``model_timing_margin_ui`` at every corner. The lane's figure is not a row of the lock yet, and it stands in ``signoff/pending`` (``lane_model_margin``).
+   * - P7
+     - The model's runs must keep their budget.
+     - Minor
+     - The phase law comes from nine codes of the phase bench's deck, interpolated, and the drift runs are the staircase's first 3.5 ns at the other temperature, supply and both, side by side with the other runs.
+     - The model bench's and the lane's ``cpu_seconds`` at every corner (README, CPU time).
+
+Review after the flow
+---------------------
+
+The landings of the CI within the hour and of the flow were reviewed by reading the configuration, the routed picture and the datasheet, and by running CI on a clean clone with one lane run beside it. W4 belongs to the receiver's front end and is not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The flow cost 8,410 CPU seconds against 2,400, because every register with an asynchronous reset needed the set-and-reset flop and a tie cell.
+     - Serious
+     - The asynchronous reset stays on the sequencer's state, flags and outputs; data-path registers have a synchronous clear or none. A one-site cell padding and a routing reserve on M2 and M3 followed.
+     - The flow bench's ``tie_cells``, ``hold_buffers``, ``flops`` and ``cpu_seconds``. Tie cells fell from about 4,060 to 814, and the flow took 6,150 CPU seconds at 4 threads outside CI, so ``flow_cpu_budget`` stays in ``signoff/pending`` (``doc/flow.rst``). The Icarus reset test still sees no unknown output bit.
+   * - W2
+     - The routed picture did not read.
+     - Minor
+     - ``flow/routed_plot.py`` draws with the klayout module on black, one colour a metal layer and the cells' outlines, with a window at full detail.
+     - ``doc/plots/routed_logic.png``.
+   * - W3
+     - The hour had no room for write timing.
+     - Serious
+     - The flow's cut (W1) and the slot pool (W5) pay for the phase bench and the drift runs.
+     - The CI time and every bench's CPU in the README (CPU time).
+   * - W5
+     - With every job started at once, a second lane run beside CI pushed benches past their wall-clock limits.
+     - Serious
+     - Every ngspice run takes one slot of a pool of one a core (``hacklet.spice.Slot``), served lane first, then clock, feedthrough, model, phase and driver, and each bench's minutes come from the CPU budgets served before it.
+     - ``tests/test_spice.py`` (slots, ranks in both orders, stale and garbled tickets) and a whole ``.ci/run`` on a clean clone with one lane run beside it (README, CPU time).
 
 Plan findings 3 and 9 and finding L6 after the mismatch benches
 ---------------------------------------------------------------

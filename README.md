@@ -12,6 +12,8 @@ hacklet is the write-data transmitter of a DRAM interface, built on the ASAP7 pr
    |                                                          ^           |
    |                                logic: trim[3][6] per pair            |
    +--c4p/c4n (CML, 4 GHz)--> 2 x tx_cm_switch (Icm into own or partner pair)
+   +--q0, q1, c4 --> tx_clock_phase (7-bit write-timing interpolator, logic: phase[7] per group;
+                     phase bench, not yet in the group's clock path)
                                                                           |
  tx_bias (swing-referenced replica) --nbias--> mux, driver, switch tails  |
                                                                           |
@@ -78,9 +80,9 @@ make lane
 
 ## How the lane trains itself
 
-The lane bench first makes the model's transistor runs at its corner: a DC sweep of the trim codes, a DC sweep of the whole group through the four held levels (the settled run), and a staircase that gives each segment's pulse response at the slicer input and the clock's phase and duty. The logic's bring-up then runs at full width in Icarus under cocotb, with the pair models of those runs in place of the DRAM. The logic checks the slicers, trims every segment one code a pass toward the median of its group's six steps, which the model takes from the settled run, and then sets each slicer's threshold code in the middle of the span in which that slicer makes no error with PRBS7 running. Finally one group of transistors carries Gray-coded PRBS7 through the channel at the trained trim and threshold codes, and the model is compared with the transistors over the same symbols.
+The lane bench first makes the model's transistor runs at its corner: a DC sweep of the trim codes, a DC sweep of the whole group through the four held levels (the settled run), and a staircase that gives each segment's pulse response at the slicer input and the clock's phase and duty. The logic's bring-up then runs at full width in Icarus under cocotb, with the pair models of those runs in place of the DRAM. The logic checks the slicers and trims every segment one code a pass toward the median of its group's six steps, which the model takes from the settled run. It then trains the write timing of every group: with PRBS7 running and the middle slicers counted, it steps the group's `tx_clock_phase` code through all 128 codes and sets it at the centre of the longest error-free run, taken round the wrap. It sets each slicer's threshold code in the middle of the span in which that slicer makes no error, and sweeps the phase again with all twelve slicers counted. The cocotb receiver samples each pair at the instant that its group's phase code gives, through the phase law of `tx_clock_phase` from the phase bench's deck, with 1 ps rms jitter. Finally one group of transistors carries Gray-coded PRBS7 through the channel at the trained trim and threshold codes, and the model is compared with the transistors over the same symbols.
 
-The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 until the steps at the slicers are equal, and the pads then carry the compression. This is why the pads' step ratio and the lowest trim code miss their rows ([Lane bench](doc/lane.rst), section Settled steps). The write-timing phase is not trained yet, because `tx_clock_phase` is not built.
+The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 until the steps at the slicers are equal, and the pads then carry the compression. This is why the pads' step ratio and the lowest trim code miss their rows ([Lane bench](doc/lane.rst), section Settled steps). The transistor group does not carry `tx_clock_phase` yet, so its PRBS run samples at the fixed timing while the lane prints the phase code that the logic trained and the model's margin at it (`tx_clock_phase_in_group` in `signoff/pending`).
 
 ![Training trace at tt](doc/plots/training_tt.png)
 
@@ -145,7 +147,7 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make flow` | Runs the logic through the stock OpenROAD flow for asap7 into `build/flow` (`FLOW_RUN`), with `NUM_CORES` threads (4), and prints the slack at the slow and fast corners, the route violations, the cells, tie cells, hold buffers and flip-flops, and the areas ([The logic's layout](doc/flow.rst)). |
 | `make routed-plot` | Draws the routed logic of the flow run in `FLOW_RUN` into `doc/plots/routed_logic.png`. The committed picture comes from a run of the flow bench with the settings of commit 70d762e, outside CI. |
 | `make area` | Writes `doc/area_table.rst`, the active area of each analog block from its fins and the kit's fin and gate pitch, an estimate before layout. |
-| `make signoff` | Runs `signoff run -j 30 signoff/hacklet.toml`, whole, as CI does. |
+| `make signoff` | Runs `signoff run -j 40 signoff/hacklet.toml`, whole, as CI does. |
 | `bash .ci/run` | What CI runs: installs, tests, then signoff on every configuration in `signoff/`. |
 
 The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODEL_RUN` default to `RUNS/lane/CORNER` and `RUNS/model/CORNER` with `RUNS=build`, the folders that `make lane` and `make model` use. `signoff run` leaves each bench's run folder at `build/signoff/hacklet/spec/BENCH/CORNER`, so `make plots training-trace bathtub RUNS=build/signoff/hacklet/spec` draws all three from a sign-off run. `python -m hacklet.model --channel FILE` runs the model on another channel.
