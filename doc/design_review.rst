@@ -210,7 +210,7 @@ The lane with the logic's training was reviewed by running CI on a fresh clone, 
      - No fixed setting centres the sampling instant. The eye centre sat 29.5, 12.7, 8.8 and 43.6 ps after it at tt, ss_hot, ss_cold and ff_cold, and the timing margin was -0.026 and -0.114 UI at tt and ff_cold against 0.1.
      - Serious
      - Write-timing training: a phase interpolator on the forwarded clock, set by the logic at the centre of the error-free window at each power-up.
-     - The model bench's ``timing_margin_ui`` at the phase that the model sets as the training does, with ``phase_code``, ``phase_window_codes``, ``centring_error_ps`` and ``drift_ps`` (``doc/lane.rst``, Write timing). Outside CI the margin is 0.171 and 0.173 UI at tt and ff_cold (commit 1c1da3a), and 0.092 and 0.088 UI at ss_hot and ss_cold with an even phase law in place of the phase bench's (commit 534c217), so ``timing_margin`` is *pending* at the slow corners, where the drift between trainings is 13.6 and 14.8 ps (``doc/failures.rst``).
+     - The model bench's ``timing_margin_ui`` at the phase that the model sets as the training does, with ``phase_code``, ``phase_window_codes``, ``centring_error_ps`` and ``drift_ps`` (``doc/lane.rst``, Write timing). Outside CI the margin is 0.169 and 0.175 UI at tt and ff_cold (commit d953393), and 0.092 and 0.088 UI at ss_hot and ss_cold with an even phase law in place of the phase bench's (commit 534c217), so ``timing_margin`` is *pending* at the slow corners, where the drift between trainings is 13.6 and 14.8 ps (``doc/failures.rst``).
    * - T2
      - Training trimmed to levels that were still settling, so segment 3 went to codes 50 to 62 and the pads' step ratio fell to 0.85 to 0.89.
      - Serious
@@ -295,7 +295,7 @@ The first CPU budget written from C1 was reviewed against the project's records 
      - The model's runs could not hold the phase law and the drift runs, and the lane repeated them.
      - Serious
      - The model's runs start side by side. The phase law comes from nine codes, interpolated, and the drift runs are the staircase's first 3.3 ns at the other temperature and supply, read against the corner's own staircase.
-     - The model bench's ``cpu_seconds``. Outside CI, with two workers, it took 651 s at tt and 840 s at ff_cold (commit 1c1da3a, schematic), within the 700 and 910 s budgets.
+     - The model bench's ``cpu_seconds``. Outside CI, with two workers on a shared machine, it took 704 s at tt and 906 s at ff_cold (commit d953393, schematic), against budgets of 700 and 910 s. The same runs took 651 s at tt on a quieter machine (commit 1c1da3a).
    * - B3
      - The feedthrough bench cannot be shortened without changing what it measures.
      - Serious

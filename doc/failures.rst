@@ -71,7 +71,7 @@ Model
 
 **The trim sweep hung for more than 6 minutes at ff_cold.** The inner nodes of a trim stack whose enable is off are floating, which made the DC sweep singular. The sweep now takes five codes (0, 16, 32, 48 and 63) with ``.option rshunt=1e12`` and a time-out, and interpolates between them. It takes 20 s.
 
-**The drift between trainings is up to 14.8 ps, against the 4 ps that the timing budget allows.** With the phase held, the drift runs move the sampling instant in the symbol by +5.01 ps at tt (0.665 V) and +5.99 ps at ff_cold (0.665 V) (model bench, commit 1c1da3a), and by -13.55 ps at ss_hot (-40 °C and 0.735 V) and -14.81 ps at ss_cold (105 °C and 0.735 V) (model bench with an even phase law in place of the phase bench's and a 3.5 ns drift window, commit 534c217). The receiver's clock path to ``ck`` changes more with the supply than the data path does. In the runs of commit 534c217 the clock came 17.6 ps earlier at ss_cold and 0.735 V while the data came only 4.9 ps earlier, and at ff_cold and 0.665 V the clock came 9.2 ps later and the data 3.1 ps later. Most of it is in ``rx_cml_to_cmos``, whose CMOS stages have no counterpart in the data path: ``rx_timing.sp`` gives the converter 69.4 ps at ss_hot and 59.4 ps at ss_hot_hv (0.735 V), while the data path moves from 6.2 to 5.6 ps and the clock buffer by 0.3 ps. Heating moves the data 10 to 13 ps later and the clock only 7 to 10 ps. At ss_cold both runs' changes therefore move the instant earlier, and in the run at both ends they add. The model takes the measured drift off the timing margin in place of the allowance, and the margin falls to 0.092 UI at ss_hot and 0.088 UI at ss_cold against the 0.1 UI of ``timing_margin``, while tt and ff_cold keep 0.171 and 0.173 UI. All of these runs are on the schematic, outside CI, with the group decks still without ``tx_clock_phase``. No change to the clock path's supply sensitivity was made or tried here.
+**The drift between trainings is up to 14.8 ps, against the 4 ps that the timing budget allows.** With the phase held, the drift runs move the sampling instant in the symbol by +5.01 ps at tt (0.665 V) and +5.99 ps at ff_cold (0.665 V) (model bench, commit d953393), and by -13.55 ps at ss_hot (-40 °C and 0.735 V) and -14.81 ps at ss_cold (105 °C and 0.735 V) (model bench with an even phase law in place of the phase bench's and a 3.5 ns drift window, commit 534c217). The receiver's clock path to ``ck`` changes more with the supply than the data path does. In the runs of commit 534c217 the clock came 17.6 ps earlier at ss_cold and 0.735 V while the data came only 4.9 ps earlier, and at ff_cold and 0.665 V the clock came 9.2 ps later and the data 3.1 ps later. Most of it is in ``rx_cml_to_cmos``, whose CMOS stages have no counterpart in the data path: ``rx_timing.sp`` gives the converter 69.4 ps at ss_hot and 59.4 ps at ss_hot_hv (0.735 V), while the data path moves from 6.2 to 5.6 ps and the clock buffer by 0.3 ps. Heating moves the data 10 to 13 ps later and the clock only 7 to 10 ps. At ss_cold both runs' changes therefore move the instant earlier, and in the run at both ends they add. The model takes the measured drift off the timing margin in place of the allowance, and the margin falls to 0.092 UI at ss_hot and 0.088 UI at ss_cold against the 0.1 UI of ``timing_margin``, while tt and ff_cold keep 0.169 and 0.175 UI. All of these runs are on the schematic, outside CI, with the group decks still without ``tx_clock_phase``. No change to the clock path's supply sensitivity was made or tried here.
 
 Receiver
 --------

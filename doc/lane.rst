@@ -133,7 +133,7 @@ Write timing
 The phase law
 ~~~~~~~~~~~~~
 
-The model's runs take the interpolator's delay at nine codes, the start and the middle of each quadrant and code 127 (0, 16, 32, 48, 64, 80, 96, 112 and 127), from the phase bench's deck (``hacklet/phase.py``), and interpolate linearly between them, as the trim law is taken at five codes. The delay at each code is the mean of ``d4``'s rising edge and its falling edge less half a period, because the receiver's duty loop centres ``ck`` and ``ckb`` on that mean whatever the duty that arrives. The larger step at each quadrant boundary (2.26 ps against about 1.95 ps at tt) is therefore seen only at the wrap from 127 to 0, and the interpolation spreads the others over the quadrant. Each step between measured codes is read as a rise of less than one period. The steps round the wrap must then add up to exactly one period, and a law that folds back adds up to two and fails the run. The model checks the law against nothing else, because the phase bench sweeps all 128 codes and holds the steps and reversals to its own rows.
+The model's runs take the interpolator's delay at nine codes, the start and the middle of each quadrant and code 127 (0, 16, 32, 48, 64, 80, 96, 112 and 127), from the phase bench's deck (``hacklet/phase.py``), and interpolate linearly between them, as the trim law is taken at five codes. The delay at each code is the mean of ``d4``'s rising edge and its falling edge less half a period, because the receiver's duty loop centres ``ck`` and ``ckb`` on that mean whatever the duty that arrives. The larger step at each quadrant boundary (2.08 ps at tt, against 1.9 to 2.0 ps inside a quadrant) is therefore seen only at the wrap from 127 to 0, and the interpolation spreads the others over the quadrant. Each step between measured codes is read as a rise of less than one period. The steps round the wrap must then add up to exactly one period, and a law that folds back adds up to two and fails the run. The model checks the law against nothing else, because the phase bench sweeps all 128 codes and holds the steps and reversals to its own rows.
 
 Drift between trainings
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -183,21 +183,21 @@ Figure                      Unit  Meaning
 ``timing_margin_ui``        UI    The timing margin at ``phase_code``, which the ``timing_margin`` row holds at 0.1 UI.
 ==========================  ====  =====================================================================================
 
-The figures below are from the model bench outside CI at commit 1c1da3a, schematic, with the group decks still without ``tx_clock_phase``, so the phase law comes from the phase bench's own deck and the sampling instants at the reference code from a group without the interpolator.
+The figures below are from the model bench outside CI at commit d953393, schematic, with the group decks still without ``tx_clock_phase``, so the phase law comes from the phase bench's own deck and the sampling instants at the reference code from a group without the interpolator. The CPU seconds are from runs with two workers on a shared machine.
 
 =============================  =========  =========
 Figure                         tt         ff_cold
 =============================  =========  =========
-``phase_law_span_ps``          247.7      247.8
-``phase_law_step_ps``          2.26       2.19
+``phase_law_span_ps``          247.9      247.8
+``phase_law_step_ps``          2.08       2.22
 ``eye_centre_ps``              27.5       42.2
 ``phase_code``                 14         21
-``phase_shift_ps``             26.85      41.82
+``phase_shift_ps``             26.50      41.55
 ``phase_window_codes``         43         45
-``centring_error_ps``          1.16       -0.79
+``centring_error_ps``          1.51       -0.22
 ``drift_ps``                   5.01       5.99
-``timing_margin_ui``           0.171      0.173
-``cpu_seconds``                651        840
+``timing_margin_ui``           0.169      0.175
+``cpu_seconds``                704        906
 =============================  =========  =========
 
-The drift runs at tt moved the instant -2.75 ps at 105 °C, +5.01 ps at 0.665 V and +2.60 ps at both, and at ff_cold -4.46, +5.99 and +2.49 ps. At tt the phase centres the common window of all twelve slicers over the PRBS symbols, and the worst slicer's peak-distortion window is centred 1.16 ps after that, a little more than half a step. The slow corners and the drift's share of their margin are described in Design failures, section Model.
+The drift runs at tt moved the instant -2.75 ps at 105 °C, +5.01 ps at 0.665 V and +2.60 ps at both, and at ff_cold -4.46, +5.99 and +2.49 ps. The phase centres the common window of all twelve slicers over the PRBS symbols, while ``centring_error_ps`` measures the worst slicer's peak-distortion window, which at tt is centred 1.51 ps after the trained instant, more than half a step. The slow corners and the drift's share of their margin are described in Design failures, section Model.
