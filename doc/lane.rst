@@ -178,7 +178,7 @@ Figure                      Unit  Meaning
 ``phase_shift_ps``          ps    Move of the sampling instants from the reference code to ``phase_code``.
 ``eye_centre_ps``           ps    Centre of the worst ``ck`` slicer's window against its instant at the reference code,
                                   positive when the eye is late, as the model found it before the phase was trained.
-``centring_error_ps``       ps    The same at ``phase_code``, at most about half a step when the phase is centred.
+``centring_error_ps``       ps    The same at ``phase_code``.
 ``drift_ps``                ps    The drift term.
 ``timing_margin_ui``        UI    The timing margin at ``phase_code``, which the ``timing_margin`` row holds at 0.1 UI.
 ==========================  ====  =====================================================================================
