@@ -210,7 +210,7 @@ The lane with the logic's training was reviewed by running CI on a fresh clone, 
      - No fixed setting centres the sampling instant. The eye centre sat 29.5, 12.7, 8.8 and 43.6 ps after it at tt, ss_hot, ss_cold and ff_cold, and the timing margin was -0.026 and -0.114 UI at tt and ff_cold against 0.1.
      - Serious
      - Write-timing training: a phase interpolator on the forwarded clock, set by the logic at the centre of the error-free window at each power-up.
-     - The model bench's ``timing_margin_ui`` at the phase that the model sets as the training does, with ``phase_code``, ``phase_window_codes``, ``centring_error_ps`` and ``drift_ps`` (``doc/lane.rst``, Write timing). Outside CI the margin is 0.169 and 0.175 UI at tt and ff_cold (commit d953393), and 0.092 and 0.088 UI at ss_hot and ss_cold with an even phase law in place of the phase bench's (commit 534c217), so ``timing_margin`` is *pending* at the slow corners, where the drift between trainings is 13.6 and 14.8 ps (``doc/failures.rst``).
+     - The model bench's ``timing_margin_ui`` at the phase that the model sets as the training does, with ``phase_code``, ``phase_window_codes``, ``centring_error_ps`` and ``drift_ps`` (``doc/lane.rst``, Write timing), and the lane's ``model_timing_margin_ui`` at the logic's own phase. In the CI of 8c0f937 the model bench's margin is 0.169, 0.090, 0.077 and 0.175 UI at tt, ss_hot, ss_cold and ff_cold, so ``timing_margin`` stays *pending* at the slow corners, where the drift between trainings is 13.8 and 14.7 ps. The transistor group does not carry ``tx_clock_phase`` yet (``tx_clock_phase_in_group`` in ``signoff/pending``).
    * - T2
      - Training trimmed to levels that were still settling, so segment 3 went to codes 50 to 62 and the pads' step ratio fell to 0.85 to 0.89.
      - Serious

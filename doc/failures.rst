@@ -249,6 +249,8 @@ The figures of these notes are from runs of ``tx_clock_phase`` in the phase benc
 
 **The group with the interpolator in its clock path did not settle at every code.** With ``tx_clock_phase`` between the clock buffer and the current switches and the clock bench's 12 seeds spread through the codes (a trial at tt, schematic, outside CI, not taken), seeds 1 and 2, at codes 0 and 11, still drifted at 4.4 ns: ``ckb`` went from 47.0 to 49.97 % over the last 2 ns, and alternate periods were 252.5 and 246.5 ps, because at those codes the output follows the in-phase clock, which is doubled from the 2 GHz quadrature clocks and keeps their mismatch as a 2 GHz alternation. Reading the settling over two-cycle frames removed the alternation but not the drift. In the same trial pair a's settled outer steps fell 9 % below pair b's with the clocks held, so training took pair a's outer segments to code 52 against the 47 of ``trim_code_max``. The lane still reached ready at phase code 120 and gave 0 errors in 508 bits. The group keeps the clock buffer's ``c4`` on the switches until both are mended, and ``tx_clock_phase_in_group`` stands in ``signoff/pending``.
 
+**The CTLE fault stopped the model bench again, this time at its phase sweep.** With the degeneration capacitor dropped, no phase code opened every eye at ss_hot, so the model bench exited at its phase sweep with no worst eye, and signoff counted ``ctle_cap_dropped`` as an error rather than a catch (CI of 8c0f937). A design whose sweep finds no window is now analysed at the reference phase code, as training leaves it before it flags, and prints ``phase_window_codes = 0``, which the project's row ``model_phase_window`` (at least the logic's 24 codes) fails.
+
 Rows that stay open
 -------------------
 

@@ -632,6 +632,8 @@ def report(found, runs):
     figures["eye_min_mv"] = analysis.eye_min * 1e3
     if found.trained is not None:
         figures["phase_window_codes"] = found.trained.window.length
+    elif found.window_closed:
+        figures["phase_window_codes"] = 0
     figures["stream_eye_min_mv"] = stream_min * 1e3
     for pair in pairs:
         for edge in "rf":
@@ -726,6 +728,7 @@ class ModelRun(NamedTuple):
     law: PhaseLaw
     trained: TrainedPhase = None
     eye_centre: float = 0.0
+    window_closed: bool = False
 
 
 def run_model(runs, folder, codes=None, thresholds=None, phase=None):
@@ -750,12 +753,21 @@ def run_model(runs, folder, codes=None, thresholds=None, phase=None):
 
     # set the phase as training would, or take the one given
     trained = None
+    window_closed = False
     if phase is None:
-        trained = train_phase(pairs, reference, law, symbols, thresholds)
-        phase, thresholds = trained.code, trained.thresholds
-        print(f"phase: middle slicers open over {trained.first.length} codes from code {trained.first.start}, "
-              f"all twelve over {trained.window.length} codes from code {trained.window.start} "
-              f"(next longest run {trained.window.second}), code {phase}", flush=True)
+        try:
+            trained = train_phase(pairs, reference, law, symbols, thresholds)
+        except measure.MeasurementError as error:
+            # Measure a design whose sweep finds no window at the reference code, as training would leave it
+            # before flagging, and print a window of no codes, which fails model_phase_window.
+            print(f"phase: {error}, so the training would flag; the eyes are analysed at the reference "
+                  f"code {PHASE_REFERENCE}", flush=True)
+            phase, window_closed = PHASE_REFERENCE, True
+        else:
+            phase, thresholds = trained.code, trained.thresholds
+            print(f"phase: middle slicers open over {trained.first.length} codes from code {trained.first.start}, "
+                  f"all twelve over {trained.window.length} codes from code {trained.window.start} "
+                  f"(next longest run {trained.window.second}), code {phase}", flush=True)
     elif not (isinstance(phase, (int, np.integer)) and 0 <= phase < PHASE_CODES):
         raise measure.MeasurementError(f"phase code {phase!r} is not an integer from 0 to {PHASE_CODES - 1}")
     sampling = at_phase(reference, law, int(phase))
@@ -776,7 +788,7 @@ def run_model(runs, folder, codes=None, thresholds=None, phase=None):
     rates = bathtub(analysis, offsets)
     np.savetxt(Path(folder) / "bathtub.txt", np.column_stack([offsets, rates]), header="offset error_rate",
                comments="", fmt="%.6e")
-    return ModelRun(analysis, sampling, pairs, codes, stream_min, int(phase), law, trained, eye_centre)
+    return ModelRun(analysis, sampling, pairs, codes, stream_min, int(phase), law, trained, eye_centre, window_closed)
 
 
 def main(argv=None):

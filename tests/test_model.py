@@ -866,3 +866,13 @@ def test_phase_bench_answer_of_another_shape_fails(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "hacklet.phase", bench)
     with pytest.raises(measure.MeasurementError, match="shape"):
         transistor.phase_bench_delays("tt", tmp_path, [0, 64])
+
+
+def test_closed_eyes_are_measured_at_the_reference_code(tmp_path, capsys):
+    print("steps of 2 mV open no code against 7 mV of noise: the eyes are analysed at code 0 and the window is 0")
+    found = model.run_model(fake_runs(triangle((0.02, 0.02, 0.02))), tmp_path)
+    assert found.window_closed and found.trained is None
+    assert found.phase == model.PHASE_REFERENCE
+    assert found.analysis.eye_min < model.Q * model.SLICER_NOISE
+    model.report(found, fake_runs(triangle((0.02, 0.02, 0.02))))
+    assert "phase_window_codes = 0" in capsys.readouterr().out
