@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.stats import norm
 
-from hacklet import drift, group, measure, plots, prbs, spice, span
+from hacklet import drift, group, measure, plots, prbs, spice, span, training
 from hacklet import pulses as transistor
 from hacklet.link import PairModel, PairTiming
 
@@ -430,24 +430,20 @@ class PhaseWindow:
 def phase_window(is_open):
     """Longest run of open codes round the wrap, with the length of the next longest."""
     is_open = np.asarray(is_open)
-    if is_open.ndim != 1 or is_open.size < 3 or is_open.dtype != bool:
-        raise measure.MeasurementError(f"open codes must be a vector of booleans, got {is_open!r}")
-    if not np.any(is_open):
+    try:
+        runs = training.runs_round_wrap(is_open)
+    except ValueError as error:
+        raise measure.MeasurementError(str(error)) from error
+    if not runs:
         raise measure.MeasurementError("no phase code opens every counted eye")
     if np.all(is_open):
         raise measure.MeasurementError("every phase code opens every counted eye, so the window has no edge")
-
-    # start the scan at a closed code, so that no run crosses the scan's end
-    first = int(np.flatnonzero(~is_open)[0])
-    rolled = np.roll(is_open, -first)
-    edges = np.flatnonzero(np.diff(np.concatenate(([0], rolled.astype(int), [0]))))
-    runs = [(int(stop - start), int(start + first) % is_open.size) for start, stop in zip(edges[::2], edges[1::2])]
-    runs.sort(key=lambda run: (-run[0], run[1]))
-    if len(runs) > 1 and runs[0][0] == runs[1][0]:
-        raise measure.MeasurementError(f"two runs of {runs[0][0]} open codes, from codes {runs[0][1]} and "
-                                       f"{runs[1][1]}, so the window is not one")
-    length, start = runs[0]
-    return PhaseWindow(start, length, runs[1][0] if len(runs) > 1 else 0, is_open.size)
+    runs.sort(key=lambda run: (-run[1], run[0]))
+    if len(runs) > 1 and runs[0][1] == runs[1][1]:
+        raise measure.MeasurementError(f"two runs of {runs[0][1]} open codes, from codes {runs[0][0]} and "
+                                       f"{runs[1][0]}, so the window is not one")
+    start, length = runs[0]
+    return PhaseWindow(start, length, runs[1][1] if len(runs) > 1 else 0, is_open.size)
 
 
 def clearances(pulses, symbols, instant, thresholds, eyes):
