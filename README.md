@@ -26,7 +26,7 @@ hacklet is the write-data transmitter of a DRAM interface, built on the ASAP7 pr
 
 ## Results
 
-The figures below are from `signoff run` in the CI of commit be401eb (a clean clone on 8 cores, with one other bench beside it), and the CI of b91dd74 gave every one of them again, schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench. The transistor group carries `tx_clock_phase` between the clock buffer and the current switches, and the lane's PRBS run samples at the phase code that the logic trained.
+The figures below are from `signoff run` in the CI of commit be401eb (a clean clone on 8 cores, with one other bench beside it), and the CIs of b91dd74 and dc1ad76 gave every one of them again, schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench. The transistor group carries `tx_clock_phase` between the clock buffer and the current switches, and the lane's PRBS run samples at the phase code that the logic trained.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -113,24 +113,24 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase and driver benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps.
 
-The table gives the CPU seconds a corner in the CI of commit b91dd74, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores, with one lane run at tt started beside it a minute after it (`python -m hacklet.lane` at nice 0, on the same slot pool). It ended in SIGNOFF OPEN, exit 0, open only on the rows of `signoff/pending`, after 70 minutes (4222 s): the spec group took 3801 s, and the faults check caught all 4 in 362 s. No bench ran past its `minutes`, and the slowest, the driver bench, ended 3800 s after its start against its 105 minutes. The lane run beside it reached ready at phase code 121 and gave 0 errors in 508 bits and the CI's worst eye, 53.72 mV, in 2383 s of wall time and 1693 CPU seconds. Every figure of the benches equals that of the CI of be401eb, which ran with one helper's clock bench beside it and took 76 minutes, 10 of them a test suite held up by that bench's waiters (fixed in 3bdccfe). CPU seconds rise with the load on this machine: the phase bench, unchanged since the CI of 9282bab, took 316 to 351 s here against 223 to 231 s there with CI alone, so the figures below are those of a busy machine. A CI of this tree on 8 cores alone has not been run. From the CI of 9282bab alone (48 minutes) and the added CPU of the interpolator in the group decks, it would take about 55 minutes, which is an estimate, not a measurement. In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
+The table gives the CPU seconds a corner in the CI of commit dc1ad76, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. It ended in SIGNOFF OPEN, exit 0, open only on the rows of `signoff/pending`, after 51 minutes (3085 s): the test suite took 20 s, the spec group 2761 s, and the faults check caught all 4 in 279 s. The landing's own CI of the same tree passed in 3452 s. Every figure of the benches equals that of the CIs of be401eb and b91dd74, which ran with a second bench beside them and took 76 and 70 minutes. CPU seconds rise with the load on this machine, by about a fifth in those two CIs (the phase bench took 316 to 351 s in the CI of b91dd74 against 230 to 239 s here). In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
-| lane (model runs, training and PRBS run) | 1653 | 1551 | 1710 | 1991 | 1500, missed: `lane_cpu` in `signoff/pending` |
-| model (most of its runs shared with the lane) | 1020 | 980 | 1108 | 1197 | 700 |
-| driver | 311 | 296 | 302 | 321 | 450 |
-| feedthrough | 1302 | 1166 | 1538 | 1668 | 1400 |
-| clock | 1281 | 1095 | 1403 | 1728 | 1300 |
-| phase | 316 | 316 | 345 | 351 | 300 |
-| flow (one run, 8 OpenROAD threads, 1681 s of wall time) | 6445 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
-| logic (one run) | 196 | | | | 300 |
+| lane (model runs, training and PRBS run) | 1274 | 1205 | 1324 | 1542 | 1500, missed at ff_cold: `lane_cpu` in `signoff/pending` |
+| model (most of its runs shared with the lane) | 767 | 722 | 844 | 925 | 700 |
+| driver | 214 | 190 | 219 | 222 | 450 |
+| feedthrough | 1079 | 969 | 1169 | 1322 | 1400 |
+| clock | 972 | 813 | 1003 | 1246 | 1300 |
+| phase | 235 | 231 | 230 | 239 | 300 |
+| flow (one run, 8 OpenROAD threads, 1271 s of wall time) | 5133 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
+| logic (one run) | 148 | | | | 300 |
 
 `tx_clock_phase` in every group deck costs about a fifth of the lane's CPU (1400 against 1162 CPU seconds at ss_cold, a lane run at e95af58 beside two helpers' benches, against the CI of 9282bab), and more in the clock and feedthrough benches, whose reduced lanes it makes larger in proportion.
 
 ## Faults
 
-The configuration plants four faults from `tests/faults/`, and each must fail a row or a test: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`). The flow bench stops at a floorplan whose cells take more than 100 % of the core, the most that the placer takes, and gives no figure. Signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own, `python -m hacklet.flow --until floorplan`, which passes on a clean copy at 51 % and fails on the patched one at 513 % (a scratch copy of commit 652fc85 with 3 threads, outside CI, against 510 % with the logic before and 522 % before the reset style of commit bf2b544). All four were caught in the CIs of commits be401eb and b91dd74, the CTLE fault by a worst eye of 4.9 mV at ss_hot (`model_eye_worst`, at least 45 mV).
+The configuration plants four faults from `tests/faults/`, and each must fail a row or a test: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`). The flow bench stops at a floorplan whose cells take more than 100 % of the core, the most that the placer takes, and gives no figure. Signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own, `python -m hacklet.flow --until floorplan`, which passes on a clean copy at 51 % and fails on the patched one at 513 % (a scratch copy of commit 652fc85 with 3 threads, outside CI, against 510 % with the logic before and 522 % before the reset style of commit bf2b544). All four were caught in the CIs of commits be401eb, b91dd74 and dc1ad76, the CTLE fault by a worst eye of 4.9 mV at ss_hot (`model_eye_worst`, at least 45 mV).
 
 ## Commands
 
@@ -178,6 +178,6 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 ## Release state
 
-The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Six binding rows are open: `timing_margin`, which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 13.9 and 17.5 ps; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own rows `lane_cpu` (at ff_cold and ss_cold) and `feedthrough_deck_fallbacks` (one deck at ss_cold) are open. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation, the flow's CPU over its budget, the lane's model margin at the logic's phase and the interpolator's supply current.
+The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Six binding rows are open: `timing_margin`, which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 13.9 and 17.5 ps; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own rows `lane_cpu` (at ff_cold) and `feedthrough_deck_fallbacks` (one deck at ss_cold) are open. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation, the flow's CPU over its budget, the lane's model margin at the logic's phase and the interpolator's supply current.
 
 `signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d before write timing, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. It has not been run since. Its spec group failed on the five open binding rows above with the same figures as CI, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off.
