@@ -132,7 +132,7 @@ The lane on transistors (schematic, four corners, 508 bits a corner, mid-scale t
      - The lane took 2236 to 2580 CPU seconds a corner, 3.5 times its budget.
      - Serious
      - The DC levels come from the model's runs and the thresholds from training, settling is 3 ns, the PRBS run is 19 ns, and ``tx_mux4`` has 334 devices instead of 446.
-     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. In the CI of commit 7cce490, with the wire runs and the two mismatch benches added, the lane took 1293 to 1440 CPU seconds at tt, ss_hot and ss_cold and 2002 at ff_cold, the feedthrough bench 1413 to 2310 and the clock bench 1604 to 3414, and the whole run 105 minutes. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst`` of commit 6cc753c).
+     - ``cpu_seconds`` of every bench, and the lane's held at 1500 s by the project's row ``lane_cpu``. In CI on commit eacddf5 the lane took 1039 to 1194 CPU seconds at tt, ss_hot and ss_cold with its model runs, settled run and training, and 1604 at ff_cold, where the PRBS deck lost its 3 ps step and ran again at 2 ps. The model bench took 324 to 599 and the driver bench 330 to 373 CPU seconds a corner, and the whole CI run 39 minutes, against the 30 aimed at, so the lane at ff_cold (pending) and CI's aim are still open. In the CI of commit 7cce490, with the wire runs and the two mismatch benches added, the lane took 1293 to 1440 CPU seconds at tt, ss_hot and ss_cold and 2002 at ff_cold, the feedthrough bench 1413 to 2310 and the clock bench 1604 to 3414, and the whole run 105 minutes. Against the first lane's procedure at the same trim codes at tt, the eye, its centre and the energy agreed, and the duty range was 0.15 points narrower (``doc/lane.rst`` of commit 6cc753c). With ``tx_clock_phase`` in the group the lane took 1542 and 1646 CPU seconds at ff_cold in the CIs of dc1ad76 and 3097759 and less than 1500 in the landing's CI, so the pending row flipped with the machine's load; with the lane's and the model's transient decks on KLU (pivot threshold 1e-2) the lane bench at ff_cold took 1046 CPU seconds alone, with the same figures, and ``lane_cpu`` is met (``doc/failures.rst``, Lane).
    * - L6
      - The feedthrough was already 5.7 mVpp without mismatch, 57 % of the limit.
      - Minor

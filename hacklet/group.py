@@ -172,6 +172,12 @@ FINE_START = ("ff_cold",)
 
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "source stepping failed")
 
+# linear solver of the lane's and the model's transient decks and of the wire runs
+# KLU factors these decks in about two thirds of Sparse's CPU time, to the same waveforms within a
+# microvolt. Its default pivot threshold of 1e-3 lost the PRBS deck's time step at ff_cold; a threshold of
+# 1e-2 keeps it. The settled runs stay on Sparse, whose gmin stepping there takes a seventh of KLU's time.
+SOLVER = ".option klu pivrel=1e-2"
+
 # decks of this process's run that needed a later operating-point way or the finer step, by name
 FALLBACKS = {}
 FALLBACK_LOCK = threading.Lock()
@@ -347,7 +353,8 @@ Iref_rx vdd_rx iref_rx {REFERENCE_CURRENT}
 
 def deck(title, setup, stimulus, stop, outputs):
     probes = " ".join(outputs)
-    return group_netlist(title, setup, stimulus) + f""".save {probes}
+    return group_netlist(title, setup, stimulus) + f"""{SOLVER}
+.save {probes}
 .tran 1p {stop:.4g} 0 {step_of(setup)}
 .control
 run

@@ -105,6 +105,7 @@ Iref vdd_tx iref {group.REFERENCE_CURRENT}
 Iref_rx vdd_rx iref_rx {group.REFERENCE_CURRENT}
 
 {stimulus}
+{group.SOLVER}
 {group.OP_START[0]}
 {nodesets}"""
 

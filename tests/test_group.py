@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hacklet import group, spice
+from hacklet import group, pulses, spice, wire
 
 CASES = Path(__file__).parent / "cases"
 COLLAPSED = "Initial Transient Solution\nTimestep too small; time = 1.27e-9"
@@ -75,6 +75,17 @@ def test_each_corner_starts_at_its_own_step(tmp_path, corner, step):
     print(f"{corner}: transients start at {step}")
     text = group.deck("prbs run", fake_setup(tmp_path, corner), "", 19e-9, group.SLICE_PROBES)
     assert f".tran 1p 1.9e-08 0 {step}\n" in text
+
+
+def test_transient_decks_solve_with_klu_and_the_settled_runs_with_sparse(tmp_path):
+    print("the group's transient decks carry KLU at a pivot threshold of 1e-2, the settled runs no solver option")
+    transient = group.deck("prbs run", fake_setup(tmp_path, "ff_cold"), "", 19e-9, group.SLICE_PROBES)
+    assert transient.count(".option klu pivrel=1e-2\n") == 1
+    assert transient.index(".option klu") < transient.index(".tran ")
+    for text in (wire.wire_deck(fake_setup(tmp_path), 0.7, 2, ""), wire.operating_point_deck(fake_setup(tmp_path), 0.7)):
+        assert text.count(".option klu pivrel=1e-2\n") == 1
+    settled = pulses.settled_deck(fake_setup(tmp_path), 0.7, 2)
+    assert "klu" not in settled.lower()
 
 
 def test_ff_cold_start_at_the_fine_step_is_no_fallback(monkeypatch, tmp_path, capsys):
