@@ -390,7 +390,7 @@ The landings of the CI within the hour and of the flow were reviewed by reading 
      - The hour had no room for write timing.
      - Serious
      - The flow's cut (W1) and the slot pool (W5) pay for the phase bench and the drift runs. The lane and the model bench, which make the same transistor runs at each corner, share them: a run whose deck and included files are the same is made once and taken by the other bench, which counts its CPU as its own (``hacklet.spice.shared``).
-     - The CI time and every bench's CPU in the README (CPU time). The CI of 529a037 on a clean clone took 47 minutes on 8 cores alone, before the group carried ``tx_clock_phase``. With it, the CI of b91dd74 took 70 minutes with a lane run beside it, and the CI of dc1ad76 took 51 minutes (3085 s) on 8 cores alone. ``tests/test_spice.py`` covers the shared runs (a run taken with its CPU, a changed include, comment lines, a failed run, a missing include and an incomplete kept run).
+     - The CI time and every bench's CPU in the README (CPU time). The CI of 529a037 on a clean clone took 47 minutes on 8 cores alone, before the group carried ``tx_clock_phase``. With it, the CI of b91dd74 took 70 minutes with a lane run beside it, and the CI of dc1ad76 took 51 minutes (3085 s) on 8 cores alone. With the lane's and the model's transient decks on KLU, the CI of 8d842a1 took 45 minutes (2677 s) on 8 cores alone, the lane 804 to 1042 CPU seconds a corner. ``tests/test_spice.py`` covers the shared runs (a run taken with its CPU, a changed include, comment lines, a failed run, a missing include and an incomplete kept run).
    * - W5
      - With every job started at once, a second lane run beside CI pushed benches past their wall-clock limits.
      - Serious

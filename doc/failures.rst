@@ -169,7 +169,7 @@ Lane
 
 **The collapse of the 3 ps step at ff_cold is one Newton attempt that diverges inside a slicer decision, not a node without a defined state.** At ff_cold a decision pulls the slicer's ``tail`` from 0.42 V to 0 and ``dp`` from 0.75 V to 0 in 1 to 3 ps. When a 3 ps step begins partway through that fall (``tail`` 0.15 to 0.19 V, ``dp`` 0.37 to 0.52 V, at 1.2725 ns in the staircase deck and 0.663 ns in the PRBS deck), the first Newton iterate carries ``dp`` to -0.36 to -0.48 V. There the input and latch devices see more than 1.1 V of gate drive, which at ff_cold is past the peak of their drain current, so the linearised model barely pulls the node back. The kit's compiled BSIM-CMG limits no terminal voltage, so the iterates reach tens of volts and then NaN within six iterations, and ngspice starts every shorter retry from that vector, so no retry recovers. Neither failure was the deck's first decision (the ``ck`` slicers had decided at 0.766 and 1.019 ns), and whether an edge fails depends on where the step boundaries fall. In receiver replays the step was lost in 18 of 36 cases at 3 ps, 2 at 2.5 ps and 1 at 2 ps. In a three-device reproducer, 5 fF on ``tail`` cut the losses from 37 of 40 cases to 1, but loads of that size cost clock-to-q the slicer has not got (41.42 ps at ss_hot against 41 ps). Clamps on ``dp`` and ``tail``, a tail resistor, backward Euler, gear and a retry from the accepted solution did not help. This was the third attempt (device-evaluation traces of both lane decks at ff_cold, replays and reproducer decks, schematic). No change was taken, and the fall-back to 2 ps stays and is counted.
 
-**The lane's CPU at ff_cold sat on its limit, so its pending row failed CI on a faster machine.** With ``tx_clock_phase`` in the group the lane took 1542 and 1646 CPU seconds at ff_cold in the CIs of dc1ad76 and 3097759, each alone on this machine, against the 1500 of ``lane_cpu``, and less than 1500 in the landing's CI of 3097759, where the pending row then found nothing failing and signoff failed. The decks themselves take about 1280 s: each deck of the CI of dc1ad76 at ff_cold, run again eight at a time, took 467 s for the PRBS run, 166 for the staircase, 312 for the three drift runs, 141 for the settled runs, 89 for the wire runs and 42 for the phase law, and training 52; the rest is the load of a full machine. In the wire deck ngspice spent about half of its time evaluating devices and most of the rest stamping and factoring with the Sparse solver (perf). A largest step of 3 ps collapsed the staircase and PRBS decks, as before, and made the drift decks slower; abstol 1e-10 and vntol 1e-5 saved under 5 %; plain Newton from the wire runs' node sets took four times as long as gmin stepping on the other decks; and other gmin factors saved the settled run about a tenth of its Newton iterations. KLU with its default pivot threshold of 1e-3 lost the PRBS deck's step at 0.27 ns. With a threshold of 1e-2 it ran every transient deck of the lane and the model's runs through at all four corners, on the same time points as Sparse: the waveforms agree within 0.11 mV at ss_hot and ss_cold and within 1.9 mV at tt, apart from one latch output of the tt PRBS deck in its first 20 ps, before any decision is read, and every figure read from the PRBS decks of tt and ff_cold is the same to six digits. It took 113 s for the staircase and 68 to 73 s for each drift run at ff_cold, against 166 and 95 to 111 s, and the wire runs' operating point 3 s against 20. For the settled runs its gmin stepping took 256 to 265 s against 27 to 41 s, so they stay on Sparse. The lane bench at ff_cold on KLU then took 1046 CPU seconds alone, with every figure as before (0 errors in 508 bits, worst eye 64.61 mV, model margin 0.160 UI, schematic), and ``lane_cpu`` left ``signoff/pending``.
+**The lane's CPU at ff_cold sat on its limit, so its pending row failed CI on a faster machine.** With ``tx_clock_phase`` in the group the lane took 1542 and 1646 CPU seconds at ff_cold in the CIs of dc1ad76 and 3097759, each alone on this machine, against the 1500 of ``lane_cpu``, and less than 1500 in the landing's CI of 3097759, where the pending row then found nothing failing and signoff failed. The decks themselves take about 1280 s: each deck of the CI of dc1ad76 at ff_cold, run again eight at a time, took 467 s for the PRBS run, 166 for the staircase, 312 for the three drift runs, 141 for the settled runs, 89 for the wire runs and 42 for the phase law, and training 52; the rest is the load of a full machine. In the wire deck ngspice spent about half of its time evaluating devices and most of the rest stamping and factoring with the Sparse solver (perf). A largest step of 3 ps collapsed the staircase and PRBS decks, as before, and made the drift decks slower; abstol 1e-10 and vntol 1e-5 saved under 5 %; plain Newton from the wire runs' node sets took four times as long as gmin stepping on the other decks; and other gmin factors saved the settled run about a tenth of its Newton iterations. KLU with its default pivot threshold of 1e-3 lost the PRBS deck's step at 0.27 ns. With a threshold of 1e-2 it ran every transient deck of the lane and the model's runs through at all four corners, on the same time points as Sparse: the waveforms agree within 0.11 mV at ss_hot and ss_cold and within 1.9 mV at tt, apart from one latch output of the tt PRBS deck in its first 20 ps, before any decision is read, and every figure read from the PRBS decks of tt and ff_cold is the same to six digits. It took 113 s for the staircase and 68 to 73 s for each drift run at ff_cold, against 166 and 95 to 111 s, and the wire runs' operating point 3 s against 20. For the settled runs its gmin stepping took 256 to 265 s against 27 to 41 s, so they stay on Sparse. The lane bench at ff_cold on KLU then took 1046 CPU seconds alone, with every figure as before (0 errors in 508 bits, worst eye 64.61 mV, model margin 0.160 UI, schematic), and 804 to 1042 at the four corners in the CI of 8d842a1, and ``lane_cpu`` left ``signoff/pending``.
 
 Driver bench
 ------------
