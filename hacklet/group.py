@@ -173,9 +173,9 @@ FINE_START = ("ff_cold",)
 OP_FAILED = ("operating point could not be simulated", "Transient op failed", "source stepping failed")
 
 # linear solver of the lane's and the model's transient decks and of the wire runs
-# KLU factors these decks in about two thirds of Sparse's CPU time, to the same waveforms within a
-# microvolt. Its default pivot threshold of 1e-3 lost the PRBS deck's time step at ff_cold; a threshold of
-# 1e-2 keeps it. The settled runs stay on Sparse, whose gmin stepping there takes a seventh of KLU's time.
+# KLU runs these decks in about two thirds of Sparse's CPU time, on the same time points, with waveforms
+# within 2 mV of Sparse's and the same lane figures. Its default pivot threshold of 1e-3 lost the PRBS
+# deck's time step at ff_cold; a threshold of 1e-2 keeps it. The settled runs stay on Sparse, whose gmin stepping there takes a seventh of KLU's time.
 SOLVER = ".option klu pivrel=1e-2"
 
 # decks of this process's run that needed a later operating-point way or the finer step, by name

@@ -111,7 +111,7 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 ## CPU time
 
-Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase and driver benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps. The lane's and the model's transient decks and the wire runs solve with KLU at a pivot threshold of 1e-2, which gives Sparse's time points and waveforms in about two thirds of its CPU time; the settled runs and the other benches' decks keep Sparse (`doc/failures.rst`, Lane).
+Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase and driver benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps. The lane's and the model's transient decks and the wire runs solve with KLU at a pivot threshold of 1e-2, which gives Sparse's time points, waveforms within 2 mV and the same figures in about two thirds of its CPU time; the settled runs and the other benches' decks keep Sparse (`doc/failures.rst`, Lane).
 
 The table gives the CPU seconds a corner in the CI of commit 8d842a1, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. It ended in SIGNOFF OPEN, exit 0, open only on the rows of `signoff/pending`, after 45 minutes (2677 s): the test suite passed 695 tests in 20 s, the spec group took 2401 s, and the faults check caught all 4 in 234 s. Every figure of the benches equals that of the CIs of be401eb, b91dd74 and dc1ad76. In 8d842a1 the lane's and the model's transient decks and the wire runs moved to KLU, which took the lane from 1205 to 1542 CPU seconds a corner in the CI of dc1ad76 (51 minutes alone) to 804 to 1042, and the model bench from 722 to 925 to 458 to 590. Before that the lane at ff_cold took 1542 and 1646 CPU seconds in the CIs of dc1ad76 and 3097759, each alone on this machine, and less than 1500 in the landing's CI of 3097759, so `lane_cpu` passed or failed with the machine's load. CPU seconds rise with the load on this machine, by about a fifth in the CIs of be401eb and b91dd74, which ran with a second bench beside them (the phase bench took 316 to 351 s in the CI of b91dd74 against 218 to 229 s here). In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
 
