@@ -16,7 +16,7 @@ LANE_RUN ?= $(RUNS)/lane/$(CORNER)
 MODEL_RUN ?= $(RUNS)/model/$(CORNER)
 PLOTS ?= doc/plots
 
-.PHONY: all venv test lane lane-old logic model driver clock feedthrough phase bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area flow routed-plot signoff ci clean
+.PHONY: all venv test lane lane-old bringup logic model driver clock feedthrough phase bathtub training-trace lane-behavioural blocks crossed channel settled-skew plots area flow routed-plot signoff ci clean
 
 all: venv test
 
@@ -38,6 +38,9 @@ lane: venv
 
 lane-old: venv
 	$(PY) -m hacklet.lane --corner $(CORNER) --levels-run --folder build/lane/old-$(CORNER)
+
+bringup: venv
+	$(PY) -m hacklet.bringup --corner $(CORNER)
 
 logic: venv
 	$(PY) -m hacklet.logic

@@ -51,7 +51,7 @@ FATAL = [
 # rank, the longest chain first, then in the order they came.
 SLOTS_FOLDER = "HACKLET_SLOTS"
 SLOTS_COUNT = "HACKLET_SLOT_COUNT"
-RANKS = {"lane": 0, "clock": 1, "feedthrough": 2, "model": 3, "phase": 4, "driver": 5}
+RANKS = {"lane": 0, "clock": 1, "feedthrough": 2, "model": 3, "phase": 4, "driver": 5, "bringup": 6}
 POLL_SECONDS = 0.2
 TICKET = re.compile(r"wait-(\d+)-(\d+)-(\d+)-(\d+)")
 
