@@ -403,7 +403,7 @@ def settled_deck(setup, vdd, level):
     stimulus += f"Rck4b 0 ck4b {group.SOURCE_OHMS}\n"
 
     # drive every data input with the Gray bits of the level
-    stimulus += ("Vlevel level 0 0\n"
+    stimulus += (f"Vlevel level 0 {level}\n"
                  "Bmsb msb_held 0 V={vdd}*u(v(level)-1.5)\n"
                  "Blsb lsb_held 0 V={vdd}*(u(v(level)-0.5)-u(v(level)-2.5))\n")
     for pair in PAIRS:
@@ -415,11 +415,14 @@ def settled_deck(setup, vdd, level):
     # Each level has a deck of its own. A sweep found every level afresh by gmin stepping anyway, since
     # noopiter holds for every point of a sweep, and with tx_clock_phase in the group its second point
     # failed every way of finding an operating point, while each level alone solved at once.
+    # The level is read at the start of a 1 ps transient rather than from a DC point, because only a
+    # transient's operating point holds each slicer's latch at its .ic state. In a DC point the latches of
+    # the slicers in reset were free, and gmin and source stepping both failed at some corners.
     setup = {**setup, "phase": group.HELD_PHASE}
-    return group.group_netlist(f"settled run, level {level}", setup, stimulus) + f""".dc Vlevel {level} {level} 1
+    return group.group_netlist(f"settled run, level {level}", setup, stimulus) + f""".tran 1p 1p
 .control
 run
-wrdata settled.txt {' '.join(SLICE_PROBES + PAD_PROBES)}
+wrdata settled.txt v(level) {' '.join(SLICE_PROBES + PAD_PROBES)}
 .endc
 .end
 """
@@ -456,14 +459,31 @@ def fresh_points(log):
     return log.count(FRESH_START)
 
 
+def operating_point(path, names):
+    """The named columns of a transient's wrdata file at its first point, which must be at time 0."""
+    try:
+        table = spice.read_table(path)
+    except (spice.SimulationError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: unreadable file: {error}") from error
+    missing = [name for name in ["time", *names] if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"{path}: no column {missing}; found {list(table)}")
+    if table["time"][0] != 0:
+        raise measure.MeasurementError(f"{path}: the first point is at {table['time'][0]:g} s, not at 0")
+    point = {name: float(table[name][0]) for name in names}
+    if not all(np.isfinite(value) for value in point.values()):
+        raise measure.MeasurementError(f"{path}: the operating point holds NaN or infinite values")
+    return point
+
+
 def read_settled(folder):
     names = SLICE_PROBES + PAD_PROBES
     rows = []
     for level in range(LEVELS):
-        columns = sweep_columns(settled_folder(folder, level) / "settled.txt", names)
-        if columns[0].shape != (1,) or abs(columns[0][0] - level) > 1e-3:
-            raise measure.MeasurementError(f"settled run at level {level} held {np.round(columns[0], 3).tolist()}")
-        rows.append([column[0] for column in columns[1:]])
+        point = operating_point(settled_folder(folder, level) / "settled.txt", ["v(level)", *names])
+        if abs(point["v(level)"] - level) > 1e-3:
+            raise measure.MeasurementError(f"settled run at level {level} held {point['v(level)']:.3f}")
+        rows.append([point[name] for name in names])
     values = dict(zip(names, np.array(rows).T))
 
     # check each pair, then average the pair that carries ck4's current with the pair that does not

@@ -19,7 +19,7 @@ def found_levels(folder):
     for level in range(LEVELS):
         try:
             path = transistor.settled_folder(folder, level) / "settled.txt"
-            found.append(transistor.sweep_columns(path, [])[0].size == 1)
+            found.append(abs(transistor.operating_point(path, ["v(level)"])["v(level)"] - level) <= 1e-3)
         except (measure.MeasurementError, spice.SimulationError):
             found.append(False)
     return found

@@ -28,7 +28,7 @@ def write_settled(folder, slicer_levels, value=None):
             columns[f"v({pair}_padp)"] = 0.5 + held / 2
             columns[f"v({pair}_padn)"] = 0.5 - held / 2
         row = " ".join(value if value and level == 2 else f"{columns[name]:.6f}" for name in names)
-        (run / "settled.txt").write_text(f"v-sweep {' '.join(names)}\n{level} {row}\n")
+        (run / "settled.txt").write_text(f"time v(level) {' '.join(names)}\n0 {level} {row}\n")
 
 
 def test_pair_models_at_known_codes():

@@ -522,9 +522,9 @@ def settled_file(folder, sweep=(0, 1, 2, 3), slicer=(-0.12, -0.04, 0.04, 0.12), 
 
     Pair a lies split above the given levels and pair b below them, at the slicer and the pads."""
     from hacklet import pulses as transistor
-    names = ["v-sweep"] + [name for name in transistor.SLICE_PROBES + transistor.PAD_PROBES if name != drop]
+    names = ["time", "v(level)"] + [name for name in transistor.SLICE_PROBES + transistor.PAD_PROBES if name != drop]
     for index, level in enumerate(sweep):
-        values = {"v-sweep": level}
+        values = {"time": 0.0, "v(level)": level}
         for pair, sign in (("a", 1), ("b", -1)):
             pad = 0.108 * (index - 1.5) + sign * split
             held = slicer[index] + sign * split
@@ -532,8 +532,9 @@ def settled_file(folder, sweep=(0, 1, 2, 3), slicer=(-0.12, -0.04, 0.04, 0.12), 
                            f"v({pair}_padp)": 0.6 + pad / 2, f"v({pair}_padn)": 0.6 - pad / 2})
         run_folder = transistor.settled_folder(folder, index)
         run_folder.mkdir(exist_ok=True)
-        np.savetxt(run_folder / "settled.txt", np.array([[values[name] for name in names]]),
-                   header=" ".join(names), comments="", fmt="%.8e")
+        first = [values[name] for name in names]
+        later = [1e-12 if name == "time" else value for name, value in zip(names, first)]
+        np.savetxt(run_folder / "settled.txt", np.array([first, later]), header=" ".join(names), comments="", fmt="%.8e")
 
 
 def test_settled_levels_are_read(tmp_path):
@@ -561,6 +562,30 @@ def test_bad_settled_run_fails(tmp_path, case):
         transistor.read_settled(tmp_path)
 
 
+def test_operating_point_is_the_first_row(tmp_path):
+    print("a transient file gives its values at time 0, not those of a later point")
+    from hacklet import pulses as transistor
+    path = tmp_path / "settled.txt"
+    path.write_text("time v(level) v(x)\n0 2 0.25\n1e-12 2 0.5\n")
+    assert transistor.operating_point(path, ["v(level)", "v(x)"]) == {"v(level)": 2.0, "v(x)": 0.25}
+
+
+@pytest.mark.parametrize("text", [
+    "time v(level)\n1e-12 2\n",
+    "v-sweep v(level) v(x)\n2 2 0.25\n",
+    "time v(level) v(x)\n0 2 nan\n",
+    "time v(level)\n0 2\n",
+    "time v(level) v(x)\n",
+])
+def test_garbled_operating_point_fails(tmp_path, text):
+    print(f"a transient file {text!r} gives no operating point")
+    from hacklet import pulses as transistor
+    path = tmp_path / "settled.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        transistor.operating_point(path, ["v(level)", "v(x)"])
+
+
 def test_missing_settled_level_fails(tmp_path):
     print("a settled run that wrote nothing, or nothing at level 3, fails")
     from hacklet import pulses as transistor
@@ -579,7 +604,8 @@ def test_settled_deck_holds_the_clocks_and_one_level():
     from hacklet import pulses as transistor
     setup = {"header": "h.spice", "wire": 1.0, "netlist": "cells.spice", "levels": [], "delay_trim": None}
     deck = transistor.settled_deck(setup, 0.7, 2)
-    assert ".dc Vlevel 2 2 1" in deck and "noopiter" in deck
+    assert "Vlevel level 0 2\n" in deck and ".tran 1p 1p\n" in deck and "noopiter" in deck
+    assert "wrdata settled.txt v(level) " in deck and ".dc" not in deck
     for name in transistor.HELD_CLOCKS + ("ck4",):
         assert f"R{name} clocks_held {name} " in deck
     assert "Rck4b 0 ck4b " in deck and "Rck4b clocks_held" not in deck

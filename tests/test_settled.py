@@ -13,11 +13,11 @@ def test_fresh_points_are_counted():
 
 def test_each_level_is_found_from_its_own_folders(tmp_path):
     print("level 0 and level 2 wrote a point, level 1 nothing, level 3 a garbled file")
-    rows = {0: "0 0.4", 2: "2 0.42", 3: "3 nan-ish"}
+    rows = {0: "0 0 0.4", 2: "0 2 0.42", 3: "0 3 nan-ish"}
     for level, row in rows.items():
         folder = transistor.settled_folder(tmp_path, level)
         folder.mkdir()
-        (folder / "settled.txt").write_text(f"v-sweep v(a_slicep)\n{row}\n")
+        (folder / "settled.txt").write_text(f"time v(level) v(a_slicep)\n{row}\n")
     assert settled.found_levels(tmp_path) == [True, False, True, False]
 
 

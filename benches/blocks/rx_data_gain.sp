@@ -1,7 +1,9 @@
 rx data path gain and swing, pad to slicer input
 .include header.spice
 .param wire=1
-.option noopiter
+* The slicers in reset leave their latches free in a DC sweep, which lost convergence at ff_cold_rc,
+* so every node carries 10 Gohm to ground, as in the group's decks.
+.option noopiter rshunt=1e10
 .include ../../circuits/rx_bias.sp
 .include ../../circuits/rx_termination.sp
 .include ../../circuits/rx_data_buffer.sp
