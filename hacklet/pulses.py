@@ -352,16 +352,21 @@ wrdata trim.txt {probes}
 """
 
 
-def sweep_columns(path, names):
-    """The sweep and the named columns of a DC wrdata file."""
+def named_columns(path, names):
+    """The named columns of a wrdata file, each of which must be there."""
     try:
         table = spice.read_table(path)
     except (spice.SimulationError, ValueError) as error:
-        raise measure.MeasurementError(f"{path}: unreadable sweep file: {error}") from error
-    missing = [name for name in ["v-sweep", *names] if name not in table]
+        raise measure.MeasurementError(f"{path}: unreadable file: {error}") from error
+    missing = [name for name in names if name not in table]
     if missing:
         raise measure.MeasurementError(f"{path}: no column {missing}; found {list(table)}")
-    columns = [table[name] for name in ["v-sweep", *names]]
+    return [table[name] for name in names]
+
+
+def sweep_columns(path, names):
+    """The sweep and the named columns of a DC wrdata file."""
+    columns = named_columns(path, ["v-sweep", *names])
     if not all(np.all(np.isfinite(column)) for column in columns):
         raise measure.MeasurementError(f"{path}: a column holds NaN or infinite values")
     return columns
@@ -461,16 +466,10 @@ def fresh_points(log):
 
 def operating_point(path, names):
     """The named columns of a transient's wrdata file at its first point, which must be at time 0."""
-    try:
-        table = spice.read_table(path)
-    except (spice.SimulationError, ValueError) as error:
-        raise measure.MeasurementError(f"{path}: unreadable file: {error}") from error
-    missing = [name for name in ["time", *names] if name not in table]
-    if missing:
-        raise measure.MeasurementError(f"{path}: no column {missing}; found {list(table)}")
-    if table["time"][0] != 0:
-        raise measure.MeasurementError(f"{path}: the first point is at {table['time'][0]:g} s, not at 0")
-    point = {name: float(table[name][0]) for name in names}
+    time, *columns = named_columns(path, ["time", *names])
+    if time[0] != 0:
+        raise measure.MeasurementError(f"{path}: the first point is at {time[0]:g} s, not at 0")
+    point = {name: float(column[0]) for name, column in zip(names, columns)}
     if not all(np.isfinite(value) for value in point.values()):
         raise measure.MeasurementError(f"{path}: the operating point holds NaN or infinite values")
     return point
