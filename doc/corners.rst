@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Signoff runs every bench at four locked corners, each of which ties a process to one supply, one temperature and one passive spread. The specification allows any supply from 0.665 to 0.735 V, any temperature from -40 to 105 °C and passives within ±15 %, so the block testbenches in ``benches/blocks/`` are also run at seven crossed corners that the locked four leave out. These runs are made outside signoff, and no row of ``signoff/hacklet.toml`` depends on them, but two open items of the project's own in ``signoff/pending`` come from them.
+Signoff runs every bench at four locked corners, each of which ties a process to one supply, one temperature and one passive spread. The specification allows any supply from 0.665 to 0.735 V, any temperature from -40 to 105 °C and passives within ±15 %, so the block testbenches in ``benches/blocks/`` are also run at seven crossed corners that the locked four leave out. These runs are made outside signoff, and no row of ``signoff/hacklet.toml`` depends on them, but one open item of the project's own in ``signoff/pending`` comes from them. The bring-up bench is the one bench that signoff runs at a crossed corner.
 
 The corners
 -----------
@@ -79,19 +79,19 @@ ss_cold_rc    65.8                4.34                -0.30                    0
 ff_cold_rc    87.8                6.28                -0.20                    0           466                  410
 ============  ==================  ==================  =======================  ==========  ===================  ================
 
-Receiver (``rx_slicer_overdrive.sp`` and ``rx_data_gain.sp``). The gain is that of the outer levels, (out3 - out0) / 345 mV, and the level ratio is the smallest over the largest step at the slicer input.
+Receiver (``rx_slicer_overdrive.sp`` and ``rx_data_gain.sp``). The gain is that of the outer levels, (out3 - out0) / 345 mV, and the level ratio is the smallest over the largest step at the slicer input. The slicer's columns are from the circuits of commit 5ce239c. The gain, level ratio and peaking are from the circuits of commit 429ba30, in which the CTLE takes its gates from a divider to 0.8 of the pad voltage (``make crossed`` and ``python -m hacklet.block`` at tt).
 
 ============  =============  ===============  =====  ==========  ===========  ============
 Corner        Slicer errors  Clock to q (ps)  Gain   Against tt  Level ratio  Peaking (dB)
 ============  =============  ===============  =====  ==========  ===========  ============
-tt            0              29.8             0.819  +0.0 %      0.902        3.09
-ss_cold_hv    0              32.0             0.884  +7.9 %      0.958        3.92
-ss_hot_hv     0              36.4             0.726  -11.3 %     0.876        2.77
-ff_hot_lv     0              27.8             0.697  -14.9 %     0.815        2.06
-ff_hot_lv_rc  0              30.1             0.683  -16.7 %     0.777        3.42
-ss_hot_rc     0              37.9             0.754  -8.0 %      0.862        2.73
-ss_cold_rc    0              34.7             0.862  +5.2 %      0.972        2.20
-ff_cold_rc    0              23.5             0.918  +12.1 %     0.932        3.98
+tt            0              29.8             0.900  +0.0 %      0.982        3.72
+ss_cold_hv    0              32.0             0.911  +1.2 %      0.990        4.69
+ss_hot_hv     0              36.4             0.869  -3.5 %      0.961        3.15
+ff_hot_lv     0              27.8             0.855  -5.0 %      0.944        2.54
+ff_hot_lv_rc  0              30.1             0.856  -4.9 %      0.933        4.25
+ss_hot_rc     0              37.9             0.898  -0.3 %      0.952        2.96
+ss_cold_rc    0              34.7             0.940  +4.5 %      0.979        2.33
+ff_cold_rc    0              23.5             0.933  +3.6 %      0.981        4.93
 ============  =============  ===============  =====  ==========  ===========  ============
 
 Clock chain (``rx_clock_chain.sp``, schematic, without mismatch, one run a corner, recorded with commit 683c727). These runs have the faster duty loop and the slicers that start with ``q`` low. The settling time is 0.3 points about the mean of the last 8 cycles. Every run found its operating point and kept ``ck`` high with the clock stopped.
@@ -113,7 +113,7 @@ Every transmitter block works at every crossed corner. The driver's step holds w
 Open items
 ----------
 
-The receiver's gain leaves its 10 % band at four crossed corners (-11.3 % at ss_hot_hv, -14.9 % at ff_hot_lv, -16.7 % at ff_hot_lv_rc and +12.1 % at ff_cold_rc), and the level ratio falls to 0.777 at ff_hot_lv_rc. The CTLE's gain over its middle step follows gm/Id, which is lowest hot and highest fast and cold. Its input pair also leaves saturation at the outer levels, because its margin is roughly the threshold less the load's drop and half the swing plus the 0.157 vdd between the supply and the pads' common mode, whatever the pair's size. At ff_hot_lv_rc the pair's drain-source voltage at the outer level is 82 mV, against 137 mV at tt and 154 mV at ss_hot. At the high supply the data master raises the CTLE's current by 33 % over tt at ss_hot_hv, against the 24 % that vdd / R would give. This is the same headroom limit at 0.665 V that compresses the outer levels at the locked corners, and it stands in ``signoff/pending`` as ``crossed_receiver_gain``. Once a mend is in (a third stage, a gain set by feedback or a higher receiver supply), the gain should become a row with ``rx_data_gain.sp`` as a deck and its ``at`` key on supply and temperature.
+The receiver's gain stays within 5.0 % of tt's at every crossed corner. Before the divider, the CTLE's input pair left saturation at the outer levels hot and at low supply, because its gates sat at the pads' 0.843 vdd while its drains fell by the load's drop and the swing, and the gain left its 10 % band at four crossed corners with the level ratio down to 0.777 at ff_hot_lv_rc. At ff_hot_lv the logic's level trim then pinned segment 2 at code 0, so the bring-up bench (``hacklet/bringup.py``) trains the logic on the group's trim and settled runs at fast devices, 0.665 V and 105 °C with the resistors 15 % low and high, and the rows ``bringup_ready`` and ``bringup_flags`` hold it to ready with no flag. The bench runs outside signoff too, at ``ff_hot_lv`` or ``ff_hot_lv_rc`` (``make bringup CORNER=ff_hot_lv``).
 
 The duty loop misses its 3 ns at ff_hot_lv_rc and ff_cold_rc, where resistors and capacitors 15 % high slow the clock buffer's own start-up tail while the pump's current is lower. It stands in ``signoff/pending`` as ``crossed_duty_loop_settling``. The chain at the locked corners and at both ends of the supply is a row of the project's configuration (``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high``).
 

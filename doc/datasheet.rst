@@ -40,6 +40,8 @@ Operating conditions
      - -15 %
      - -15 %
 
+The lane runs at these four corners alone. The bring-up bench also trains the logic on the group's trim and settled runs at fast devices, 0.665 V and 105 °C, with the resistors 15 % low and 15 % high, where the receiver's compression once pinned the level trim (``doc/failures.rst``). Both runs end ready with no flag, with segment 2 at code 22 and 20 and the settled steps at the slicer 0.949 and 0.939 of the middle one at mid-scale (bring-up bench on the tree of 429ba30, schematic, outside CI).
+
 Lane at every corner
 --------------------
 
@@ -411,6 +413,8 @@ Each segment's own figures are below, from the driver bench with seeds 1 to 16 a
 Receiver (bench DRAM model)
 ---------------------------
 
+The gain, step, peaking, swing and path-delay rows are from one run of each testbench at each corner on the circuits of commit 429ba30, schematic, without mismatch (``python -m hacklet.block``).
+
 .. list-table::
    :header-rows: 1
 
@@ -420,35 +424,35 @@ Receiver (bench DRAM model)
      - ss_cold
      - ff_cold
    * - Gain, pad to slicer (``rx_data_gain.sp``)
-     - 0.819
-     - 0.765
-     - 0.880
-     - 0.884
+     - 0.900
+     - 0.898
+     - 0.930
+     - 0.903
    * - Gain against tt
      -
-     - -6.6 %
-     - +7.4 %
-     - +7.9 %
+     - -0.2 %
+     - +3.3 %
+     - +0.3 %
    * - Smallest over largest level step at the slicer input, same runs
-     - 0.902
-     - 0.889
-     - 0.965
-     - 0.942
+     - 0.982
+     - 0.939
+     - 0.989
+     - 0.985
    * - Peaking at 4 GHz, same runs
-     - 3.09 dB
-     - 2.62 dB
-     - 3.80 dB
-     - 2.32 dB
+     - 3.72 dB
+     - 2.64 dB
+     - 4.23 dB
+     - 3.07 dB
    * - Clock swing at the buffer's output, single-ended (``rx_path_delay.sp``)
-     - 0.452 V
-     - 0.386 V
+     - 0.451 V
+     - 0.385 V
      - 0.452 V
      - 0.485 V
    * - Clock minus data path delay (``rx_path_delay.sp``)
-     - 12.3 ps
-     - 6.4 ps
      - 11.6 ps
-     - 13.9 ps
+     - 4.8 ps
+     - 9.7 ps
+     - 13.7 ps
    * - Duty of ck and ckb after 3 ns, 5 mV input offset stepping in with the clock (``rx_clock_chain.sp``)
      - 50.30 to 50.67 %
      - 50.09 to 50.68 %
@@ -460,9 +464,9 @@ Receiver (bench DRAM model)
      - 2.60 ns
      - 2.69 ns
 
-The data path compresses the outer level steps at DC (the step row above), mostly in the CTLE, whose input pair enters triode at the outer levels at ss_hot because the pads' common mode (0.843 vdd) leaves its gate 105 mV below vdd. Training equalises the steps at the slicers, so the pads carry this compression, and the lane's step ratio at the pads stands in ``signoff/pending``. The attempts at a more linear path are in ``doc/failures.rst``.
+The CTLE takes its gates from a divider to 0.8 of the pad voltage, because the pads' common mode (0.843 vdd) left its input pair in triode at the outer levels hot and at low supply. The path still compresses the outer level steps at DC at ss_hot (the step row above), mostly in ``rx_delay_match``, whose input common mode is the CTLE's output. Training equalises the steps at the slicers, so the pads carry this compression, and the lane's step ratio at the pads at ss_hot stands in ``signoff/pending``. The attempts at a more linear path are in ``doc/failures.rst``.
 
-The data stages' tails take their current from a master of their own in ``rx_bias``, which holds the gain within 10 % of tt's at every corner (circuits of a5207b2, schematic). The clock stages stay on the swing-referenced loop, so their swing and duty are as before. Without mismatch, the clock chain (``rx_clock_chain.sp``) settles within 1.98 to 2.96 ns at every corner and both ends of the supply, the rows ``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high`` of the same CI.
+The data stages' tails take their current from a master of their own in ``rx_bias``, which with the CTLE's divider holds the gain within 3.3 % of tt's at the locked corners and within 5.0 % at the crossed ones (circuits of 429ba30, schematic, ``doc/corners.rst``). The clock stages stay on the swing-referenced loop, so their swing and duty are as before. Without mismatch, the clock chain (``rx_clock_chain.sp``) settles within 1.98 to 2.96 ns at every corner and both ends of the supply, the rows ``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high`` of the same CI.
 
 Channel
 -------
@@ -474,7 +478,7 @@ The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm 
 Mismatch benches
 ----------------
 
-Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The clock bench reads each clock from the later of 3 ns and its own settling time. The figures are from ``signoff run`` in CI on a clean clone of commit 683c727, schematic.
+Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. Each pad is loaded with 50 ohm to vdd and 150 fF, without the channel. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The clock bench reads each clock from the later of 3 ns and its own settling time. The figures are from ``signoff run`` in CI on a clean clone of commit 683c727, schematic.
 
 .. list-table::
    :header-rows: 1

@@ -214,7 +214,7 @@ The lane with the logic's training was reviewed by running CI on a fresh clone, 
    * - T2
      - Training trimmed to levels that were still settling, so segment 3 went to codes 50 to 62 and the pads' step ratio fell to 0.85 to 0.89.
      - Serious
-     - The split of the steps that training trims comes from the settled run, a DC sweep of the group through the four held levels (``hacklet/pulses.py``), scaled to the swing of the staircase pulses that the model analyses.
+     - The split of the steps that training trims comes from the settled run, the group's operating points at the four held levels (``hacklet/pulses.py``), scaled to the swing of the staircase pulses that the model analyses.
      - The lane's ``slicer_step_ratio`` and ``pad_step_ratio`` (at least 0.95) and ``trim_code_min`` and ``trim_code_max`` (16 to 47) at every corner, rows of ``signoff/hacklet.toml``. The settled steps are built, and in the CI of eacddf5 every row is met at ss_cold. The ratios and the lowest code are *pending* after three attempts, because the receiver compresses the outer levels by about 10 % at tt and ss_hot and training moves that to the pads (``doc/failures.rst``).
    * - T3
      - The model's timing was never compared with the transistors', and ``eye_centre_offset_ps`` (where the eye is tallest) put the eye 55 ps after the sampling instant at tt while the model put its centre at 29.5 ps.
@@ -271,6 +271,11 @@ The project after the doubled-wire-load runs, the feedthrough and clock benches 
      - Minor
      - ``hacklet/group.py`` holds the bench sources, probes, deck text, operating-point ways, fallback count and the parallel runner, and every bench imports it.
      - ``tests/test_imports.py`` fails on any import cycle in ``hacklet/``, function-level imports included. The feedthrough and clock benches build their decks from the parts of ``group``, and their deck texts at tt are the same as before, byte for byte.
+   * - C7
+     - Bring-up ended pinned at ff, 0.665 V and 105 °C: the CTLE's input pair left saturation at the outer levels.
+     - Serious
+     - The CTLE's gates take 0.8 of the pad voltage from a divider.
+     - ``bringup_ready`` and ``bringup_flags``.
 
 Review of the CPU budget
 ------------------------

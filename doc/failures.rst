@@ -309,6 +309,17 @@ With every seed run to 8 ns at ss_cold (the clock bench's decks, commit 09d5093,
 
 **The logic's outer thresholds sat 4 to 12 mV beyond the model's eye middles, because training ran on a larger swing.** The pair model that training runs on took its steps from the settled run, whose held clocks give a swing of 243.8 mV at mid-scale at ss_hot, while the staircase pulses that the model analyses carry 221.9 mV, and the transistor lane's mean sampled levels (-105.9 to 104.1 mV for pair a) agree with the pulses. The logic set every threshold within 1.1 mV of the middle of the eye its receiver saw, so only the swing was wrong. The lane also handed the threshold codes to the transistors and the model as thresholds, although each code makes up for the training receiver's own slicer offset (3 mV rms), which neither of them carries. The pair model now keeps the settled run's split between the segments, which the trim relies on, scaled to the pulses' swing, and the lane gives each slicer's switch point (code plus offset). With stages 2 and 4 repeated on the model runs at ss_hot, the model's margin at the logic's codes and phase went from 0.018 to 0.062 UI, and to 0.066 UI with the switch points, while the trim codes (32, 9, 32) and the phase code 4 stayed. The lane at ss_hot then gave 0.066 UI, 0 errors in 508 bits and the same 48.89 mV worst eye (commit 9058c26, schematic, outside CI). Two causes of the rest of the gap to the model bench's 0.088 UI were left. The model centres an even window one code later than the logic (code 5 against 4), which is worth 0.011 UI here. The staircase's unsettled steps put the model's middle thresholds at +3 mV, where the transistor lane's are within 2 mV of zero. The other corners were not run again.
 
+Bring-up hot at the low supply
+------------------------------
+
+**Bring-up ended pinned at fast devices, 0.665 V and 105 °C.** The bring-up bench at ``ff_hot_lv`` trained the logic on the group's settled steps at the slicer, 70.08, 84.57 and 70.08 mV at mid-scale (0.829), while segment 2's code 0 gives 0.841 of its mid-scale step at the pad, so the level trim ended with ``ready`` 0 and flags 8 (``pinned``), segment 2 at code 0 on both pairs (schematic). The CTLE's input pair left saturation at the outer levels, since its gates sat at the pads' 0.843 vdd while its drains fell by the load's drop and the swing, and the threshold is lowest fast and hot. ``rx_data_gain.sp`` gave a path ratio of 0.815 there and 0.777 with the resistors 15 % high. The CTLE now takes its gates from a divider to 0.8 of the pad voltage (1.1 kohm over 4.4 kohm a side, 91 fF across the upper resistor), which moves them about 110 mV down, and a 380 ohm load with 590 ohm of degeneration makes up the gain. ``rx_data_gain.sp`` then gives a path ratio of 0.944 at ``ff_hot_lv``, 0.933 at ``ff_hot_lv_rc`` and 0.939 at ss_hot, the gain within 5.0 % of tt's at every corner, and the bring-up ends ready with no flag at both (circuits of 429ba30, schematic). The lane's steps then meet ``slicer_step_ratio`` and ``trim_code_min`` at every locked corner, and ``pad_step_ratio`` everywhere but ss_hot (``doc/lane.rst``).
+
+**A PMOS bleed on the loads linearised the CTLE and cost the path its gain.** A copy of the CTLE's tail current into a PMOS mirror took about 30 % of the load current off each 330 ohm load, and the CTLE's own ratio rose to 0.919 at ``ff_hot_lv``. The delay stage's input common mode rose with it, so the path reached only 0.839, and with a bleed on the delay stage's loads as well 0.896. The bleed devices sit 160 mV below vdd, near triode, and their output conductance took 11 to 16 % of the path's gain at every corner (0.684 at tt against 0.819). It was not taken (``rx_data_gain.sp`` on parameterised copies, schematic).
+
+**With the divider in the CTLE, the settled run lost level 1 at ``ff_hot_lv`` and level 3 at ff_cold.** In each of those decks dynamic and true gmin stepping and source stepping all failed, and ngspice's transient fallback ran past the 600 CPU seconds of the deck. Level 3 of ff_cold solved with the old CTLE, with the divider at the old load and degeneration, and with the new load and degeneration alone, so no one node was at fault. A DC point leaves the latches of the slicers in reset free, since ``.ic`` holds only in a transient's operating point, and with ``ck`` held high half the slicers sit in reset. Node sets on the CTLE's gates solved level 1 at ``ff_hot_lv`` and not level 3 at ff_cold. Each settled level is now read at the start of a 1 ps transient, whose operating point holds every latch at its stated state. All 24 decks of the six corners then solved, two of them at ``ff_hot_lv`` by source stepping, and the levels equal the DC points within 1 nV where both solved (the decks of the bring-up bench, schematic).
+
+**With 1 kohm over 4 kohm in the divider, the lane's PRBS deck at ff_cold needed the third way to its operating point.** Gmin and source stepping failed, and so did ngspice's transient fallback. The same deck, at the codes, thresholds and phase that training had found, also failed with the old CTLE in place, and solved on the first way with the divider at 1.1 kohm over 4.4 kohm or with a 370 ohm load. The group's operating point at ff_cold depends on the whole deck in this way, as in "The group's operating point failed at ff_cold in the first CI run of the trained lane". The divider is 1.1 kohm over 4.4 kohm, which also leaves the pair at 98.2 ohm rather than 98.0, and the lane, model, clock and bring-up benches then ran at every corner with no deck on a later way (the tree of 429ba30, schematic, outside CI).
+
 Rows that stay open
 -------------------
 
@@ -321,10 +332,10 @@ Each binding row below stands in ``signoff/pending`` with its best figure. Its a
      - Best figure (schematic)
      - Attempts recorded above
      - Why the present design cannot meet it
-   * - ``slicer_step_ratio``, ``pad_step_ratio``, ``trim_code_min``
-     - 0.948, 0.879 and 9 at ss_hot, the worst corner (lane in the CI of 683c727 and of 7cce490, 508 bits a corner)
-     - "With settled steps, training cut segment 2 to code 9 at ss_hot", "Moving gain from the CTLE to the delay stage linearised the CTLE but not the path", "Lower-density data tails, an ideal load bleed and an ideal level shift did not linearise the receiver either"
-     - The receiver compresses the outer levels by 10 to 11 % at tt and ss_hot. At 0.665 V, with the pads at 0.843 vdd, two CML stages cannot hold both the saturation margin and the degeneration at a path gain of 0.82, so training has to move the compression into the pads. A third stage, a gain set by feedback or a higher receiver supply is needed.
+   * - ``pad_step_ratio``
+     - 0.9266 at ss_hot, the only corner that misses (lane on the tree of 429ba30, schematic, 508 bits a corner, outside CI)
+     - "With settled steps, training cut segment 2 to code 9 at ss_hot", "Moving gain from the CTLE to the delay stage linearised the CTLE but not the path", "Lower-density data tails, an ideal load bleed and an ideal level shift did not linearise the receiver either", "Bring-up ended pinned at fast devices, 0.665 V and 105 °C" (the divider now in the CTLE)
+     - With the CTLE's gates on their divider the CTLE itself holds 0.977 at ss_hot, and ``rx_delay_match``, whose input common mode is the CTLE's output, takes the path to 0.939. Training equalises the steps at the slicers, so the pads carry that residue. A delay stage with more headroom, at the cost of its match to the clock buffer's stages, is what is left.
    * - ``clock_settling``
      - 3.198 ns at tt and 3.291 ns at ff_cold against 3 ns (clock bench in the CI of 683c727, 12 seeds)
      - "A smaller or larger integrating capacitor slowed the loop", "More pump current did not speed the loop", "A zero in the integrator made the duty overshoot" (with the shorter input coupling)

@@ -8,12 +8,12 @@ How it runs
 
 The bench runs four stages at its corner and prints each as it starts.
 
-1. The model's transistor runs (``hacklet/pulses.py``). A DC sweep of the driver's trim codes gives the trim law. A DC sweep of the whole group through levels 0 to 3, the settled run, gives the split of the swing between the segments that training trims. A 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. Two wire runs give the shift with doubled wire loads (see Doubled wire loads). A run of ``tx_clock_phase`` at nine codes gives the phase law, and three drift runs give the drift between trainings (see Write timing).
+1. The model's transistor runs (``hacklet/pulses.py``). A DC sweep of the driver's trim codes gives the trim law. The operating points of the whole group held at each of levels 0 to 3, the settled run, give the split of the swing between the segments that training trims. A 5.25 ns staircase of levels 3, 2, 1 and 0 on the whole group gives each segment's pulse response at the slicer input, the slicer-input common mode and the clock's phase and duty. Two wire runs give the shift with doubled wire loads (see Doubled wire loads). A run of ``tx_clock_phase`` at nine codes gives the phase law, and three drift runs give the drift between trainings (see Write timing).
 2. Training. The RTL in ``rtl/`` runs at full width in Icarus under cocotb around the two pairs' models (``hacklet/training.py``). The bench prints whether the bring-up reached ready and its flags, and the lane fails if it did not.
 3. The PRBS run on transistors, at the trim codes and the phase code that training found and at each slicer's switch point, its threshold code (1 mV a code) plus the training receiver's own offset for that slicer. ``tx_clock_phase`` sits in the group between the clock buffer and the two current switches, so the forwarded clock reaches the slicers at the trained phase. It starts with one word of level 3, and then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors. The model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge that the lane used, are compared with the lane's.
 
-The settled run holds every bench clock high, which opens all four slots of each mux and leaves its latches transparent. ``tx_clock_phase`` is held at code 32, which passes ``ck4``'s clock alone, and ``ck4`` is held high, so both common-mode switches feed pair a. The running clock gives each pair that current for half of each period, and with ``ck4`` low pair a would sit exactly as pair b sits with it high, so each settled level is the mean of the two pairs. Each level is a deck of its own, solved by gmin stepping from the bias loops' node sets. The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps serve for the pulse shapes and the total swing alone. The settled run's swing is larger than the running lane's (243.8 mV against the pulses' 221.9 mV at mid-scale for pair a in the lane's model runs at ss_hot, commit 9058c26, schematic), so training takes the settled run's split scaled to the swing of the staircase pulses, which the model analyses too. Otherwise the logic would set its outer thresholds beyond the middles of the model's eyes.
+The settled run holds every bench clock high, which opens all four slots of each mux and leaves its latches transparent. ``tx_clock_phase`` is held at code 32, which passes ``ck4``'s clock alone, and ``ck4`` is held high, so both common-mode switches feed pair a. The running clock gives each pair that current for half of each period, and with ``ck4`` low pair a would sit exactly as pair b sits with it high, so each settled level is the mean of the two pairs. Each level is a deck of its own, solved by gmin stepping from the bias loops' node sets, and read at the start of a 1 ps transient, because only a transient's operating point holds every slicer's latch at its stated state. The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps serve for the pulse shapes and the total swing alone. The settled run's swing is larger than the running lane's (243.8 mV against the pulses' 221.9 mV at mid-scale for pair a in the lane's model runs at ss_hot, commit 9058c26, schematic), so training takes the settled run's split scaled to the swing of the staircase pulses, which the model analyses too. Otherwise the logic would set its outer thresholds beyond the middles of the model's eyes.
 
 The training receiver gives each slicer an offset (3 mV rms), and the logic's threshold code makes up for it. The transistor slicers and the model have no such offset, so both are given the switch point, the level at which the receiver's slicer switched. The bench prints the codes and the switch points after training.
 
@@ -88,24 +88,22 @@ Figure                                                Unit    Meaning
 Settled steps
 -------------
 
-Training trims the settled run's steps, scaled to each code by the trim law. The receiver compresses the outer levels, and this sets where training leaves the codes. The figures below are from the lane in the CI of commit eacddf5, schematic, 508 bits a corner.
+Training trims the settled run's steps, scaled to each code by the trim law. What the receiver still compresses of the outer levels sets where training leaves the codes. The figures below are from the lane on the tree of commit 429ba30, schematic, 508 bits a corner, one corner a run outside CI.
 
 ===================================================  ===================  ===================  ===================  ===================
 Figure                                               tt                   ss_hot               ss_cold              ff_cold
 ===================================================  ===================  ===================  ===================  ===================
-Settled steps at the slicer input, mid-scale (mV)    88.4, 98.5, 88.4     77.9, 87.3, 77.9     93.5, 96.5, 93.5     100.8, 108.4, 100.8
-Settled steps at the pads, mid-scale (mV)            114.8, 114.9, 114.8  108.7, 109.1, 108.7  108.9, 109.0, 108.9  120.6, 120.7, 120.6
-Trained codes, both pairs                            32 12 32             32 9 32              32 26 32             32 18 32
-Mean sampled steps at the slicer input, pair a (mV)  80.9, 79.1, 78.2     71.4, 67.8, 69.1     92.0, 90.6, 88.5     80.0, 77.6, 75.8
-Mean steps at the pads, pair a (mV)                  119.9, 106.2, 117.9  121.3, 108.2, 119.5  105.4, 101.9, 104.2  135.2, 125.0, 133.3
-``slicer_step_ratio``, pair a / pair b               0.967 / 0.963        0.9498 / 0.977       0.962 / 0.970        0.948 / 0.967
-``pad_step_ratio``, worse pair                       0.886                0.879                0.958                0.912
-Bit errors, worst eye                                0 of 508, 58.37 mV   0 of 508, 49.79 mV   0 of 508, 56.23 mV   0 of 508, 42.15 mV
+Settled steps at the slicer input, mid-scale (mV)    100.7, 102.7, 100.7  93.7, 98.9, 93.7     99.2, 100.2, 99.2    105.9, 107.8, 105.9
+Settled steps at the pads, mid-scale (mV)            114.9, 115.0, 114.9  108.5, 108.9, 108.5  108.9, 109.0, 108.9  120.9, 121.0, 120.9
+Trained codes, both pairs                            32 29 32             32 21 32             32 31 32             32 29 32
+Mean sampled steps at the slicer input, pair a (mV)  99.2, 97.9, 95.7     86.1, 85.5, 84.4     102.3, 102.5, 99.3   97.5, 95.5, 93.8
+Mean steps at the pads, pair a (mV)                  119.7, 117.7, 117.8  123.0, 114.0, 119.6  105.9, 105.1, 104.2  135.9, 133.5, 133.6
+``slicer_step_ratio``, pair a / pair b               0.9645 / 0.972       0.9804 / 0.9516      0.9683 / 0.9682      0.9623 / 0.9707
+``pad_step_ratio``, worse pair                       0.9692               0.9266               0.9767               0.9657
+Bit errors, worst eye                                0 of 508, 56.80 mV   0 of 508, 62.40 mV   0 of 508, 56.97 mV   0 of 508, 60.35 mV
 ===================================================  ===================  ===================  ===================  ===================
 
-With equal steps at the pads, the outer steps at the slicer input are 0.897 of the middle one at tt, 0.892 at ss_hot, 0.969 at ss_cold and 0.930 at ff_cold, while the channel passes the pad steps within 0.3 %. At ss_hot most of the compression is already at the output of ``rx_data_buffer`` (0.908), and ``rx_delay_match`` adds the rest (DC sweep of the group with the receiver's inner nodes probed, schematic). The median target therefore equals the outer steps, training cuts segment 2 below code 16 at tt and ss_hot, and the pads carry the receiver's compression.
-
-In the PRBS run the outer symbols swing less on average than a held level, so the samples see less compression than the settled run. At ss_hot the slicer's step per pad step is 0.92 to 0.94 of the middle one, and the middle step ends 2 to 5 % below the outer ones at the slicer. The staircase's pulses compress like held levels, with main cursors of the outer segments 0.89 to 0.905 of the middle one at ss_hot. The attempts at a more linear receiver are in Design failures, in the second section Lane.
+With equal steps at the pads, the outer steps at the slicer input are 0.980 of the middle one at tt, 0.947 at ss_hot, 0.990 at ss_cold and 0.982 at ff_cold. The CTLE takes its gates from a divider to 0.8 of the pad voltage, so its input pair stays in saturation at the outer levels (0.977 at its own output at ss_hot, ``rx_data_gain.sp``), and most of what is left at ss_hot comes from ``rx_delay_match``, whose input common mode is the CTLE's output. Training therefore cuts segment 2 to code 21 at ss_hot, and there the pads carry enough of the compression that ``pad_step_ratio`` misses its row. The attempts at a more linear receiver are in Design failures.
 
 Doubled wire loads
 ------------------

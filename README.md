@@ -37,7 +37,7 @@ The figures below are from `signoff run` in the CI of commit be401eb (a clean cl
 | Sampling-clock duty, 12 mismatch seeds over the phase codes, pair codes 24 and 40, settled cycles (clock bench) | 48.12 to 52.49 % | 47.55 to 52.61 % | 46.84 to 51.52 % | 48.00 to 52.52 % | 47 to 53 % |
 | Slowest seed's duty settling, two-cycle frames (clock bench) | 3.280 ns | 3.079 ns | 3.263 ns | 3.283 ns | 3 ns |
 | Duty settling without mismatch, at 0.665 and 0.735 V (chain bench) | 2.46, 2.95 ns | 1.98, 2.22 ns | 2.35, 2.84 ns | 2.57, 2.94 ns | 3 ns |
-| Clock feedthrough at the pads, held data, 12 mismatch seeds, worse pair (feedthrough bench) | 4.51 mVpp | 2.91 mVpp | 3.61 mVpp | 6.13 mVpp | 10 mVpp |
+| Clock feedthrough at the pads into 50 ohm to vdd and 150 fF at each pad, without the channel, held data, 12 mismatch seeds, worse pair (feedthrough bench) | 4.51 mVpp | 2.91 mVpp | 3.61 mVpp | 6.13 mVpp | 10 mVpp |
 | Transmitter energy of the group, `tx_clock_phase` included (lane) | 0.634 pJ/bit | 0.611 pJ/bit | 0.500 pJ/bit | 0.845 pJ/bit | 1.9 pJ/bit at tt |
 | Trained trim codes, both pairs (lane) | 32 11 32 | 32 9 32 | 32 26 32 | 32 17 32 | 16 to 47 |
 | Step ratio of the mean sampled levels at the slicer input, worse pair (lane) | 0.938 | 0.950 | 0.962 | 0.941 | 0.95 |
@@ -85,9 +85,9 @@ make lane
 
 ## How the lane trains itself
 
-The lane bench first makes the model's transistor runs at its corner: a DC sweep of the trim codes, a DC sweep of the whole group through the four held levels (the settled run), and a staircase that gives each segment's pulse response at the slicer input and the clock's phase and duty. The logic's bring-up then runs at full width in Icarus under cocotb, with the pair models of those runs in place of the DRAM. The logic checks the slicers and trims every segment one code a pass toward the median of its group's six steps, which the model takes from the settled run. It then trains the write timing of every group: with PRBS7 running and the middle slicers counted, it steps the group's `tx_clock_phase` code through all 128 codes and sets it at the centre of the longest error-free run, taken round the wrap. It sets each slicer's threshold code in the middle of the span in which that slicer makes no error, and sweeps the phase again with all twelve slicers counted. The cocotb receiver samples each pair at the instant that its group's phase code gives, through the phase law of `tx_clock_phase` from the phase bench's deck, with 1 ps rms jitter. Finally one group of transistors carries Gray-coded PRBS7 through the channel at the trained trim and threshold codes, and the model is compared with the transistors over the same symbols.
+The lane bench first makes the model's transistor runs at its corner: a DC sweep of the trim codes, the operating points of the whole group at each of the four held levels (the settled run), and a staircase that gives each segment's pulse response at the slicer input and the clock's phase and duty. The logic's bring-up then runs at full width in Icarus under cocotb, with the pair models of those runs in place of the DRAM. The logic checks the slicers and trims every segment one code a pass toward the median of its group's six steps, which the model takes from the settled run. It then trains the write timing of every group: with PRBS7 running and the middle slicers counted, it steps the group's `tx_clock_phase` code through all 128 codes and sets it at the centre of the longest error-free run, taken round the wrap. It sets each slicer's threshold code in the middle of the span in which that slicer makes no error, and sweeps the phase again with all twelve slicers counted. The cocotb receiver samples each pair at the instant that its group's phase code gives, through the phase law of `tx_clock_phase` from the phase bench's deck, with 1 ps rms jitter. Finally one group of transistors carries Gray-coded PRBS7 through the channel at the trained trim and threshold codes, and the model is compared with the transistors over the same symbols.
 
-The receiver compresses the outer levels by about 10 % at tt and ss_hot, so training cuts segment 2 until the steps at the slicers are equal, and the pads then carry the compression. This is why the pads' step ratio and the lowest trim code miss their rows ([Lane bench](doc/lane.rst), section Settled steps). The transistor group carries `tx_clock_phase`, so its PRBS run samples at the phase code that the logic trained, and the lane prints that code, the model's margin at it and how far the sampling instant sits from the ends of the span of offsets in which all six eyes stay open (`span_reach_ui`). The interpolator's own delay now moves between trainings too, which takes the timing margin at the slow corners to 0.048 and 0.050 UI (`timing_margin` in `signoff/pending`).
+The pads sit at 0.843 vdd, so the CTLE in `rx_data_buffer` takes its gates from a divider to 0.8 of the pad voltage, which keeps its input pair in saturation at the outer levels, hot and at 0.665 V. The receiver still compresses the outer levels a little, most at ss_hot, so training cuts segment 2 until the steps at the slicers are equal, and the pads carry the rest. At ss_hot that is enough for the pads' step ratio to miss its row (`pad_step_ratio`). The bring-up bench trains the logic on the group's trim and settled runs at fast devices, 0.665 V and 105 °C, a corner that the lane does not run, and must end ready with no flag. The transistor group carries `tx_clock_phase`, so its PRBS run samples at the phase code that the logic trained, and the lane prints that code, the model's margin at it and how far the sampling instant sits from the ends of the span of offsets in which all six eyes stay open (`span_reach_ui`). The interpolator's own delay moves between trainings too, which holds the timing margin at the slow corners to 0.050 and 0.079 UI (`timing_margin` in `signoff/pending`).
 
 ![Training trace at tt](doc/plots/training_tt.png)
 
@@ -111,7 +111,7 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 ## CPU time
 
-Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase and driver benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps. The lane's and the model's transient decks and the wire runs solve with KLU at a pivot threshold of 1e-2, which gives Sparse's time points, waveforms within 2 mV and the same figures in about two thirds of its CPU time; the settled runs and the other benches' decks keep Sparse (`doc/failures.rst`, Lane).
+Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase, driver and bring-up benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps. The lane's and the model's transient decks and the wire runs solve with KLU at a pivot threshold of 1e-2, which gives Sparse's time points, waveforms within 2 mV and the same figures in about two thirds of its CPU time; the settled runs and the other benches' decks keep Sparse (`doc/failures.rst`, Lane).
 
 The table gives the CPU seconds a corner in the CI of commit 8d842a1, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. It ended in SIGNOFF OPEN, exit 0, open only on the rows of `signoff/pending`, after 45 minutes (2677 s): the test suite passed 695 tests in 20 s, the spec group took 2401 s, and the faults check caught all 4 in 234 s. Every figure of the benches equals that of the CIs of be401eb, b91dd74 and dc1ad76. In 8d842a1 the lane's and the model's transient decks and the wire runs moved to KLU, which took the lane from 1205 to 1542 CPU seconds a corner in the CI of dc1ad76 (51 minutes alone) to 804 to 1042, and the model bench from 722 to 925 to 458 to 590. Before that the lane at ff_cold took 1542 and 1646 CPU seconds in the CIs of dc1ad76 and 3097759, each alone on this machine, and less than 1500 in the landing's CI of 3097759, so `lane_cpu` passed or failed with the machine's load. CPU seconds rise with the load on this machine, by about a fifth in the CIs of be401eb and b91dd74, which ran with a second bench beside them (the phase bench took 316 to 351 s in the CI of b91dd74 against 218 to 229 s here). In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
 
@@ -140,6 +140,7 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make test` | Runs the pytest suite: measurements, PRBS and Gray mapping, the channel against its analytic model, the ngspice log checks. |
 | `make lane` | Runs the lane at `CORNER` (tt by default): the model's transistor runs, the logic's training on the model, the PRBS run at the trained codes and the model against the transistors, in `build/lane/CORNER`. |
 | `make lane-old` | Runs the lane by the first lane's procedure (levels run, mid-scale trim, 5 ns of settling) in `build/lane/old-CORNER`. |
+| `make bringup` | Runs the bring-up bench at `CORNER`, a crossed corner too (`CORNER=ff_hot_lv`): the trim run and the settled run of the transistor group, then the logic's bring-up in Icarus on pair models made from them, in `build/bringup/CORNER`. |
 | `make logic` | Runs the logic bench: the RTL's bring-up at full width in Icarus under cocotb around the pair model, and the reset test. |
 | `make model` | Runs the model's transistor runs and the peak-distortion model at `CORNER`, in `build/model/CORNER`. |
 | `make driver` | Runs the driver bench (trim sweeps with 16 mismatch seeds, training, pad levels) at `CORNER`. |
@@ -178,6 +179,6 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 ## Release state
 
-The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Six binding rows are open: `timing_margin`, which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 13.9 and 17.5 ps; `slicer_step_ratio`, `pad_step_ratio` and `trim_code_min`, set by the receiver's compression of the outer levels; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own row `feedthrough_deck_fallbacks` (one deck at ss_cold) is open. The project's own open items are the crossed corners' receiver gain and duty-loop settling, the settled run's continuation, the flow's CPU over its budget, the lane's model margin at the logic's phase and the interpolator's supply current.
+The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 14.3 and 12.5 ps; `pad_step_ratio` at ss_hot, set by what the receiver's delay stage still compresses; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own row `feedthrough_deck_fallbacks` (one deck at ss_cold) is open. The project's own open items are the crossed corners' duty-loop settling, the settled run's continuation, the flow's CPU over its budget, the lane's model margin at the logic's phase and the interpolator's supply current.
 
-`signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d before write timing, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. It has not been run since. Its spec group failed on the five open binding rows above with the same figures as CI, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off.
+`signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d before write timing, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. It has not been run since. Its spec group failed on the five binding rows then open, with the same figures as CI then, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off.
