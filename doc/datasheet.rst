@@ -45,7 +45,7 @@ The lane runs at these four corners alone. The bring-up bench also trains the lo
 Lane at every corner
 --------------------
 
-The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim, threshold and phase codes that the training found, with ``tx_clock_phase`` in the group's clock path. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit be401eb on 2026-12-23, schematic, one run of 508 bits a corner. The CPU times were taken with one other bench running beside the CI.
+The lane bench runs the model's transistor runs, trains the logic on the model in Icarus, and then runs both pairs with Gray-coded PRBS7 through the channel into the bench DRAM receiver at the trim, threshold and phase codes that the training found, with ``tx_clock_phase`` in the group's clock path. ``doc/lane.rst`` describes how it measures. The figures below are from ``signoff run`` in CI on a clean clone of commit 4e81976 on 2026-12-24, schematic, one run of 508 bits a corner. The machine was about 1.35 times slower that day than in the CI of 8d842a1 (README, CPU time).
 
 .. list-table::
    :header-rows: 1
@@ -61,67 +61,67 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 0 of 508
      - 0 of 508
 
-   * - Trained trim codes, both pairs
-     - 32, 11, 32
-     - 32, 9, 32
-     - 32, 26, 32
-     - 32, 17, 32
+   * - Trained trim codes, pairs a and b
+     - 32, 29, 32
+     - 32, 21, 32
+     - 32, 31, 32 and 32, 30, 32
+     - 32, 29, 32
 
    * - Worst of six eyes at the sampling instants
-     - 53.72 mV
-     - 47.94 mV
-     - 52.88 mV
-     - 64.61 mV
+     - 56.80 mV
+     - 62.40 mV
+     - 56.97 mV
+     - 60.35 mV
 
    * - Model's worst eye over the same symbols
-     - 52.11 mV
-     - 47.51 mV
-     - 55.86 mV
-     - 56.91 mV
+     - 61.64 mV
+     - 64.69 mV
+     - 60.19 mV
+     - 71.35 mV
 
    * - Step ratio of the mean sampled levels at the slicer input, worse pair
-     - 0.938
-     - 0.950
+     - 0.965
+     - 0.952
+     - 0.968
      - 0.962
-     - 0.941
 
    * - Step ratio in the middle of each symbol at the pads, worse pair
-     - 0.879
-     - 0.878
-     - 0.957
-     - 0.906
+     - 0.969
+     - 0.927
+     - 0.977
+     - 0.966
 
    * - Span of sampling offsets with all six eyes open, pair a
-     - -46.8 to 51.7 ps
-     - -43.1 to 52.3 ps
-     - -47.7 to 48.6 ps
-     - -46.5 to 54.6 ps
+     - -45.3 to 53.7 ps
+     - -42.4 to 54.0 ps
+     - -47.9 to 46.7 ps
+     - -46.8 to 55.0 ps
 
    * - Model's span against the lane's, worse pair, centre and width
-     - 0.31 ps, 1.7 %
-     - 2.48 ps, 4.4 %
-     - 1.11 ps, 0.3 %
-     - 1.90 ps, 0.8 %
+     - 0.41 ps, 2.7 %
+     - 2.96 ps, 4.8 %
+     - 0.98 ps, 0.5 %
+     - 1.55 ps, 1.0 %
 
    * - Sampling-clock duty at the slicer pins, per cycle
-     - 48.84 to 51.60 %
-     - 48.23 to 50.90 %
-     - 48.11 to 50.02 %
-     - 49.07 to 51.69 %
+     - 48.90 to 51.61 %
+     - 48.18 to 50.95 %
+     - 48.12 to 50.19 %
+     - 49.04 to 51.71 %
 
    * - Transmitter energy of the group, at 32 Gb/s
-     - 0.634 pJ/bit
-     - 0.611 pJ/bit
-     - 0.500 pJ/bit
-     - 0.845 pJ/bit
+     - 0.643 pJ/bit
+     - 0.617 pJ/bit
+     - 0.501 pJ/bit
+     - 0.853 pJ/bit
 
    * - CPU time of the bench
-     - 1453 s
-     - 1372 s
-     - 1550 s
-     - 1759 s
+     - 1207 s
+     - 1160 s
+     - 1255 s
+     - 1506 s
 
-The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner. Training trims the settled steps of the group, and because the receiver compresses the outer levels by about 10 % at tt and ss_hot, it cuts segment 2 below code 16 there and the pads carry the compression, so the step ratios and the lowest code stand in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, the interpolator, both common-mode switches and the bias, with its 100 uA reference. At tt it is 33 % of the 1.9 pJ/bit limit.
+The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner, and the lane's CPU at ff_cold misses ``lane_cpu`` by 6 s. Training trims the settled steps of the group. The receiver compresses the outer levels most at ss_hot, where training cuts segment 2 to code 21 and the pads carry enough of the compression that their step ratio stands in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, the interpolator, both common-mode switches and the bias, with its 100 uA reference. At tt it is 34 % of the 1.9 pJ/bit limit.
 
 The eyes below are the slicer input at tt and at ss_hot, the worst corner, from the lane runs in the CI of commit 4326349, folded on the 127 sampling edges after the settling time. They show the lane at the fixed timing, before the group carried ``tx_clock_phase``, when the eye centre sat 29.4 ps after the sampling edge at tt (model bench, CI of 7cce490).
 
@@ -134,7 +134,7 @@ Energy by block
 
 In the lane bench's PRBS deck each transmitter block returns its current to the group's ground through a 0 V source of its own, which the bench puts into copies of ``tx_group`` and ``tx_pair`` for that deck alone. The bench reads these currents and averages each over the same whole clock periods after the 3 ns settling time as the transmitter's ground return, which gives the total above. The drivers' figure contains the current that they pull through the terminations at both ends of the channel, and the bias figure contains its 100 µA reference. The bench fails, with no energy figure, if a block's current is missing or if the blocks add up to the ground return with a gap of more than 0.1 %.
 
-The figures are from the lane bench at every corner, as ``signoff run`` ran it in the CI of commit be401eb, schematic, at the trained codes and phase, over 508 bits a corner. At every corner the blocks add up to the ground return within 0.1 %.
+The figures are from the lane bench at every corner, as ``signoff run`` ran it in the CI of commit 4e81976, schematic, at the trained codes and phase, over 508 bits a corner. At every corner the blocks add up to the ground return within 0.1 %.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +145,10 @@ The figures are from the lane bench at every corner, as ``signoff run`` ran it i
      - ss_cold
      - ff_cold
    * - ``tx_driver``, both, with the terminations' current
-     - 0.4003 pJ/bit
-     - 0.3991 pJ/bit
-     - 0.3188 pJ/bit
-     - 0.5327 pJ/bit
+     - 0.4095 pJ/bit
+     - 0.4049 pJ/bit
+     - 0.3206 pJ/bit
+     - 0.5406 pJ/bit
    * - ``tx_mux4``, both, CML and CMOS
      - 0.0674 pJ/bit
      - 0.0658 pJ/bit
@@ -165,7 +165,7 @@ The figures are from the lane bench at every corner, as ``signoff run`` ran it i
      - 0.0447 pJ/bit
      - 0.0813 pJ/bit
    * - ``tx_cm_switch``, both
-     - 0.0671 pJ/bit
+     - 0.0670 pJ/bit
      - 0.0529 pJ/bit
      - 0.0518 pJ/bit
      - 0.0917 pJ/bit
@@ -175,12 +175,12 @@ The figures are from the lane bench at every corner, as ``signoff run`` ran it i
      - 0.0148 pJ/bit
      - 0.0224 pJ/bit
    * - Transmitter, ground return
-     - 0.634 pJ/bit
-     - 0.611 pJ/bit
-     - 0.500 pJ/bit
-     - 0.845 pJ/bit
+     - 0.643 pJ/bit
+     - 0.617 pJ/bit
+     - 0.501 pJ/bit
+     - 0.853 pJ/bit
 
-Against the energy budget of the architecture plan, the drivers take 0.40 pJ/bit where the plan gives 0.37 to the segments and predrivers together, because each predriver draws 2.53 mA instead of the planned 1.5 mA. The muxes and the clock buffer take 0.067 and 0.021 pJ/bit against 0.15 and 0.13, the switches and the bias are close to their 0.07 and 0.01, and ``tx_clock_phase`` takes 0.060 pJ/bit against 0.04, so the total is 0.634 pJ/bit against the budget's 0.77.
+Against the energy budget of the architecture plan, the drivers take 0.41 pJ/bit where the plan gives 0.37 to the segments and predrivers together, because each predriver draws 2.53 mA instead of the planned 1.5 mA. The muxes and the clock buffer take 0.067 and 0.021 pJ/bit against 0.15 and 0.13, the switches and the bias are close to their 0.07 and 0.01, and ``tx_clock_phase`` takes 0.060 pJ/bit against 0.04, so the total is 0.643 pJ/bit against the budget's 0.77.
 
 Transmitter blocks
 ------------------
@@ -478,7 +478,7 @@ The channel of each pair is a coupled RLGC ladder of 60 sections of 1 mm: 10 mm 
 Mismatch benches
 ----------------
 
-Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. Each pad is loaded with 50 ohm to vdd and 150 fF, without the channel. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The clock bench reads each clock from the later of 3 ns and its own settling time. The figures are from ``signoff run`` in CI on a clean clone of commit 683c727, schematic.
+Two benches run the group with a threshold offset on every transistor, drawn for 12 fixed seeds with sigma = 30 mV / sqrt(nfin). The feedthrough bench holds both pairs at each of the four levels at mid-scale trim with every clock running, and gives the peak-to-peak differential voltage at the pads of the worse pair, at the worst level and seed. Each pad is loaded with 50 ohm to vdd and 150 fF, without the channel. The clock bench (``doc/clock.rst``) runs the forwarded clock from the current switches through the channel to the slicer pins, with the pairs' trim codes at 24 and 40, and gives the lowest and highest duty of ``ck`` and ``ckb`` over every cycle from 3 ns on. The clock bench reads each clock from the later of 3 ns and its own settling time. The figures are from ``signoff run`` in CI on a clean clone of commit 4e81976, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -490,31 +490,31 @@ Two benches run the group with a threshold offset on every transistor, drawn for
      - ff_cold
      - Limit
    * - Clock feedthrough, worse pair, worst level and seed
-     - 4.42 mVpp
-     - 3.45 mVpp
-     - 3.23 mVpp
-     - 5.72 mVpp
+     - 4.51 mVpp
+     - 2.91 mVpp
+     - 3.61 mVpp
+     - 6.13 mVpp
      - 10 mVpp
    * - Sampling-clock duty, lowest and highest over 12 seeds
-     - 48.94 to 51.69 %
-     - 47.74 to 52.23 %
-     - 47.29 to 51.37 %
-     - 49.02 to 51.84 %
+     - 48.12 to 52.49 %
+     - 47.54 to 52.62 %
+     - 46.84 to 51.52 %
+     - 48.00 to 52.53 %
      - 47 to 53 %
    * - Slowest seed's duty settling
-     - 3.198 ns
-     - 2.362 ns
-     - 2.982 ns
-     - 3.291 ns
+     - 3.279 ns
+     - 3.079 ns
+     - 3.263 ns
+     - 3.283 ns
      - 3 ns
    * - CPU time of the feedthrough and clock benches
-     - 871 s, 881 s
-     - 763 s, 783 s
-     - 860 s, 1039 s
-     - 1077 s, 1171 s
+     - 1267 s, 1219 s
+     - 1175 s, 1110 s
+     - 1377 s, 1391 s
+     - 1561 s, 1642 s
      - 1400 s, 1300 s at tt
 
-Every deck of both benches found its operating point on the first way and kept its step, with every deck at ff_cold started at 2 ps. The settling misses its 3 ns at tt and ff_cold and stands in ``signoff/pending``, see ``doc/failures.rst``.
+Every deck of both benches found its operating point on the first way and kept its step, with every deck at ff_cold started at 2 ps, except seed 2 of the feedthrough bench at ss_cold, which needed its second way (``feedthrough_deck_fallbacks``). The settling misses its 3 ns at every corner and the lowest duty its 47 % at ss_cold, and both stand in ``signoff/pending``, see ``doc/failures.rst``. The feedthrough figures are those of the CIs of be401eb to 8d842a1 too, since the bench holds no receiver block.
 
 Doubled wire loads
 ------------------

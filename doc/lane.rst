@@ -88,7 +88,7 @@ Figure                                                Unit    Meaning
 Settled steps
 -------------
 
-Training trims the settled run's steps, scaled to each code by the trim law. What the receiver still compresses of the outer levels sets where training leaves the codes. The figures below are from the lane on the tree of commit 429ba30, schematic, 508 bits a corner, one corner a run outside CI.
+Training trims the settled run's steps, scaled to each code by the trim law. What the receiver still compresses of the outer levels sets where training leaves the codes. The figures below are from the lane in the CI of commit 4e81976, schematic, 508 bits a corner.
 
 ===================================================  ===================  ===================  ===================  ===================
 Figure                                               tt                   ss_hot               ss_cold              ff_cold

@@ -26,39 +26,41 @@ hacklet is the write-data transmitter of a DRAM interface, built on the ASAP7 pr
 
 ## Results
 
-The figures below are from `signoff run` in the CI of commit be401eb (a clean clone on 8 cores, with one other bench beside it), and the CIs of b91dd74, dc1ad76 and 8d842a1 gave every one of them again, schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench. The transistor group carries `tx_clock_phase` between the clock buffer and the current switches, and the lane's PRBS run samples at the phase code that the logic trained.
+The figures below are from `signoff run` in the CI of commit 4e81976 (a whole `.ci/run` on a clean clone with an empty HOME, on 8 cores with nothing else running), schematic, with one PRBS run of 508 bits a corner in the lane, 12 mismatch seeds a corner in the clock and feedthrough benches and 16 in the driver bench. The lane, model, clock and bring-up benches gave each of these figures before that CI too, outside it on the tree of 429ba30, with the same values. The driver, feedthrough and phase benches, which hold no receiver block, give the same figures as in the CIs of be401eb to 8d842a1. The transistor group carries `tx_clock_phase` between the clock buffer and the current switches, and the lane's PRBS run samples at the phase code that the logic trained.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Bit errors, both pairs, Gray-coded PRBS7 at the trained codes and phase (lane) | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 |
-| Worst of six eyes at the sampling instants (lane) | 53.72 mV | 47.94 mV | 52.88 mV | 64.61 mV | 40 mV at ss_hot and ss_cold |
-| Model's worst eye over the same symbols, and its error (lane) | 52.11 mV, 3.0 % | 47.51 mV, 0.9 % | 55.86 mV, 5.6 % | 56.91 mV, 11.9 % | 20 % |
-| Sampling-clock duty at the slicer pins, per cycle (lane) | 48.84 to 51.60 % | 48.23 to 50.90 % | 48.11 to 50.02 % | 49.07 to 51.69 % | 47 to 53 % |
-| Sampling-clock duty, 12 mismatch seeds over the phase codes, pair codes 24 and 40, settled cycles (clock bench) | 48.12 to 52.49 % | 47.55 to 52.61 % | 46.84 to 51.52 % | 48.00 to 52.52 % | 47 to 53 % |
-| Slowest seed's duty settling, two-cycle frames (clock bench) | 3.280 ns | 3.079 ns | 3.263 ns | 3.283 ns | 3 ns |
+| Worst of six eyes at the sampling instants (lane) | 56.80 mV | 62.40 mV | 56.97 mV | 60.35 mV | 40 mV at ss_hot and ss_cold |
+| Model's worst eye over the same symbols, and its error (lane) | 61.64 mV, 8.5 % | 64.69 mV, 3.7 % | 60.19 mV, 5.7 % | 71.35 mV, 18.2 % | 20 % |
+| Sampling-clock duty at the slicer pins, per cycle (lane) | 48.90 to 51.61 % | 48.18 to 50.95 % | 48.12 to 50.19 % | 49.04 to 51.71 % | 47 to 53 % |
+| Sampling-clock duty, 12 mismatch seeds over the phase codes, pair codes 24 and 40, settled cycles (clock bench) | 48.12 to 52.49 % | 47.54 to 52.62 % | 46.84 to 51.52 % | 48.00 to 52.53 % | 47 to 53 % |
+| Slowest seed's duty settling, two-cycle frames (clock bench) | 3.279 ns | 3.079 ns | 3.263 ns | 3.283 ns | 3 ns |
 | Duty settling without mismatch, at 0.665 and 0.735 V (chain bench) | 2.46, 2.95 ns | 1.98, 2.22 ns | 2.35, 2.84 ns | 2.57, 2.94 ns | 3 ns |
 | Clock feedthrough at the pads into 50 ohm to vdd and 150 fF at each pad, without the channel, held data, 12 mismatch seeds, worse pair (feedthrough bench) | 4.51 mVpp | 2.91 mVpp | 3.61 mVpp | 6.13 mVpp | 10 mVpp |
-| Transmitter energy of the group, `tx_clock_phase` included (lane) | 0.634 pJ/bit | 0.611 pJ/bit | 0.500 pJ/bit | 0.845 pJ/bit | 1.9 pJ/bit at tt |
-| Trained trim codes, both pairs (lane) | 32 11 32 | 32 9 32 | 32 26 32 | 32 17 32 | 16 to 47 |
-| Step ratio of the mean sampled levels at the slicer input, worse pair (lane) | 0.938 | 0.950 | 0.962 | 0.941 | 0.95 |
-| Step ratio in the middle of each symbol at the pads, worse pair (lane) | 0.879 | 0.878 | 0.957 | 0.906 | 0.95 |
-| Span of sampling offsets with all six eyes open, pair a, centre and width (lane) | 2.4 ps, 98.4 ps | 4.6 ps, 95.5 ps | 0.5 ps, 96.2 ps | 4.0 ps, 101.1 ps | |
-| Sampling instant from the nearer end of the open span, worse pair (lane, `span_reach_ui`) | 0.374 UI | 0.345 UI | 0.381 UI | 0.372 UI | 0.1 UI |
-| Model's span against the lane's, worse pair, centre and width (lane) | 0.31 ps, 1.7 % | 2.48 ps, 4.4 % | 1.11 ps, 0.3 % | 1.90 ps, 0.8 % | 5 ps, 20 % |
+| Transmitter energy of the group, `tx_clock_phase` included (lane) | 0.643 pJ/bit | 0.617 pJ/bit | 0.501 pJ/bit | 0.853 pJ/bit | 1.9 pJ/bit at tt |
+| Trained trim codes, pairs a and b (lane) | 32 29 32 | 32 21 32 | 32 31 32, 32 30 32 | 32 29 32 | 16 to 47 |
+| Step ratio of the mean sampled levels at the slicer input, worse pair (lane) | 0.965 | 0.952 | 0.968 | 0.962 | 0.95 |
+| Step ratio in the middle of each symbol at the pads, worse pair (lane) | 0.969 | 0.927 | 0.977 | 0.966 | 0.95 |
+| Span of sampling offsets with all six eyes open, pair a, centre and width (lane) | 4.2 ps, 99.0 ps | 5.8 ps, 96.4 ps | -0.6 ps, 94.5 ps | 4.1 ps, 101.7 ps | |
+| Sampling instant from the nearer end of the open span, worse pair (lane, `span_reach_ui`) | 0.362 UI | 0.339 UI | 0.373 UI | 0.374 UI | 0.1 UI |
+| Model's span against the lane's, worse pair, centre and width (lane) | 0.41 ps, 2.7 % | 2.96 ps, 4.8 % | 0.98 ps, 0.5 % | 1.55 ps, 1.0 % | 5 ps, 20 % |
 | Decks that needed a fallback (lane, model, driver, feedthrough, clock) | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 1, 0 | 0, 0, 0, 0, 0 | 0 |
-| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise, at the phase that the model sets as training does (model bench) | 0.145 UI | 0.048 UI | 0.050 UI | 0.166 UI | 0.1 UI |
-| Write-timing phase code and its error-free window, all twelve slicers (model bench) | 120, 40 codes | 112, 37 codes | 104, 41 codes | 7, 46 codes | |
-| Drift between trainings, the worst of the other temperature, supply and both (model bench) | 5.54 ps | 13.88 ps | 17.48 ps | 7.91 ps | 4 ps in the plan |
-| Eye centre at the reference phase code 0, after the sampling instant (model bench) | -15.6 ps | -31.0 ps | -21.8 ps | 15.3 ps | |
-| Phase code that the logic trained on the model, group 0, and the model's margin there (lane) | 121, 0.097 UI | 112, 0.039 UI | 104, 0.046 UI | 7, 0.160 UI | 0.1 UI, not yet a row |
+| Timing margin at an estimated 1e-12, 1 ps rms jitter and 1 mV rms noise, at the phase that the model sets as training does (model bench) | 0.149 UI | 0.050 UI | 0.079 UI | 0.185 UI | 0.1 UI |
+| Write-timing phase code and its error-free window, all twelve slicers (model bench) | 120, 42 codes | 112, 39 codes | 105, 40 codes | 7, 47 codes | |
+| Drift between trainings, the worst of the other temperature, supply and both (model bench) | 4.48 ps | 14.25 ps | 12.46 ps | 6.49 ps | 4 ps in the plan |
+| Eye centre at the reference phase code 0, after the sampling instant (model bench) | -15.3 ps | -30.7 ps | -47.3 ps | 15.2 ps | |
+| Phase code that the logic trained on the model, group 0, and the model's margin there (lane) | 120, 0.138 UI | 112, 0.047 UI | 105, 0.078 UI | 7, 0.183 UI | 0.1 UI, not yet a row |
 | Largest phase step, 127 to 0 included, and reversals (phase bench) | 0.0171 UI, 0 | 0.0173 UI, 0 | 0.0176 UI, 0 | 0.0179 UI, 0 | 0.02 UI, 0 |
-| Wire term of the timing margin, from the wire runs (model bench) | 0.037 ps | 0.045 ps | 0.049 ps | 0.024 ps | |
-| Worst of three peak-distortion eyes at the trained phase (model bench) | 48.80 mV | 46.31 mV | 52.28 mV | 50.12 mV | 45 mV at ss_hot, the project's row |
+| Wire term of the timing margin, from the wire runs (model bench) | 0.039 ps | 0.045 ps | 0.051 ps | 0.024 ps | |
+| Worst of three peak-distortion eyes at the trained phase (model bench) | 57.25 mV | 60.64 mV | 58.23 mV | 63.83 mV | 45 mV at ss_hot, the project's row |
 | Largest trim step, 16 mismatch seeds (driver bench) | 0.760 % | 0.569 % | 0.777 % | 0.795 % | 1 % |
 | Smallest trim range, 16 mismatch seeds (driver bench) | 14.32 % | 12.93 % | 14.39 % | 14.22 % | 8 % |
 | Level ratio after the logic's trim, worst seed (driver bench) | 0.9959 | 0.9949 | 0.9951 | 0.9953 | 0.95 |
 
-In the same CI the logic bench ran its 13 cases, the write-timing cases among them, with no failure and left none of its output bits unknown after reset, in 182 CPU seconds.
+In the same CI the bring-up bench ran at fast devices, 0.665 V and 105 °C, with the resistors 15 % low and 15 % high, and the logic ended ready with no flag both times, segment 2 at code 22 and 20 and the other codes at 32 (`bringup_ready`, `bringup_flags`).
+
+In the same CI the logic bench ran its 13 cases, the write-timing cases among them, with no failure and left none of its output bits unknown after reset, in 201 CPU seconds.
 
 The logic of the whole interface went through the stock OpenROAD flow for asap7 in the same CI (flow bench, routed logic, 5 % derate, extracted parasitics, one library corner at a time).
 
@@ -113,24 +115,25 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase, driver and bring-up benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps. The lane's and the model's transient decks and the wire runs solve with KLU at a pivot threshold of 1e-2, which gives Sparse's time points, waveforms within 2 mV and the same figures in about two thirds of its CPU time; the settled runs and the other benches' decks keep Sparse (`doc/failures.rst`, Lane).
 
-The table gives the CPU seconds a corner in the CI of commit 8d842a1, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. It ended in SIGNOFF OPEN, exit 0, open only on the rows of `signoff/pending`, after 45 minutes (2677 s): the test suite passed 695 tests in 20 s, the spec group took 2401 s, and the faults check caught all 4 in 234 s. Every figure of the benches equals that of the CIs of be401eb, b91dd74 and dc1ad76. In 8d842a1 the lane's and the model's transient decks and the wire runs moved to KLU, which took the lane from 1205 to 1542 CPU seconds a corner in the CI of dc1ad76 (51 minutes alone) to 804 to 1042, and the model bench from 722 to 925 to 458 to 590. Before that the lane at ff_cold took 1542 and 1646 CPU seconds in the CIs of dc1ad76 and 3097759, each alone on this machine, and less than 1500 in the landing's CI of 3097759, so `lane_cpu` passed or failed with the machine's load. CPU seconds rise with the load on this machine, by about a fifth in the CIs of be401eb and b91dd74, which ran with a second bench beside them (the phase bench took 316 to 351 s in the CI of b91dd74 against 218 to 229 s here). In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
+The table gives the CPU seconds a corner in the CI of commit 4e81976, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. Its spec group took 3547 s and missed one row outside `signoff/pending`, `lane_cpu` at ff_cold (1506 against 1500 CPU seconds). The machine was slower that day than in the CI of 8d842a1 (45 minutes in all), by 1.31 to 1.39 times on the benches and steps that hold no changed block: the driver, phase and feedthrough benches, the logic bench and the flow (6598 against 4818 CPU seconds, 1641 against 1179 s of wall time). The lane took 1.44 to 1.47 times its CPU in the CI of 8d842a1, so the receiver's divider and the settled run's transient operating points cost it about 5 to 10 %. In a run of both trees side by side at ff_cold on the same machine, the lane took 1606 CPU seconds on 08521fe and 1692 on 429ba30. Most of the difference is the settled run, whose transient operating points took 61 to 94 CPU seconds each at ss_cold and ff_cold in that CI, against 141 CPU seconds for all four DC points at ff_cold when the decks of the CI of dc1ad76 were run again (`doc/failures.rst`, Lane). In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
-| lane (model runs, training and PRBS run) | 835 | 804 | 852 | 1042 | 1500 (`lane_cpu`) |
-| model (most of its runs shared with the lane) | 479 | 458 | 518 | 590 | 700 |
-| driver | 213 | 197 | 223 | 230 | 450 |
-| feedthrough | 947 | 851 | 1078 | 1179 | 1400 |
-| clock | 933 | 769 | 975 | 1196 | 1300 |
-| phase | 225 | 218 | 219 | 229 | 300 |
-| flow (one run, 8 OpenROAD threads, 1179 s of wall time) | 4818 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
-| logic (one run) | 145 | | | | 300 |
+| lane (model runs, training and PRBS run) | 1207 | 1160 | 1255 | 1506 | 1500 (`lane_cpu`) |
+| model (most of its runs shared with the lane) | 759 | 680 | 790 | 907 | 700 |
+| driver | 280 | 253 | 286 | 291 | 450 |
+| feedthrough | 1267 | 1175 | 1377 | 1561 | 1400 |
+| clock | 1219 | 1110 | 1391 | 1642 | 1300 |
+| phase | 293 | 306 | 277 | 319 | 300 |
+| bring-up (resistors 15 % low and high, at 0.665 V and 105 °C) | | | | 373, 247 | 300 a run |
+| flow (one run, 8 OpenROAD threads, 1641 s of wall time) | 6598 | | | | 2400, missed: `flow_cpu_budget` in `signoff/pending` |
+| logic (one run) | 201 | | | | 300 |
 
 `tx_clock_phase` in every group deck costs about a fifth of the lane's CPU (1400 against 1162 CPU seconds at ss_cold, a lane run at e95af58 beside two helpers' benches, against the CI of 9282bab), and more in the clock and feedthrough benches, whose reduced lanes it makes larger in proportion.
 
 ## Faults
 
-The configuration plants four faults from `tests/faults/`, and each must fail a row or a test: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`). The flow bench stops at a floorplan whose cells take more than 100 % of the core, the most that the placer takes, and gives no figure. Signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own, `python -m hacklet.flow --until floorplan`, which passes on a clean copy at 51 % and fails on the patched one at 513 % (a scratch copy of commit 652fc85 with 3 threads, outside CI, against 510 % with the logic before and 522 % before the reset style of commit bf2b544). All four were caught in the CIs of commits be401eb, b91dd74 and dc1ad76, the CTLE fault by a worst eye of 4.9 mV at ss_hot (`model_eye_worst`, at least 45 mV).
+The configuration plants four faults from `tests/faults/`, and each must fail a row or a test: a logic slip (`level_trim_away`, caught by `logic_failures`), a trim cell one stack device short (`trim_stack_short`, caught by `trim_step`), the CTLE's degeneration capacitor dropped (`ctle_cap_dropped`, caught by the model bench's worst eye at ss_hot, which the first design review holds at 45 mV) and the logic's core utilisation typed as 500 for 50 % (`core_utilisation_typo`). The flow bench stops at a floorplan whose cells take more than 100 % of the core, the most that the placer takes, and gives no figure. Signoff counts a row without a value as an error rather than a catch, so the layout fault has a test of its own, `python -m hacklet.flow --until floorplan`, which passes on a clean copy at 51 % and fails on the patched one at 513 % (a scratch copy of commit 652fc85 with 3 threads, outside CI, against 510 % with the logic before and 522 % before the reset style of commit bf2b544). All four were caught in the CI of commit 4e81976, in 314 s, the CTLE fault by a worst eye of 29.79 mV at ss_hot (`model_eye_worst`, at least 45 mV), where the CTLE's input divider still gives about 1 dB of peaking without the degeneration capacitor. They were also caught in the CIs of be401eb, b91dd74 and dc1ad76, before the divider, with a worst eye of 4.9 mV.
 
 ## Commands
 
@@ -181,4 +184,4 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 14.3 and 12.5 ps; `pad_step_ratio` at ss_hot, set by what the receiver's delay stage still compresses; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own row `feedthrough_deck_fallbacks` (one deck at ss_cold) is open. The project's own open items are the crossed corners' duty-loop settling, the settled run's continuation, the flow's CPU over its budget, the lane's model margin at the logic's phase and the interpolator's supply current.
 
-`signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d before write timing, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. It has not been run since. Its spec group failed on the five binding rows then open, with the same figures as CI then, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off.
+`signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d before write timing, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. It has not been run since. Its spec group failed on the five binding rows then open, with the same figures as CI then, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off. The last `.ci/run`, on a clean clone of 4e81976, ended in **SIGNOFF FAIL** (exit 1) after about 67 minutes on a machine about 1.35 times slower than in the CI of 8d842a1, on one row outside `signoff/pending`: `lane_cpu` at ff_cold, 1506 against 1500 CPU seconds (CPU time, above).
