@@ -320,7 +320,7 @@ Bring-up hot at the low supply
 
 **With 1 kohm over 4 kohm in the divider, the lane's PRBS deck at ff_cold needed the third way to its operating point.** Gmin and source stepping failed, and so did ngspice's transient fallback. The same deck, at the codes, thresholds and phase that training had found, also failed with the old CTLE in place, and solved on the first way with the divider at 1.1 kohm over 4.4 kohm or with a 370 ohm load. The group's operating point at ff_cold depends on the whole deck in this way, as in "The group's operating point failed at ff_cold in the first CI run of the trained lane". The divider is 1.1 kohm over 4.4 kohm, which also leaves the pair at 98.2 ohm rather than 98.0, and the lane, model, clock and bring-up benches then ran at every corner with no deck on a later way (the tree of 429ba30, schematic, outside CI).
 
-**The settled run's transient operating points put the lane at ff_cold 6 CPU seconds over ``lane_cpu``.** In the CI of 4e81976 the lane took 1506 CPU seconds at ff_cold against the 1500 of ``lane_cpu``, on a day when the benches without a changed block ran 1.31 to 1.39 times slower than in the CI of 8d842a1. Each settled level's transient operating point took 61 to 94 CPU seconds at ss_cold and ff_cold, where a DC point took about 35 with the old CTLE, and the DC point with the divider failed at ff_cold. Without noopiter the operating point took longer, and with gminsteps at 0 or 50 it failed. It stays as it is, and the lane at ff_cold is expected near 1100 CPU seconds on a machine as fast as that of 8d842a1's CI, which has not been run.
+**The settled run's transient operating points put the lane at ff_cold 6 CPU seconds over ``lane_cpu``.** In the CI of 4e81976 the lane took 1506 CPU seconds at ff_cold against the 1500 of ``lane_cpu``, on a day when the benches without a changed block ran 1.31 to 1.39 times slower than in the CI of 8d842a1. Each settled level's transient operating point took 61 to 94 CPU seconds at ss_cold and ff_cold, where a DC point took about 35 with the old CTLE, and the DC point with the divider failed at ff_cold. Without noopiter the operating point took longer, and with gminsteps at 0 or 50 it failed. A second CI, of 1cde3b6, in which the driver and phase benches took within 3 to 10 % of their CPU in the CI of 8d842a1, gave the lane 1579 CPU seconds at ff_cold, so the row is missed by this change and not by the machine alone. It is open.
 
 Rows that stay open
 -------------------
