@@ -121,7 +121,7 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 1255 s
      - 1506 s
 
-The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner, and the lane's CPU at ff_cold misses ``lane_cpu`` by 6 s. Training trims the settled steps of the group. The receiver compresses the outer levels most at ss_hot, where training cuts segment 2 to code 21 and the pads carry enough of the compression that their step ratio stands in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, the interpolator, both common-mode switches and the bias, with its 100 uA reference. At tt it is 34 % of the 1.9 pJ/bit limit.
+The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner, and the lane's CPU at ff_cold missed ``lane_cpu`` by 6 s in that CI. With the settled run's levels 1 to 3 started from a staircase, the lane alone at ff_cold took 1454.9 CPU s (``make lane CORNER=ff_cold``, outside CI, with every other figure of this column unchanged). Training trims the settled steps of the group. The receiver compresses the outer levels most at ss_hot, where training cuts segment 2 to code 21 and the pads carry enough of the compression that their step ratio stands in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, the interpolator, both common-mode switches and the bias, with its 100 uA reference. At tt it is 34 % of the 1.9 pJ/bit limit.
 
 The eyes below are the slicer input at tt and at ss_hot, the worst corner, from the lane runs in the CI of commit 4326349, folded on the 127 sampling edges after the settling time. They show the lane at the fixed timing, before the group carried ``tx_clock_phase``, when the eye centre sat 29.4 ps after the sampling edge at tt (model bench, CI of 7cce490).
 

@@ -201,7 +201,7 @@ Duty loop and latch states
 
 **Holding the slicer's ``xn`` as well broke the operating point.** With an ``.ic`` on ``xn``, the clock chain at ss_cold_hv failed with "Pivot not found" whenever six or more slicers shared their inputs. ``xn`` is therefore a nodeset, not an ``.ic``.
 
-**The settled run could not be made to start each level from the one before.** Three attempts were made. A 61-point sweep in steps of 0.05 level, with ramped Gray bits, still found 22 of its first points from scratch and had cost 1112 CPU seconds when it was stopped. A transient settled run lost its time step at 1.125 ns, during the first level ramp, with trouble at ``iref``. Pulls of 1 Mohm on the slicers' ``q`` with 300 mV reference offsets let a sweep that changes nothing continue, but not the level sweep. Two causes were found. ``noopiter`` applies to every point of a DC sweep, and the slicers on ``ck``, which is held high in the settled run, sit in evaluation, where a DC analysis leaves each StrongARM at its balance point and no ``.ic`` applies. The settled run therefore still finds each of its four levels by gmin stepping from scratch, on the first set of options (``make settled-skew``, schematic). A defined state of an evaluating StrongARM needs a deliberate asymmetry in the slicer, which was not made.
+**The settled run could not be made to start each level from the one before.** Three attempts were made. A 61-point sweep in steps of 0.05 level, with ramped Gray bits, still found 22 of its first points from scratch and had cost 1112 CPU seconds when it was stopped. A transient settled run lost its time step at 1.125 ns, during the first level ramp, with trouble at ``iref``. Pulls of 1 Mohm on the slicers' ``q`` with 300 mV reference offsets let a sweep that changes nothing continue, but not the level sweep. Two causes were found. ``noopiter`` applies to every point of a DC sweep, and the slicers on ``ck``, which is held high in the settled run, sit in evaluation, where a DC analysis leaves each StrongARM at its balance point and no ``.ic`` applies. The settled run therefore found each of its four levels by gmin stepping from scratch, on the first set of options (``make settled-skew``, schematic), until levels 1 to 3 were started from a staircase in level 0's deck ("The settled run's transient operating points put the lane at ff_cold 6 CPU seconds over ``lane_cpu``"). A defined state of an evaluating StrongARM needs a deliberate asymmetry in the slicer, which was not made.
 
 **The faster duty loop moved the sampling instant, and with it the eyes and margins.** The 1-fin fixed pair of the converter's third inverters makes the forwarded clock 1.6 ps later at tt, 4.6 ps at ss_cold and 1.2 ps at ff_cold (rising edge, ``rx_clock_chain.sp``). The eye centre sits after the sampling instant at every corner, so the model bench's timing margin rose from -0.010, 0.099, 0.123 and -0.098 UI (CI of 7cce490) to 0.001, 0.119, 0.161 and -0.094 UI at tt, ss_hot, ss_cold and ff_cold (CI of 683c727, schematic). At ff_cold the clock samples 42 ps before the eye centre, on the eye's steep leading edge, so the lane's worst eye there rose from 44.34 to 52.20 mV and the model bench's peak-distortion eye from 32.14 to 38.78 mV. At ss_cold the lane's worst eye fell from 56.48 to 54.07 mV. The clock bench's duty moved from 47.80 to 52.90 % to 47.74 to 52.23 % at ss_hot and from 48.01 to 52.08 % to 47.29 to 51.37 % at ss_cold, because the tighter loop lowered the duty's centre at ss_cold. The lane's duty per cycle moved with the loop as well, to 49.80 to 50.57 % at tt and 48.70 to 49.36 % at ss_cold (49.95 to 50.80 % and 48.98 to 51.09 % before), and the model's eye error and the span centres moved with the eyes. The driver bench's figures, the energy, the trained codes and the pads' step ratios came out as in the CI of 7cce490, the slicers' step ratio within 0.0015, and the feedthrough moved only at ff_cold, from 5.69 to 5.72 mVpp, because every deck there now runs at 2 ps.
 
@@ -320,7 +320,13 @@ Bring-up hot at the low supply
 
 **With 1 kohm over 4 kohm in the divider, the lane's PRBS deck at ff_cold needed the third way to its operating point.** Gmin and source stepping failed, and so did ngspice's transient fallback. The same deck, at the codes, thresholds and phase that training had found, also failed with the old CTLE in place, and solved on the first way with the divider at 1.1 kohm over 4.4 kohm or with a 370 ohm load. The group's operating point at ff_cold depends on the whole deck in this way, as in "The group's operating point failed at ff_cold in the first CI run of the trained lane". The divider is 1.1 kohm over 4.4 kohm, which also leaves the pair at 98.2 ohm rather than 98.0, and the lane, model, clock and bring-up benches then ran at every corner with no deck on a later way (the tree of 429ba30, schematic, outside CI).
 
-**The settled run's transient operating points put the lane at ff_cold 6 CPU seconds over ``lane_cpu``.** In the CI of 4e81976 the lane took 1506 CPU seconds at ff_cold against the 1500 of ``lane_cpu``, on a day when the benches without a changed block ran 1.31 to 1.39 times slower than in the CI of 8d842a1. Each settled level's transient operating point took 61 to 94 CPU seconds at ss_cold and ff_cold, where a DC point took about 35 with the old CTLE, and the DC point with the divider failed at ff_cold. Without noopiter the operating point took longer, and with gminsteps at 0 or 50 it failed. A second CI, of 1cde3b6, in which the driver and phase benches took within 3 to 10 % of their CPU in the CI of 8d842a1, gave the lane 1579 CPU seconds at ff_cold, so the row is missed by this change and not by the machine alone. It is open.
+**The settled run's transient operating points put the lane at ff_cold 6 CPU seconds over ``lane_cpu``.** In the CI of 4e81976 the lane took 1506 CPU seconds at ff_cold against the 1500 of ``lane_cpu``, on a day when the benches without a changed block ran 1.31 to 1.39 times slower than in the CI of 8d842a1. Each settled level's transient operating point took 61 to 94 CPU seconds at ss_cold and ff_cold, where a DC point took about 35 with the old CTLE, and the DC point with the divider failed at ff_cold. Without noopiter the operating point took longer, and with gminsteps at 0 or 50 it failed. A second CI, of 1cde3b6, in which the driver and phase benches took within 3 to 10 % of their CPU in the CI of 8d842a1, gave the lane 1579 CPU seconds at ff_cold, so the row was missed by this change and not by the machine alone. Only level 0 is now found by gmin stepping. Its transient then steps the held level to 1, 2 and 3, 400 ps each, and each other level's deck starts Newton's method from that staircase, the transmitter and the channel at the end of the level's hold and the receiver at t = 0. The settled run then took 98.7, 87.2, 102.3 and 112.7 CPU seconds at tt, ss_hot, ss_cold and ff_cold (``python -m hacklet.settled``, schematic), where the lane's four settled decks took 282, 216, 313 and 331 in the CI of 1cde3b6, with one point of four found by gmin stepping at each corner. Every node of every level came within 0.5 mV of the points that gmin stepping found in that CI, and the settled levels within 7 nV. The bring-up bench gave the same figures as in that CI at ``ff_hot_lv`` and ``ff_hot_lv_rc`` in 218.1 and 127.7 CPU seconds, against 316.8 and 224.4 there.
+
+**Started from the level before, a settled level fell back to gmin stepping.** Level 1 at ff_cold, with node sets of every node from level 0's point and no ``noopiter``, failed Newton's method and took 71.8 CPU seconds by gmin stepping. Started from level 1's own point it solved in 5.8 seconds, and from level 0's point with only the 114 nodes that differ by more than 0.1 V taken from level 1's, all of them in the transmitter's mux and driver, in 6.7. The mux's gates flip between levels, and Newton's method does not flip them, so the seeds come from a staircase that has flipped them.
+
+**Seeds from the staircase put the slicers' latches in the wrong state.** During the staircase, the slicers resolve from their stated state, so levels 1 to 3 started from the staircase's nodes solved in 5 to 6 CPU seconds at ff_cold with every latch resolved, ``xpb`` 0.6 V from the points that gmin stepping found, although the settled levels agreed within 5 nV. Leaving the slicers' nodes without node sets took 1472 to 2925 Newton iterations, 147 to 200 CPU seconds. The receiver's nodes now start from level 0's point at t = 0, where every latch holds its stated state; the slicers' ``qb`` nets lie outside the slicers' instances, so the rule takes the whole receiver.
+
+**With 100 ps holds, the staircase left the mux switching at the slow corners.** At ss_cold the mux's gates were still mid-swing 80 ps after each step (``t1p`` at 0.432 V on its way to 0.665 V), and every level there and level 1 at tt fell back to gmin stepping, so the settled run took 367.5 CPU seconds at ss_cold. The holds are now 400 ps, and no level fell back at tt, ss_hot, ss_cold, ff_cold, ``ff_hot_lv`` or ``ff_hot_lv_rc``.
 
 Rows that stay open
 -------------------

@@ -13,7 +13,7 @@ The bench runs four stages at its corner and prints each as it starts.
 3. The PRBS run on transistors, at the trim codes and the phase code that training found and at each slicer's switch point, its threshold code (1 mV a code) plus the training receiver's own offset for that slicer. ``tx_clock_phase`` sits in the group between the clock buffer and the two current switches, so the forwarded clock reaches the slicers at the trained phase. It starts with one word of level 3, and then both pairs carry Gray-coded PRBS7, the second pair 64 symbols after the first. The run is 18.995 ns long.
 4. The model against the transistors. The model's worst eye and timing span over the same 127 symbols of each pair, each sampled on the clock edge that the lane used, are compared with the lane's.
 
-The settled run holds every bench clock high, which opens all four slots of each mux and leaves its latches transparent. ``tx_clock_phase`` is held at code 32, which passes ``ck4``'s clock alone, and ``ck4`` is held high, so both common-mode switches feed pair a. The running clock gives each pair that current for half of each period, and with ``ck4`` low pair a would sit exactly as pair b sits with it high, so each settled level is the mean of the two pairs. Each level is a deck of its own, solved by gmin stepping from the bias loops' node sets, and read at the start of a 1 ps transient, because only a transient's operating point holds every slicer's latch at its stated state. The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps serve for the pulse shapes and the total swing alone. The settled run's swing is larger than the running lane's (243.8 mV against the pulses' 221.9 mV at mid-scale for pair a in the lane's model runs at ss_hot, commit 9058c26, schematic), so training takes the settled run's split scaled to the swing of the staircase pulses, which the model analyses too. Otherwise the logic would set its outer thresholds beyond the middles of the model's eyes.
+The settled run holds every bench clock high, which opens all four slots of each mux and leaves its latches transparent. ``tx_clock_phase`` is held at code 32, which passes ``ck4``'s clock alone, and ``ck4`` is held high, so both common-mode switches feed pair a. The running clock gives each pair that current for half of each period, and with ``ck4`` low pair a would sit exactly as pair b sits with it high, so each settled level is the mean of the two pairs. Each level is read at the start of a transient, because only a transient's operating point holds every slicer's latch at its stated state. Level 0 is solved by gmin stepping from the bias loops' node sets, and its transient then steps the held level to 1, 2 and 3, 400 ps each. Each other level is a deck of its own, a 1 ps transient whose Newton's method starts from that staircase: the transmitter and the channel at the end of the level's hold, and the receiver at t = 0, since the slicers' latches resolve during the staircase. A level whose Newton's method fails falls back to gmin stepping, which the bench counts. The staircase reads each level only six symbols after a one-level step, while the receiver and the channel are still settling, so its steps serve for the pulse shapes and the total swing alone. The settled run's swing is larger than the running lane's (243.8 mV against the pulses' 221.9 mV at mid-scale for pair a in the lane's model runs at ss_hot, commit 9058c26, schematic), so training takes the settled run's split scaled to the swing of the staircase pulses, which the model analyses too. Otherwise the logic would set its outer thresholds beyond the middles of the model's eyes.
 
 The training receiver gives each slicer an offset (3 mV rms), and the logic's threshold code makes up for it. The transistor slicers and the model have no such offset, so both are given the switch point, the level at which the receiver's slicer switched. The bench prints the codes and the switch points after training.
 

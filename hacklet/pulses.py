@@ -56,6 +56,19 @@ PAD_PROBES = ["v(a_padp)", "v(a_padn)", "v(b_padp)", "v(b_padn)"]
 SETTLED_TIMEOUT = 600  # CPU seconds of each level's run
 FRESH_START = "Starting dynamic gmin stepping"
 
+# Only level 0 is found by gmin stepping. After its operating point, level 0's deck steps the held level to
+# 1, 2 and 3, one SEED_HOLD each, and the node voltages at the end of each hold start Newton's method in
+# that level's deck. The receiver's nodes start from level 0's operating point instead, because in the
+# transient the slicers' latches resolve, while each deck states them by .ic as they are at t = 0; its
+# other nodes move only with the level at its input, which Newton's method follows. At ff_cold a
+# gmin-stepped point took 77 to 94 CPU s and a started one 5 to 6 s. At ss_cold the mux's gates were still
+# switching 80 ps after a step, and every level there fell back to gmin stepping, so each hold is 400 ps.
+SEED_HOLD = 400e-12
+SEED_LEAD = 20e-12  # each step comes this long after a hold starts, so the mux's gates settle 380 ps
+SEEDS_FILE = "seeds.txt"
+SEEDED_START = ".option rshunt=1e10"
+RECEIVER_NODE = re.compile(r"xlane\.xrx\..+|[ab]_q\d[rf]")
+
 # phase law: tx_clock_phase's delay at the start and the middle of each quadrant and at code 127,
 # interpolated between them
 # The phase bench holds each of these codes six periods after a 1.5 ns start, one deck a quadrant, which
@@ -401,14 +414,19 @@ def read_trim(folder):
     return ratio
 
 
-def settled_deck(setup, vdd, level):
-    """The group at mid-scale trim with its clocks held, ck4 high, and both pairs held at one level."""
+def settled_deck(setup, vdd, level, seeds=None):
+    """The group at mid-scale trim with its clocks held, ck4 high, and both pairs held at one level.
+
+    Level 0's deck goes on to step through the other levels and writes its node voltages for their decks.
+    seeds, node sets from seed_nodesets, start another level's deck from them in place of gmin stepping.
+    """
     stimulus = "Vclocks clocks_held 0 {vdd}\n"
     stimulus += "".join(f"R{name} clocks_held {name} {group.SOURCE_OHMS}\n" for name in HELD_CLOCKS + ("ck4",))
     stimulus += f"Rck4b 0 ck4b {group.SOURCE_OHMS}\n"
 
     # drive every data input with the Gray bits of the level
-    stimulus += (f"Vlevel level 0 {level}\n"
+    held = f"{level}" if level else staircase_source()
+    stimulus += (f"Vlevel level 0 {held}\n"
                  "Bmsb msb_held 0 V={vdd}*u(v(level)-1.5)\n"
                  "Blsb lsb_held 0 V={vdd}*(u(v(level)-0.5)-u(v(level)-2.5))\n")
     for pair in PAIRS:
@@ -420,17 +438,82 @@ def settled_deck(setup, vdd, level):
     # Each level has a deck of its own. A sweep found every level afresh by gmin stepping anyway, since
     # noopiter holds for every point of a sweep, and with tx_clock_phase in the group its second point
     # failed every way of finding an operating point, while each level alone solved at once.
-    # The level is read at the start of a 1 ps transient rather than from a DC point, because only a
+    # The level is read at the start of a transient rather than from a DC point, because only a
     # transient's operating point holds each slicer's latch at its .ic state. In a DC point the latches of
     # the slicers in reset were free, and gmin and source stepping both failed at some corners.
     setup = {**setup, "phase": group.HELD_PHASE}
-    return group.group_netlist(f"settled run, level {level}", setup, stimulus) + f""".tran 1p 1p
+    if seeds is not None:
+        setup["nodesets"] = seeds
+    text = group.group_netlist(f"settled run, level {level}", setup, stimulus)
+    if seeds is not None:
+        text = text.replace(group.OP_START[0], SEEDED_START)
+    probes = f"v(level) {' '.join(SLICE_PROBES + PAD_PROBES)}"
+    if level:
+        return text + f""".tran 1p 1p
 .control
 run
-wrdata settled.txt v(level) {' '.join(SLICE_PROBES + PAD_PROBES)}
+wrdata settled.txt {probes}
 .endc
 .end
 """
+    return text + f""".tran {SEED_HOLD * 1e12:g}p {(LEVELS - 1) * SEED_HOLD * 1e12:g}p 0 {group.step_of(setup)}
+.control
+run
+wrdata settled.txt {probes}
+linearize
+wrdata {SEEDS_FILE} all
+.endc
+.end
+"""
+
+
+def staircase_source():
+    """Level 0 at the operating point, then 1, 2 and 3, each reached SEED_LEAD into its SEED_HOLD."""
+    points = ["0 0"]
+    for level in range(1, LEVELS):
+        step = (level - 1) * SEED_HOLD + SEED_LEAD
+        points += [f"{step * 1e12:g}p {level - 1}", f"{step * 1e12 + 1:g}p {level}"]
+    return f"PWL({' '.join(points)})"
+
+
+def driven_nodes(deck):
+    """Nodes of a deck's own voltage and behavioural sources, which take no node set."""
+    nodes = set()
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0] in "VvBb":
+            nodes.update(name.lower() for name in fields[1:3])
+    return nodes - {"0"}
+
+
+def seed_nodesets(path, level, driven):
+    """Node sets for a level's deck from level 0's staircase: every node at the end of the level's hold,
+    the receiver's at t = 0. driven names the nodes that the deck's sources set."""
+    try:
+        names = Path(path).read_text().split("\n", 1)[0].split()
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: no node voltages to start level {level} from ({error})") from error
+    if "time" not in names or "level" not in names or rows.shape[1] != len(names) or rows.shape[0] < LEVELS:
+        raise measure.MeasurementError(f"{path}: not {LEVELS} rows of named node voltages")
+    time, held = rows[:, names.index("time")], rows[:, names.index("level")]
+    if np.any(np.abs(time[:LEVELS] - np.arange(LEVELS) * SEED_HOLD) > 1e-15):
+        raise measure.MeasurementError(f"{path}: rows at {time[:LEVELS]} s, not every {SEED_HOLD:g} s from 0")
+    if abs(held[level] - level) > 1e-3 or abs(held[0]) > 1e-3:
+        raise measure.MeasurementError(f"{path}: the staircase held {held[level]:.3f} at level {level}")
+    lines, held_at_start = [], 0
+    for index, name in enumerate(names):
+        if "#" in name or name == "time" or name in driven:
+            continue
+        receiver = RECEIVER_NODE.fullmatch(name) is not None
+        held_at_start += receiver
+        value = rows[0 if receiver else level, index]
+        if not np.isfinite(value):
+            raise measure.MeasurementError(f"{path}: {name} is {value}")
+        lines.append(f".nodeset v({name})={value:.6g}")
+    if not held_at_start:
+        raise measure.MeasurementError(f"{path}: no receiver node to start at its state of t = 0")
+    return "\n".join(lines) + "\n"
 
 
 def settled_folder(folder, level):
@@ -443,24 +526,32 @@ def run_settled(setup, vdd, folder):
           flush=True)
 
     # take the first way of finding the operating point only, so that a node without a defined state shows
-    def run_level(level):
+    def run_level(level, seeds=None):
         run_folder = group.run_folder(folder, settled_folder(folder, level).name)
         path = run_folder / "settled.sp"
-        path.write_text(settled_deck(setup, vdd, level))
+        path.write_text(settled_deck(setup, vdd, level, seeds))
         log = spice.run(path, run_folder, timeout=SETTLED_TIMEOUT)
         failed = [marker for marker in group.OP_FAILED if marker in log]
         if failed:
             raise spice.SimulationError(f"{path}: {failed[0]}")
         return log
 
-    logs = group.run_workers(run_level, range(LEVELS), workers=LEVELS)
+    # level 0 first, whose staircase starts the others
+    logs = [run_level(0)]
+    first = settled_folder(folder, 0)
+    driven = driven_nodes((first / "settled.sp").read_text())
+    later = range(1, LEVELS)
+    seeds = {level: seed_nodesets(first / SEEDS_FILE, level, driven) for level in later}
+    logs += group.run_workers(lambda level: run_level(level, seeds[level]), later, workers=LEVELS - 1)
     fresh = sum(fresh_points(log) for log in logs)
-    print(f"settled run: {fresh} of {len(logs)} operating points found by gmin stepping", flush=True)
+    print(f"settled run: {fresh} of {len(logs)} operating points found by gmin stepping, the others by "
+          f"Newton's method from level 0's staircase", flush=True)
     return read_settled(folder)
 
 
 def fresh_points(log):
-    """Operating points that ngspice found by gmin stepping, which noopiter makes the first way it tries."""
+    """Operating points that ngspice found by gmin stepping: the first way it tries with noopiter, and its
+    fallback after Newton's method in a deck started from the staircase."""
     return log.count(FRESH_START)
 
 
