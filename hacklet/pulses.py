@@ -447,22 +447,16 @@ def settled_deck(setup, vdd, level, seeds=None):
     text = group.group_netlist(f"settled run, level {level}", setup, stimulus)
     if seeds is not None:
         text = text.replace(group.OP_START[0], SEEDED_START)
-    probes = f"v(level) {' '.join(SLICE_PROBES + PAD_PROBES)}"
     if level:
-        return text + f""".tran 1p 1p
+        analysis, seed_lines = ".tran 1p 1p", ""
+    else:
+        analysis = f".tran {SEED_HOLD * 1e12:g}p {(LEVELS - 1) * SEED_HOLD * 1e12:g}p 0 {group.step_of(setup)}"
+        seed_lines = f"linearize\nwrdata {SEEDS_FILE} all\n"
+    return text + f"""{analysis}
 .control
 run
-wrdata settled.txt {probes}
-.endc
-.end
-"""
-    return text + f""".tran {SEED_HOLD * 1e12:g}p {(LEVELS - 1) * SEED_HOLD * 1e12:g}p 0 {group.step_of(setup)}
-.control
-run
-wrdata settled.txt {probes}
-linearize
-wrdata {SEEDS_FILE} all
-.endc
+wrdata settled.txt v(level) {' '.join(SLICE_PROBES + PAD_PROBES)}
+{seed_lines}.endc
 .end
 """
 
@@ -490,24 +484,23 @@ def seed_nodesets(path, level, driven):
     """Node sets for a level's deck from level 0's staircase: every node at the end of the level's hold,
     the receiver's at t = 0. driven names the nodes that the deck's sources set."""
     try:
-        names = Path(path).read_text().split("\n", 1)[0].split()
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
+        table = spice.read_table(path)
+    except (spice.SimulationError, ValueError) as error:
         raise measure.MeasurementError(f"{path}: no node voltages to start level {level} from ({error})") from error
-    if "time" not in names or "level" not in names or rows.shape[1] != len(names) or rows.shape[0] < LEVELS:
+    if "time" not in table or "level" not in table or len(table["time"]) < LEVELS:
         raise measure.MeasurementError(f"{path}: not {LEVELS} rows of named node voltages")
-    time, held = rows[:, names.index("time")], rows[:, names.index("level")]
+    time, held = table["time"], table["level"]
     if np.any(np.abs(time[:LEVELS] - np.arange(LEVELS) * SEED_HOLD) > 1e-15):
         raise measure.MeasurementError(f"{path}: rows at {time[:LEVELS]} s, not every {SEED_HOLD:g} s from 0")
     if abs(held[level] - level) > 1e-3 or abs(held[0]) > 1e-3:
         raise measure.MeasurementError(f"{path}: the staircase held {held[level]:.3f} at level {level}")
     lines, held_at_start = [], 0
-    for index, name in enumerate(names):
+    for name, column in table.items():
         if "#" in name or name == "time" or name in driven:
             continue
         receiver = RECEIVER_NODE.fullmatch(name) is not None
         held_at_start += receiver
-        value = rows[0 if receiver else level, index]
+        value = column[0 if receiver else level]
         if not np.isfinite(value):
             raise measure.MeasurementError(f"{path}: {name} is {value}")
         lines.append(f".nodeset v({name})={value:.6g}")
