@@ -119,12 +119,34 @@ def path_timing(columns, vdd, launch):
     return PathTiming(instants, latencies, clock)
 
 
+def wrapped(change):
+    """A change of a phase in the symbol, taken the short way round: within half a symbol each way."""
+    return float((change + UI / 2) % UI - UI / 2)
+
+
 def changes(corner, others):
     """Each run's change of the sampling instant in the symbol from the corner's, the larger pair's, signed."""
     found = {}
     for name, timing in others.items():
-        moves = [float((timing.instants[p] - corner.instants[p] + UI / 2) % UI - UI / 2) for p in PAIRS]
+        moves = [wrapped(timing.instants[p] - corner.instants[p]) for p in PAIRS]
         found[name] = max(moves, key=abs)
+    return found
+
+
+def split(corner, others):
+    """Each run's move of the clock and of each pair's data latency from the corner's (s), signed.
+
+    The instant is the clock less the latency, so a run's change of a pair's instant is its clock move
+    less that pair's data move.
+    """
+    found = {}
+    for name, timing in others.items():
+        missing = [p for p in PAIRS if p not in timing.latencies or p not in corner.latencies]
+        if missing:
+            raise measure.MeasurementError(f"{name}: no data latency of pair {', '.join(missing)}")
+        moves = {"clock": wrapped(timing.clock - corner.clock)}
+        moves.update({p: float(timing.latencies[p] - corner.latencies[p]) for p in PAIRS})
+        found[name] = moves
     return found
 
 

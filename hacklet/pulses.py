@@ -676,11 +676,15 @@ def run_with(setup, corner, folder, phase_delays=None):
             found.settled = settled[pair]["slicer"]
             found.settled_pad = settled[pair]["pad"]
         compare_levels(pairs)
-        changes = drift.changes(at_corner, {name: run.result() for name, run in drifts.items()})
+        timings = {name: run.result() for name, run in drifts.items()}
+        changes = drift.changes(at_corner, timings)
+        moves = drift.split(at_corner, timings)
         for name, change in changes.items():
             temperature, supply = others[name]
+            data = " and ".join(f"{moves[name][pair] * 1e12:+.2f} ps on pair {pair}" for pair in group.PAIRS)
             print(f"drift ({name}, {temperature:g} C and {supply:g} V): the sampling instant moves "
-                  f"{change * 1e12:+.2f} ps in the symbol", flush=True)
+                  f"{change * 1e12:+.2f} ps in the symbol; the clock moves {moves[name]['clock'] * 1e12:+.2f} ps "
+                  f"and the data {data}", flush=True)
         law = phase.result()
         shift = wire_runs.read_runs(*[load.result() for load in loads])
     return TransistorRuns(corner, pairs, clock, trim_ratio, group.cpu_children() - start, shift, law, changes)

@@ -96,6 +96,40 @@ def test_drift_from_known_delays_in_both_orders(runs):
     assert drift.worst(changes) == pytest.approx(4 * PS, abs=0.05 * PS)
 
 
+@pytest.mark.parametrize("runs", [("clock", "data"), ("data", "clock")])
+def test_split_of_known_moves_in_both_orders(runs):
+    # A clock 3 ps later and no data move; pair b's data 4 ps later and pair a's 2 ps earlier, clock held.
+    print("the clock 3 ps late in one run and the data of pairs a and b -2 and +4 ps in the other, in either order")
+    data = staircase_columns()
+    for pair, fall in (("a", 3.018e-9), ("b", 3.024e-9)):
+        moved = staircase_columns(fall=fall)
+        data[f"v({pair}_slicep)"], data[f"v({pair}_slicen)"] = moved[f"v({pair}_slicep)"], moved[f"v({pair}_slicen)"]
+    moved = {"clock": staircase_columns(clock=73 * PS), "data": data}
+    corner = drift.path_timing(staircase_columns(), VDD, LAUNCH)
+    others = {name: drift.path_timing(moved[name], VDD, LAUNCH) for name in runs}
+    found = drift.split(corner, others)
+    assert found["clock"]["clock"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert found["clock"]["a"] == pytest.approx(0, abs=0.05 * PS)
+    assert found["clock"]["b"] == pytest.approx(0, abs=0.05 * PS)
+    assert found["data"]["clock"] == pytest.approx(0, abs=0.05 * PS)
+    assert found["data"]["a"] == pytest.approx(-2 * PS, abs=0.05 * PS)
+    assert found["data"]["b"] == pytest.approx(4 * PS, abs=0.05 * PS)
+    # the instant's change is the clock's move less the larger data move
+    assert drift.changes(corner, others)["data"] == pytest.approx(-4 * PS, abs=0.05 * PS)
+
+
+def test_split_clock_across_the_symbol_edge_and_missing_pair():
+    print("a clock at 124 ps moving to 1 ps moves +2 ps; a run without pair b's latency fails")
+    corner = drift.PathTiming({"a": 0.0, "b": 0.0}, {"a": 900 * PS, "b": 905 * PS}, 124 * PS)
+    moved = drift.PathTiming({"a": 0.0, "b": 0.0}, {"a": 901 * PS, "b": 905 * PS}, 1 * PS)
+    found = drift.split(corner, {"both": moved})["both"]
+    assert found["clock"] == pytest.approx(2 * PS)
+    assert found["a"] == pytest.approx(1 * PS)
+    assert found["b"] == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(measure.MeasurementError, match="pair b"):
+        drift.split(corner, {"both": drift.PathTiming({"a": 0.0}, {"a": 901 * PS}, 1 * PS)})
+
+
 def test_drift_across_the_symbol_edge():
     # An instant 1 ps before the end of the symbol that moves 2 ps later sits 1 ps into the next: a change of +2 ps.
     print("an instant at 124 ps moving to 1 ps is a change of +2 ps, not -123 ps")

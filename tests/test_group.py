@@ -189,8 +189,9 @@ def test_model_runs_side_by_side_in_folders_of_their_own(monkeypatch, tmp_path):
             return result
         return run
 
-    # the corner's instant sits 20 ps into the symbol, and each drift run moves pair b's by its own amount
-    timing = lambda b: drift.PathTiming({"a": 20e-12, "b": 20e-12 + b}, {}, 0.0)
+    # the corner's instant sits 20 ps into the symbol (clock at 0, latency 105 ps), and each drift run moves
+    # pair b's by its own amount, through its latency
+    timing = lambda b: drift.PathTiming({"a": 20e-12, "b": 20e-12 + b}, {"a": 105e-12, "b": 105e-12 - b}, 0.0)
     moves = {"temperature": 2e-12, "supply": -1e-12, "both": 0.5e-12}
     pair = pulses.PairRuns(time=None, pulses=None, levels=None, latency=0.0, tail=None)
     settled = {p: {"slicer": [0.0, 1.0], "pad": [0.0, 2.0]} for p in group.PAIRS}
