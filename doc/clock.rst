@@ -38,7 +38,7 @@ The run folder is ``build/clock/CORNER``, with one folder a seed. The seeds run 
 What it prints
 --------------
 
-A line a seed gives the range of each clock's duty over its measured cycles, and the bench then prints:
+A line a seed gives the range of each clock's duty over its measured cycles and of the interpolator's output duty, and the bench then prints:
 
 =================================================  ====  ====================================================================
 Figure                                             Unit  Meaning
@@ -52,6 +52,12 @@ Figure                                             Unit  Meaning
                                                          and clock named above it. A clock has settled at the rising edge
                                                          of the first whole cycle after which no cycle's duty lies more
                                                          than 0.3 points from the mean of its last 4 cycles.
+``period_alternation_ps``                          ps    The largest difference of a clock's even and odd periods, with its
+                                                         seed and clock named above it.
+``phase_duty_worst_pct``                           %     The duty of ``tx_clock_phase``'s output (d4p over d4n) furthest
+                                                         from 50 % over every seed and cycle from 3 ns on, with its seed
+                                                         and phase code named above it: the error that the receiver's
+                                                         duty loop must take out.
 ``deck_fallbacks``                                       Decks that needed a later operating-point way or a finer step.
 ``cpu_seconds``                                    s     CPU time of the bench and every simulator it ran.
 =================================================  ====  ====================================================================

@@ -48,6 +48,9 @@ SETTLING_FRAME = 2
 CLOCKS = ("ck", "ckb")
 LOOP_PROBES = ["v(xlane.xrx.xcmos.vcp)", "v(xlane.xrx.xcmos.vcn)"]
 
+# tx_clock_phase's output, whose duty error with mismatch the receiver's duty loop must take out
+PHASE_PROBES = ["v(xlane.xtx.d4p)", "v(xlane.xtx.d4n)"]
+
 # gate fins that both muxes hang on each quadrature clock line and on nbias (tx_mux4)
 MUX_Q_FINS = {"nmos_lvt": 2 * 32, "pmos_lvt": 2 * 12}
 MUX_NBIAS_FINS = 2 * 240
@@ -293,6 +296,22 @@ def extremes(duties):
     return low, high
 
 
+def furthest_from_half(duties):
+    """The duty furthest from 50 % over seeds and cycles, as (value, seed).
+
+    duties maps each seed to its per-cycle duties.
+    """
+    found = None
+    for seed, values in duties.items():
+        values = measure._series(values, f"seed {seed} duty")
+        value = float(values[np.argmax(np.abs(values - 50))])
+        if found is None or abs(value - 50) > abs(found[0] - 50):
+            found = (value, seed)
+    if found is None:
+        raise measure.MeasurementError("no seed measured")
+    return found
+
+
 def worse_seed(low, high):
     """Seed of whichever extreme lies further from 50 %."""
     return low[1] if 50 - low[0] >= high[0] - 50 else high[1]
@@ -321,6 +340,15 @@ def read_duties(path, vdd, settle=SETTLE):
     starts = settle if isinstance(settle, dict) else {clock: settle for clock in CLOCKS}
     return {clock: settled_duties(columns[0], columns[1 + index], vdd / 2, starts[clock])
             for index, clock in enumerate(CLOCKS)}
+
+
+def read_phase_duty(path):
+    """Duties of tx_clock_phase's differential output, d4p over d4n, of every whole cycle from 3 ns on."""
+    try:
+        time, plus, minus = measure.load_columns(path, PHASE_PROBES)
+    except spice.SimulationError as error:
+        raise measure.MeasurementError(str(error)) from error
+    return settled_duties(time, plus - minus, 0.0, SETTLE)
 
 
 def read_settling(path, vdd):
@@ -409,7 +437,7 @@ def deck_text(setup, vdd, seed, wire_tx):
     text = group.group_netlist(title, setup, stimulus(vdd, setup["whole_lane"]))
     if not setup["whole_lane"]:
         text = text.replace(group.lane_instance(setup["delay_trim"], wire_tx), clock_lane_instance(wire_tx))
-    probes = [f"v({clock})" for clock in CLOCKS] + LOOP_PROBES + ["v(cm1)", "v(cm2)"]
+    probes = [f"v({clock})" for clock in CLOCKS] + LOOP_PROBES + PHASE_PROBES + ["v(cm1)", "v(cm2)"]
     control = "\n".join(alter_lines(setup["devices"], seed, setup.get("only", "")))
     return text + f""".save {' '.join(probes)}
 .tran 1p {STOP:.4g} 0 {group.step_of(setup)}
@@ -436,13 +464,15 @@ def run_seed(setup, vdd, seed, folder, wire_tx=1.0):
     # read each clock from the later of 3 ns and its own settling
     output = run_folder / output_name(seed, wire_tx)
     settling = read_settling(output, vdd)
-    return read_duties(output, vdd, settled_starts(settling)), settling, read_alternation(output, vdd)
+    return (read_duties(output, vdd, settled_starts(settling)), settling, read_alternation(output, vdd),
+            read_phase_duty(output))
 
 
-def report_seed(seed, duties, settling, alternation, label=""):
+def report_seed(seed, duties, settling, alternation, phase_duty, label=""):
     parts = [f"{clock} {np.min(values):.2f} to {np.max(values):.2f} % over {values.size} cycles, "
              f"{'' if settling[clock].settled else 'not '}settled in {settling[clock].seconds * 1e9:.2f} ns, "
              f"periods alternate by {alternation[clock] * 1e12:+.2f} ps" for clock, values in duties.items()]
+    parts.append(f"d4 {np.min(phase_duty):.2f} to {np.max(phase_duty):.2f} %")
     print(f"seed {seed}, phase code {seed_phase(seed)}{label}: " + ", ".join(parts), flush=True)
 
 
@@ -479,15 +509,16 @@ def main(argv=None):
 
         # every seed at the design's wire loads
         def measured(seed):
-            found, settled, alternation = run_seed(setup, vdd, seed, folder)
-            report_seed(seed, found, settled, alternation)
-            return found, settled, alternation
+            found = run_seed(setup, vdd, seed, folder)
+            report_seed(seed, *found)
+            return found
 
         print(f"{len(seeds)} seeds, {group.WORKERS} at a time", flush=True)
         results = dict(zip(seeds, group.run_workers(measured, seeds)))
-        duties = {seed: found for seed, (found, _, _) in results.items()}
-        settling = {seed: settled for seed, (_, settled, _) in results.items()}
-        alternation = largest_alternation({seed: found for seed, (_, _, found) in results.items()})
+        duties = {seed: found for seed, (found, _, _, _) in results.items()}
+        settling = {seed: settled for seed, (_, settled, _, _) in results.items()}
+        alternation = largest_alternation({seed: found for seed, (_, _, found, _) in results.items()})
+        phase_duty = furthest_from_half({seed: found for seed, (_, _, _, found) in results.items()})
         print(f"cpu {group.cpu_children() - start:.0f} s", flush=True)
         low, high = extremes(duties)
         worst = slowest(settling)
@@ -501,6 +532,8 @@ def main(argv=None):
         print(f"settling_ns = {worst[0] * 1e9:.3f}", flush=True)
         print(f"largest period alternation at seed {alternation[1]} on {alternation[2]}")
         print(f"period_alternation_ps = {abs(alternation[0]) * 1e12:.2f}", flush=True)
+        print(f"tx_clock_phase's duty furthest from 50 % at seed {phase_duty[1]}, phase code {seed_phase(phase_duty[1])}")
+        print(f"phase_duty_worst_pct = {phase_duty[0]:.3f}", flush=True)
         if args.no_wire:
             group.print_fallbacks()
             print(f"cpu_seconds = {group.cpu_children() - start:.1f}")
@@ -508,8 +541,8 @@ def main(argv=None):
 
         # the worse seed again with the transmitter's wire loads doubled
         seed = worse_seed(low, high)
-        doubled, doubled_settling, doubled_alternation = run_seed(setup, vdd, seed, folder, wire_tx=2.0)
-        report_seed(seed, doubled, doubled_settling, doubled_alternation, " at wire_tx 2")
+        doubled, *rest = run_seed(setup, vdd, seed, folder, wire_tx=2.0)
+        report_seed(seed, doubled, *rest, " at wire_tx 2")
         before = extremes({seed: duties[seed]})
         after = extremes({seed: doubled})
         shift = wire_shift((before[0][0], before[1][0]), (after[0][0], after[1][0]))

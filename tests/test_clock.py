@@ -295,3 +295,50 @@ def test_largest_alternation_refuses_missing_or_garbled_input(alternations):
     print(f"refusing {alternations}")
     with pytest.raises(measure.MeasurementError):
         clock.largest_alternation(alternations)
+
+
+# tx_clock_phase's duty
+
+def write_phase(path, plus, minus):
+    t = np.union1d(plus[0], minus[0])
+    lines = ["time v(xlane.xtx.d4p) v(xlane.xtx.d4n)"]
+    lines += [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, np.interp(t, *plus), np.interp(t, *minus))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_phase_duty_reads_d4p_over_d4n(tmp_path):
+    print("d4p high 54.6 % of each cycle after 3 ns over its complement: 54.6 %, and 45.4 % with the legs swapped")
+    t, v = square([50.0] * 12 + [54.6] * 5)
+    plus, minus = (t, 0.45 + 0.1 * v / 0.7), (t, 0.55 - 0.1 * v / 0.7)
+    path = tmp_path / "phase.txt"
+    write_phase(path, plus, minus)
+    assert np.allclose(clock.read_phase_duty(path), 54.6, atol=1e-4)
+    write_phase(path, minus, plus)
+    assert np.allclose(clock.read_phase_duty(path)[1:], 45.4, atol=1e-4)
+
+
+def test_phase_duty_refuses_a_missing_or_garbled_file(tmp_path):
+    print("a file without d4n, a case file with only ck and ckb, and a garbled file must fail")
+    path = tmp_path / "phase.txt"
+    t, v = square([50.0] * 17)
+    path.write_text("time v(xlane.xtx.d4p)\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(t, v)) + "\n")
+    for name in (path, CASES / "clock_good.txt", CASES / "clock_garbled.txt"):
+        with pytest.raises(measure.MeasurementError):
+            clock.read_phase_duty(name)
+
+
+def test_furthest_from_half_in_either_order():
+    print("55.2 % at seed 1 against 44.9 % at seed 2 (5.2 against 5.1 points), seeds in both orders")
+    found = {1: [50.0, 55.2], 2: [44.9, 49.0]}
+    for order in (found, dict(reversed(list(found.items())))):
+        assert clock.furthest_from_half(order) == (pytest.approx(55.2), 1)
+    found = {1: [50.0, 55.0], 2: [44.9, 49.0]}
+    for order in (found, dict(reversed(list(found.items())))):
+        assert clock.furthest_from_half(order) == (pytest.approx(44.9), 2)
+
+
+@pytest.mark.parametrize("duties", [{}, {1: []}, {1: [float("nan")]}, {1: ["54 %"]}])
+def test_furthest_from_half_refuses_missing_or_garbled_duties(duties):
+    print(f"refusing {duties}")
+    with pytest.raises(measure.MeasurementError):
+        clock.furthest_from_half(duties)
