@@ -184,8 +184,8 @@ Review of the revised plan
    * - R7
      - A divider of 2.45 kΩ a side would take the whole -2 % of the pair's load tolerance.
      - Minor
-     - The divider is 5 kΩ a side, 99 Ω across the pair.
-     - ``circuits/rx_termination.sp``.
+     - The divider is 5 kΩ a side, 99 Ω across the pair; with the CTLE's gate divider of ``rx_data_buffer`` (5.5 kΩ a side to ground) the pair is 98.2 Ω.
+     - ``circuits/rx_termination.sp``, ``circuits/rx_data_buffer.sp``.
    * - R8
      - With the swing reference, ss_hot and not ss_cold is the tails' least-headroom corner, at 2.97 mA a segment at full trim.
      - Minor
@@ -249,8 +249,8 @@ The project after the doubled-wire-load runs, the feedthrough and clock benches 
    * - C2
      - With the clock high, every slicer's StrongARM sat at its balance point in every operating point that converged, and at ss_cold with 0.735 V none converged. On a channel with skew inside each pair the settled run found no operating point at level 3.
      - Serious
-     - Each slicer starts with ``q`` low and ``qb`` high from an ``.ic`` inside ``rx_slicer``, held through the transient's operating point, and ``rx_cml_to_cmos`` starts its cross-coupled pair from a nodeset. The clock chain at both ends of the supply is a row. The settled run still finds each level afresh, see ``doc/failures.rst``.
-     - The rows ``feedthrough_deck_fallbacks`` and ``clock_deck_fallbacks`` at every corner, and ``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high`` on ``benches/blocks/rx_clock_chain.sp`` at 0.665 and 0.735 V at every corner (``signoff sim``, schematic, outside CI: every point found its operating point and settled within 1.98 to 2.96 ns). ``make settled-skew`` on a longer channel with 3.6 ps of skew inside each pair found every level on the first set of options at tt, but levels 1 to 3 afresh, not from the level before. The old deck on that channel also converged, so the failure was not reproduced.
+     - Each slicer starts with ``q`` low and ``qb`` high from an ``.ic`` inside ``rx_slicer``, held through the transient's operating point, and ``rx_cml_to_cmos`` starts its cross-coupled pair from a nodeset. The clock chain at both ends of the supply is a row. The settled run finds level 0 by gmin stepping and starts levels 1 to 3 from a staircase in level 0's deck, with each slicer's state from t = 0 (``doc/lane.rst``).
+     - The rows ``feedthrough_deck_fallbacks`` and ``clock_deck_fallbacks`` at every corner, and ``chain_duty_settling``, ``chain_duty_low`` and ``chain_duty_high`` on ``benches/blocks/rx_clock_chain.sp`` at 0.665 and 0.735 V at every corner (``signoff sim``, schematic, outside CI: every point found its operating point and settled within 1.98 to 2.96 ns). ``make settled-skew`` on a longer channel with 3.6 ps of skew inside each pair found all four levels at tt, one of them by gmin stepping and three from the staircase, in 160.6 CPU seconds (schematic, outside CI, on the tree of this review's rows). The failure at level 3 on that channel was never reproduced, by the old deck or the new.
    * - C3
      - The clock bench's worst duty was 52.90 % at ss_hot, 0.1 % from the limit.
      - Minor
@@ -360,7 +360,7 @@ The plan for write-timing training was reviewed by a reviewer who had no part in
      - The binding timing row comes from the model bench's own settings, not from the logic's.
      - Minor
      - The model bench sets the phase as the training would. The lane prints the model's margin at the logic's own codes and phase (``model_timing_margin_ui``).
-     - The model bench's ``timing_margin_ui`` and the lane's ``model_timing_margin_ui`` at every corner. The lane's figure is not a row of the lock yet, and it stands in ``signoff/pending`` (``lane_model_margin``).
+     - The model bench's ``timing_margin_ui`` and the lane's ``model_timing_margin_ui`` at every corner. The lane's figure is the locked row ``timing_margin_trained`` (D4), which stands in ``signoff/pending`` at the slow corners.
    * - P7
      - The model's runs must keep their budget.
      - Minor
@@ -405,4 +405,64 @@ The landings of the CI within the hour and of the flow were reviewed by reading 
 Plan findings 3 and 9 and finding L6 after the mismatch benches
 ---------------------------------------------------------------
 
-Finding 3 (offsets set the duty) is covered by the clock bench's 12 mismatch seeds with the pairs' codes at 24 and 40, held by ``clock_duty_low``, ``clock_duty_high`` and now ``clock_settling`` at every corner. Finding 9 (the feedthrough bench drove half the common-mode current) is covered by the feedthrough bench, which runs the whole group with both pairs held at each level and reports the worse pair under ``clock_feedthrough``: 4.42 mVpp at tt and 5.72 mVpp at ff_cold outside CI. Finding L6 (feedthrough of 5.7 mVpp without mismatch, from an unequal split at unequal drain voltages) is covered by the same bench, after each leg of ``tx_cm_switch`` got a tail of its own so that its switch works as a cascode (``doc/failures.rst``). The figures of each at every corner are in the README, from CI.
+Finding 3 (offsets set the duty) is covered by the clock bench's 12 mismatch seeds with the pairs' codes at 24 and 40, held by ``clock_duty_low``, ``clock_duty_high`` and now ``clock_settling`` at every corner. Finding 9 (the feedthrough bench drove half the common-mode current) is covered by the feedthrough bench, which runs the whole group with both pairs held at each level and reports the worse pair under ``clock_feedthrough``: 4.51 mVpp at tt and 6.13 mVpp at ff_cold into 50 ohm to vdd and 150 fF at each pad, without the channel (CI of 4e81976). Finding L6 (feedthrough of 5.7 mVpp without mismatch, from an unequal split at unequal drain voltages) is covered by the same bench, after each leg of ``tx_cm_switch`` got a tail of its own so that its switch works as a cascode (``doc/failures.rst``). The figures of each at every corner are in the README, from CI.
+
+Review after write timing
+-------------------------
+
+The landings of write-timing training were reviewed by reading the configuration, the pending list, ``tx_clock_phase``, ``rx_cml_to_cmos``, the drift runs and the model's timing budget, and a second reviewer read the change to the plan that followed D1 to D4 (E1 to E5). Rows marked *pending* name a fix that is not built yet. The figures given here as "at ss_hot" come from ``make model CORNER=ss_hot`` on the tree of this change (schematic, outside CI, its transistor runs taken from the lane's identical runs), and "seed 10 at ss_cold" from ``python -m hacklet.clock --corner ss_cold --seeds 10 --no-wire`` (schematic, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drift between trainings takes the margin at the slow corners: 13.9 and 17.5 ps against the plan's 4 ps, most of it the CMOS delay of ``rx_cml_to_cmos``, which still carries the delay it was given before the phase was trained.
+     - Serious
+     - The converter as fast as its slicer load allows, with no delay capacitors; the interpolator's tails from the swing-referenced bias; the model bench prints each drift run's clock move and each pair's data move.
+     - Built: the print (``drift.split``, ``tests/test_drift.py``). At ss_hot the clock moves -11.69, -18.17 and -30.16 ps in the temperature, supply and both runs, and the data -9.40 to -10.32, -6.35 to -6.50 and -15.92 to -16.53 ps, so the instant moves -2.28, -11.82 and -14.25 ps. *Pending*: the converter and the interpolator's tails (``converter_drift``, ``phase_tail_bias``), so ``timing_margin`` and ``timing_margin_trained`` stay open.
+   * - D2
+     - ``clock_duty_low``, met before write timing, reads 46.84 % at ss_cold with ``tx_clock_phase`` in the clock path.
+     - Serious
+     - As E3 and E4 revise it: the clock bench prints the interpolator's worst duty at d4 over its seeds, the receiver's loop is sized for it and settles within 3 ns, and the 4.4 ns decks stand.
+     - Built: ``phase_duty_worst_pct`` (``clock.read_phase_duty``, ``clock.furthest_from_half``, ``tests/test_clock.py``); seed 10 at ss_cold gives 54.60 % at d4 with ckb at 46.84 %. *Pending*: the loop sized for it (``clock_duty_low`` and ``clock_settling`` in ``signoff/pending``).
+   * - D3
+     - The interpolator's PMOS capacitor loads, drain, source and bulk on vdd, leave inner nodes that the solver cannot place; one feedthrough deck at ss_cold falls back.
+     - Serious
+     - Loads whose every node has a DC path, keeping the pulse lines' delay.
+     - *Pending*: ``feedthrough_deck_fallbacks`` stays in ``signoff/pending``; the feedthrough, phase, model and lane benches' fallback rows cover it.
+   * - D4
+     - The margin at the logic's own codes was not a row.
+     - Serious
+     - A locked row, ``timing_margin_trained``, on the lane's ``model_timing_margin_ui``, at 0.1 UI.
+     - The lock holds the row and the lane prints the figure at every corner. It stands in ``signoff/pending`` at ss_hot and ss_cold: 0.047 and 0.078 UI in the CI of 4e81976.
+   * - E1
+     - A bound on the converter's supply move alone leaves ss_hot short, because the temperature runs move the instant on their own.
+     - Serious
+     - The drift allowance covers the whole clock-against-data move of each run, split by block from the model bench's print and from ``rx_timing.sp`` at both temperature and supply ends.
+     - Built: the model bench's split (D1). *Pending*: ``rx_timing.sp`` has not been run at the ends of the temperature and supply ranges for this split (``converter_drift``).
+   * - E2
+     - A duty control on a small part of the edge cannot settle in 3 ns.
+     - Serious
+     - The controlled branches keep their share of the third stage's edge, and the supply is taken out of their overdrive.
+     - *Pending* with the converter (``converter_drift``). ``chain_duty_settling`` and ``clock_settling`` cover it.
+   * - E3
+     - The interpolator's duty error cannot be held to 2 points by bias and DC paths.
+     - Serious
+     - No 2-point promise: the clock bench prints the worst duty at d4 over its seeds, and the receiver's loop is sized for it.
+     - Built: the print (D2). *Pending*: the loop.
+   * - E4
+     - Reading settled cycles by a longer deck breaks the clock bench's budget.
+     - Serious
+     - The loop settles within 3 ns, so the 4.4 ns decks stand.
+     - The clock bench keeps its 4.4 ns decks and its CPU row; ``clock_settling`` is open.
+   * - E5
+     - At tt the margin at the logic's codes missed for a reason that is not drift.
+     - Serious
+     - The model bench trains as the logic does, so the two margins agree within 0.01 UI.
+     - The lane's model margin against the model bench's at every corner. In the CI of 1cde3b6 they were 0.138 and 0.149 UI at tt, 0.047 and 0.050 at ss_hot, 0.078 and 0.079 at ss_cold and 0.183 and 0.185 at ff_cold, at the same phase codes (120, 112, 105 and 7). *Pending* at tt, 0.001 UI over (``margin_agreement``).

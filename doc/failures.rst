@@ -349,6 +349,10 @@ Each binding row below stands in ``signoff/pending`` with its best figure. Its a
      - "A smaller or larger integrating capacitor slowed the loop", "More pump current did not speed the loop", "A zero in the integrator made the duty overshoot" (with the shorter input coupling)
      - The loop follows the clock buffer's own start-up tail (47.5 % of duty at 2.5 ns, 49.9 % at 8 ns at tt). A faster loop tracks that tail, and a slower one settles later, so the time is set by the AC couplings ahead of the loop.
    * - ``timing_margin``
-     - 0.001 UI at tt and -0.094 UI at ff_cold (model bench in the CI of 683c727)
+     - 0.176, 0.088, 0.086 and 0.166 UI at tt, ss_hot, ss_cold and ff_cold (model bench in the CI of 529a037); 0.149, 0.050, 0.079 and 0.185 UI with ``tx_clock_phase`` in every group deck (CI of 4e81976)
      - "The old 4 GHz inverter chain drifted 25 ps against the data over corners", "A quarter-period delay loop in the converter broke the duty at tt", "Locking ahead of the third inverter centred the eye, and the duty then drifted at tt and ss_cold"
-     - The receiver's clock path to ``ck`` takes 52 to 91 ps over corners against a two-stage CML data path, and no mix of CML and CMOS stages gives a corner-independent delay ("The converter's corner spread sets the centring error"). Write-timing training with a phase interpolator on the forwarded clock is the design change. The model now sets the phase as the training does, and what is left is the drift between trainings, 13.6 ps at ss_hot and 14.8 ps at ss_cold, where the margin is 0.092 and 0.088 UI ("The drift between trainings is up to 14.8 ps").
+     - The receiver's clock path to ``ck`` takes 52 to 91 ps over corners against a two-stage CML data path, and no mix of CML and CMOS stages gives a corner-independent delay ("The converter's corner spread sets the centring error"). Write-timing training with a phase interpolator on the forwarded clock is the design change. The model now sets the phase as the training does, and what is left is the drift between trainings, 14.3 ps at ss_hot and 12.5 ps at ss_cold in the CI of 4e81976, where the margin is 0.050 and 0.079 UI ("The drift between trainings is up to 14.8 ps").
+   * - ``timing_margin_trained``
+     - 0.138, 0.047, 0.078 and 0.183 UI at tt, ss_hot, ss_cold and ff_cold (lane in the CI of 4e81976)
+     - Those of ``timing_margin``, and "The logic's outer thresholds sat 4 to 12 mV beyond the model's eye middles, because training ran on a larger swing"
+     - The same drift between trainings as ``timing_margin``, at the logic's codes and phase; the model bench's own margin is within 0.003 UI of it at ss_hot and ss_cold. At ss_hot the drift runs move the clock -11.69, -18.17 and -30.16 ps against the data's -6.35 to -16.53 ps (``make model CORNER=ss_hot``, schematic, outside CI).

@@ -74,10 +74,10 @@ Figure                                                Unit    Meaning
                                                               every cursor's ISI and no noise or jitter.
 ``span_centre_error_ps``, ``span_width_error_pct``    ps, %   The larger over the two pairs of the distance between the lane's and the
                                                               model's span centres, and of their width difference in % of the lane's width.
-``model_timing_margin_ui``                            UI      The model's timing margin at an estimated 1e-12 at the trained codes and
-                                                              thresholds and at the phase that the model sets, with 1 ps rms jitter and
-                                                              1 mV rms noise. It is printed only, and the ``timing_margin`` row is the
-                                                              model bench's.
+``model_timing_margin_ui``                            UI      The model's timing margin at an estimated 1e-12 at the logic's trim codes,
+                                                              the slicers' switch points and the logic's phase code, with 1 ps rms
+                                                              jitter and 1 mV rms noise: the row ``timing_margin_trained``. The
+                                                              ``timing_margin`` row is the model bench's, at its own training.
 ``model_wire_term_ps``                                ps      The wire term that the model takes off that margin.
 ``deck_fallbacks``                                            Decks of the run (the staircase, the wire runs and the PRBS run) that needed a
                                                               later operating-point way or the 2 ps step, each named in a ``fell back:``
@@ -143,7 +143,7 @@ Training removes any fixed difference between the clock and data paths, but not 
 
 Each run's header is the corner's with its ``.temp`` line and its ``.param vdd`` line replaced, and each of those lines must appear exactly once. The same code therefore serves the tree's headers and signoff's ``$SIGNOFF_HEADER``. The bias loops' node sets are solved again at the run's own temperature and supply.
 
-The sampling instant in the symbol is read from each run, and from the corner's own staircase over the same window. It is the mean phase of the rising edges of ``ck`` and ``ckb`` from 3 to 3.3 ns, after the duty loop has settled, less the data latency. The latency is taken from the first step (level 3 to 2), where the slicer input falls through two thirds of level 3. Because both clocks' edges are averaged, a change of duty drops out, and the duty term carries it. The drift term is the largest change of that instant over the three runs and both pairs, and it comes off the timing margin in place of the budget's 4 ps allowance.
+The sampling instant in the symbol is read from each run, and from the corner's own staircase over the same window. It is the mean phase of the rising edges of ``ck`` and ``ckb`` from 3 to 3.3 ns, after the duty loop has settled, less the data latency. The latency is taken from the first step (level 3 to 2), where the slicer input falls through two thirds of level 3. Because both clocks' edges are averaged, a change of duty drops out, and the duty term carries it. The drift term is the largest change of that instant over the three runs and both pairs, and it comes off the timing margin in place of the budget's 4 ps allowance. For each run the bench also prints the clock's move and each pair's data move (``drift.split``); the instant's change is the clock's move less the data's, so the print places the drift on the clock path or on the data path.
 
 How the model sets the phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

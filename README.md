@@ -50,7 +50,7 @@ The figures below are from `signoff run` in the CI of commit 4e81976 (a whole `.
 | Write-timing phase code and its error-free window, all twelve slicers (model bench) | 120, 42 codes | 112, 39 codes | 105, 40 codes | 7, 47 codes | |
 | Drift between trainings, the worst of the other temperature, supply and both (model bench) | 4.48 ps | 14.25 ps | 12.46 ps | 6.49 ps | 4 ps in the plan |
 | Eye centre at the reference phase code 0, after the sampling instant (model bench) | -15.3 ps | -30.7 ps | -47.3 ps | 15.2 ps | |
-| Phase code that the logic trained on the model, group 0, and the model's margin there (lane) | 120, 0.138 UI | 112, 0.047 UI | 105, 0.078 UI | 7, 0.183 UI | 0.1 UI, not yet a row |
+| Phase code that the logic trained on the model, group 0, and the model's margin there (lane) | 120, 0.138 UI | 112, 0.047 UI | 105, 0.078 UI | 7, 0.183 UI | 0.1 UI (`timing_margin_trained`) |
 | Largest phase step, 127 to 0 included, and reversals (phase bench) | 0.0171 UI, 0 | 0.0173 UI, 0 | 0.0176 UI, 0 | 0.0179 UI, 0 | 0.02 UI, 0 |
 | Wire term of the timing margin, from the wire runs (model bench) | 0.039 ps | 0.045 ps | 0.051 ps | 0.024 ps | |
 | Worst of three peak-distortion eyes at the trained phase (model bench) | 57.25 mV | 60.64 mV | 58.23 mV | 63.83 mV | 45 mV at ss_hot, the project's row |
@@ -154,7 +154,7 @@ The configuration plants four faults from `tests/faults/`, and each must fail a 
 | `make crossed` | Runs every block testbench at the seven crossed corners of `benches/crossed_corners.toml`, outside signoff ([Crossed corners](doc/corners.rst)). |
 | `make lane-behavioural` | Runs the lane with every block replaced by its behavioural stand-in from `circuits/behavioural/`. |
 | `make channel` | Writes `circuits/channel_pair.sp` again, and draws `doc/plots/channel_loss.png` from its own ngspice AC run of the ladder in `build/channel/plot`, which is where the committed plot comes from. |
-| `make settled-skew` | Writes a longer channel with 3.6 ps of skew inside each pair under `build/channel/skewed/`, and runs the settled sweep of the group on it at `CORNER`. No signoff bench uses this channel. |
+| `make settled-skew` | Writes a longer channel with 3.6 ps of skew inside each pair under `build/channel/skewed/`, and runs the settled run of the group (operating points at levels 0 to 3) on it at `CORNER`. No signoff bench uses this channel. |
 | `make plots` | Draws `eye_CORNER.png` from the PRBS run of the lane run in `LANE_RUN`. The committed `eye_tt.png` and `eye_ss_hot.png` come from the lane runs at tt and ss_hot in the CI of commit 4326349 (`RUNS=build/signoff/hacklet/spec`). |
 | `make training-trace` | Draws `training_CORNER.png` from the training result of the lane run in `LANE_RUN`. The committed `training_tt.png` comes from the lane run at tt in the CI of commit 4326349. |
 | `make bathtub` | Draws `bathtub_CORNER.png` from the model run in `MODEL_RUN`. The committed `bathtub_tt.png` comes from the model bench at tt in the CI of commit 4326349. |
@@ -182,6 +182,6 @@ The plot targets write to `PLOTS` (`doc/plots` by default). `LANE_RUN` and `MODE
 
 ## Release state
 
-The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Four binding rows are open: `timing_margin`, which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 14.3 and 12.5 ps; `pad_step_ratio` at ss_hot, set by what the receiver's delay stage still compresses; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own row `feedthrough_deck_fallbacks` (one deck at ss_cold) is open. The project's own open items are the crossed corners' duty-loop settling, the settled run's continuation, the flow's CPU over its budget, the lane's model margin at the logic's phase and the interpolator's supply current.
+The rows that are still open stand in `signoff/pending`, each with its reason, and `doc/failures.rst` (Rows that stay open) names the attempts behind each open binding row. Five binding rows are open: `timing_margin` and `timing_margin_trained` (the model's margin at the logic's own codes and phase), which write-timing training meets at tt and ff_cold but not at ss_hot and ss_cold, where the drift between trainings is 14.3 and 12.5 ps; `pad_step_ratio` at ss_hot, set by what the receiver's delay stage still compresses; `clock_settling`, set by the clock buffer's start-up tail; and `clock_duty_low` at ss_cold, where the receiver's duty loop is still creeping when the clock bench reads it, since the interpolator's duty error with mismatch starts it further out. The project's own row `feedthrough_deck_fallbacks` (one deck at ss_cold) is open. The project's own open items are the crossed corners' duty-loop settling, the flow's CPU over its budget, the interpolator's supply current, the converter's drift and the interpolator's resistor tails (the plan's fixes after the review of write timing, not built yet), and the agreement of the two model margins at tt.
 
 `signoff run -j 30 signoff/hacklet.toml --release` ran once, on a clean clone of commit 4bbc42d before write timing, and ended in **SIGNOFF FAIL** after 3500 s, with a lane run at tt beside it. It has not been run since. Its spec group failed on the five binding rows then open, with the same figures as CI then, because a release admits an unmet row only with the lock's record of its three attempts (`out_of_reach`), which none of them has yet. The faults check passed with all four faults caught, and the lock check passed. The release bars are therefore not met, and hacklet is not signed off. The last `.ci/run`, on a clean clone of 4e81976, ended in **SIGNOFF FAIL** (exit 1) after about 67 minutes on a machine about 1.35 times slower than in the CI of 8d842a1, on one row outside `signoff/pending`: `lane_cpu` at ff_cold, 1506 against 1500 CPU seconds (CPU time, above).
