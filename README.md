@@ -115,7 +115,7 @@ The channel plot gives the differential and common-mode loss of one pair's ladde
 
 Each bench runs its independent decks (seeds, and the model's transistor runs) as three parallel workers, each in a run folder of its own with one ngspice thread. CI starts every job of the spec group at once (`signoff run -j 40`), and every ngspice run then waits for one slot of a pool of one a core on the machine (`hacklet.spice.Slot`, lock files under `$TMPDIR/hacklet-slots-UID`). Waiting runs are served by their bench's rank, the lane first, then the clock, feedthrough, model, phase, driver and bring-up benches, and in the order they came within a rank, so the longest chains start first and a second run on the machine shares the same cores rather than adding simulators. The analog benches run at the lowest priority (`nice -n 19` in `signoff/hacklet.toml`), so the flow's serial stages keep a core each. A deck's limit is in CPU seconds, and a bench's `minutes` are twice the CPU budgets of the benches served before it and its own over 8 cores, which leaves room for a busy machine or for 4 cores. The lane and the model bench make the same transistor runs at each corner, so they share them: inside the model's runs, a deck whose text and included files are the same as those of a run already made from the tree is taken from that run (`build/shared-runs`, one lock a deck), and the bench that takes it prints so. Every bench prints its CPU seconds, its own, those of every simulator it ran and those of the shared runs it took, so each bench's figure is what it would cost alone. At ff_cold every group transient starts at a largest step of 2 ps. The lane's and the model's transient decks and the wire runs solve with KLU at a pivot threshold of 1e-2, which gives Sparse's time points, waveforms within 2 mV and the same figures in about two thirds of its CPU time; the settled runs and the other benches' decks keep Sparse (`doc/failures.rst`, Lane).
 
-The table gives the CPU seconds a corner in the CI of commit 4e81976, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. Its spec group took 3547 s and missed one row outside `signoff/pending`, `lane_cpu` at ff_cold (1506 against 1500 CPU seconds). The machine was slower that day than in the CI of 8d842a1 (45 minutes in all), by 1.31 to 1.39 times on the benches and steps that hold no changed block: the driver, phase and feedthrough benches, the logic bench and the flow (6598 against 4818 CPU seconds, 1641 against 1179 s of wall time). The lane took 1.44 to 1.47 times its CPU in the CI of 8d842a1. A second CI, of 1cde3b6, gave the same figures with the driver and phase benches within 3 to 10 % of 8d842a1's CPU, but the lane at 1244, 1202, 1292 and 1579 CPU seconds, so most of the lane's rise comes from this change and `lane_cpu` at ff_cold is missed. Most of the rise was the settled run, whose four transient operating points took 282, 216, 313 and 331 CPU seconds at tt, ss_hot, ss_cold and ff_cold in that CI. The settled run now finds only level 0 by gmin stepping and starts the other levels from a staircase in level 0's deck, and it took 98.7, 87.2, 102.3 and 112.7 CPU seconds at the same corners (`python -m hacklet.settled`, outside CI). The lane alone at ff_cold then took 1454.9 CPU seconds (`make lane CORNER=ff_cold`, outside CI), of which 719 were runs of identical decks taken from earlier lane runs on this machine at their recorded CPU; no CI has run on this tree yet (`doc/failures.rst`, Lane). In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
+The table gives the CPU seconds a corner in the CI of commit 4e81976, a whole `.ci/run` on a clean clone with an empty HOME on 8 cores with nothing else running. Its spec group took 3547 s and missed one row outside `signoff/pending`, `lane_cpu` at ff_cold (1506 against 1500 CPU seconds). The machine was slower that day than in the CI of 8d842a1 (45 minutes in all), by 1.31 to 1.39 times on the benches and steps that hold no changed block: the driver, phase and feedthrough benches, the logic bench and the flow (6598 against 4818 CPU seconds, 1641 against 1179 s of wall time). The lane took 1.44 to 1.47 times its CPU in the CI of 8d842a1. A second CI, of 1cde3b6, gave the same figures with the driver and phase benches within 3 to 10 % of 8d842a1's CPU, but the lane at 1244, 1202, 1292 and 1579 CPU seconds, so most of the lane's rise comes from this change and `lane_cpu` at ff_cold is missed. Most of the rise was the settled run, whose four transient operating points took 282, 216, 313 and 331 CPU seconds at tt, ss_hot, ss_cold and ff_cold in that CI. The settled run now finds only level 0 by gmin stepping and starts the other levels from a staircase in level 0's deck, and it took 98.7, 87.2, 102.3 and 112.7 CPU seconds at the same corners (`python -m hacklet.settled`, outside CI). The lane alone at ff_cold then took 1454.9 CPU seconds (`make lane CORNER=ff_cold`, outside CI), of which 719 were runs of identical decks taken from earlier lane runs on this machine at their recorded CPU (`doc/failures.rst`, Lane). The landing's CI of 3a068f6, on that tree, met `lane_cpu` at every corner and took 3687 s in all, its spec group 3356 s, which is over the 60 minutes that the whole `.ci/run` must keep; it failed only the lock check, because the locked limits had gained the row `timing_margin_trained`. Its per-bench CPU figures were not kept, so the table still gives those of 4e81976. In the model bench most of the model's transistor runs at each corner were taken from the lane's identical runs, and each bench's figure below counts them as its own, so the lane's and the model bench's figures overlap by the model's runs.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget at tt (ff_cold may take 30 % more) |
 |---|---|---|---|---|---|
