@@ -410,7 +410,7 @@ Finding 3 (offsets set the duty) is covered by the clock bench's 12 mismatch see
 Review after write timing
 -------------------------
 
-The landings of write-timing training were reviewed by reading the configuration, the pending list, ``tx_clock_phase``, ``rx_cml_to_cmos``, the drift runs and the model's timing budget, and a second reviewer read the change to the plan that followed D1 to D4 (E1 to E5). Rows marked *pending* name a fix that is not built yet. The figures given here as "at ss_hot" come from ``make model CORNER=ss_hot`` on the tree of this change (schematic, outside CI, its transistor runs taken from the lane's identical runs), and "seed 10 at ss_cold" from ``python -m hacklet.clock --corner ss_cold --seeds 10 --no-wire`` (schematic, outside CI).
+The landings of write-timing training (commit 08521fe) were reviewed by reading the configuration, the pending list, ``tx_clock_phase``, ``rx_cml_to_cmos``, the drift runs and the model's timing budget (D1 to D4), and a reviewer of the change to the plan that followed found E1 to E5. Rows marked *pending* name a fix that is not built yet. The figures given here as "at ss_hot" come from ``make model CORNER=ss_hot`` on the tree of this change (schematic, outside CI, its transistor runs taken from the lane's identical runs), and "seed 10 at ss_cold" from ``python -m hacklet.clock --corner ss_cold --seeds 10 --no-wire`` (schematic, outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +422,7 @@ The landings of write-timing training were reviewed by reading the configuration
      - Fix
      - Covered by
    * - D1
-     - The drift between trainings takes the margin at the slow corners: 13.9 and 17.5 ps against the plan's 4 ps, most of it the CMOS delay of ``rx_cml_to_cmos``, which still carries the delay it was given before the phase was trained.
+     - The drift between trainings takes the margin at the slow corners: 13.9 and 17.5 ps at ss_hot and ss_cold against the plan's 4 ps (model bench in the CI of be401eb), most of it the CMOS delay of ``rx_cml_to_cmos``, which still carries the delay it was given before the phase was trained.
      - Serious
      - The converter as fast as its slicer load allows, with no delay capacitors; the interpolator's tails from the swing-referenced bias; the model bench prints each drift run's clock move and each pair's data move.
      - Built: the print (``drift.split``, ``tests/test_drift.py``). At ss_hot the clock moves -11.69, -18.17 and -30.16 ps in the temperature, supply and both runs, and the data -9.40 to -10.32, -6.35 to -6.50 and -15.92 to -16.53 ps, so the instant moves -2.28, -11.82 and -14.25 ps. *Pending*: the converter and the interpolator's tails (``converter_drift``, ``phase_tail_bias``), so ``timing_margin`` and ``timing_margin_trained`` stay open.
