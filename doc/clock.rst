@@ -65,16 +65,16 @@ Figure                                             Unit  Meaning
 Results
 -------
 
-The figures below are from ``signoff run`` in the CI of commit 683c727, schematic, 12 mismatch seeds a corner. The seeds and clocks named come from a run of the bench on the same circuits outside CI, which gave the same duty and settling figures.
+The figures below are from ``signoff run`` in the CI of commit 1df5475, schematic, 12 mismatch seeds a corner, with ``tx_clock_phase`` in the clock path and each seed at its own phase code.
 
-=======  ===========================  ===========================  ===========================  =======================  ==============  ===========
-Corner   ``duty_min_pct``             ``duty_max_pct``             ``settling_ns``              ``wire_duty_shift_pct``  Deck fallbacks  CPU seconds
-=======  ===========================  ===========================  ===========================  =======================  ==============  ===========
-tt       48.94 (seed 2, ``ck``)       51.69 (seed 12, ``ck``)      3.198 (seed 1, ``ck``)       -0.000                   0               881
-ss_hot   47.74 (seed 4, ``ckb``)      52.23 (seed 3, ``ck``)       2.362                        -0.000                   0               783
-ss_cold  47.29 (seed 8, ``ck``)       51.37 (seed 3, ``ck``)       2.982 (seed 4, ``ck``)       +0.001                   0               1039
-ff_cold  49.02 (seed 7, ``ck``)       51.84 (seed 3, ``ckb``)      3.291 (seed 9, ``ckb``)      0.000                    0               1171
-Limit    47                           53                           3                                                     0               1300 budget
-=======  ===========================  ===========================  ===========================  =======================  ==============  ===========
+=======  =========================  ========================  ========================  =========================  ========================  ==============  ===========
+Corner   ``duty_min_pct``           ``duty_max_pct``          ``settling_ns``           ``period_alternation_ps``  ``phase_duty_worst_pct``  Deck fallbacks  CPU seconds
+=======  =========================  ========================  ========================  =========================  ========================  ==============  ===========
+tt       48.117 (seed 1, ``ckb``)   52.490 (seed 12, ``ck``)  3.279 (seed 3, ``ck``)    6.17 (seed 2, ``ck``)      42.464 (seed 1, code 0)   0               1119
+ss_hot   47.538 (seed 4, ``ckb``)   52.616 (seed 3, ``ck``)   3.079 (seed 10, ``ckb``)  8.67 (seed 2, ``ck``)      39.582 (seed 1, code 0)   0               1039
+ss_cold  46.843 (seed 10, ``ckb``)  51.516 (seed 12, ``ck``)  3.263 (seed 6, ``ckb``)   8.83 (seed 2, ``ck``)      38.474 (seed 1, code 0)   0               1275
+ff_cold  47.997 (seed 1, ``ckb``)   52.527 (seed 12, ``ck``)  3.283 (seed 5, ``ck``)    4.38 (seed 2, ``ck``)      45.522 (seed 1, code 0)   0               1551
+Limit    47                         53                        3                                                                              0               1300 budget
+=======  =========================  ========================  ========================  =========================  ========================  ==============  ===========
 
-The duty meets its rows at every corner. The slowest seed settles after 3 ns at tt and ff_cold, so ``clock_settling`` stands in ``signoff/pending``. The loop follows the clock buffer's own start-up tail, whose duty at ``ckp - ckn`` is 47.5 % at 2.5 ns and 49.9 % at 8 ns at tt, and the settling time moves in whole clock cycles of 0.25 ns. The attempts at a faster loop are in Design failures, section Duty loop and latch states. Doubling the transmitter's wire loads moves the duty by at most 0.001 points, because the receiver's AC coupling takes out the common modes' DC and 0.15 fF of wire is small against the pads.
+``clock_duty_low`` misses at ss_cold and ``clock_settling`` at every corner, so both stand in ``signoff/pending``. The loop follows the clock buffer's own start-up tail, whose duty at ``ckp - ckn`` is 47.5 % at 2.5 ns and 49.9 % at 8 ns at tt, and the settling time moves in whole clock cycles of 0.25 ns. The attempts at a faster loop are in Design failures, section Duty loop and latch states. The interpolator's own output duty is furthest from 50 % at seed 1, whose code 0 passes the in-phase clock, the xor of ``q0`` and ``q1``: 38.47 % at ss_cold, and the highest is 58.35 % at ss_hot (seed 5, code 43). The receiver's loop takes most of it out, so ``ck`` and ``ckb`` stay within 46.84 to 52.62 %. Doubling the transmitter's wire loads moves the duty by at most 0.001 points, because the receiver's AC coupling takes out the common modes' DC and 0.15 fF of wire is small against the pads.

@@ -115,13 +115,13 @@ The lane bench runs the model's transistor runs, trains the logic on the model i
      - 0.501 pJ/bit
      - 0.853 pJ/bit
 
-   * - CPU time of the bench
-     - 1207 s
-     - 1160 s
-     - 1255 s
-     - 1506 s
+   * - CPU time of the bench (CI of 1df5475)
+     - 1004 s
+     - 1000 s
+     - 1023 s
+     - 1290 s
 
-The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner, and the lane's CPU at ff_cold missed ``lane_cpu`` by 6 s in that CI. With the settled run's levels 1 to 3 started from a staircase, the lane alone at ff_cold took 1454.9 CPU s (``make lane CORNER=ff_cold``, outside CI, with every other figure of this column unchanged). Training trims the settled steps of the group. The receiver compresses the outer levels most at ss_hot, where training cuts segment 2 to code 21 and the pads carry enough of the compression that their step ratio stands in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, the interpolator, both common-mode switches and the bias, with its 100 uA reference. At tt it is 34 % of the 1.9 pJ/bit limit.
+The bit errors, eyes, duty, energy and the model's eye and span meet their rows at every corner. The CI of 1df5475 gave every figure of this table again, and the lane's CPU within ``lane_cpu`` at every corner, since the settled run starts its levels 1 to 3 from a staircase; in the CI of 4e81976 the lane had missed it at ff_cold by 6 s. Training trims the settled steps of the group. The receiver compresses the outer levels most at ss_hot, where training cuts segment 2 to code 21 and the pads carry enough of the compression that their step ratio stands in ``signoff/pending``. The energy counts the current of the transmitter's ground return: both drivers with the current they pull through the far-end terminations, both muxes, the clock buffer, the interpolator, both common-mode switches and the bias, with its 100 uA reference. At tt it is 34 % of the 1.9 pJ/bit limit.
 
 The eyes below are the slicer input at tt and at ss_hot, the worst corner, from the lane runs in the CI of commit 4326349, folded on the 127 sampling edges after the settling time. They show the lane at the fixed timing, before the group carried ``tx_clock_phase``, when the eye centre sat 29.4 ps after the sampling edge at tt (model bench, CI of 7cce490).
 
@@ -507,14 +507,20 @@ Two benches run the group with a threshold offset on every transistor, drawn for
      - 3.263 ns
      - 3.283 ns
      - 3 ns
-   * - CPU time of the feedthrough and clock benches
-     - 1267 s, 1219 s
-     - 1175 s, 1110 s
-     - 1377 s, 1391 s
-     - 1561 s, 1642 s
+   * - Interpolator's output duty furthest from 50 %, over 12 seeds (``phase_duty_worst_pct``, CI of 1df5475)
+     - 42.46 %
+     - 39.58 %
+     - 38.47 %
+     - 45.52 %
+     - no row
+   * - CPU time of the feedthrough and clock benches (CI of 1df5475)
+     - 1391 s, 1119 s
+     - 1275 s, 1039 s
+     - 1568 s, 1275 s
+     - 1823 s, 1551 s
      - 1400 s, 1300 s at tt
 
-Every deck of both benches found its operating point on the first way and kept its step, with every deck at ff_cold started at 2 ps, except seed 2 of the feedthrough bench at ss_cold, which needed its second way (``feedthrough_deck_fallbacks``). The settling misses its 3 ns at every corner and the lowest duty its 47 % at ss_cold, and both stand in ``signoff/pending``, see ``doc/failures.rst``. The feedthrough figures are those of the CIs of be401eb to 8d842a1 too, since the bench holds no receiver block.
+Every deck of both benches found its operating point on the first way and kept its step, with every deck at ff_cold started at 2 ps, except seed 2 of the feedthrough bench at ss_cold, which needed its second way (``feedthrough_deck_fallbacks``). The settling misses its 3 ns at every corner and the lowest duty its 47 % at ss_cold, and both stand in ``signoff/pending``, see ``doc/failures.rst``. The feedthrough figures are those of the CIs of be401eb to 8d842a1 too, since the bench holds no receiver block. The CI of 1df5475 gave every figure of this table again. The interpolator's output duty is furthest from 50 % at seed 1, whose code 0 passes the in-phase clock, and the receiver's duty loop takes most of it out.
 
 Doubled wire loads
 ------------------

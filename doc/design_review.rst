@@ -430,7 +430,7 @@ The landings of write-timing training (commit 08521fe) were reviewed by reading 
      - ``clock_duty_low``, met before write timing, reads 46.84 % at ss_cold with ``tx_clock_phase`` in the clock path.
      - Serious
      - As E3 and E4 revise it: the clock bench prints the interpolator's worst duty at d4 over its seeds, the receiver's loop is sized for it and settles within 3 ns, and the 4.4 ns decks stand.
-     - Built: ``phase_duty_worst_pct`` (``clock.read_phase_duty``, ``clock.furthest_from_half``, ``tests/test_clock.py``); seed 10 at ss_cold gives 54.60 % at d4 with ckb at 46.84 %. *Pending*: the loop sized for it (``clock_duty_low`` and ``clock_settling`` in ``signoff/pending``).
+     - Built: ``phase_duty_worst_pct`` (``clock.read_phase_duty``, ``clock.furthest_from_half``, ``tests/test_clock.py``); seed 10 at ss_cold gives 54.60 % at d4 with ckb at 46.84 %. In the CI of 1df5475 the worst d4 duty over the 12 seeds is 42.46, 39.58, 38.47 and 45.52 % at tt, ss_hot, ss_cold and ff_cold, each at seed 1 (code 0, the in-phase clock), while ``ck`` and ``ckb`` stay within 46.84 to 52.62 %. *Pending*: the loop sized for it (``clock_duty_low`` and ``clock_settling`` in ``signoff/pending``).
    * - D3
      - The interpolator's PMOS capacitor loads, drain, source and bulk on vdd, leave inner nodes that the solver cannot place; one feedthrough deck at ss_cold falls back.
      - Serious
