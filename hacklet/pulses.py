@@ -66,6 +66,7 @@ FRESH_START = "Starting dynamic gmin stepping"
 SEED_HOLD = 400e-12
 SEED_LEAD = 20e-12  # each step comes this long after a hold starts, so the mux's gates settle 380 ps
 SEEDS_FILE = "seeds.txt"
+LEVEL_TOLERANCE = 1e-3  # V of v(level) off its integer, so that a level counts as held
 SEEDED_START = ".option rshunt=1e10"
 RECEIVER_NODE = re.compile(r"xlane\.xrx\..+|[ab]_q\d[rf]")
 
@@ -461,6 +462,11 @@ wrdata settled.txt v(level) {' '.join(SLICE_PROBES + PAD_PROBES)}
 """
 
 
+def holds_level(value, level):
+    """Whether the level source's voltage is the level, within LEVEL_TOLERANCE."""
+    return abs(value - level) <= LEVEL_TOLERANCE
+
+
 def staircase_source():
     """Level 0 at the operating point, then 1, 2 and 3, each reached SEED_LEAD into its SEED_HOLD."""
     points = ["0 0"]
@@ -492,7 +498,7 @@ def seed_nodesets(path, level, driven):
     time, held = table["time"], table["level"]
     if np.any(np.abs(time[:LEVELS] - np.arange(LEVELS) * SEED_HOLD) > 1e-15):
         raise measure.MeasurementError(f"{path}: rows at {time[:LEVELS]} s, not every {SEED_HOLD:g} s from 0")
-    if abs(held[level] - level) > 1e-3 or abs(held[0]) > 1e-3:
+    if not (holds_level(held[level], level) and holds_level(held[0], 0)):
         raise measure.MeasurementError(f"{path}: the staircase held {held[level]:.3f} at level {level}")
     lines, held_at_start = [], 0
     for name, column in table.items():
@@ -564,7 +570,7 @@ def read_settled(folder):
     rows = []
     for level in range(LEVELS):
         point = operating_point(settled_folder(folder, level) / "settled.txt", ["v(level)", *names])
-        if abs(point["v(level)"] - level) > 1e-3:
+        if not holds_level(point["v(level)"], level):
             raise measure.MeasurementError(f"settled run at level {level} held {point['v(level)']:.3f}")
         rows.append([point[name] for name in names])
     values = dict(zip(names, np.array(rows).T))

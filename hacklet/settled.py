@@ -19,7 +19,7 @@ def found_levels(folder):
     for level in range(LEVELS):
         try:
             path = transistor.settled_folder(folder, level) / "settled.txt"
-            found.append(abs(transistor.operating_point(path, ["v(level)"])["v(level)"] - level) <= 1e-3)
+            found.append(transistor.holds_level(transistor.operating_point(path, ["v(level)"])["v(level)"], level))
         except (measure.MeasurementError, spice.SimulationError):
             found.append(False)
     return found
